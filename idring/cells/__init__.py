@@ -1,0 +1,21 @@
+"""The idring cell registry: every cell by name, in library order."""
+from . import cml_buf, support
+
+_ALL = [*cml_buf.SPECS, *support.SPECS]
+REGISTRY = {s.name: s for s in _ALL}
+
+
+class UnknownCell(KeyError):
+    def __str__(self):
+        return f"unknown cell {self.args[0]!r}; known: {', '.join(REGISTRY)}"
+
+
+def get(name: str):
+    try:
+        return REGISTRY[name]
+    except KeyError:
+        raise UnknownCell(name) from None
+
+
+def names() -> list:
+    return list(REGISTRY)

@@ -1,0 +1,114 @@
+"""Placement and wiring idioms for rows of npn13G2 on the template.
+
+One device row per cell: HBT origins at DEVICE_Y, so each device's substrate ring
+(Activ + pSD) lies on the VEE tap strip and is contacted there. Neighbouring HBTs
+share their ring edge. Pins are Metal2 columns on the 0.48 um grid: inputs below the
+emitter band (bases), outputs above it (collectors).
+"""
+import klayout.db as db
+
+from .. import devices, tech
+from ..tech import RULES, snap, snap_up
+from .canvas import Canvas
+
+# Device origin height: ring bottom edge (-3.13 .. -2.63 from origin) centred on y = 0.
+DEVICE_Y = -(devices.NPN_RING_BOTTOM + devices.NPN_RING_W / 2)      # 2.88
+BASE_Y = DEVICE_Y - 1.14          # centre of the base Metal1 bar
+EMITTER_BAND = (DEVICE_Y - 0.785, DEVICE_Y + 0.77)   # Metal2 emitter straps run in this band
+PIN_BELOW = (0.30, None)          # input pin columns: from y=0.30 up to the base via
+PIN_ABOVE_TOP = 6.50              # output pin columns: from the collector via up to here
+FIRST_X = 3.84                    # first finger of the first HBT (pSD 0.49 from the cell edge)
+RING_SHARE = 0.54                 # overlap of neighbouring rings (0.5 um ring each)
+
+
+def npn_row(cv: Canvas, specs, x0: float = FIRST_X, gap_after: dict | None = None):
+    """Place HBTs left to right: specs = [(name, nx), ...]. Each next HBT is put at the first
+    column position where its ring overlaps the previous one's ring (shared ring edge).
+    Returns {name: Placed}."""
+    placed = {}
+    x = x0
+    for name, nx in specs:
+        p = devices.npn13g2(cv.ly, cv.top, name, nx, x, DEVICE_Y)
+        placed[name] = p
+        pitch = devices.npn_span(nx) + 2 * devices.NPN_RING_OUT - RING_SHARE
+        x = snap_up(x + pitch, tech.COL)
+        if gap_after and name in gap_after:
+            x = snap_up(x + gap_after[name], tech.COL)
+    return placed
+
+
+def left_col(p) -> float:
+    """Pin column left of an HBT (between its emitter strap and its ring)."""
+    return p.x - 1.44
+
+
+def right_col(p) -> float:
+    """Pin column right of an HBT's last finger, on the column grid."""
+    return snap_up(p.x + devices.npn_span(p.params["Nx"]) + 1.44, tech.COL)
+
+
+def bar_to_col(cv: Canvas, p, term: str, xcol: float):
+    """Extend the C or B Metal1 bar of HBT p sideways to column xcol and drop a Via1 there.
+    Returns the via centre."""
+    _, bar = p.terminals[term]
+    yc = bar.center().y
+    reach = RULES.via / 2 + RULES.via_enc
+    cv.rect("Metal1", min(bar.left, xcol - reach), bar.bottom, max(bar.right, xcol + reach), bar.top)
+    cv.via(1, xcol, yc)
+    return xcol, yc
+
+
+def input_pin(cv: Canvas, net: str, p, xcol: float):
+    """Base of p to an input pin column: Metal2 from y=0.30 up to the base via."""
+    _, yv = bar_to_col(cv, p, "B", xcol)
+    h = RULES.via / 2 + RULES.via_enc
+    cv.pin(net, "Metal2", xcol - h, PIN_BELOW[0], xcol + h, yv + h)
+
+
+def output_pin(cv: Canvas, net: str, p, xcol: float):
+    """Collector of p to an output pin column: Metal2 from the collector via up to PIN_ABOVE_TOP."""
+    _, yv = bar_to_col(cv, p, "C", xcol)
+    h = RULES.via / 2 + RULES.via_enc
+    cv.pin(net, "Metal2", xcol - h, yv - h, xcol + h, PIN_ABOVE_TOP)
+
+
+def emitter_strap(cv: Canvas, x1: float, x2: float):
+    """Metal2 strap in the emitter band from x1 to x2 (joins emitters, carries the tail current)."""
+    cv.rect("Metal2", x1, EMITTER_BAND[0], x2, EMITTER_BAND[1])
+
+
+def diode_connect(cv: Canvas, p, xcol: float):
+    """Tie C and B of p together on Metal1 at column xcol (left of p) and drop a Via1 to the
+    emitter band there. Returns the via centre."""
+    _, b = p.terminals["B"]
+    _, c = p.terminals["C"]
+    w = 0.20
+    cv.rect("Metal1", xcol - w, b.bottom, b.right, b.top)
+    cv.rect("Metal1", xcol - w, c.bottom, c.right, c.top)
+    cv.rect("Metal1", xcol - w, b.bottom, xcol + w, c.top)
+    cv.via(1, xcol, DEVICE_Y)
+    return xcol, DEVICE_Y
+
+
+def vb_tap(cv: Canvas, p, xcol: float):
+    """Base of tail HBT p to the VB track: Metal1 bar -> Via1 -> Metal2 -> Via2 -> Metal3 VB."""
+    _, yb = bar_to_col(cv, p, "B", xcol)
+    h = RULES.via / 2 + RULES.via_enc
+    cv.rect("Metal2", xcol - h, tech.VB_Y - h, xcol + h, yb + h)
+    cv.via(2, xcol, tech.VB_Y)
+
+
+def collector_up(cv: Canvas, p, y_top: float):
+    """Metal1 from the collector bar of p straight up to y_top (a load resistor head)."""
+    _, c = p.terminals["C"]
+    cv.rect("Metal1", c.left, c.bottom, c.right, y_top)
+
+
+def collector_from_col(cv: Canvas, p, xcol: float):
+    """Collector of p reached from a Metal2 emitter band at column xcol (left of p):
+    Via1 at (xcol, band centre), Metal1 up to the collector bar, bar extended left."""
+    _, c = p.terminals["C"]
+    w = 0.20
+    cv.via(1, xcol, DEVICE_Y)
+    cv.rect("Metal1", xcol - w, DEVICE_Y, xcol + w, c.top)
+    cv.rect("Metal1", xcol - w, c.bottom, c.right, c.top)

@@ -1,0 +1,85 @@
+"""Drawing on the template: one Canvas per cell, with the rails, tap strip, VB track,
+vias and pins every idring cell shares. Geometry code only; cell parameters live in
+the cell definitions."""
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import tech
+from ..tech import RULES, snap, layer
+
+STRIP_INSET = 0.20
+
+
+class Canvas:
+    def __init__(self, name: str, cols: int):
+        self.name = name
+        self.cols = cols
+        self.width = round(cols * tech.COL, 6)
+        self.height = tech.CELL_HEIGHT
+        self.ly = db.Layout()
+        self.ly.dbu = tech.DBU
+        self.ly.technology_name = "sg13g2"
+        self.top = self.ly.create_cell(name)
+        self.pins = {}       # net -> list of (layer, DBox)
+
+    # -- primitives ---------------------------------------------------------
+    def rect(self, lname: str, x1, y1, x2, y2):
+        b = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(layer(self.ly, lname)).insert(b)
+        return b
+
+    def via(self, n: int, x: float, y: float, lo_ext=(0.0, 0.0), hi_ext=(0.0, 0.0)):
+        """Via<n> centred at (x, y) with its metal pads (enclosure on all sides);
+        *_ext widens the lower/upper pad in x / y (for endcap direction)."""
+        h = RULES.via / 2
+        e = RULES.via_enc
+        lo, hi = f"Metal{n}", f"Metal{n + 1}"
+        self.rect(f"Via{n}", x - h, y - h, x + h, y + h)
+        self.rect(lo, x - h - e - lo_ext[0], y - h - e - lo_ext[1], x + h + e + lo_ext[0], y + h + e + lo_ext[1])
+        self.rect(hi, x - h - e - hi_ext[0], y - h - e - hi_ext[1], x + h + e + hi_ext[0], y + h + e + hi_ext[1])
+
+    def pin(self, net: str, lname: str, x1, y1, x2, y2):
+        """A pin: drawn shape, pin shape (datatype 2) and label (datatype 25), as the kit's cells."""
+        b = self.rect(lname, x1, y1, x2, y2)
+        self.rect(f"{lname}.pin", x1, y1, x2, y2)
+        self.top.shapes(layer(self.ly, f"{lname}.text")).insert(db.DText(net, db.DTrans(b.center() - db.DPoint())))
+        self.pins.setdefault(net, []).append((lname, b))
+        return b
+
+    # -- the template ---------------------------------------------------------
+    def template(self, tap_strip: bool = True, tap_contacts: bool = True):
+        """prBoundary, VCC/VEE rails, the substrate strip under VEE and the VB track.
+
+        The strip's Activ stops STRIP_INSET short of the left/right edges: the HBT ring rule
+        (npnG2.c) wants 0.20 of pSD around it, and pSD must end at the cell edge so that a
+        neighbour's resistor EXTBlock keeps its 0.31 (EXTB.c). Abutted strips leave a 0.40 gap.
+        """
+        w, h = self.width, self.height
+        r = tech.RAIL_WIDTH / 2
+        self.rect("prBoundary", 0, 0, w, h)
+        self.pin("VEE", "Metal1", 0, -r, w, r)
+        self.pin("VCC", "Metal1", 0, h - r, w, h + r)
+        if tap_strip:
+            s = tech.TAP_STRIP / 2
+            self.rect("Activ", STRIP_INSET, -s, w - STRIP_INSET, s)
+            self.rect("pSD", 0, -s - 0.2, w, s + 0.2)
+            c = RULES.cont / 2
+            for k in (range(self.cols) if tap_contacts else ()):
+                # one contact per column at the kit's stdcell offset, where Activ encloses it
+                x = k * tech.COL + 0.24
+                if STRIP_INSET + RULES.cont_activ_enc <= x - c and x + c <= w - STRIP_INSET - RULES.cont_activ_enc:
+                    self.rect("Cont", x - c, -c, x + c, c)
+        vb = tech.VB_WIDTH / 2
+        self.pin("VB", "Metal3", 0, tech.VB_Y - vb, w, tech.VB_Y + vb)
+
+    def save(self, path: Path) -> Path:
+        """Write the GDS atomically (never leave a half-written file behind)."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(".gds.tmp")
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        self.ly.write(str(tmp), opt)
+        tmp.replace(path)
+        return path

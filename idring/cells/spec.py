@@ -1,0 +1,32 @@
+"""A cell definition: one record that feeds the layout, schematic check and later views."""
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from ..paths import SCHEMATICS
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    family: str              # "cml", "ecl" or "support"
+    function: str            # logic function name ("buf", ...) or "tap"/"fill"
+    drive: int               # x1, x2, x4: tail current in units of design.I_UNIT
+    inputs: tuple            # differential inputs, each X becomes X_P/X_N
+    outputs: tuple           # differential outputs
+    tap: str                 # "own": carries its substrate tap on VEE; "tapless"
+    draw: Callable = field(compare=False, repr=False)
+    has_devices: bool = True  # False: nothing for LVS to compare (fill)
+
+    @property
+    def schematic(self) -> Path:
+        """The hand-written CDL schematic (committed, never derived from the layout)."""
+        return SCHEMATICS / f"{self.name}.cdl"
+
+    @property
+    def signal_pins(self) -> list:
+        return [f"{n}_{s}" for n in self.inputs + self.outputs for s in ("P", "N")]
+
+    @property
+    def pins(self) -> list:
+        return self.signal_pins + ["VB", "VCC", "VEE"]

@@ -1,0 +1,85 @@
+"""Where the IHP SG13G2 kit lives, and a clear error when it does not."""
+import contextlib
+import os
+import sys
+from pathlib import Path
+
+
+class KitMissing(RuntimeError):
+    """The process kit (or one of its scripts) is not where idring looks for it."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitMissing("PDK_ROOT is not set: export PDK_ROOT=/path/containing/ihp-sg13g2")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise KitMissing(f"no ihp-sg13g2 kit under PDK_ROOT={root}")
+    return kit
+
+
+def kit_path(*parts: str) -> Path:
+    p = pdk_root().joinpath(*parts)
+    if not p.exists():
+        raise KitMissing(f"kit file missing: {p}")
+    return p
+
+
+def drc_script() -> Path:
+    return kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+
+
+def lvs_script() -> Path:
+    return kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's run_drc.py / run_lvs.py (it needs docopt, pandas)."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not Path(exe).exists():
+        raise KitMissing("PYTHON_EXE (the Python for the kit's DRC/LVS scripts) is not set or missing")
+    return exe
+
+
+def kit_env() -> dict:
+    """Environment for every kit script and ngspice run (the machine defaults PDK to sky130A)."""
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    return env
+
+
+_PCELLS_LOADED = False
+
+
+@contextlib.contextmanager
+def quiet_stderr():
+    """Silence file descriptors 1 and 2: the kit's PCell code logs "psutil not found" on
+    every PCell it makes (it only uses psutil to guess the host program)."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = {fd: os.dup(fd) for fd in (1, 2)}
+    null = os.open(os.devnull, os.O_WRONLY)
+    for fd in saved:
+        os.dup2(null, fd)
+    try:
+        yield
+    finally:
+        for fd, s in saved.items():
+            os.dup2(s, fd)
+            os.close(s)
+        os.close(null)
+
+
+def load_pcells():
+    """Register the kit's SG13_dev PCell library in this (standalone klayout.db) process."""
+    global _PCELLS_LOADED
+    if _PCELLS_LOADED:
+        return
+    py = kit_path("libs.tech", "klayout", "python")
+    for p in (py, py / "pycell4klayout-api" / "source" / "python"):
+        if str(p) not in sys.path:
+            sys.path.append(str(p))
+    with quiet_stderr():
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    _PCELLS_LOADED = True

@@ -1,0 +1,42 @@
+"""The commands users type, and their errors on bad input."""
+import json
+import subprocess
+import sys
+
+from idring import cells
+
+
+def idring(*args):
+    return subprocess.run([sys.executable, "-m", "idring.cli", *args], capture_output=True, text=True)
+
+
+def test_list_names_every_cell():
+    p = idring("cells", "list")
+    assert p.returncode == 0
+    assert p.stdout.split() == cells.names()
+    assert {"cml_buf_x1", "cml_buf_x2", "cml_buf_x4", "cml_tap", "cml_fill"} <= set(p.stdout.split())
+
+
+def test_build_and_info_json():
+    assert idring("cells", "build", "cml_buf_x2").returncode == 0
+    p = idring("cells", "info", "cml_buf_x2", "--json")
+    assert p.returncode == 0, p.stderr
+    d = json.loads(p.stdout)
+    assert set(d) == {"gds", "schematic", "width_um", "height_um", "pins"}
+    assert d["height_um"] == 12.6 and d["width_um"] > 0
+    assert {"A_P", "A_N", "Z_P", "Z_N", "VB", "VCC", "VEE"} == set(d["pins"])
+
+
+def test_unknown_cell_is_a_clear_error_and_builds_nothing():
+    p = idring("cells", "build", "cml_buf_x1", "no_such_cell")
+    assert p.returncode != 0
+    assert "unknown cell 'no_such_cell'" in p.stderr
+    assert "->" not in p.stdout
+
+
+def test_missing_kit_is_a_clear_error(tmp_path):
+    import os
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    p = subprocess.run([sys.executable, "-m", "idring.cli", "cells", "build", "cml_tap"],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr
