@@ -16,13 +16,16 @@ else
   exit 2
 fi
 
-if [ ! -x .venv/bin/python ]; then
-  $py -m venv .venv.tmp
-  .venv.tmp/bin/pip install -q --upgrade pip
-  mv .venv.tmp .venv
+# a venv is only complete with its stamp: a broken half-made one is removed and made again
+if [ ! -f .venv/.stamp ]; then
+  rm -rf .venv
+  trap 'rm -rf .venv' ERR
+  $py -m venv .venv
+  .venv/bin/pip install -q --upgrade pip
 fi
 # editable install with the pinned dependencies from pyproject.toml
-.venv/bin/pip install -q -e . 
+.venv/bin/pip install -q -e .
+trap - ERR
 touch .venv/.stamp
 
 missing=()
