@@ -33,3 +33,49 @@ def tail_resistor(drive: int):
     """(w, l) in um of the tail emitter rppd: R = V_RE / (drive * I_UNIT)."""
     w = RPPD_W_UNIT * drive
     return w, devices.rppd_length(V_RE / (drive * I_UNIT), w)
+
+
+# --- the bias cell (cml_bias): an all-npn bandgap-type core (Widlar) -------------------
+# Q1 (Nx=1, diode) and Q2 (Nx=BIAS_NX2) run from VB through R1 and R2; Q2's emitter
+# resistor R3 carries I2 = VT*ln(A2/A1 * I1/I2)/R3 (the ΔVBE term); Q3's VBE closes the loop:
+#     VB = VBE(Q3) + I2*R2 = VBE + (R2/R3)*ln(A2/A1)*VT     (thesis eq. 6.25/6.27, gamma = R2/R3*ln)
+# so a tail with emitter resistor RE sees V_RE = VB - VBE(tail) ~ PTAT. The feed RF1+RF2
+# from VCC supplies I1 + I2 + I3 and the tails' base currents.
+# Values chosen by schematic simulation (hbt_typ, 27 C) for V_RE = 0.30 V and 1.0 mA in
+# a x1 tail; every measured figure is in reports/bias.md.
+BIAS_NX1 = 1                 # A1 (the brief's A0): the diode-connected reference
+BIAS_NX2 = 8                 # A2 (the brief's A1): area ratio 8 -> ln 8 = 2.08
+BIAS_R1 = (0.5, 3.9)         # rppd (w, l) um, VB -> Q1
+BIAS_R2 = (0.5, 3.5)         # VB -> Q2 collector / Q3 base
+BIAS_R3 = (1.0, 1.0)         # Q2 emitter -> VEE (the delta-VBE resistor)
+BIAS_RF = (0.5, 2.5)         # two in series, VCC -> VB
+
+
+# --- characterisation conditions -------------------------------------------------------
+T_NOM_K = 300.15             # 27 C, where SWING and V_RE are specified
+SLEW_PS = 9.0                # library input transition, 10-90 %: the mean of cml_buf_x1's own FO1
+                             # output rise (12 ps) and fall (5 ps) at typ 27 C, so source and cell agree
+FANOUT = 1                   # every bench: the cell drives one copy of itself
+
+# --- the swing band, stated before any run ----------------------------------------------
+# A pair switches fully when its swing exceeds several VT plus the re drop (thesis eq. 3.5:
+# Vpp > 4 VT + I*re). The needed swing therefore grows with T as VT does, so the band is
+# stated in units of VT = kT/q at the simulated temperature:
+#   low edge 6 VT: 4 VT for full switching (98 % of the tail in one side), + I*re
+#     (npn13G2 re ~ 10-15 ohm: 10-20 mV at 1-1.4 mA = 0.5-0.8 VT at 27-125 C), + ~1 VT for
+#     noise and mismatch; the thesis's 150 mV minimum at 27 C is 5.8 VT.
+#   high edge 12 VT: the on-transistor's base-collector junction is forward biased by the
+#     swing (input high = VCC, its collector low = VCC - swing); 12 VT = 0.41 V at 125 C,
+#     kept below the ~0.5 V onset of saturation charge; larger swings only slow the gate.
+# The design centre is SWING / VT(27 C) = 9.7 VT.
+BAND_VT = (6.0, 12.0)
+K_Q = 8.617333262e-5         # Boltzmann constant over electron charge, V/K
+
+
+def vt(temp_c: float) -> float:
+    return K_Q * (temp_c + 273.15)
+
+
+def band_mv(temp_c: float):
+    """[lo, hi] of the swing band in mV at temp_c."""
+    return [round(b * vt(temp_c) * 1e3, 1) for b in BAND_VT]

@@ -77,16 +77,17 @@ def emitter_strap(cv: Canvas, x1: float, x2: float):
     cv.rect("Metal2", x1, EMITTER_BAND[0], x2, EMITTER_BAND[1])
 
 
-def diode_connect(cv: Canvas, p, xcol: float):
-    """Tie C and B of p together on Metal1 at column xcol (left of p) and drop a Via1 to the
-    emitter band there. Returns the via centre."""
+def diode_connect(cv: Canvas, p, xcol: float, via: bool = True):
+    """Tie C and B of p together on Metal1 at column xcol (left of p) and, with `via`, drop a
+    Via1 to the emitter band there. Returns the via centre."""
     _, b = p.terminals["B"]
     _, c = p.terminals["C"]
     w = 0.20
     cv.rect("Metal1", xcol - w, b.bottom, b.right, b.top)
     cv.rect("Metal1", xcol - w, c.bottom, c.right, c.top)
     cv.rect("Metal1", xcol - w, b.bottom, xcol + w, c.top)
-    cv.via(1, xcol, DEVICE_Y)
+    if via:
+        cv.via(1, xcol, DEVICE_Y)
     return xcol, DEVICE_Y
 
 
@@ -98,10 +99,32 @@ def vb_tap(cv: Canvas, p, xcol: float):
     cv.via(2, xcol, tech.VB_Y)
 
 
-def collector_up(cv: Canvas, p, y_top: float):
-    """Metal1 from the collector bar of p straight up to y_top (a load resistor head)."""
+def collector_up(cv: Canvas, p, head):
+    """Metal1 from the collector bar of p straight up to a resistor head above it, as wide as
+    both overlap (so it touches nothing else above the bar)."""
     _, c = p.terminals["C"]
-    cv.rect("Metal1", c.left, c.bottom, c.right, y_top)
+    x1, x2 = max(c.left, head.left), min(c.right, head.right)
+    assert x2 - x1 >= 0.3, "resistor head not above the collector bar"
+    cv.rect("Metal1", x1, c.bottom, x2, head.top)
+
+
+def emitter_to_vee(cv: Canvas, p):
+    """Emitter of p (Metal2) down past the base bar to a Via1 just above the VEE rail."""
+    _, e = p.terminals["E"]
+    x = e.center().x if p.params["Nx"] == 1 else p.x
+    h = RULES.via / 2 + RULES.via_enc
+    y = 0.80                      # via pad 0.18+ below the base bar (1.62), Metal1 on into the rail
+    cv.rect("Metal2", x - h, y - h, x + h, e.top)
+    cv.via(1, x, y)
+    cv.rect("Metal1", x - h, 0, x + h, y)
+
+
+def col_to_col_m2(cv: Canvas, x1: float, y1: float, x2: float, y2: float, y_run: float):
+    """Metal2 from (x1, y1) up/down to y_run, across to x2, and to (x2, y2)."""
+    h = RULES.via / 2 + RULES.via_enc
+    cv.rect("Metal2", x1 - h, min(y1, y_run) - h, x1 + h, max(y1, y_run) + h)
+    cv.rect("Metal2", min(x1, x2) - h, y_run - h, max(x1, x2) + h, y_run + h)
+    cv.rect("Metal2", x2 - h, min(y2, y_run) - h, x2 + h, max(y2, y_run) + h)
 
 
 def collector_from_col(cv: Canvas, p, xcol: float):

@@ -38,7 +38,7 @@ def draw(spec: CellSpec) -> Canvas:
     for q, net in ((q1, "Z_N"), (q2, "Z_P")):
         xc = q.x + (q.bbox.width() - 6.7) / 2   # centre of the fingers
         r = _rppd(cv, "RL" + net[-1], wl, ll, xc - wl / 2, y_rl)
-        bjt.collector_up(cv, q, r.terminals["PLUS"][1].top)
+        bjt.collector_up(cv, q, r.terminals["PLUS"][1])
         _, m = r.terminals["MINUS"]
         cv.rect("Metal1", m.left, m.bottom, m.right, cv.height)
     bjt.input_pin(cv, "A_P", q1, bjt.left_col(q1))
@@ -73,6 +73,6 @@ def _rppd(cv, name, w, l, x, y):
 
 SPECS = [
     CellSpec(name=f"cml_buf_x{d}", family="cml", function="buf", drive=d,
-             inputs=("A",), outputs=("Z",), tap="own", draw=draw)
+             inputs=("A",), outputs=("Z",), logic="A", tap="own", draw=draw)
     for d in (1, 2, 4)
 ]

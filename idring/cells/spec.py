@@ -10,13 +10,15 @@ from ..paths import SCHEMATICS
 class CellSpec:
     name: str
     family: str              # "cml", "ecl" or "support"
-    function: str            # logic function name ("buf", ...) or "tap"/"fill"
+    function: str            # function name ("buf", ...) or "tap"/"fill"/"bias"
     drive: int               # x1, x2, x4: tail current in units of design.I_UNIT
     inputs: tuple            # differential inputs, each X becomes X_P/X_N
     outputs: tuple           # differential outputs
     tap: str                 # "own": carries its substrate tap on VEE; "tapless"
     draw: Callable = field(compare=False, repr=False)
+    logic: str = ""          # Verilog expression of output Z over the input names ("" = no logic)
     has_devices: bool = True  # False: nothing for LVS to compare (fill)
+    params: dict = field(default_factory=dict, compare=False)   # generator parameters
 
     @property
     def schematic(self) -> Path:

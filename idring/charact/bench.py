@@ -1,0 +1,253 @@
+"""The logic bench: an extracted cell driven by a differential CML source, loaded by an
+extracted copy of itself (fan-out of one), its VB from the extracted bias cell.
+
+One ngspice session per corner; inside it, per temperature, a DC operating point for every
+input combination (function, swing, tail current, DC Vce) and one transient that toggles
+each input in a context where it controls the output (delays, rise/fall, transient Vce).
+
+The source: X_P = VCC - S(T)*(1 - u_X), X_N = VCC - S(T)*u_X, with u_X a unit ramp of
+SLEW_PS/0.8 (so 10-90 % takes SLEW_PS) and S(T) = SWING*T/300.15, the library swing
+following VT as the bias cell makes it (a 1 mA source into a resistor with tc1 = 1/300.15).
+"""
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import design, tech
+from ..cells import get
+from . import extract, ngspice
+
+SETTLE_PS = 300.0
+STEP_PS = 0.25
+BENCH_TOP = 3.3
+
+
+@dataclass
+class Netlist:
+    name: str
+    path: Path
+    sub: extract.Subckt
+
+
+def load(name: str, path: Path) -> Netlist:
+    return Netlist(name, Path(path), extract.parse(Path(path).read_text()))
+
+
+def instance(inst: str, nl: Netlist, conn: dict) -> str:
+    """X line for netlist `nl` with ports connected by name (conn: port -> node)."""
+    missing = [p for p in nl.sub.ports if p not in conn]
+    if missing:
+        raise ValueError(f"{nl.name}: ports {missing} not connected")
+    return f"{inst} {' '.join(conn[p] for p in nl.sub.ports)} {nl.sub.name}"
+
+
+def device_nodes(nl: Netlist, inst: str, conn: dict) -> list:
+    """[(device, C node, E node, model)] of every npn13G2 in instance `inst` of `nl`,
+    as ngspice names in the bench (ports mapped through conn, internal nodes hierarchical)."""
+    def node(n):
+        if n in conn:
+            return conn[n]
+        return f"{inst}.{n}".lower()
+    out = []
+    for dev, nodes, model, _ in nl.sub.devices:
+        if model == "npn13G2":
+            out.append((f"{inst}.{dev}", node(nodes[0]), node(nodes[2]), model))
+    return out
+
+
+def sensitizing(table: dict, inputs: tuple, out="Z_P") -> dict:
+    """For each input, a context (values of all inputs with it at 0) in which toggling it
+    toggles the output; inputs with no such context are absent (the cell ignores them)."""
+    ctx = {}
+    for i, x in enumerate(inputs):
+        for bits, row in sorted(table.items()):
+            if bits[i] == 0:
+                flip = bits[:i] + (1,) + bits[i + 1:]
+                if row[out] != table[flip][out]:
+                    ctx[x] = bits
+                    break
+    return ctx
+
+
+def _pwl(events: list) -> str:
+    return " ".join(f"{t * 1e-12:.6g} {v:g}" for t, v in events)
+
+
+def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
+               table: dict, tag: str) -> tuple:
+    spec = get(name)
+    ins = spec.inputs
+    vcc = tech.VCC
+    ramp = design.SLEW_PS / 0.8
+    # input programme: per input, settle, rise, settle, fall, in its sensitizing context
+    ctx = sensitizing(table, ins)
+    seg = []                 # (input toggled, context bits, t_rise, t_fall)
+    t = SETTLE_PS
+    for x in ins:
+        if x in ctx:
+            seg.append((x, ctx[x], t, t + SETTLE_PS))
+            t += 2 * SETTLE_PS + SETTLE_PS
+    t_end = t
+    events = {x: [(0.0, 0.0)] for x in ins}
+    state = {x: 0 for x in ins}
+    t0 = 0.0
+    for x, bits, tr, tf in seg:
+        # move to the context (all inputs that differ switch together, before the rise)
+        for xi, b in zip(ins, bits):
+            if state[xi] != b:
+                tc = tr - SETTLE_PS
+                events[xi] += [(tc, state[xi]), (tc + ramp, b)]
+                state[xi] = b
+        events[x] += [(tr, 0), (tr + ramp, 1), (tf, 1), (tf + ramp, 0)]
+    for x in ins:
+        events[x].append((t_end, events[x][-1][1]))
+
+    conn_dut = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb"}
+    conn_load = {"VCC": "vcc", "VEE": "0", "VB": "vb"}
+    for x in ins:
+        conn_dut[f"{x}_P"], conn_dut[f"{x}_N"] = f"{x.lower()}_p", f"{x.lower()}_n"
+    for z in spec.outputs:
+        conn_dut[f"{z}_P"], conn_dut[f"{z}_N"] = f"{z.lower()}_p", f"{z.lower()}_n"
+    # fan-out of one: the copy's first input pair is driven by the DUT's output, others held
+    for k, x in enumerate(ins):
+        if k == 0:
+            conn_load[f"{x}_P"], conn_load[f"{x}_N"] = f"{spec.outputs[0].lower()}_p", f"{spec.outputs[0].lower()}_n"
+        else:
+            conn_load[f"{x}_P"], conn_load[f"{x}_N"] = f"{x.lower()}_p", f"{x.lower()}_n"
+    for z in spec.outputs:
+        conn_load[f"{z}_P"], conn_load[f"{z}_N"] = f"l{z.lower()}_p", f"l{z.lower()}_n"
+    devs = device_nodes(dut, "xdut", conn_dut)
+    bdevs = device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
+
+    L = [f"* idring bench {name} corner {corner} ({tag})", ngspice.model_lines(corner).rstrip(),
+         f".include {dut.path}"]
+    if bias.path != dut.path:
+        L.append(f".include {bias.path}")
+    L += [f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0",
+          instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
+          instance("xdut", dut, conn_dut), instance("xload", dut, conn_load),
+          "ISW 0 swr dc 1m",
+          f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+    for x in ins:
+        lx = x.lower()
+        L.append(f"VU_{lx} u_{lx} 0 dc 0 pwl({_pwl(events[x])})")
+        L.append(f"BP_{lx} {lx}_p 0 V = v(vcc) - v(swr)*(1 - v(u_{lx}))")
+        L.append(f"BN_{lx} {lx}_n 0 V = v(vcc) - v(swr)*v(u_{lx})")
+    nodes = sorted({n for _, c, e, _ in devs + bdevs for n in (c, e) if n != "0"})
+    sig = [f"{x.lower()}_{p}" for x in ins for p in "pn"] + [f"{z.lower()}_{p}" for z in spec.outputs for p in "pn"]
+    vecs = " ".join([f"v({n})" for n in dict.fromkeys(sig + nodes + ["vb"])] + ["i(vmd)"])
+    C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    combos = list(itertools.product((0, 1), repeat=len(ins)))
+    for T in temps:
+        C.append(f"set temp = {T}")
+        for k, bits in enumerate(combos):
+            for x, b in zip(ins, bits):
+                C.append(f"alter VU_{x.lower()} dc = {b}")
+            C += ["op", f"wrdata dc_{_t(T)}_{k}.txt {vecs}"]
+        for x in ins:
+            C.append(f"alter VU_{x.lower()} dc = 0")
+        C += [f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata tran_{_t(T)}.txt {vecs}", "destroy all"]
+    C += ["quit", ".endc", ".end"]
+    info = {"segments": seg, "combos": combos, "devices": devs, "bias_devices": bdevs, "t_end": t_end}
+    return "\n".join(L + C) + "\n", info
+
+
+def _t(T) -> str:
+    return f"m{-T}" if T < 0 else f"{T}"
+
+
+# ----------------------------------------------------------------------------------------
+def crossings(t, y, level=0.0):
+    """Times where y crosses `level` (linear interpolation), with direction (+1 up, -1 down)."""
+    s = y - level
+    pos = s >= 0                      # a sample exactly on the level counts as above it
+    idx = np.nonzero(pos[:-1] != pos[1:])[0]
+    out = []
+    for i in idx:
+        tc = t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i]) if s[i + 1] != s[i] else t[i]
+        out.append((tc, 1 if s[i + 1] > s[i] else -1))
+    return out
+
+
+def transition_time(t, y, t_from, lo, hi, rising):
+    """10-90 % time of y after t_from between levels lo and hi."""
+    a, b = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
+    m = t >= t_from
+    tt, yy = t[m], y[m]
+    first, second = (a, b) if rising else (b, a)
+    c1 = [c for c, d in crossings(tt, yy, first) if d == (1 if rising else -1)]
+    c2 = [c for c, d in crossings(tt, yy, second) if d == (1 if rising else -1)]
+    if not c1 or not c2:
+        return float("nan")
+    return c2[0] - c1[0]
+
+
+def max_vce(devices: list, runs: list):
+    """(worst Vce, its device, {device: worst Vce}) over DC states and transients."""
+    def v(src, n):
+        return np.zeros_like(src["i(vmd)"]) if n == "0" else src[f"v({n})"]
+    vmax, where, per_dev = -1.0, "", {}
+    for dev, c, e, _ in devices:
+        m = max(float(np.max(v(d, c) - v(d, e))) for d in runs)
+        per_dev[dev] = round(m, 4)
+        if m > vmax:
+            vmax, where = m, dev
+    return vmax, where, per_dev
+
+
+def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, table: dict) -> list:
+    spec = get(name)
+    ins, z = spec.inputs, spec.outputs[0].lower()
+    recs = []
+    for T in temps:
+        dcs = [ngspice.read_wrdata(workdir / f"dc_{_t(T)}_{k}.txt") for k in range(len(info["combos"]))]
+        tr = ngspice.read_wrdata(workdir / f"tran_{_t(T)}.txt")
+        zp, zn = f"v({z}_p)", f"v({z}_n)"
+        ok, diffs = True, []
+        for bits, d in zip(info["combos"], dcs):
+            dv = float(d[zp][0] - d[zn][0])
+            diffs.append(abs(dv))
+            got = 1 if dv > 0 else 0
+            want = table[bits][f"{spec.outputs[0]}_P"]
+            ok &= (got == want)
+        tail = float(np.mean([d["i(vmd)"][0] for d in dcs]))   # VCC -> DUT
+        vmax, where, per_dev = max_vce(info["devices"], dcs + [tr])
+        bmax, bwhere, _ = max_vce(info["bias_devices"], dcs + [tr])
+        # arcs
+        t = tr["time"] * 1e12
+        dz = tr[zp] - tr[zn]
+        hi_lvl = float(np.max(tr[zp][t > 0.5 * design.SLEW_PS]))
+        lo_lvl = float(np.min(tr[zp][t > 0.5 * design.SLEW_PS]))
+        arcs = []
+        for x, bits, trise, tfall in info["segments"]:
+            dx = tr[f"v({x.lower()}_p)"] - tr[f"v({x.lower()}_n)"]
+            ds = []
+            edges = {}
+            for tin_nom in (trise, tfall):
+                cin = [c for c, _ in crossings(t, dx) if tin_nom - 1 <= c <= tin_nom + design.SLEW_PS * 2]
+                if not cin:
+                    continue
+                cout = [(c, d) for c, d in crossings(t, dz) if c > cin[0]]
+                if not cout:
+                    continue
+                ds.append(cout[0][0] - cin[0])
+                edges[cout[0][1]] = cin[0]
+            # the output starts moving before the input's mid-point: search from one input ramp earlier
+            back = 2 * design.SLEW_PS
+            rise = transition_time(t, tr[zp], edges[1] - back, lo_lvl, hi_lvl, True) if 1 in edges else float("nan")
+            fall = transition_time(t, tr[zp], edges[-1] - back, lo_lvl, hi_lvl, False) if -1 in edges else float("nan")
+            arcs.append({"from": x, "to": spec.outputs[0], "delay_ps": round(float(np.mean(ds)), 2) if len(ds) == 2 else None,
+                         "tpd_ps": [round(float(d), 2) for d in ds],
+                         "rise_ps": round(float(rise), 2), "fall_ps": round(float(fall), 2),
+                         "unate": "positive" if table[bits[:ins.index(x)] + (1,) + bits[ins.index(x) + 1:]][f"{spec.outputs[0]}_P"] == 1 else "negative"})
+        recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
+                     "swing_mV": round(min(diffs) * 1e3, 1), "band_mV": design.band_mv(T),
+                     "swing_VT": round(min(diffs) / design.vt(T), 2),
+                     "tail_uA": round(tail * 1e6, 1), "arcs": arcs,
+                     "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per_dev,
+                     "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
+                     "vb_V": round(float(np.mean([d["v(vb)"][0] for d in dcs])), 4),
+                     "function_ok": bool(ok)})
+    return recs

@@ -1,0 +1,105 @@
+"""Parasitic extraction with klayout-pex (2.5D engine, CC mode) to build/pex/<cell>/.
+
+RC mode is not used: it fails on any cell with an npn13G2 ("can't model emwind_drw 33/0").
+CC mode keeps every device line of the LVS netlist (npn13G2 with Nx, rppd with w/l) and
+adds the coupling and ground capacitances of the wiring.
+"""
+import hashlib
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit, paths
+
+PEX = paths.BUILD / "pex"
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)   # (instance, [nodes], model, {param: value})
+    caps: int = 0
+    text: str = ""
+
+
+def _kpex() -> str:
+    exe = Path(sys.executable).with_name("kpex")
+    if not exe.exists():
+        raise kit.KitMissing(f"klayout-pex (kpex) not installed beside {sys.executable}")
+    return str(exe)
+
+
+def _stamp(gds: Path, cdl: Path) -> str:
+    h = hashlib.sha256()
+    for p in (gds, cdl):
+        h.update(Path(p).read_bytes())
+    return h.hexdigest()
+
+
+def sanitize(text: str) -> str:
+    """kpex writes KLayout's escaped net names (\\$7); ngspice wants plain names."""
+    return re.sub(r"\\\$(\d+)", r"n\1", text)
+
+
+def parse(text: str) -> Subckt:
+    """The one .SUBCKT of an extracted netlist: ports, device lines and capacitor count."""
+    lines, cur = [], ""
+    for ln in text.splitlines():
+        if ln.startswith("+"):
+            cur += " " + ln[1:]
+        else:
+            if cur:
+                lines.append(cur)
+            cur = ln
+    lines.append(cur)
+    sub = None
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            sub = Subckt(tok[1], tok[2:], text=text)
+        elif sub and tok[0][0] in "Xx":
+            params = dict(t.split("=", 1) for t in tok if "=" in t)
+            plain = [t for t in tok[1:] if "=" not in t]
+            sub.devices.append((tok[0], plain[:-1], plain[-1], params))
+        elif sub and tok[0][0] in "Cc":
+            sub.caps += 1
+    if sub is None:
+        raise RuntimeError("no .SUBCKT in extracted netlist")
+    return sub
+
+
+def extract(name: str, gds: Path, cdl: Path, force: bool = False) -> Path:
+    """Extract `name` from gds (LVS against cdl inside kpex); returns the ngspice netlist path.
+    Re-runs only when the GDS or schematic changed."""
+    out = PEX / name
+    net = out / f"{name}.pex.spice"
+    stamp = _stamp(gds, cdl)
+    if not force and net.exists() and (out / "stamp").read_text() == stamp:
+        return net
+    run = out / "kpex"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    cmd = [_kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+           "--cell", name, "--2.5D", "--mode", "CC", "--threads", "1", "--out-dir", str(run),
+           "--cache-lvs", "False"]
+    p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
+    (out / "kpex.log").write_text(p.stdout + p.stderr)
+    found = sorted(run.rglob("*_k25d_pex_netlist.spice"))
+    if p.returncode != 0 or not found:
+        raise RuntimeError(f"kpex failed on {name} (exit {p.returncode}); see {out}/kpex.log")
+    text = sanitize(found[0].read_text())
+    sub = parse(text)
+    if not sub.devices:
+        raise RuntimeError(f"kpex netlist of {name} has no devices")
+    tmp = net.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(net)
+    (out / "stamp").write_text(stamp)
+    return net

@@ -1,0 +1,65 @@
+"""Running ngspice the kit's way: its .spiceinit beside the deck (it loads the OSDI models
+and the model search path), PDK=ihp-sg13g2, models by .lib corner sections."""
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+
+# corner name -> (.lib section of cornerHBT.lib, of cornerRES.lib)
+CORNERS = {
+    "typ": ("hbt_typ", "res_typ"),
+    "slow": ("hbt_wcs", "res_wcs"),
+    "fast": ("hbt_bcs", "res_bcs"),
+}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def check_corners(names):
+    bad = [c for c in names if c not in CORNERS]
+    if bad:
+        raise ValueError(f"unknown corner(s) {bad}; known: {', '.join(CORNERS)}")
+
+
+def model_lines(corner: str) -> str:
+    hbt, res = CORNERS[corner]
+    return f".lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n"
+
+
+def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> str:
+    """Write `deck` to workdir/name.sp beside the kit's .spiceinit and run ngspice -b.
+    Returns stdout; raises SimError when ngspice fails or reports an error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.kit_path("libs.tech", "ngspice", ".spiceinit"), workdir / ".spiceinit")
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise kit.KitMissing("ngspice is not on PATH")
+    p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
+                       env=kit.kit_env(), timeout=timeout)
+    log = p.stdout + p.stderr
+    (workdir / f"{name}.log").write_text(log)
+    fatal = [ln for ln in log.splitlines()
+             if ln.lower().startswith(("error", "fatal"))
+             or "timestep too small" in ln.lower() or "no such vector" in ln.lower()]
+    if p.returncode != 0 or fatal:
+        raise SimError(f"ngspice failed on {sp} (exit {p.returncode}): {fatal[:3]}")
+    return log
+
+
+def read_wrdata(path: Path) -> dict:
+    """A wrdata file written with wr_singlescale and wr_vecnames: {vector name: array}."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"ngspice wrote no {path}")
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {n: data[:, i] for i, n in enumerate(names)}

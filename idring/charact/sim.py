@@ -1,0 +1,87 @@
+"""`idring sim`: extract, simulate per corner (one ngspice session each, in parallel),
+measure, and keep the records in build/sim/<cell>.json."""
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import paths
+from ..cells import build as cbuild, get
+from ..views import verilog
+from . import bench, extract, ngspice
+
+SIM = paths.BUILD / "sim"
+BIAS = "cml_bias"
+
+
+def netlist(name: str) -> bench.Netlist:
+    """The extracted netlist of a library cell (built and extracted when needed)."""
+    spec = get(name)
+    gds = cbuild.gds_path(name)
+    if not gds.exists():
+        cbuild.build(name)
+    return bench.load(name, extract.extract(name, gds, spec.schematic))
+
+
+def parse_list(text: str, kind=float) -> list:
+    """"a,b,c" or "lo:hi:step" (inclusive) -> list."""
+    text = str(text).strip()
+    if ":" in text:
+        lo, hi, step = (float(v) for v in text.split(":"))
+        if step <= 0 or hi < lo:
+            raise ValueError(f"bad range {text!r}: want lo:hi:step with step > 0")
+        n = int(round((hi - lo) / step))
+        return [kind(lo + i * step) for i in range(n + 1)]
+    return [kind(v) for v in text.split(",") if v.strip()]
+
+
+def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None = None,
+             dut: bench.Netlist | None = None, tag: str = "lib", jobs: int = 0,
+             model: Path | None = None) -> list:
+    """Records for every corner x temperature. `bias`/`dut` replace the library netlists
+    (damaged copies in tests); `model` replaces the committed Verilog model."""
+    spec = get(name)
+    if not spec.inputs:
+        raise ValueError(f"{name} has no logic inputs; its DC test is `idring sim` of a logic cell "
+                         f"(bias) or the sign-off (tap, fill)")
+    ngspice.check_corners(corners)
+    dut = dut or netlist(name)
+    bias = bias or netlist(BIAS)
+    table = verilog.truth_table(name, model)
+
+    def one(corner):
+        wd = SIM / name / f"{tag}_{corner}"
+        deck, info = bench.build_deck(name, corner, temps, dut, bias, table, tag)
+        ngspice.run(deck, wd, "bench")
+        return bench.measure(name, corner, temps, wd, info, table)
+
+    with ThreadPoolExecutor(max_workers=jobs or min(len(corners), os.cpu_count() or 1)) as ex:
+        recs = [r for rs in ex.map(one, corners) for r in rs]
+    return recs
+
+
+def save(name: str, recs: list) -> Path:
+    """Merge records into build/sim/<cell>.json (a record per corner and temperature)."""
+    p = SIM / f"{name}.json"
+    old = json.loads(p.read_text()) if p.exists() else []
+    key = lambda r: (r["corner"], r["temp_C"])
+    merged = {key(r): r for r in old}
+    merged.update({key(r): r for r in recs})
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps(sorted(merged.values(), key=key), indent=1))
+    tmp.replace(p)
+    return p
+
+
+def table_text(recs: list) -> str:
+    lines = [f"{'cell':14s} {'corner':6s} {'T/C':>5s} {'swing mV':>9s} {'band mV':>13s} {'/VT':>5s} "
+             f"{'tail uA':>8s} {'arc':>6s} {'tpd ps':>7s} {'rise':>6s} {'fall':>6s} {'Vce max':>8s} func"]
+    for r in recs:
+        for a in r["arcs"] or [{}]:
+            lines.append(f"{r['cell']:14s} {r['corner']:6s} {r['temp_C']:5g} {r['swing_mV']:9.1f} "
+                         f"{str(r['band_mV']):>13s} {r['swing_VT']:5.2f} {r['tail_uA']:8.1f} "
+                         f"{a.get('from', '-') + '>' + a.get('to', '-'):>6s} {a.get('delay_ps') or float('nan'):7.2f} "
+                         f"{a.get('rise_ps', float('nan')):6.2f} {a.get('fall_ps', float('nan')):6.2f} "
+                         f"{r['max_vce_V']:8.3f} {'ok' if r['function_ok'] else 'FAIL'}")
+    return "\n".join(lines)

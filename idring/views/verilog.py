@@ -1,0 +1,95 @@
+"""Behavioural Verilog per cell, generated from the cell definition, and its truth table
+by Icarus Verilog: the model the extracted simulation is compared against.
+
+Differential pins: X_P is the true rail, X_N its complement; a pair that is not
+complementary is an invalid input and drives the outputs to x.
+"""
+import itertools
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .. import paths
+from ..cells import get
+
+VERILOG = paths.ROOT / "views" / "verilog"
+
+
+def module_text(name: str) -> str:
+    s = get(name)
+    ins = [f"{x}_{p}" for x in s.inputs for p in ("P", "N")]
+    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")]
+    lines = [f"// {name}: {s.function}, generated from the idring cell definition (idring/cells).",
+             "// Differential pins: X_P true, X_N complement; a non-complementary pair gives x.",
+             "`timescale 1ps/1fs",
+             f"module {name} ({', '.join(ins + outs)});"]
+    if ins:
+        lines.append(f"  input {', '.join(ins)};")
+    if outs:
+        lines.append(f"  output {', '.join(outs)};")
+    for x in s.inputs:
+        lines.append(f"  wire {x} = ({x}_P ^ {x}_N) ? {x}_P : 1'bx;")
+    for z in s.outputs:
+        lines.append(f"  assign {z}_P = {s.logic};")
+        lines.append(f"  assign {z}_N = ~{z}_P;")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def path(name: str) -> Path:
+    return VERILOG / f"{name}.v"
+
+
+def write(name: str) -> Path:
+    p = path(name)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(module_text(name))
+    return p
+
+
+def truth_table(name: str, model: Path | None = None) -> dict:
+    """{(input bits in spec order): {output pin: 0/1/'x'}} for every input combination,
+    evaluated by Icarus Verilog on the committed model (or `model`)."""
+    s = get(name)
+    model = Path(model or path(name))
+    if not model.exists():
+        raise FileNotFoundError(f"no Verilog model {model}: run `idring views verilog`")
+    if not s.inputs:
+        return {}
+    iv = shutil.which("iverilog")
+    if iv is None:
+        raise FileNotFoundError("iverilog is not on PATH")
+    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")]
+    n = len(s.inputs)
+    tb = ["`timescale 1ps/1fs", "module tb;"]
+    tb += [f"  reg {x}_P, {x}_N;" for x in s.inputs]
+    tb += [f"  wire {o};" for o in outs]
+    conns = [f".{x}_{p}({x}_{p})" for x in s.inputs for p in "PN"] + [f".{o}({o})" for o in outs]
+    tb.append(f"  {name} dut ({', '.join(conns)});")
+    tb.append("  integer k;")
+    tb.append("  initial begin")
+    tb.append(f"    for (k = 0; k < {2 ** n}; k = k + 1) begin")
+    for i, x in enumerate(s.inputs):
+        tb.append(f"      {x}_P = k[{n - 1 - i}]; {x}_N = ~k[{n - 1 - i}];")
+    tb.append("      #10;")
+    tb.append(f"      $display(\"%0d {' '.join(['%b'] * len(outs))}\", k, {', '.join(outs)});")
+    tb += ["    end", "  end", "endmodule"]
+    with tempfile.TemporaryDirectory() as d:
+        (Path(d) / "tb.v").write_text("\n".join(tb) + "\n")
+        exe = Path(d) / "tb.vvp"
+        c = subprocess.run([iv, "-g2012", "-o", str(exe), str(model), str(Path(d) / "tb.v")],
+                           capture_output=True, text=True)
+        if c.returncode:
+            raise RuntimeError(f"iverilog rejected {model}: {c.stderr.strip()}")
+        r = subprocess.run([shutil.which("vvp"), str(exe)], capture_output=True, text=True)
+    table = {}
+    for ln in r.stdout.splitlines():
+        tok = ln.split()
+        if len(tok) == 1 + len(outs) and tok[0].isdigit():
+            k = int(tok[0])
+            bits = tuple((k >> (n - 1 - i)) & 1 for i in range(n))
+            table[bits] = {o: (int(v) if v in "01" else v) for o, v in zip(outs, tok[1:])}
+    if len(table) != 2 ** n:
+        raise RuntimeError(f"Verilog model of {name} gave {len(table)} of {2 ** n} rows")
+    return table

@@ -103,3 +103,12 @@ Result and run times: reports/signoff.md.
 klayout, numpy, ortools, z3-solver, networkx, pytest, PyYAML, klayout-pex, pinned in
 pyproject.toml, all served by PyPI. Kit tools (run_drc.py, run_lvs.py) run with
 `$PYTHON_EXE`; ngspice, OpenROAD, OpenSTA come from the machine.
+
+## Ring oscillator (stated before the first run)
+
+The extracted 5-stage ring of cml_buf_x1 (one pair crossed for the odd inversion, started
+by an initial condition) must oscillate at typ 27 C, and its frequency must agree with
+1/(2·5·td), td the bench delay of cml_buf_x1 (FO1, library slew), within ±20 %. Why 20 %:
+the bench drives the cell with a symmetric 9 ps source, while in the ring each stage sees
+its neighbour's own asymmetric edges (about 12 ps rising, 5 ps falling), and at a period of
+only ten delays the outputs may not settle fully between edges.
