@@ -3,15 +3,18 @@ VENV   := .venv
 IDRING := $(VENV)/bin/idring
 export PDK := ihp-sg13g2
 
-.PHONY: all cells signoff reports test clean
+.PHONY: all cells views signoff reports test hot clean
 
-all: cells
+all: cells views
 
 $(VENV)/.stamp: pyproject.toml scripts/setup.sh
 	bash scripts/setup.sh
 
 cells: $(VENV)/.stamp
 	$(IDRING) cells build --all
+
+views: $(VENV)/.stamp
+	$(IDRING) views
 
 # kit DRC/LVS on every cell, arrays and fault copies; rewrites reports/signoff.md
 signoff: $(VENV)/.stamp
@@ -20,7 +23,13 @@ signoff: $(VENV)/.stamp
 test: $(VENV)/.stamp
 	$(VENV)/bin/pytest -q
 
+# fast corner and 150 C: not in CI
+hot: $(VENV)/.stamp
+	$(VENV)/bin/pytest -q -m hot
+	$(IDRING) check breakdown --hot --report
+
 clean:
 	rm -rf build
 
 reports: signoff
+	$(IDRING) report sim

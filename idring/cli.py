@@ -1,6 +1,7 @@
 """The `idring` command."""
 import argparse
 import json
+import re
 import sys
 
 from . import kit
@@ -47,6 +48,86 @@ def _signoff(a):
     sys.exit(1 if bad else 0)
 
 
+def _sim(a):
+    from .charact import sim
+    temps = sim.parse_list(a.temp)
+    corners = [c for c in a.corner.split(",") if c]
+    for n in a.cells:
+        from . import cells
+        cells.get(n)
+    for n in a.cells:
+        recs = sim.simulate(n, corners, temps)
+        p = sim.save(n, recs)
+        print(sim.table_text(recs))
+        print(f"records: {p}")
+        if not all(r["function_ok"] for r in recs):
+            sys.exit(f"idring sim: {n} does not match its Verilog model")
+
+
+def _bias(a):
+    from .charact import bias, report, sim
+    temps = sim.parse_list(a.temp)
+    recs = bias.sweep([c for c in a.corner.split(",") if c], temps)
+    print(bias.table_text(recs))
+    print(f"records: {bias.save(recs)}")
+    if a.report:
+        print(f"report: {report.write_bias_md(recs)}")
+
+
+def _breakdown(a):
+    from .charact import report
+    corners, temps = (report.HOT_CORNERS, report.HOT_TEMPS) if a.hot else (report.CI_CORNERS, report.CI_TEMPS)
+    recs = report.run_library(corners, temps)
+    rows = report.breakdown(recs)
+    print(report.breakdown_text(rows))
+    if a.report:
+        print(f"report: {report.write_breakdown_md(rows, corners=corners, temps=temps)}")
+    if any(r["vce_V"] >= report.VCE_MAX for r in rows):
+        sys.exit(f"idring check breakdown: a device reaches {report.VCE_MAX} V")
+
+
+def _ring(a):
+    from .charact import ring
+    r = ring.compare(a.cell, a.corner, a.temp, a.stages)
+    for k in ("cell", "stages", "corner", "temp_C", "oscillates", "freq_GHz", "amplitude_mV",
+              "bench_delay_ps", "expected_GHz", "error", "margin"):
+        print(f"{k:15s} {r.get(k)}")
+
+
+def _report_sim(a):
+    from .charact import bias, report, ring
+    corners, temps = report.HOT_CORNERS, report.HOT_TEMPS      # the full set: reports show everything
+    recs = report.run_library(corners, temps)
+    rr = ring.compare()
+    print(f"report: {report.write_sim_md(recs, rr)}")
+    rows = report.breakdown(recs)
+    print(f"report: {report.write_breakdown_md(rows, corners=corners, temps=temps)}")
+    brec = bias.sweep(corners, [float(t) for t in range(-40, 151, 5)])
+    bias.save(brec)
+    print(f"report: {report.write_bias_md(brec)}")
+
+
+def _views(a):
+    from . import cells
+    from .views import verilog
+    for n in cells.names():
+        if cells.get(n).inputs:
+            print(f"{n} -> {verilog.write(n)}")
+
+
+def _negative_values(argv: list) -> list:
+    """`--temp -40,125` as users type it: argparse would take -40 for an option."""
+    out, i = [], 0
+    while i < len(argv):
+        if argv[i].startswith("--") and "=" not in argv[i] and i + 1 < len(argv) and re.match(r"^-\d", argv[i + 1]):
+            out.append(f"{argv[i]}={argv[i + 1]}")
+            i += 2
+        else:
+            out.append(argv[i])
+            i += 1
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="idring", description="SiGe CML/ECL cells and test die on IHP SG13G2")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -68,10 +149,43 @@ def main(argv=None):
     s.add_argument("--report", action="store_true", help="write reports/signoff.md")
     s.set_defaults(fn=_signoff)
 
-    a = ap.parse_args(argv)
+    m = sub.add_parser("sim", help="simulate extracted cells (FO1 bench) per corner and temperature")
+    m.add_argument("cells", nargs="+")
+    m.add_argument("--corner", default="typ,slow")
+    m.add_argument("--temp", default="-40,125", help="list a,b,c or range lo:hi:step")
+    m.set_defaults(fn=_sim)
+
+    b = sub.add_parser("bias", help="the bias cell").add_subparsers(dest="sub", required=True)
+    bs = b.add_parser("sweep", help="tail current and swing against temperature")
+    bs.add_argument("--temp", default="-40:150:5")
+    bs.add_argument("--corner", default="typ,slow,fast")
+    bs.add_argument("--report", action="store_true", help="write reports/bias.md and bias.png")
+    bs.set_defaults(fn=_bias)
+
+    ck = sub.add_parser("check", help="library checks").add_subparsers(dest="sub", required=True)
+    bd = ck.add_parser("breakdown", help="worst npn13G2 Vce per cell")
+    bd.add_argument("--hot", action="store_true", help="add the fast corner and 150 C")
+    bd.add_argument("--report", action="store_true", help="write reports/breakdown.md")
+    bd.set_defaults(fn=_breakdown)
+
+    r = sub.add_parser("ring", help="extracted ring oscillator against the bench delay")
+    r.add_argument("--cell", default="cml_buf_x1")
+    r.add_argument("--corner", default="typ")
+    r.add_argument("--temp", type=float, default=27.0)
+    r.add_argument("--stages", type=int, default=5)
+    r.set_defaults(fn=_ring)
+
+    rp = sub.add_parser("report", help="regenerate reports").add_subparsers(dest="sub", required=True)
+    rs = rp.add_parser("sim", help="reports/sim.md, bias.md, breakdown.md (typ/slow/fast, -40..150 C)")
+    rs.set_defaults(fn=_report_sim)
+
+    v = sub.add_parser("views", help="regenerate the committed views (Verilog models)")
+    v.set_defaults(fn=_views)
+
+    a = ap.parse_args(_negative_values(sys.argv[1:] if argv is None else argv))
     try:
         a.fn(a)
-    except (kit.KitMissing, KeyError, FileNotFoundError) as e:
+    except (kit.KitMissing, KeyError, FileNotFoundError, ValueError) as e:
         sys.exit(f"idring: {e}")
 
 

@@ -2,6 +2,7 @@
 import contextlib
 import os
 import sys
+import threading
 from pathlib import Path
 
 
@@ -50,29 +51,37 @@ def kit_env() -> dict:
 
 
 _PCELLS_LOADED = False
+_FD_LOCK = threading.RLock()     # fd 1/2 are process-wide: one redirection at a time
 
 
 @contextlib.contextmanager
 def quiet_stderr():
     """Silence file descriptors 1 and 2: the kit's PCell code logs "psutil not found" on
     every PCell it makes (it only uses psutil to guess the host program)."""
-    sys.stdout.flush()
-    sys.stderr.flush()
-    saved = {fd: os.dup(fd) for fd in (1, 2)}
-    null = os.open(os.devnull, os.O_WRONLY)
-    for fd in saved:
-        os.dup2(null, fd)
-    try:
-        yield
-    finally:
-        for fd, s in saved.items():
-            os.dup2(s, fd)
-            os.close(s)
-        os.close(null)
+    with _FD_LOCK:
+        sys.stdout.flush()
+        sys.stderr.flush()
+        saved = {fd: os.dup(fd) for fd in (1, 2)}
+        null = os.open(os.devnull, os.O_WRONLY)
+        for fd in saved:
+            os.dup2(null, fd)
+        try:
+            yield
+        finally:
+            for fd, s in saved.items():
+                os.dup2(s, fd)
+                os.close(s)
+            os.close(null)
 
 
 def load_pcells():
     """Register the kit's SG13_dev PCell library in this (standalone klayout.db) process."""
+    global _PCELLS_LOADED
+    with _FD_LOCK:
+        _load_pcells()
+
+
+def _load_pcells():
     global _PCELLS_LOADED
     if _PCELLS_LOADED:
         return

@@ -40,3 +40,17 @@ def test_missing_kit_is_a_clear_error(tmp_path):
     p = subprocess.run([sys.executable, "-m", "idring.cli", "cells", "build", "cml_tap"],
                        capture_output=True, text=True, env=env)
     assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr
+
+
+def test_committed_verilog_equals_regenerated():
+    from idring.views import verilog
+    for n in cells.names():
+        if cells.get(n).inputs:
+            assert verilog.path(n).read_text() == verilog.module_text(n), f"{n}: run `idring views`"
+
+
+def test_negative_temperatures_as_users_type_them():
+    from idring.cli import _negative_values
+    assert _negative_values(["sim", "X", "--temp", "-40,125"]) == ["sim", "X", "--temp=-40,125"]
+    assert _negative_values(["bias", "sweep", "--temp", "-40:150:5"]) == ["bias", "sweep", "--temp=-40:150:5"]
+    assert _negative_values(["--corner", "typ"]) == ["--corner", "typ"]

@@ -177,23 +177,24 @@ def transition_time(t, y, t_from, lo, hi, rising):
     m = t >= t_from
     tt, yy = t[m], y[m]
     first, second = (a, b) if rising else (b, a)
-    c1 = [c for c, d in crossings(tt, yy, first) if d == (1 if rising else -1)]
-    c2 = [c for c, d in crossings(tt, yy, second) if d == (1 if rising else -1)]
-    if not c1 or not c2:
+    sense = 1 if rising else -1
+    c1 = [c for c, d in crossings(tt, yy, first) if d == sense]
+    if not c1:
         return float("nan")
-    return c2[0] - c1[0]
+    c2 = [c for c, d in crossings(tt, yy, second) if d == sense and c > c1[0]]
+    return c2[0] - c1[0] if c2 else float("nan")
 
 
-def max_vce(devices: list, runs: list):
-    """(worst Vce, its device, {device: worst Vce}) over DC states and transients."""
+def max_vce(devices: list, runs: list, labels: list):
+    """(worst Vce, "device in run", {device: worst Vce}) over DC states and transients."""
     def v(src, n):
         return np.zeros_like(src["i(vmd)"]) if n == "0" else src[f"v({n})"]
     vmax, where, per_dev = -1.0, "", {}
     for dev, c, e, _ in devices:
-        m = max(float(np.max(v(d, c) - v(d, e))) for d in runs)
+        m, lab = max((float(np.max(v(d, c) - v(d, e))), l) for d, l in zip(runs, labels))
         per_dev[dev] = round(m, 4)
         if m > vmax:
-            vmax, where = m, dev
+            vmax, where = m, f"{dev} ({lab})"
     return vmax, where, per_dev
 
 
@@ -213,8 +214,9 @@ def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, tabl
             want = table[bits][f"{spec.outputs[0]}_P"]
             ok &= (got == want)
         tail = float(np.mean([d["i(vmd)"][0] for d in dcs]))   # VCC -> DUT
-        vmax, where, per_dev = max_vce(info["devices"], dcs + [tr])
-        bmax, bwhere, _ = max_vce(info["bias_devices"], dcs + [tr])
+        labels = [f"DC {''.join(map(str, b))}" for b in info["combos"]] + ["transient"]
+        vmax, where, per_dev = max_vce(info["devices"], dcs + [tr], labels)
+        bmax, bwhere, _ = max_vce(info["bias_devices"], dcs + [tr], labels)
         # arcs
         t = tr["time"] * 1e12
         dz = tr[zp] - tr[zn]

@@ -103,3 +103,62 @@ def extract(name: str, gds: Path, cdl: Path, force: bool = False) -> Path:
     tmp.replace(net)
     (out / "stamp").write_text(stamp)
     return net
+
+
+def _signature(nodes, ports):
+    """Terminal pattern of a device: port names kept, internal nodes numbered by first use."""
+    seen, sig = {}, []
+    for n in nodes:
+        if n.upper() in ports:
+            sig.append(n.upper())
+        else:
+            sig.append(f"*{seen.setdefault(n.upper(), len(seen))}")
+    return tuple(sig)
+
+
+def schematic_names(sub: Subckt, cdl: Path) -> dict:
+    """{extracted HBT instance: schematic device name(s)} matched by terminal pattern (C, B, E)
+    with the ports as anchors, so reports name devices as the schematic does."""
+    ports = {p.upper() for p in sub.ports}
+    sch = {}
+    for ln in Path(cdl).read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "Qq" and "npn13G2" in tok:
+            sch.setdefault(_signature(tok[1:4], ports), []).append(tok[0])
+    out = {}
+    for dev, nodes, model, _ in sub.devices:
+        if model == "npn13G2":
+            out[dev] = "/".join(sch.get(_signature(nodes[:3], ports), ["?"]))
+    return out
+
+
+def _um(v: str) -> float:
+    v = v.strip().lower()
+    if v.endswith("u"):
+        return round(float(v[:-1]), 4)
+    return round(float(v) * 1e6, 4)
+
+
+def schematic_devices(cdl: Path) -> list:
+    """Sorted [(model, params)] of the hand-written schematic: npn13G2 -> Nx, rppd -> (w, l)."""
+    out = []
+    for ln in Path(cdl).read_text().splitlines():
+        tok = ln.split()
+        if not tok or tok[0][0] not in "QqRr":
+            continue
+        p = dict(t.split("=", 1) for t in tok if "=" in t)
+        model = next(t for t in tok if "=" not in t and t in ("npn13G2", "rppd", "rsil", "ptap1"))
+        out.append(_key(model, p))
+    return sorted(out)
+
+
+def extracted_devices(sub: Subckt) -> list:
+    return sorted(_key(model, p) for _, _, model, p in sub.devices)
+
+
+def _key(model, p):
+    if model == "npn13G2":
+        return (model, int(p["Nx"]), _um(p["le"]), _um(p["we"]))
+    if model in ("rppd", "rsil"):
+        return (model, _um(p["w"]), _um(p["l"]))
+    return (model,)

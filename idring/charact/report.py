@@ -1,0 +1,150 @@
+"""The library's measured state: simulate every logic cell, sweep the bias, run the ring,
+check breakdown, and write reports/sim.md, reports/bias.md (+ bias.png), reports/breakdown.md."""
+import time
+from pathlib import Path
+
+from .. import cells, design, paths
+from . import bias as biasmod, extract, ring, sim
+
+CI_CORNERS, CI_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
+HOT_CORNERS, HOT_TEMPS = ["typ", "slow", "fast"], [-40.0, 27.0, 125.0, 150.0]
+VCE_MAX = 1.6               # npn13G2 vce_max in the kit's model file
+
+
+def logic_cells() -> list:
+    return [n for n in cells.names() if cells.get(n).inputs]
+
+
+def run_library(corners, temps, progress=True) -> dict:
+    out = {}
+    for i, n in enumerate(logic_cells(), 1):
+        t0 = time.time()
+        recs = sim.simulate(n, corners, temps)
+        sim.save(n, recs)
+        out[n] = recs
+        if progress:
+            print(f"[{i}/{len(logic_cells())}] {n}: {len(recs)} corner x temperature points "
+                  f"({time.time() - t0:.1f} s)", flush=True)
+    return out
+
+
+def breakdown(recs_by_cell: dict) -> list:
+    """Worst npn13G2 Vce per cell: [{cell, device, vce_V, corner, temp_C, where}]."""
+    rows = []
+    bias_worst = None
+    for n, recs in recs_by_cell.items():
+        names = extract.schematic_names(sim.netlist(n).sub, cells.get(n).schematic)
+        worst = max(recs, key=lambda r: r["max_vce_V"])
+        inst, cond = worst["max_vce_device"].split(" ", 1)
+        dev = names.get(inst.split(".", 1)[1], inst)
+        rows.append({"cell": n, "device": dev, "vce_V": worst["max_vce_V"], "corner": worst["corner"],
+                     "temp_C": worst["temp_C"], "where": cond.strip("()")})
+        b = max(recs, key=lambda r: r["bias_max_vce_V"])
+        if bias_worst is None or b["bias_max_vce_V"] > bias_worst[0]["bias_max_vce_V"]:
+            bias_worst = (b, n)
+    if bias_worst:
+        b, n = bias_worst
+        names = extract.schematic_names(sim.netlist(sim.BIAS).sub, cells.get(sim.BIAS).schematic)
+        inst, cond = b["bias_max_vce_device"].split(" ", 1)
+        rows.append({"cell": sim.BIAS, "device": names.get(inst.split(".", 1)[1], inst),
+                     "vce_V": b["bias_max_vce_V"], "corner": b["corner"], "temp_C": b["temp_C"],
+                     "where": f"{cond.strip('()')} of the {n} bench"})
+    return rows
+
+
+def breakdown_text(rows) -> str:
+    lines = [f"{'cell':14s} {'device':8s} {'Vce max V':>9s} {'corner':6s} {'T/C':>6s}  where"]
+    for r in rows:
+        flag = "" if r["vce_V"] < VCE_MAX else "  OVER 1.6 V"
+        lines.append(f"{r['cell']:14s} {r['device']:8s} {r['vce_V']:9.3f} {r['corner']:6s} "
+                     f"{r['temp_C']:6g}  {r['where']}{flag}")
+    return "\n".join(lines)
+
+
+def _fmt(v, nd=2):
+    return "-" if v is None or v != v else f"{v:.{nd}f}"
+
+
+def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS / "sim.md") -> Path:
+    L = ["# Extracted simulation", "",
+         "Regenerate: `idring report sim` (CI asserts typ and slow at -40 and 125 C; `make hot` fast and 150 C).",
+         "klayout-pex 2.5D CC netlists of every cell and of the bias cell; ngspice, kit corners "
+         "typ = hbt_typ/res_typ, slow = hbt_wcs/res_wcs, fast = hbt_bcs/res_bcs. Each cell drives a "
+         f"copy of itself (FO1) from a CML source of the library swing (PTAT) and {design.SLEW_PS:g} ps slew; "
+         f"VB from the extracted cml_bias. Band = {design.BAND_VT[0]:g}..{design.BAND_VT[1]:g} VT (design.py).", "",
+         "| cell | corner | T (C) | swing (mV) | band (mV) | swing/VT | tail (uA) | arc | delay (ps) | rise (ps) | fall (ps) | max Vce (V) | function |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for n, recs in recs_by_cell.items():
+        for r in sorted(recs, key=lambda r: (r["corner"], r["temp_C"])):
+            for a in r["arcs"]:
+                inband = r["band_mV"][0] <= r["swing_mV"] <= r["band_mV"][1]
+                L.append(f"| {n} | {r['corner']} | {r['temp_C']:g} | {r['swing_mV']:.1f}{'' if inband else ' OUT'} | "
+                         f"{r['band_mV'][0]:.0f}-{r['band_mV'][1]:.0f} | {r['swing_VT']:.2f} | {r['tail_uA']:.0f} | "
+                         f"{a['from']}->{a['to']} | {_fmt(a['delay_ps'])} | {_fmt(a['rise_ps'])} | {_fmt(a['fall_ps'])} | "
+                         f"{r['max_vce_V']:.3f} | {'ok' if r['function_ok'] else 'FAIL'} |")
+    if ring_rec:
+        L += ["", "## Ring oscillator", "",
+              f"{ring_rec['stages']} x {ring_rec['cell']}, extracted, {ring_rec['corner']} {ring_rec['temp_C']:g} C: "
+              f"{'oscillates' if ring_rec['oscillates'] else 'DOES NOT oscillate'} at {ring_rec['freq_GHz']:.2f} GHz "
+              f"(amplitude {ring_rec['amplitude_mV']:.0f} mV single-ended). 1/(2*{ring_rec['stages']}*td) with the "
+              f"bench delay td = {ring_rec['bench_delay_ps']:.2f} ps gives {ring_rec['expected_GHz']:.2f} GHz: "
+              f"error {100 * ring_rec['error']:+.1f} % (margin stated before the run: +-{100 * ring_rec['margin']:.0f} %)."]
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)
+
+
+def write_breakdown_md(rows, path=paths.REPORTS / "breakdown.md", corners=None, temps=None) -> Path:
+    L = ["# Breakdown", "",
+         f"Worst collector-emitter voltage of any npn13G2 per cell, over every DC input state and the "
+         f"transient of the bench, corners {', '.join(corners or [])}, temperatures "
+         f"{', '.join(f'{t:g}' for t in temps or [])} C. Limit: {VCE_MAX} V (kit model vce_max). "
+         "Regenerate: `idring report sim` or `idring check breakdown --hot --report`.", "",
+         "| cell | device | max Vce (V) | corner | T (C) | where |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| {r['cell']} | {r['device']} | {r['vce_V']:.3f}{'' if r['vce_V'] < VCE_MAX else ' OVER'} | "
+                 f"{r['corner']} | {r['temp_C']:g} | {r['where']} |")
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)
+
+
+def bias_plot(recs: list, path: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(11, 4.2))
+    for k, c in enumerate(sorted({r["corner"] for r in recs})):
+        rs = [r for r in recs if r["corner"] == c]
+        T = [r["temp_C"] for r in rs]
+        col = f"C{k}"
+        a1.plot(T, [r["swing_mV"] for r in rs], color=col, label=f"swing, {c}")
+        a2.plot(T, [r["tail_uA"] for r in rs], color=col, label=f"tail, {c}")
+        a2.plot(T, [r["hand_uA"] for r in rs], "--", color=col, label=f"hand VT ln(A2/A1)/R, {c}")
+    T = sorted({r["temp_C"] for r in recs})
+    a1.fill_between(T, [design.band_mv(t)[0] for t in T], [design.band_mv(t)[1] for t in T],
+                    alpha=0.15, label=f"band {design.BAND_VT[0]:g}-{design.BAND_VT[1]:g} VT")
+    a1.set_xlabel("T (C)"), a1.set_ylabel("cml_buf_x1 swing (mV)"), a1.legend(fontsize=8), a1.grid(alpha=0.3)
+    a2.set_xlabel("T (C)"), a2.set_ylabel("tail current (uA)"), a2.legend(fontsize=8), a2.grid(alpha=0.3)
+    fig.suptitle("cml_bias driving cml_buf_x1, extracted")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return Path(path)
+
+
+def write_bias_md(recs: list, path=paths.REPORTS / "bias.md") -> Path:
+    png = bias_plot(recs, Path(path).with_suffix(".png"))
+    L = ["# Bias", "",
+         "Regenerate: `idring bias sweep --temp -40:150:5 --corner typ,slow,fast --report`.",
+         f"cml_bias (VB = VBE + (R2/R3)·ln(A2/A1)·VT, A2/A1 = {design.BIAS_NX2}/{design.BIAS_NX1} by Nx) "
+         "driving one cml_buf_x1, both extracted. Hand value: VT·ln(A2/A1)/R with R = RE·R3/R2 "
+         f"= {biasmod.r_eff('typ'):.1f} ohm at typ (rppd sheet resistance scaled per corner).", "",
+         f"![swing and current against temperature]({png.name})", "",
+         "| corner | T (C) | tail (uA) | hand (uA) | meas/hand | swing (mV) | swing/VT | band (mV) | VB (V) |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for r in recs:
+        if r["temp_C"] % 20 == 0 or r["temp_C"] in (-40, 125, 150):
+            L.append(f"| {r['corner']} | {r['temp_C']:g} | {r['tail_uA']:.0f} | {r['hand_uA']:.0f} | "
+                     f"{r['tail_uA'] / r['hand_uA']:.3f} | {r['swing_mV']:.1f} | {r['swing_VT']:.2f} | "
+                     f"{r['band_mV'][0]:.0f}-{r['band_mV'][1]:.0f} | {r['vb_V']:.3f} |")
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)

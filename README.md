@@ -16,7 +16,8 @@ packages of `pyproject.toml`. The machine must provide the kit at `$PDK_ROOT/ihp
 and `$PYTHON_EXE` (the Python with which the kit's `run_drc.py`/`run_lvs.py` run); set-up
 stops with a clear message if either is missing. `.ci/run` calls `make test`.
 
-Other targets: `make signoff` (same checks, rewrites `reports/signoff.md`), `make clean`.
+Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (all reports),
+`make hot` (fast corner and 150 C: tests and reports/breakdown.md; not in CI), `make clean`.
 
 ## Commands
 
@@ -24,6 +25,12 @@ Other targets: `make signoff` (same checks, rewrites `reports/signoff.md`), `mak
     idring cells list                     # every cell name
     idring cells info CELL [--json]       # {"gds", "schematic", "width_um", "height_um", "pins"}
     idring signoff [CELL...] [--report] [--jobs N]
+    idring sim CELL... --corner typ,slow --temp -40,125   # extracted FO1 bench, build/sim/<cell>.json
+    idring bias sweep --temp -40:150:5 [--corner typ,slow,fast] [--report]
+    idring check breakdown [--hot] [--report]             # worst npn13G2 Vce per cell
+    idring ring [--cell C --corner K --temp T]            # extracted ring vs 1/(2 N td)
+    idring report sim                                     # reports/sim.md, bias.md, breakdown.md
+    idring views                                          # views/verilog/<cell>.v from the cell definitions
 
 ## The template (idring/tech.py)
 
@@ -112,3 +119,63 @@ by an initial condition) must oscillate at typ 27 C, and its frequency must agre
 the bench drives the cell with a symmetric 9 ps source, while in the ring each stage sees
 its neighbour's own asymmetric edges (about 12 ps rising, 5 ps falling), and at a period of
 only ten delays the outputs may not settle fully between edges.
+Measured (reports/sim.md, `idring ring`): 35.2 GHz against 33.7 GHz from td = 2.97 ps, +4.7 %;
+full 260 mV amplitude.
+
+## Extraction and simulation (idring/charact/)
+
+- Extraction: klayout-pex, `kpex extract --pdk ihp-sg13g2 --2.5D --mode CC` (its LVS inside),
+  to build/pex/<cell>/<cell>.pex.spice; re-run only when the GDS or schematic changes. Its RC
+  mode fails on npn13G2's EmWind layer ("can't model emwind_drw 33/0"), so resistance of the
+  wiring is not extracted; CC mode keeps every device line (npn13G2 with Nx, le, we; rppd with
+  w, l; a test compares them with the schematic) and adds wiring capacitance.
+- Bench (bench.py): the extracted cell drives an extracted copy of itself (FO1); VB comes from
+  the extracted cml_bias; the source is differential CML at the library swing, made PTAT like
+  the bias (SWING·T/300.15 K), with a 9 ps 10-90 % slew (the mean of cml_buf_x1's own FO1 rise
+  and fall). One ngspice session per corner (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
+  `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib res_typ|res_wcs|res_bcs`
+  for typ|slow|fast). Per temperature: an operating point for every input combination
+  (function against the Verilog model run in Icarus, swing = smallest |Z_P - Z_N|, tail
+  current, Vce), and a transient toggling each input where it controls the output (delay from
+  input to output differential zero crossing, rise/fall 10-90 % of Z_P, Vce).
+- Records: build/sim/<cell>.json, a list of {cell, corner, temp_C, netlist: "pex", swing_mV,
+  band_mV, tail_uA, arcs: [{from, to, delay_ps, rise_ps, fall_ps}], max_vce_V, function_ok}.
+
+### The swing band (design.py, stated before any run)
+
+The thesis's criterion Vpp > 4·VT + I·re (ch. 3.6.1) grows with T, so the band is in units of
+VT = kT/q at the simulated temperature: **6 VT to 12 VT**. Low edge: 4 VT for full switching
+plus the re drop (npn13G2 re of 10-15 ohm at 1-1.4 mA: 0.5-0.8 VT) plus about 1 VT for noise
+and mismatch (the thesis's 150 mV minimum at 27 C is 5.8 VT). High edge: the swing forward-biases
+the on-transistor's base-collector junction; 12 VT = 0.41 V at 125 C stays below the ~0.5 V
+onset of saturation charge. The design centre 250 mV at 27 C is 9.7 VT. In mV: 120-241 at
+-40 C, 155-310 at 27 C, 206-412 at 125 C.
+
+### The bias cell and the hand value
+
+cml_bias is an all-npn bandgap-type (Widlar) core: Q1 (Nx=1) and Q2 (Nx=8) fed from VB
+through R1 and R2, R3 in Q2's emitter, Q3 closing the loop, fed from VCC by RF1+RF2:
+
+    VB = VBE(Q3) + (R2/R3)·ln(A2/A1)·VT        (thesis eq. 6.25-6.27, gamma = R2/R3·ln 8 = 13.4)
+    I_tail = (VB - VBE(tail))/RE  ->  hand value VT·ln(A2/A1)/R,  R = RE·R3/R2 = 50.8 ohm
+
+Measured (reports/bias.md, extracted, typ): 832 uA at -40 C (hand 822), 998 uA at 20 C (hand
+1033), 1260 uA at 125 C (hand 1403): from +1 % at -40 C to -10 % at 125 C. Why they differ:
+(1) the hand value assumes VBE(Q3) = VBE(tail), but Q3 runs at about half a milliamp while the
+tail runs at 1 mA, and Q3's share of the fixed feed current falls as I1 + I2 rise with T, so
+VBE(Q3) - VBE(tail) = VT·ln(J3/Jtail) grows more negative with T (-1.3 VT at -40 C, -2.6 VT at
+125 C, simulated on the schematic); (2) the ΔVBE term is VT·ln(A2/A1·I1/I2) and I1 is about 1.2·I2
+(measured ΔVBE 2.3 VT rather than ln 8 = 2.08 VT), which pushes the other way; (3) rppd contact
+resistance has a -950 ppm/K coefficient, and it is a larger part of the short R3 than of R2;
+(4) base currents and self-heating. The swing, I·RL = V_RE·RL/RE with RL and RE both rppd, is
+what matters: 10.3 VT at -40 C, 9.2 VT at 125 C at typ, inside the band at every corner.
+The damaged copy with A2 = A1 (no PTAT term) gives 116 mV = 3.4 VT at 125 C: out of the band.
+
+### Breakdown
+
+Every npn13G2 of every cell (and of the bias cell in each bench) stays under the model's
+vce_max of 1.6 V over all DC input states and the transient: reports/breakdown.md. The worst
+device is the tail (QT), 1.33 V at fast 150 C; the series diode QD is what keeps it there
+(3.3 V - 2·VBE - V_RE instead of 3.3 V - VBE - V_RE ≈ 2.1-2.4 V). `make test` runs typ and slow
+at -40 and 125 C; `make hot` adds fast and 150 C (the model is validated to 125 C; 150 C is
+extrapolation).
