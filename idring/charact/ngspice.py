@@ -1,4 +1,4 @@
-"""Running ngspice the kit's way: its .spiceinit beside the deck (it loads the OSDI models
+"""Running ngspice the kit's way: a copy of its .spiceinit beside the deck (it loads the OSDI models
 and the model search path), PDK=ihp-sg13g2, models by .lib corner sections."""
 import shutil
 import subprocess
@@ -36,7 +36,13 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> st
     Returns stdout; raises SimError when ngspice fails or reports an error."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.kit_path("libs.tech", "ngspice", ".spiceinit"), workdir / ".spiceinit")
+    init = kit.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
+    # One OpenMP thread per ngspice: two ngspice runs with two spinning threads each on a
+    # 2-core machine slowed to a standstill (measured: 5 s alone, >100 s side by side).
+    (workdir / ".spiceinit").write_text(init + "
+* idring: one thread per ngspice run
+set num_threads=1
+")
     sp = workdir / f"{name}.sp"
     sp.write_text(deck)
     exe = shutil.which("ngspice")
