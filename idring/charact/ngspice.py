@@ -39,10 +39,7 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> st
     init = kit.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
     # One OpenMP thread per ngspice: two ngspice runs with two spinning threads each on a
     # 2-core machine slowed to a standstill (measured: 5 s alone, >100 s side by side).
-    (workdir / ".spiceinit").write_text(init + "
-* idring: one thread per ngspice run
-set num_threads=1
-")
+    (workdir / ".spiceinit").write_text(init + "\n* idring: one thread per ngspice run\nset num_threads=1\n")
     sp = workdir / f"{name}.sp"
     sp.write_text(deck)
     exe = shutil.which("ngspice")
