@@ -35,6 +35,29 @@ def tail_resistor(drive: int):
     return w, devices.rppd_length(V_RE / (drive * I_UNIT), w)
 
 
+# --- level shifters (emitter-follower chains) ----------------------------------------
+# A lower input of a series-gated gate must sit one VBE (level 2) or two (level 3) below the
+# CML level. Chain per input rail: EF (C=VCC) -> diode -> current source on VB -> rppd to VEE.
+# The EF's emitter is level 2, the diode's emitter level 3; the diode keeps the current
+# source at 3.3 - 2 VBE - V_RE like every tail. The current source runs at EF_FRACTION of the
+# gate's tail current in one finger, so its VBE is lower by VT*ln(1/EF_FRACTION/drive)... and
+# its emitter resistor takes the larger drop VB - VBE(I_EF) = V_RE + VT*ln(I_UNIT/I_EF).
+EF_FRACTION = 0.3
+
+
+def ef_current(drive: int) -> float:
+    return EF_FRACTION * drive * I_UNIT
+
+
+def ef_resistor(drive: int):
+    """(w, l) um of a chain's current-source rppd (Nx=1 current source)."""
+    import math
+    i = ef_current(drive)
+    v = V_RE + 0.0258640 * math.log(I_UNIT / i)        # VT at 27 C
+    w = 0.5 if i <= 0.45e-3 else 1.0                     # rppd limit 1.2 mA/um
+    return w, devices.rppd_length(v / i, w)
+
+
 # --- the bias cell (cml_bias): an all-npn bandgap-type core (Widlar) -------------------
 # Q1 (Nx=1, diode) and Q2 (Nx=BIAS_NX2) run from VB through R1 and R2; Q2's emitter
 # resistor R3 carries I2 = VT*ln(A2/A1 * I1/I2)/R3 (the ΔVBE term); Q3's VBE closes the loop:

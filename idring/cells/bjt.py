@@ -135,3 +135,22 @@ def collector_from_col(cv: Canvas, p, xcol: float):
     cv.via(1, xcol, DEVICE_Y)
     cv.rect("Metal1", xcol - w, DEVICE_Y, xcol + w, c.top)
     cv.rect("Metal1", xcol - w, c.bottom, c.right, c.top)
+
+
+def base_from_col(cv: Canvas, p, xcol: float):
+    """Base of p reached from a Metal2 emitter band at column xcol (left of p): Via1 at
+    (xcol, band centre), Metal1 down to the base bar, bar extended left."""
+    _, b = p.terminals["B"]
+    w = 0.20
+    cv.via(1, xcol, DEVICE_Y)
+    cv.rect("Metal1", xcol - w, b.bottom, xcol + w, DEVICE_Y)
+    cv.rect("Metal1", xcol - w, b.bottom, b.right, b.top)
+
+
+def band_pin(cv: Canvas, net: str, p, xcol: float):
+    """Emitter of p (an emitter follower) to an output pin column: the emitter strap is
+    continued to xcol and the pin rises from it to PIN_ABOVE_TOP."""
+    _, e = p.terminals["E"]
+    h = RULES.via / 2 + RULES.via_enc
+    cv.rect("Metal2", e.left, EMITTER_BAND[0], xcol + h, EMITTER_BAND[1])
+    cv.pin(net, "Metal2", xcol - h, EMITTER_BAND[0], xcol + h, PIN_ABOVE_TOP)

@@ -39,6 +39,14 @@ class Canvas:
         self.rect(lo, x - h - e - lo_ext[0], y - h - e - lo_ext[1], x + h + e + lo_ext[0], y + h + e + lo_ext[1])
         self.rect(hi, x - h - e - hi_ext[0], y - h - e - hi_ext[1], x + h + e + hi_ext[0], y + h + e + hi_ext[1])
 
+    def via_pads(self, n: int, x: float, y: float, lo: tuple, hi: tuple):
+        """Via<n> centred at (x, y) with explicit pad sizes (w, h) on Metal<n> and Metal<n+1>;
+        a pad as narrow as a 0.20 track still gives the 0.05 endcap along the track."""
+        h = RULES.via / 2
+        self.rect(f"Via{n}", x - h, y - h, x + h, y + h)
+        for lname, (w, hh) in ((f"Metal{n}", lo), (f"Metal{n + 1}", hi)):
+            self.rect(lname, x - w / 2, y - hh / 2, x + w / 2, y + hh / 2)
+
     def pin(self, net: str, lname: str, x1, y1, x2, y2):
         """A pin: drawn shape, pin shape (datatype 2) and label (datatype 25), as the kit's cells."""
         b = self.rect(lname, x1, y1, x2, y2)

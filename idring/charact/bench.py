@@ -84,7 +84,7 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
     # input programme: per input, settle, rise, settle, fall, in its sensitizing context
     ctx = sensitizing(table, ins)
     seg = []                 # (input toggled, context bits, t_rise, t_fall)
-    t = SETTLE_PS
+    t = 2 * SETTLE_PS         # the first context is set up at SETTLE_PS, after the operating point
     for x in ins:
         if x in ctx:
             seg.append((x, ctx[x], t, t + SETTLE_PS))
@@ -122,6 +122,7 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
     bdevs = device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
 
     L = [f"* idring bench {name} corner {corner} ({tag})", ngspice.model_lines(corner).rstrip(),
+         ngspice.OPTIONS,
          f".include {dut.path}"]
     if bias.path != dut.path:
         L.append(f".include {bias.path}")

@@ -38,7 +38,7 @@ def deck(corner: str, temps: list, bias: bench.Netlist, load: bench.Netlist) -> 
     step = (temps[1] - temps[0]) if len(temps) > 1 else 1.0
     vcc = 3.3
     conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "A_P": "a_p", "A_N": "a_n", "Z_P": "z_p", "Z_N": "z_n"}
-    L = [f"* idring bias sweep, corner {corner}", ngspice.model_lines(corner).rstrip(),
+    L = [f"* idring bias sweep, corner {corner}", ngspice.model_lines(corner).rstrip(), ngspice.OPTIONS,
          f".include {bias.path}", f".include {load.path}",
          f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0",
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),

@@ -105,31 +105,34 @@ def extract(name: str, gds: Path, cdl: Path, force: bool = False) -> Path:
     return net
 
 
-def _signature(nodes, ports):
-    """Terminal pattern of a device: port names kept, internal nodes numbered by first use."""
-    seen, sig = {}, []
-    for n in nodes:
-        if n.upper() in ports:
-            sig.append(n.upper())
-        else:
-            sig.append(f"*{seen.setdefault(n.upper(), len(seen))}")
-    return tuple(sig)
-
-
 def schematic_names(sub: Subckt, cdl: Path) -> dict:
-    """{extracted HBT instance: schematic device name(s)} matched by terminal pattern (C, B, E)
-    with the ports as anchors, so reports name devices as the schematic does."""
-    ports = {p.upper() for p in sub.ports}
-    sch = {}
-    for ln in Path(cdl).read_text().splitlines():
-        tok = ln.split()
-        if tok and tok[0][0] in "Qq" and "npn13G2" in tok:
-            sch.setdefault(_signature(tok[1:4], ports), []).append(tok[0])
+    """{extracted device (X$n): schematic device name}, from the LVS cross-reference that kpex
+    wrote beside the netlist (its device $n is the netlist's X$n)."""
+    import gzip
+    import tempfile
+    import klayout.db as kdb
+    run = extract_dir(sub.name) / "kpex"
+    found = sorted(run.rglob("*.lvsdb.gz"))
+    if not found:
+        return {}
+    with tempfile.NamedTemporaryFile(suffix=".lvsdb") as f:
+        f.write(gzip.open(found[0]).read())
+        f.flush()
+        lvs = kdb.LayoutVsSchematic()
+        lvs.read(f.name)
+    xref = lvs.xref()
     out = {}
-    for dev, nodes, model, _ in sub.devices:
-        if model == "npn13G2":
-            out[dev] = "/".join(sch.get(_signature(nodes[:3], ports), ["?"]))
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            if a is not None and b is not None:
+                letter = "Q" if "npn" in b.device_class().name.lower() else "R"   # KLayout drops it
+                out[f"X{a.expanded_name()}"] = letter + b.expanded_name()
     return out
+
+
+def extract_dir(name: str) -> Path:
+    return PEX / name
 
 
 def _um(v: str) -> float:

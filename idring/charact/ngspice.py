@@ -16,6 +16,12 @@ CORNERS = {
 }
 
 
+# Deep stacks leave nodes held only by reverse-biased junctions when their branch carries no
+# current (the E1/E2 nodes of an and3 with every input low); 1e12 ohm from every node to
+# ground (3 pA at 3.3 V) lets the operating point converge at every corner.
+OPTIONS = ".option rshunt=1e12"
+
+
 class SimError(RuntimeError):
     pass
 

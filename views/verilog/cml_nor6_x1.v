@@ -1,0 +1,15 @@
+// cml_nor6_x1: nor6, generated from the idring cell definition (idring/cells).
+// Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
+`timescale 1ps/1fs
+module cml_nor6_x1 (A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N, E_P, E_N, F_P, F_N, Z_P, Z_N);
+  input A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N, E_P, E_N, F_P, F_N;
+  output Z_P, Z_N;
+  wire A = (A_P ^ A_N) ? A_P : 1'bx;
+  wire B = (B_P ^ B_N) ? B_P : 1'bx;
+  wire C = (C_P ^ C_N) ? C_P : 1'bx;
+  wire D = (D_P ^ D_N) ? D_P : 1'bx;
+  wire E = (E_P ^ E_N) ? E_P : 1'bx;
+  wire F = (F_P ^ F_N) ? F_P : 1'bx;
+  assign Z_P = ~(A | B | C | D | E | F);
+  assign Z_N = ~Z_P;
+endmodule
