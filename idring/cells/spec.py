@@ -16,6 +16,7 @@ class CellSpec:
     outputs: tuple           # differential outputs
     tap: str                 # "own": carries its substrate tap on VEE; "tapless"
     draw: Callable = field(compare=False, repr=False)
+    level: int = 1           # pin level: 1 = CML (high = VCC), 2 = ECL (one VBE below VCC)
     logic: str = ""          # Verilog expression of output Z over the input names ("" = no logic)
     has_devices: bool = True  # False: nothing for LVS to compare (fill)
     params: dict = field(default_factory=dict, compare=False)   # generator parameters

@@ -157,8 +157,8 @@ def draw(spec, circ: Circuit) -> Canvas:
         for t, n in (("C", it.c), ("B", it.b), ("E", it.e)):
             if n in ("VEE", "VB") and t != {"VEE": "E", "VB": "B"}[n]:
                 raise LayoutError(f"{it.name}.{t} on {n} is not a supported connection")
-        if "VCC" in (it.b, it.e):
-            raise LayoutError(f"{it.name}: only a collector may sit on VCC")
+        if it.e == "VCC":
+            raise LayoutError(f"{it.name}: an emitter may not sit on VCC")
 
     # 2. emitter straps (with the tail resistor that follows), 3. bridges
     row = circ.row
@@ -200,6 +200,19 @@ def draw(spec, circ: Circuit) -> Canvas:
         if len(group) > 1 or x2 > placed[row[j].name][1].terminals["E"][1].right:
             bjt.emitter_strap(cv, x1, x2)
         k = j + 1
+
+    # cascodes: a base on VCC rises on Metal1 in a free side column to the rail
+    for it in hbts:
+        if it.b == "VCC":
+            p = placed[it.name][1]
+            side = next((sd for sd in ("L", "R") if (it.name, sd) not in used), None)
+            if side is None:
+                raise LayoutError(f"{it.name}: no free column for its base on VCC")
+            x = col(it, side)
+            bar = p.terminals["B"][1]
+            cv.rect("Metal1", min(bar.left, x - PAD / 2), bar.bottom, max(bar.right, x + PAD / 2), bar.top)
+            cv.rect("Metal1", x - PAD / 2, bar.bottom, x + PAD / 2, cv.height)
+            used[(it.name, side)] = "base on VCC"
 
     # 4. loads above their collectors
     spans = []

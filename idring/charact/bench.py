@@ -131,11 +131,18 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
           instance("xdut", dut, conn_dut), instance("xload", dut, conn_load),
           "ISW 0 swr dc 1m",
           f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+    top = "vcc"
+    if spec.level == 2:
+        # ECL pins sit one VBE below VCC: the level of an emitter follower at the library's
+        # follower current, taken from a real npn13G2 so it tracks corner and temperature
+        top = "nlev"
+        # (a resistor, not a current source: an ideal source drove ngspice to inf in gmin stepping)
+        L += ["XQLEV vcc vcc nlev 0 npn13G2 Nx=1", f"RLEV nlev 0 {(tech.VCC - 0.87) / design.ef_current(1):.0f}"]
     for x in ins:
         lx = x.lower()
         L.append(f"VU_{lx} u_{lx} 0 dc 0 pwl({_pwl(events[x])})")
-        L.append(f"BP_{lx} {lx}_p 0 V = v(vcc) - v(swr)*(1 - v(u_{lx}))")
-        L.append(f"BN_{lx} {lx}_n 0 V = v(vcc) - v(swr)*v(u_{lx})")
+        L.append(f"BP_{lx} {lx}_p 0 V = v({top}) - v(swr)*(1 - v(u_{lx}))")
+        L.append(f"BN_{lx} {lx}_n 0 V = v({top}) - v(swr)*v(u_{lx})")
     nodes = sorted({n for _, c, e, _ in devs + bdevs for n in (c, e) if n != "0"})
     sig = [f"{x.lower()}_{p}" for x in ins for p in "pn"] + [f"{z.lower()}_{p}" for z in spec.outputs for p in "pn"]
     vecs = " ".join([f"v({n})" for n in dict.fromkeys(sig + nodes + ["vb"])] + ["i(vmd)"])

@@ -1,0 +1,11 @@
+// ecl_and2_x1: and2, generated from the idring cell definition (idring/cells).
+// Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
+`timescale 1ps/1fs
+module ecl_and2_x1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+  input A_P, A_N, B_P, B_N;
+  output Z_P, Z_N;
+  wire A = (A_P ^ A_N) ? A_P : 1'bx;
+  wire B = (B_P ^ B_N) ? B_P : 1'bx;
+  assign Z_P = A & B;
+  assign Z_N = ~Z_P;
+endmodule
