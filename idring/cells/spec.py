@@ -18,6 +18,7 @@ class CellSpec:
     draw: Callable = field(compare=False, repr=False)
     level: int = 1           # pin level: 1 = CML (high = VCC), 2 = ECL (one VBE below VCC)
     logic: str = ""          # Verilog expression of output Z over the input names ("" = no logic)
+    sequential: str = ""     # "latch" (transparent while CK high) or "div2" (toggles on CK rising)
     has_devices: bool = True  # False: nothing for LVS to compare (fill)
     params: dict = field(default_factory=dict, compare=False)   # generator parameters
 

@@ -41,6 +41,9 @@ def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None =
     """Records for every corner x temperature. `bias`/`dut` replace the library netlists
     (damaged copies in tests); `model` replaces the committed Verilog model."""
     spec = get(name)
+    if spec.sequential:
+        from . import seqbench
+        return seqbench.simulate(name, corners, temps, tag=tag, dut=dut, bias=bias)
     if not spec.inputs:
         raise ValueError(f"{name} has no logic inputs; its DC test is `idring sim` of a logic cell "
                          f"(bias) or the sign-off (tap, fill)")

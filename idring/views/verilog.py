@@ -30,8 +30,13 @@ def module_text(name: str) -> str:
         lines.append(f"  output {', '.join(outs)};")
     for x in s.inputs:
         lines.append(f"  wire {x} = ({x}_P ^ {x}_N) ? {x}_P : 1'bx;")
+    if s.sequential == "latch":           # transparent while CK is high, holds while low
+        lines += ["  reg q;", "  always @* if (CK === 1'b1) q = D;", "  else if (CK !== 1'b0) q = 1'bx;"]
+    elif s.sequential == "div2":          # toggles on every rising CK edge
+        lines += ["  reg q;", "  initial q = 1'b0;   // the silicon starts in either state: compare after the first edge",
+                  "  always @(posedge CK) q <= ~q;"]
     for z in s.outputs:
-        lines.append(f"  assign {z}_P = {s.logic};")
+        lines.append(f"  assign {z}_P = {'q' if s.sequential else s.logic};")
         lines.append(f"  assign {z}_N = ~{z}_P;")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

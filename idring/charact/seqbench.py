@@ -1,0 +1,335 @@
+"""Clocked benches: the latch (function, CK->Q and D->Q, setup/hold) and the divider
+(function and maximum toggle rate). Extracted netlists, FO1, VB from the extracted bias
+cell, sources at the library swing (PTAT) and slew, as in the logic bench.
+
+Latch setup/hold: windows in which D changes at an offset from the closing CK edge, from
+-30 ps to +30 ps in 1 ps steps; a window captures the new value if Q holds it afterwards.
+The boundary offset d* (D's mid-point minus CK's) gives setup = -d* (data must arrive that
+long before the clock closes) and hold = d* (it must stay that long after). At this 1 ps
+resolution no window came out undecided, so setup + hold = 0 is what the cell shows, not a
+definition: a window that settles to neither value fails the function check.
+
+Divider: a differential sine clock stepping through frequencies (FREQS_GHZ, CYCLES each);
+at each step the divider passes when Q makes exactly one rising crossing per two clock
+periods over the last CHECK cycles and swings at least half the library swing. The
+maximum toggle rate is the highest step below which every step passes.
+"""
+import math
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from .. import design, paths, tech
+from ..cells import get
+from ..views import verilog
+from . import bench, ngspice, sim
+
+STEP_PS = 0.2
+OFFSETS = list(range(-30, 31))          # ps, D edge minus closing CK edge
+WINDOW_PS = 360.0
+FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
+CYCLES, CHECK = 24, 16
+
+
+def _head(name, corner, dut, bias, tag):
+    return [f"* idring clocked bench {name} corner {corner} ({tag})", ngspice.model_lines(corner).rstrip(),
+            ngspice.OPTIONS, f".include {dut.path}", f".include {bias.path}",
+            f"VCC vcc 0 {tech.VCC}", "VMD vcc vcc_dut 0",
+            bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
+            "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+
+
+def _unit(events):
+    return " ".join(f"{t * 1e-12:.6g} {v:g}" for t, v in events)
+
+
+def _diff_source(pin, unit_node):
+    p = pin.lower()
+    return [f"BP_{p} {p}_p 0 V = v(vcc) - v(swr)*(1 - v({unit_node}))",
+            f"BN_{p} {p}_n 0 V = v(vcc) - v(swr)*v({unit_node})"]
+
+
+class _Prog:
+    """Unit-step programme for several inputs: ramps of SLEW_PS/0.8 between 0 and 1."""
+
+    def __init__(self, names):
+        self.ramp = design.SLEW_PS / 0.8
+        self.ev = {n: [(0.0, 0)] for n in names}
+        self.val = {n: 0 for n in names}
+
+    def set(self, name, value, t_mid):
+        """Switch `name` to value with its 50 % point at t_mid."""
+        if self.val[name] == value:
+            return
+        t0 = t_mid - self.ramp / 2
+        if t0 <= self.ev[name][-1][0]:
+            raise ValueError(f"{name}: overlapping edges at {t_mid} ps")
+        self.ev[name] += [(t0, self.val[name]), (t0 + self.ramp, value)]
+        self.val[name] = value
+
+
+# ----------------------------------------------------------------------------------------------
+def latch_deck(name, corner, temps, dut, bias, tag):
+    conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "D_P": "d_p", "D_N": "d_n", "CK_P": "ck_p",
+            "CK_N": "ck_n", "Q_P": "q_p", "Q_N": "q_n"}
+    load = {"VCC": "vcc", "VEE": "0", "VB": "vb", "D_P": "q_p", "D_N": "q_n", "CK_P": "ck_p",
+            "CK_N": "ck_n", "Q_P": "lq_p", "Q_N": "lq_n"}
+    pr = _Prog(["D", "CK"])
+    samples = []                       # (time, expected from the model? filled later), phase A
+    # phase A: transparent and hold behaviour, one event per 300 ps
+    seq = [("CK", 1), ("D", 1), ("CK", 0), ("D", 0), ("CK", 1), ("D", 1), ("D", 0), ("CK", 0), ("D", 1),
+           ("CK", 1), ("CK", 0)]
+    t = 300.0
+    for n, v in seq:
+        pr.set(n, v, t)
+        t += 300.0
+        samples.append(t - 20.0)
+    phase_a_end = t
+    # phase B: setup/hold windows; CK opens with D = old, D moves to new at CK_close + offset
+    windows = []
+    for k, off in enumerate(OFFSETS):
+        old = k % 2
+        t0 = phase_a_end + k * WINDOW_PS
+        pr.set("D", old, t0 + 30.0)
+        pr.set("CK", 1, t0 + 80.0)
+        close = t0 + 200.0
+        pr.set("CK", 0, close)
+        pr.set("D", 1 - old, close + off)
+        windows.append((off, old, close, t0 + WINDOW_PS - 10.0))
+    t_end = phase_a_end + len(OFFSETS) * WINDOW_PS + 50.0
+    L = _head(name, corner, dut, bias, tag)
+    L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load)]
+    for n in ("D", "CK"):
+        L.append(f"VU_{n.lower()} u_{n.lower()} 0 dc 0 pwl({_unit(pr.ev[n] + [(t_end, pr.val[n])])})")
+        L += _diff_source(n, f"u_{n.lower()}")
+    devs = bench.device_nodes(dut, "xdut", conn)
+    bdevs = bench.device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
+    nodes = sorted({x for _, c, e, _ in devs + bdevs for x in (c, e) if x != "0"})
+    vecs = " ".join([f"v({x})" for x in dict.fromkeys(["d_p", "d_n", "ck_p", "ck_n", "q_p", "q_n", "vb"] + nodes)]
+                    + ["i(vmd)"])
+    C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for T in temps:
+        C += [f"set temp = {T}", f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata tran_{bench._t(T)}.txt {vecs}",
+              "destroy all"]
+    C += ["quit", ".endc", ".end"]
+    info = {"events": pr.ev, "samples": samples, "windows": windows, "devices": devs, "bias_devices": bdevs,
+            "t_end": t_end}
+    return "\n".join(L + C) + "\n", info
+
+
+def _model_samples(name, events, times) -> list:
+    """Q of the committed Verilog model at `times`, driven by the same input edges (mid-points)."""
+    spec = get(name)
+    ins = spec.inputs
+    edges = []
+    for n in ins:
+        ev = events[n]
+        for (t0, v0), (t1, v1) in zip(ev[1::2], ev[2::2]):
+            edges.append(((t0 + t1) / 2, n, v1))
+    edges.sort()
+    tb = ["`timescale 1ps/1fs", "module tb;"] + [f"  reg {n}_P, {n}_N;" for n in ins] + ["  wire Q_P, Q_N;",
+          f"  {name} dut ({', '.join(f'.{n}_{p}({n}_{p})' for n in ins for p in 'PN')}, .Q_P(Q_P), .Q_N(Q_N));",
+          "  initial begin"]
+    tb += [f"    {n}_P = 0; {n}_N = 1;" for n in ins]
+    now = 0.0
+    merged = sorted([(t, "e", n, v) for t, n, v in edges] + [(t, "s", "", 0) for t in times])
+    for t, kind, n, v in merged:
+        tb.append(f"    #{t - now:.3f};")
+        now = t
+        tb.append(f"    {n}_P = {v}; {n}_N = {1 - v};" if kind == "e" else '    $display("%b", Q_P);')
+    tb += ["    $finish;", "  end", "endmodule"]
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "tb.v").write_text("\n".join(tb) + "\n")
+        exe = Path(d, "tb.vvp")
+        c = subprocess.run([shutil.which("iverilog"), "-g2012", "-o", str(exe), str(verilog.path(name)),
+                            str(Path(d, "tb.v"))], capture_output=True, text=True)
+        if c.returncode:
+            raise RuntimeError(c.stderr)
+        out = subprocess.run([shutil.which("vvp"), str(exe)], capture_output=True, text=True).stdout.split()
+    return [int(x) if x in "01" else None for x in out if x in ("0", "1", "x", "z")]
+
+
+def _at(t, y, tq):
+    return float(np.interp(tq, t, y))
+
+
+def latch_measure(name, corner, temps, wd, info, model_q):
+    recs = []
+    for T in temps:
+        tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
+        t = tr["time"] * 1e12
+        dq = tr["v(q_p)"] - tr["v(q_n)"]
+        got = [1 if _at(t, dq, s) > 0 else 0 for s in info["samples"]]
+        ok = got == model_q
+        swing = min(abs(_at(t, dq, s)) for s in info["samples"])
+        # setup/hold
+        cap = [(off, (1 if _at(t, dq, ts) > 0 else 0) == 1 - old) for off, old, close, ts in info["windows"]]
+        settled = all(abs(_at(t, dq, ts)) > 0.5 * design.SWING * (T + 273.15) / design.T_NOM_K
+                      for _, _, _, ts in info["windows"])
+        captured = [off for off, c in cap if c]
+        retained = [off for off, c in cap if not c]
+        monotonic = bool(captured) and bool(retained) and max(captured) < min(retained)
+        dstar = (max(captured) + min(retained)) / 2 if monotonic else float("nan")
+        # delays in phase A: CK->Q on opening edges that change Q, D->Q while transparent
+        arcs = []
+        for src in ("CK", "D"):
+            ev = info["events"][src]
+            dx = tr[f"v({src.lower()}_p)"] - tr[f"v({src.lower()}_n)"]
+            ds, rf = [], {}
+            for (t0, _), (t1, _) in zip(ev[1::2], ev[2::2]):
+                tin = (t0 + t1) / 2
+                if tin > info["samples"][-1]:
+                    break
+                cin = [c for c, _ in bench.crossings(t, dx) if abs(c - tin) < design.SLEW_PS]
+                cout = [(c, s) for c, s in bench.crossings(t, dq) if cin and cin[0] < c < cin[0] + 100]
+                if cin and cout:
+                    ds.append(cout[0][0] - cin[0])
+                    lo, hi = float(np.min(tr["v(q_p)"])), float(np.max(tr["v(q_p)"]))
+                    rf.setdefault(cout[0][1], bench.transition_time(t, tr["v(q_p)"], cin[0] - 2 * design.SLEW_PS,
+                                                                    lo, hi, cout[0][1] > 0))
+            arcs.append({"from": src, "to": "Q", "delay_ps": round(float(np.mean(ds)), 2) if ds else None,
+                         "rise_ps": round(float(rf.get(1, float("nan"))), 2),
+                         "fall_ps": round(float(rf.get(-1, float("nan"))), 2),
+                         "unate": "non_unate" if src == "CK" else "positive"})
+        vmax, where, per = bench.max_vce(info["devices"], [tr], ["transient"])
+        bmax, bwhere, _ = bench.max_vce(info["bias_devices"], [tr], ["transient"])
+        recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
+                     "swing_mV": round(swing * 1e3, 1), "band_mV": design.band_mv(T),
+                     "swing_VT": round(swing / design.vt(T), 2),
+                     "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1), "arcs": arcs,
+                     "setup_ps": round(-dstar, 1), "hold_ps": round(dstar, 1),
+                     "setup_monotonic": monotonic and settled,
+                     "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
+                     "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
+                     "function_ok": bool(ok and monotonic and settled)})
+    return recs
+
+
+# ----------------------------------------------------------------------------------------------
+def div_deck(name, corner, temps, dut, bias, tag):
+    conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "CK_P": "ck_p", "CK_N": "ck_n", "Q_P": "q_p", "Q_N": "q_n"}
+    load = {"VCC": "vcc", "VEE": "0", "VB": "vb", "CK_P": "q_p", "CK_N": "q_n", "Q_P": "lq_p", "Q_N": "lq_n"}
+    # phase of a stepped-frequency sine: piecewise linear in time, as a PWL "phase" source
+    ph, t, pts = 0.0, 0.0, [(0.0, 0.0)]
+    bounds = []
+    for f in FREQS_GHZ:
+        dt = CYCLES / f * 1e3                 # ps
+        bounds.append((f, t, t + dt))
+        t += dt
+        ph += 2 * math.pi * CYCLES
+        pts.append((t, ph))
+    t_end = t
+    L = _head(name, corner, dut, bias, tag)
+    L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load),
+          f"VPH ph 0 dc 0 pwl({' '.join(f'{a * 1e-12:.6g} {b:.6g}' for a, b in pts)})",
+          # differential sine at the library swing about the CML levels (start at the low rail)
+          "BU u_ck 0 V = 0.5 - 0.5*cos(v(ph))"] + _diff_source("CK", "u_ck")
+    devs = bench.device_nodes(dut, "xdut", conn)
+    bdevs = bench.device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
+    nodes = sorted({x for _, c, e, _ in devs + bdevs for x in (c, e) if x != "0"})
+    vecs = " ".join([f"v({x})" for x in dict.fromkeys(["ck_p", "ck_n", "q_p", "q_n", "vb"] + nodes)] + ["i(vmd)"])
+    C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for T in temps:
+        C += [f"set temp = {T}", f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata tran_{bench._t(T)}.txt {vecs}",
+              "destroy all"]
+    C += ["quit", ".endc", ".end"]
+    return "\n".join(L + C) + "\n", {"bounds": bounds, "devices": devs, "bias_devices": bdevs}
+
+
+def div_measure(name, corner, temps, wd, info):
+    recs = []
+    for T in temps:
+        tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
+        t = tr["time"] * 1e12
+        dq = tr["v(q_p)"] - tr["v(q_n)"]
+        dck = tr["v(ck_p)"] - tr["v(ck_n)"]
+        steps, max_f, broken = [], 0, False
+        for f, a, b in info["bounds"]:
+            a2 = b - CHECK / f * 1e3
+            m = (t >= a2) & (t <= b)
+            ups = [c for c, s in bench.crossings(t[m], dq[m]) if s > 0]
+            sw = float(np.ptp(tr["v(q_p)"][m]))
+            good = abs(len(ups) - CHECK / 2) <= 0 and sw > 0.5 * design.SWING * (T + 273.15) / design.T_NOM_K
+            steps.append({"f_GHz": f, "q_rises": len(ups), "expected": CHECK // 2, "swing_mV": round(sw * 1e3, 1),
+                          "ok": bool(good)})
+            if good and not broken:
+                max_f = f
+            elif not good:
+                broken = True
+        # function against the Verilog model at the first step: Q changes only after rising CK
+        # edges and once per edge pair: compare the sequence sampled before each rising CK edge
+        f0, a, b = info["bounds"][0]
+        m = (t >= a + 2e3 / f0) & (t <= b)
+        ck_up = [c for c, s in bench.crossings(t[m], dck[m]) if s > 0]
+        qs = [1 if _at(t, dq, c - 0.2e3 / f0) > 0 else 0 for c in ck_up]
+        model = _div_model(name, len(qs), qs[0] if qs else 0)
+        ok = bool(qs) and qs == model and steps[0]["ok"]
+        vmax, where, per = bench.max_vce(info["devices"], [tr], ["transient"])
+        bmax, bwhere, _ = bench.max_vce(info["bias_devices"], [tr], ["transient"])
+        m0 = (t >= a + 2e3 / f0) & (t <= b)
+        recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
+                     "swing_mV": round(float(np.ptp(tr["v(q_p)"][m0])) * 1e3, 1), "band_mV": design.band_mv(T),
+                     "swing_VT": round(float(np.ptp(tr["v(q_p)"][m0])) / design.vt(T), 2),
+                     "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1),
+                     "arcs": _div_arcs(t, dck, dq, tr, a + 2e3 / f0, b),
+                     "max_toggle_GHz": max_f, "toggle_steps": steps,
+                     "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
+                     "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
+                     "function_ok": ok})
+    return recs
+
+
+def _div_arcs(t, dck, dq, tr, a, b):
+    m = (t >= a) & (t <= b)
+    ups = [c for c, s in bench.crossings(t[m], dck[m]) if s > 0]
+    qx = bench.crossings(t[m], dq[m])
+    ds = []
+    for c in ups:
+        nxt = [x for x, _ in qx if c < x < c + 100]
+        if nxt:
+            ds.append(nxt[0] - c)
+    lo, hi = float(np.min(tr["v(q_p)"][m])), float(np.max(tr["v(q_p)"][m]))
+    r = bench.transition_time(t, tr["v(q_p)"], a, lo, hi, True)
+    fl = bench.transition_time(t, tr["v(q_p)"], a, lo, hi, False)
+    return [{"from": "CK", "to": "Q", "delay_ps": round(float(np.median(ds)), 2) if ds else None,
+             "rise_ps": round(float(r), 2), "fall_ps": round(float(fl), 2), "unate": "non_unate"}]
+
+
+def _div_model(name, n, q0):
+    """The committed model's Q before each of n rising CK edges, started in state q0."""
+    events = {"CK": [(0.0, 0)]}
+    times = []
+    for k in range(n):
+        t0 = 100.0 + 100.0 * k
+        events["CK"] += [(t0, 0), (t0 + 1, 1), (t0 + 50, 1), (t0 + 51, 0)]
+        times.append(t0 - 10.0)
+    q = _model_samples(name, events, times)
+    return q if q0 == q[0] else [1 - x for x in q]
+
+
+def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
+    spec = get(name)
+    dut = dut or sim.netlist(name)
+    bias = bias or sim.netlist(sim.BIAS)
+    ngspice.check_corners(corners)
+    out = []
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(corner):
+        wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
+        if spec.sequential == "latch":
+            deck, info = latch_deck(name, corner, temps, dut, bias, tag)
+            ngspice.run(deck, wd, "bench")
+            model_q = _model_samples(name, info["events"], info["samples"])
+            return latch_measure(name, corner, temps, wd, info, model_q)
+        deck, info = div_deck(name, corner, temps, dut, bias, tag)
+        ngspice.run(deck, wd, "bench")
+        return div_measure(name, corner, temps, wd, info)
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
+        for rs in ex.map(one, corners):
+            out += rs
+    return out

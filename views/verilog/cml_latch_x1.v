@@ -1,0 +1,14 @@
+// cml_latch_x1: latch, generated from the idring cell definition (idring/cells).
+// Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
+`timescale 1ps/1fs
+module cml_latch_x1 (D_P, D_N, CK_P, CK_N, Q_P, Q_N);
+  input D_P, D_N, CK_P, CK_N;
+  output Q_P, Q_N;
+  wire D = (D_P ^ D_N) ? D_P : 1'bx;
+  wire CK = (CK_P ^ CK_N) ? CK_P : 1'bx;
+  reg q;
+  always @* if (CK === 1'b1) q = D;
+  else if (CK !== 1'b0) q = 1'bx;
+  assign Q_P = q;
+  assign Q_N = ~Q_P;
+endmodule
