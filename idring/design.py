@@ -58,20 +58,18 @@ def ef_resistor(drive: int):
     return w, devices.rppd_length(v / i, w)
 
 
-# --- the bias cell (cml_bias): an all-npn bandgap-type core (Widlar) -------------------
-# Q1 (Nx=1, diode) and Q2 (Nx=BIAS_NX2) run from VB through R1 and R2; Q2's emitter
-# resistor R3 carries I2 = VT*ln(A2/A1 * I1/I2)/R3 (the ΔVBE term); Q3's VBE closes the loop:
-#     VB = VBE(Q3) + I2*R2 = VBE + (R2/R3)*ln(A2/A1)*VT     (thesis eq. 6.25/6.27, gamma = R2/R3*ln)
-# so a tail with emitter resistor RE sees V_RE = VB - VBE(tail) ~ PTAT. The feed RF1+RF2
-# from VCC supplies I1 + I2 + I3 and the tails' base currents.
-# Values chosen by schematic simulation (hbt_typ, 27 C) for V_RE = 0.30 V and 1.0 mA in
-# a x1 tail; every measured figure is in reports/bias.md.
+# --- the bias cell (cml_bias) ----------------------------------------------------------
+# Core: an all-npn bandgap-type (Widlar) loop, vq = VBE(Q3) + (R2/R3)*ln(A2/A1)*VT, buffered
+# onto VB by an emitter follower whose VBE the diode QX above vq gives back (cml_bias.py).
+# A tail with emitter resistor RE on VB sees V_RE = VB - VBE(tail) ~ PTAT. Values chosen by
+# schematic simulation (hbt_typ, 27 C) for V_RE = 0.30 V, 1.0 mA in a x1 tail; every measured
+# figure is in reports/bias.md.
 BIAS_NX1 = 1                 # A1 (the brief's A0): the diode-connected reference
 BIAS_NX2 = 8                 # A2 (the brief's A1): area ratio 8 -> ln 8 = 2.08
-BIAS_R1 = (0.5, 3.9)         # rppd (w, l) um, VB -> Q1
-BIAS_R2 = (0.5, 3.5)         # VB -> Q2 collector / Q3 base
+BIAS_R1 = (0.5, 3.9)         # rppd (w, l) um, vq -> Q1
+BIAS_R2 = (0.5, 3.35)        # vq -> Q2 collector / Q3 base
 BIAS_R3 = (1.0, 1.0)         # Q2 emitter -> VEE (the delta-VBE resistor)
-BIAS_RF = (0.5, 2.5)         # two in series, VCC -> VB
+BIAS_RF = (0.5, 2.5)         # VCC -> vrt, the feed
 
 
 # --- characterisation conditions -------------------------------------------------------
@@ -102,3 +100,8 @@ def vt(temp_c: float) -> float:
 def band_mv(temp_c: float):
     """[lo, hi] of the swing band in mV at temp_c."""
     return [round(b * vt(temp_c) * 1e3, 1) for b in BAND_VT]
+
+# --- bias placement ---------------------------------------------------------------------
+# A gate's tail current may differ from that of a gate alone on its own bias cell by at most
+# this fraction (2 % of current is 2 % of swing: a fifth of a VT at 9.7 VT).
+BIAS_MAX_SPREAD = 0.02

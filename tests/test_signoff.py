@@ -27,9 +27,23 @@ def test_tapless_between_taps_drc_clean(signoff_results, name):
     assert r["items"] == 0, r["detail"]
 
 
-def test_abutment_array_drc_clean(signoff_results):
-    r = by_check(signoff_results, "drc", "abutment_array")
-    assert r["items"] == 0, r["detail"]
+def test_abutment_arrays_drc_clean(signoff_results):
+    arrays = [r for r in signoff_results["checks"] if r["check"] == "drc" and r["target"].startswith("abutment_array")]
+    assert arrays, "no abutment array was checked"
+    for r in arrays:
+        assert r["items"] == 0, (r["target"], r["detail"])
+
+
+def test_abutment_arrays_hold_every_ordered_pair():
+    from idring.signoff import arrays as arr
+    import klayout.db as kdb
+    pairs = set()
+    for ly in arr.abutment_arrays(ALL):
+        row0 = sorted(((i.dcplx_trans.disp.x, i.cell.name) for i in ly.top_cell().each_inst()
+                       if abs(i.dcplx_trans.disp.y) < 1e-6 and not i.dcplx_trans.is_mirror()))
+        pairs |= {(a[1], b[1]) for a, b in zip(row0, row0[1:])}
+        assert sum(arr.emitters(i.cell.name) for i in ly.top_cell().each_inst()) <= arr.EMITTERS_PER_ARRAY
+    assert pairs == {(a, b) for a in ALL for b in ALL}
 
 
 def test_drc_catches_m1_spacing(signoff_results):

@@ -100,11 +100,12 @@ def vb_tap(cv: Canvas, p, xcol: float):
 
 
 def collector_up(cv: Canvas, p, head):
-    """Metal1 from the collector bar of p straight up to a resistor head above it, as wide as
-    both overlap (so it touches nothing else above the bar)."""
+    """Metal1 from the collector bar of p up to a resistor head above it: as wide as the bar up
+    to the head (vias on the bar stay inside it, no notch), as wide as both overlap into it."""
     _, c = p.terminals["C"]
     x1, x2 = max(c.left, head.left), min(c.right, head.right)
     assert x2 - x1 >= 0.3, "resistor head not above the collector bar"
+    cv.rect("Metal1", c.left, c.bottom, c.right, head.bottom)
     cv.rect("Metal1", x1, c.bottom, x2, head.top)
 
 
@@ -154,3 +155,12 @@ def band_pin(cv: Canvas, net: str, p, xcol: float):
     h = RULES.via / 2 + RULES.via_enc
     cv.rect("Metal2", e.left, EMITTER_BAND[0], xcol + h, EMITTER_BAND[1])
     cv.pin(net, "Metal2", xcol - h, EMITTER_BAND[0], xcol + h, PIN_ABOVE_TOP)
+
+
+def band_to_vb(cv: Canvas, p, xcol: float):
+    """Emitter strap of p down to the VB track at column xcol (Metal2 + Via2)."""
+    _, e = p.terminals["E"]
+    h = RULES.via / 2 + RULES.via_enc
+    cv.rect("Metal2", e.left, EMITTER_BAND[0], xcol + h, EMITTER_BAND[1])
+    cv.rect("Metal2", xcol - h, tech.VB_Y - h, xcol + h, EMITTER_BAND[1])
+    cv.via(2, xcol, tech.VB_Y)

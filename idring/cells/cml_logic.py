@@ -113,7 +113,8 @@ def nor6(d):
 
 def _spec(name, fn, d, inputs, logic, function):
     return CellSpec(name=name, family="cml", function=function, drive=d, inputs=inputs, outputs=("Z",),
-                    logic=logic, tap="own", draw=lambda s, fn=fn: stack.draw(s, fn(s.drive)))
+                    logic=logic, tap="own", draw=lambda s, fn=fn: stack.draw(s, fn(s.drive)),
+                    params={"circuit": fn})
 
 
 SPECS = [

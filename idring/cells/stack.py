@@ -29,6 +29,8 @@ EXTB_SPACE = 0.31            # EXTB.c: a resistor's EXTBlock keeps 0.31 from any
 RING_MARGIN = 0.49           # pSD of the first / last HBT to the cell edge
 TRACK0 = 4.62                # lowest channel track (above the collector via pads)
 RVEE_Y = 0.995               # body bottom of a tail resistor in the row
+M1_WIDE_SPACE = 0.25         # M1.e: 0.22 next to a line wider than 0.30 (the VCC rail)
+TAB = 0.40                   # Metal1 tab left of an above-row resistor's top head, for its access
 PAD = RULES.via + 2 * RULES.via_enc     # 0.29: a via pad / vertical width
 SUPPLIES = ("VCC", "VEE", "VB")
 
@@ -60,10 +62,24 @@ class Load:
     net: str
 
 
+@dataclass(frozen=True)
+class Rmid:
+    """rppd above HBT `above` (its centre dx to the right), between nets `top` and `bottom`;
+    both heads reach the channel on Metal2 (the top head through a Metal1 tab to its left)."""
+    name: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+    above: str
+    dx: float = 0.0
+
+
 @dataclass
 class Circuit:
     row: list
     loads: list = field(default_factory=list)
+    rmids: list = field(default_factory=list)
 
 
 class LayoutError(RuntimeError):
@@ -155,7 +171,7 @@ def draw(spec, circ: Circuit) -> Canvas:
             bjt.vb_tap(cv, p, col(it, "R"))
             used[(it.name, "R")] = "VB"
         for t, n in (("C", it.c), ("B", it.b), ("E", it.e)):
-            if n in ("VEE", "VB") and t != {"VEE": "E", "VB": "B"}[n]:
+            if n == "VEE" and t != "E":
                 raise LayoutError(f"{it.name}.{t} on {n} is not a supported connection")
         if it.e == "VCC":
             raise LayoutError(f"{it.name}: an emitter may not sit on VCC")
@@ -165,7 +181,7 @@ def draw(spec, circ: Circuit) -> Canvas:
     k = 0
     while k < len(row):
         it = row[k]
-        if not isinstance(it, Hbt) or it.e in SUPPLIES:
+        if not isinstance(it, Hbt) or it.e in ("VCC", "VEE"):
             k += 1
             continue
         j = k
@@ -199,6 +215,8 @@ def draw(spec, circ: Circuit) -> Canvas:
             used[(nxt.name, "L")] = "bridge"
         if len(group) > 1 or x2 > placed[row[j].name][1].terminals["E"][1].right:
             bjt.emitter_strap(cv, x1, x2)
+        if it.e == "VB":                  # an emitter follower driving the VB track (bias cell)
+            bjt.band_to_vb(cv, placed[it.name][1], col(it, "R"))
         k = j + 1
 
     # cascodes: a base on VCC rises on Metal1 in a free side column to the rail
@@ -236,6 +254,27 @@ def draw(spec, circ: Circuit) -> Canvas:
         cv.rect("Metal1", m.left, m.bottom, m.right, cv.height)
         nets.join((ld.name, "L"), (owner.name, "C"))
         placed[ld.name] = (ld, r)
+    rmid_access = []                 # (net, access) of resistor heads above the row
+    for rm in circ.rmids:
+        p = placed[rm.above][1]
+        xc = p.x + devices.npn_span(p.params["Nx"]) / 2 + rm.dx
+        y = cv.height - tech.RAIL_WIDTH / 2 - M1_WIDE_SPACE - 0.43 - rm.l   # head tab is a wide line
+        if y - 0.61 < p.bbox.top + EXTB_SPACE:
+            raise LayoutError(f"{rm.name}: l = {rm.l} too long above the row")
+        r = devices.rppd(cv.ly, cv.top, rm.name, rm.w, rm.l, xc - rm.w / 2, y)
+        lo, hi = xc - rm.w / 2 - 0.2, xc + rm.w / 2 + 0.2
+        for a, b, other in spans:
+            if lo < b + EXTB_SPACE and a < hi + EXTB_SPACE:
+                raise LayoutError(f"{rm.name} and {other} overlap")
+        spans.append((lo, hi, rm.name))
+        bot, top = r.terminals["PLUS"][1], r.terminals["MINUS"][1]
+        cv.via(1, bot.center().x, bot.center().y)
+        xt = top.left - TAB
+        cv.rect("Metal1", xt - PAD / 2, top.bottom, top.right, top.top)
+        cv.via(1, xt, top.center().y)
+        rmid_access += [(rm.bottom, ("Metal2", bot.center().x, bot.center().y)),
+                        (rm.top, ("Metal2", xt, top.center().y))]
+        placed[rm.name] = (rm, r)
     for it in hbts:
         if it.c == "VCC":
             bar = placed[it.name][1].terminals["C"][1]
@@ -273,15 +312,18 @@ def draw(spec, circ: Circuit) -> Canvas:
         for t, n in (("C", it.c), ("B", it.b), ("E", it.e)):
             if n not in SUPPLIES:
                 pieces.setdefault(n, {}).setdefault(nets.find((it.name, t)), []).append((it, t))
+    extra = {}
+    for n, a in rmid_access:
+        extra.setdefault(n, []).append(a)
     routes = []
-    for n, groups in pieces.items():
-        if len(groups) < 2:
+    for n in sorted(set(pieces) | set(extra)):
+        groups = pieces.get(n, {})
+        if len(groups) + len(extra.get(n, [])) < 2:
             continue
-        acc = []
-        for terms in groups.values():
-            acc.append(_access(cv, placed, used, terms))
+        acc = [_access(cv, placed, used, terms) for terms in groups.values()] + extra.get(n, [])
         routes.append((n, acc))
-    y_max = min([placed[ld.name][1].terminals["PLUS"][1].bottom for ld in circ.loads] or [cv.height - 1.0]) - 0.45
+    heads = [placed[r.name][1].terminals["PLUS"][1].bottom for r in list(circ.loads) + list(circ.rmids)]
+    y_max = min(heads or [cv.height - 1.0]) - 0.45
     _channel(cv, routes, y_max)
     return cv
 

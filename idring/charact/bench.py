@@ -76,7 +76,7 @@ def _pwl(events: list) -> str:
 
 
 def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
-               table: dict, tag: str) -> tuple:
+               table: dict, tag: str, swap_outputs: bool = False) -> tuple:
     spec = get(name)
     ins = spec.inputs
     vcc = tech.VCC
@@ -110,6 +110,8 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
         conn_dut[f"{x}_P"], conn_dut[f"{x}_N"] = f"{x.lower()}_p", f"{x.lower()}_n"
     for z in spec.outputs:
         conn_dut[f"{z}_P"], conn_dut[f"{z}_N"] = f"{z.lower()}_p", f"{z.lower()}_n"
+        if swap_outputs:          # the cell used with its output rails exchanged (NAND2 from AND2)
+            conn_dut[f"{z}_P"], conn_dut[f"{z}_N"] = conn_dut[f"{z}_N"], conn_dut[f"{z}_P"]
     # fan-out of one: the copy's first input pair is driven by the DUT's output, others held
     for k, x in enumerate(ins):
         if k == 0:

@@ -49,3 +49,90 @@ def wrong_model(cell: str) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text2)
     return out
+
+
+# --- schematic- and layout-level faults of a multi-input cell --------------------------------
+def schematic_netlist(cdl: Path, name: str) -> bench.Netlist:
+    """A hand-written CDL as an ngspice subcircuit (kit device subcircuits), to simulate a
+    schematic in the same bench as an extracted netlist."""
+    out = []
+    for ln in Path(cdl).read_text().splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0][0] in "QqRr" and not tok[0].startswith("."):
+            out.append("X" + ln)
+        else:
+            out.append(ln)
+    p = FAULTS / f"{name}.sch.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(out) + "\n")
+    return bench.load(name, p)
+
+
+def swap_pins_in_schematic(cell: str, a: str, b: str) -> Path:
+    """The schematic with input pairs a and b exchanged on the devices (ports kept)."""
+    text = get(cell).schematic.read_text()
+    m = {f"{a}_P": f"{b}_P", f"{a}_N": f"{b}_N", f"{b}_P": f"{a}_P", f"{b}_N": f"{a}_N"}
+    lines = []
+    for ln in text.splitlines():
+        if ln.strip() and not ln.startswith(("*", ".")):
+            ln = re.sub(r"\b(" + "|".join(m) + r")\b", lambda x: m[x.group(1)], ln)
+        lines.append(ln)
+    out = FAULTS / f"{cell}_swapped_{a}_{b}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def swap_pins_in_layout(cell: str, a: str, b: str) -> Path:
+    """The layout with the labels of input pairs a and b exchanged (what a wrong pin
+    assignment in the generator would produce)."""
+    import klayout.db as kdb
+    from ..cells import build as cbuild
+    ly = cbuild.read(cell)
+    m = {f"{a}_P": f"{b}_P", f"{a}_N": f"{b}_N", f"{b}_P": f"{a}_P", f"{b}_N": f"{a}_N"}
+    n = 0
+    for li in ly.layer_indexes():
+        for sh in list(ly.cell(cell).shapes(li).each()):
+            if sh.is_text() and sh.text_string in m:
+                sh.text_string = m[sh.text_string]
+                n += 1
+    assert n >= 4, f"{cell}: pins {a}/{b} not found"
+    out = FAULTS / f"{cell}_swapped_{a}_{b}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def cut_inner_node(cell: str, left: str, right: str) -> Path:
+    """The layout with the emitter strap between HBTs `left` and `right` cut by a 0.5 um slot
+    (an inner node of the cell split in two)."""
+    import klayout.db as kdb
+    from ..cells import build as cbuild, stack
+    spec = get(cell)
+    circ = spec.params["circuit"](spec.drive) if "circuit" in spec.params else None
+    if circ is None:
+        raise ValueError(f"{cell}: no circuit to locate its devices")
+    xs, _ = stack._width(circ.row)
+    pos = {it.name: x for it, x in zip(circ.row, xs)}
+    xm = (pos[left] + pos[right]) / 2
+    from ..cells import bjt
+    ly = cbuild.read(cell)
+    top = ly.cell(cell)
+    li = ly.layer(*tech_layer("Metal2"))
+    slot = kdb.Region(kdb.DBox(xm - 0.25, bjt.EMITTER_BAND[0] - 0.1, xm + 0.25, bjt.EMITTER_BAND[1] + 0.1).to_itype(ly.dbu))
+    m2 = kdb.Region(top.shapes(li))
+    if (m2 & slot).is_empty():
+        raise ValueError(f"{cell}: no Metal2 between {left} and {right} to cut")
+    top.shapes(li).clear()
+    top.shapes(li).insert(m2 - slot)
+    out = FAULTS / f"{cell}_cut_{left}_{right}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def tech_layer(name):
+    from .. import tech
+    return tech.LAYERS[name]

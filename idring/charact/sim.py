@@ -37,7 +37,7 @@ def parse_list(text: str, kind=float) -> list:
 
 def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None = None,
              dut: bench.Netlist | None = None, tag: str = "lib", jobs: int = 0,
-             model: Path | None = None) -> list:
+             model: Path | None = None, module: str | None = None, swap_outputs: bool = False) -> list:
     """Records for every corner x temperature. `bias`/`dut` replace the library netlists
     (damaged copies in tests); `model` replaces the committed Verilog model."""
     spec = get(name)
@@ -50,11 +50,11 @@ def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None =
     ngspice.check_corners(corners)
     dut = dut or netlist(name)
     bias = bias or netlist(BIAS)
-    table = verilog.truth_table(name, model)
+    table = verilog.truth_table(name, model, module)
 
     def one(corner):
         wd = SIM / name / f"{tag}_{corner}"
-        deck, info = bench.build_deck(name, corner, temps, dut, bias, table, tag)
+        deck, info = bench.build_deck(name, corner, temps, dut, bias, table, tag, swap_outputs)
         ngspice.run(deck, wd, "bench")
         return bench.measure(name, corner, temps, wd, info, table)
 

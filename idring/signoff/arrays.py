@@ -45,11 +45,43 @@ def _width(ly: db.Layout, cell: db.Cell) -> float:
     return db.Region(cell.shapes(li)).bbox().to_dtype(ly.dbu).width()
 
 
-def abutment_array(names: list, top: str = "idring_abut") -> db.Layout:
+# The kit's maximal deck recommends at most 4000 npn13G2 emitters per chip (npn13G2.bR), and
+# each DRC run is a chip: the every-pair sequence is cut into arrays that stay below it.
+EMITTERS_PER_ARRAY = 3900
+
+
+def emitters(name: str) -> int:
+    """npn13G2 emitter fingers of a built cell (its EmWind shapes)."""
+    ly = cbuild.read(name)
+    li = ly.find_layer(*tech.LAYERS["EmWind"])
+    return 0 if li is None else sum(1 for _ in ly.cell(name).begin_shapes_rec(li).each())
+
+
+def abutment_arrays(names: list) -> list:
+    """Layouts that together hold every ordered pair of `names` side by side (consecutive
+    chunks of the every-pair sequence, overlapping by one cell), each under the emitter budget
+    with three rows (upright, flipped, upright)."""
+    seq = every_pair_sequence(names)
+    em = {n: emitters(n) for n in names}
+    out, start = [], 0
+    while start < len(seq) - 1:
+        end, total = start, 0
+        while end < len(seq) and total + 3 * em[seq[end]] <= EMITTERS_PER_ARRAY:
+            total += 3 * em[seq[end]]
+            end += 1
+        if end - start < 2:
+            raise ValueError(f"{seq[start]} and {seq[start + 1]} exceed {EMITTERS_PER_ARRAY} emitters in three rows")
+        out.append(abutment_array(seq[start:end], f"idring_abut_{len(out)}"))
+        start = end - 1
+    return out
+
+
+def abutment_array(seq: list, top: str = "idring_abut") -> db.Layout:
+    """Three rows of the cells in `seq`, in that order: upright, flipped (reversed), upright
+    (rotated by half), sharing VCC between rows 0 and 1 and VEE between rows 1 and 2."""
     ly = db.Layout()
     ly.dbu = tech.DBU
     topc = ly.create_cell(top)
-    seq = every_pair_sequence(names)
     rows = [seq, list(reversed(seq)), seq[len(seq) // 2:] + seq[:len(seq) // 2]]
     h = tech.CELL_HEIGHT
     for r, row in enumerate(rows):

@@ -71,7 +71,8 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
     dt = time.time() - t0
     (run_dir / "run_lvs.log").write_text(p.stdout + p.stderr)
-    lvsdb = run_dir / f"{topcell}.lvsdb"
+    found = sorted(run_dir.glob("*.lvsdb"))      # named after the layout file
+    lvsdb = found[0] if found else run_dir / f"{topcell}.lvsdb"
     if not lvsdb.exists():
         raise RuntimeError(f"kit LVS wrote no database for {topcell} (exit {p.returncode}); see {run_dir}/run_lvs.log")
     status, na, nb = verdict(lvsdb, topcell)

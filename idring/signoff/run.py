@@ -65,8 +65,9 @@ def signoff(names=None, jobs=0, progress=False) -> dict:
             top = lay.top_cell().name
             work.append(_drc_job(arrays.write(lay, OUT / f"{top}.gds"), top, top))
     if len(names) > 1 or names == cells.names():
-        lay = arrays.abutment_array(names)
-        work.append(_drc_job(arrays.write(lay, OUT / "idring_abut.gds"), "idring_abut", "abutment_array"))
+        for lay in arrays.abutment_arrays(names):
+            top = lay.top_cell().name
+            work.append(_drc_job(arrays.write(lay, OUT / f"{top}.gds"), top, top.replace("idring_abut", "abutment_array")))
     if FAULT_CELL in names:
         work.append(_drc_job(faults.m1_spacing(FAULT_CELL), FAULT_CELL, f"{FAULT_CELL}_m1_spacing", "M1.b"))
         work.append(_lvs_job(gds[FAULT_CELL], faults.swapped_inputs(FAULT_CELL), FAULT_CELL,

@@ -17,6 +17,10 @@ VERILOG = paths.ROOT / "views" / "verilog"
 
 
 def module_text(name: str) -> str:
+    return _module(name) + ("\n" + swapped_alias(name, ALIASES[name]) if name in ALIASES else "")
+
+
+def _module(name: str) -> str:
     s = get(name)
     ins = [f"{x}_{p}" for x in s.inputs for p in ("P", "N")]
     outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")]
@@ -42,6 +46,23 @@ def module_text(name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def swapped_alias(name: str, alias: str) -> str:
+    """A module `alias` that is cell `name` with its output rails exchanged (NAND2 from AND2)."""
+    s = get(name)
+    ins = [f"{x}_{p}" for x in s.inputs for p in ("P", "N")]
+    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")]
+    conns = [f".{i}({i})" for i in ins]
+    for z in s.outputs:
+        conns += [f".{z}_P({z}_N)", f".{z}_N({z}_P)"]
+    return "\n".join([f"// {alias}: {name} with {', '.join(s.outputs)}_P and _N exchanged (no cell of its own).",
+                      f"module {alias} ({', '.join(ins + outs)});",
+                      f"  input {', '.join(ins)};", f"  output {', '.join(outs)};",
+                      f"  {name} u ({', '.join(conns)});", "endmodule"]) + "\n"
+
+
+ALIASES = {"cml_and2_x1": "cml_nand2_x1", "cml_and2_x2": "cml_nand2_x2"}
+
+
 def path(name: str) -> Path:
     return VERILOG / f"{name}.v"
 
@@ -53,7 +74,7 @@ def write(name: str) -> Path:
     return p
 
 
-def truth_table(name: str, model: Path | None = None) -> dict:
+def truth_table(name: str, model: Path | None = None, module: str | None = None) -> dict:
     """{(input bits in spec order): {output pin: 0/1/'x'}} for every input combination,
     evaluated by Icarus Verilog on the committed model (or `model`)."""
     s = get(name)
@@ -71,7 +92,7 @@ def truth_table(name: str, model: Path | None = None) -> dict:
     tb += [f"  reg {x}_P, {x}_N;" for x in s.inputs]
     tb += [f"  wire {o};" for o in outs]
     conns = [f".{x}_{p}({x}_{p})" for x in s.inputs for p in "PN"] + [f".{o}({o})" for o in outs]
-    tb.append(f"  {name} dut ({', '.join(conns)});")
+    tb.append(f"  {module or name} dut ({', '.join(conns)});")
     tb.append("  integer k;")
     tb.append("  initial begin")
     tb.append(f"    for (k = 0; k < {2 ** n}; k = k + 1) begin")

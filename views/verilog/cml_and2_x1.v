@@ -9,3 +9,10 @@ module cml_and2_x1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = A & B;
   assign Z_N = ~Z_P;
 endmodule
+
+// cml_nand2_x1: cml_and2_x1 with Z_P and _N exchanged (no cell of its own).
+module cml_nand2_x1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+  input A_P, A_N, B_P, B_N;
+  output Z_P, Z_N;
+  cml_and2_x1 u (.A_P(A_P), .A_N(A_N), .B_P(B_P), .B_N(B_N), .Z_P(Z_N), .Z_N(Z_P));
+endmodule
