@@ -105,3 +105,8 @@ def band_mv(temp_c: float):
 # A gate's tail current may differ from that of a gate alone on its own bias cell by at most
 # this fraction (2 % of current is 2 % of swing: a fifth of a VT at 9.7 VT).
 BIAS_MAX_SPREAD = 0.02
+# The placement rule this spread gives, measured by charact/placement.py (typ and slow,
+# -40 and 125 C) and checked against that measurement in the tests: one cml_bias in the
+# middle of at most this many x1 tails on one VB track (a x2 counts twice; a chain's current
+# source counts 0.3 per drive).
+BIAS_GATES_PER_CELL = 16

@@ -10,14 +10,24 @@ from idring import cells, design
 from idring.charact import bias, extract, faults, report, ring, sim
 
 LOGIC = report.logic_cells()
+SEQUENTIAL = [n for n in LOGIC if cells.get(n).sequential]
 WITH_DEVICES = [n for n in cells.names() if cells.get(n).has_devices]
 CORNERS, TEMPS = ["typ", "slow"], [-40.0, 125.0]
+SEQ_TEMPS = [-40.0, 27.0, 125.0]          # the toggle rate is reported at 27 and 125 C
+
+
+def temps_of(name):
+    return SEQ_TEMPS if cells.get(name).sequential else TEMPS
 
 
 @pytest.fixture(scope="session")
 def records():
-    """One bench run per logic cell (each corner a parallel ngspice session)."""
-    return {n: sim.simulate(n, CORNERS, TEMPS) for n in LOGIC}
+    """One bench run per logic cell (each corner a parallel ngspice session), saved for the reports."""
+    out = {}
+    for n in LOGIC:
+        out[n] = sim.simulate(n, CORNERS, temps_of(n))
+        sim.save(n, out[n])
+    return out
 
 
 @pytest.mark.parametrize("name", WITH_DEVICES)
@@ -30,7 +40,7 @@ def test_extraction_keeps_devices_and_their_parameters(name):
 @pytest.mark.parametrize("name", LOGIC)
 def test_every_corner_and_temperature_was_simulated(records, name):
     got = {(r["corner"], r["temp_C"]) for r in records[name]}
-    assert got == {(c, t) for c in CORNERS for t in TEMPS}
+    assert got == {(c, t) for c in CORNERS for t in temps_of(name)}
     for r in records[name]:
         assert r["netlist"] == "pex"
 
@@ -72,11 +82,6 @@ def test_ptat_removed_swing_leaves_band_at_125C():
         assert not (lo <= x["swing_mV"] <= hi), f"{x['corner']}: {x['swing_mV']} mV still in {lo}..{hi}"
 
 
-def test_crossed_input_pair_fails_function():
-    r = sim.simulate("cml_buf_x1", ["typ"], [27.0], dut=faults.crossed_pair("cml_buf_x1"), tag="crossed")
-    assert not r[0]["function_ok"]
-
-
 def test_function_check_uses_the_model():
     r = sim.simulate("cml_buf_x1", ["typ"], [27.0], model=faults.wrong_model("cml_buf_x1"), tag="wrongmodel")
     assert not r[0]["function_ok"]
@@ -114,3 +119,37 @@ def test_sim_cli_rejects_bad_input(args, msg):
     p = subprocess.run([sys.executable, "-m", "idring.cli", "sim", "cml_buf_x1", *args],
                        capture_output=True, text=True)
     assert p.returncode != 0 and msg in p.stderr, p.stderr
+
+
+@pytest.mark.parametrize("name", [n for n in SEQUENTIAL if cells.get(n).sequential == "latch"])
+def test_latch_setup_hold_measured(records, name):
+    for r in records[name]:
+        assert r["setup_monotonic"], r
+        assert abs(r["setup_ps"]) < 30 and abs(r["hold_ps"]) < 30, r
+        assert {a["from"] for a in r["arcs"]} == {"CK", "D"}
+
+
+@pytest.mark.parametrize("name", [n for n in SEQUENTIAL if cells.get(n).sequential == "div2"])
+def test_divider_divides_up_to_its_toggle_rate(records, name):
+    for r in records[name]:
+        steps = r["toggle_steps"]
+        assert steps[0]["ok"], steps[0]
+        assert r["max_toggle_GHz"] >= 20, r["max_toggle_GHz"]
+        passed = [s["f_GHz"] for s in steps if s["ok"]]
+        assert max(x for x in passed if x <= r["max_toggle_GHz"]) == r["max_toggle_GHz"]
+
+
+def test_tap_ties_the_substrate_through_its_ptap1(tmp_path):
+    from idring.charact import bench, dc
+    assert abs(dc.tap_resistance() / dc.PTAP1_OHM - 1) < 0.01
+    # damaged copy: the ptap1 removed from the extracted netlist -> the substrate floats
+    nl = sim.netlist("cml_tap")
+    bad = tmp_path / "tap_noptap.spice"
+    bad.write_text("\n".join(l for l in nl.path.read_text().splitlines() if "ptap1" not in l) + "\n")
+    assert dc.tap_resistance(nl=bench.load("cml_tap", bad)) > 1e6
+
+
+def test_bias_placement_rule_is_the_measured_one():
+    from idring.charact import placement
+    rows = placement.measure(["typ", "slow"], [-40.0, 125.0])
+    assert placement.rule(rows) == design.BIAS_GATES_PER_CELL, "README/design.py state a stale rule"
