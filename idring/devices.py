@@ -109,3 +109,37 @@ def rppd_value(w: float, l: float) -> float:
     kit.load_pcells()
     from sg13g2_pycell_lib.ihp.utility_functions import CbResCalc
     return CbResCalc("R", 0, l * 1e-6, w * 1e-6, 0, 0.18e-6, "rppd")
+
+
+MOS_PCELL = {"nmos": "nmos", "pmos": "pmos", "nmosHV": "nmosHV", "pmosHV": "pmosHV"}
+MOS_MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
+
+
+def mos(ly: db.Layout, top: db.Cell, kind: str, name: str, w: float, l: float, ng: int, x: float, y: float) -> Placed:
+    """A kit MOSFET PCell (nmos, pmos, nmosHV, pmosHV), total width w over ng fingers, Activ's
+    lower-left corner at (x, y). Terminals: "SD" = the source/drain Metal1 strips left to right
+    (even index: source side, odd: drain side), "G" = the gate fingers (GatPoly)."""
+    c = _pcell(ly, MOS_PCELL[kind], {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+    t = db.DTrans(db.DVector(snap(x), snap(y)))
+    inst = top.insert(db.DCellInstArray(c.cell_index(), t))
+    li_m1 = ly.layer(*LAYERS["Metal1"])
+    li_gp = ly.layer(*LAYERS["GatPoly"])
+    sd = sorted([b.transformed(t) for b in _boxes(c, ly, li_m1)], key=lambda b: b.left)
+    gates = sorted([b.transformed(t) for b in _boxes(c, ly, li_gp)], key=lambda b: b.left)
+    return Placed(kind, name, {"w": w, "l": l, "ng": ng}, x, y, inst, {"SD": sd, "G": gates},
+                  c.dbbox().transformed(t))
+
+
+def _boxes(cell: db.Cell, ly: db.Layout, li: int) -> list:
+    out = []
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        sh = it.shape()
+        if not sh.is_text():
+            out.append(sh.dbbox().transformed(it.dtrans()))
+        it.next()
+    # merge pieces of one finger (PCells draw some layers in several boxes)
+    reg = db.Region()
+    for b in out:
+        reg.insert(b.to_itype(ly.dbu))
+    return [p.bbox().to_dtype(ly.dbu) for p in reg.merged().each()]

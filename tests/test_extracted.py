@@ -51,7 +51,11 @@ def test_function_matches_verilog_model(records, name):
     assert not bad, f"{name} differs from its Verilog model at {bad}"
 
 
-@pytest.mark.parametrize("name", LOGIC)
+CML_OUT = [n for n in LOGIC if not cells.get(n).cmos_outputs]
+CMOS_OUT = [n for n in LOGIC if cells.get(n).cmos_outputs]
+
+
+@pytest.mark.parametrize("name", CML_OUT)
 def test_swing_in_band(records, name):
     for r in records[name]:
         lo, hi = r["band_mV"]
@@ -67,11 +71,20 @@ def test_every_npn_below_1v6(records, name):
 
 @pytest.mark.parametrize("name", LOGIC)
 def test_arcs_measured(records, name):
+    limit = 2000 if name in CMOS_OUT else 100       # ps: the converter drives a pad's input
     for r in records[name]:
         assert r["arcs"], "no arc measured"
         for a in r["arcs"]:
-            assert a["delay_ps"] is not None and 0 < a["delay_ps"] < 100, a
-            assert 0 < a["rise_ps"] < 200 and 0 < a["fall_ps"] < 200, a
+            assert a["delay_ps"] is not None and 0 < a["delay_ps"] < limit, a
+            assert 0 < a["rise_ps"] < 2 * limit and 0 < a["fall_ps"] < 2 * limit, a
+
+
+@pytest.mark.parametrize("name", CMOS_OUT)
+def test_cmos_output_full_swing_and_safe_for_1v2_devices(records, name):
+    for r in records[name]:
+        assert r["swing_mV"] > 0.9 * 1200, r["swing_mV"]
+        assert r["lv_max_V"] <= 1.32, f"a 1.2 V device sees {r['lv_max_V']} V (kit maximum 1.32 V)"
+        assert r["max_rate_MHz"] >= 200, r["rate_steps"]
 
 
 def test_ptat_removed_swing_leaves_band_at_125C():

@@ -80,6 +80,8 @@ class Circuit:
     row: list
     loads: list = field(default_factory=list)
     rmids: list = field(default_factory=list)
+    extra_cols: int = 0          # columns added right of the row for a hand-drawn part
+    exits: dict = field(default_factory=dict)   # net -> x (um) where its channel track ends in that part
 
 
 class LayoutError(RuntimeError):
@@ -133,7 +135,7 @@ def _width(row) -> tuple:
 
 def draw(spec, circ: Circuit) -> Canvas:
     xs, cols = _width(circ.row)
-    cv = Canvas(spec.name, cols)
+    cv = Canvas(spec.name, cols + circ.extra_cols)
     cv.template()
     nets = _Nets()
     placed, hbts = {}, []
@@ -315,6 +317,8 @@ def draw(spec, circ: Circuit) -> Canvas:
     extra = {}
     for n, a in rmid_access:
         extra.setdefault(n, []).append(a)
+    for n, x in circ.exits.items():      # a track continued into the hand-drawn part
+        extra.setdefault(n, []).append(("Metal3", x, None))
     routes = []
     for n in sorted(set(pieces) | set(extra)):
         groups = pieces.get(n, {})
@@ -324,7 +328,9 @@ def draw(spec, circ: Circuit) -> Canvas:
         routes.append((n, acc))
     heads = [placed[r.name][1].terminals["PLUS"][1].bottom for r in list(circ.loads) + list(circ.rmids)]
     y_max = min(heads or [cv.height - 1.0]) - 0.45
-    _channel(cv, routes, y_max)
+    cv.tracks = _channel(cv, routes, y_max)
+    cv.placed = placed
+    cv.row_right = _width(circ.row)[1] * COL
     return cv
 
 
@@ -356,6 +362,7 @@ def _access(cv, placed, used, terms):
 def _channel(cv, routes, y_max):
     """Left-edge track assignment on Metal3, then the verticals and vias."""
     slots = []                       # per track: list of (x1, x2)
+    tracks = {}
     n_tracks = int((y_max - TRACK0) / tech.TRACK) + 1
     for n, acc in sorted(routes, key=lambda r: min(a[1] for a in r[1])):
         x1 = min(a[1] for a in acc) - PAD / 2
@@ -369,11 +376,15 @@ def _channel(cv, routes, y_max):
         else:
             raise LayoutError(f"channel full: no track for {n} (raise the cell or reorder the row)")
         y = TRACK0 + k * tech.TRACK
+        tracks[n] = y
         cv.rect("Metal3", x1, y - 0.1, x2, y + 0.1)
         for lname, x, y0 in acc:
+            if lname == "Metal3":
+                continue
             if lname == "Metal2":
                 cv.rect("Metal2", x - PAD / 2, min(y0, y) - PAD / 2, x + PAD / 2, max(y0, y) + PAD / 2)
             else:
                 cv.rect("Metal1", x - PAD / 2, y0, x + PAD / 2, y + PAD / 2)
                 cv.via_pads(1, x, y, (PAD, PAD), (PAD, 0.50))       # Metal2 pad >= 0.144 um2 (Mn.d)
             cv.via_pads(2, x, y, (PAD, PAD), (PAD, 0.20))
+    return tracks

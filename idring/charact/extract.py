@@ -142,21 +142,36 @@ def _um(v: str) -> float:
     return round(float(v) * 1e6, 4)
 
 
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
 def schematic_devices(cdl: Path) -> list:
-    """Sorted [(model, params)] of the hand-written schematic: npn13G2 -> Nx, rppd -> (w, l)."""
-    out = []
+    """Census of the hand-written schematic: npn13G2 -> (Nx, le, we), rppd -> (w, l), one entry
+    per device; MOSFETs -> total width per (model, l) (extraction splits them per finger)."""
+    items = []
     for ln in Path(cdl).read_text().splitlines():
         tok = ln.split()
-        if not tok or tok[0][0] not in "QqRr":
+        if not tok or tok[0][0] not in "QqRrMm":
             continue
         p = dict(t.split("=", 1) for t in tok if "=" in t)
-        model = next(t for t in tok if "=" not in t and t in ("npn13G2", "rppd", "rsil", "ptap1"))
-        out.append(_key(model, p))
-    return sorted(out)
+        model = next(t for t in tok if "=" not in t and t in ("npn13G2", "rppd", "rsil", "ptap1") + MOS)
+        items.append((model, p))
+    return _census(items)
 
 
 def extracted_devices(sub: Subckt) -> list:
-    return sorted(_key(model, p) for _, _, model, p in sub.devices)
+    return _census([(model, p) for _, _, model, p in sub.devices])
+
+
+def _census(items) -> list:
+    out, mos = [], {}
+    for model, p in items:
+        if model in MOS:
+            k = (model, _um(p["l"]))
+            mos[k] = round(mos.get(k, 0.0) + _um(p["w"]) * int(p.get("m", 1)), 4)
+        else:
+            out.append(_key(model, p))
+    return sorted(out) + sorted((m, l, "total_w", w) for (m, l), w in mos.items())
 
 
 def _key(model, p):

@@ -8,11 +8,11 @@ import numpy as np
 
 from .. import kit
 
-# corner name -> (.lib section of cornerHBT.lib, of cornerRES.lib)
+# corner name -> (.lib section of cornerHBT.lib, of cornerRES.lib, of cornerMOSlv/hv.lib)
 CORNERS = {
-    "typ": ("hbt_typ", "res_typ"),
-    "slow": ("hbt_wcs", "res_wcs"),
-    "fast": ("hbt_bcs", "res_bcs"),
+    "typ": ("hbt_typ", "res_typ", "mos_tt"),
+    "slow": ("hbt_wcs", "res_wcs", "mos_ss"),
+    "fast": ("hbt_bcs", "res_bcs", "mos_ff"),
 }
 
 
@@ -32,9 +32,12 @@ def check_corners(names):
         raise ValueError(f"unknown corner(s) {bad}; known: {', '.join(CORNERS)}")
 
 
-def model_lines(corner: str) -> str:
-    hbt, res = CORNERS[corner]
-    return f".lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n"
+def model_lines(corner: str, mos: bool = False) -> str:
+    hbt, res, mosc = CORNERS[corner]
+    out = f".lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n"
+    if mos:            # only the converter has MOSFETs; the PSP models take a while to load
+        out += f".lib cornerMOSlv.lib {mosc}\n.lib cornerMOShv.lib {mosc}\n"
+    return out
 
 
 def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> str:

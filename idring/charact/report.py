@@ -77,9 +77,12 @@ def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS /
     for n, recs in recs_by_cell.items():
         for r in sorted(recs, key=lambda r: (r["corner"], r["temp_C"])):
             for a in r["arcs"]:
-                inband = r["band_mV"][0] <= r["swing_mV"] <= r["band_mV"][1]
+                band = r["band_mV"]
+                inband = band is None or band[0] <= r["swing_mV"] <= band[1]
+                btxt = "CMOS" if band is None else f"{band[0]:.0f}-{band[1]:.0f}"
+                vt = "-" if r["swing_VT"] is None else f"{r['swing_VT']:.2f}"
                 L.append(f"| {n} | {r['corner']} | {r['temp_C']:g} | {r['swing_mV']:.1f}{'' if inband else ' OUT'} | "
-                         f"{r['band_mV'][0]:.0f}-{r['band_mV'][1]:.0f} | {r['swing_VT']:.2f} | {r['tail_uA']:.0f} | "
+                         f"{btxt} | {vt} | {r['tail_uA']:.0f} | "
                          f"{a['from']}->{a['to']} | {_fmt(a['delay_ps'])} | {_fmt(a['rise_ps'])} | {_fmt(a['fall_ps'])} | "
                          f"{r['max_vce_V']:.3f} | {'ok' if r['function_ok'] else 'FAIL'} |")
     if ring_rec:

@@ -41,6 +41,9 @@ def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None =
     """Records for every corner x temperature. `bias`/`dut` replace the library netlists
     (damaged copies in tests); `model` replaces the committed Verilog model."""
     spec = get(name)
+    if spec.cmos_outputs:
+        from . import cmosbench
+        return cmosbench.simulate(name, corners, temps, tag=tag, dut=dut, bias=bias)
     if spec.sequential:
         from . import seqbench
         return seqbench.simulate(name, corners, temps, tag=tag, dut=dut, bias=bias)

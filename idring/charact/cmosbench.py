@@ -1,0 +1,149 @@
+"""The CML-to-CMOS bench: the extracted cml2cmos_x1, its input from the library's CML source,
+VDD = 1.2 V, its output Z loaded by the input of the kit's sg13g2_io output pad (the largest
+c2p capacitance in the kit's typical Liberty, read from the file).
+
+Per corner and temperature: the operating point for A = 0 and 1 (Z must sit within 10 % of the
+rails), a transient at stepped frequencies (Z must make one full-swing edge pair per input
+period: the highest passing step is the converter's rate), delays A->Z and Z's 10-90 % times
+at the first step, the worst npn13G2 Vce, and the highest voltage any 1.2 V device's node sees.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import design, kit, paths, tech
+from . import bench, ngspice, sim
+
+VDD = 1.2
+FREQS_MHZ = [200, 400, 800, 1600]
+CYCLES, CHECK = 6, 3
+LV_NODES = ("out", "outb", "g")            # internal nodes on 1.2 V gates (schematic names)
+
+
+def pad_load_f() -> float:
+    """Largest c2p input capacitance of the kit's IO output pads (typical Liberty), in F."""
+    lib = kit.kit_path("libs.ref", "sg13g2_io", "lib", "sg13g2_io_typ_1p2V_3p3V_25C.lib").read_text()
+    caps = [float(m.group(1)) for m in re.finditer(r"pin \(c2p\) \{[^}]*?\bcapacitance : ([0-9.eE+-]+);", lib)]
+    if not caps:
+        raise RuntimeError("no c2p pin capacitance in the kit's IO Liberty")
+    unit = 1e-12 if "capacitive_load_unit (1,pf)" in lib.replace(" ", "").replace("(1,pf)", "(1,pf)") else 1e-12
+    return max(caps) * unit
+
+
+def deck(corner, temps, dut, bias, c_load):
+    conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "VDD": "vdd", "A_P": "a_p", "A_N": "a_n", "Z": "z"}
+    t, pts, bounds, ph = 0.0, [(0.0, 0.0)], [], 0.0
+    for f in FREQS_MHZ:
+        per = 1e6 / f                                    # ps
+        bounds.append((f, t, t + CYCLES * per))
+        t += CYCLES * per
+    # square input with the library slew: unit step per half period
+    ramp = design.SLEW_PS / 0.8
+    ev = [(0.0, 0.0)]
+    for f, a, b in bounds:
+        per = 1e6 / f
+        for k in range(CYCLES):
+            t0 = a + k * per + per / 4
+            ev += [(t0, 0), (t0 + ramp, 1), (t0 + per / 2, 1), (t0 + per / 2 + ramp, 0)]
+    t_end = bounds[-1][2]
+    L = [f"* idring cml2cmos bench, corner {corner}", ngspice.model_lines(corner, mos=True).rstrip(),
+         ngspice.OPTIONS, f".include {dut.path}", f".include {bias.path}",
+         f"VCC vcc 0 {tech.VCC}", "VMD vcc vcc_dut 0", f"VDD vdd 0 {VDD}",
+         bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
+         bench.instance("xdut", dut, conn), f"CPAD z 0 {c_load:.4g}",
+         "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
+         f"VU u 0 dc 0 pwl({' '.join(f'{a * 1e-12:.6g} {b:g}' for a, b in ev)})",
+         "BP a_p 0 V = v(vcc) - v(swr)*(1 - v(u))", "BN a_n 0 V = v(vcc) - v(swr)*v(u)"]
+    devs = bench.device_nodes(dut, "xdut", conn)
+    nodes = sorted({x for _, c, e, _ in devs for x in (c, e) if x != "0"})
+    lv = [f"xdut.{n}" for n in _lv_internal(dut)]
+    vecs = " ".join(f"v({x})" for x in dict.fromkeys(["a_p", "a_n", "z"] + nodes + lv)) + " i(vmd) i(vdd)"
+    C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for T in temps:
+        C.append(f"set temp = {T}")
+        for k, v in enumerate((0, 1)):
+            C += [f"alter VU dc = {v}", "op", f"wrdata dc_{bench._t(T)}_{k}.txt {vecs}"]
+        C += ["alter VU dc = 0", f"tran 2p {t_end}p 0 2p", f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
+    C += ["quit", ".endc", ".end"]
+    return "\n".join(L + C) + "\n", {"devices": devs, "bounds": bounds, "lv": lv}
+
+
+def _lv_internal(dut) -> list:
+    """Extracted names of the internal nodes that drive 1.2 V gates (nets on lv_nmos/lv_pmos
+    gates that are not ports): their highest voltage is the 1.2 V devices' stress."""
+    out = set()
+    for _, nodes, model, _ in dut.sub.devices:
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            for n in nodes[:3]:
+                if n not in dut.sub.ports:
+                    out.add(n.lower())
+    return sorted(out)
+
+
+def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
+    dut = dut or sim.netlist(name)
+    bias = bias or sim.netlist(sim.BIAS)
+    c_load = pad_load_f()
+    from concurrent.futures import ThreadPoolExecutor
+
+    def run(corner):
+        wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
+        d, info = deck(corner, temps, dut, bias, c_load)
+        ngspice.run(d, wd, "bench")
+        return corner, wd, info
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
+        runs = list(ex.map(run, corners))
+    recs = []
+    for corner, wd, info in runs:
+        for T in temps:
+            dcs = [ngspice.read_wrdata(wd / f"dc_{bench._t(T)}_{k}.txt") for k in (0, 1)]
+            tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
+            z0, z1 = float(dcs[0]["v(z)"][0]), float(dcs[1]["v(z)"][0])
+            ok = z0 < 0.1 * VDD and z1 > 0.9 * VDD
+            t = tr["time"] * 1e12
+            z = tr["v(z)"]
+            du = tr["v(a_p)"] - tr["v(a_n)"]
+            rate, steps, broken = 0, [], False
+            for f, a, b in info["bounds"]:
+                per = 1e6 / f
+                m = (t >= b - CHECK * per) & (t <= b)
+                ups = [c for c, s in bench.crossings(t[m], z[m], VDD / 2) if s > 0]
+                good = len(ups) == CHECK and float(np.min(z[m])) < 0.1 * VDD and float(np.max(z[m])) > 0.9 * VDD
+                steps.append({"f_MHz": f, "z_rises": len(ups), "ok": bool(good)})
+                if good and not broken:
+                    rate = f
+                elif not good:
+                    broken = True
+            f0, a, b = info["bounds"][0]
+            m = (t >= a) & (t <= b)
+            cin = bench.crossings(t[m], du[m])
+            cz = bench.crossings(t[m], z[m], VDD / 2)
+            ds = {1: [], -1: []}
+            for c, s in cin:
+                nxt = [x for x, d in cz if x > c and d == s]
+                if nxt and nxt[0] - c < 0.5e6 / f0:
+                    ds[s].append(nxt[0] - c)
+            rise = bench.transition_time(t, z, a, 0.0, VDD, True)
+            fall = bench.transition_time(t, z, a, 0.0, VDD, False)
+            vmax, where, per = bench.max_vce(info["devices"], dcs + [tr], ["DC 0", "DC 1", "transient"])
+            lv_max = max([float(np.max(d[f"v({n})"])) for d in dcs + [tr] for n in info["lv"]] + [float(np.max(z))])
+            recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
+                         "swing_mV": round((z1 - z0) * 1e3, 1), "band_mV": None, "swing_VT": None,
+                         "tail_uA": round(float(np.mean([d["i(vmd)"][0] for d in dcs])) * 1e6, 1),
+                         # current from the VDD source into the cell (negative: the clamp's bias flows
+                         # into VDD)
+                         "vdd_uA": round(float(np.mean([-d["i(vdd)"][0] for d in dcs])) * 1e6, 1),
+                         "arcs": [{"from": "A", "to": "Z",
+                                   "delay_ps": round(float(np.mean(ds[1] + ds[-1])), 1) if ds[1] and ds[-1] else None,
+                                   "tpd_ps": [round(float(np.mean(ds[1])), 1) if ds[1] else None,
+                                              round(float(np.mean(ds[-1])), 1) if ds[-1] else None],
+                                   "rise_ps": round(float(rise), 1), "fall_ps": round(float(fall), 1),
+                                   "unate": "positive"}],
+                         "max_rate_MHz": rate, "rate_steps": steps, "c_load_fF": round(c_load * 1e15, 2),
+                         "lv_max_V": round(lv_max, 3),
+                         "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
+                         "bias_max_vce_V": 0.0, "bias_max_vce_device": "",
+                         "function_ok": bool(ok and steps[0]["ok"])})
+    return recs
