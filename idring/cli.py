@@ -71,7 +71,9 @@ def _bias(a):
     print(bias.table_text(recs))
     print(f"records: {bias.save(recs)}")
     if a.report:
-        print(f"report: {report.write_bias_md(recs)}")
+        from .charact import placement
+        prow = placement.measure(["typ", "slow"], [-40.0, 125.0])
+        print(f"report: {report.write_bias_md(recs, placement_rows=prow)}")
 
 
 def _breakdown(a):
@@ -96,15 +98,15 @@ def _ring(a):
 
 def _report_sim(a):
     from .charact import bias, report, ring
-    corners, temps = report.HOT_CORNERS, report.HOT_TEMPS      # the full set: reports show everything
+    corners, temps = report.REPORT_CORNERS, report.REPORT_TEMPS
     recs = report.run_library(corners, temps)
     rr = ring.compare()
     print(f"report: {report.write_sim_md(recs, rr)}")
-    rows = report.breakdown(recs)
-    print(f"report: {report.write_breakdown_md(rows, corners=corners, temps=temps)}")
-    brec = bias.sweep(corners, [float(t) for t in range(-40, 151, 5)])
+    brec = bias.sweep(report.HOT_CORNERS, [float(t) for t in range(-40, 151, 5)])
     bias.save(brec)
-    print(f"report: {report.write_bias_md(brec)}")
+    from .charact import placement
+    prow = placement.measure(["typ", "slow"], [-40.0, 125.0])
+    print(f"report: {report.write_bias_md(brec, placement_rows=prow)}")
 
 
 def _views(a):
@@ -176,7 +178,7 @@ def main(argv=None):
     r.set_defaults(fn=_ring)
 
     rp = sub.add_parser("report", help="regenerate reports").add_subparsers(dest="sub", required=True)
-    rs = rp.add_parser("sim", help="reports/sim.md, bias.md, breakdown.md (typ/slow/fast, -40..150 C)")
+    rs = rp.add_parser("sim", help="reports/sim.md and bias.md (breakdown.md: `idring check breakdown --hot --report`)")
     rs.set_defaults(fn=_report_sim)
 
     v = sub.add_parser("views", help="regenerate the committed views (Verilog models)")

@@ -131,7 +131,7 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
     L += [f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0",
           instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
           instance("xdut", dut, conn_dut), instance("xload", dut, conn_load),
-          "ISW 0 swr dc 1m",
+          ngspice.nodeset_vb(), "ISW 0 swr dc 1m",
           f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
     top = "vcc"
     if spec.level == 2:

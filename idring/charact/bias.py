@@ -44,7 +44,7 @@ def deck(corner: str, temps: list, bias: bench.Netlist, load: bench.Netlist) -> 
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
          bench.instance("xdut", load, conn),
          # static input A = 1 at the library swing (PTAT, as in the logic bench)
-         "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
+         ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
          "VAP a_p vcc 0", "BAN a_n 0 V = v(vcc) - v(swr)",
          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
          f"dc temp {lo} {hi} {step}",

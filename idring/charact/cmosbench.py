@@ -52,7 +52,7 @@ def deck(corner, temps, dut, bias, c_load):
          f"VCC vcc 0 {tech.VCC}", "VMD vcc vcc_dut 0", f"VDD vdd 0 {VDD}",
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
          bench.instance("xdut", dut, conn), f"CPAD z 0 {c_load:.4g}",
-         "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
+         ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
          f"VU u 0 dc 0 pwl({' '.join(f'{a * 1e-12:.6g} {b:g}' for a, b in ev)})",
          "BP a_p 0 V = v(vcc) - v(swr)*(1 - v(u))", "BN a_n 0 V = v(vcc) - v(swr)*v(u)"]
     devs = bench.device_nodes(dut, "xdut", conn)

@@ -22,6 +22,13 @@ CORNERS = {
 OPTIONS = ".option rshunt=1e12"
 
 
+def nodeset_vb(node: str = "vb") -> str:
+    """A starting guess for the bias cell's output: its loop (like every bandgap-type core)
+    also has a zero-current solution, and from all-zero the operating point at some corners
+    failed ("timestep too small") without it. Only the starting point changes."""
+    return f".nodeset v({node})=1.18"
+
+
 class SimError(RuntimeError):
     pass
 

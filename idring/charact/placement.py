@@ -29,6 +29,7 @@ def deck(corner, temps, n, bias, gate, width_um):
          "VAP a_p vcc 0", "BAN a_n 0 V = v(vcc) - v(swr)"]
     mid = n // 2
     L.append(bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": f"vb{mid}"}))
+    L.append(ngspice.nodeset_vb(f"vb{mid}"))
     for k in range(n):
         L.append(f"VM{k} vcc vcc{k} 0")
         L.append(bench.instance(f"xg{k}", gate, {"VCC": f"vcc{k}", "VEE": "0", "VB": f"vb{k}", "A_P": "a_p",

@@ -7,6 +7,7 @@ from .. import cells, design, paths
 from . import bias as biasmod, extract, ring, sim
 
 CI_CORNERS, CI_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
+REPORT_CORNERS, REPORT_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
 HOT_CORNERS, HOT_TEMPS = ["typ", "slow", "fast"], [-40.0, 27.0, 125.0, 150.0]
 VCE_MAX = 1.6               # npn13G2 vce_max in the kit's model file
 
@@ -67,7 +68,8 @@ def _fmt(v, nd=2):
 
 def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS / "sim.md") -> Path:
     L = ["# Extracted simulation", "",
-         "Regenerate: `idring report sim` (CI asserts typ and slow at -40 and 125 C; `make hot` fast and 150 C).",
+         "Regenerate: `idring report sim` (typ and slow at -40, 27, 125 C; the fast corner and 150 C are "
+         "`make hot`'s, reports/breakdown.md).",
          "klayout-pex 2.5D CC netlists of every cell and of the bias cell; ngspice, kit corners "
          "typ = hbt_typ/res_typ, slow = hbt_wcs/res_wcs, fast = hbt_bcs/res_bcs. Each cell drives a "
          f"copy of itself (FO1) from a CML source of the library swing (PTAT) and {design.SLEW_PS:g} ps slew; "
@@ -85,6 +87,19 @@ def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS /
                          f"{btxt} | {vt} | {r['tail_uA']:.0f} | "
                          f"{a['from']}->{a['to']} | {_fmt(a['delay_ps'])} | {_fmt(a['rise_ps'])} | {_fmt(a['fall_ps'])} | "
                          f"{r['max_vce_V']:.3f} | {'ok' if r['function_ok'] else 'FAIL'} |")
+    seq = [(n, r) for n, recs in recs_by_cell.items() for r in recs if "setup_ps" in r or "max_toggle_GHz" in r
+           or "max_rate_MHz" in r]
+    if seq:
+        L += ["", "## Clocked cells and the converter", "",
+              "Latch: setup/hold from a 1 ps sweep of D against the closing CK edge; divider: highest clock "
+              "at which Q divides by two with at least half the library swing; converter: highest input rate at "
+              "which Z makes full 1.2 V swings into the pad's input capacitance, and the highest voltage on any "
+              "1.2 V device's node.", "",
+              "| cell | corner | T (C) | setup (ps) | hold (ps) | max toggle (GHz) | converter rate (MHz) | 1.2 V node max (V) |",
+              "|---|---|---|---|---|---|---|---|"]
+        for n, r in sorted(seq, key=lambda x: (x[0], x[1]["corner"], x[1]["temp_C"])):
+            L.append(f"| {n} | {r['corner']} | {r['temp_C']:g} | {_fmt(r.get('setup_ps'), 1)} | {_fmt(r.get('hold_ps'), 1)} | "
+                     f"{r.get('max_toggle_GHz', '-')} | {r.get('max_rate_MHz', '-')} | {_fmt(r.get('lv_max_V'), 3)} |")
     if ring_rec:
         L += ["", "## Ring oscillator", "",
               f"{ring_rec['stages']} x {ring_rec['cell']}, extracted, {ring_rec['corner']} {ring_rec['temp_C']:g} C: "
@@ -134,7 +149,7 @@ def bias_plot(recs: list, path: Path) -> Path:
     return Path(path)
 
 
-def write_bias_md(recs: list, path=paths.REPORTS / "bias.md") -> Path:
+def write_bias_md(recs: list, path=paths.REPORTS / "bias.md", placement_rows=None) -> Path:
     png = bias_plot(recs, Path(path).with_suffix(".png"))
     L = ["# Bias", "",
          "Regenerate: `idring bias sweep --temp -40:150:5 --corner typ,slow,fast --report`.",
@@ -149,5 +164,16 @@ def write_bias_md(recs: list, path=paths.REPORTS / "bias.md") -> Path:
             L.append(f"| {r['corner']} | {r['temp_C']:g} | {r['tail_uA']:.0f} | {r['hand_uA']:.0f} | "
                      f"{r['tail_uA'] / r['hand_uA']:.3f} | {r['swing_mV']:.1f} | {r['swing_VT']:.2f} | "
                      f"{r['band_mV'][0]:.0f}-{r['band_mV'][1]:.0f} | {r['vb_V']:.3f} |")
+    if placement_rows:
+        from . import placement
+        L += ["", "## Placement rule", "",
+              f"N extracted cml_buf_x1 on one VB track (Metal3, {placement.M3_SHEET * 1e3:.0f} mohm/sq, 0.30 um), "
+              "cml_bias in the middle; worst deviation of a gate's tail current from that of a gate alone on its "
+              f"bias cell. Rule (spread <= {100 * design.BIAS_MAX_SPREAD:.0f} %): **one cml_bias per "
+              f"{placement.rule(placement_rows)} x1 tails** (design.BIAS_GATES_PER_CELL = {design.BIAS_GATES_PER_CELL}).", "",
+              "| corner | T (C) | gates | row (um) | tail min..max (uA) | alone (uA) | worst deviation |", "|---|---|---|---|---|---|---|"]
+        for r in placement_rows:
+            L.append(f"| {r['corner']} | {r['temp_C']:g} | {r['gates']} | {r['row_um']:.0f} | {r['tail_uA_min']:.0f}..{r['tail_uA_max']:.0f} | "
+                     f"{r['single_uA']:.0f} | {100 * r['worst_dev']:.1f} % |")
     Path(path).write_text("\n".join(L) + "\n")
     return Path(path)

@@ -24,7 +24,7 @@ MARGIN = 0.20
 def deck(cell: str, corner: str, temp: float, dut: bench.Netlist, bias: bench.Netlist, n: int) -> str:
     L = [f"* idring ring oscillator, {n} x {cell}, corner {corner}, {temp} C",
          ngspice.model_lines(corner).rstrip(), ngspice.OPTIONS, f".include {dut.path}", f".include {bias.path}",
-         "VCC vcc 0 3.3", bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"})]
+         ngspice.nodeset_vb(), "VCC vcc 0 3.3", bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"})]
     for k in range(n):
         a, z = f"s{k}", f"s{(k + 1) % n}"
         zp, zn = (f"{z}_p", f"{z}_n") if k < n - 1 else (f"{z}_n", f"{z}_p")   # the crossed pair

@@ -39,7 +39,7 @@ def _head(name, corner, dut, bias, tag):
             ngspice.OPTIONS, f".include {dut.path}", f".include {bias.path}",
             f"VCC vcc 0 {tech.VCC}", "VMD vcc vcc_dut 0",
             bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
-            "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+            ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
 
 
 def _unit(events):

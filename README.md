@@ -29,7 +29,7 @@ Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (a
     idring bias sweep --temp -40:150:5 [--corner typ,slow,fast] [--report]
     idring check breakdown [--hot] [--report]             # worst npn13G2 Vce per cell
     idring ring [--cell C --corner K --temp T]            # extracted ring vs 1/(2 N td)
-    idring report sim                                     # reports/sim.md, bias.md, breakdown.md
+    idring report sim                                     # reports/sim.md, bias.md (+ placement rule)
     idring views                                          # views/verilog/<cell>.v from the cell definitions
 
 ## The template (idring/tech.py)
@@ -69,7 +69,31 @@ with their substrate rings on the VEE strip; neighbouring HBTs share a ring edge
 - rppd widths 2 um per unit drive (kit limit 1.2 mA/um), lengths from the kit's own
   resistance calculator (CbResCalc).
 
-### Headroom (one-level gate, VCC = 3.3 V)
+### Headroom per stack depth (VCC = 3.3 V)
+
+A stack of depth d holds the tail's collector d VBE below VCC (the pair's emitters one VBE
+below its base, each lower level one more); the tail's emitter sits at V_RE. So
+
+    Vce(tail) = 3.3 - d·VBE - V_RE        (VBE at 1 mA, hbt_typ; V_RE PTAT from cml_bias)
+
+| d | cells | -40 C | 27 C | 125 C | 150 C |
+|---|---|---|---|---|---|
+| 1 | (none: a one-level gate without its diode) | 2.15 V | 2.13 V | 2.11 V | 2.11 V |
+| 2 | buffers (pair + diode), two-level gates, latch, divider, ECL buffer, bias followers | 1.22 V | 1.26 V | 1.32 V | 1.34 V |
+| 3 | and3, or3, aoi21, oai21 (three levels), ECL and2/aoi21 (two levels below the ECL level) | 0.30 V | 0.38 V | 0.53 V | 0.57 V |
+| 4 | none: 3.3 - 4·0.922 < 0 at -40 C | - | - | - | - |
+
+d = 1 breaks the 1.6 V limit and d = 4 saturates, so every one-level gate carries a series
+diode and nand4/nor6 are compound cells (a three-level stack feeding a two-level one). d = 3
+leaves 0.30 V at -40 C: npn13G2 stays forward-active there (ngspice, hbt_typ, -40 C, VBE fixed
+for 1 mA at Vce = 1 V: Ic falls 3 % from Vce = 1.0 V to 0.3 V, base current does not rise).
+No other transistor may see more than one VBE plus a swing: a lower-level transistor whose
+collector goes straight to an output rail would see k·VBE (1.84 V for k = 2), so it hangs from
+the rail through k-1 series diodes ("bypass" diodes, cml_logic.py); an ECL top pair works into
+cascodes with their bases on VCC; ECL input followers of a lower level draw on VCM, a diode
+below VCC. `idring check breakdown` measures all of it (reports/breakdown.md).
+
+### Headroom of the buffer, in detail
 
 The pair's emitters sit one VBE below the input high level (VCC); a series diode takes a
 second VBE; the tail's emitter sits at V_RE. So the tail sees
@@ -104,6 +128,44 @@ values replace these hand numbers in reports/ once extraction lands.
   sg13g2_stdcell.gds.
 
 Result and run times: reports/signoff.md.
+
+## The library (idring/cells/, one definition per cell)
+
+| cell | function | levels | notes |
+|---|---|---|---|
+| cml_buf_x1/x2/x4 | Z = A | 1 (+diode) | drive = tail current 1/2/4 mA, Nx = drive |
+| cml_and2_x1/x2 | Z = A & B | 2 | NAND2 = the same cell with Z_P/Z_N exchanged (Verilog module cml_nand2_x1) |
+| cml_and3_x1 | Z = A & B & C | 3 | a genuine three-level stack |
+| cml_or3_x1 | Z = A \| B \| C | 3 | De Morgan on the same stack |
+| cml_aoi21_x1, cml_oai21_x1 | ~((A1&A2)\|B1), ~((A1\|A2)&B1) | 3 | |
+| cml_aoi22_x1 | ~((A1&A2)\|(B1&B2)) | 2 + 3 | compound |
+| cml_nand4_x1 | ~(A&B&C&D) | 3 + 2 | compound |
+| cml_nor6_x1 | ~(A\|...\|F) | 3 + 3 + 2 | compound |
+| ecl_buf_x1, ecl_and2_x1, ecl_aoi21_x1 | as CML | ECL pins | emitter-follower outputs, pins one VBE below VCC |
+| cml_latch_x1 | Q follows D while CK is high | 2 | thesis fig. 3.31 |
+| cml_div2_x1 | Q toggles on CK rising | 2 | master-slave latches, shared clock followers |
+| cml2cmos_x1 | Z = A, 0/1.2 V | - | npn pair, pmosHV mirrors, clamped nmosHV, 1.2 V keeper and inverters; VDD pin |
+| cml_bias | VB | - | see "The bias cell" |
+| cml_tap, cml_fill | - | - | substrate tie (ptap1), filler |
+
+Pin levels: CML pins high = VCC, low = VCC - swing; ECL pins one VBE lower. A second level of
+a stack takes its input through an emitter-follower chain (EF, series diode, current source
+on VB): the EF's emitter is one VBE down, the diode's two.
+
+Layout: `idring/cells/stack.py` turns a cell's circuit (HBTs and tail resistors in row order,
+loads, resistors above the row) into its layout: supplies, emitter straps, bridges from an
+emitter strap into the next HBT's collector or base, loads over their collectors, and a Metal3
+channel with Metal2/Metal1 verticals for whatever is left. The converter's MOS part is placed
+by hand (`cml2cmos.py`) and routed on Metal4 columns and Metal5 tracks.
+
+Stated DC tests of the cells without logic: cml_tap ties the substrate to VEE through its one
+ptap1 (1 mA into the substrate raises it by the model's 262.8 ohm); cml_bias sets VB and a tail
+current that rises with temperature (reports/bias.md); cml_fill has no device and continuous
+rails and VB (template check).
+
+Bias placement rule (measured, reports/bias.md): one cml_bias feeds at most 16 x1 tails on its
+VB track, placed in their middle (every tail within 2 % of a tail alone on its bias cell at
+typ and slow, -40 and 125 C). A chain's current source counts 0.3 per drive, a x2 tail 2.
 
 ## Dependencies
 
