@@ -110,11 +110,41 @@ def _report_sim(a):
 
 
 def _views(a):
+    """LEF from the GDS; Verilog, Liberty, datasheets and reports/table.md from the table's
+    records when they exist (`idring table` makes them)."""
     from . import cells
-    from .views import verilog
+    from .charact import table
+    from .views import datasheet, lef, verilog
+    print(f"site -> {lef.write_site()}")
+    data = {}
     for n in cells.names():
+        print(f"{n} -> {lef.write(n)}")
         if cells.get(n).inputs:
-            print(f"{n} -> {verilog.write(n)}")
+            try:
+                data[n] = table.load(n)
+            except FileNotFoundError:
+                data[n] = None
+            corner, temp = verilog.SPECIFY_CONDITION
+            rec = data[n].get(corner, {}).get(temp) if data[n] else None
+            print(f"{n} -> {verilog.write(n, rec)}" + ("" if rec else "  (no table yet: no specify block)"))
+    done = {n: d for n, d in data.items() if d}
+    if done:
+        for p in table.write_libs(done):
+            print(f"liberty -> {p}")
+        print(f"table -> {datasheet.table_md(done)}")
+        for n, d in done.items():
+            print(f"{n} -> {datasheet.datasheet(n, d, images=not a.no_images)}")
+
+
+def _table(a):
+    from . import cells
+    from .charact import sim, table
+    names = a.cells or table.table_cells()
+    for n in names:
+        cells.get(n)
+    table.run([c for c in a.corner.split(",") if c], sim.parse_list(a.temp), names)
+    a.no_images = False
+    _views(a)
 
 
 def _negative_values(argv: list) -> list:
@@ -181,8 +211,15 @@ def main(argv=None):
     rs = rp.add_parser("sim", help="reports/sim.md and bias.md (breakdown.md: `idring check breakdown --hot --report`)")
     rs.set_defaults(fn=_report_sim)
 
-    v = sub.add_parser("views", help="regenerate the committed views (Verilog models)")
+    v = sub.add_parser("views", help="regenerate LEF, Verilog, Liberty, datasheets, reports/table.md")
+    v.add_argument("--no-images", action="store_true", help="skip the datasheets' PNGs")
     v.set_defaults(fn=_views)
+
+    t = sub.add_parser("table", help="characterise every cell after extraction (bench, NLDM, pin caps)")
+    t.add_argument("cells", nargs="*")
+    t.add_argument("--corner", default="typ,slow")
+    t.add_argument("--temp", default="-40,27,125")
+    t.set_defaults(fn=_table)
 
     a = ap.parse_args(_negative_values(sys.argv[1:] if argv is None else argv))
     try:

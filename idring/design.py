@@ -110,3 +110,12 @@ BIAS_MAX_SPREAD = 0.02
 # middle of at most this many x1 tails on one VB track (a x2 counts twice; a chain's current
 # source counts 0.3 per drive).
 BIAS_GATES_PER_CELL = 16
+
+# --- NLDM grid (Liberty): chosen from the measured ranges --------------------------------
+# Input transitions: the library's own output transitions (10-90 %) run from about 5 ps (the
+# fastest fall, typ -40 C) to about 45 ps (the slowest rise, aoi22 slow 125 C) (reports/sim.md).
+# Loads per output rail: an x1 input rail is about 5 fF (pin capacitance, reports/table.md), so
+# 3, 10 and 40 fF span fan-out 0.6 to 8. The converter's output drives CMOS: the pad's c2p (39 fF) is inside.
+NLDM_SLEWS_PS = (5.0, 15.0, 45.0)
+NLDM_LOADS_FF = (3.0, 10.0, 40.0)
+NLDM_LOADS_CMOS_FF = (10.0, 40.0, 120.0)

@@ -38,7 +38,7 @@ SIZES = {
 # vertical plan (um)
 N_Y = 1.90                 # nmos Activ bottom: access pads 0.21 clear of the VB track
 PHV_Y = 5.60               # pmosHV Activ bottom (5 um fingers up to 10.6)
-TIE_HV = (11.30, 11.60)    # NWell tie (N+) of the VCC NWell, under the VCC rail
+TIE_HV = (11.10, 11.40)    # NWell tie (N+) of the VCC NWell: its NWell/TGO end 0.58 below the cell edge (TGO.e: 0.86 to a flipped neighbour's)
 PLV_Y = 7.60               # 1.2 V pmos Activ bottom
 TIE_LV = (10.70, 11.00)    # NWell tie of the VDD NWell; the VDD strap sits on it
 TRACKS = [8.82, 9.24, 9.66, 10.08, 11.76]   # Metal3 tracks of the MOS part

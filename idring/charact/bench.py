@@ -57,7 +57,7 @@ def device_nodes(nl: Netlist, inst: str, conn: dict) -> list:
     return out
 
 
-def sensitizing(table: dict, inputs: tuple, out="Z_P") -> dict:
+def sensitizing(table: dict, inputs: tuple, out: str = "Z_P") -> dict:
     """For each input, a context (values of all inputs with it at 0) in which toggling it
     toggles the output; inputs with no such context are absent (the cell ignores them)."""
     ctx = {}
@@ -208,6 +208,16 @@ def max_vce(devices: list, runs: list, labels: list):
     return vmax, where, per_dev
 
 
+def edge_transition(t, y, t_in: float, settle: float):
+    """10-90 % time of the output edge that follows an input crossing at t_in, between the
+    levels settled before it (t_in - settle/3) and after it (t_in + 0.8 settle): local levels,
+    so an undershoot elsewhere in the run cannot move the thresholds."""
+    a = float(np.interp(t_in - settle / 3, t, y))
+    b = float(np.interp(t_in + 0.8 * settle, t, y))
+    rising = b > a
+    return transition_time(t, y, t_in - settle / 3, min(a, b), max(a, b), rising)
+
+
 def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, table: dict) -> list:
     spec = get(name)
     ins, z = spec.inputs, spec.outputs[0].lower()
@@ -230,8 +240,6 @@ def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, tabl
         # arcs
         t = tr["time"] * 1e12
         dz = tr[zp] - tr[zn]
-        hi_lvl = float(np.max(tr[zp][t > 0.5 * design.SLEW_PS]))
-        lo_lvl = float(np.min(tr[zp][t > 0.5 * design.SLEW_PS]))
         arcs = []
         for x, bits, trise, tfall in info["segments"]:
             dx = tr[f"v({x.lower()}_p)"] - tr[f"v({x.lower()}_n)"]
@@ -246,10 +254,8 @@ def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, tabl
                     continue
                 ds.append(cout[0][0] - cin[0])
                 edges[cout[0][1]] = cin[0]
-            # the output starts moving before the input's mid-point: search from one input ramp earlier
-            back = 2 * design.SLEW_PS
-            rise = transition_time(t, tr[zp], edges[1] - back, lo_lvl, hi_lvl, True) if 1 in edges else float("nan")
-            fall = transition_time(t, tr[zp], edges[-1] - back, lo_lvl, hi_lvl, False) if -1 in edges else float("nan")
+            rise = edge_transition(t, tr[zp], edges[1], SETTLE_PS) if 1 in edges else float("nan")
+            fall = edge_transition(t, tr[zp], edges[-1], SETTLE_PS) if -1 in edges else float("nan")
             arcs.append({"from": x, "to": spec.outputs[0], "delay_ps": round(float(np.mean(ds)), 2) if len(ds) == 2 else None,
                          "tpd_ps": [round(float(d), 2) for d in ds],
                          "rise_ps": round(float(rise), 2), "fall_ps": round(float(fall), 2),

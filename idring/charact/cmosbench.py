@@ -85,6 +85,8 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     dut = dut or sim.netlist(name)
     bias = bias or sim.netlist(sim.BIAS)
     c_load = pad_load_f()
+    from ..views import verilog
+    model = verilog.truth_table(name)
     from concurrent.futures import ThreadPoolExecutor
 
     def run(corner):
@@ -101,7 +103,9 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
             dcs = [ngspice.read_wrdata(wd / f"dc_{bench._t(T)}_{k}.txt") for k in (0, 1)]
             tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
             z0, z1 = float(dcs[0]["v(z)"][0]), float(dcs[1]["v(z)"][0])
-            ok = z0 < 0.1 * VDD and z1 > 0.9 * VDD
+            # function: each DC state's Z (within 10 % of a rail) against the Verilog model's
+            got = [1 if z > 0.9 * VDD else 0 if z < 0.1 * VDD else None for z in (z0, z1)]
+            ok = got == [model[(0,)]["Z"], model[(1,)]["Z"]]
             t = tr["time"] * 1e12
             z = tr["v(z)"]
             du = tr["v(a_p)"] - tr["v(a_n)"]

@@ -16,14 +16,44 @@ from ..cells import get
 VERILOG = paths.ROOT / "views" / "verilog"
 
 
-def module_text(name: str) -> str:
-    return _module(name) + ("\n" + swapped_alias(name, ALIASES[name]) if name in ALIASES else "")
+SPECIFY_CONDITION = ("typ", 27.0)     # the table entry the specify delays come from
+SPECIFY_POINT = (1, 1)                 # NLDM grid point: middle input transition, middle load
 
 
-def _module(name: str) -> str:
+def module_text(name: str, rec: dict | None = None) -> str:
+    """The model; with `rec` (the cell's table record at SPECIFY_CONDITION) it carries a specify
+    block of its delays."""
+    return _module(name, rec) + ("\n" + swapped_alias(name, ALIASES[name]) if name in ALIASES else "")
+
+
+def _specify(s, rec) -> list:
+    """Path delays per input (both rails) to each output: the largest rise and fall of its
+    arcs at the grid point SPECIFY_POINT; the complementary output swaps rise and fall."""
+    i, j = SPECIFY_POINT
+    a0 = rec["arcs"][0]
+    lines = [f"  // delays (ps) from the table at {SPECIFY_CONDITION[0]} {SPECIFY_CONDITION[1]:g} C, input transition "
+             f"{a0['index_1'][i]:g} ps, load {a0['index_2'][j]:g} fF (idring table)", "  specify"]
+    outs = [(f"{z}_P", False) for z in s.outputs] + [(f"{z}_N", True) for z in s.outputs] \
+        + [(z, False) for z in s.cmos_outputs]
+    for x in s.inputs:
+        arcs = [a for a in rec["arcs"] if a["from"] == x]
+        rv = [a["cell_rise"][i][j] for a in arcs if a.get("cell_rise") and a["cell_rise"][i][j] is not None]
+        fv = [a["cell_fall"][i][j] for a in arcs if a.get("cell_fall") and a["cell_fall"][i][j] is not None]
+        if not rv and not fv:
+            continue
+        rise, fall = max(rv or fv), max(fv or rv)
+        for o, inv in outs:
+            r, f = (fall, rise) if inv else (rise, fall)
+            for src in (f"{x}_P", f"{x}_N"):
+                lines.append(f"    ({src} => {o}) = ({r:.2f}, {f:.2f});")
+    lines.append("  endspecify")
+    return lines
+
+
+def _module(name: str, rec: dict | None = None) -> str:
     s = get(name)
     ins = [f"{x}_{p}" for x in s.inputs for p in ("P", "N")]
-    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")]
+    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")] + list(s.cmos_outputs)
     lines = [f"// {name}: {s.function}, generated from the idring cell definition (idring/cells).",
              "// Differential pins: X_P true, X_N complement; a non-complementary pair gives x.",
              "`timescale 1ps/1fs",
@@ -42,6 +72,10 @@ def _module(name: str) -> str:
     for z in s.outputs:
         lines.append(f"  assign {z}_P = {'q' if s.sequential else s.logic};")
         lines.append(f"  assign {z}_N = ~{z}_P;")
+    for z in s.cmos_outputs:                # single-ended 1.2 V CMOS
+        lines.append(f"  assign {z} = {s.logic};")
+    if rec is not None:
+        lines += _specify(s, rec)
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -67,10 +101,10 @@ def path(name: str) -> Path:
     return VERILOG / f"{name}.v"
 
 
-def write(name: str) -> Path:
+def write(name: str, rec: dict | None = None) -> Path:
     p = path(name)
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(module_text(name))
+    p.write_text(module_text(name, rec))
     return p
 
 
@@ -86,7 +120,7 @@ def truth_table(name: str, model: Path | None = None, module: str | None = None)
     iv = shutil.which("iverilog")
     if iv is None:
         raise FileNotFoundError("iverilog is not on PATH")
-    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")]
+    outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")] + list(s.cmos_outputs)
     n = len(s.inputs)
     tb = ["`timescale 1ps/1fs", "module tb;"]
     tb += [f"  reg {x}_P, {x}_N;" for x in s.inputs]
@@ -98,7 +132,7 @@ def truth_table(name: str, model: Path | None = None, module: str | None = None)
     tb.append(f"    for (k = 0; k < {2 ** n}; k = k + 1) begin")
     for i, x in enumerate(s.inputs):
         tb.append(f"      {x}_P = k[{n - 1 - i}]; {x}_N = ~k[{n - 1 - i}];")
-    tb.append("      #10;")
+    tb.append("      #1000;")
     tb.append(f"      $display(\"%0d {' '.join(['%b'] * len(outs))}\", k, {', '.join(outs)});")
     tb += ["    end", "  end", "endmodule"]
     with tempfile.TemporaryDirectory() as d:

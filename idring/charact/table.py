@@ -1,0 +1,69 @@
+"""`idring table`: every cell measured after extraction, per corner and temperature:
+the FO1 bench (swing, current, delays, function, Vce; setup/hold, toggle rate, converter
+rate), the NLDM grid, and the input pin capacitances. Records in build/table/<cell>.json;
+the Liberty files and reports/table.md are written from them."""
+import json
+import time
+from pathlib import Path
+
+from .. import cells, paths, tech
+from ..views import liberty
+from . import nldm, pincap, report, sim
+
+TABLE = paths.BUILD / "table"
+
+
+def characterise(name, corners, temps, progress=False) -> dict:
+    """{corner: {temp: record}} for one cell."""
+    t0 = time.time()
+    bench = sim.simulate(name, corners, temps)
+    sim.save(name, bench)
+    arcs = nldm.characterise(name, corners, temps)
+    caps = pincap.measure(name, corners, temps)
+    out = {}
+    for b in bench:
+        c, T = b["corner"], b["temp_C"]
+        rec = dict(b)
+        rec["arcs_fo1"] = rec.pop("arcs")
+        rec["arcs"] = arcs[c][T]
+        rec["pins_fF"] = caps[c][T]
+        rec["power_mW"] = round(tech.VCC * b["tail_uA"] * 1e-3 + 1.2 * b.get("vdd_uA", 0.0) * 1e-3, 4)
+        rec.pop("vce_V", None)
+        out.setdefault(c, {})[T] = rec
+    TABLE.mkdir(parents=True, exist_ok=True)
+    (TABLE / f"{name}.json").write_text(json.dumps({c: {str(t): r for t, r in v.items()} for c, v in out.items()}, indent=1))
+    if progress:
+        print(f"  {name}: {len(bench)} conditions ({time.time() - t0:.0f} s)", flush=True)
+    return out
+
+
+def load(name) -> dict:
+    p = TABLE / f"{name}.json"
+    if not p.exists():
+        raise FileNotFoundError(f"{name} is not characterised: run `idring table`")
+    d = json.loads(p.read_text())
+    return {c: {float(t): r for t, r in v.items()} for c, v in d.items()}
+
+
+def table_cells() -> list:
+    return report.logic_cells()
+
+
+def run(corners, temps, names=None, progress=True) -> dict:
+    names = names or table_cells()
+    data = {}
+    for i, n in enumerate(names, 1):
+        if progress:
+            print(f"[{i}/{len(names)}] {n}", flush=True)
+        data[n] = characterise(n, corners, temps, progress)
+    return data
+
+
+def write_libs(data: dict) -> list:
+    """One Liberty file per corner and temperature present in every cell's records."""
+    conds = sorted({(c, t) for v in data.values() for c, ts in v.items() for t in ts})
+    out = []
+    for c, t in conds:
+        recs = {n: v[c][t] for n, v in data.items() if c in v and t in v[c]}
+        out.append(liberty.write(c, t, recs))
+    return out

@@ -1,0 +1,218 @@
+"""A datasheet per cell (docs/cells/<cell>.md) and the library table (reports/table.md), both
+from the characterisation records, set beside the kit's nearest CMOS cell (its area, delay and
+leakage read from the kit's typical Liberty)."""
+import re
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from .. import design, kit, paths
+from ..cells import build as cbuild, get
+
+DOCS = paths.ROOT / "docs" / "cells"
+KIT_LIB = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+KIT_NEAREST = {
+    "cml_buf_x1": "sg13g2_buf_1", "cml_buf_x2": "sg13g2_buf_2", "cml_buf_x4": "sg13g2_buf_4",
+    "cml_and2_x1": "sg13g2_and2_1", "cml_and2_x2": "sg13g2_and2_2", "cml_and3_x1": "sg13g2_and3_1",
+    "cml_or3_x1": "sg13g2_or3_1", "cml_aoi21_x1": "sg13g2_a21oi_1", "cml_oai21_x1": "sg13g2_o21ai_1",
+    "cml_aoi22_x1": "sg13g2_a22oi_1", "cml_nand4_x1": "sg13g2_nand4_1", "cml_nor6_x1": "sg13g2_nor4_1",
+    "ecl_buf_x1": "sg13g2_buf_1", "ecl_and2_x1": "sg13g2_and2_1", "ecl_aoi21_x1": "sg13g2_a21oi_1",
+    "cml_latch_x1": "sg13g2_dlhq_1", "cml_div2_x1": "sg13g2_dfrbp_1",
+}
+POINT = (1, 1)          # NLDM grid point shown: middle transition, middle load
+
+
+@lru_cache(maxsize=None)
+def _kit_lib_text() -> str:
+    return kit.kit_path(*KIT_LIB).read_text()
+
+
+def kit_cell(name: str) -> dict | None:
+    """{area_um2, leakage_nW, delay_ps (largest cell_rise/fall at the kit's grid point nearest
+    15 ps / 10 fF), at} of a kit cell from its typical Liberty."""
+    if not name:
+        return None
+    text = _kit_lib_text()
+    m = re.search(r"\n\s*cell\s*\(\s*\"?" + re.escape(name) + r"\"?\s*\)\s*\{", text)
+    if not m:
+        return None
+    start, depth, k = m.end(), 1, m.end()
+    while depth:
+        c = text[k]
+        depth += c == "{"
+        depth -= c == "}"
+        k += 1
+    body = text[start:k]
+    area = float(re.search(r"\barea\s*:\s*([0-9.eE+-]+)", body).group(1))
+    leak = re.search(r"cell_leakage_power\s*:\s*([0-9.eE+-]+)", body)
+    unit = re.search(r'leakage_power_unit\s*:\s*"?1?([a-zA-Z]+)"?', text).group(1)
+    scale = {"pW": 1e-3, "nW": 1.0, "uW": 1e3, "mW": 1e6}[unit]
+    delays = []
+    for tm in re.finditer(r"(cell_rise|cell_fall)\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)\}", body, re.S):
+        idx1 = re.search(r'index_1\s*\(\s*"([^"]+)"', tm.group(3))
+        idx2 = re.search(r'index_2\s*\(\s*"([^"]+)"', tm.group(3))
+        if not idx1 or not idx2:
+            tpl = re.search(r"lu_table_template\s*\(\s*\"?" + re.escape(tm.group(2)) + r"\"?\s*\)\s*\{(.*?)\}", text, re.S)
+            idx1 = re.search(r'index_1\s*\(\s*"([^"]+)"', tpl.group(1))
+            idx2 = re.search(r'index_2\s*\(\s*"([^"]+)"', tpl.group(1))
+        i1 = [float(v) for v in idx1.group(1).split(",")]
+        i2 = [float(v) for v in idx2.group(1).split(",")]
+        rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', tm.group(3).split("values")[1])]
+        a = int(np.argmin([abs(v - 0.015) for v in i1]))          # kit units: ns, pF
+        b = int(np.argmin([abs(v - 0.010) for v in i2]))
+        delays.append((rows[a][b] * 1e3, i1[a] * 1e3, i2[b] * 1e3))
+    d = max(delays) if delays else (None, None, None)
+    return {"cell": name, "area_um2": area, "leakage_nW": float(leak.group(1)) * scale if leak else None,
+            "delay_ps": d[0], "at": f"{d[1]:g} ps / {d[2]:g} fF" if d[0] else ""}
+
+
+def worst_delay(rec, point=POINT):
+    i, j = point
+    v = [a[k][i][j] for a in rec["arcs"] for k in ("cell_rise", "cell_fall") if a.get(k) and a[k][i][j] is not None]
+    return max(v) if v else None
+
+
+def table_md(data: dict, path=paths.REPORTS / "table.md") -> Path:
+    """The library table at typ 27 C with the kit's nearest cells beside it."""
+    i, j = POINT
+    L = ["# The library table", "",
+         "Regenerate: `idring table` (extracted cells; NLDM grid point: "
+         f"{design.NLDM_SLEWS_PS[i]:g} ps input transition, {design.NLDM_LOADS_FF[j]:g} fF per output rail "
+         f"({design.NLDM_LOADS_CMOS_FF[j]:g} fF for the converter's CMOS output)). Power = VCC x I (static). "
+         "Kit: sg13g2_stdcell typ 1.20 V 25 C, nearest cell, largest cell_rise/fall at its grid point nearest "
+         "15 ps / 10 fF; its leakage is static power too, its switching energy is not counted.", "",
+         "## typ 27 C", "",
+         "| cell | area (um2) | power (mW) | swing (mV) | delay (ps) | FO1 delay (ps) | max rate | kit cell | kit area (um2) | kit delay (ps) | kit leakage (nW) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for n, d in data.items():
+        rec = d.get("typ", {}).get(27.0)
+        if rec is None:
+            continue
+        info = cbuild.info(n)
+        area = info["width_um"] * info["height_um"]
+        fo1 = max([a["delay_ps"] for a in rec["arcs_fo1"] if a.get("delay_ps")] or [float("nan")])
+        rate = (f"{rec['max_toggle_GHz']} GHz toggle" if "max_toggle_GHz" in rec else
+                f"{rec['max_rate_MHz']} MHz" if "max_rate_MHz" in rec else "-")
+        k = kit_cell(KIT_NEAREST.get(n))
+        kt = (f"{k['cell']} | {k['area_um2']:.1f} | {k['delay_ps']:.1f} | {k['leakage_nW']:.3g}" if k else "- | - | - | -")
+        L.append(f"| {n} | {area:.0f} | {rec['power_mW']:.2f} | {rec['swing_mV']:.0f} | {worst_delay(rec):.2f} | "
+                 f"{fo1:.2f} | {rate} | {kt} |")
+    # the ranges that chose the NLDM grid
+    tr = [v for d in data.values() for c in d.values() for r in c.values() if not get(r["cell"]).cmos_outputs
+          for a in r["arcs_fo1"] for v in (a.get("rise_ps"), a.get("fall_ps")) if v is not None and v == v]
+    caps = [v for d in data.values() for c in d.values() for r in c.values() for v in r["pins_fF"].values()]
+    L += ["", "## Ranges behind the NLDM grid", "",
+          f"Output transitions (FO1, 10-90 %), all CML/ECL cells and conditions: {min(tr):.1f} to {max(tr):.1f} ps; "
+          f"grid {', '.join(f'{v:g}' for v in design.NLDM_SLEWS_PS)} ps.",
+          f"Input pin capacitance per rail: {min(caps):.2f} to {max(caps):.2f} fF; loads "
+          f"{', '.join(f'{v:g}' for v in design.NLDM_LOADS_FF)} fF."]
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)
+
+
+def layout_png(name: str, path: Path) -> Path:
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.load_layout(str(cbuild.gds_path(name)))
+    v.max_hier()
+    lyp = kit.kit_path("libs.tech", "klayout", "tech", "sg13g2.lyp")
+    v.load_layer_props(str(lyp))
+    v.zoom_fit()
+    info = cbuild.info(name)
+    w = 1400
+    h = max(200, int(w * info["height_um"] / info["width_um"] * 1.15))
+    v.save_image(str(path), w, h)
+    return path
+
+
+def wave_png(name: str, path: Path) -> Path | None:
+    """Inputs and outputs of the typ 27 C bench transient."""
+    from ..charact import ngspice
+    f = paths.BUILD / "sim" / name / "lib_typ" / "tran_27.0.txt"
+    if not f.exists():
+        return None
+    d = ngspice.read_wrdata(f)
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    spec = get(name)
+    t = d["time"] * 1e9
+    sig = [(x, f"v({x.lower()}_p)", f"v({x.lower()}_n)") for x in spec.inputs] + \
+          [(z, f"v({z.lower()}_p)", f"v({z.lower()}_n)") for z in spec.outputs] + \
+          [(z, f"v({z.lower()})", None) for z in spec.cmos_outputs]
+    sig = [s for s in sig if s[1] in d]
+    fig, axes = plt.subplots(len(sig), 1, figsize=(10, 1.3 * len(sig) + 0.6), sharex=True)
+    axes = np.atleast_1d(axes)
+    for ax, (lab, p, n) in zip(axes, sig):
+        ax.plot(t, d[p], lw=0.8, label=f"{lab}_P" if n else lab)
+        if n:
+            ax.plot(t, d[n], lw=0.8, label=f"{lab}_N")
+        ax.set_ylabel("V")
+        ax.legend(loc="upper right", fontsize=7)
+        ax.grid(alpha=0.3)
+    axes[-1].set_xlabel("time (ns)")
+    fig.suptitle(f"{name}, extracted, typ 27 C")
+    fig.tight_layout()
+    fig.savefig(path, dpi=70)
+    plt.close(fig)
+    return path
+
+
+def datasheet(name: str, d: dict, images: bool = True) -> Path:
+    spec = get(name)
+    info = cbuild.info(name)
+    img = DOCS / "img"
+    img.mkdir(parents=True, exist_ok=True)
+    if images:
+        layout_png(name, img / f"{name}.png")
+        wave_png(name, img / f"{name}_wave.png")
+    rec = d.get("typ", {}).get(27.0)
+    func = spec.logic or {"latch": "Q follows D while CK is high, holds while CK is low",
+                          "div2": "Q toggles on every rising CK edge"}.get(spec.sequential, spec.function)
+    L = [f"# {name}", "", f"Function: `{func}`" + (" (NAND2: exchange Z_P and Z_N)" if "and2" in name else "") + ".",
+         f"Family {spec.family}, drive x{spec.drive}; pins at the {'ECL level (one VBE below VCC)' if spec.level == 2 else 'CML level'}.",
+         f"Size {info['width_um']} x {info['height_um']} um ({info['width_um'] * info['height_um']:.0f} um2).", "",
+         "## Pins", "", "| pin | direction | capacitance typ 27 C (fF) |", "|---|---|---|"]
+    from .lef import pin_use
+    for p in spec.pins:
+        use, direc = pin_use(spec, p)
+        cap = rec["pins_fF"].get(p) if rec else None
+        L.append(f"| {p} | {direc.lower()} {use.lower()} | {cap if cap is not None else '-'} |")
+    L += ["", "## Schematic", "", f"From `schematics/{name}.cdl` (hand-written; the layout is checked against it):", "",
+          "```", spec.schematic.read_text().strip(), "```", "",
+          "## Layout", "", f"![layout](img/{name}.png)", "", "## Waveforms", "",
+          "The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:", "",
+          f"![waveforms](img/{name}_wave.png)", "", "## Characterisation", "",
+          "Delay: largest of the arcs' cell_rise/fall at "
+          f"{design.NLDM_SLEWS_PS[POINT[0]]:g} ps input transition and the middle load; FO1: the bench's delay "
+          "driving a copy of itself at the library slew.", "",
+          "| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c in sorted(d):
+        for T in sorted(d[c]):
+            r = d[c][T]
+            fo1 = ", ".join(f"{a['from']}>{a['to']} {a['delay_ps']:.1f}" for a in r["arcs_fo1"] if a.get("delay_ps"))
+            extra = []
+            if "setup_ps" in r:
+                extra.append(f"setup {r['setup_ps']:g} / hold {r['hold_ps']:g} ps")
+            if "max_toggle_GHz" in r:
+                extra.append(f"toggles to {r['max_toggle_GHz']} GHz")
+            if "max_rate_MHz" in r:
+                extra.append(f"rate {r['max_rate_MHz']} MHz, 1.2 V nodes <= {r['lv_max_V']} V")
+            extra.append(f"Vce <= {r['max_vce_V']:.2f} V")
+            L.append(f"| {c} | {T:g} | {r['swing_mV']:.0f} | {r['tail_uA']:.0f} | {r['power_mW']:.2f} | "
+                     f"{worst_delay(r):.2f} | {fo1} | {'; '.join(extra)} |")
+    k = kit_cell(KIT_NEAREST.get(name))
+    L += ["", "## Beside the kit", ""]
+    if k and rec:
+        L += ["| | this cell (typ 27 C, 3.3 V) | " + k["cell"] + " (typ 25 C, 1.2 V) |", "|---|---|---|",
+              f"| area (um2) | {info['width_um'] * info['height_um']:.0f} | {k['area_um2']:.1f} |",
+              f"| delay (ps) | {worst_delay(rec):.2f} | {k['delay_ps']:.1f} ({k['at']}) |",
+              f"| static power | {rec['power_mW']:.2f} mW | {k['leakage_nW']:.3g} nW |"]
+    else:
+        L.append("No kit cell does this (the kit has no CML-to-CMOS converter).")
+    p = DOCS / f"{name}.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(L) + "\n")
+    return p

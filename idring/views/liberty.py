@@ -1,0 +1,182 @@
+"""Liberty per corner and temperature, written from the characterisation records
+(charact/table.py), never by hand.
+
+Conventions (stated in every file's header):
+- differential inputs: X_P carries the timing, X_N is its complementary_pin (arcs from X_N are
+  the same tables with the opposite sense); outputs Z_P (the function) and Z_N (its complement);
+- delays from the input pair's differential crossing to the output pair's (equal to the 50 %
+  points of the single-ended rails); transitions 10-90 % of the single-ended true rail;
+- cell_leakage_power = the static power VCC x I (CML draws its tail current all the time);
+  no internal power model;
+- ECL cells' pins sit one VBE below VCC (their input levels differ from the CML cells');
+- cml_and2 is also NAND2: used with Z_P and Z_N exchanged (Verilog module cml_nand2_x*).
+Normalisation for the committed-equals-regenerated check: numbers are written rounded to 4
+significant digits; the header carries no date.
+"""
+import re
+from pathlib import Path
+
+from .. import design, paths, tech
+from ..cells import build as cbuild, get
+
+LIB = paths.ROOT / "views" / "lib"
+
+
+def lib_name(corner: str, temp: float) -> str:
+    t = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return f"idring_{corner}_3p30V_{t}C"
+
+
+def path(corner, temp) -> Path:
+    return LIB / f"{lib_name(corner, temp)}.lib"
+
+
+def _n(v) -> str:
+    return f"{float(f'{v:.4g}'):g}"
+
+
+def _table(name, values, template):
+    rows = ", ".join('"' + ", ".join(_n(v) for v in row) + '"' for row in values)
+    return [f"        {name} ({template}) {{", f"          values ({rows});", "        }"]
+
+
+def _fill(tab):
+    """Tables with a missing point (an edge not measured) cannot go into a Liberty file."""
+    for row in tab:
+        for v in row:
+            if v is None or v != v:
+                raise ValueError("incomplete NLDM table")
+    return tab
+
+
+def _arc(rel, sense, a, template, invert=False, timing_type=None):
+    L = ["      timing () {", f'        related_pin : "{rel}";']
+    if timing_type:
+        L.append(f"        timing_type : {timing_type};")
+    else:
+        L.append(f"        timing_sense : {sense}_unate;")
+    cr, cf, rt, ft = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    if invert:                     # the complementary output: its rise is the true rail's fall
+        cr, cf, rt, ft = cf, cr, ft, rt
+    for lname, key in (("cell_rise", cr), ("rise_transition", rt), ("cell_fall", cf), ("fall_transition", ft)):
+        if a.get(key) and all(v is not None for row in a[key] for v in row):
+            L += _table(lname, _fill(a[key]), template)
+    L.append("      }")
+    return L
+
+
+def cell_text(name: str, rec: dict) -> list:
+    spec = get(name)
+    info = cbuild.info(name)
+    area = round(info["width_um"] * info["height_um"], 3)
+    template = "idring_cmos_3x3" if spec.cmos_outputs else "idring_3x3"
+    L = [f"  cell ({name}) {{", f"    area : {_n(area)};", f"    cell_leakage_power : {_n(rec['power_mW'])};"]
+    if name.startswith("cml_and2"):
+        L.append(f"    /* NAND2: this cell with Z_P and Z_N exchanged (Verilog module {name.replace('and2', 'nand2')}). */")
+    if spec.level == 2:
+        L.append("    /* ECL cell: pins sit one VBE below VCC. */")
+    L += ["    pg_pin (VCC) { pg_type : primary_power; voltage_name : VCC; }",
+          "    pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }"]
+    if "VDD" in spec.supplies:
+        L.append("    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }")
+    L.append("    pin (VB) { direction : input; capacitance : 0; /* tail bias, from cml_bias */ }")
+    if spec.sequential == "latch":
+        L += ['    latch (IQ, IQN) { enable : "CK_P"; data_in : "D_P"; }']
+    elif spec.sequential == "div2":
+        L += ['    ff (IQ, IQN) { clocked_on : "CK_P"; next_state : "IQN"; }']
+    arcs = rec["arcs"]
+    for x in spec.inputs:
+        for pol, other in (("P", "N"), ("N", "P")):
+            pin = f"{x}_{pol}"
+            L += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {_n(rec['pins_fF'][pin])};",
+                  f'      complementary_pin : "{x}_{other}";', "      related_power_pin : VCC;",
+                  "      related_ground_pin : VEE;"]
+            if spec.sequential and x == "CK":
+                L.append("      clock : true;")
+            if spec.sequential == "latch" and x == "D" and pol == "P":
+                for kind, val in (("setup_falling", rec["setup_ps"]), ("hold_falling", rec["hold_ps"])):
+                    L += ["      timing () {", '        related_pin : "CK_P";', f"        timing_type : {kind};",
+                          f'        rise_constraint (scalar) {{ values ("{_n(val)}"); }}',
+                          f'        fall_constraint (scalar) {{ values ("{_n(val)}"); }}', "      }"]
+            L.append("    }")
+    outs = [(f"{z}_{p}", p) for z in spec.outputs for p in "PN"] + [(z, "P") for z in spec.cmos_outputs]
+    for opin, pol in outs:
+        if spec.sequential:
+            func = "IQ" if pol == "P" else "IQN"
+        else:
+            expr = re.sub(r"\b(" + "|".join(spec.inputs) + r")\b", r"\1_P", spec.logic).replace("~", "!")
+            func = expr if pol == "P" else f"!({expr})"
+        L += [f"    pin ({opin}) {{", "      direction : output;", f'      function : "{func}";',
+              "      related_power_pin : " + ("VDD;" if spec.cmos_outputs else "VCC;"),
+              "      related_ground_pin : VEE;"]
+        for a in arcs:
+            x = a["from"]
+            if spec.sequential and x == "CK":
+                continue
+            inv = pol == "N"
+            for rpol in ("P", "N"):
+                sense = a["sense"]
+                if rpol == "N":
+                    sense = "negative" if sense == "positive" else "positive"
+                if inv:
+                    sense = "negative" if sense == "positive" else "positive"
+                L += _arc(f"{x}_{rpol}", sense, a, template, invert=inv)
+        ck = [a for a in arcs if a["from"] == "CK"]
+        if spec.sequential and ck:
+            merged = {}
+            for a in ck:
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if a.get(k) and all(v is not None for row in a[k] for v in row):
+                        merged[k] = a[k]
+            L += _arc("CK_P", None, merged, template, invert=(pol == "N"), timing_type="rising_edge")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def library_text(corner: str, temp: float, recs: dict) -> str:
+    name = lib_name(corner, temp)
+    s1 = ", ".join(_n(v) for v in design.NLDM_SLEWS_PS)
+    l1 = ", ".join(_n(v) for v in design.NLDM_LOADS_FF)
+    l2 = ", ".join(_n(v) for v in design.NLDM_LOADS_CMOS_FF)
+    L = [f"/* {name}: idring CML/ECL cells on IHP SG13G2, corner {corner} (npn13G2 "
+         f"{' / rppd '.join(_corner_secs(corner))}), VCC = {tech.VCC} V, {temp:g} C.",
+         "   Written by idring/views/liberty.py from extracted simulations (idring table); do not edit.",
+         "   Differential pins: X_P carries the timing, X_N is its complementary_pin. Delays: differential",
+         "   crossings (= 50 % of a rail); transitions 10-90 % of the true rail. cell_leakage_power = VCC x I,",
+         "   the static power of constant-current logic. ECL pins sit one VBE below VCC. */",
+         f"library ({name}) {{", "  delay_model : table_lookup;", '  time_unit : "1ps";', '  voltage_unit : "1V";',
+         '  current_unit : "1mA";', '  leakage_power_unit : "1mW";', "  capacitive_load_unit (1, ff);",
+         '  pulling_resistance_unit : "1kohm";', "  nom_process : 1;", f"  nom_temperature : {temp:g};",
+         f"  nom_voltage : {tech.VCC};",
+         f"  operating_conditions ({corner}_3p30V) {{ process : 1; temperature : {temp:g}; voltage : {tech.VCC}; }}",
+         f"  default_operating_conditions : {corner}_3p30V;",
+         f"  voltage_map (VCC, {tech.VCC});", "  voltage_map (VEE, 0);", "  voltage_map (VDD, 1.2);",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 10;", "  slew_upper_threshold_pct_rise : 90;",
+         "  slew_lower_threshold_pct_fall : 10;", "  slew_upper_threshold_pct_fall : 90;",
+         "  slew_derate_from_library : 1;", "  default_max_transition : 200;",
+         "  lu_table_template (idring_3x3) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{s1}");', f'    index_2 ("{l1}");', "  }",
+         "  lu_table_template (idring_cmos_3x3) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{s1}");', f'    index_2 ("{l2}");', "  }"]
+    for n in sorted(recs):
+        L += cell_text(n, recs[n])
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+def _corner_secs(corner):
+    from ..charact import ngspice
+    hbt, res, _ = ngspice.CORNERS[corner]
+    return [hbt, res]
+
+
+def write(corner, temp, recs) -> Path:
+    p = path(corner, temp)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(library_text(corner, temp, recs))
+    tmp.replace(p)
+    return p
