@@ -3,15 +3,20 @@ VENV   := .venv
 IDRING := $(VENV)/bin/idring
 export PDK := ihp-sg13g2
 
-.PHONY: all cells views signoff reports test hot clean
+.PHONY: all cells table views signoff reports test hot clean
 
-all: cells views
+# the main job: cells, their characterisation after extraction, and every view
+all: cells table
 
 $(VENV)/.stamp: pyproject.toml scripts/setup.sh
 	bash scripts/setup.sh
 
 cells: $(VENV)/.stamp
 	$(IDRING) cells build --all
+
+# extracted characterisation at typ/slow, -40/27/125 C, then LEF, Liberty, Verilog, datasheets
+table: cells
+	$(IDRING) table
 
 views: $(VENV)/.stamp
 	$(IDRING) views
@@ -27,6 +32,7 @@ test: $(VENV)/.stamp
 hot: $(VENV)/.stamp
 	$(VENV)/bin/pytest -q -m hot
 	$(IDRING) check breakdown --hot --report
+	$(IDRING) table --corner fast --temp -40,27,125
 
 clean:
 	rm -rf build

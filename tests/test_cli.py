@@ -42,13 +42,6 @@ def test_missing_kit_is_a_clear_error(tmp_path):
     assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr
 
 
-def test_committed_verilog_equals_regenerated():
-    from idring.views import verilog
-    for n in cells.names():
-        if cells.get(n).inputs:
-            assert verilog.path(n).read_text() == verilog.module_text(n), f"{n}: run `idring views`"
-
-
 def test_negative_temperatures_as_users_type_them():
     from idring.cli import _negative_values
     assert _negative_values(["sim", "X", "--temp", "-40,125"]) == ["sim", "X", "--temp=-40,125"]

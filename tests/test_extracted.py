@@ -12,22 +12,11 @@ from idring.charact import bias, extract, faults, report, ring, sim
 LOGIC = report.logic_cells()
 SEQUENTIAL = [n for n in LOGIC if cells.get(n).sequential]
 WITH_DEVICES = [n for n in cells.names() if cells.get(n).has_devices]
-CORNERS, TEMPS = ["typ", "slow"], [-40.0, 125.0]
-SEQ_TEMPS = [-40.0, 27.0, 125.0]          # the toggle rate is reported at 27 and 125 C
+from conftest import CORNERS, TEMPS
 
 
 def temps_of(name):
-    return SEQ_TEMPS if cells.get(name).sequential else TEMPS
-
-
-@pytest.fixture(scope="session")
-def records():
-    """One bench run per logic cell (each corner a parallel ngspice session), saved for the reports."""
-    out = {}
-    for n in LOGIC:
-        out[n] = sim.simulate(n, CORNERS, temps_of(n))
-        sim.save(n, out[n])
-    return out
+    return TEMPS
 
 
 @pytest.mark.parametrize("name", WITH_DEVICES)

@@ -20,7 +20,7 @@ from ..cells import get
 from . import extract, ngspice
 
 SETTLE_PS = 300.0
-STEP_PS = 0.25
+STEP_PS = 0.5
 BENCH_TOP = 3.3
 
 
@@ -72,7 +72,7 @@ def sensitizing(table: dict, inputs: tuple, out: str = "Z_P") -> dict:
 
 
 def _pwl(events: list) -> str:
-    return " ".join(f"{t * 1e-12:.6g} {v:g}" for t, v in events)
+    return ngspice.pwl(events)
 
 
 def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
@@ -102,7 +102,7 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
                 state[xi] = b
         events[x] += [(tr, 0), (tr + ramp, 1), (tf, 1), (tf + ramp, 0)]
     for x in ins:
-        events[x].append((t_end, events[x][-1][1]))
+        events[x].append((t_end + 100.0, events[x][-1][1]))     # past the stop time (a PWL ending on it stalled)
 
     conn_dut = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb"}
     conn_load = {"VCC": "vcc", "VEE": "0", "VB": "vb"}
@@ -158,7 +158,7 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
             C += ["op", f"wrdata dc_{_t(T)}_{k}.txt {vecs}"]
         for x in ins:
             C.append(f"alter VU_{x.lower()} dc = 0")
-        C += [f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata tran_{_t(T)}.txt {vecs}", "destroy all"]
+        C += [ngspice.tran(STEP_PS, t_end), f"wrdata tran_{_t(T)}.txt {vecs}", "destroy all"]
     C += ["quit", ".endc", ".end"]
     info = {"segments": seg, "combos": combos, "devices": devs, "bias_devices": bdevs, "t_end": t_end}
     return "\n".join(L + C) + "\n", info

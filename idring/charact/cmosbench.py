@@ -53,7 +53,7 @@ def deck(corner, temps, dut, bias, c_load):
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
          bench.instance("xdut", dut, conn), f"CPAD z 0 {c_load:.4g}",
          ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
-         f"VU u 0 dc 0 pwl({' '.join(f'{a * 1e-12:.6g} {b:g}' for a, b in ev)})",
+         f"VU u 0 dc 0 pwl({ngspice.pwl(ev)})",
          "BP a_p 0 V = v(vcc) - v(swr)*(1 - v(u))", "BN a_n 0 V = v(vcc) - v(swr)*v(u)"]
     devs = bench.device_nodes(dut, "xdut", conn)
     nodes = sorted({x for _, c, e, _ in devs for x in (c, e) if x != "0"})
@@ -64,7 +64,7 @@ def deck(corner, temps, dut, bias, c_load):
         C.append(f"set temp = {T}")
         for k, v in enumerate((0, 1)):
             C += [f"alter VU dc = {v}", "op", f"wrdata dc_{bench._t(T)}_{k}.txt {vecs}"]
-        C += ["alter VU dc = 0", f"tran 2p {t_end}p 0 2p", f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
+        C += ["alter VU dc = 0", ngspice.tran(2.0, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"devices": devs, "bounds": bounds, "lv": lv}
 

@@ -22,6 +22,19 @@ CORNERS = {
 OPTIONS = ".option rshunt=1e12"
 
 
+def pwl(points) -> str:
+    """PWL time-value pairs, times in ps written in seconds to 0.001 ps: written to 6 digits,
+    two edges meant to coincide landed 1e-24 s apart and the solver died on the breakpoints."""
+    return " ".join(f"{round(t, 3) * 1e-12:.15g} {v:.9g}" for t, v in points)
+
+
+def tran(step_ps: float, stop_ps: float) -> str:
+    """The transient command. Its stop time is nudged off the step grid: with the maximum
+    step equal to the print step and the stop time a multiple of it, ngspice failed on the
+    very last point ("timestep too small" at the stop time)."""
+    return f"tran {step_ps:g}p {stop_ps + 0.37 * step_ps:.3f}p 0 {step_ps:g}p"
+
+
 def nodeset_vb(node: str = "vb") -> str:
     """A starting guess for the bias cell's output: its loop (like every bandgap-type core)
     also has a zero-current solution, and from all-zero the operating point at some corners

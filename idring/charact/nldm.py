@@ -21,12 +21,17 @@ from ..cells import get
 from ..views import verilog
 from . import bench, ngspice, sim
 
-SETTLE_PS = 250.0
-STEP_PS = 0.5              # max step: delays of 3-30 ps resolve to well under 1 %
+SETTLE_PS = 150.0            # CML settles in well under 100 ps; the levels are read at 0.8 of this
+STEP_PS = 1.0              # max step; the error control still resolves each edge (re-simulation check: 10 %)
 VDD = 1.2
 
 
+_GRID = {}                    # cell -> (slews, loads) overriding the library grid (single-point re-simulation)
+
+
 def grid(spec):
+    if spec.name in _GRID:
+        return _GRID[spec.name]
     slews = design.NLDM_SLEWS_PS
     loads = design.NLDM_LOADS_CMOS_FF if spec.cmos_outputs else design.NLDM_LOADS_FF
     return slews, loads
@@ -94,7 +99,7 @@ def deck(name, corner, temps, dut, bias, table):
                         edges.append((tm, x, meas, v))
             ev.append((t_end + 100.0, val))           # past the stop time: a PWL ending on it stalled the solver
             lx = f"{x.lower()}{i}"
-            L.append(f"VU_{lx} u_{lx} 0 dc 0 pwl({' '.join(f'{a * 1e-12:.6g} {b:g}' for a, b in ev)})")
+            L.append(f"VU_{lx} u_{lx} 0 dc 0 pwl({ngspice.pwl(ev)})")
             L.append(f"BP_{lx} {lx}_p 0 V = v({top}) - v(swr)*(1 - v(u_{lx}))")
             L.append(f"BN_{lx} {lx}_n 0 V = v({top}) - v(swr)*v(u_{lx})")
     outs = [f"{z}_{p}" for z in spec.outputs for p in "PN"] + list(spec.cmos_outputs)
@@ -111,7 +116,7 @@ def deck(name, corner, temps, dut, bias, table):
     vecs += [f"v({o.lower()}_{i}{j})" for i in range(len(slews)) for j in range(len(loads)) for o in outs]
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata nldm_{bench._t(T)}.txt {' '.join(vecs)}",
+        C += [f"set temp = {T}", ngspice.tran(STEP_PS, t_end), f"wrdata nldm_{bench._t(T)}.txt {' '.join(vecs)}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"edges": edges, "outs": outs}
@@ -169,9 +174,19 @@ def measure(name, temps, wd, info):
     return out
 
 
-def characterise(name, corners, temps, tag="nldm"):
-    """{corner: {temp: [arc tables]}} for a cell."""
+def characterise(name, corners, temps, tag="nldm", point=None):
+    """{corner: {temp: [arc tables]}} for a cell; with point = (slew ps, load fF) only that one
+    grid point is simulated."""
     spec = get(name)
+    if point:
+        _GRID[name] = ([point[0]], [point[1]])
+    try:
+        return _characterise(name, corners, temps, tag, spec)
+    finally:
+        _GRID.pop(name, None)
+
+
+def _characterise(name, corners, temps, tag, spec):
     dut, bias = sim.netlist(name), sim.netlist(sim.BIAS)
     table = verilog.truth_table(name) if spec.inputs and not spec.sequential else {}
 

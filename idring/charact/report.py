@@ -16,12 +16,26 @@ def logic_cells() -> list:
     return [n for n in cells.names() if cells.get(n).inputs]
 
 
+def _saved(name, corners, temps):
+    """The records of build/sim/<cell>.json for exactly these conditions, if all are there
+    and newer than the cell's extracted netlist (`idring table` leaves them)."""
+    import json
+    p = sim.SIM / f"{name}.json"
+    net = paths.BUILD / "pex" / name / f"{name}.pex.spice"
+    if not p.exists() or not net.exists() or p.stat().st_mtime < net.stat().st_mtime:
+        return None
+    recs = [r for r in json.loads(p.read_text()) if r["corner"] in corners and r["temp_C"] in temps]
+    return recs if len(recs) == len(corners) * len(temps) else None
+
+
 def run_library(corners, temps, progress=True) -> dict:
     out = {}
     for i, n in enumerate(logic_cells(), 1):
         t0 = time.time()
-        recs = sim.simulate(n, corners, temps)
-        sim.save(n, recs)
+        recs = _saved(n, corners, temps)
+        if recs is None:
+            recs = sim.simulate(n, corners, temps)
+            sim.save(n, recs)
         out[n] = recs
         if progress:
             print(f"[{i}/{len(logic_cells())}] {n}: {len(recs)} corner x temperature points "

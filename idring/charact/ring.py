@@ -32,7 +32,7 @@ def deck(cell: str, corner: str, temp: float, dut: bench.Netlist, bias: bench.Ne
                                                  "A_P": f"{a}_p", "A_N": f"{a}_n", "Z_P": zp, "Z_N": zn}))
     L += [".ic v(s0_p)=3.3 v(s0_n)=3.05",
           ".control", f"set temp = {temp}", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran {STEP_PS}p {T_STOP_PS}p 0 {STEP_PS}p", "wrdata ring.txt v(s0_p) v(s0_n) v(s1_p) v(s1_n)",
+          ngspice.tran(STEP_PS, T_STOP_PS), "wrdata ring.txt v(s0_p) v(s0_n) v(s1_p) v(s1_n)",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 

@@ -27,7 +27,7 @@ from ..cells import get
 from ..views import verilog
 from . import bench, ngspice, sim
 
-STEP_PS = 0.2
+STEP_PS = 0.2              # the setup sweep puts D and CK edges a fraction of a ps apart: coarser steps stalled
 OFFSETS = list(range(-30, 31))          # ps, D edge minus closing CK edge
 WINDOW_PS = 360.0
 FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
@@ -43,7 +43,7 @@ def _head(name, corner, dut, bias, tag):
 
 
 def _unit(events):
-    return " ".join(f"{t * 1e-12:.6g} {v:g}" for t, v in events)
+    return ngspice.pwl(events)
 
 
 def _diff_source(pin, unit_node):
@@ -103,7 +103,7 @@ def latch_deck(name, corner, temps, dut, bias, tag):
     L = _head(name, corner, dut, bias, tag)
     L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load)]
     for n in ("D", "CK"):
-        L.append(f"VU_{n.lower()} u_{n.lower()} 0 dc 0 pwl({_unit(pr.ev[n] + [(t_end, pr.val[n])])})")
+        L.append(f"VU_{n.lower()} u_{n.lower()} 0 dc 0 pwl({_unit(pr.ev[n] + [(t_end + 100.0, pr.val[n])])})")
         L += _diff_source(n, f"u_{n.lower()}")
     devs = bench.device_nodes(dut, "xdut", conn)
     bdevs = bench.device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
@@ -112,7 +112,7 @@ def latch_deck(name, corner, temps, dut, bias, tag):
                     + ["i(vmd)"])
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata tran_{bench._t(T)}.txt {vecs}",
+        C += [f"set temp = {T}", ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     info = {"events": pr.ev, "samples": samples, "windows": windows, "devices": devs, "bias_devices": bdevs,
@@ -224,7 +224,7 @@ def div_deck(name, corner, temps, dut, bias, tag):
     t_end = t
     L = _head(name, corner, dut, bias, tag)
     L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load),
-          f"VPH ph 0 dc 0 pwl({' '.join(f'{a * 1e-12:.6g} {b:.6g}' for a, b in pts)})",
+          f"VPH ph 0 dc 0 pwl({ngspice.pwl(pts)})",
           # differential sine at the library swing about the CML levels (start at the low rail)
           "BU u_ck 0 V = 0.5 - 0.5*cos(v(ph))"] + _diff_source("CK", "u_ck")
     devs = bench.device_nodes(dut, "xdut", conn)
@@ -233,7 +233,7 @@ def div_deck(name, corner, temps, dut, bias, tag):
     vecs = " ".join([f"v({x})" for x in dict.fromkeys(["ck_p", "ck_n", "q_p", "q_n", "vb"] + nodes)] + ["i(vmd)"])
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", f"tran {STEP_PS}p {t_end}p 0 {STEP_PS}p", f"wrdata tran_{bench._t(T)}.txt {vecs}",
+        C += [f"set temp = {T}", ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"bounds": bounds, "devices": devs, "bias_devices": bdevs}

@@ -31,7 +31,16 @@ def characterise(name, corners, temps, progress=False) -> dict:
         rec.pop("vce_V", None)
         out.setdefault(c, {})[T] = rec
     TABLE.mkdir(parents=True, exist_ok=True)
-    (TABLE / f"{name}.json").write_text(json.dumps({c: {str(t): r for t, r in v.items()} for c, v in out.items()}, indent=1))
+    merged = {}                       # keep the other corners and temperatures of earlier runs
+    try:
+        merged = load(name)
+    except FileNotFoundError:
+        pass
+    for c, v in out.items():
+        merged.setdefault(c, {}).update(v)
+    tmp = TABLE / f"{name}.json.tmp"
+    tmp.write_text(json.dumps({c: {str(t): r for t, r in v.items()} for c, v in merged.items()}, indent=1))
+    tmp.replace(TABLE / f"{name}.json")
     if progress:
         print(f"  {name}: {len(bench)} conditions ({time.time() - t0:.0f} s)", flush=True)
     return out

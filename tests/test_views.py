@@ -1,0 +1,110 @@
+"""Issue 5: the views, regenerated and checked against what they describe."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from idring import cells, paths
+from idring.charact import report
+from idring.views import datasheet, lef, libcheck, liberty, verilog
+from conftest import CORNERS, TEMPS
+
+ALL = cells.names()
+TABLE_CELLS = report.logic_cells()
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_committed_lef_equals_regenerated(name):
+    assert lef.path(name).read_text() == lef.lef_text(name), f"run `idring views` ({name})"
+
+
+def test_committed_site_lef_equals_regenerated():
+    assert (lef.LEF / f"{lef.SITE}_site.lef").read_text() == lef.site_text()
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_lef_pins_lie_on_their_gds_shapes(name):
+    assert lef.check_pins(name) == []
+
+
+def test_lef_pin_moved_off_its_shape_is_caught():
+    text = lef.path("cml_buf_x1").read_text()
+    pins = lef.read_pins(text)
+    layer, (x1, y1, x2, y2) = pins["A_P"][0]
+    moved = text.replace(f"RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}", f"RECT {x1 + 0.48:.3f} {y1:.3f} {x2 + 0.48:.3f} {y2:.3f}")
+    assert moved != text
+    assert any("A_P" in p for p in lef.check_pins("cml_buf_x1", moved))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("temp", TEMPS)
+def test_committed_liberty_equals_regenerated(table_data, corner, temp, tmp_path, monkeypatch):
+    recs = {n: d[corner][temp] for n, d in table_data.items()}
+    monkeypatch.setattr(liberty, "LIB", tmp_path)
+    fresh = liberty.write(corner, temp, recs).read_text()
+    committed = (paths.ROOT / "views" / "lib" / f"{liberty.lib_name(corner, temp)}.lib").read_text()
+    assert committed == fresh, f"{liberty.lib_name(corner, temp)}: run `idring table`"
+
+
+def _sta_report(lib: Path) -> str:
+    lib_name = lib.stem
+    cmds = [f"read_liberty {lib}"] + [f"report_lib_cell {lib_name}/{n}" for n in TABLE_CELLS] + ["exit"]
+    script = lib.parent / f"{lib_name}.sta.tcl"
+    script.write_text("\n".join(cmds) + "\n")
+    p = subprocess.run([shutil.which("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    script.unlink()
+    assert p.returncode == 0 and "Error" not in p.stdout + p.stderr, p.stdout[-2000:] + p.stderr[-2000:]
+    return p.stdout
+
+
+@pytest.mark.parametrize("lib", sorted((paths.ROOT / "views" / "lib").glob("*.lib")), ids=lambda p: p.stem)
+def test_opensta_reads_every_liberty_and_every_arc(lib):
+    out = _sta_report(lib)
+    for n in TABLE_CELLS:
+        spec = cells.get(n)
+        m = re.search(rf"Cell {n}\n(.*?)(?=\nCell |\Z)", out, re.S)
+        assert m, f"{lib.stem}: OpenSTA does not report {n}"
+        block = m.group(1)
+        outs = [f"{z}_P" for z in spec.outputs] + list(spec.cmos_outputs)
+        for x in spec.inputs:
+            assert re.search(rf"\b{x}_P -> {outs[0]}\b", block), f"{lib.stem}/{n}: no {x}_P -> {outs[0]} arc"
+
+
+@pytest.fixture(scope="module")
+def typ27():
+    return (paths.ROOT / "views" / "lib" / f"{liberty.lib_name('typ', 27.0)}.lib").read_text()
+
+
+@pytest.mark.parametrize("name", TABLE_CELLS)
+def test_one_arc_resimulates_within_10_percent(typ27, name):
+    r = libcheck.resim_check(name, typ27)
+    assert r["ok"], r
+
+
+def test_halved_liberty_delay_is_caught(typ27):
+    name = "cml_buf_x1"
+    x, out, rel, i, j = libcheck.resim_arc(name)
+    v = libcheck.arc_value(typ27, name, out, rel, "cell_rise", i, j)
+    block = libcheck.cell_block(typ27, name)
+    damaged_block = block.replace(liberty._n(v), liberty._n(v / 2))
+    assert damaged_block != block
+    damaged = typ27.replace(block, damaged_block)
+    assert libcheck.arc_value(damaged, name, out, rel, "cell_rise", i, j) == pytest.approx(v / 2, rel=1e-3)
+    assert not libcheck.resim_check(name, damaged)["ok"]
+
+
+@pytest.mark.parametrize("name", TABLE_CELLS)
+def test_committed_verilog_equals_regenerated(table_data, name):
+    corner, temp = verilog.SPECIFY_CONDITION
+    assert verilog.path(name).read_text() == verilog.module_text(name, table_data[name][corner][temp])
+
+
+@pytest.mark.parametrize("name", TABLE_CELLS)
+def test_datasheet_and_table_row(name):
+    text = (datasheet.DOCS / f"{name}.md").read_text()
+    for part in ("## Pins", "## Schematic", "img/", "## Characterisation", "## Beside the kit"):
+        assert part in text, f"{name} datasheet lacks {part}"
+    assert (datasheet.DOCS / "img" / f"{name}.png").exists()
+    assert f"| {name} |" in (paths.REPORTS / "table.md").read_text()

@@ -7,7 +7,7 @@ built in series-gated CML on SG13G2?
 
 ## Two commands
 
-    make          # set-up on first use, then builds every cell into build/cells/
+    make          # set-up on first use, builds every cell, characterises it, writes every view
     make test     # all tests: kit DRC + LVS on every cell, arrays and fault copies, ...
 
 Set-up (run by both through `scripts/setup.sh`): a Python 3.12 venv in `.venv`
@@ -30,7 +30,8 @@ Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (a
     idring check breakdown [--hot] [--report]             # worst npn13G2 Vce per cell
     idring ring [--cell C --corner K --temp T]            # extracted ring vs 1/(2 N td)
     idring report sim                                     # reports/sim.md, bias.md (+ placement rule)
-    idring views                                          # views/verilog/<cell>.v from the cell definitions
+    idring table [CELL...] [--corner typ,slow] [--temp -40,27,125]   # characterise, then write the views
+    idring views [--no-images]                            # LEF, Liberty, Verilog, datasheets, reports/table.md
 
 ## The template (idring/tech.py)
 
@@ -166,6 +167,40 @@ rails and VB (template check).
 Bias placement rule (measured, reports/bias.md): one cml_bias feeds at most 16 x1 tails on its
 VB track, placed in their middle (every tail within 2 % of a tail alone on its bias cell at
 typ and slow, -40 and 125 C). A chain's current source counts 0.3 per drive, a x2 tail 2.
+
+## Views (idring/views/) and the table
+
+`idring table` characterises every cell after extraction at typ and slow, -40, 27 and 125 C
+(`make hot` adds fast): the FO1 bench (swing, current, function, Vce, delays; setup/hold,
+toggle rate, converter rate), an NLDM grid (one extracted copy per grid point, 3 input
+transitions x 3 loads) and the input pin capacitances (small-signal, 1 GHz). Records in
+build/table/; from them, with `idring views`:
+
+- **Liberty** views/lib/idring_<corner>_3p30V_<T>C.lib: voltage_map VCC/VEE/VDD, pg_pins,
+  area, cell_leakage_power = VCC x I (CML's static power; no internal-power model),
+  differential inputs X_P with complementary_pin X_N (arcs from X_N carry the same tables with
+  the opposite sense), NLDM cell_rise/fall and transitions on idring_3x3 (input transition 5,
+  15, 45 ps: the library's own output transitions run 5-45 ps; load 3, 10, 40 fF per rail: an
+  x1 input rail is about 5 fF; the converter's CMOS output 10, 40, 120 fF), latch/ff groups,
+  setup/hold, rising_edge arcs. NAND2 = cml_and2 with Z_P/Z_N exchanged, said in the cell's
+  entry. Normalisation for the committed-equals-regenerated check: numbers written at 4
+  significant digits, no date in the file.
+- **LEF** views/lef/<cell>.lef (CLASS CORE, SITE idring_cml from views/lef/idring_cml_site.lef,
+  0.48 x 12.60 um, SYMMETRY X; pins on their GDS pin shapes: VCC/VEE Metal1 (ABUTMENT), VB
+  Metal3 (USE ANALOG), signals Metal2; every other piece of metal as OBS).
+- **Verilog** views/verilog/<cell>.v: the behavioural model the extracted simulation is
+  compared against, with a specify block of the table's delays (typ 27 C, 15 ps, 10 fF);
+  cml_nand2_x1/x2 modules are cml_and2 with the outputs exchanged.
+- **Datasheets** docs/cells/<cell>.md: function, pins with capacitance, the schematic, a PNG of
+  the layout and of the extracted waveforms, the table at every corner, power, area, and the
+  kit's nearest CMOS cell (area, delay, leakage from its typical Liberty).
+- **reports/table.md**: every cell at typ 27 C beside its kit cell, and the measured ranges
+  behind the NLDM grid.
+
+Checks in `make test`: committed LEF, Liberty and Verilog equal what the code regenerates; LEF
+pin rectangles equal the GDS pin shapes (a pin moved by one column is caught); OpenSTA reads
+every Liberty file and reports every cell's arcs; one arc per cell re-simulates within 10 % of
+its Liberty entry (a halved delay is caught).
 
 ## Dependencies
 
