@@ -29,10 +29,10 @@ def pwl(points) -> str:
 
 
 def tran(step_ps: float, stop_ps: float) -> str:
-    """The transient command. Its stop time is nudged off the step grid: with the maximum
-    step equal to the print step and the stop time a multiple of it, ngspice failed on the
-    very last point ("timestep too small" at the stop time)."""
-    return f"tran {step_ps:g}p {stop_ps + 0.37 * step_ps:.3f}p 0 {step_ps:g}p"
+    """The transient command, maximum step 0.9 x the print step, stop time off the step grid:
+    with the maximum step equal to the print step ngspice failed at PWL corners and at the
+    stop time ("timestep too small", a 6e-25 s step), whatever the tolerances."""
+    return f"tran {step_ps:g}p {stop_ps + 0.37 * step_ps:.3f}p 0 {0.9 * step_ps:g}p"
 
 
 def nodeset_vb(node: str = "vb") -> str:
