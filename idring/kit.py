@@ -92,3 +92,11 @@ def _load_pcells():
     with quiet_stderr():
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
     _PCELLS_LOADED = True
+
+
+def cores() -> int:
+    """Cores this process may run on (its affinity, not the machine's count: CI pins 2)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1

@@ -8,6 +8,15 @@ CORNERS = ["typ", "slow"]
 TEMPS = [-40.0, 27.0, 125.0]
 
 
+@pytest.fixture(scope="session", autouse=True)
+def built_cells():
+    """Every cell built from the current code before any test reads build/cells (a clean
+    checkout has no build/; a stale GDS would test old code)."""
+    from idring import cells
+    from idring.cells import build
+    return [build.build(n) for n in cells.names()]
+
+
 @pytest.fixture(scope="session")
 def signoff_results():
     """One parallel sign-off run shared by the tests that read its verdicts."""

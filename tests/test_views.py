@@ -8,7 +8,7 @@ import pytest
 
 from idring import cells, paths
 from idring.charact import report
-from idring.views import datasheet, lef, libcheck, liberty, verilog
+from idring.views import datasheet, lef, libcheck, liberty, textcmp, verilog
 from conftest import CORNERS, TEMPS
 
 ALL = cells.names()
@@ -45,7 +45,19 @@ def test_committed_liberty_equals_regenerated(table_data, corner, temp, tmp_path
     monkeypatch.setattr(liberty, "LIB", tmp_path)
     fresh = liberty.write(corner, temp, recs).read_text()
     committed = (paths.ROOT / "views" / "lib" / f"{liberty.lib_name(corner, temp)}.lib").read_text()
-    assert committed == fresh, f"{liberty.lib_name(corner, temp)}: run `idring table`"
+    diff = textcmp.differences(committed, fresh)
+    assert not diff, f"{liberty.lib_name(corner, temp)}: run `idring table`; first differences {diff[:3]}"
+
+
+def test_liberty_comparison_reports_a_value_moved_by_one_percent():
+    """The normalisation (idring/views/textcmp.py) lets the last digit flip, nothing more."""
+    text = (paths.ROOT / "views" / "lib" / f"{liberty.lib_name('typ', 27.0)}.lib").read_text()
+    assert textcmp.differences(text, text) == []
+    m = re.search(r'values \("([0-9.]+)', text)
+    v = float(m.group(1))
+    moved = text[:m.start(1)] + liberty._n(v * 1.01) + text[m.end(1):]
+    assert liberty._n(v * 1.01) != m.group(1)
+    assert len(textcmp.differences(text, moved)) == 1
 
 
 def _sta_report(lib: Path) -> str:
@@ -98,7 +110,8 @@ def test_halved_liberty_delay_is_caught(typ27):
 @pytest.mark.parametrize("name", TABLE_CELLS)
 def test_committed_verilog_equals_regenerated(table_data, name):
     corner, temp = verilog.SPECIFY_CONDITION
-    assert verilog.path(name).read_text() == verilog.module_text(name, table_data[name][corner][temp])
+    diff = textcmp.differences(verilog.path(name).read_text(), verilog.module_text(name, table_data[name][corner][temp]))
+    assert not diff, f"{name}: run `idring views`; first differences {diff[:3]}"
 
 
 @pytest.mark.parametrize("name", TABLE_CELLS)

@@ -88,6 +88,7 @@ class Canvas:
         tmp = path.with_suffix(".gds.tmp")
         opt = db.SaveLayoutOptions()
         opt.format = "GDS2"
+        opt.gds2_write_timestamps = False      # same cell, same bytes: extraction is keyed on them
         self.ly.write(str(tmp), opt)
         tmp.replace(path)
         return path

@@ -1,9 +1,16 @@
 """The logic bench: an extracted cell driven by a differential CML source, loaded by an
 extracted copy of itself (fan-out of one), its VB from the extracted bias cell.
 
-One ngspice session per corner; inside it, per temperature, a DC operating point for every
-input combination (function, swing, tail current, DC Vce) and one transient that toggles
-each input in a context where it controls the output (delays, rise/fall, transient Vce).
+One ngspice session per corner; inside it, per temperature, the DC state of every input
+combination (function, swing, tail current, DC Vce) and one transient that toggles each input
+in a context where it controls the output (delays, rise/fall, transient Vce).
+
+The DC states come from one DC sweep, not 2^n operating points: a sweep variable k walks the
+combinations in Gray-code order (one input changes per unit of k), each input following k
+piecewise-linearly, in DC_STEP steps, so every point starts from its neighbour's solution.
+The states are read at integer k. For nor6 (64 states) this took 10 s where 64 separate
+operating points, each from scratch with gmin stepping, took 40 s, and gave the same solution
+(outputs within 1 uV, tail current within 10 nA).
 
 The source: X_P = VCC - S(T)*(1 - u_X), X_N = VCC - S(T)*u_X, with u_X a unit ramp of
 SLEW_PS/0.8 (so 10-90 % takes SLEW_PS) and S(T) = SWING*T/300.15, the library swing
@@ -21,6 +28,17 @@ from . import extract, ngspice
 
 SETTLE_PS = 300.0
 STEP_PS = 0.5
+DC_STEP = 0.125               # of the Gray-code sweep variable: 8 points per input change
+
+
+def gray(k: int) -> int:
+    return k ^ (k >> 1)
+
+
+def gray_bits(k: int, n: int) -> tuple:
+    """The input combination at sweep point k, first input most significant (as itertools.product)."""
+    g = gray(k)
+    return tuple((g >> (n - 1 - j)) & 1 for j in range(n))
 BENCH_TOP = 3.3
 
 
@@ -140,9 +158,13 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
         top = "nlev"
         # (a resistor, not a current source: an ideal source drove ngspice to inf in gmin stepping)
         L += ["XQLEV vcc vcc nlev 0 npn13G2 Nx=1", f"RLEV nlev 0 {(tech.VCC - 0.87) / design.ef_current(1):.0f}"]
-    for x in ins:
+    n_comb = 2 ** len(ins)
+    L.append("VKK kk 0 dc 0")              # the DC sweep variable; 0 (all inputs low) in the transient
+    for j, x in enumerate(ins):
         lx = x.lower()
-        L.append(f"VU_{lx} u_{lx} 0 dc 0 pwl({_pwl(events[x])})")
+        walk = ", ".join(f"{k}, {gray_bits(k, len(ins))[j]}" for k in range(n_comb))
+        L.append(f"VU_{lx} u0_{lx} 0 dc 0 pwl({_pwl(events[x])})")
+        L.append(f"BU_{lx} u_{lx} 0 V = v(u0_{lx}) + pwl(v(kk), {walk})")
         L.append(f"BP_{lx} {lx}_p 0 V = v({top}) - v(swr)*(1 - v(u_{lx}))")
         L.append(f"BN_{lx} {lx}_n 0 V = v({top}) - v(swr)*v(u_{lx})")
     nodes = sorted({n for _, c, e, _ in devs + bdevs for n in (c, e) if n != "0"})
@@ -151,14 +173,8 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     combos = list(itertools.product((0, 1), repeat=len(ins)))
     for T in temps:
-        C.append(f"set temp = {T}")
-        for k, bits in enumerate(combos):
-            for x, b in zip(ins, bits):
-                C.append(f"alter VU_{x.lower()} dc = {b}")
-            C += ["op", f"wrdata dc_{_t(T)}_{k}.txt {vecs}"]
-        for x in ins:
-            C.append(f"alter VU_{x.lower()} dc = 0")
-        C += [ngspice.tran(STEP_PS, t_end), f"wrdata tran_{_t(T)}.txt {vecs}", "destroy all"]
+        C += [f"set temp = {T}", f"dc VKK 0 {n_comb - 1} {DC_STEP}", f"wrdata dc_{_t(T)}.txt v(kk) {vecs}",
+              ngspice.tran(STEP_PS, t_end), f"wrdata tran_{_t(T)}.txt {vecs}", "destroy all"]
     C += ["quit", ".endc", ".end"]
     info = {"segments": seg, "combos": combos, "devices": devs, "bias_devices": bdevs, "t_end": t_end}
     return "\n".join(L + C) + "\n", info
@@ -218,12 +234,27 @@ def edge_transition(t, y, t_in: float, settle: float):
     return transition_time(t, y, t_in - settle / 3, min(a, b), max(a, b), rising)
 
 
+def dc_states(path: Path, n_inputs: int, combos: list) -> list:
+    """The Gray-code sweep's rows at integer k, as one record per combination in `combos`
+    order, each {vector: array of one value} like a single operating point's."""
+    d = ngspice.read_wrdata(path)
+    k = d["v(kk)"]
+    by_bits = {}
+    for r in range(len(k)):
+        if abs(k[r] - round(k[r])) < 1e-6:
+            by_bits[gray_bits(int(round(k[r])), n_inputs)] = {n: v[r:r + 1] for n, v in d.items()}
+    missing = [b for b in combos if b not in by_bits]
+    if missing:
+        raise ngspice.SimError(f"{path}: the DC sweep has no state for {missing[:4]}")
+    return [by_bits[b] for b in combos]
+
+
 def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, table: dict) -> list:
     spec = get(name)
     ins, z = spec.inputs, spec.outputs[0].lower()
     recs = []
     for T in temps:
-        dcs = [ngspice.read_wrdata(workdir / f"dc_{_t(T)}_{k}.txt") for k in range(len(info["combos"]))]
+        dcs = dc_states(workdir / f"dc_{_t(T)}.txt", len(ins), info["combos"])
         tr = ngspice.read_wrdata(workdir / f"tran_{_t(T)}.txt")
         zp, zn = f"v({z}_p)", f"v({z}_n)"
         ok, diffs = True, []

@@ -58,7 +58,7 @@ def deck(corner, temps, dut, bias, c_load):
     devs = bench.device_nodes(dut, "xdut", conn)
     nodes = sorted({x for _, c, e, _ in devs for x in (c, e) if x != "0"})
     lv = [f"xdut.{n}" for n in _lv_internal(dut)]
-    vecs = " ".join(f"v({x})" for x in dict.fromkeys(["a_p", "a_n", "z"] + nodes + lv)) + " i(vmd) i(vdd)"
+    vecs = " ".join(f"v({x})" for x in dict.fromkeys(["a_p", "a_n", "z", "vb"] + nodes + lv)) + " i(vmd) i(vdd)"
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
         C.append(f"set temp = {T}")
@@ -87,67 +87,64 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     c_load = pad_load_f()
     from ..views import verilog
     model = verilog.truth_table(name)
-    from concurrent.futures import ThreadPoolExecutor
 
-    def run(corner):
+    def run(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
-        d, info = deck(corner, temps, dut, bias, c_load)
-        ngspice.run(d, wd, "bench")
-        return corner, wd, info
+        d, info = deck(corner, [T], dut, bias, c_load)
+        ngspice.run(d, wd, f"bench_{bench._t(T)}")
+        return corner, T, wd, info
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        runs = list(ex.map(run, corners))
     recs = []
-    for corner, wd, info in runs:
-        for T in temps:
-            dcs = [ngspice.read_wrdata(wd / f"dc_{bench._t(T)}_{k}.txt") for k in (0, 1)]
-            tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
-            z0, z1 = float(dcs[0]["v(z)"][0]), float(dcs[1]["v(z)"][0])
-            # function: each DC state's Z (within 10 % of a rail) against the Verilog model's
-            got = [1 if z > 0.9 * VDD else 0 if z < 0.1 * VDD else None for z in (z0, z1)]
-            ok = got == [model[(0,)]["Z"], model[(1,)]["Z"]]
-            t = tr["time"] * 1e12
-            z = tr["v(z)"]
-            du = tr["v(a_p)"] - tr["v(a_n)"]
-            rate, steps, broken = 0, [], False
-            for f, a, b in info["bounds"]:
-                per = 1e6 / f
-                m = (t >= b - CHECK * per) & (t <= b)
-                ups = [c for c, s in bench.crossings(t[m], z[m], VDD / 2) if s > 0]
-                good = len(ups) == CHECK and float(np.min(z[m])) < 0.1 * VDD and float(np.max(z[m])) > 0.9 * VDD
-                steps.append({"f_MHz": f, "z_rises": len(ups), "ok": bool(good)})
-                if good and not broken:
-                    rate = f
-                elif not good:
-                    broken = True
-            f0, a, b = info["bounds"][0]
-            m = (t >= a) & (t <= b)
-            cin = bench.crossings(t[m], du[m])
-            cz = bench.crossings(t[m], z[m], VDD / 2)
-            ds = {1: [], -1: []}
-            for c, s in cin:
-                nxt = [x for x, d in cz if x > c and d == s]
-                if nxt and nxt[0] - c < 0.5e6 / f0:
-                    ds[s].append(nxt[0] - c)
-            rise = bench.transition_time(t, z, a, 0.0, VDD, True)
-            fall = bench.transition_time(t, z, a, 0.0, VDD, False)
-            vmax, where, per = bench.max_vce(info["devices"], dcs + [tr], ["DC 0", "DC 1", "transient"])
-            lv_max = max([float(np.max(d[f"v({n})"])) for d in dcs + [tr] for n in info["lv"]] + [float(np.max(z))])
-            recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
-                         "swing_mV": round((z1 - z0) * 1e3, 1), "band_mV": None, "swing_VT": None,
-                         "tail_uA": round(float(np.mean([d["i(vmd)"][0] for d in dcs])) * 1e6, 1),
-                         # current from the VDD source into the cell (negative: the clamp's bias flows
-                         # into VDD)
-                         "vdd_uA": round(float(np.mean([-d["i(vdd)"][0] for d in dcs])) * 1e6, 1),
-                         "arcs": [{"from": "A", "to": "Z",
-                                   "delay_ps": round(float(np.mean(ds[1] + ds[-1])), 1) if ds[1] and ds[-1] else None,
-                                   "tpd_ps": [round(float(np.mean(ds[1])), 1) if ds[1] else None,
-                                              round(float(np.mean(ds[-1])), 1) if ds[-1] else None],
-                                   "rise_ps": round(float(rise), 1), "fall_ps": round(float(fall), 1),
-                                   "unate": "positive"}],
-                         "max_rate_MHz": rate, "rate_steps": steps, "c_load_fF": round(c_load * 1e15, 2),
-                         "lv_max_V": round(lv_max, 3),
-                         "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
-                         "bias_max_vce_V": 0.0, "bias_max_vce_device": "",
-                         "function_ok": bool(ok and steps[0]["ok"])})
+    for corner, T, wd, info in sim.per_condition(run, corners, temps):
+        dcs = [ngspice.read_wrdata(wd / f"dc_{bench._t(T)}_{k}.txt") for k in (0, 1)]
+        tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
+        z0, z1 = float(dcs[0]["v(z)"][0]), float(dcs[1]["v(z)"][0])
+        # function: each DC state's Z (within 10 % of a rail) against the Verilog model's
+        got = [1 if z > 0.9 * VDD else 0 if z < 0.1 * VDD else None for z in (z0, z1)]
+        ok = got == [model[(0,)]["Z"], model[(1,)]["Z"]]
+        t = tr["time"] * 1e12
+        z = tr["v(z)"]
+        du = tr["v(a_p)"] - tr["v(a_n)"]
+        rate, steps, broken = 0, [], False
+        for f, a, b in info["bounds"]:
+            per = 1e6 / f
+            m = (t >= b - CHECK * per) & (t <= b)
+            ups = [c for c, s in bench.crossings(t[m], z[m], VDD / 2) if s > 0]
+            good = len(ups) == CHECK and float(np.min(z[m])) < 0.1 * VDD and float(np.max(z[m])) > 0.9 * VDD
+            steps.append({"f_MHz": f, "z_rises": len(ups), "ok": bool(good)})
+            if good and not broken:
+                rate = f
+            elif not good:
+                broken = True
+        f0, a, b = info["bounds"][0]
+        m = (t >= a) & (t <= b)
+        cin = bench.crossings(t[m], du[m])
+        cz = bench.crossings(t[m], z[m], VDD / 2)
+        ds = {1: [], -1: []}
+        for c, s in cin:
+            nxt = [x for x, d in cz if x > c and d == s]
+            if nxt and nxt[0] - c < 0.5e6 / f0:
+                ds[s].append(nxt[0] - c)
+        rise = bench.transition_time(t, z, a, 0.0, VDD, True)
+        fall = bench.transition_time(t, z, a, 0.0, VDD, False)
+        vmax, where, per = bench.max_vce(info["devices"], dcs + [tr], ["DC 0", "DC 1", "transient"])
+        lv_max = max([float(np.max(d[f"v({n})"])) for d in dcs + [tr] for n in info["lv"]] + [float(np.max(z))])
+        recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
+                     "swing_mV": round((z1 - z0) * 1e3, 1), "band_mV": None, "swing_VT": None,
+                     "tail_uA": round(float(np.mean([d["i(vmd)"][0] for d in dcs])) * 1e6, 1),
+                     "vb_V": round(float(np.mean([d["v(vb)"][0] for d in dcs])), 4),
+                     # current from the VDD source into the cell (negative: the clamp's bias flows
+                     # into VDD)
+                     "vdd_uA": round(float(np.mean([-d["i(vdd)"][0] for d in dcs])) * 1e6, 1),
+                     "arcs": [{"from": "A", "to": "Z",
+                               "delay_ps": round(float(np.mean(ds[1] + ds[-1])), 1) if ds[1] and ds[-1] else None,
+                               "tpd_ps": [round(float(np.mean(ds[1])), 1) if ds[1] else None,
+                                          round(float(np.mean(ds[-1])), 1) if ds[-1] else None],
+                               "rise_ps": round(float(rise), 1), "fall_ps": round(float(fall), 1),
+                               "unate": "positive"}],
+                     "max_rate_MHz": rate, "rate_steps": steps, "c_load_fF": round(c_load * 1e15, 2),
+                     "lv_max_V": round(lv_max, 3),
+                     "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
+                     "bias_max_vce_V": 0.0, "bias_max_vce_device": "",
+                     "function_ok": bool(ok and steps[0]["ok"])})
     return recs

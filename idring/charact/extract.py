@@ -76,8 +76,18 @@ def parse(text: str) -> Subckt:
 
 def extract(name: str, gds: Path, cdl: Path, force: bool = False) -> Path:
     """Extract `name` from gds (LVS against cdl inside kpex); returns the ngspice netlist path.
-    Re-runs only when the GDS or schematic changed."""
+    Re-runs only when the GDS or schematic changed. A lock per cell: two idring processes
+    that need the same netlist (every bench needs cml_bias) extract it once, not both at once
+    in the same folder."""
+    import fcntl
     out = PEX / name
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _extract(name, gds, cdl, force, out)
+
+
+def _extract(name, gds, cdl, force, out) -> Path:
     net = out / f"{name}.pex.spice"
     stamp = _stamp(gds, cdl)
     if not force and net.exists() and (out / "stamp").read_text() == stamp:

@@ -1,5 +1,6 @@
 """Running ngspice the kit's way: a copy of its .spiceinit beside the deck (it loads the OSDI models
 and the model search path), PDK=ihp-sg13g2, models by .lib corner sections."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -60,30 +61,56 @@ def model_lines(corner: str, mos: bool = False) -> str:
     return out
 
 
+# Maximum transient step as a fraction of the print step, tried in turn. With PWL sources the
+# solver now and then dies on one breakpoint ("timestep too small", a 1e-25 s step) where a
+# slightly different step sequence passes (seen: the latch's setup window 18 at typ -40 C fails
+# at 0.9 and passes at 0.8). The circuit, sources and print grid stay the same: only the
+# solver's step sequence changes, so a retry is not a looser check.
+MAX_STEP_FACTORS = (0.9, 0.8, 0.7)
+_TRAN = re.compile(r"^tran (\S+)p (\S+)p 0 (\S+)p$", re.M)
+
+
+def with_max_step(deck: str, factor: float) -> str:
+    """The deck with every `tran` line's maximum step set to factor x its print step."""
+    return _TRAN.sub(lambda m: f"tran {m.group(1)}p {m.group(2)}p 0 {factor * float(m.group(1)):g}p", deck)
+
+
 def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> str:
     """Write `deck` to workdir/name.sp beside the kit's .spiceinit and run ngspice -b.
-    Returns stdout; raises SimError when ngspice fails or reports an error."""
+    Returns stdout; raises SimError when ngspice fails or reports an error. A transient that
+    stops on "timestep too small" is run again with the next MAX_STEP_FACTORS entry."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = kit.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
     # One OpenMP thread per ngspice: two ngspice runs with two spinning threads each on a
     # 2-core machine slowed to a standstill (measured: 5 s alone, >100 s side by side).
-    (workdir / ".spiceinit").write_text(init + "\n* idring: one thread per ngspice run\nset num_threads=1\n")
-    sp = workdir / f"{name}.sp"
-    sp.write_text(deck)
+    # runs of one cell and corner share a folder and start in parallel: write the file
+    # atomically, never over a copy another ngspice is reading
+    init += "\n* idring: one thread per ngspice run\nset num_threads=1\n"
+    dest = workdir / ".spiceinit"
+    if not dest.exists() or dest.read_text() != init:
+        tmp = workdir / f".spiceinit.{name}.tmp"
+        tmp.write_text(init)
+        tmp.replace(dest)
     exe = shutil.which("ngspice")
     if exe is None:
         raise kit.KitMissing("ngspice is not on PATH")
-    p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
-                       env=kit.kit_env(), timeout=timeout)
-    log = p.stdout + p.stderr
-    (workdir / f"{name}.log").write_text(log)
-    fatal = [ln for ln in log.splitlines()
-             if ln.lower().startswith(("error", "fatal"))
-             or "timestep too small" in ln.lower() or "no such vector" in ln.lower()]
-    if p.returncode != 0 or fatal:
-        raise SimError(f"ngspice failed on {sp} (exit {p.returncode}): {fatal[:3]}")
-    return log
+    sp = workdir / f"{name}.sp"
+    factors = MAX_STEP_FACTORS if _TRAN.search(deck) else MAX_STEP_FACTORS[:1]
+    for k, factor in enumerate(factors):
+        sp.write_text(deck if k == 0 else with_max_step(deck, factor))
+        p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
+                           env=kit.kit_env(), timeout=timeout)
+        log = p.stdout + p.stderr
+        (workdir / f"{name}.log").write_text(log)
+        fatal = [ln for ln in log.splitlines()
+                 if ln.lower().startswith(("error", "fatal"))
+                 or "timestep too small" in ln.lower() or "no such vector" in ln.lower()]
+        if p.returncode == 0 and not fatal:
+            return log
+        if not any("timestep too small" in ln.lower() for ln in fatal):
+            break
+    raise SimError(f"ngspice failed on {sp} (exit {p.returncode}): {fatal[:3]}")
 
 
 def read_wrdata(path: Path) -> dict:

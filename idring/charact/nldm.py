@@ -11,7 +11,6 @@ Grid indices (design.NLDM_SLEWS_PS / NLDM_LOADS_FF) come from the measured range
 own output transitions and input pin capacitances (reports/table.md shows both ranges and the
 test suite checks that they stay inside the grid).
 """
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +22,15 @@ from . import bench, ngspice, sim
 
 SETTLE_PS = 150.0            # CML settles in well under 100 ps; the levels are read at 0.8 of this
 STEP_PS = 1.0              # max step; the error control still resolves each edge (re-simulation check: 10 %)
+# The converter's CMOS output takes 0.5-1.1 ns into 120 fF (window 0.8 x settle = 1.6 ns): its own
+# spacing and step, or no output edge falls inside the window and the cell gets no arcs.
+SETTLE_CMOS_PS = 2000.0
+STEP_CMOS_PS = 2.0
+
+
+def timing(spec):
+    """(settle, print step) in ps for the cell's NLDM run."""
+    return (SETTLE_CMOS_PS, STEP_CMOS_PS) if spec.cmos_outputs else (SETTLE_PS, STEP_PS)
 VDD = 1.2
 
 
@@ -73,7 +81,8 @@ def deck(name, corner, temps, dut, bias, table):
     spec = get(name)
     slews, loads = grid(spec)
     prog = programme(spec, table)
-    t_end = SETTLE_PS * (len(prog) + 2)
+    settle, step = timing(spec)
+    t_end = settle * (len(prog) + 2)
     L = [f"* idring NLDM {name} corner {corner}",
          ngspice.model_lines(corner, mos=bool(spec.cmos_outputs)).rstrip(), ngspice.OPTIONS,
          f".include {dut.path}", f".include {bias.path}", f"VCC vcc 0 {tech.VCC}",
@@ -91,7 +100,7 @@ def deck(name, corner, temps, dut, bias, table):
         for x in spec.inputs:
             ev, val = [(0.0, 0)], 0
             for k, (xi, v, meas) in enumerate(prog):
-                tm = SETTLE_PS * (k + 1)
+                tm = settle * (k + 1)
                 if xi == x and v != val:
                     ev += [(tm - ramp / 2, val), (tm + ramp / 2, v)]
                     val = v
@@ -116,7 +125,7 @@ def deck(name, corner, temps, dut, bias, table):
     vecs += [f"v({o.lower()}_{i}{j})" for i in range(len(slews)) for j in range(len(loads)) for o in outs]
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", ngspice.tran(STEP_PS, t_end), f"wrdata nldm_{bench._t(T)}.txt {' '.join(vecs)}",
+        C += [f"set temp = {T}", ngspice.tran(step, t_end), f"wrdata nldm_{bench._t(T)}.txt {' '.join(vecs)}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"edges": edges, "outs": outs}
@@ -125,6 +134,7 @@ def deck(name, corner, temps, dut, bias, table):
 def measure(name, temps, wd, info):
     spec = get(name)
     slews, loads = grid(spec)
+    settle, _ = timing(spec)
     out = {}
     for T in temps:
         d = ngspice.read_wrdata(wd / f"nldm_{bench._t(T)}.txt")
@@ -139,7 +149,7 @@ def measure(name, temps, wd, info):
                     zp = d[f"v({spec.outputs[0].lower()}_p_{i}{j})"]
                     zn = d[f"v({spec.outputs[0].lower()}_n_{i}{j})"]
                     zo, dz, level = zp, zp - zn, 0.0
-                    settled = t > SETTLE_PS / 2
+                    settled = t > settle / 2
                     lo, hi = float(np.min(zp[settled])), float(np.max(zp[settled]))
                 outx = bench.crossings(t, dz, level)
                 for tm, x, meas, v in info["edges"]:
@@ -149,12 +159,12 @@ def measure(name, temps, wd, info):
                     cin = [c for c, s in bench.crossings(t, dx) if abs(c - tm) < slews[i]]
                     if not cin:
                         continue
-                    nxt = [(c, s) for c, s in outx if cin[0] < c < cin[0] + SETTLE_PS * 0.8]
+                    nxt = [(c, s) for c, s in outx if cin[0] < c < cin[0] + settle * 0.8]
                     if not nxt:
                         continue
                     c, s = nxt[0]
                     rising = s > 0
-                    tr = bench.edge_transition(t, zo, cin[0], SETTLE_PS)
+                    tr = bench.edge_transition(t, zo, cin[0], settle)
                     sense = "positive" if (v == 1) == rising else "negative"
                     key = (x, sense)
                     a = arcs.setdefault(key, {"cell_rise": {}, "cell_fall": {}, "rise_transition": {},
@@ -190,11 +200,13 @@ def _characterise(name, corners, temps, tag, spec):
     dut, bias = sim.netlist(name), sim.netlist(sim.BIAS)
     table = verilog.truth_table(name) if spec.inputs and not spec.sequential else {}
 
-    def one(corner):
+    def one(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
-        dk, info = deck(name, corner, temps, dut, bias, table)
-        ngspice.run(dk, wd, "nldm")
-        return corner, measure(name, temps, wd, info)
+        dk, info = deck(name, corner, [T], dut, bias, table)
+        ngspice.run(dk, wd, f"nldm_{bench._t(T)}")
+        return corner, T, measure(name, [T], wd, info)[T]
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        return dict(ex.map(one, corners))
+    out = {}
+    for corner, T, tabs in sim.per_condition(one, corners, temps):
+        out.setdefault(corner, {})[T] = tabs
+    return out

@@ -1,6 +1,8 @@
 """Input pin capacitance: small-signal, at 1 GHz, of each input rail of an extracted cell in a
 steady input state (the other inputs at their low level), the largest over both states of the
-rail's own input. C = Im(I)/(2 pi f) of the rail's AC source."""
+rail's own input. C = Im(I)/(2 pi f) of the rail's AC source. VB comes from an ideal source at
+the value the bias cell gave in the cell's bench at the same condition (an AC analysis has no
+use for the bias cell's loop, whose operating point failed to converge in some states)."""
 import math
 
 from .. import design, paths, tech
@@ -10,12 +12,14 @@ from . import bench, ngspice, sim
 F_AC = 1e9
 
 
-def deck(name, corner, temps, dut, bias):
+def deck(name, corner, temps, dut, vb):
     spec = get(name)
     L = [f"* idring pin capacitance {name} corner {corner}",
          ngspice.model_lines(corner, mos=bool(spec.cmos_outputs)).rstrip(), ngspice.OPTIONS,
-         f".include {dut.path}", f".include {bias.path}", f"VCC vcc 0 {tech.VCC}",
-         bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}), ngspice.nodeset_vb(),
+         # gmin 1e-14 (default 1e-12, a smaller leak across every junction): with the default,
+         # the operating point of cml_aoi21_x1 with B1 high at 125 C failed ("timestep too small")
+         ".option gmin=1e-14",
+         f".include {dut.path}", f"VCC vcc 0 {tech.VCC}", f"VVB vb 0 dc {vb[temps[0]]}",
          "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
     if "VDD" in spec.supplies:
         L.append("VDD vdd 0 1.2")
@@ -39,7 +43,7 @@ def deck(name, corner, temps, dut, bias):
     L.append(bench.instance("xdut", dut, {k: v for k, v in conn.items() if k in dut.sub.ports}))
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C.append(f"set temp = {T}")
+        C += [f"set temp = {T}", f"alter VVB dc = {vb[T]}"]
         for x, pol in rails:
             for state in (0, 1):
                 src = f"VA_{x.lower()}_{pol.lower()}"
@@ -52,21 +56,23 @@ def deck(name, corner, temps, dut, bias):
     return "\n".join(L + C) + "\n", rails
 
 
-def measure(name, corners, temps) -> dict:
-    """{corner: {temp: {rail: fF}}}"""
+def measure(name, corners, temps, vb: dict) -> dict:
+    """{corner: {temp: {rail: fF}}}; vb = {corner: {temp: VB in V}} from the cell's bench."""
     import re
-    dut, bias = sim.netlist(name), sim.netlist(sim.BIAS)
-    out = {}
-    for corner in corners:
-        d, rails = deck(name, corner, temps, dut, bias)
-        log = ngspice.run(d, paths.BUILD / "sim" / name / f"pincap_{corner}", "pincap")
+    dut = sim.netlist(name)
+
+    # one run per temperature: continuing from the -40 C solution, the first operating point
+    # at 27 C failed ("timestep too small") where a fresh run at 27 C converged
+    def one(corner, T):
+        d, rails = deck(name, corner, [T], dut, vb[corner])
+        log = ngspice.run(d, paths.BUILD / "sim" / name / f"pincap_{corner}_{bench._t(T)}", "pincap")
         vals = [abs(float(v)) * 1e15 for v in re.findall(r"^c_\w+ = (\S+)", log, re.M)]
-        k = 0
-        out[corner] = {}
-        for T in temps:
-            caps = {}
-            for x, pol in rails:
-                caps[f"{x}_{pol}"] = round(max(vals[k], vals[k + 1]), 3)
-                k += 2
-            out[corner][T] = caps
+        if len(vals) != 2 * len(rails):
+            raise ngspice.SimError(f"{name} {corner} {T} C: {len(vals)} of {2 * len(rails)} pin capacitances")
+        return corner, T, {f"{x}_{pol}": round(max(vals[2 * i], vals[2 * i + 1]), 3)
+                           for i, (x, pol) in enumerate(rails)}
+
+    out = {}
+    for corner, T, caps in sim.per_condition(one, corners, temps):
+        out.setdefault(corner, {})[T] = caps
     return out

@@ -200,6 +200,7 @@ def latch_measure(name, corner, temps, wd, info, model_q):
                      "swing_mV": round(swing * 1e3, 1), "band_mV": design.band_mv(T),
                      "swing_VT": round(swing / design.vt(T), 2),
                      "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1), "arcs": arcs,
+                     "vb_V": round(float(np.median(tr["v(vb)"])), 4),
                      "setup_ps": round(-dstar, 1), "hold_ps": round(dstar, 1),
                      "setup_monotonic": monotonic and settled,
                      "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
@@ -274,6 +275,7 @@ def div_measure(name, corner, temps, wd, info):
                      "swing_mV": round(float(np.ptp(tr["v(q_p)"][m0])) * 1e3, 1), "band_mV": design.band_mv(T),
                      "swing_VT": round(float(np.ptp(tr["v(q_p)"][m0])) / design.vt(T), 2),
                      "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1),
+                     "vb_V": round(float(np.median(tr["v(vb)"])), 4),
                      "arcs": _div_arcs(t, dck, dq, tr, a + 2e3 / f0, b),
                      "max_toggle_GHz": max_f, "toggle_steps": steps,
                      "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
@@ -315,21 +317,17 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     dut = dut or sim.netlist(name)
     bias = bias or sim.netlist(sim.BIAS)
     ngspice.check_corners(corners)
-    out = []
-    from concurrent.futures import ThreadPoolExecutor
 
-    def one(corner):
+    def one(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
+        run = f"bench_{bench._t(T)}"
         if spec.sequential == "latch":
-            deck, info = latch_deck(name, corner, temps, dut, bias, tag)
-            ngspice.run(deck, wd, "bench")
+            deck, info = latch_deck(name, corner, [T], dut, bias, tag)
+            ngspice.run(deck, wd, run)
             model_q = _model_samples(name, info["events"], info["samples"])
-            return latch_measure(name, corner, temps, wd, info, model_q)
-        deck, info = div_deck(name, corner, temps, dut, bias, tag)
-        ngspice.run(deck, wd, "bench")
-        return div_measure(name, corner, temps, wd, info)
+            return latch_measure(name, corner, [T], wd, info, model_q)
+        deck, info = div_deck(name, corner, [T], dut, bias, tag)
+        ngspice.run(deck, wd, run)
+        return div_measure(name, corner, [T], wd, info)
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        for rs in ex.map(one, corners):
-            out += rs
-    return out
+    return [r for rs in sim.per_condition(one, corners, temps) for r in rs]

@@ -1,11 +1,10 @@
 """`idring sim`: extract, simulate per corner (one ngspice session each, in parallel),
 measure, and keep the records in build/sim/<cell>.json."""
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import paths
+from .. import kit, paths
 from ..cells import build as cbuild, get
 from ..views import verilog
 from . import bench, extract, ngspice
@@ -35,6 +34,15 @@ def parse_list(text: str, kind=float) -> list:
     return [kind(v) for v in text.split(",") if v.strip()]
 
 
+def per_condition(fn, corners: list, temps: list, jobs: int = 0) -> list:
+    """[fn(corner, T)] for every corner x temperature, in that order, as parallel jobs: one
+    ngspice session per condition, so the cores stay busy to the end and a solver retry
+    repeats one temperature, not a whole corner."""
+    conds = [(c, T) for c in corners for T in temps]
+    with ThreadPoolExecutor(max_workers=jobs or min(len(conds), kit.cores())) as ex:
+        return list(ex.map(lambda ct: fn(*ct), conds))
+
+
 def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None = None,
              dut: bench.Netlist | None = None, tag: str = "lib", jobs: int = 0,
              model: Path | None = None, module: str | None = None, swap_outputs: bool = False) -> list:
@@ -55,15 +63,13 @@ def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None =
     bias = bias or netlist(BIAS)
     table = verilog.truth_table(name, model, module)
 
-    def one(corner):
+    def one(corner, T):
         wd = SIM / name / f"{tag}_{corner}"
-        deck, info = bench.build_deck(name, corner, temps, dut, bias, table, tag, swap_outputs)
-        ngspice.run(deck, wd, "bench")
-        return bench.measure(name, corner, temps, wd, info, table)
+        deck, info = bench.build_deck(name, corner, [T], dut, bias, table, tag, swap_outputs)
+        ngspice.run(deck, wd, f"bench_{bench._t(T)}")
+        return bench.measure(name, corner, [T], wd, info, table)
 
-    with ThreadPoolExecutor(max_workers=jobs or min(len(corners), os.cpu_count() or 1)) as ex:
-        recs = [r for rs in ex.map(one, corners) for r in rs]
-    return recs
+    return [r for rs in per_condition(one, corners, temps, jobs) for r in rs]
 
 
 def save(name: str, recs: list) -> Path:

@@ -19,7 +19,13 @@ def characterise(name, corners, temps, progress=False) -> dict:
     bench = sim.simulate(name, corners, temps)
     sim.save(name, bench)
     arcs = nldm.characterise(name, corners, temps)
-    caps = pincap.measure(name, corners, temps)
+    empty = [(c, T) for c, v in arcs.items() for T, a in v.items() if not a]
+    if empty:
+        raise RuntimeError(f"{name}: the NLDM run measured no arc at {empty}; see build/sim/{name}/nldm_*")
+    vb = {}
+    for b in bench:
+        vb.setdefault(b["corner"], {})[b["temp_C"]] = b["vb_V"]
+    caps = pincap.measure(name, corners, temps, vb)
     out = {}
     for b in bench:
         c, T = b["corner"], b["temp_C"]

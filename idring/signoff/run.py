@@ -2,12 +2,11 @@
 tap sandwiches and the abutment array, template and kit-XOR checks, and the damaged
 copies each check must reject. Kit runs go in parallel (each is a separate process)."""
 import json
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cells, paths
+from .. import cells, kit, paths
 from ..cells import build as cbuild
 from . import arrays, drc, faults, kitxor, lvs, template
 
@@ -73,7 +72,7 @@ def signoff(names=None, jobs=0, progress=False) -> dict:
         work.append(_lvs_job(gds[FAULT_CELL], faults.swapped_inputs(FAULT_CELL), FAULT_CELL,
                              f"{FAULT_CELL}_swapped_A_P_A_N", expect_fail=True))
 
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or kit.cores()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = [ex.submit(j) for j in work]
         for i, f in enumerate(futs, 1):

@@ -6,4 +6,9 @@ module cml2cmos_x1 (A_P, A_N, Z);
   output Z;
   wire A = (A_P ^ A_N) ? A_P : 1'bx;
   assign Z = A;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 40 fF (idring table)
+  specify
+    (A_P => Z) = (755.18, 564.95);
+    (A_N => Z) = (755.18, 564.95);
+  endspecify
 endmodule

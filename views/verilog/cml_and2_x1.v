@@ -8,6 +8,17 @@ module cml_and2_x1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   wire B = (B_P ^ B_N) ? B_P : 1'bx;
   assign Z_P = A & B;
   assign Z_N = ~Z_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (A_P => Z_P) = (4.36, 4.40);
+    (A_N => Z_P) = (4.36, 4.40);
+    (A_P => Z_N) = (4.40, 4.36);
+    (A_N => Z_N) = (4.40, 4.36);
+    (B_P => Z_P) = (9.68, 8.90);
+    (B_N => Z_P) = (9.68, 8.90);
+    (B_P => Z_N) = (8.90, 9.68);
+    (B_N => Z_N) = (8.90, 9.68);
+  endspecify
 endmodule
 
 // cml_nand2_x1: cml_and2_x1 with Z_P and _N exchanged (no cell of its own).

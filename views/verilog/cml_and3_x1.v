@@ -9,4 +9,19 @@ module cml_and3_x1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N);
   wire C = (C_P ^ C_N) ? C_P : 1'bx;
   assign Z_P = A & B & C;
   assign Z_N = ~Z_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (A_P => Z_P) = (4.54, 4.55);
+    (A_N => Z_P) = (4.54, 4.55);
+    (A_P => Z_N) = (4.55, 4.54);
+    (A_N => Z_N) = (4.55, 4.54);
+    (B_P => Z_P) = (11.90, 11.71);
+    (B_N => Z_P) = (11.90, 11.71);
+    (B_P => Z_N) = (11.71, 11.90);
+    (B_N => Z_N) = (11.71, 11.90);
+    (C_P => Z_P) = (15.13, 14.53);
+    (C_N => Z_P) = (15.13, 14.53);
+    (C_P => Z_N) = (14.53, 15.13);
+    (C_N => Z_N) = (14.53, 15.13);
+  endspecify
 endmodule

@@ -7,4 +7,11 @@ module cml_buf_x2 (A_P, A_N, Z_P, Z_N);
   wire A = (A_P ^ A_N) ? A_P : 1'bx;
   assign Z_P = A;
   assign Z_N = ~Z_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (A_P => Z_P) = (3.23, 2.75);
+    (A_N => Z_P) = (3.23, 2.75);
+    (A_P => Z_N) = (2.75, 3.23);
+    (A_N => Z_N) = (2.75, 3.23);
+  endspecify
 endmodule

@@ -11,4 +11,15 @@ module cml_latch_x1 (D_P, D_N, CK_P, CK_N, Q_P, Q_N);
   else if (CK !== 1'b0) q = 1'bx;
   assign Q_P = q;
   assign Q_N = ~Q_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (D_P => Q_P) = (7.21, 7.20);
+    (D_N => Q_P) = (7.21, 7.20);
+    (D_P => Q_N) = (7.20, 7.21);
+    (D_N => Q_N) = (7.20, 7.21);
+    (CK_P => Q_P) = (12.43, 12.74);
+    (CK_N => Q_P) = (12.43, 12.74);
+    (CK_P => Q_N) = (12.74, 12.43);
+    (CK_N => Q_N) = (12.74, 12.43);
+  endspecify
 endmodule

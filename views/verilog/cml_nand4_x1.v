@@ -10,4 +10,23 @@ module cml_nand4_x1 (A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N, Z_P, Z_N);
   wire D = (D_P ^ D_N) ? D_P : 1'bx;
   assign Z_P = ~(A & B & C & D);
   assign Z_N = ~Z_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (A_P => Z_P) = (12.12, 12.15);
+    (A_N => Z_P) = (12.12, 12.15);
+    (A_P => Z_N) = (12.15, 12.12);
+    (A_N => Z_N) = (12.15, 12.12);
+    (B_P => Z_P) = (20.07, 20.02);
+    (B_N => Z_P) = (20.07, 20.02);
+    (B_P => Z_N) = (20.02, 20.07);
+    (B_N => Z_N) = (20.02, 20.07);
+    (C_P => Z_P) = (22.59, 22.67);
+    (C_N => Z_P) = (22.59, 22.67);
+    (C_P => Z_N) = (22.67, 22.59);
+    (C_N => Z_N) = (22.67, 22.59);
+    (D_P => Z_P) = (9.01, 9.79);
+    (D_N => Z_P) = (9.01, 9.79);
+    (D_P => Z_N) = (9.79, 9.01);
+    (D_N => Z_N) = (9.79, 9.01);
+  endspecify
 endmodule

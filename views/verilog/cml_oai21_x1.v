@@ -9,4 +9,19 @@ module cml_oai21_x1 (A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, Z_P, Z_N);
   wire B1 = (B1_P ^ B1_N) ? B1_P : 1'bx;
   assign Z_P = ~((A1 | A2) & B1);
   assign Z_N = ~Z_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (A1_P => Z_P) = (13.47, 15.39);
+    (A1_N => Z_P) = (13.47, 15.39);
+    (A1_P => Z_N) = (15.39, 13.47);
+    (A1_N => Z_N) = (15.39, 13.47);
+    (A2_P => Z_P) = (6.26, 6.28);
+    (A2_N => Z_P) = (6.26, 6.28);
+    (A2_P => Z_N) = (6.28, 6.26);
+    (A2_N => Z_N) = (6.28, 6.26);
+    (B1_P => Z_P) = (16.12, 16.72);
+    (B1_N => Z_P) = (16.12, 16.72);
+    (B1_P => Z_N) = (16.72, 16.12);
+    (B1_N => Z_N) = (16.72, 16.12);
+  endspecify
 endmodule

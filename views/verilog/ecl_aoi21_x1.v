@@ -9,4 +9,19 @@ module ecl_aoi21_x1 (A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, Z_P, Z_N);
   wire B1 = (B1_P ^ B1_N) ? B1_P : 1'bx;
   assign Z_P = ~((A1 & A2) | B1);
   assign Z_N = ~Z_P;
+  // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
+  specify
+    (A1_P => Z_P) = (19.17, 20.71);
+    (A1_N => Z_P) = (19.17, 20.71);
+    (A1_P => Z_N) = (20.71, 19.17);
+    (A1_N => Z_N) = (20.71, 19.17);
+    (A2_P => Z_P) = (24.34, 24.50);
+    (A2_N => Z_P) = (24.34, 24.50);
+    (A2_P => Z_N) = (24.50, 24.34);
+    (A2_N => Z_N) = (24.50, 24.34);
+    (B1_P => Z_P) = (13.53, 13.83);
+    (B1_N => Z_P) = (13.53, 13.83);
+    (B1_P => Z_N) = (13.83, 13.53);
+    (B1_N => Z_N) = (13.83, 13.53);
+  endspecify
 endmodule

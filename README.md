@@ -183,8 +183,13 @@ build/table/; from them, with `idring views`:
   15, 45 ps: the library's own output transitions run 5-45 ps; load 3, 10, 40 fF per rail: an
   x1 input rail is about 5 fF; the converter's CMOS output 10, 40, 120 fF), latch/ff groups,
   setup/hold, rising_edge arcs. NAND2 = cml_and2 with Z_P/Z_N exchanged, said in the cell's
-  entry. Normalisation for the committed-equals-regenerated check: numbers written at 4
-  significant digits, no date in the file.
+  entry. Normalisation for the committed-equals-regenerated check (idring/views/textcmp.py,
+  also for the Verilog specify blocks): no date in the file, every character outside numbers
+  equal, and each number within 0.1 % or 0.001 (the records' rounding step) of the committed
+  one. ngspice is deterministic on one machine, but another CPU's libm may move a rounded
+  last digit; a real change moves numbers further, and a test shows that a value moved by
+  1 % is reported. LEF is compared byte for byte (geometry from a deterministic GDS: written
+  without timestamps).
 - **LEF** views/lef/<cell>.lef (CLASS CORE, SITE idring_cml from views/lef/idring_cml_site.lef,
   0.48 x 12.60 um, SYMMETRY X; pins on their GDS pin shapes: VCC/VEE Metal1 (ABUTMENT), VB
   Metal3 (USE ANALOG), signals Metal2; every other piece of metal as OBS).
@@ -229,12 +234,20 @@ full 260 mV amplitude.
 - Bench (bench.py): the extracted cell drives an extracted copy of itself (FO1); VB comes from
   the extracted cml_bias; the source is differential CML at the library swing, made PTAT like
   the bias (SWING·T/300.15 K), with a 9 ps 10-90 % slew (the mean of cml_buf_x1's own FO1 rise
-  and fall). One ngspice session per corner (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
+  and fall). One ngspice session per corner and temperature, run in parallel on the cores
+  the process may use (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
   `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib res_typ|res_wcs|res_bcs`
-  for typ|slow|fast). Per temperature: an operating point for every input combination
-  (function against the Verilog model run in Icarus, swing = smallest |Z_P - Z_N|, tail
-  current, Vce), and a transient toggling each input where it controls the output (delay from
-  input to output differential zero crossing, rise/fall 10-90 % of Z_P, Vce).
+  for typ|slow|fast). Per temperature: the DC state of every input combination (function
+  against the Verilog model run in Icarus, swing = smallest |Z_P - Z_N|, tail current, Vce),
+  and a transient toggling each input where it controls the output (delay from input to
+  output differential zero crossing, rise/fall 10-90 % of Z_P, Vce). The DC states come from
+  one DC sweep that walks the combinations in Gray-code order, each input moving in 1/8 steps,
+  so every point starts from its neighbour's solution: nor6's 64 states in 10 s instead of
+  40 s of separate operating points, with the same records (swing, current, Vce, function)
+  for every logic cell at typ/slow, -40/27/125 C.
+- Solver: a transient that stops on "timestep too small" (it happens on a PWL breakpoint: the
+  latch's setup window 18 at typ -40 C) is run again with the maximum step at 0.8, then 0.7 of
+  the print step; the circuit, the sources and the print grid stay the same.
 - Records: build/sim/<cell>.json, a list of {cell, corner, temp_C, netlist: "pex", swing_mV,
   band_mV, tail_uA, arcs: [{from, to, delay_ps, rise_ps, fall_ps}], max_vce_V, function_ok}.
 
@@ -250,23 +263,25 @@ onset of saturation charge. The design centre 250 mV at 27 C is 9.7 VT. In mV: 1
 
 ### The bias cell and the hand value
 
-cml_bias is an all-npn bandgap-type (Widlar) core: Q1 (Nx=1) and Q2 (Nx=8) fed from VB
-through R1 and R2, R3 in Q2's emitter, Q3 closing the loop, fed from VCC by RF1+RF2:
+cml_bias is an all-npn bandgap-type (Widlar) core: Q1 (Nx=1) and Q2 (Nx=8) fed from node vq
+through R1 and R2, R3 in Q2's emitter, Q3 closing the loop; the feed RF enters one diode (QX)
+above vq and an emitter follower (QB) puts VB on the track one VBE lower, so the tails' base
+currents come from a 1 mA follower and not from the core. QB's load is a replica of a x1 tail:
 
-    VB = VBE(Q3) + (R2/R3)·ln(A2/A1)·VT        (thesis eq. 6.25-6.27, gamma = R2/R3·ln 8 = 13.4)
-    I_tail = (VB - VBE(tail))/RE  ->  hand value VT·ln(A2/A1)/R,  R = RE·R3/R2 = 50.8 ohm
+    VB ~ vq = VBE(Q3) + (R2/R3)·ln(A2/A1)·VT   (thesis eq. 6.25-6.27, gamma = R2/R3·ln 8)
+    I_tail = (VB - VBE(tail))/RE  ->  hand value VT·ln(A2/A1)/R,  R = RE·R3/R2 = 52.9 ohm
 
-Measured (reports/bias.md, extracted, typ): 832 uA at -40 C (hand 822), 998 uA at 20 C (hand
-1033), 1260 uA at 125 C (hand 1403): from +1 % at -40 C to -10 % at 125 C. Why they differ:
-(1) the hand value assumes VBE(Q3) = VBE(tail), but Q3 runs at about half a milliamp while the
-tail runs at 1 mA, and Q3's share of the fixed feed current falls as I1 + I2 rise with T, so
-VBE(Q3) - VBE(tail) = VT·ln(J3/Jtail) grows more negative with T (-1.3 VT at -40 C, -2.6 VT at
-125 C, simulated on the schematic); (2) the ΔVBE term is VT·ln(A2/A1·I1/I2) and I1 is about 1.2·I2
-(measured ΔVBE 2.3 VT rather than ln 8 = 2.08 VT), which pushes the other way; (3) rppd contact
-resistance has a -950 ppm/K coefficient, and it is a larger part of the short R3 than of R2;
-(4) base currents and self-heating. The swing, I·RL = V_RE·RL/RE with RL and RE both rppd, is
-what matters: 10.3 VT at -40 C, 9.2 VT at 125 C at typ, inside the band at every corner.
-The damaged copy with A2 = A1 (no PTAT term) gives 116 mV = 3.4 VT at 125 C: out of the band.
+Measured (reports/bias.md, extracted, typ): 831 uA at -40 C (hand 789, +5 %), 984 uA at 20 C
+(hand 992, -1 %), 1239 uA at 125 C (hand 1348, -8 %). Why they differ: (1) the hand value
+assumes VBE(Q3) + VBE(QX) - VBE(QB) = VBE(tail); Q3 runs at about half a milliamp, and its share
+of the fixed feed current falls as I1 + I2 rise with T, so its VBE falls behind the tail's by a
+growing VT·ln(J3/Jtail); (2) the ΔVBE term is VT·ln(A2/A1·I1/I2) with I1 not equal to I2;
+(3) rppd contact resistance has a -950 ppm/K coefficient and is a larger part of the short R3
+than of R2; (4) base currents and self-heating. The swing, I·RL = V_RE·RL/RE with RL and RE
+both rppd, is what matters: 10.3 VT at -40 C and 9.05 VT at 125 C at typ (8.8-10.4 VT over
+typ/slow/fast, -40..150 C), inside the 6-12 VT band everywhere.
+The damaged copy with A2 = A1 (no PTAT term) gives 155 mV = 4.5 VT at 125 C (typ and slow):
+out of the band, and the test that checks the band fails on it (tests/test_extracted.py).
 
 ### Breakdown
 

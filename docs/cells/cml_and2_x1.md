@@ -65,12 +65,17 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| typ | 27 | 249 | 1640 | 5.41 | 9.74 | A>Z 3.4, B>Z 8.5 | Vce <= 1.30 V |
+| slow | -40 | 208 | 1266 | 4.18 | 10.70 | A>Z 3.8, B>Z 9.5 | Vce <= 1.24 V |
+| slow | 27 | 248 | 1514 | 5.00 | 11.10 | A>Z 3.9, B>Z 9.9 | Vce <= 1.28 V |
+| slow | 125 | 304 | 1860 | 6.14 | 11.81 | A>Z 4.1, B>Z 10.7 | Vce <= 1.35 V |
+| typ | -40 | 207 | 1359 | 4.49 | 9.36 | A>Z 3.3, B>Z 8.2 | Vce <= 1.26 V |
+| typ | 27 | 249 | 1640 | 5.41 | 9.68 | A>Z 3.4, B>Z 8.5 | Vce <= 1.30 V |
+| typ | 125 | 309 | 2035 | 6.72 | 10.26 | A>Z 3.6, B>Z 9.2 | Vce <= 1.38 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_and2_1 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 1022 | 9.1 |
-| delay (ps) | 9.74 | 70.9 (18.6 ps / 1 fF) |
+| delay (ps) | 9.68 | 70.9 (18.6 ps / 1 fF) |
 | static power | 5.41 mW | 0.138 nW |

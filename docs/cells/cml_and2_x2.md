@@ -1,0 +1,80 @@
+# cml_and2_x2
+
+Function: `A & B` (NAND2: exchange Z_P and Z_N).
+Family cml, drive x2; pins at the CML level.
+Size 95.52 x 12.6 um (1204 um2).
+
+## Pins
+
+| pin | direction | capacitance typ 27 C (fF) |
+|---|---|---|
+| A_P | input signal | 8.14 |
+| A_N | input signal | 8.338 |
+| B_P | input signal | 2.305 |
+| B_N | input signal | 2.309 |
+| Z_P | output signal | - |
+| Z_N | output signal | - |
+| VB | input analog | - |
+| VCC | inout power | - |
+| VEE | inout ground | - |
+
+## Schematic
+
+From `schematics/cml_and2_x2.cdl` (hand-written; the layout is checked against it):
+
+```
+* cml_and2_x2 -- two-level series-gated CML AND2, drive x2 (2 mA tail), Z = A & B.
+* Hand-written reference schematic for LVS; not derived from the layout.
+* As cml_and2_x1 with the stack, tail and bypass diode at Nx=2, loads and RE twice as wide,
+* and the B chains at 0.6 mA (current-source rppd 1 um wide).
+.SUBCKT cml_and2_x2 A_P A_N B_P B_N Z_P Z_N VB VCC VEE
+QFBP VCC B_P BP2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSBP BP2 BP2 BP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIBP BP3 VB BPI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIBP BPI VEE VEE rppd w=1u l=1.75u
+QFBN VCC B_N BN2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSBN BN2 BN2 BN3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIBN BN3 VB BNI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIBN BNI VEE VEE rppd w=1u l=1.75u
+QA1 Z_N A_P EU VEE npn13G2 le=0.9u we=0.07u Nx=2
+QA2 Z_P A_N EU VEE npn13G2 le=0.9u we=0.07u Nx=2
+QB1 EU BP2 EL VEE npn13G2 le=0.9u we=0.07u Nx=2
+QB2 ZPD1 BN2 EL VEE npn13G2 le=0.9u we=0.07u Nx=2
+QDP Z_P Z_P ZPD1 VEE npn13G2 le=0.9u we=0.07u Nx=2
+QT EL VB NT VEE npn13G2 le=0.9u we=0.07u Nx=2
+RE NT VEE VEE rppd w=4u l=2.04u
+RLN VCC Z_N VEE rppd w=4u l=1.655u
+RLP VCC Z_P VEE rppd w=4u l=1.655u
+.ENDS
+```
+
+## Layout
+
+![layout](img/cml_and2_x2.png)
+
+## Waveforms
+
+The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:
+
+![waveforms](img/cml_and2_x2_wave.png)
+
+## Characterisation
+
+Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
+
+| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+|---|---|---|---|---|---|---|---|
+| slow | -40 | 208 | 2503 | 8.26 | 9.20 | A>Z 3.6, B>Z 8.7 | Vce <= 1.22 V |
+| slow | 27 | 248 | 2990 | 9.87 | 9.51 | A>Z 3.7, B>Z 9.0 | Vce <= 1.26 V |
+| slow | 125 | 303 | 3665 | 12.09 | 10.10 | A>Z 3.9, B>Z 9.6 | Vce <= 1.32 V |
+| typ | -40 | 207 | 2693 | 8.89 | 7.92 | A>Z 3.1, B>Z 7.4 | Vce <= 1.24 V |
+| typ | 27 | 249 | 3245 | 10.71 | 8.18 | A>Z 3.2, B>Z 7.6 | Vce <= 1.28 V |
+| typ | 125 | 309 | 4021 | 13.27 | 8.65 | A>Z 3.4, B>Z 8.2 | Vce <= 1.35 V |
+
+## Beside the kit
+
+| | this cell (typ 27 C, 3.3 V) | sg13g2_and2_2 (typ 25 C, 1.2 V) |
+|---|---|---|
+| area (um2) | 1204 | 10.9 |
+| delay (ps) | 8.18 | 86.4 (18.6 ps / 1 fF) |
+| static power | 10.71 mW | 0.21 nW |

@@ -1,0 +1,94 @@
+# cml_and3_x1
+
+Function: `A & B & C`.
+Family cml, drive x1; pins at the CML level.
+Size 138.72 x 12.6 um (1748 um2).
+
+## Pins
+
+| pin | direction | capacitance typ 27 C (fF) |
+|---|---|---|
+| A_P | input signal | 4.245 |
+| A_N | input signal | 4.35 |
+| B_P | input signal | 2.3 |
+| B_N | input signal | 2.308 |
+| C_P | input signal | 2.301 |
+| C_N | input signal | 2.296 |
+| Z_P | output signal | - |
+| Z_N | output signal | - |
+| VB | input analog | - |
+| VCC | inout power | - |
+| VEE | inout ground | - |
+
+## Schematic
+
+From `schematics/cml_and3_x1.cdl` (hand-written; the layout is checked against it):
+
+```
+* cml_and3_x1 -- three-level series-gated CML AND3, Z = A & B & C.
+* Hand-written reference schematic for LVS; not derived from the layout.
+* A on top, B one VBE down (EF of its chain), C two VBE down (diode of its chain). The tail
+* current reaches Z_N only through QA1-QB1-QC1. QB2 and QC2 reach Z_P through one and two
+* series diodes (QD1, QD2). Substrate = VEE.
+.SUBCKT cml_and3_x1 A_P A_N B_P B_N C_P C_N Z_P Z_N VB VCC VEE
+QFBP VCC B_P BP2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSBP BP2 BP2 BP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIBP BP3 VB BPI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIBP BPI VEE VEE rppd w=0.5u l=1.875u
+QFBN VCC B_N BN2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSBN BN2 BN2 BN3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIBN BN3 VB BNI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIBN BNI VEE VEE rppd w=0.5u l=1.875u
+QFCP VCC C_P CP2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSCP CP2 CP2 CP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QICP CP3 VB CPI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RICP CPI VEE VEE rppd w=0.5u l=1.875u
+QFCN VCC C_N CN2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSCN CN2 CN2 CN3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QICN CN3 VB CNI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RICN CNI VEE VEE rppd w=0.5u l=1.875u
+QA1 Z_N A_P E2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA2 Z_P A_N E2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QB1 E2 BP2 E1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QB2 M1 BN2 E1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QC1 E1 CP3 E0 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QC2 M2 CN3 E0 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QT E0 VB NT VEE npn13G2 le=0.9u we=0.07u Nx=1
+RE NT VEE VEE rppd w=2u l=2.045u
+QD1 Z_P Z_P M1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QD2 M1 M1 M2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+RLN VCC Z_N VEE rppd w=2u l=1.66u
+RLP VCC Z_P VEE rppd w=2u l=1.66u
+.ENDS
+```
+
+## Layout
+
+![layout](img/cml_and3_x1.png)
+
+## Waveforms
+
+The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:
+
+![waveforms](img/cml_and3_x1_wave.png)
+
+## Characterisation
+
+Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
+
+| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+|---|---|---|---|---|---|---|---|
+| slow | -40 | 204 | 1744 | 5.75 | 16.77 | A>Z 4.0, B>Z 12.6, C>Z 15.7 | Vce <= 1.27 V |
+| slow | 27 | 242 | 2088 | 6.89 | 17.46 | A>Z 4.1, B>Z 13.2, C>Z 16.4 | Vce <= 1.33 V |
+| slow | 125 | 297 | 2568 | 8.47 | 18.70 | A>Z 4.3, B>Z 14.2, C>Z 17.7 | Vce <= 1.37 V |
+| typ | -40 | 202 | 1867 | 6.16 | 14.58 | A>Z 3.5, B>Z 10.8, C>Z 13.5 | Vce <= 1.27 V |
+| typ | 27 | 243 | 2256 | 7.44 | 15.13 | A>Z 3.5, B>Z 11.4, C>Z 14.1 | Vce <= 1.33 V |
+| typ | 125 | 302 | 2803 | 9.25 | 16.13 | A>Z 3.7, B>Z 12.2, C>Z 15.1 | Vce <= 1.39 V |
+
+## Beside the kit
+
+| | this cell (typ 27 C, 3.3 V) | sg13g2_and3_1 (typ 25 C, 1.2 V) |
+|---|---|---|
+| area (um2) | 1748 | 12.7 |
+| delay (ps) | 15.13 | 103.0 (18.6 ps / 1 fF) |
+| static power | 7.44 mW | 0.147 nW |

@@ -1,0 +1,95 @@
+# cml_aoi21_x1
+
+Function: `~((A1 & A2) | B1)`.
+Family cml, drive x1; pins at the CML level.
+Size 144.48 x 12.6 um (1820 um2).
+
+## Pins
+
+| pin | direction | capacitance typ 27 C (fF) |
+|---|---|---|
+| A1_P | input signal | 2.298 |
+| A1_N | input signal | 2.305 |
+| A2_P | input signal | 4.315 |
+| A2_N | input signal | 4.419 |
+| B1_P | input signal | 2.301 |
+| B1_N | input signal | 2.296 |
+| Z_P | output signal | - |
+| Z_N | output signal | - |
+| VB | input analog | - |
+| VCC | inout power | - |
+| VEE | inout ground | - |
+
+## Schematic
+
+From `schematics/cml_aoi21_x1.cdl` (hand-written; the layout is checked against it):
+
+```
+* cml_aoi21_x1 -- three-level series-gated CML AOI21, Z = ~((A1 & A2) | B1).
+* Hand-written reference schematic for LVS; not derived from the layout.
+* B1 at the bottom (two VBE down): B1 high pulls Z_P low at once; else A1 (one VBE down)
+* decides, and A2 on top: current reaches Z_P only through A1 and A2 both high.
+* QA1F hangs from Z_N through one diode, QB1T from Z_P through two. Substrate = VEE.
+.SUBCKT cml_aoi21_x1 A1_P A1_N A2_P A2_N B1_P B1_N Z_P Z_N VB VCC VEE
+QFA1P VCC A1_P A1P2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSA1P A1P2 A1P2 A1P3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIA1P A1P3 VB A1PI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIA1P A1PI VEE VEE rppd w=0.5u l=1.875u
+QFA1N VCC A1_N A1N2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSA1N A1N2 A1N2 A1N3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIA1N A1N3 VB A1NI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIA1N A1NI VEE VEE rppd w=0.5u l=1.875u
+QFB1P VCC B1_P B1P2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSB1P B1P2 B1P2 B1P3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIB1P B1P3 VB B1PI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIB1P B1PI VEE VEE rppd w=0.5u l=1.875u
+QFB1N VCC B1_N B1N2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSB1N B1N2 B1N2 B1N3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIB1N B1N3 VB B1NI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIB1N B1NI VEE VEE rppd w=0.5u l=1.875u
+QA2T Z_P A2_P E2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA2F Z_N A2_N E2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA1T E2 A1P2 E1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA1F ZN1 A1N2 E1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QB1F E1 B1N3 E0 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QB1T ZP2 B1P3 E0 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QT E0 VB NT VEE npn13G2 le=0.9u we=0.07u Nx=1
+RE NT VEE VEE rppd w=2u l=2.045u
+QDN1 Z_N Z_N ZN1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QDP1 Z_P Z_P ZP1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QDP2 ZP1 ZP1 ZP2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+RLP VCC Z_P VEE rppd w=2u l=1.66u
+RLN VCC Z_N VEE rppd w=2u l=1.66u
+.ENDS
+```
+
+## Layout
+
+![layout](img/cml_aoi21_x1.png)
+
+## Waveforms
+
+The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:
+
+![waveforms](img/cml_aoi21_x1_wave.png)
+
+## Characterisation
+
+Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
+
+| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+|---|---|---|---|---|---|---|---|
+| slow | -40 | 204 | 1744 | 5.76 | 19.30 | A1>Z 14.4, A2>Z 5.6, B1>Z 17.5 | Vce <= 1.27 V |
+| slow | 27 | 243 | 2089 | 6.89 | 19.94 | A1>Z 15.1, A2>Z 5.6, B1>Z 18.2 | Vce <= 1.34 V |
+| slow | 125 | 298 | 2569 | 8.48 | 20.99 | A1>Z 16.1, A2>Z 5.8, B1>Z 19.5 | Vce <= 1.43 V |
+| typ | -40 | 203 | 1868 | 6.16 | 17.07 | A1>Z 12.6, A2>Z 4.9, B1>Z 15.2 | Vce <= 1.28 V |
+| typ | 27 | 244 | 2256 | 7.45 | 17.60 | A1>Z 13.2, A2>Z 5.0, B1>Z 15.9 | Vce <= 1.34 V |
+| typ | 125 | 303 | 2804 | 9.25 | 18.43 | A1>Z 14.0, A2>Z 5.1, B1>Z 16.9 | Vce <= 1.43 V |
+
+## Beside the kit
+
+| | this cell (typ 27 C, 3.3 V) | sg13g2_a21oi_1 (typ 25 C, 1.2 V) |
+|---|---|---|
+| area (um2) | 1820 | 9.1 |
+| delay (ps) | 17.60 | 54.9 (18.6 ps / 1 fF) |
+| static power | 7.45 mW | 0.114 nW |

@@ -1,0 +1,91 @@
+# cml_div2_x1
+
+Function: `Q toggles on every rising CK edge`.
+Family cml, drive x1; pins at the CML level.
+Size 131.52 x 12.6 um (1657 um2).
+
+## Pins
+
+| pin | direction | capacitance typ 27 C (fF) |
+|---|---|---|
+| CK_P | input signal | 2.302 |
+| CK_N | input signal | 2.312 |
+| Q_P | output signal | - |
+| Q_N | output signal | - |
+| VB | input analog | - |
+| VCC | inout power | - |
+| VEE | inout ground | - |
+
+## Schematic
+
+From `schematics/cml_div2_x1.cdl` (hand-written; the layout is checked against it):
+
+```
+* cml_div2_x1 -- CML divide-by-two: master latch (transparent on CK low) and slave latch
+* (transparent on CK high), the slave's inverted output fed back to the master: Q toggles on
+* every rising CK edge. Hand-written reference schematic for LVS; not derived from the layout.
+* One pair of clock chains serves both latches. Substrate = VEE.
+.SUBCKT cml_div2_x1 CK_P CK_N Q_P Q_N VB VCC VEE
+QFCKP VCC CK_P CKP2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSCKP CKP2 CKP2 CKP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QICKP CKP3 VB CKPI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RICKP CKPI VEE VEE rppd w=0.5u l=1.875u
+QFCKN VCC CK_N CKN2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSCKN CKN2 CKN2 CKN3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QICKN CKN3 VB CKNI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RICKN CKNI VEE VEE rppd w=0.5u l=1.875u
+* master: samples Q_N while CK is low
+QMD1 MN Q_N MED VEE npn13G2 le=0.9u we=0.07u Nx=1
+QMD2 MP Q_P MED VEE npn13G2 le=0.9u we=0.07u Nx=1
+QMH1 MN MP MEH VEE npn13G2 le=0.9u we=0.07u Nx=1
+QMH2 MP MN MEH VEE npn13G2 le=0.9u we=0.07u Nx=1
+QMC1 MED CKN2 MEC VEE npn13G2 le=0.9u we=0.07u Nx=1
+QMC2 MEH CKP2 MEC VEE npn13G2 le=0.9u we=0.07u Nx=1
+QMT MEC VB MNT VEE npn13G2 le=0.9u we=0.07u Nx=1
+RME MNT VEE VEE rppd w=2u l=2.045u
+RMLN VCC MN VEE rppd w=2u l=1.66u
+RMLP VCC MP VEE rppd w=2u l=1.66u
+* slave: samples the master while CK is high
+QSD1 Q_N MP SED VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSD2 Q_P MN SED VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSH1 Q_N Q_P SEH VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSH2 Q_P Q_N SEH VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSC1 SED CKP2 SEC VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSC2 SEH CKN2 SEC VEE npn13G2 le=0.9u we=0.07u Nx=1
+QST SEC VB SNT VEE npn13G2 le=0.9u we=0.07u Nx=1
+RSE SNT VEE VEE rppd w=2u l=2.045u
+RSLN VCC Q_N VEE rppd w=2u l=1.66u
+RSLP VCC Q_P VEE rppd w=2u l=1.66u
+.ENDS
+```
+
+## Layout
+
+![layout](img/cml_div2_x1.png)
+
+## Waveforms
+
+The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:
+
+![waveforms](img/cml_div2_x1_wave.png)
+
+## Characterisation
+
+Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
+
+| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+|---|---|---|---|---|---|---|---|
+| slow | -40 | 217 | 2041 | 6.74 | 21.02 | CK>Q 18.6 | toggles to 42.5 GHz; Vce <= 1.24 V |
+| slow | 27 | 260 | 2440 | 8.05 | 21.82 | CK>Q 19.2 | toggles to 40 GHz; Vce <= 1.28 V |
+| slow | 125 | 320 | 2996 | 9.89 | 23.12 | CK>Q 20.3 | toggles to 40 GHz; Vce <= 1.35 V |
+| typ | -40 | 217 | 2196 | 7.25 | 18.38 | CK>Q 16.2 | toggles to 52.5 GHz; Vce <= 1.26 V |
+| typ | 27 | 262 | 2646 | 8.73 | 19.04 | CK>Q 16.8 | toggles to 47.5 GHz; Vce <= 1.30 V |
+| typ | 125 | 325 | 3281 | 10.83 | 20.11 | CK>Q 17.7 | toggles to 42.5 GHz; Vce <= 1.37 V |
+
+## Beside the kit
+
+| | this cell (typ 27 C, 3.3 V) | sg13g2_dfrbp_1 (typ 25 C, 1.2 V) |
+|---|---|---|
+| area (um2) | 1657 | 52.6 |
+| delay (ps) | 19.04 | 242.1 (18.6 ps / 1 fF) |
+| static power | 8.73 mW | 0.567 nW |

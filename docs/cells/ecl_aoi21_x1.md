@@ -1,0 +1,119 @@
+# ecl_aoi21_x1
+
+Function: `~((A1 & A2) | B1)`.
+Family ecl, drive x1; pins at the ECL level (one VBE below VCC).
+Size 244.8 x 12.6 um (3084 um2).
+
+## Pins
+
+| pin | direction | capacitance typ 27 C (fF) |
+|---|---|---|
+| A1_P | input signal | 4.076 |
+| A1_N | input signal | 4.53 |
+| A2_P | input signal | 2.338 |
+| A2_N | input signal | 2.314 |
+| B1_P | input signal | 2.318 |
+| B1_N | input signal | 2.309 |
+| Z_P | output signal | - |
+| Z_N | output signal | - |
+| VB | input analog | - |
+| VCC | inout power | - |
+| VEE | inout ground | - |
+
+## Schematic
+
+From `schematics/ecl_aoi21_x1.cdl` (hand-written; the layout is checked against it):
+
+```
+* ecl_aoi21_x1 -- compound ECL AOI21, Z = ~((A1 & A2) | B1); pins one VBE below VCC.
+* Hand-written reference schematic for LVS; not derived from the layout.
+* Stage 1: X = A1 & A2 as in ecl_and2 (collectors XN/XP), followed down to the ECL level (XEP/XEN).
+* Stage 2: Z = ~(X | B1): X on the cascoded top pair, B1 one more VBE down; B1 high steers the
+* current through diode QD2 into the cascode that pulls YP (and so Z_P) low.
+.SUBCKT ecl_aoi21_x1 A1_P A1_N A2_P A2_N B1_P B1_N Z_P Z_N VB VCC VEE
+* the input followers of the lower level hang from VCM, one diode below VCC, so that they see
+* one VBE rather than two
+QVD VCC VCC VCM VEE npn13G2 le=0.9u we=0.07u Nx=1
+QFA2P VCM A2_P A2P3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIA2P A2P3 VB A2PI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIA2P A2PI VEE VEE rppd w=0.5u l=1.875u
+QFA2N VCM A2_N A2N3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIA2N A2N3 VB A2NI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIA2N A2NI VEE VEE rppd w=0.5u l=1.875u
+QC11 XN VCC C11 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA11 C11 A1_P EU1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA12 C12 A1_N EU1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QC12 XP VCC C12 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA21 EU1 A2P3 EL1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QA22 C12D A2N3 EL1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QD1 C12 C12 C12D VEE npn13G2 le=0.9u we=0.07u Nx=1
+QT1 EL1 VB NT1 VEE npn13G2 le=0.9u we=0.07u Nx=1
+RE1 NT1 VEE VEE rppd w=2u l=2.045u
+RLXN VCC XN VEE rppd w=2u l=1.66u
+RLXP VCC XP VEE rppd w=2u l=1.66u
+QFXP VCC XP XEP VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSXP XEP XEP XEP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIXP XEP3 VB XEPI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIXP XEPI VEE VEE rppd w=0.5u l=1.875u
+QFXN VCC XN XEN VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSXN XEN XEN XEN3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIXN XEN3 VB XENI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIXN XENI VEE VEE rppd w=0.5u l=1.875u
+QFB1P VCM B1_P B1P3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIB1P B1P3 VB B1PI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIB1P B1PI VEE VEE rppd w=0.5u l=1.875u
+QFB1N VCM B1_N B1N3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIB1N B1N3 VB B1NI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIB1N B1NI VEE VEE rppd w=0.5u l=1.875u
+QC21 YP VCC C21 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QX1 C21 XEP EU2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QX2 C22 XEN EU2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QC22 YN VCC C22 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QB1F EU2 B1N3 EL2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QB1T C21D B1P3 EL2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QD2 C21 C21 C21D VEE npn13G2 le=0.9u we=0.07u Nx=1
+QT2 EL2 VB NT2 VEE npn13G2 le=0.9u we=0.07u Nx=1
+RE2 NT2 VEE VEE rppd w=2u l=2.045u
+RLYN VCC YN VEE rppd w=2u l=1.66u
+RLYP VCC YP VEE rppd w=2u l=1.66u
+QFP VCC YP Z_P VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSP Z_P Z_P ZP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIP ZP3 VB ZPI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIP ZPI VEE VEE rppd w=0.5u l=1.875u
+QFN VCC YN Z_N VEE npn13G2 le=0.9u we=0.07u Nx=1
+QSN Z_N Z_N ZN3 VEE npn13G2 le=0.9u we=0.07u Nx=1
+QIN ZN3 VB ZNI VEE npn13G2 le=0.9u we=0.07u Nx=1
+RIN ZNI VEE VEE rppd w=0.5u l=1.875u
+.ENDS
+```
+
+## Layout
+
+![layout](img/ecl_aoi21_x1.png)
+
+## Waveforms
+
+The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:
+
+![waveforms](img/ecl_aoi21_x1_wave.png)
+
+## Characterisation
+
+Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
+
+| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+|---|---|---|---|---|---|---|---|
+| slow | -40 | 203 | 3486 | 11.50 | 27.07 | A1>Z 21.4, A2>Z 26.6, B1>Z 14.0 | Vce <= 1.32 V |
+| slow | 27 | 242 | 4173 | 13.77 | 28.19 | A1>Z 22.2, A2>Z 27.8, B1>Z 14.7 | Vce <= 1.39 V |
+| slow | 125 | 296 | 5128 | 16.92 | 29.98 | A1>Z 23.5, A2>Z 29.6, B1>Z 15.7 | Vce <= 1.46 V |
+| typ | -40 | 202 | 3734 | 12.32 | 23.59 | A1>Z 18.5, A2>Z 23.1, B1>Z 12.1 | Vce <= 1.31 V |
+| typ | 27 | 243 | 4510 | 14.88 | 24.50 | A1>Z 19.2, A2>Z 24.0, B1>Z 12.6 | Vce <= 1.38 V |
+| typ | 125 | 300 | 5604 | 18.49 | 25.95 | A1>Z 20.3, A2>Z 25.6, B1>Z 13.4 | Vce <= 1.44 V |
+
+## Beside the kit
+
+| | this cell (typ 27 C, 3.3 V) | sg13g2_a21oi_1 (typ 25 C, 1.2 V) |
+|---|---|---|
+| area (um2) | 3084 | 9.1 |
+| delay (ps) | 24.50 | 54.9 (18.6 ps / 1 fF) |
+| static power | 14.88 mW | 0.114 nW |
