@@ -76,6 +76,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 1200 | 1638 | 5.36 | 642.22 | A>Z 610.5 | rate 1600 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.38 V |
+| fast | 27 | 1200 | 1991 | 6.52 | 663.77 | A>Z 567.9 | rate 800 MHz, 1.2 V nodes <= 1.259 V; Vce <= 1.41 V |
+| fast | 125 | 1200 | 2492 | 8.17 | 786.03 | A>Z 605.6 | rate 400 MHz, 1.2 V nodes <= 1.272 V; Vce <= 1.45 V |
 | slow | -40 | 1200 | 1428 | 4.68 | 823.55 | A>Z 801.0 | rate 800 MHz, 1.2 V nodes <= 1.245 V; Vce <= 1.27 V |
 | slow | 27 | 1200 | 1706 | 5.59 | 872.90 | A>Z 753.6 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.30 V |
 | slow | 125 | 1200 | 2091 | 6.86 | 1015.97 | A>Z 786.4 | rate 400 MHz, 1.2 V nodes <= 1.266 V; Vce <= 1.35 V |

@@ -65,6 +65,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 205 | 1463 | 4.83 | 8.10 | A>Z 2.8, B>Z 6.9 | Vce <= 1.28 V |
+| fast | 27 | 249 | 1782 | 5.88 | 8.36 | A>Z 2.9, B>Z 7.2 | Vce <= 1.32 V |
+| fast | 125 | 312 | 2234 | 7.37 | 8.81 | A>Z 3.0, B>Z 7.7 | Vce <= 1.39 V |
 | slow | -40 | 208 | 1266 | 4.18 | 10.70 | A>Z 3.8, B>Z 9.5 | Vce <= 1.24 V |
 | slow | 27 | 248 | 1514 | 5.00 | 11.10 | A>Z 3.9, B>Z 9.9 | Vce <= 1.28 V |
 | slow | 125 | 304 | 1860 | 6.14 | 11.81 | A>Z 4.1, B>Z 10.7 | Vce <= 1.35 V |

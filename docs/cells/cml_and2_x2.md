@@ -64,6 +64,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 206 | 2904 | 9.58 | 6.72 | A>Z 2.7, B>Z 6.2 | Vce <= 1.26 V |
+| fast | 27 | 249 | 3533 | 11.66 | 6.93 | A>Z 2.7, B>Z 6.4 | Vce <= 1.30 V |
+| fast | 125 | 312 | 4423 | 14.60 | 7.30 | A>Z 2.9, B>Z 6.8 | Vce <= 1.36 V |
 | slow | -40 | 208 | 2503 | 8.26 | 9.20 | A>Z 3.6, B>Z 8.7 | Vce <= 1.22 V |
 | slow | 27 | 248 | 2990 | 9.87 | 9.51 | A>Z 3.7, B>Z 9.0 | Vce <= 1.26 V |
 | slow | 125 | 303 | 3665 | 12.09 | 10.10 | A>Z 3.9, B>Z 9.6 | Vce <= 1.32 V |

@@ -78,6 +78,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 2003 | 6.61 | 12.54 | A>Z 3.0, B>Z 9.3, C>Z 11.4 | Vce <= 1.29 V |
+| fast | 27 | 243 | 2443 | 8.06 | 13.01 | A>Z 3.0, B>Z 9.7, C>Z 11.9 | Vce <= 1.33 V |
+| fast | 125 | 305 | 3069 | 10.13 | 13.80 | A>Z 3.2, B>Z 10.4, C>Z 12.8 | Vce <= 1.41 V |
 | slow | -40 | 204 | 1744 | 5.75 | 16.77 | A>Z 4.0, B>Z 12.6, C>Z 15.7 | Vce <= 1.27 V |
 | slow | 27 | 242 | 2088 | 6.89 | 17.46 | A>Z 4.1, B>Z 13.2, C>Z 16.4 | Vce <= 1.33 V |
 | slow | 125 | 297 | 2568 | 8.47 | 18.70 | A>Z 4.3, B>Z 14.2, C>Z 17.7 | Vce <= 1.37 V |

@@ -79,6 +79,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 2003 | 6.61 | 14.99 | A1>Z 10.9, A2>Z 4.3, B1>Z 13.2 | Vce <= 1.29 V |
+| fast | 27 | 243 | 2443 | 8.06 | 15.41 | A1>Z 11.4, A2>Z 4.3, B1>Z 13.7 | Vce <= 1.35 V |
+| fast | 125 | 305 | 3070 | 10.13 | 16.07 | A1>Z 12.1, A2>Z 4.5, B1>Z 14.5 | Vce <= 1.43 V |
 | slow | -40 | 204 | 1744 | 5.76 | 19.30 | A1>Z 14.4, A2>Z 5.6, B1>Z 17.5 | Vce <= 1.27 V |
 | slow | 27 | 243 | 2089 | 6.89 | 19.94 | A1>Z 15.1, A2>Z 5.6, B1>Z 18.2 | Vce <= 1.34 V |
 | slow | 125 | 298 | 2569 | 8.48 | 20.99 | A1>Z 16.1, A2>Z 5.8, B1>Z 19.5 | Vce <= 1.43 V |

@@ -101,6 +101,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 3465 | 11.44 | 25.29 | A1>Z 18.2, A2>Z 24.2, B1>Z 13.8, B2>Z 4.4 | Vce <= 1.31 V |
+| fast | 27 | 243 | 4224 | 13.94 | 26.15 | A1>Z 18.7, A2>Z 25.2, B1>Z 14.3, B2>Z 4.4 | Vce <= 1.34 V |
+| fast | 125 | 304 | 5300 | 17.49 | 27.55 | A1>Z 19.7, A2>Z 26.7, B1>Z 15.2, B2>Z 4.5 | Vce <= 1.40 V |
 | slow | -40 | 204 | 3008 | 9.93 | 33.21 | A1>Z 24.2, A2>Z 32.2, B1>Z 17.9, B2>Z 5.7 | Vce <= 1.32 V |
 | slow | 27 | 242 | 3598 | 11.88 | 34.52 | A1>Z 25.0, A2>Z 33.6, B1>Z 18.8, B2>Z 5.7 | Vce <= 1.35 V |
 | slow | 125 | 296 | 4418 | 14.58 | 36.72 | A1>Z 26.4, A2>Z 35.9, B1>Z 20.0, B2>Z 5.8 | Vce <= 1.37 V |

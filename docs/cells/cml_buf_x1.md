@@ -53,6 +53,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 205 | 900 | 2.97 | 3.69 | A>Z 2.5 | Vce <= 1.23 V |
+| fast | 27 | 249 | 1094 | 3.61 | 3.69 | A>Z 2.6 | Vce <= 1.26 V |
+| fast | 125 | 312 | 1368 | 4.52 | 3.75 | A>Z 2.7 | Vce <= 1.32 V |
 | slow | -40 | 208 | 772 | 2.55 | 4.59 | A>Z 3.4 | Vce <= 1.19 V |
 | slow | 27 | 248 | 922 | 3.04 | 4.62 | A>Z 3.5 | Vce <= 1.22 V |
 | slow | 125 | 305 | 1132 | 3.73 | 4.73 | A>Z 3.7 | Vce <= 1.27 V |

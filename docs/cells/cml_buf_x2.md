@@ -53,6 +53,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 206 | 1803 | 5.95 | 2.84 | A>Z 2.4 | Vce <= 1.23 V |
+| fast | 27 | 249 | 2192 | 7.23 | 2.85 | A>Z 2.5 | Vce <= 1.26 V |
+| fast | 125 | 312 | 2742 | 9.05 | 2.90 | A>Z 2.6 | Vce <= 1.32 V |
 | slow | -40 | 208 | 1545 | 5.10 | 3.59 | A>Z 3.3 | Vce <= 1.19 V |
 | slow | 27 | 249 | 1846 | 6.09 | 3.63 | A>Z 3.4 | Vce <= 1.22 V |
 | slow | 125 | 305 | 2264 | 7.47 | 3.74 | A>Z 3.6 | Vce <= 1.27 V |

@@ -53,6 +53,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 206 | 3611 | 11.92 | 2.36 | A>Z 2.4 | Vce <= 1.23 V |
+| fast | 27 | 250 | 4389 | 14.48 | 2.38 | A>Z 2.4 | Vce <= 1.26 V |
+| fast | 125 | 313 | 5488 | 18.11 | 2.43 | A>Z 2.6 | Vce <= 1.32 V |
 | slow | -40 | 209 | 3090 | 10.20 | 3.03 | A>Z 3.3 | Vce <= 1.19 V |
 | slow | 27 | 249 | 3690 | 12.18 | 3.08 | A>Z 3.4 | Vce <= 1.22 V |
 | slow | 125 | 305 | 4518 | 14.91 | 3.20 | A>Z 3.6 | Vce <= 1.28 V |

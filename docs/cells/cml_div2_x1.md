@@ -75,6 +75,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 214 | 2369 | 7.82 | 15.90 | CK>Q 14.0 | toggles to 60 GHz; Vce <= 1.27 V |
+| fast | 27 | 260 | 2883 | 9.51 | 16.44 | CK>Q 14.4 | toggles to 55 GHz; Vce <= 1.31 V |
+| fast | 125 | 327 | 3610 | 11.91 | 17.30 | CK>Q 15.2 | toggles to 52.5 GHz; Vce <= 1.38 V |
 | slow | -40 | 217 | 2041 | 6.74 | 21.02 | CK>Q 18.6 | toggles to 42.5 GHz; Vce <= 1.24 V |
 | slow | 27 | 260 | 2440 | 8.05 | 21.82 | CK>Q 19.2 | toggles to 40 GHz; Vce <= 1.28 V |
 | slow | 125 | 320 | 2996 | 9.89 | 23.12 | CK>Q 20.3 | toggles to 40 GHz; Vce <= 1.35 V |

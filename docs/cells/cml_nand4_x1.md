@@ -99,6 +99,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 205 | 3465 | 11.44 | 19.00 | A>Z 9.3, B>Z 16.4, C>Z 17.9, D>Z 7.0 | Vce <= 1.29 V |
+| fast | 27 | 249 | 4223 | 13.94 | 19.56 | A>Z 9.5, B>Z 16.9, C>Z 18.6, D>Z 7.3 | Vce <= 1.33 V |
+| fast | 125 | 311 | 5300 | 17.49 | 20.60 | A>Z 9.9, B>Z 17.9, C>Z 19.7, D>Z 7.8 | Vce <= 1.41 V |
 | slow | -40 | 208 | 3007 | 9.92 | 25.18 | A>Z 12.4, B>Z 21.7, C>Z 24.2, D>Z 9.6 | Vce <= 1.27 V |
 | slow | 27 | 247 | 3598 | 11.87 | 26.02 | A>Z 12.6, B>Z 22.6, C>Z 25.1, D>Z 10.1 | Vce <= 1.34 V |
 | slow | 125 | 303 | 4417 | 14.58 | 27.68 | A>Z 13.2, B>Z 24.0, C>Z 26.8, D>Z 10.9 | Vce <= 1.37 V |

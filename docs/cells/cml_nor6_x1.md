@@ -132,6 +132,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 205 | 5467 | 18.04 | 27.19 | A>Z 15.8, B>Z 22.7, C>Z 25.0, D>Z 12.2, E>Z 19.0, F>Z 21.2 | Vce <= 1.28 V |
+| fast | 27 | 249 | 6664 | 21.99 | 27.66 | A>Z 16.0, B>Z 23.2, C>Z 25.7, D>Z 12.6, E>Z 19.8, F>Z 22.1 | Vce <= 1.33 V |
+| fast | 125 | 311 | 8362 | 27.59 | 28.50 | A>Z 16.4, B>Z 24.2, C>Z 26.8, D>Z 13.3, E>Z 21.1, F>Z 23.5 | Vce <= 1.40 V |
 | slow | -40 | 208 | 4747 | 15.66 | 34.59 | A>Z 20.1, B>Z 29.2, C>Z 32.6, D>Z 16.5, E>Z 25.5, F>Z 28.7 | Vce <= 1.25 V |
 | slow | 27 | 247 | 5676 | 18.73 | 35.34 | A>Z 20.4, B>Z 30.1, C>Z 33.5, D>Z 17.1, E>Z 26.7, F>Z 30.0 | Vce <= 1.31 V |
 | slow | 125 | 301 | 6963 | 22.98 | 36.69 | A>Z 21.0, B>Z 31.5, C>Z 35.2, D>Z 18.1, E>Z 28.6, F>Z 32.1 | Vce <= 1.39 V |

@@ -78,6 +78,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 2003 | 6.61 | 14.02 | A1>Z 11.4, A2>Z 4.3, B1>Z 12.7 | Vce <= 1.35 V |
+| fast | 27 | 243 | 2443 | 8.06 | 14.44 | A1>Z 11.9, A2>Z 4.3, B1>Z 13.2 | Vce <= 1.44 V |
+| fast | 125 | 305 | 3070 | 10.13 | 15.20 | A1>Z 12.6, A2>Z 4.5, B1>Z 14.0 | Vce <= 1.53 V |
 | slow | -40 | 204 | 1744 | 5.76 | 18.55 | A1>Z 15.1, A2>Z 5.5, B1>Z 17.1 | Vce <= 1.35 V |
 | slow | 27 | 243 | 2089 | 6.89 | 19.19 | A1>Z 15.8, A2>Z 5.6, B1>Z 17.9 | Vce <= 1.44 V |
 | slow | 125 | 298 | 2569 | 8.48 | 20.41 | A1>Z 16.9, A2>Z 5.8, B1>Z 19.1 | Vce <= 1.53 V |

@@ -78,6 +78,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 2003 | 6.61 | 12.38 | A>Z 3.0, B>Z 9.3, C>Z 11.2 | Vce <= 1.28 V |
+| fast | 27 | 243 | 2443 | 8.06 | 12.79 | A>Z 3.0, B>Z 9.8, C>Z 11.8 | Vce <= 1.33 V |
+| fast | 125 | 305 | 3069 | 10.13 | 13.39 | A>Z 3.2, B>Z 10.5, C>Z 12.6 | Vce <= 1.40 V |
 | slow | -40 | 204 | 1744 | 5.75 | 16.24 | A>Z 4.0, B>Z 12.6, C>Z 15.5 | Vce <= 1.26 V |
 | slow | 27 | 242 | 2088 | 6.89 | 16.83 | A>Z 4.1, B>Z 13.3, C>Z 16.2 | Vce <= 1.31 V |
 | slow | 125 | 297 | 2568 | 8.47 | 18.23 | A>Z 4.2, B>Z 14.3, C>Z 17.5 | Vce <= 1.39 V |

@@ -76,6 +76,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 2003 | 6.61 | 10.91 | A>Z 6.1, B>Z 10.2 | Vce <= 1.30 V |
+| fast | 27 | 242 | 2444 | 8.06 | 11.39 | A>Z 6.4, B>Z 10.7 | Vce <= 1.36 V |
+| fast | 125 | 304 | 3071 | 10.13 | 12.14 | A>Z 6.7, B>Z 11.4 | Vce <= 1.42 V |
 | slow | -40 | 203 | 1744 | 5.76 | 14.55 | A>Z 8.4, B>Z 14.0 | Vce <= 1.31 V |
 | slow | 27 | 242 | 2090 | 6.90 | 15.25 | A>Z 8.7, B>Z 14.7 | Vce <= 1.39 V |
 | slow | 125 | 297 | 2571 | 8.48 | 16.32 | A>Z 9.2, B>Z 15.8 | Vce <= 1.45 V |

@@ -103,6 +103,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 200 | 4006 | 13.22 | 20.35 | A1>Z 15.9, A2>Z 19.8, B1>Z 10.3 | Vce <= 1.30 V |
+| fast | 27 | 242 | 4886 | 16.12 | 21.09 | A1>Z 16.4, A2>Z 20.6, B1>Z 10.8 | Vce <= 1.37 V |
+| fast | 125 | 303 | 6138 | 20.25 | 22.23 | A1>Z 17.3, A2>Z 21.8, B1>Z 11.4 | Vce <= 1.43 V |
 | slow | -40 | 203 | 3486 | 11.50 | 27.07 | A1>Z 21.4, A2>Z 26.6, B1>Z 14.0 | Vce <= 1.32 V |
 | slow | 27 | 242 | 4173 | 13.77 | 28.19 | A1>Z 22.2, A2>Z 27.8, B1>Z 14.7 | Vce <= 1.39 V |
 | slow | 125 | 296 | 5128 | 16.92 | 29.98 | A1>Z 23.5, A2>Z 29.6, B1>Z 15.7 | Vce <= 1.46 V |

@@ -61,6 +61,9 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
+| fast | -40 | 205 | 1463 | 4.83 | 6.42 | A>Z 5.2 | Vce <= 1.28 V |
+| fast | 27 | 248 | 1782 | 5.88 | 6.60 | A>Z 5.4 | Vce <= 1.32 V |
+| fast | 125 | 311 | 2236 | 7.38 | 6.90 | A>Z 5.8 | Vce <= 1.39 V |
 | slow | -40 | 208 | 1266 | 4.18 | 8.42 | A>Z 7.2 | Vce <= 1.24 V |
 | slow | 27 | 248 | 1516 | 5.00 | 8.71 | A>Z 7.5 | Vce <= 1.28 V |
 | slow | 125 | 304 | 1863 | 6.15 | 9.19 | A>Z 8.0 | Vce <= 1.35 V |
