@@ -3,6 +3,7 @@ and the model search path), PDK=ihp-sg13g2, models by .lib corner sections."""
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -75,6 +76,11 @@ def with_max_step(deck: str, factor: float) -> str:
     return _TRAN.sub(lambda m: f"tran {m.group(1)}p {m.group(2)}p 0 {factor * float(m.group(1)):g}p", deck)
 
 
+# At most one ngspice per core in this process, however many threads ask: a table run keeps
+# several cells in flight so that no core idles while one cell's slowest condition finishes.
+_SLOTS = threading.BoundedSemaphore(kit.cores())
+
+
 def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> str:
     """Write `deck` to workdir/name.sp beside the kit's .spiceinit and run ngspice -b.
     Returns stdout; raises SimError when ngspice fails or reports an error. A transient that
@@ -99,8 +105,9 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> st
     factors = MAX_STEP_FACTORS if _TRAN.search(deck) else MAX_STEP_FACTORS[:1]
     for k, factor in enumerate(factors):
         sp.write_text(deck if k == 0 else with_max_step(deck, factor))
-        p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
-                           env=kit.kit_env(), timeout=timeout)
+        with _SLOTS:
+            p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
+                               env=kit.kit_env(), timeout=timeout)
         log = p.stdout + p.stderr
         (workdir / f"{name}.log").write_text(log)
         fatal = [ln for ln in log.splitlines()

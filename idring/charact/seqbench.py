@@ -3,7 +3,8 @@
 cell, sources at the library swing (PTAT) and slew, as in the logic bench.
 
 Latch setup/hold: windows in which D changes at an offset from the closing CK edge, from
--30 ps to +30 ps in 1 ps steps; a window captures the new value if Q holds it afterwards.
+-15 ps to +15 ps in 1 ps steps (the boundary sits near +0.5 ps at every corner and temperature;
+if it left the sweep, no window pair would bracket it and the test fails); a window captures the new value if Q holds it afterwards.
 The boundary offset d* (D's mid-point minus CK's) gives setup = -d* (data must arrive that
 long before the clock closes) and hold = d* (it must stay that long after). At this 1 ps
 resolution no window came out undecided, so setup + hold = 0 is what the cell shows, not a
@@ -28,7 +29,7 @@ from ..views import verilog
 from . import bench, ngspice, sim
 
 STEP_PS = 0.2              # the setup sweep puts D and CK edges a fraction of a ps apart: coarser steps stalled
-OFFSETS = list(range(-30, 31))          # ps, D edge minus closing CK edge
+OFFSETS = list(range(-15, 16))          # ps, D edge minus closing CK edge
 WINDOW_PS = 360.0
 FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
 CYCLES, CHECK = 24, 16

@@ -64,14 +64,37 @@ def table_cells() -> list:
     return report.logic_cells()
 
 
+# cells in flight at once: their ngspice runs share the cores through ngspice's slots, so a
+# cell's last, slowest condition no longer leaves a core idle
+CELLS_IN_FLIGHT = 3
+
+
 def run(corners, temps, names=None, progress=True) -> dict:
+    from concurrent.futures import ThreadPoolExecutor
     names = names or table_cells()
-    data = {}
-    for i, n in enumerate(names, 1):
+    for n in names:
+        sim.netlist(n)                # extract first, one at a time (kpex runs its own LVS)
+    sim.netlist(sim.BIAS)
+    done = []
+
+    def one(n):
+        t0 = time.time()
+        d = characterise(n, corners, temps, progress=False)
+        done.append(n)
         if progress:
-            print(f"[{i}/{len(names)}] {n}", flush=True)
-        data[n] = characterise(n, corners, temps, progress)
-    return data
+            print(f"[{len(done)}/{len(names)}] {n}: {len(corners) * len(temps)} conditions "
+                  f"({time.time() - t0:.0f} s)", flush=True)
+        return n, d
+
+    # longest first (the converter's MOS models and the clocked benches, then by size), so the
+    # run does not end on one big cell
+    def cost(n):
+        spec = cells.get(n)
+        return (bool(spec.cmos_outputs or spec.sequential), len(sim.netlist(n).sub.devices) * len(spec.inputs))
+
+    with ThreadPoolExecutor(max_workers=CELLS_IN_FLIGHT) as ex:
+        data = dict(ex.map(one, sorted(names, key=cost, reverse=True)))
+    return {n: data[n] for n in names}
 
 
 def write_libs(data: dict) -> list:

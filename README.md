@@ -246,8 +246,13 @@ full 260 mV amplitude.
   40 s of separate operating points, with the same records (swing, current, Vce, function)
   for every logic cell at typ/slow, -40/27/125 C.
 - Solver: a transient that stops on "timestep too small" (it happens on a PWL breakpoint: the
-  latch's setup window 18 at typ -40 C) is run again with the maximum step at 0.8, then 0.7 of
+  latch's setup sweep at typ -40 C) is run again with the maximum step at 0.8, then 0.7 of
   the print step; the circuit, the sources and the print grid stay the same.
+- Latch setup/hold: D moves at an offset from the closing CK edge, -15 to +15 ps in 1 ps
+  steps; the boundary between windows that capture and windows that keep the old value lies
+  within 1 ps of the edge at every corner and temperature (setup = -hold = +-0.5 ps: which
+  side of zero is below this resolution). If it ever left the sweep, no pair of windows would
+  bracket it and the test fails.
 - Records: build/sim/<cell>.json, a list of {cell, corner, temp_C, netlist: "pex", swing_mV,
   band_mV, tail_uA, arcs: [{from, to, delay_ps, rise_ps, fall_ps}], max_vce_V, function_ok}.
 

@@ -67,13 +67,13 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 205 | 1463 | 4.83 | 10.70 | CK>Q 9.6, D>Q 5.2 | setup 0.5 / hold -0.5 ps; Vce <= 1.28 V |
 | fast | 27 | 249 | 1782 | 5.88 | 11.00 | CK>Q 10.0, D>Q 5.3 | setup 0.5 / hold -0.5 ps; Vce <= 1.32 V |
-| fast | 125 | 311 | 2235 | 7.38 | 11.54 | CK>Q 10.5, D>Q 5.5 | setup 0.5 / hold -0.5 ps; Vce <= 1.39 V |
+| fast | 125 | 311 | 2235 | 7.37 | 11.54 | CK>Q 10.5, D>Q 5.5 | setup -0.5 / hold 0.5 ps; Vce <= 1.39 V |
 | slow | -40 | 208 | 1266 | 4.18 | 14.16 | CK>Q 13.2, D>Q 6.9 | setup 0.5 / hold -0.5 ps; Vce <= 1.24 V |
 | slow | 27 | 248 | 1515 | 5.00 | 14.64 | CK>Q 13.7, D>Q 6.9 | setup 0.5 / hold -0.5 ps; Vce <= 1.28 V |
-| slow | 125 | 303 | 1861 | 6.14 | 15.44 | CK>Q 14.5, D>Q 7.2 | setup 0.5 / hold -0.5 ps; Vce <= 1.35 V |
+| slow | 125 | 303 | 1861 | 6.14 | 15.44 | CK>Q 14.5, D>Q 7.2 | setup -0.5 / hold 0.5 ps; Vce <= 1.35 V |
 | typ | -40 | 207 | 1360 | 4.49 | 12.40 | CK>Q 11.5, D>Q 6.0 | setup 0.5 / hold -0.5 ps; Vce <= 1.26 V |
 | typ | 27 | 249 | 1641 | 5.41 | 12.74 | CK>Q 11.8, D>Q 6.1 | setup 0.5 / hold -0.5 ps; Vce <= 1.30 V |
-| typ | 125 | 308 | 2036 | 6.72 | 13.40 | CK>Q 12.4, D>Q 6.3 | setup 0.5 / hold -0.5 ps; Vce <= 1.38 V |
+| typ | 125 | 308 | 2036 | 6.72 | 13.40 | CK>Q 12.4, D>Q 6.3 | setup -0.5 / hold 0.5 ps; Vce <= 1.38 V |
 
 ## Beside the kit
 
