@@ -62,18 +62,40 @@ def model_lines(corner: str, mos: bool = False) -> str:
     return out
 
 
-# Maximum transient step as a fraction of the print step, tried in turn. With PWL sources the
-# solver now and then dies on one breakpoint ("timestep too small", a 1e-25 s step) where a
-# slightly different step sequence passes (seen: the latch's setup window 18 at typ -40 C fails
-# at 0.9 and passes at 0.8). The circuit, sources and print grid stay the same: only the
-# solver's step sequence changes, so a retry is not a looser check.
+# Retries when ngspice stops on "timestep too small". The circuit, sources, tolerances and print
+# grid stay the same in every attempt: only the solver's path to the same solution changes, so a
+# retry is never a looser check.
+# - An operating point (alone or before an AC or transient) that fails: the same deck with
+#   `.option noopiter`, which skips the first direct Newton attempt and starts from gmin
+#   stepping. Seen: cml_nor6_x1's pin-capacitance deck at slow 125 C failed on one CI machine
+#   and, here, at 3 of 64 VB values within +-4 mV of the bench's VB; with noopiter 0 of 120
+#   failed, and the capacitances of decks that converge both ways agree to all 7 digits.
+# - A transient that dies on one PWL breakpoint (a 1e-25 s step): the maximum step as a fraction
+#   of the print step, tried in turn (seen: the latch's setup window 18 at typ -40 C fails at
+#   0.9 and passes at 0.8).
 MAX_STEP_FACTORS = (0.9, 0.8, 0.7)
+NOOPITER = ".option noopiter"
 _TRAN = re.compile(r"^tran (\S+)p (\S+)p 0 (\S+)p$", re.M)
 
 
 def with_max_step(deck: str, factor: float) -> str:
     """The deck with every `tran` line's maximum step set to factor x its print step."""
     return _TRAN.sub(lambda m: f"tran {m.group(1)}p {m.group(2)}p 0 {factor * float(m.group(1)):g}p", deck)
+
+
+def with_noopiter(deck: str) -> str:
+    """The deck with `.option noopiter` beside the library's options line."""
+    if OPTIONS not in deck:
+        raise ValueError("deck without ngspice.OPTIONS")
+    return deck.replace(OPTIONS, OPTIONS + "\n" + NOOPITER, 1)
+
+
+def attempts(deck: str) -> list[str]:
+    """The deck as written, then each retry in turn (see MAX_STEP_FACTORS)."""
+    out = [deck, with_noopiter(deck) if OPTIONS in deck else None]
+    if _TRAN.search(deck):
+        out += [with_max_step(deck, f) for f in MAX_STEP_FACTORS[1:]]
+    return [d for d in out if d is not None]
 
 
 # At most one ngspice per core in this process, however many threads ask: a table run keeps
@@ -83,8 +105,8 @@ _SLOTS = threading.BoundedSemaphore(kit.cores())
 
 def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> str:
     """Write `deck` to workdir/name.sp beside the kit's .spiceinit and run ngspice -b.
-    Returns stdout; raises SimError when ngspice fails or reports an error. A transient that
-    stops on "timestep too small" is run again with the next MAX_STEP_FACTORS entry."""
+    Returns stdout; raises SimError when ngspice fails or reports an error. A deck that stops on
+    "timestep too small" is run again as the next entry of attempts(deck)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = kit.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
@@ -102,9 +124,8 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> st
     if exe is None:
         raise kit.KitMissing("ngspice is not on PATH")
     sp = workdir / f"{name}.sp"
-    factors = MAX_STEP_FACTORS if _TRAN.search(deck) else MAX_STEP_FACTORS[:1]
-    for k, factor in enumerate(factors):
-        sp.write_text(deck if k == 0 else with_max_step(deck, factor))
+    for attempt in attempts(deck):
+        sp.write_text(attempt)
         with _SLOTS:
             p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
                                env=kit.kit_env(), timeout=timeout)

@@ -1,0 +1,25 @@
+"""The solver retries change only the path to the solution, never the circuit or the grid."""
+from idring.charact import ngspice
+
+
+def _deck(tran=True):
+    body = ["* t", ngspice.OPTIONS, "R1 a 0 1k", "V1 a 0 1", ".control"]
+    body += [ngspice.tran(2, 100) if tran else "ac lin 1 1e9 1e9", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def test_retries_of_a_transient_deck():
+    d = _deck()
+    a = ngspice.attempts(d)
+    assert a[0] == d
+    assert a[1] == d.replace(ngspice.OPTIONS, ngspice.OPTIONS + "\n.option noopiter")
+    assert [ln for ln in a[2].splitlines() if ln.startswith("tran")] == ["tran 2p 100.740p 0 1.6p"]
+    assert [ln for ln in a[3].splitlines() if ln.startswith("tran")] == ["tran 2p 100.740p 0 1.4p"]
+    for x in a:          # nothing but the option line and the maximum step differs
+        kept = [ln for ln in x.splitlines() if not ln.startswith(("tran", ".option noopiter"))]
+        assert kept == [ln for ln in d.splitlines() if not ln.startswith("tran")]
+
+
+def test_an_ac_deck_is_retried_once_with_noopiter():
+    d = _deck(tran=False)
+    assert ngspice.attempts(d) == [d, ngspice.with_noopiter(d)]

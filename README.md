@@ -245,9 +245,13 @@ full 260 mV amplitude.
   so every point starts from its neighbour's solution: nor6's 64 states in 10 s instead of
   40 s of separate operating points, with the same records (swing, current, Vce, function)
   for every logic cell at typ/slow, -40/27/125 C.
-- Solver: a transient that stops on "timestep too small" (it happens on a PWL breakpoint: the
-  latch's setup sweep at typ -40 C) is run again with the maximum step at 0.8, then 0.7 of
-  the print step; the circuit, the sources and the print grid stay the same.
+- Solver: a deck that stops on "timestep too small" is run again, first with
+  `.option noopiter` (the operating point starts from gmin stepping instead of a direct Newton
+  try: cml_nor6_x1's pin-capacitance operating point at slow 125 C failed on one CI machine,
+  and here at 3 of 64 VB values near the bench's, 0 of 120 with noopiter, same capacitances
+  to 7 digits where both converge), then, for a transient that dies on a PWL breakpoint (the
+  latch's setup sweep at typ -40 C), with the maximum step at 0.8, then 0.7 of the print
+  step. The circuit, the sources, the tolerances and the print grid stay the same.
 - Latch setup/hold: D moves at an offset from the closing CK edge, -15 to +15 ps in 1 ps
   steps; the boundary between windows that capture and windows that keep the old value lies
   within 1 ps of the edge at every corner and temperature (setup = -hold = +-0.5 ps: which
