@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from idring import cells, paths
+from idring import cells, design, paths
 from idring.charact import report
 from idring.views import datasheet, lef, libcheck, liberty, textcmp, verilog
 from conftest import CORNERS, TEMPS
@@ -121,3 +121,21 @@ def test_datasheet_and_table_row(name):
         assert part in text, f"{name} datasheet lacks {part}"
     assert (datasheet.DOCS / "img" / f"{name}.png").exists()
     assert f"| {name} |" in (paths.REPORTS / "table.md").read_text()
+
+
+def test_clocked_pin_capacitance_holds_the_state_the_latch_came_to_rest_in(table_data):
+    """Each stored state of the latch is really held: Q_P rests a full swing apart in the two
+    states while closed, the holding source carries no current at rest,  and held 10 mV
+    off its rest (a damaged copy: an operating point that is not the free one) it carries far
+    more than the check allows."""
+    from idring.charact import pincap
+    rec = table_data["cml_latch_x1"]["typ"][27.0]
+    vb = {27.0: rec["vb_V"]}
+    q0 = pincap.rest_values("cml_latch_x1", "typ", 27.0, vb, 0)
+    q1 = pincap.rest_values("cml_latch_x1", "typ", 27.0, vb, 1)
+    closed = [k for k in q0 if not k.startswith("ck") or k.endswith("0")]      # CK low: holding
+    assert all(q1[k] - q0[k] > 0.8 * design.SWING for k in closed), (q0, q1)
+    _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, q0)
+    assert max(map(abs, leak)) < pincap.FORCE_LEAK_A
+    _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, {k: v + 0.010 for k, v in q0.items()})
+    assert min(map(abs, leak)) > 100 * pincap.FORCE_LEAK_A, leak

@@ -1,8 +1,20 @@
 """Input pin capacitance: small-signal, at 1 GHz, of each input rail of an extracted cell in a
 steady input state (the other inputs at their low level), the largest over both states of the
-rail's own input. C = Im(I)/(2 pi f) of the rail's AC source. VB comes from an ideal source at
+rail's own input (see states()). C = Im(I)/(2 pi f) of the rail's AC source. VB comes from an ideal source at
 the value the bias cell gave in the cell's bench at the same condition (an AC analysis has no
-use for the bias cell's loop, whose operating point failed to converge in some states)."""
+use for the bias cell's loop, whose operating point failed to converge in some states).
+
+A latch that holds (CK low) and a divider (one latch always holds) have two stable states and
+a metastable one between; from scratch the operating point landed on either, or on the
+metastable point (Q_P = Q_N, cml_latch_x1 slow 125 C), even with a .nodeset on every node.
+So a clocked cell's state is set as the circuit itself sets it: a first run pushes a current
+into Q_P (stored 1) or draws it out (stored 0) and lets go of it in a DC sweep down to zero,
+each point starting from the last, and prints where Q_P comes to rest for each input state
+(a sweep of a forcing resistor from 1 ohm to 1e12 ohm in one step left Q_P on the metastable
+point). The capacitance run holds Q_P at exactly that value through 1 ohm and
+1 H: no DC current flows (checked: below 10 nA), so the operating point is the free one, and
+at 1 GHz the 6.3 Gohm of the inductor leaves Q_P free. The larger capacitance
+over both stored states is kept."""
 import math
 
 from .. import design, paths, tech
@@ -12,7 +24,28 @@ from . import bench, ngspice, sim
 F_AC = 1e9
 
 
-def deck(name, corner, temps, dut, vb):
+FORCE_A = 1.5e-3        # A pushed into (stored 1) or drawn from (stored 0) Q_P, then released
+FORCE_STEPS = 30        # in this many steps of the DC sweep
+FORCE_LEAK_A = 10e-9    # the largest DC current the holding source may carry
+
+
+def states(spec, x):
+    """The input states at which rail x is measured: both, except a divider's clock, measured
+    at CK low only. At CK high the divider's master latch holds a state that nothing outside
+    the cell sets before an operating point: holding Q_P does not reach it, and from scratch
+    the operating point put the master against the held Q_P (385 uA through the holding
+    source, cml_div2_x1 slow -40 C)."""
+    return (0,) if (spec.sequential == "div2" and x == "CK") else (0, 1)
+
+
+def _key(x, pol, state):
+    return f"{x.lower()}{pol.lower()}{state}"
+
+
+def deck(name, corner, temps, dut, vb, stored=None, held=None):
+    """The pin-capacitance deck. stored (0/1, clocked cells): with held=None, the run that
+    finds where Q_P rests after release; with held = {key: V}, the capacitance run holding
+    Q_P there."""
     spec = get(name)
     L = [f"* idring pin capacitance {name} corner {corner}",
          ngspice.model_lines(corner, mos=bool(spec.cmos_outputs)).rstrip(), ngspice.OPTIONS,
@@ -41,36 +74,96 @@ def deck(name, corner, temps, dut, vb):
     for z in spec.cmos_outputs:
         conn[z] = z.lower()
     L.append(bench.instance("xdut", dut, {k: v for k, v in conn.items() if k in dut.sub.ports}))
-    C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    qp = f"{spec.outputs[0].lower()}_p" if spec.outputs else ""
+    if stored is not None and held is None:     # Q_P pushed up (1) or pulled down (0), released
+        L.append(f"IF 0 {qp} dc 0")
+    if held is not None:                        # Q_P held where it came to rest
+        L += [f"VF qf 0 dc {tech.VCC}", f"RF {qp} qm 1", "LF qm qf 1"]
+    C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for T in temps:
         C += [f"set temp = {T}", f"alter VVB dc = {vb[T]}"]
         for x, pol in rails:
-            for state in (0, 1):
-                src = f"VA_{x.lower()}_{pol.lower()}"
-                C += [f"alter VU_{x.lower()} dc = {state}", f"alter {src} acmag = 1",
-                      f"ac lin 1 {F_AC:g} {F_AC:g}",
-                      f"let c_{x.lower()}{pol.lower()}{state} = imag({src}#branch)/(2*pi*{F_AC:g})",
-                      f"print c_{x.lower()}{pol.lower()}{state}", f"alter {src} acmag = 0",
-                      f"alter VU_{x.lower()} dc = 0", "destroy all"]
+            for state in states(spec, x):
+                k, src = _key(x, pol, state), f"VA_{x.lower()}_{pol.lower()}"
+                C += [f"alter VU_{x.lower()} dc = {state}"]
+                if stored is not None and held is None:
+                    i0 = FORCE_A if stored else -FORCE_A
+                    C += [f"dc IF {i0:g} 0 {-i0 / FORCE_STEPS:g}",
+                          f"let q_{k} = v({qp})[length(v({qp}))-1]", f"print q_{k}", "destroy all"]
+                else:
+                    if held is not None:
+                        C += [f"alter VF dc = {held[k]:.10g}", "op", f"let i_{k} = i(VF)", f"print i_{k}",
+                              "destroy all"]
+                    C += [f"alter {src} acmag = 1", f"ac lin 1 {F_AC:g} {F_AC:g}",
+                          f"let c_{k} = imag({src}#branch)/(2*pi*{F_AC:g})",
+                          f"print c_{k}", f"alter {src} acmag = 0", "destroy all"]
+                C += [f"alter VU_{x.lower()} dc = 0"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", rails
 
 
-def measure(name, corners, temps, vb: dict) -> dict:
-    """{corner: {temp: {rail: fF}}}; vb = {corner: {temp: VB in V}} from the cell's bench."""
+def _values(log, prefix, n, what):
     import re
-    dut = sim.netlist(name)
+    v = [float(x) for x in re.findall(rf"^{prefix}_\w+ = (\S+)", log, re.M)]
+    if len(v) != n:
+        raise ngspice.SimError(f"{len(v)} of {n} {what}")
+    return v
 
-    # one run per temperature: continuing from the -40 C solution, the first operating point
-    # at 27 C failed ("timestep too small") where a fresh run at 27 C converged
+
+def _keys(spec):
+    return [(x, pol, st) for x in spec.inputs for pol in "PN" for st in states(spec, x)]
+
+
+def _workdir(name, corner, T):
+    return paths.BUILD / "sim" / name / f"pincap_{corner}_{bench._t(T)}"
+
+
+def rest_values(name, corner, T, vb: dict, stored: int) -> dict:
+    """{key: V}: where Q_P of a clocked cell comes to rest in each input state, stored 0 or 1."""
+    spec, dut = get(name), sim.netlist(name)
+    d, _ = deck(name, corner, [T], dut, vb, stored)
+    log = ngspice.run(d, _workdir(name, corner, T), f"release_q{stored}")
+    q = _values(log, "q", len(_keys(spec)), f"rest values of Q_P ({name} {corner} {T} C)")
+    return {_key(*k): v for k, v in zip(_keys(spec), q)}
+
+
+def capacitances(name, corner, T, vb: dict, stored=None, held=None):
+    """(fF per key in _keys order, DC current of the source holding Q_P per key or None)."""
+    spec, dut = get(name), sim.netlist(name)
+    d, _ = deck(name, corner, [T], dut, vb, stored, held)
+    log = ngspice.run(d, _workdir(name, corner, T), "pincap" if stored is None else f"pincap_q{stored}")
+    n = len(_keys(spec))
+    vals = [abs(v) * 1e15 for v in _values(log, "c", n, f"pin capacitances ({name} {corner} {T} C)")]
+    leak = _values(log, "i", n, f"holding currents ({name} {corner} {T} C)") if held else None
+    return vals, leak
+
+
+def measure(name, corners, temps, vb: dict) -> dict:
+    """{corner: {temp: {rail: fF}}}; vb = {corner: {temp: VB in V}} from the cell's bench.
+    One run per temperature: continuing from the -40 C solution, the first operating point at
+    27 C failed ("timestep too small") where a fresh run at 27 C converged."""
+    spec = get(name)
+    sim.netlist(name)           # extract once, before the conditions run in parallel
+
+    def run(corner, T, stored):
+        if stored is None:
+            return capacitances(name, corner, T, vb[corner])[0]
+        vals, leak = capacitances(name, corner, T, vb[corner], stored,
+                                  rest_values(name, corner, T, vb[corner], stored))
+        if max(map(abs, leak)) > FORCE_LEAK_A:
+            raise ngspice.SimError(f"{name} {corner} {T} C stored {stored}: Q_P held with "
+                                   f"{max(map(abs, leak)):.3g} A, not at rest")
+        return vals
+
     def one(corner, T):
-        d, rails = deck(name, corner, [T], dut, vb[corner])
-        log = ngspice.run(d, paths.BUILD / "sim" / name / f"pincap_{corner}_{bench._t(T)}", "pincap")
-        vals = [abs(float(v)) * 1e15 for v in re.findall(r"^c_\w+ = (\S+)", log, re.M)]
-        if len(vals) != 2 * len(rails):
-            raise ngspice.SimError(f"{name} {corner} {T} C: {len(vals)} of {2 * len(rails)} pin capacitances")
-        return corner, T, {f"{x}_{pol}": round(max(vals[2 * i], vals[2 * i + 1]), 3)
-                           for i, (x, pol) in enumerate(rails)}
+        if spec.sequential:
+            vals = [max(a, b) for a, b in zip(run(corner, T, 0), run(corner, T, 1))]
+        else:
+            vals = run(corner, T, None)
+        caps = {}
+        for (x, pol, _), v in zip(_keys(spec), vals):
+            caps[f"{x}_{pol}"] = max(caps.get(f"{x}_{pol}", 0.0), v)
+        return corner, T, {k: round(v, 3) for k, v in caps.items()}
 
     out = {}
     for corner, T, caps in sim.per_condition(one, corners, temps):

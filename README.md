@@ -247,11 +247,20 @@ full 260 mV amplitude.
   for every logic cell at typ/slow, -40/27/125 C.
 - Solver: a deck that stops on "timestep too small" is run again, first with
   `.option noopiter` (the operating point starts from gmin stepping instead of a direct Newton
-  try: cml_nor6_x1's pin-capacitance operating point at slow 125 C failed on one CI machine,
-  and here at 3 of 64 VB values near the bench's, 0 of 120 with noopiter, same capacitances
-  to 7 digits where both converge), then, for a transient that dies on a PWL breakpoint (the
+  try: cml_nor6_x1's pin-capacitance operating point at slow 125 C failed on one CI machine;
+  over every cell's pin-capacitance deck at typ -40/125 and slow 125 C, each at six VB values
+  0.7 mV apart, 3 of 324 failed as written and 2 of 324 with noopiter, never the same deck,
+  and the capacitances agree to 7 digits where both converge), then, for a transient that dies on a PWL breakpoint (the
   latch's setup sweep at typ -40 C), with the maximum step at 0.8, then 0.7 of the print
   step. The circuit, the sources, the tolerances and the print grid stay the same.
+- Pin capacitance of clocked cells: a closed latch is bistable, and an operating point from
+  scratch landed on either state or on the metastable point between (Q_P = Q_N), which moved
+  D_N's capacitance by 2 %. Each stored state is now set as the circuit sets it: a current
+  pushes Q_P up (1) or down (0) and is released in a DC sweep to zero; the capacitance run
+  holds Q_P at the rest value through 1 ohm and 1 H (no DC current: checked below 10 nA, and
+  a test shows a Q_P held 10 mV off rest draws 40 uA; 6 Gohm at 1 GHz). The larger value over
+  both states is kept. The divider's CK is measured at CK low only: at CK high its master
+  latch holds a state that holding Q_P cannot reach (385 uA through the holding source).
 - Latch setup/hold: D moves at an offset from the closing CK edge, -15 to +15 ps in 1 ps
   steps; the boundary between windows that capture and windows that keep the old value lies
   within 1 ps of the edge at every corner and temperature (setup = -hold = +-0.5 ps: which

@@ -28,4 +28,4 @@ Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transi
 ## Ranges behind the NLDM grid
 
 Output transitions (FO1, 10-90 %), all CML/ECL cells and conditions: 4.9 to 47.8 ps; grid 5, 15, 45 ps.
-Input pin capacitance per rail: 2.07 to 21.44 fF; loads 3, 10, 40 fF.
+Input pin capacitance per rail: 2.05 to 21.44 fF; loads 3, 10, 40 fF.

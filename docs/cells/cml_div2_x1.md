@@ -8,7 +8,7 @@ Size 131.52 x 12.6 um (1657 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| CK_P | input signal | 2.302 |
+| CK_P | input signal | 2.255 |
 | CK_N | input signal | 2.312 |
 | Q_P | output signal | - |
 | Q_N | output signal | - |

@@ -8,8 +8,8 @@ Size 86.88 x 12.6 um (1095 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| D_P | input signal | 4.351 |
-| D_N | input signal | 4.363 |
+| D_P | input signal | 4.41 |
+| D_N | input signal | 4.422 |
 | CK_P | input signal | 2.289 |
 | CK_N | input signal | 2.293 |
 | Q_P | output signal | - |
