@@ -125,7 +125,7 @@ def test_datasheet_and_table_row(name):
 
 def test_clocked_pin_capacitance_holds_the_state_the_latch_came_to_rest_in(table_data):
     """Each stored state of the latch is really held: Q_P rests a full swing apart in the two
-    states while closed, the holding source carries no current at rest,  and held 10 mV
+    states while closed, the holding source carries no current at rest, and held 10 mV
     off its rest (a damaged copy: an operating point that is not the free one) it carries far
     more than the check allows."""
     from idring.charact import pincap
@@ -137,5 +137,6 @@ def test_clocked_pin_capacitance_holds_the_state_the_latch_came_to_rest_in(table
     assert all(q1[k] - q0[k] > 0.8 * design.SWING for k in closed), (q0, q1)
     _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, q0)
     assert max(map(abs, leak)) < pincap.FORCE_LEAK_A
-    _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, {k: v + 0.010 for k, v in q0.items()})
+    _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, {k: v + 0.010 for k, v in q0.items()},
+                                    run_name="pincap_damaged")
     assert min(map(abs, leak)) > 100 * pincap.FORCE_LEAK_A, leak

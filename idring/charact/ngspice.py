@@ -67,9 +67,10 @@ def model_lines(corner: str, mos: bool = False) -> str:
 # retry is never a looser check.
 # - An operating point (alone or before an AC or transient) that fails: the same deck with
 #   `.option noopiter`, which skips the first direct Newton attempt and starts from gmin
-#   stepping. Seen: cml_nor6_x1's pin-capacitance deck at slow 125 C failed on one CI machine
-#   and, here, at 3 of 64 VB values within +-4 mV of the bench's VB; with noopiter 0 of 120
-#   failed, and the capacitances of decks that converge both ways agree to all 7 digits.
+#   stepping. Seen: cml_nor6_x1's pin-capacitance deck at slow 125 C failed on one CI machine;
+#   over every cell's pin-capacitance deck at six VB values 0.7 mV apart, 3 of 324 failed as
+#   written and 2 of 324 with noopiter, never the same deck, and where both converge the
+#   capacitances agree to 7 digits.
 # - A transient that dies on one PWL breakpoint (a 1e-25 s step): the maximum step as a fraction
 #   of the print step, tried in turn (seen: the latch's setup window 18 at typ -40 C fails at
 #   0.9 and passes at 0.8).

@@ -1,22 +1,20 @@
 """Input pin capacitance: small-signal, at 1 GHz, of each input rail of an extracted cell in a
-steady input state (the other inputs at their low level), the largest over both states of the
-rail's own input (see states()). C = Im(I)/(2 pi f) of the rail's AC source. VB comes from an ideal source at
-the value the bias cell gave in the cell's bench at the same condition (an AC analysis has no
-use for the bias cell's loop, whose operating point failed to converge in some states).
+steady input state (the other inputs at their low level), the largest over the states of the
+rail's own input (states()). C = Im(I)/(2 pi f) of the rail's AC source. VB comes from an ideal
+source at the value the bias cell gave in the cell's bench at the same condition (an AC
+analysis has no use for the bias cell's loop, whose operating point failed to converge in
+some states).
 
-A latch that holds (CK low) and a divider (one latch always holds) have two stable states and
-a metastable one between; from scratch the operating point landed on either, or on the
+A closed latch (and a divider, in which one latch always holds) has two stable states and a
+metastable one between; from scratch the operating point landed on either, or on the
 metastable point (Q_P = Q_N, cml_latch_x1 slow 125 C), even with a .nodeset on every node.
-So a clocked cell's state is set as the circuit itself sets it: a first run pushes a current
-into Q_P (stored 1) or draws it out (stored 0) and lets go of it in a DC sweep down to zero,
-each point starting from the last, and prints where Q_P comes to rest for each input state
-(a sweep of a forcing resistor from 1 ohm to 1e12 ohm in one step left Q_P on the metastable
-point). The capacitance run holds Q_P at exactly that value through 1 ohm and
-1 H: no DC current flows (checked: below 10 nA), so the operating point is the free one, and
-at 1 GHz the 6.3 Gohm of the inductor leaves Q_P free. The larger capacitance
-over both stored states is kept."""
-import math
-
+So a clocked cell's state is set as the circuit sets it: a first run pushes a current into
+Q_P (stored 1) or draws it out (stored 0) and releases it in a DC sweep down to zero, each
+point starting from the last, and prints where Q_P comes to rest in each input state (a
+forcing resistor stepped from 1 ohm to 1e12 ohm in one step left Q_P on the metastable point).
+The capacitance run holds Q_P at that value through 1 ohm and 1 H: no DC current flows
+(checked: below FORCE_LEAK_A), so the operating point is the free one, and at 1 GHz the
+inductor's 6.3 Gohm leaves Q_P free. The larger capacitance over both stored states is kept."""
 from .. import design, paths, tech
 from ..cells import get
 from . import bench, ngspice, sim
@@ -61,14 +59,12 @@ def deck(name, corner, temps, dut, vb, stored=None, held=None):
         top = "nlev"
         L += ["XQLEV vcc vcc nlev 0 npn13G2 Nx=1", f"RLEV nlev 0 {(tech.VCC - 0.87) / design.ef_current(1):.0f}"]
     conn = {"VCC": "vcc", "VEE": "0", "VB": "vb", "VDD": "vdd"}
-    rails = []
     for x in spec.inputs:
         lx = x.lower()
         L += [f"VU_{lx} u_{lx} 0 dc 0",
               f"BP_{lx} {lx}_pd 0 V = v({top}) - v(swr)*(1 - v(u_{lx}))", f"VA_{lx}_p {lx}_p {lx}_pd dc 0 ac 0",
               f"BN_{lx} {lx}_nd 0 V = v({top}) - v(swr)*v(u_{lx})", f"VA_{lx}_n {lx}_n {lx}_nd dc 0 ac 0"]
         conn[f"{x}_P"], conn[f"{x}_N"] = f"{lx}_p", f"{lx}_n"
-        rails += [(x, "P"), (x, "N")]
     for z in spec.outputs:
         conn[f"{z}_P"], conn[f"{z}_N"] = f"{z.lower()}_p", f"{z.lower()}_n"
     for z in spec.cmos_outputs:
@@ -82,24 +78,23 @@ def deck(name, corner, temps, dut, vb, stored=None, held=None):
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for T in temps:
         C += [f"set temp = {T}", f"alter VVB dc = {vb[T]}"]
-        for x, pol in rails:
-            for state in states(spec, x):
-                k, src = _key(x, pol, state), f"VA_{x.lower()}_{pol.lower()}"
-                C += [f"alter VU_{x.lower()} dc = {state}"]
-                if stored is not None and held is None:
-                    i0 = FORCE_A if stored else -FORCE_A
-                    C += [f"dc IF {i0:g} 0 {-i0 / FORCE_STEPS:g}",
-                          f"let q_{k} = v({qp})[length(v({qp}))-1]", f"print q_{k}", "destroy all"]
-                else:
-                    if held is not None:
-                        C += [f"alter VF dc = {held[k]:.10g}", "op", f"let i_{k} = i(VF)", f"print i_{k}",
-                              "destroy all"]
-                    C += [f"alter {src} acmag = 1", f"ac lin 1 {F_AC:g} {F_AC:g}",
-                          f"let c_{k} = imag({src}#branch)/(2*pi*{F_AC:g})",
-                          f"print c_{k}", f"alter {src} acmag = 0", "destroy all"]
-                C += [f"alter VU_{x.lower()} dc = 0"]
+        for x, pol, state in _keys(spec):
+            k, src = _key(x, pol, state), f"VA_{x.lower()}_{pol.lower()}"
+            C += [f"alter VU_{x.lower()} dc = {state}"]
+            if stored is not None and held is None:
+                i0 = FORCE_A if stored else -FORCE_A
+                C += [f"dc IF {i0:g} 0 {-i0 / FORCE_STEPS:g}",
+                      f"let q_{k} = v({qp})[length(v({qp}))-1]", f"print q_{k}", "destroy all"]
+            else:
+                if held is not None:
+                    C += [f"alter VF dc = {held[k]:.10g}", "op", f"let i_{k} = i(VF)", f"print i_{k}",
+                          "destroy all"]
+                C += [f"alter {src} acmag = 1", f"ac lin 1 {F_AC:g} {F_AC:g}",
+                      f"let c_{k} = imag({src}#branch)/(2*pi*{F_AC:g})",
+                      f"print c_{k}", f"alter {src} acmag = 0", "destroy all"]
+            C += [f"alter VU_{x.lower()} dc = 0"]
     C += ["quit", ".endc", ".end"]
-    return "\n".join(L + C) + "\n", rails
+    return "\n".join(L + C) + "\n"
 
 
 def _values(log, prefix, n, what):
@@ -121,17 +116,18 @@ def _workdir(name, corner, T):
 def rest_values(name, corner, T, vb: dict, stored: int) -> dict:
     """{key: V}: where Q_P of a clocked cell comes to rest in each input state, stored 0 or 1."""
     spec, dut = get(name), sim.netlist(name)
-    d, _ = deck(name, corner, [T], dut, vb, stored)
+    d = deck(name, corner, [T], dut, vb, stored)
     log = ngspice.run(d, _workdir(name, corner, T), f"release_q{stored}")
     q = _values(log, "q", len(_keys(spec)), f"rest values of Q_P ({name} {corner} {T} C)")
     return {_key(*k): v for k, v in zip(_keys(spec), q)}
 
 
-def capacitances(name, corner, T, vb: dict, stored=None, held=None):
+def capacitances(name, corner, T, vb: dict, stored=None, held=None, run_name=None):
     """(fF per key in _keys order, DC current of the source holding Q_P per key or None)."""
     spec, dut = get(name), sim.netlist(name)
-    d, _ = deck(name, corner, [T], dut, vb, stored, held)
-    log = ngspice.run(d, _workdir(name, corner, T), "pincap" if stored is None else f"pincap_q{stored}")
+    d = deck(name, corner, [T], dut, vb, stored, held)
+    run_name = run_name or ("pincap" if stored is None else f"pincap_q{stored}")
+    log = ngspice.run(d, _workdir(name, corner, T), run_name)
     n = len(_keys(spec))
     vals = [abs(v) * 1e15 for v in _values(log, "c", n, f"pin capacitances ({name} {corner} {T} C)")]
     leak = _values(log, "i", n, f"holding currents ({name} {corner} {T} C)") if held else None

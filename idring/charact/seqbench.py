@@ -3,8 +3,9 @@
 cell, sources at the library swing (PTAT) and slew, as in the logic bench.
 
 Latch setup/hold: windows in which D changes at an offset from the closing CK edge, from
--15 ps to +15 ps in 1 ps steps (the boundary sits near +0.5 ps at every corner and temperature;
-if it left the sweep, no window pair would bracket it and the test fails); a window captures the new value if Q holds it afterwards.
+-15 ps to +15 ps in 1 ps steps; a window captures the new value if Q holds it afterwards.
+The boundary sits within 1 ps of the edge at every corner and temperature; if it left the
+sweep, no pair of windows would bracket it and the test fails.
 The boundary offset d* (D's mid-point minus CK's) gives setup = -d* (data must arrive that
 long before the clock closes) and hold = d* (it must stay that long after). At this 1 ps
 resolution no window came out undecided, so setup + hold = 0 is what the cell shows, not a
