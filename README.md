@@ -16,9 +16,9 @@ packages of `pyproject.toml`. The machine must provide the kit at `$PDK_ROOT/ihp
 and `$PYTHON_EXE` (the Python with which the kit's `run_drc.py`/`run_lvs.py` run); set-up
 stops with a clear message if either is missing. `.ci/run` calls `make test`.
 
-Measured on a clean clone (commit of 2026-12-16, `git clone; make test`): 323 passed in
-64 min on 2 cores of this machine (`taskset -c 0,1`, while another clean run used 4 other
-cores), 37 min on 4 cores. About 44 of the 2-core minutes are the extracted
+Measured on a clean clone (2026-12-16, `git clone; taskset -c 0,1 bash .ci/run`): 323
+passed in 63 min on 2 cores of this machine (62 min of pytest, the rest set-up); 37 min on
+4 cores. About 44 of the 2-core minutes are the extracted
 characterisation of every cell (`idring table` at typ/slow, -40/27/125 C) and 12 the kit's
 DRC/LVS. The CI machine ran the same work about 1.9 times faster than a 2-core slice here.
 
