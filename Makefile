@@ -3,18 +3,20 @@ VENV   := .venv
 IDRING := $(VENV)/bin/idring
 export PDK := ihp-sg13g2
 
-.PHONY: all cells table views signoff reports test hot clean
+.PHONY: all cells table views signoff reports test hot clean unmet release check-clean
 
-# the main job: cells, their characterisation after extraction, and every view
+# the main job: cells, their characterisation after extraction, and every view; it rewrites
+# exactly what is committed of them (views/, docs/cells/, reports/table.md), byte for byte
 all: cells table
 
-$(VENV)/.stamp: pyproject.toml scripts/setup.sh
+$(VENV)/.stamp: pyproject.toml scripts/setup.sh scripts/constraints.txt
 	bash scripts/setup.sh
 
 cells: $(VENV)/.stamp
 	$(IDRING) cells build --all
 
-# extracted characterisation at typ/slow, -40/27/125 C, then LEF, Liberty, Verilog, datasheets
+# extracted characterisation at the library's corners (typ/slow/fast, -40/27/125 C), then LEF,
+# Liberty, Verilog, datasheets and reports/table.md
 table: cells
 	$(IDRING) table
 
@@ -28,11 +30,22 @@ signoff: $(VENV)/.stamp
 test: $(VENV)/.stamp
 	$(VENV)/bin/pytest -q
 
-# fast corner and 150 C: not in CI
+# 150 C (and the fast corner's function and breakdown): not in CI
 hot: $(VENV)/.stamp
 	$(VENV)/bin/pytest -q -m hot
 	$(IDRING) check breakdown --hot --report
-	$(IDRING) table --corner fast --temp -40,27,125
+
+# `make` on this tree, then nothing it rewrote may differ from what is committed
+check-clean: all
+	@git status --porcelain | { ! grep . ; } && echo "make left the work tree clean"
+
+# the stated figures not met, from what the last checks measured (.ci/run writes it too)
+unmet: $(VENV)/.stamp
+	$(IDRING) unmet --print
+
+# tags v<version>; refused while reports/unmet.md holds a row or the tree is not clean
+release: $(VENV)/.stamp
+	$(IDRING) release
 
 clean:
 	rm -rf build

@@ -138,13 +138,47 @@ def _views(a):
 
 def _table(a):
     from . import cells
-    from .charact import sim, table
+    from .charact import ngspice, report, sim, table
     names = a.cells or table.table_cells()
     for n in names:
         cells.get(n)
-    table.run([c for c in a.corner.split(",") if c], sim.parse_list(a.temp), names)
+    corners = [c for c in a.corner.split(",") if c] if a.corner else report.LIBRARY_CORNERS
+    temps = sim.parse_list(a.temp) if a.temp else report.LIBRARY_TEMPS
+    ngspice.check_corners(corners)
+    table.run(corners, temps, names)
     a.no_images = False
     _views(a)
+
+
+def _unmet(a):
+    from . import unmet
+    p = unmet.write()
+    print(p.read_text(), end="") if a.print else print(f"report: {p}")
+
+
+def _profile(a):
+    from . import profile
+    print(profile.text(), end="")
+    if a.report:
+        print(f"report: {profile.write()}")
+
+
+def _release(a):
+    """Tag the release, only when no stated figure is missed or unmeasured (reports/unmet.md)."""
+    import subprocess
+    from importlib.metadata import version
+    from . import paths, unmet
+    rows = unmet.rows()
+    if rows:
+        lines = [f"  {f.key} ({f.source}): {r.measured}" + (f"; {r.why}" if r.why else "") for f, r in rows]
+        sys.exit(f"idring release: refused, {len(rows)} stated figure(s) not met (reports/unmet.md):\n"
+                 + "\n".join(lines))
+    git = ["git", "-C", str(paths.ROOT)]
+    if subprocess.run(git + ["status", "--porcelain"], capture_output=True, text=True).stdout.strip():
+        sys.exit("idring release: refused, the work tree has uncommitted changes")
+    tag = f"v{version('idring')}"
+    subprocess.run(git + ["tag", "-a", tag, "-m", f"idring {tag}"], check=True)
+    print(f"tagged {tag}")
 
 
 def _negative_values(argv: list) -> list:
@@ -177,7 +211,7 @@ def main(argv=None):
 
     s = sub.add_parser("signoff", help="kit DRC and LVS on every cell, arrays and faults")
     s.add_argument("cells", nargs="*")
-    s.add_argument("--jobs", type=int, default=0, help="parallel kit runs (default: CPU count)")
+    s.add_argument("--jobs", type=int, default=0, help="kit runs in flight at once (default: all; one per core runs at a time)")
     s.add_argument("--report", action="store_true", help="write reports/signoff.md")
     s.set_defaults(fn=_signoff)
 
@@ -217,9 +251,17 @@ def main(argv=None):
 
     t = sub.add_parser("table", help="characterise every cell after extraction (bench, NLDM, pin caps)")
     t.add_argument("cells", nargs="*")
-    t.add_argument("--corner", default="typ,slow")
-    t.add_argument("--temp", default="-40,27,125")
+    t.add_argument("--corner", default=None, help="default: the library's corners (typ,slow,fast)")
+    t.add_argument("--temp", default=None, help="default: the library's temperatures (-40,27,125)")
     t.set_defaults(fn=_table)
+
+    u = sub.add_parser("unmet", help="write reports/unmet.md: the stated figures not met, from build/'s records")
+    u.add_argument("--print", action="store_true", help="print the list")
+    u.set_defaults(fn=_unmet)
+    sub.add_parser("release", help="tag the release (refused while reports/unmet.md holds a row)").set_defaults(fn=_release)
+    pf = sub.add_parser("profile", help="core time of the heavy runs by kind (build/runs.jsonl), beside .ci/run's wall time")
+    pf.add_argument("--report", action="store_true", help="write reports/ci.md")
+    pf.set_defaults(fn=_profile)
 
     a = ap.parse_args(_negative_values(sys.argv[1:] if argv is None else argv))
     try:

@@ -7,3 +7,13 @@ BUILD = Path(os.environ.get("IDRING_BUILD", ROOT / "build"))
 CELLS = BUILD / "cells"
 REPORTS = ROOT / "reports"
 SCHEMATICS = ROOT / "schematics"
+
+
+def write_text(path, text: str) -> Path:
+    """Write a report atomically: a reader sees the old file or the new one, never half of it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path

@@ -23,8 +23,9 @@ if [ ! -f .venv/.stamp ]; then
   $py -m venv .venv
   .venv/bin/pip install -q --upgrade pip
 fi
-# editable install with the pinned dependencies from pyproject.toml
-.venv/bin/pip install -q -e .
+# editable install with the pinned dependencies from pyproject.toml, and every package they
+# pull in at the version constraints.txt gives
+.venv/bin/pip install -q -c scripts/constraints.txt -e .
 trap - ERR
 touch .venv/.stamp
 

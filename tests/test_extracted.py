@@ -108,7 +108,9 @@ def test_ring_oscillates_at_the_bench_delay():
     assert abs(r["error"]) <= ring.MARGIN, r
 
 
-def test_sim_cli_prints_and_writes(tmp_path):
+def test_sim_cli_prints_and_writes(tmp_path, table_data, signoff_results):
+    """`idring sim` in a process of its own: it runs after the session's long runs (it writes the
+    bench folder the table writes, and its ngspice would be a third heavy run on two cores)."""
     p = subprocess.run([sys.executable, "-m", "idring.cli", "sim", "cml_buf_x1", "--corner", "typ", "--temp", "27"],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr

@@ -23,3 +23,20 @@ def test_retries_of_a_transient_deck():
 def test_an_ac_deck_is_retried_once_with_noopiter():
     d = _deck(tran=False)
     assert ngspice.attempts(d) == [d, ngspice.with_noopiter(d)]
+
+
+def test_a_klu_deck_falls_back_to_the_default_solver_and_its_retries():
+    d = _deck()
+    k = ngspice.klu_deck(d)
+    assert k.replace("\n" + ngspice.KLU, "", 1) == d
+    assert ngspice.attempts(k) == [k] + ngspice.attempts(d)
+
+
+def test_a_transient_that_died_after_its_operating_point_is_told_from_an_operating_point_failure():
+    died = ("Initial Transient Solution\n...\ndoAnalyses: TRAN:  Timestep too small; time = 8.11137e-09, "
+            "timestep = 2.25e-25: trouble with xdut.x$5")
+    op = ("Error: Transient op failed, timestep too small\n"
+          "doAnalyses: TRAN:  Timestep too small; time = 0, timestep = 1e-20: trouble")
+    assert ngspice.died_in_transient(died)
+    assert not ngspice.died_in_transient(op)
+    assert not ngspice.died_in_transient("doAnalyses: OP:  Timestep too small; trouble with q1")

@@ -35,20 +35,96 @@ def test_abutment_arrays_drc_clean(signoff_results):
 
 
 def test_abutment_arrays_hold_every_ordered_pair():
+    """Rows 0 and 2 (upright) of the arrays hold every ordered pair side by side; every cell
+    sits in every row (upright under VCC, flipped, upright over VEE) of some array; each
+    flipped row is as long as the rows it shares VCC and VEE with; each array is under the
+    emitter budget."""
+    from idring import tech
     from idring.signoff import arrays as arr
-    import klayout.db as kdb
-    pairs = set()
+    pairs, rows_of = set(), {n: set() for n in ALL}
     for ly in arr.abutment_arrays(ALL):
-        row0 = sorted(((i.dcplx_trans.disp.x, i.cell.name) for i in ly.top_cell().each_inst()
-                       if abs(i.dcplx_trans.disp.y) < 1e-6 and not i.dcplx_trans.is_mirror()))
-        pairs |= {(a[1], b[1]) for a, b in zip(row0, row0[1:])}
+        rows = {0: [], 1: [], 2: []}
+        for i in ly.top_cell().each_inst():
+            t = i.dcplx_trans
+            r = 1 if t.is_mirror() else round(t.disp.y / tech.CELL_HEIGHT)
+            rows[r].append((t.disp.x, i.cell.name))
+            rows_of[i.cell.name].add(r)
+        for r in (0, 2):
+            row = sorted(rows[r])
+            pairs |= {(a[1], b[1]) for a, b in zip(row, row[1:])}
+        width = {r: sum(arr.cell_width(n) for _, n in v) for r, v in rows.items()}
+        assert width[0] == width[1] <= width[2], width
         assert sum(arr.emitters(i.cell.name) for i in ly.top_cell().each_inst()) <= arr.EMITTERS_PER_ARRAY
     assert pairs == {(a, b) for a in ALL for b in ALL}
+    assert all(r == {0, 1, 2} for r in rows_of.values()), rows_of
 
 
 def test_drc_catches_m1_spacing(signoff_results):
+    """The damaged copy sits on the library sheet between clean cells: its M1.b item must be
+    attributed to it (and test_drc_clean shows none went to its neighbours)."""
     r = by_check(signoff_results, "drc-fault", "cml_buf_x1_m1_spacing")
     assert r["ok"] and r["items"] > 0, r["detail"]
+
+
+def test_drc_sheet_has_nothing_between_cells(signoff_results):
+    from idring.signoff import sheet
+    r = by_check(signoff_results, "drc", sheet.BETWEEN)
+    assert r["items"] == 0 and r["ok"], r["detail"]
+
+
+def test_sheet_attributes_each_item_to_the_cell_it_lies_on(tmp_path):
+    """Attribution by position: an item on the second member goes to it, one in the gap to
+    nobody (and so fails the sheet), whatever the order of the report."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    from idring.signoff import sheet
+    members = []
+    for n in ("cml_tap", "cml_fill"):
+        ly = db.Layout()
+        c = ly.create_cell(n)
+        c.shapes(ly.layer(8, 0)).insert(db.DBox(0, 0, 2, 2))
+        members.append((n, ly, n))
+    sh = sheet.build(members)
+    x_fill = sh.regions["cml_fill"].center()
+    r = rdb.ReportDatabase("drc")
+    cell = r.create_cell(sheet.TOP)
+    cat = r.create_category("M1.b")
+    for pt in (x_fill, db.DPoint(sh.regions["cml_tap"].right + sheet.GAP / 2, 1)):
+        item = r.create_item(cell.rdb_id(), cat.rdb_id())
+        item.add_value(db.DBox(pt.x - 0.1, pt.y - 0.1, pt.x + 0.1, pt.y + 0.1))
+    f = tmp_path / "probe.lyrdb"
+    r.save(str(f))
+    got = sheet.attribute([f], sh)
+    assert got["cml_fill"] == {"M1.b": 1} and got["cml_tap"] == {}
+    assert got[sheet.BETWEEN] == {"M1.b": 1}
+
+
+@pytest.mark.parametrize("target", ["cml_buf_x1_vb_via_removed_QT", "cml_and2_x1_vb_via_removed_QT",
+                                    "cml_buf_x1_only_cut_removed_RE"])
+def test_lvs_catches_a_missing_via(signoff_results, target):
+    """The via from the VB track to the tail (on a one-tail cell and on one of three VB-biased
+    transistors of cml_and2_x1) and the only cut of an inner node, each removed: LVS rejects."""
+    r = by_check(signoff_results, "lvs-fault", target)
+    assert r["ok"] and r["status"] != "Match", r["detail"]
+
+
+def test_only_cut_is_the_only_cut():
+    """cuts.single_cuts finds a lone cut and passes over a doubled one (a node with two cuts
+    survives losing one)."""
+    import klayout.db as db
+    from idring.signoff import cuts
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("probe")
+    m1, m2, v1 = ly.layer(8, 0), ly.layer(10, 0), ly.layer(19, 0)
+    for x in (0, 10):                         # two nodes: Metal1 and Metal2 overlapping
+        c.shapes(m1).insert(db.DBox(x, 0, x + 2, 1))
+        c.shapes(m2).insert(db.DBox(x, 0, x + 2, 1))
+    c.shapes(v1).insert(db.DBox(0.2, 0.2, 0.39, 0.39))                 # node 1: one cut
+    c.shapes(v1).insert(db.DBox(10.2, 0.2, 10.39, 0.39))               # node 2: two cuts
+    c.shapes(v1).insert(db.DBox(11.2, 0.2, 11.39, 0.39))
+    found = cuts.single_cuts(ly, "probe")
+    assert [(k, round(b.left, 3)) for k, b in found] == [("Via1", 0.2)]
 
 
 def test_lvs_catches_swapped_inputs(signoff_results):

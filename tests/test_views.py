@@ -65,7 +65,7 @@ def _sta_report(lib: Path) -> str:
     cmds = [f"read_liberty {lib}"] + [f"report_lib_cell {lib_name}/{n}" for n in TABLE_CELLS] + ["exit"]
     script = lib.parent / f"{lib_name}.sta.tcl"
     script.write_text("\n".join(cmds) + "\n")
-    p = subprocess.run([shutil.which("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    p = subprocess.run([shutil.which("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
     script.unlink()
     assert p.returncode == 0 and "Error" not in p.stdout + p.stderr, p.stdout[-2000:] + p.stderr[-2000:]
     return p.stdout
@@ -140,3 +140,60 @@ def test_clocked_pin_capacitance_holds_the_state_the_latch_came_to_rest_in(table
     _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, {k: v + 0.010 for k, v in q0.items()},
                                     run_name="pincap_damaged")
     assert min(map(abs, leak)) > 100 * pincap.FORCE_LEAK_A, leak
+
+
+# --- `make` rewrites exactly what is committed ---------------------------------------------------
+# The main job characterises the library's corners (report.LIBRARY_CORNERS: typ, slow, fast) and
+# writes the views; CI characterises CORNERS (typ, slow) and regenerates their part of every view:
+# the rows of the other corners are left out of the comparison, never the rest.
+def _corner_rows_dropped(text: str, keep) -> str:
+    """The text without the table rows of corners not in `keep` (rows that start '| corner |')."""
+    drop = [c for c in report.LIBRARY_CORNERS if c not in keep]
+    return "\n".join(ln for ln in text.splitlines() if not any(ln.startswith(f"| {c} |") for c in drop)) + "\n"
+
+
+def test_main_job_characterises_the_committed_corners():
+    libs = {p.stem for p in (paths.ROOT / "views" / "lib").glob("*.lib")}
+    assert libs == {liberty.lib_name(c, t) for c in report.LIBRARY_CORNERS for t in report.LIBRARY_TEMPS}
+    for n in TABLE_CELLS:
+        rows = re.findall(r"^\| (typ|slow|fast) \| (-?\d+) \|", (datasheet.DOCS / f"{n}.md").read_text(), re.M)
+        assert sorted(rows) == sorted((c, f"{t:g}") for c in report.LIBRARY_CORNERS for t in report.LIBRARY_TEMPS), n
+    ranges = re.findall(r"^\| (typ|slow|fast) \| [0-9.]+ to", (paths.REPORTS / "table.md").read_text(), re.M)
+    assert ranges == sorted(report.LIBRARY_CORNERS)
+    # `make` runs `idring table` with no corner or temperature given: the library's
+    make = subprocess.run(["make", "-n", "-C", str(paths.ROOT), "table"], capture_output=True, text=True)
+    line = [ln for ln in make.stdout.splitlines() if "idring table" in ln]
+    assert line and all("--corner" not in ln and "--temp" not in ln for ln in line), make.stdout
+
+
+def test_corner_rows_dropped_keeps_everything_else():
+    text = "# x\n| typ | 27 | 1 |\n| fast | 27 | 2 |\n| typical | 3 |\nend\n"
+    assert _corner_rows_dropped(text, ["typ", "slow"]) == "# x\n| typ | 27 | 1 |\n| typical | 3 |\nend\n"
+
+
+@pytest.mark.parametrize("name", TABLE_CELLS)
+def test_committed_datasheet_equals_regenerated(table_data, name):
+    committed = _corner_rows_dropped((datasheet.DOCS / f"{name}.md").read_text(), CORNERS)
+    diff = textcmp.differences(committed, datasheet.datasheet_text(name, table_data[name]))
+    assert not diff, f"{name}: run `make`; first differences {diff[:3]}"
+
+
+def test_committed_table_md_equals_regenerated(table_data):
+    committed = _corner_rows_dropped((paths.REPORTS / "table.md").read_text(), CORNERS)
+    diff = textcmp.differences(committed, datasheet.table_text(table_data))
+    assert not diff, f"reports/table.md: run `make`; first differences {diff[:3]}"
+
+
+@pytest.mark.parametrize("name", TABLE_CELLS)
+def test_committed_datasheet_images_equal_regenerated(table_data, name, tmp_path):
+    """The layout PNG (from the GDS) and the waveform PNG (the typ 27 C bench) come out byte
+    for byte as committed (every package version pinned: scripts/constraints.txt)."""
+    import hashlib
+
+    def digest(p):                 # (comparing the bytes themselves makes pytest diff 100 kB)
+        return hashlib.sha256(Path(p).read_bytes()).hexdigest()
+    img = datasheet.DOCS / "img"
+    assert digest(datasheet.layout_png(name, tmp_path / "layout.png")) == digest(img / f"{name}.png"), \
+        f"{name}: layout PNG differs from the committed one: run `make`"
+    assert digest(datasheet.wave_png(name, tmp_path / "wave.png")) == digest(img / f"{name}_wave.png"), \
+        f"{name}: waveform PNG differs from the committed one: run `make`"

@@ -12,10 +12,10 @@ from .spec import CellSpec
 from .stack import Hbt, Load, Rvee
 
 
-def circuit(spec: CellSpec) -> stack.Circuit:
-    nx = design.drive_nx(spec.drive)
-    wl, ll = design.load_resistor(spec.drive)
-    we, le = design.tail_resistor(spec.drive)
+def circuit(drive: int) -> stack.Circuit:
+    nx = design.drive_nx(drive)
+    wl, ll = design.load_resistor(drive)
+    we, le = design.tail_resistor(drive)
     return stack.Circuit(
         row=[Hbt("Q1", nx, "Z_N", "A_P", "ET"), Hbt("Q2", nx, "Z_P", "A_N", "ET"),
              Hbt("QD", nx, "ET", "ET", "ND"), Hbt("QT", nx, "ND", "VB", "NE"), Rvee("RE", we, le, "NE")],
@@ -23,11 +23,11 @@ def circuit(spec: CellSpec) -> stack.Circuit:
 
 
 def draw(spec: CellSpec):
-    return stack.draw(spec, circuit(spec))
+    return stack.draw(spec, circuit(spec.drive))
 
 
 SPECS = [
     CellSpec(name=f"cml_buf_x{d}", family="cml", function="buf", drive=d,
-             inputs=("A",), outputs=("Z",), logic="A", tap="own", draw=draw)
+             inputs=("A",), outputs=("Z",), logic="A", tap="own", draw=draw, params={"circuit": circuit})
     for d in (1, 2, 4)
 ]

@@ -133,6 +133,14 @@ def _width(row) -> tuple:
     return xs, int(round(snap_up(right, COL) / COL))
 
 
+def row_spans(circ: Circuit) -> dict:
+    """{row item name: (x, x of the next item or the cell's right edge)}: where each HBT and
+    tail resistor of the row sits (fault builders locate a device's wiring by it)."""
+    xs, cols = _width(circ.row)
+    ends = xs[1:] + [cols * COL]
+    return {it.name: (x, e) for it, x, e in zip(circ.row, xs, ends)}
+
+
 def draw(spec, circ: Circuit) -> Canvas:
     xs, cols = _width(circ.row)
     cv = Canvas(spec.name, cols + circ.extra_cols)

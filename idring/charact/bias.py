@@ -8,12 +8,11 @@ with the kit's nominal rppd values (CbResCalc) scaled by the corner's sheet resi
 """
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import design, devices, kit, paths
+from .. import design, devices, paths, runs
 from . import bench, ngspice, sim
 
 LOAD = "cml_buf_x1"
@@ -72,7 +71,7 @@ def sweep(corners: list, temps: list, bias: bench.Netlist | None = None, tag: st
                         "band_mV": design.band_mv(T), "vb_V": round(float(d["v(vb)"][i]), 4)})
         return out
 
-    with ThreadPoolExecutor(max_workers=min(len(corners), kit.cores())) as ex:
+    with runs.Pool(max_workers=len(corners)) as ex:
         return [r for rs in ex.map(one, corners) for r in rs]
 
 

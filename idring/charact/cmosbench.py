@@ -91,7 +91,7 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     def run(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
         d, info = deck(corner, [T], dut, bias, c_load)
-        ngspice.run(d, wd, f"bench_{bench._t(T)}")
+        ngspice.run(ngspice.klu_deck(d), wd, f"bench_{bench._t(T)}")
         return corner, T, wd, info
 
     recs = []

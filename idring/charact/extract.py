@@ -12,9 +12,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit, paths
+from .. import kit, paths, runs
 
 PEX = paths.BUILD / "pex"
+# runs.slot order: an extraction is short, and every simulation of its cell waits for it
+EXTRACT_COST = 1e12
 
 
 @dataclass
@@ -99,7 +101,8 @@ def _extract(name, gds, cdl, force, out) -> Path:
     cmd = [_kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
            "--cell", name, "--2.5D", "--mode", "CC", "--threads", "1", "--out-dir", str(run),
            "--cache-lvs", "False"]
-    p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
+    with runs.slot(EXTRACT_COST, f"kpex {name}"):
+        p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
     (out / "kpex.log").write_text(p.stdout + p.stderr)
     found = sorted(run.rglob("*_k25d_pex_netlist.spice"))
     if p.returncode != 0 or not found:

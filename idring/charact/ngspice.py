@@ -3,12 +3,11 @@ and the model search path), PDK=ihp-sg13g2, models by .lib corner sections."""
 import re
 import shutil
 import subprocess
-import threading
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import kit, runs
 
 # corner name -> (.lib section of cornerHBT.lib, of cornerRES.lib, of cornerMOSlv/hv.lib)
 CORNERS = {
@@ -74,8 +73,14 @@ def model_lines(corner: str, mos: bool = False) -> str:
 # - A transient that dies on one PWL breakpoint (a 1e-25 s step): the maximum step as a fraction
 #   of the print step, tried in turn (seen: the latch's setup window 18 at typ -40 C fails at
 #   0.9 and passes at 0.8).
+# - A deck written for KLU (klu_deck: the NLDM decks, nine copies of a cell, where KLU's sparse
+#   factorisation took 35-40 % off the run, e.g. cml_nor6_x1 typ 27 C 41 s -> 25 s; the logic and
+#   converter benches, up to 25 %; not the clocked benches, seqbench.py) that fails: the same deck with the kit's default solver (SPARSE), then that deck's own
+#   retries. The kit's .spiceinit warns that KLU does not yet work for every simulation: a latch
+#   pin-capacitance operating point failed with it, so the pin-capacitance decks keep SPARSE.
 MAX_STEP_FACTORS = (0.9, 0.8, 0.7)
 NOOPITER = ".option noopiter"
+KLU = ".option klu"
 _TRAN = re.compile(r"^tran (\S+)p (\S+)p 0 (\S+)p$", re.M)
 
 
@@ -91,23 +96,78 @@ def with_noopiter(deck: str) -> str:
     return deck.replace(OPTIONS, OPTIONS + "\n" + NOOPITER, 1)
 
 
+_WRDATA = re.compile(r"^wrdata \S+ (.+)$", re.M)
+
+
+def with_saves(deck: str) -> str:
+    """The deck with a `save` of exactly the vectors its wrdata lines write, before its first
+    analysis: ngspice then stores those vectors only, not every node of every extracted copy
+    at every time point. Only what is kept changes, never the solution: the written files are
+    identical byte for byte (cml_nor6_x1 bench and NLDM, aoi22 NLDM, latch and divider benches),
+    2-15 % faster. A deck that computes with other vectors (let, print) is left as it is."""
+    if "\nsave " in deck or re.search(r"^(let|print|meas)\b", deck, re.M) or not _WRDATA.search(deck):
+        return deck
+    vecs = list(dict.fromkeys(v for m in _WRDATA.finditer(deck) for v in m.group(1).split()))
+    return deck.replace("\n.control\n", f"\n.control\nsave {' '.join(vecs)}\n", 1)
+
+
+def klu_deck(deck: str) -> str:
+    """The deck with `.option klu` beside the library's options line."""
+    if OPTIONS not in deck:
+        raise ValueError("deck without ngspice.OPTIONS")
+    return deck.replace(OPTIONS, OPTIONS + "\n" + KLU, 1)
+
+
 def attempts(deck: str) -> list[str]:
-    """The deck as written, then each retry in turn (see MAX_STEP_FACTORS)."""
+    """The deck as written, then each retry in turn (see MAX_STEP_FACTORS); a KLU deck first
+    as written, then as the default-solver deck with its retries."""
+    if KLU in deck:
+        return [deck] + attempts(deck.replace("\n" + KLU, "", 1))
     out = [deck, with_noopiter(deck) if OPTIONS in deck else None]
     if _TRAN.search(deck):
         out += [with_max_step(deck, f) for f in MAX_STEP_FACTORS[1:]]
     return [d for d in out if d is not None]
 
 
-# At most one ngspice per core in this process, however many threads ask: a table run keeps
-# several cells in flight so that no core idles while one cell's slowest condition finishes.
-_SLOTS = threading.BoundedSemaphore(kit.cores())
+# "Timestep too small; time = 8.11e-09": a transient that died after its initial solution.
+_TRAN_DIED = re.compile(r"TRAN:\s+Timestep too small; time = ([0-9.eE+-]+)")
 
 
-def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> str:
+def died_in_transient(log: str) -> bool:
+    """True when the operating point converged and the transient then stopped: the noopiter
+    retry (a different path to the same operating point) would only repeat the failure."""
+    m = _TRAN_DIED.search(log)
+    return bool(m) and "Initial Transient Solution" in log and float(m.group(1)) > 0
+
+
+def cost(deck: str) -> float:
+    """A rough size of the run, to start the longest first (runs.slot): transient points times
+    subcircuit instances, at least 1."""
+    points = sum(float(m.group(2)) / float(m.group(3)) for m in _TRAN.finditer(deck))
+    return max(1.0, points) * max(1, len(re.findall(r"^x", deck, re.M | re.I)))
+
+
+def kind(workdir: Path, name: str) -> str:
+    """What a deck is for, from where it runs: build/sim/<cell>/<tag>_<corner>[_<T>] gives the
+    tag (lib: the bench; nldm, pincap, resim, a fault's tag), build/sim/<ring|placement|bias>/..
+    its folder (the profile's categories)."""
+    workdir = Path(workdir)
+    if workdir.parent.name in ("ring", "placement", "bias"):
+        return workdir.parent.name
+    w = workdir.name
+    if w.startswith("pincap"):
+        return "pincap"
+    tag = w.rsplit("_", 1)[0] if "_" in w else w
+    return {"lib": "bench"}.get(tag, tag)
+
+
+def run(deck: str, workdir: Path, name: str = "deck") -> str:
     """Write `deck` to workdir/name.sp beside the kit's .spiceinit and run ngspice -b.
     Returns stdout; raises SimError when ngspice fails or reports an error. A deck that stops on
-    "timestep too small" is run again as the next entry of attempts(deck)."""
+    "timestep too small" is run again as the next entry of attempts(deck), skipping the
+    noopiter attempt when the operating point had converged (died_in_transient).
+    No wall-clock limit: ngspice's own limits are counts (iterations per point, the smallest
+    time step), so a loaded machine gives the same verdict, only later."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = kit.kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
@@ -125,11 +185,14 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> st
     if exe is None:
         raise kit.KitMissing("ngspice is not on PATH")
     sp = workdir / f"{name}.sp"
-    for attempt in attempts(deck):
+    todo = attempts(with_saves(deck))
+    while todo:
+        attempt = todo.pop(0)
         sp.write_text(attempt)
-        with _SLOTS:
+        label = f"ngspice {kind(workdir, name)} {workdir.parent.name}/{workdir.name}/{name}"
+        with runs.slot(cost(attempt), label):
             p = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True,
-                               env=kit.kit_env(), timeout=timeout)
+                               env=kit.kit_env())
         log = p.stdout + p.stderr
         (workdir / f"{name}.log").write_text(log)
         fatal = [ln for ln in log.splitlines()
@@ -137,8 +200,11 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 1800) -> st
                  or "timestep too small" in ln.lower() or "no such vector" in ln.lower()]
         if p.returncode == 0 and not fatal:
             return log
-        if not any("timestep too small" in ln.lower() for ln in fatal):
+        if KLU not in attempt and not any("timestep too small" in ln.lower() for ln in fatal):
             break
+        if died_in_transient(log) and OPTIONS in attempt:
+            # the same operating point by another path would die the same way
+            todo = [d for d in todo if d != with_noopiter(attempt)]
     raise SimError(f"ngspice failed on {sp} (exit {p.returncode}): {fatal[:3]}")
 
 

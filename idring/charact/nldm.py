@@ -34,12 +34,12 @@ def timing(spec):
 VDD = 1.2
 
 
-_GRID = {}                    # cell -> (slews, loads) overriding the library grid (single-point re-simulation)
-
-
-def grid(spec):
-    if spec.name in _GRID:
-        return _GRID[spec.name]
+def grid(spec, point=None):
+    """(input transitions, loads): the library grid, or the one point (slew ps, load fF) of a
+    single-point re-simulation (passed down, never a global: the table and a re-simulation of
+    the same cell may run at the same time)."""
+    if point:
+        return [point[0]], [point[1]]
     slews = design.NLDM_SLEWS_PS
     loads = design.NLDM_LOADS_CMOS_FF if spec.cmos_outputs else design.NLDM_LOADS_FF
     return slews, loads
@@ -77,9 +77,9 @@ def _true_out(spec):
 
 
 
-def deck(name, corner, temps, dut, bias, table):
+def deck(name, corner, temps, dut, bias, table, point=None):
     spec = get(name)
-    slews, loads = grid(spec)
+    slews, loads = grid(spec, point)
     prog = programme(spec, table)
     settle, step = timing(spec)
     t_end = settle * (len(prog) + 2)
@@ -131,9 +131,9 @@ def deck(name, corner, temps, dut, bias, table):
     return "\n".join(L + C) + "\n", {"edges": edges, "outs": outs}
 
 
-def measure(name, temps, wd, info):
+def measure(name, temps, wd, info, point=None):
     spec = get(name)
-    slews, loads = grid(spec)
+    slews, loads = grid(spec, point)
     settle, _ = timing(spec)
     out = {}
     for T in temps:
@@ -188,23 +188,14 @@ def characterise(name, corners, temps, tag="nldm", point=None):
     """{corner: {temp: [arc tables]}} for a cell; with point = (slew ps, load fF) only that one
     grid point is simulated."""
     spec = get(name)
-    if point:
-        _GRID[name] = ([point[0]], [point[1]])
-    try:
-        return _characterise(name, corners, temps, tag, spec)
-    finally:
-        _GRID.pop(name, None)
-
-
-def _characterise(name, corners, temps, tag, spec):
     dut, bias = sim.netlist(name), sim.netlist(sim.BIAS)
     table = verilog.truth_table(name) if spec.inputs and not spec.sequential else {}
 
     def one(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
-        dk, info = deck(name, corner, [T], dut, bias, table)
-        ngspice.run(dk, wd, f"nldm_{bench._t(T)}")
-        return corner, T, measure(name, [T], wd, info)[T]
+        dk, info = deck(name, corner, [T], dut, bias, table, point)
+        ngspice.run(ngspice.klu_deck(dk), wd, f"nldm_{bench._t(T)}")
+        return corner, T, measure(name, [T], wd, info, point)[T]
 
     out = {}
     for corner, T, tabs in sim.per_condition(one, corners, temps):

@@ -12,7 +12,7 @@ within that fraction of the single gate's.
 """
 import numpy as np
 
-from .. import design, paths, tech
+from .. import design, paths, runs, tech
 from ..cells import build as cbuild
 from . import bench, ngspice, sim
 
@@ -47,12 +47,21 @@ def deck(corner, temps, n, bias, gate, width_um):
 def measure(corners, temps, counts=COUNTS) -> list:
     bias, gate = sim.netlist(sim.BIAS), sim.netlist(GATE)
     width = cbuild.info(GATE)["width_um"]
+
+    def run(cn):
+        corner, n = cn
+        wd = paths.BUILD / "sim" / "placement" / f"{corner}_{n}"
+        ngspice.run(deck(corner, temps, n, bias, gate, width), wd, "row")
+        return wd
+
+    runs_ = [(c, n) for c in corners for n in counts]
+    with runs.Pool(max_workers=len(runs_)) as ex:          # each run waits for a core slot
+        wds = dict(zip(runs_, ex.map(run, runs_)))
     out = []
     for corner in corners:
         single = {}
         for n in counts:
-            wd = paths.BUILD / "sim" / "placement" / f"{corner}_{n}"
-            ngspice.run(deck(corner, temps, n, bias, gate, width), wd, "row")
+            wd = wds[(corner, n)]
             for T in temps:
                 d = ngspice.read_wrdata(wd / f"op_{bench._t(T)}.txt")
                 cur = np.array([float(d[f"i(vm{k})"][0]) for k in range(n)])

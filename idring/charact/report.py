@@ -7,6 +7,9 @@ from .. import cells, design, paths
 from . import bias as biasmod, extract, ring, sim
 
 CI_CORNERS, CI_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
+# the library's views (Liberty, datasheets, reports/table.md): what `make` characterises and
+# what is committed; CI regenerates and compares the CI_CORNERS part of them
+LIBRARY_CORNERS, LIBRARY_TEMPS = ["typ", "slow", "fast"], [-40.0, 27.0, 125.0]
 REPORT_CORNERS, REPORT_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
 HOT_CORNERS, HOT_TEMPS = ["typ", "slow", "fast"], [-40.0, 27.0, 125.0, 150.0]
 VCE_MAX = 1.6               # npn13G2 vce_max in the kit's model file

@@ -4,6 +4,7 @@ inversion, VB from the extracted bias cell, started by an initial condition.
 Its frequency is compared with 1/(2*N*td), td the bench delay of the same cell (FO1 at the
 library slew): every ring stage drives exactly one copy of itself, as in the bench.
 """
+import json
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,11 @@ def deck(cell: str, corner: str, temp: float, dut: bench.Netlist, bias: bench.Ne
     return "\n".join(L) + "\n"
 
 
+def record_path(cell: str, corner: str, temp: float, n: int = STAGES, build: Path = None) -> Path:
+    """Where compare() keeps its record (the list of figures not yet met reads it)."""
+    return Path(build or paths.BUILD) / "sim" / "ring" / f"{cell}_{n}_{corner}_{temp:g}.json"
+
+
 def oscillate(cell: str = "cml_buf_x1", corner: str = "typ", temp: float = 27.0, n: int = STAGES) -> dict:
     dut, bias = sim.netlist(cell), sim.netlist(sim.BIAS)
     wd = paths.BUILD / "sim" / "ring" / f"{cell}_{n}_{corner}_{temp:g}"
@@ -64,4 +70,5 @@ def compare(cell: str = "cml_buf_x1", corner: str = "typ", temp: float = 27.0, n
     ring.update({"bench_delay_ps": td, "expected_GHz": round(expect, 3),
                  "error": round(ring["freq_GHz"] / expect - 1, 4) if ring["oscillates"] else None,
                  "margin": MARGIN})
+    paths.write_text(record_path(cell, corner, temp, n), json.dumps(ring, indent=1))
     return ring

@@ -314,6 +314,9 @@ def _div_model(name, n, q0):
     return q if q0 == q[0] else [1 - x for x in q]
 
 
+# The clocked benches keep the kit's default solver: with `.option klu` the latch's setup sweep
+# (D and CK edges a fraction of a ps apart) died on more breakpoints (17 runs for 9 conditions
+# where SPARSE needed 12), costing more than KLU saved.
 def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     spec = get(name)
     dut = dut or sim.netlist(name)

@@ -1,10 +1,9 @@
 """`idring sim`: extract, simulate per corner (one ngspice session each, in parallel),
 measure, and keep the records in build/sim/<cell>.json."""
 import json
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import kit, paths
+from .. import paths, runs
 from ..cells import build as cbuild, get
 from ..views import verilog
 from . import bench, extract, ngspice
@@ -37,9 +36,10 @@ def parse_list(text: str, kind=float) -> list:
 def per_condition(fn, corners: list, temps: list, jobs: int = 0) -> list:
     """[fn(corner, T)] for every corner x temperature, in that order, as parallel jobs: one
     ngspice session per condition, so the cores stay busy to the end and a solver retry
-    repeats one temperature, not a whole corner."""
+    repeats one temperature, not a whole corner. Every condition is in flight at once; the
+    ngspice runs wait for a core slot (runs.slot)."""
     conds = [(c, T) for c in corners for T in temps]
-    with ThreadPoolExecutor(max_workers=jobs or min(len(conds), kit.cores())) as ex:
+    with runs.Pool(max_workers=jobs or len(conds)) as ex:
         return list(ex.map(lambda ct: fn(*ct), conds))
 
 
@@ -66,7 +66,7 @@ def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None =
     def one(corner, T):
         wd = SIM / name / f"{tag}_{corner}"
         deck, info = bench.build_deck(name, corner, [T], dut, bias, table, tag, swap_outputs)
-        ngspice.run(deck, wd, f"bench_{bench._t(T)}")
+        ngspice.run(ngspice.klu_deck(deck), wd, f"bench_{bench._t(T)}")
         return bench.measure(name, corner, [T], wd, info, table)
 
     return [r for rs in per_condition(one, corners, temps, jobs) for r in rs]

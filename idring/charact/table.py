@@ -6,7 +6,7 @@ import json
 import time
 from pathlib import Path
 
-from .. import cells, paths, tech
+from .. import paths, runs, tech
 from ..views import liberty
 from . import nldm, pincap, report, sim
 
@@ -64,17 +64,19 @@ def table_cells() -> list:
     return report.logic_cells()
 
 
-# cells in flight at once: their ngspice runs share the cores through ngspice's slots, so a
-# cell's last, slowest condition no longer leaves a core idle
-CELLS_IN_FLIGHT = 3
+def extract_all(names) -> None:
+    """Every cell's extracted netlist (and the bias cell's), the kpex runs in parallel: each holds
+    a core slot (runs.slot) and its own lock and folder."""
+    with runs.Pool(max_workers=len(names) + 1) as ex:
+        list(ex.map(sim.netlist, list(names) + [sim.BIAS]))
 
 
 def run(corners, temps, names=None, progress=True) -> dict:
-    from concurrent.futures import ThreadPoolExecutor
+    """Every cell characterised at corners x temps. All cells are in flight at once: their runs
+    wait for a core slot (runs.slot), the largest first, so no core idles while one cell's
+    slowest condition finishes and the run does not end on one big deck."""
     names = names or table_cells()
-    for n in names:
-        sim.netlist(n)                # extract first, one at a time (kpex runs its own LVS)
-    sim.netlist(sim.BIAS)
+    extract_all(names)
     done = []
 
     def one(n):
@@ -86,14 +88,8 @@ def run(corners, temps, names=None, progress=True) -> dict:
                   f"({time.time() - t0:.0f} s)", flush=True)
         return n, d
 
-    # longest first (the converter's MOS models and the clocked benches, then by size), so the
-    # run does not end on one big cell
-    def cost(n):
-        spec = cells.get(n)
-        return (bool(spec.cmos_outputs or spec.sequential), len(sim.netlist(n).sub.devices) * len(spec.inputs))
-
-    with ThreadPoolExecutor(max_workers=CELLS_IN_FLIGHT) as ex:
-        data = dict(ex.map(one, sorted(names, key=cost, reverse=True)))
+    with runs.Pool(max_workers=len(names)) as ex:
+        data = dict(ex.map(one, names))
     return {n: data[n] for n in names}
 
 

@@ -1,10 +1,11 @@
 """Test arrangements for DRC: every cell beside every cell, flipped rows, tap sandwiches.
 
-The abutment array is three rows: row 0 upright, row 1 flipped top-bottom (sharing VCC
-with row 0), row 2 upright (sharing VEE with row 1). Along a row the cells follow an
-Eulerian circuit of the complete directed graph with self-loops on the cell set, so every
+An abutment array is three rows: row 0 upright, row 1 flipped top-bottom (sharing VCC
+with row 0), row 2 upright (sharing VEE with row 1). Along the upright rows the cells follow
+an Eulerian circuit of the complete directed graph with self-loops on the cell set, so every
 ordered pair (a, b), a next to itself included, abuts left-right exactly once.
 """
+import functools
 from pathlib import Path
 
 import klayout.db as db
@@ -50,39 +51,84 @@ def _width(ly: db.Layout, cell: db.Cell) -> float:
 EMITTERS_PER_ARRAY = 3900
 
 
-def emitters(name: str) -> int:
-    """npn13G2 emitter fingers of a built cell (its EmWind shapes)."""
+def _measures(name: str) -> tuple:
+    """(emitters, width in um) of a built cell, read once per version of its GDS."""
+    st = cbuild.gds_path(name).stat()
+    return _measured(name, st.st_mtime_ns, st.st_size)
+
+
+@functools.lru_cache(maxsize=None)
+def _measured(name: str, mtime_ns: int, size: int) -> tuple:
     ly = cbuild.read(name)
     li = ly.find_layer(*tech.LAYERS["EmWind"])
-    return 0 if li is None else sum(1 for _ in ly.cell(name).begin_shapes_rec(li).each())
+    n = 0 if li is None else sum(1 for _ in ly.cell(name).begin_shapes_rec(li).each())
+    return n, _width(ly, ly.cell(name))
+
+
+def emitters(name: str) -> int:
+    """npn13G2 emitter fingers of a built cell (its EmWind shapes)."""
+    return _measures(name)[0]
+
+
+def cell_width(name: str) -> float:
+    """Width of a built cell's prBoundary, um."""
+    return _measures(name)[1]
 
 
 def abutment_arrays(names: list) -> list:
-    """Layouts that together hold every ordered pair of `names` side by side (consecutive
-    chunks of the every-pair sequence, overlapping by one cell), each under the emitter budget
-    with three rows (upright, flipped, upright)."""
+    """Layouts that together hold every ordered pair of `names` side by side, upright, once.
+
+    The every-pair sequence S is walked once in stretches that overlap by one cell. Each array
+    takes the next stretch A for its row 0 (upright) and, reversed and flipped, for its row 1,
+    and the stretch B after A, as wide as A, for its row 2 (upright): rows 0 and 2 of all arrays
+    together hold S, so every ordered pair once upright; row 1 holds half of them flipped and
+    shares VCC with row 0 and VEE with row 2 over its whole length. (Before, row 2 was row 0
+    again, rotated by half: every pair three times and twice the layout for the kit's DRC.)
+    Each array stays under the emitter budget."""
     seq = every_pair_sequence(names)
     em = {n: emitters(n) for n in names}
+    wd = {n: cell_width(n) for n in names}
     out, start = [], 0
     while start < len(seq) - 1:
-        end, total = start, 0
+        end, total = start, 0                  # A: room for its two rows and a third as large
         while end < len(seq) and total + 3 * em[seq[end]] <= EMITTERS_PER_ARRAY:
             total += 3 * em[seq[end]]
             end += 1
         if end - start < 2:
             raise ValueError(f"{seq[start]} and {seq[start + 1]} exceed {EMITTERS_PER_ARRAY} emitters in three rows")
-        out.append(abutment_array(seq[start:end], f"idring_abut_{len(out)}"))
-        start = end - 1
+        a = seq[start:end]
+        left = EMITTERS_PER_ARRAY - 2 * sum(em[n] for n in a)
+        width_a = sum(wd[n] for n in a)
+        stop, w, e = end - 1, 0.0, 0           # B: from A's last cell until as wide as A
+        while stop < len(seq) and w < width_a and e + em[seq[stop]] <= left:
+            w += wd[seq[stop]]
+            e += em[seq[stop]]
+            stop += 1
+        b = seq[end - 1:stop] if stop - (end - 1) >= 2 else []
+        if end == len(seq):
+            # S is used up: the last row 2 is every cell once (each then sits in every row of
+            # some array) and then S again from its start, until as wide as A
+            b = [seq[-1]] + list(names)
+            e = sum(em[n] for n in b)
+            for n in seq[1:]:
+                if sum(wd[m] for m in b) >= width_a or e + em[n] > left:
+                    break
+                b.append(n)
+                e += em[n]
+            if e > left:
+                raise ValueError(f"the last array's row 2 ({e} emitters) exceeds what its rows 0 and 1 leave ({left})")
+        out.append(abutment_array(a, b, f"idring_abut_{len(out)}"))
+        start = stop - 1 if end < len(seq) else end - 1
     return out
 
 
-def abutment_array(seq: list, top: str = "idring_abut") -> db.Layout:
-    """Three rows of the cells in `seq`, in that order: upright, flipped (reversed), upright
-    (rotated by half), sharing VCC between rows 0 and 1 and VEE between rows 1 and 2."""
+def abutment_array(a: list, b: list, top: str = "idring_abut") -> db.Layout:
+    """Row 0: the cells of `a` upright; row 1: `a` reversed, flipped (sharing VCC with row 0);
+    row 2: the cells of `b` upright (sharing VEE with row 1)."""
     ly = db.Layout()
     ly.dbu = tech.DBU
     topc = ly.create_cell(top)
-    rows = [seq, list(reversed(seq)), seq[len(seq) // 2:] + seq[:len(seq) // 2]]
+    rows = [a, list(reversed(a)), b]
     h = tech.CELL_HEIGHT
     for r, row in enumerate(rows):
         x = 0.0

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from .. import kit
+from .. import kit, runs
 
 
 @dataclass
@@ -23,6 +23,7 @@ class DrcResult:
     by_rule: dict = field(default_factory=dict)
     seconds: float = 0.0
     lyrdb: Path | None = None
+    lyrdbs: list = field(default_factory=list)
 
     @property
     def clean(self) -> bool:
@@ -40,16 +41,22 @@ def count_items(lyrdb: Path) -> dict:
     return counts
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
+def run_drc(gds: Path, topcell: str, run_dir: Path, mode: str = "deep", cost: float = 0.0) -> DrcResult:
+    """The full deck on `topcell` of `gds`, in the kit's `mode` (deep, its default, or flat).
+    One thread (--density_thr, the deck's thread count for every table): the run holds one
+    core (runs.slot), and on one pinned core 8 threads ran no faster than one."""
     gds, run_dir = Path(gds), Path(run_dir)
+    if mode not in ("deep", "flat"):
+        raise ValueError(f"run mode {mode!r}: the kit's run_drc.py knows deep and flat")
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", "--mp=1"]
-    t0 = time.time()
-    p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
-    dt = time.time() - t0
+           f"--run_dir={run_dir}", "--no_density", "--mp=1", "--density_thr=1", f"--run_mode={mode}"]
+    with runs.slot(cost, f"drc {run_dir.name}"):
+        t0 = time.time()
+        p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
+        dt = time.time() - t0
     (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
@@ -58,4 +65,4 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     for f in dbs:
         for k, v in count_items(f).items():
             by_rule[k] = by_rule.get(k, 0) + v
-    return DrcResult(gds, topcell, sum(by_rule.values()), by_rule, dt, dbs[0])
+    return DrcResult(gds, topcell, sum(by_rule.values()), by_rule, dt, dbs[0], dbs)

@@ -2,6 +2,8 @@
 
 - m1_spacing: a Metal1 square 0.10 um above the VEE rail (rule M1.b asks 0.18).
 - swapped_inputs: the schematic with A_P and A_N exchanged on the devices (ports kept).
+- vb_via_removed: the Via2 from the VB track to one tail's base removed (LVS: that base floats).
+- only_cut_removed: the one Via1 of an inner node (tail emitter to its resistor) removed.
 """
 import re
 from pathlib import Path
@@ -39,3 +41,49 @@ def swapped_inputs(name: str, a: str = "A_P", b: str = "A_N") -> Path:
     if out.read_text() == text:
         raise RuntimeError(f"{name}: no device line uses {a}/{b}, nothing was swapped")
     return out
+
+
+def _circuit(name: str):
+    spec = get(name)
+    if "circuit" not in spec.params:
+        raise ValueError(f"{name}: no row circuit to locate its devices")
+    return spec.params["circuit"](spec.drive)
+
+
+def vb_via_removed(name: str, hbt: str = "QT") -> Path:
+    """The layout with the Via2 that joins the VB track to the base riser of `hbt` (a tail or
+    a follower's current source) removed: that base floats, the others stay on VB."""
+    from ..cells import stack
+    x0, x1 = stack.row_spans(_circuit(name))[hbt]
+    ly = cbuild.read(name)
+    top = ly.cell(name)
+    shapes = top.shapes(ly.layer(*tech.LAYERS["Via2"]))
+    hit = [s for s in shapes.each()
+           if x0 <= s.dbbox().center().x < x1 and abs(s.dbbox().center().y - tech.VB_Y) < tech.VB_WIDTH / 2]
+    if len(hit) != 1:
+        raise RuntimeError(f"{name}: {len(hit)} Via2 on the VB track under {hbt}, expected one")
+    shapes.erase(hit[0])
+    out = FAULTS / f"{name}_vb_via_removed_{hbt}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def only_cut_removed(name: str, resistor: str = "RE") -> tuple:
+    """The layout without the single Via1 that joins the tail emitter's Metal2 strap to the top
+    head of its degeneration resistor `resistor`: the node (tail emitter - RE) has one cut
+    there, and cuts.single_cuts must list it as the only one. Returns (gds, (layer, box))."""
+    from ..cells import stack
+    from . import cuts
+    x0, x1 = stack.row_spans(_circuit(name))[resistor]
+    ly = cbuild.read(name)
+    single = [c for c in cuts.single_cuts(ly, name) if c[0] == "Via1" and x0 <= c[1].center().x < x1]
+    if len(single) != 1:
+        raise RuntimeError(f"{name}: {len(single)} single Via1 cuts on {resistor}, expected one: {single}")
+    cut = single[0]
+    if cuts.remove(ly, name, *cut) != 1:
+        raise RuntimeError(f"{name}: the cut {cut} was not removed")
+    out = FAULTS / f"{name}_only_cut_removed_{resistor}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out, cut

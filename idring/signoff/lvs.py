@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import kit, runs
 
 
 @dataclass
@@ -67,9 +67,10 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"]
-    t0 = time.time()
-    p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
-    dt = time.time() - t0
+    with runs.slot(0.0, f"lvs {run_dir.name}"):
+        t0 = time.time()
+        p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
+        dt = time.time() - t0
     (run_dir / "run_lvs.log").write_text(p.stdout + p.stderr)
     found = sorted(run_dir.glob("*.lvsdb"))      # named after the layout file
     lvsdb = found[0] if found else run_dir / f"{topcell}.lvsdb"

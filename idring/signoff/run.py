@@ -1,17 +1,28 @@
-"""Sign-off of the whole library: build, then kit DRC and LVS on every cell, DRC on the
-tap sandwiches and the abutment array, template and kit-XOR checks, and the damaged
-copies each check must reject. Kit runs go in parallel (each is a separate process)."""
+"""Sign-off of the whole library: build, then the kit's DRC and LVS on every cell, DRC on the
+tap sandwiches and the abutment arrays, template and kit-XOR checks, and the damaged copies
+each check must reject.
+
+DRC runs twice over: once on the library sheet (sheet.py: every cell, every tapless cell
+between taps and the M1.b fault copy, 100 um apart, one flat run, items attributed to the
+cell they lie on), and once per abutment array (deep, the kit's default). LVS runs per cell.
+Every kit run is a separate process holding one core slot (runs.slot), the longest first."""
 import json
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cells, kit, paths
+from .. import cells, paths, runs
 from ..cells import build as cbuild
-from . import arrays, drc, faults, kitxor, lvs, template
+from . import arrays, drc, faults, kitxor, lvs, sheet, template
 
 OUT = paths.BUILD / "signoff"
 FAULT_CELL = "cml_buf_x1"
+# a cell with several VB-biased transistors (two follower current sources and the tail): the
+# VB fault must be found on the one tail whose via is gone, not only on a single-tail cell
+MULTI_TAIL_CELL = "cml_and2_x1"
+# kit-run order (runs.slot cost): an abutment array is the longest run (2-3 min each, about
+# 0.4 s per instance), the sheet next (about 20 s), LVS runs a few seconds
+ARRAY_COST_PER_INSTANCE = 2000.0
+SHEET_COST = 100000.0
 
 
 def _check(check, target, ok, detail, seconds=0.0, **extra):
@@ -19,15 +30,35 @@ def _check(check, target, ok, detail, seconds=0.0, **extra):
             "seconds": round(seconds, 1), **extra}
 
 
-def _drc_job(gds, top, tag, expect_rule=None):
+def _rules(by_rule: dict) -> str:
+    return ", ".join(f"{k}:{v}" for k, v in sorted(by_rule.items())) or "clean"
+
+
+def _drc_job(gds, top, tag, cost):
     def job():
-        r = drc.run_drc(gds, top, OUT / "drc" / tag)
-        if expect_rule:     # a fault copy: the rule must fire
-            ok = r.by_rule.get(expect_rule, 0) > 0
-            return _check("drc-fault", tag, ok, f"{expect_rule} reported {r.by_rule.get(expect_rule, 0)}x",
-                          r.seconds, items=r.items)
-        return _check("drc", tag, r.clean, ", ".join(f"{k}:{v}" for k, v in r.by_rule.items()) or "clean",
-                      r.seconds, items=r.items)
+        r = drc.run_drc(gds, top, OUT / "drc" / tag, cost=cost)
+        return [_check("drc", tag, r.clean, _rules(r.by_rule), r.seconds, items=r.items, mode="deep")]
+    return job
+
+
+def _sheet_job(members: list, expect: dict):
+    """One flat DRC run of the sheet; a result per member (expect: member -> the rule a fault
+    copy must fire) and one for anything lying between the members."""
+    def job():
+        sh = sheet.build(members)
+        gds = sheet.write(sh, OUT / f"{sheet.TOP}.gds")
+        r = drc.run_drc(gds, sheet.TOP, OUT / "drc" / sheet.TOP, mode="flat", cost=SHEET_COST)
+        found = sheet.attribute(r.lyrdbs, sh)
+        out = []
+        for name, by_rule in found.items():
+            n = sum(by_rule.values())
+            if name in expect:
+                rule = expect[name]
+                out.append(_check("drc-fault", name, by_rule.get(rule, 0) > 0,
+                                  f"{rule} reported {by_rule.get(rule, 0)}x", r.seconds, items=n, mode="flat"))
+            else:
+                out.append(_check("drc", name, n == 0, _rules(by_rule), r.seconds, items=n, mode="flat"))
+        return out
     return job
 
 
@@ -36,53 +67,82 @@ def _lvs_job(gds, cdl, top, tag, expect_fail=False):
         r = lvs.run_lvs(gds, cdl, top, OUT / "lvs" / tag)
         detail = f"{r.status}, devices {r.layout_devices}/{r.schematic_devices}"
         ok = (not r.match) if expect_fail else r.match
-        return _check("lvs-fault" if expect_fail else "lvs", tag, ok, detail, r.seconds, status=r.status)
+        return [_check("lvs-fault" if expect_fail else "lvs", tag, ok, detail, r.seconds, status=r.status)]
     return job
 
 
+def kit_runs(names: list) -> list:
+    """The kit runs of a sign-off of `names` (each a function returning its results)."""
+    gds = {n: cbuild.gds_path(n) for n in names}
+    work = []
+    if len(names) > 1 or names == cells.names():
+        for lay in arrays.abutment_arrays(names):
+            top = lay.top_cell().name
+            n_inst = sum(1 for _ in lay.top_cell().each_inst())
+            work.append(_drc_job(arrays.write(lay, OUT / f"{top}.gds"), top,
+                                 top.replace("idring_abut", "abutment_array"), ARRAY_COST_PER_INSTANCE * n_inst))
+    members, expect = [], {}
+    for n in names:
+        members.append((n, cbuild.read(n), n))
+        if cells.get(n).tap == "tapless":
+            lay = arrays.sandwich(n)
+            members.append((lay.top_cell().name, lay, lay.top_cell().name))
+    if FAULT_CELL in names:
+        bad = f"{FAULT_CELL}_m1_spacing"
+        members.append((bad, _read(faults.m1_spacing(FAULT_CELL)), FAULT_CELL))
+        expect[bad] = "M1.b"
+    work.append(_sheet_job(members, expect))
+    for n in names:
+        spec = cells.get(n)
+        if spec.has_devices:
+            work.append(_lvs_job(gds[n], spec.schematic, n, n))
+    if FAULT_CELL in names:
+        sch = cells.get(FAULT_CELL).schematic
+        work.append(_lvs_job(gds[FAULT_CELL], faults.swapped_inputs(FAULT_CELL), FAULT_CELL,
+                             f"{FAULT_CELL}_swapped_A_P_A_N", expect_fail=True))
+        work.append(_lvs_job(faults.vb_via_removed(FAULT_CELL), sch, FAULT_CELL,
+                             f"{FAULT_CELL}_vb_via_removed_QT", expect_fail=True))
+        gds_cut, _ = faults.only_cut_removed(FAULT_CELL)
+        work.append(_lvs_job(gds_cut, sch, FAULT_CELL, f"{FAULT_CELL}_only_cut_removed_RE", expect_fail=True))
+    if MULTI_TAIL_CELL in names:
+        work.append(_lvs_job(faults.vb_via_removed(MULTI_TAIL_CELL), cells.get(MULTI_TAIL_CELL).schematic,
+                             MULTI_TAIL_CELL, f"{MULTI_TAIL_CELL}_vb_via_removed_QT", expect_fail=True))
+    return work
+
+
+def _read(gds: Path):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly
+
+
 def signoff(names=None, jobs=0, progress=False) -> dict:
+    """Every check on `names` (default: the library). `jobs`: kit runs in flight at once (they
+    still wait for a core slot; default: all of them)."""
     names = names or cells.names()
     for n in names:
         cells.get(n)
     t0 = time.time()
-    gds = {n: cbuild.build(n) for n in names}
+    for n in names:
+        cbuild.build(n)
     results = []
     for n in names:
         probs = template.check(n)
         results.append(_check("template", n, not probs, "; ".join(probs) or "conforms"))
-        eq = kitxor.equal_to_kit(gds[n], n)
+        eq = kitxor.equal_to_kit(cbuild.gds_path(n), n)
         results.append(_check("kit-xor", n, not eq, f"equal to {eq}" if eq else "differs from every kit cell"))
-
-    work = []
-    for n in names:
-        spec = cells.get(n)
-        work.append(_drc_job(gds[n], n, n))
-        if spec.has_devices:
-            work.append(_lvs_job(gds[n], spec.schematic, n, n))
-        if spec.tap == "tapless":
-            lay = arrays.sandwich(n)
-            top = lay.top_cell().name
-            work.append(_drc_job(arrays.write(lay, OUT / f"{top}.gds"), top, top))
-    if len(names) > 1 or names == cells.names():
-        for lay in arrays.abutment_arrays(names):
-            top = lay.top_cell().name
-            work.append(_drc_job(arrays.write(lay, OUT / f"{top}.gds"), top, top.replace("idring_abut", "abutment_array")))
-    if FAULT_CELL in names:
-        work.append(_drc_job(faults.m1_spacing(FAULT_CELL), FAULT_CELL, f"{FAULT_CELL}_m1_spacing", "M1.b"))
-        work.append(_lvs_job(gds[FAULT_CELL], faults.swapped_inputs(FAULT_CELL), FAULT_CELL,
-                             f"{FAULT_CELL}_swapped_A_P_A_N", expect_fail=True))
-
-    jobs = jobs or kit.cores()
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    work = kit_runs(names)
+    with runs.Pool(max_workers=jobs or len(work)) as ex:
         futs = [ex.submit(j) for j in work]
         for i, f in enumerate(futs, 1):
-            r = f.result()
-            results.append(r)
-            if progress:
-                print(f"[{i}/{len(futs)}] {r['check']:9s} {r['target']:32s} {'ok ' if r['ok'] else 'FAIL'} "
-                      f"{r['detail']} ({r['seconds']} s)", flush=True)
+            for r in f.result():
+                results.append(r)
+                if progress:
+                    print(f"[{i}/{len(futs)}] {r['check']:9s} {r['target']:34s} {'ok ' if r['ok'] else 'FAIL'} "
+                          f"{r['detail']} ({r['seconds']} s)", flush=True)
     res = {"cells": {n: cbuild.info(n) for n in names}, "checks": results,
-           "wall_seconds": round(time.time() - t0, 1), "jobs": jobs}
+           "wall_seconds": round(time.time() - t0, 1), "kit_runs": len(work)}
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
     return res
@@ -92,18 +152,21 @@ def write_report(res: dict, path: Path = paths.REPORTS / "signoff.md") -> Path:
     by = {}
     for r in res["checks"]:
         by.setdefault(r["target"], {})[r["check"]] = r
+    sheet_s = next((r["seconds"] for r in res["checks"] if r["check"] == "drc" and r.get("mode") == "flat"), 0)
     lines = ["# Sign-off", "",
              "Regenerate: `idring signoff --report` (kit run_drc.py full deck `--no_density`, kit run_lvs.py).",
-             f"Wall time {res['wall_seconds']} s with {res['jobs']} parallel kit runs.", "",
-             "| cell | size (um) | DRC items | LVS | template | kit XOR | DRC+LVS time (s) |",
+             f"Wall time {res['wall_seconds']} s for {res['kit_runs']} kit runs, one per core at a time.",
+             f"DRC of every cell: one flat run of the library sheet (every cell, 100 um apart; {sheet_s} s); "
+             "the abutment arrays: one deep run each.", "",
+             "| cell | size (um) | DRC items | LVS | template | kit XOR | LVS time (s) |",
              "|---|---|---|---|---|---|---|"]
     for n, info in res["cells"].items():
         c = by.get(n, {})
         d, l = c.get("drc"), c.get("lvs")
         lvs_txt = (l["status"] + ("" if l["ok"] else " FAIL")) if l else "no devices (template check)"
-        t = (d["seconds"] if d else 0) + (l["seconds"] if l else 0)
         lines.append(f"| {n} | {info['width_um']} x {info['height_um']} | {d['items'] if d else '-'} | {lvs_txt} | "
-                     f"{'ok' if c['template']['ok'] else 'FAIL'} | {'ok' if c['kit-xor']['ok'] else 'FAIL'} | {t:.1f} |")
+                     f"{'ok' if c['template']['ok'] else 'FAIL'} | {'ok' if c['kit-xor']['ok'] else 'FAIL'} | "
+                     f"{l['seconds'] if l else '-'} |")
     lines += ["", "| arrangement / fault copy | check | result | expected | time (s) |", "|---|---|---|---|---|"]
     for r in res["checks"]:
         if r["target"] in res["cells"]:

@@ -75,6 +75,11 @@ def worst_delay(rec, point=POINT):
 
 def table_md(data: dict, path=paths.REPORTS / "table.md") -> Path:
     """The library table at typ 27 C with the kit's nearest cells beside it."""
+    Path(path).write_text(table_text(data))
+    return Path(path)
+
+
+def table_text(data: dict) -> str:
     i, j = POINT
     L = ["# The library table", "",
          "Regenerate: `idring table` (extracted cells; NLDM grid point: "
@@ -98,21 +103,27 @@ def table_md(data: dict, path=paths.REPORTS / "table.md") -> Path:
         kt = (f"{k['cell']} | {k['area_um2']:.1f} | {k['delay_ps']:.1f} | {k['leakage_nW']:.3g}" if k else "- | - | - | -")
         L.append(f"| {n} | {area:.0f} | {rec['power_mW']:.2f} | {rec['swing_mV']:.0f} | {worst_delay(rec):.2f} | "
                  f"{fo1:.2f} | {rate} | {kt} |")
-    # the ranges that chose the NLDM grid
-    tr = [v for d in data.values() for c in d.values() for r in c.values() if not get(r["cell"]).cmos_outputs
-          for a in r["arcs_fo1"] for v in (a.get("rise_ps"), a.get("fall_ps")) if v is not None and v == v]
-    caps = [v for d in data.values() for c in d.values() for r in c.values() for v in r["pins_fF"].values()]
+    # the ranges that chose the NLDM grid, per corner (CI regenerates the typ and slow rows)
     L += ["", "## Ranges behind the NLDM grid", "",
-          f"Output transitions (FO1, 10-90 %), all CML/ECL cells and conditions: {min(tr):.1f} to {max(tr):.1f} ps; "
-          f"grid {', '.join(f'{v:g}' for v in design.NLDM_SLEWS_PS)} ps.",
-          f"Input pin capacitance per rail: {min(caps):.2f} to {max(caps):.2f} fF; loads "
-          f"{', '.join(f'{v:g}' for v in design.NLDM_LOADS_FF)} fF."]
-    Path(path).write_text("\n".join(L) + "\n")
-    return Path(path)
+          f"Grid: input transitions {', '.join(f'{v:g}' for v in design.NLDM_SLEWS_PS)} ps, loads "
+          f"{', '.join(f'{v:g}' for v in design.NLDM_LOADS_FF)} fF per rail.", "",
+          "| corner | output transitions, FO1 10-90 %, CML/ECL cells (ps) | input pin capacitance per rail (fF) |",
+          "|---|---|---|"]
+    for c in sorted({c for d in data.values() for c in d}):
+        recs = [r for d in data.values() for r in d.get(c, {}).values()]
+        tr = [v for r in recs if not get(r["cell"]).cmos_outputs for a in r["arcs_fo1"]
+              for v in (a.get("rise_ps"), a.get("fall_ps")) if v is not None and v == v]
+        caps = [v for r in recs for v in r["pins_fF"].values()]
+        L.append(f"| {c} | {min(tr):.1f} to {max(tr):.1f} | {min(caps):.2f} to {max(caps):.2f} |")
+    return "\n".join(L) + "\n"
 
 
 def layout_png(name: str, path: Path) -> Path:
+    """The layout as the kit's editor shows it: with the kit's PCell library bound (a process
+    that had not loaded it drew the devices' labels otherwise), so the picture does not depend
+    on what the process did before."""
     import klayout.lay as lay
+    kit.load_pcells()
     v = lay.LayoutView()
     v.load_layout(str(cbuild.gds_path(name)))
     v.max_hier()
@@ -159,14 +170,22 @@ def wave_png(name: str, path: Path) -> Path | None:
     return path
 
 
-def datasheet(name: str, d: dict, images: bool = True) -> Path:
-    spec = get(name)
-    info = cbuild.info(name)
-    img = DOCS / "img"
+def datasheet(name: str, d: dict, images: bool = True, docs: Path = DOCS) -> Path:
+    """docs/cells/<cell>.md from the cell's records {corner: {temp: record}}, with its layout
+    and waveform PNGs in docs/cells/img/ (images=False keeps the PNGs there)."""
+    img = Path(docs) / "img"
     img.mkdir(parents=True, exist_ok=True)
     if images:
         layout_png(name, img / f"{name}.png")
         wave_png(name, img / f"{name}_wave.png")
+    p = Path(docs) / f"{name}.md"
+    p.write_text(datasheet_text(name, d))
+    return p
+
+
+def datasheet_text(name: str, d: dict) -> str:
+    spec = get(name)
+    info = cbuild.info(name)
     rec = d.get("typ", {}).get(27.0)
     func = spec.logic or {"latch": "Q follows D while CK is high, holds while CK is low",
                           "div2": "Q toggles on every rising CK edge"}.get(spec.sequential, spec.function)
@@ -212,7 +231,4 @@ def datasheet(name: str, d: dict, images: bool = True) -> Path:
               f"| static power | {rec['power_mW']:.2f} mW | {k['leakage_nW']:.3g} nW |"]
     else:
         L.append("No kit cell does this (the kit has no CML-to-CMOS converter).")
-    p = DOCS / f"{name}.md"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text("\n".join(L) + "\n")
-    return p
+    return "\n".join(L) + "\n"

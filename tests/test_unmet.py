@@ -1,0 +1,59 @@
+"""The list of figures not yet met: a missed or unmeasured figure is a row; release refuses."""
+import json
+import os
+import subprocess
+import sys
+
+from idring import design, paths, unmet
+
+
+def _keys(build):
+    return {f.key: r for f, r in unmet.rows(build)}
+
+
+def _ci(build, seconds, cores=2, status=0):
+    (build / "ci").mkdir(parents=True, exist_ok=True)
+    (build / "ci" / "run.json").write_text(json.dumps({"seconds": seconds, "cores": cores, "status": status}))
+
+
+def test_a_missed_ci_time_is_a_row_and_a_met_one_is_not(tmp_path):
+    _ci(tmp_path, 45 * 60)
+    rows = _keys(tmp_path)
+    assert rows["ci-time-30"].met is False and "ci-time-60" not in rows
+    assert "45.0 min on 2 cores" in rows["ci-time-30"].measured
+    _ci(tmp_path, 20 * 60)
+    assert not {"ci-time-30", "ci-time-60"} & set(_keys(tmp_path))
+    _ci(tmp_path, 20 * 60, cores=8)          # not the budget's machine: not a measurement of it
+    assert _keys(tmp_path)["ci-time-30"].met is None
+    _ci(tmp_path, 20 * 60, status=2)         # a failed run meets no budget
+    assert _keys(tmp_path)["ci-time-30"].met is False
+
+
+def test_a_swing_out_of_the_band_is_a_row(tmp_path):
+    rec = {"cell": "cml_buf_x1", "corner": "typ", "temp_C": 125.0, "swing_mV": 150.0,
+           "band_mV": design.band_mv(125.0), "max_vce_V": 1.3, "bias_max_vce_V": 1.2, "max_vce_device": "QT"}
+    (tmp_path / "table").mkdir()
+    (tmp_path / "table" / "cml_buf_x1.json").write_text(json.dumps({"typ": {"125.0": rec}}))
+    row = _keys(tmp_path)["swing-band"]
+    assert row.met is False and "cml_buf_x1 typ 125 C 150.0 mV" in row.why
+    assert "vce-max" not in _keys(tmp_path)
+    rec["swing_mV"] = 300.0
+    (tmp_path / "table" / "cml_buf_x1.json").write_text(json.dumps({"typ": {"125.0": rec}}))
+    assert "swing-band" not in _keys(tmp_path)
+
+
+def test_an_unmeasured_figure_is_a_row(tmp_path):
+    rows = _keys(tmp_path)                     # an empty build/: nothing measured
+    assert {f.key for f in unmet.FIGURES} == set(rows)
+    assert all(r.met is None for r in rows.values())
+    text = unmet.text(tmp_path)
+    assert f"{len(unmet.FIGURES)} of {len(unmet.FIGURES)} stated figures not met" in text
+    assert "| rc-delay (not measured) | issue 9 |" in text
+
+
+def test_release_refuses_while_a_row_stands(tmp_path):
+    tags = subprocess.run(["git", "-C", str(paths.ROOT), "tag", "-l"], capture_output=True, text=True).stdout
+    p = subprocess.run([sys.executable, "-m", "idring.cli", "release"], capture_output=True, text=True,
+                       env=dict(os.environ, IDRING_BUILD=str(tmp_path)))
+    assert p.returncode != 0 and "refused" in p.stderr and "rc-delay" in p.stderr, p.stderr
+    assert subprocess.run(["git", "-C", str(paths.ROOT), "tag", "-l"], capture_output=True, text=True).stdout == tags

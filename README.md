@@ -12,18 +12,23 @@ built in series-gated CML on SG13G2?
 
 Set-up (run by both through `scripts/setup.sh`): a Python 3.12 venv in `.venv`
 (`PYENV_VERSION=3.12.1 python3.12 -m venv`, because klayout-pex needs 3.12) with the pinned
-packages of `pyproject.toml`. The machine must provide the kit at `$PDK_ROOT/ihp-sg13g2`
-and `$PYTHON_EXE` (the Python with which the kit's `run_drc.py`/`run_lvs.py` run); set-up
-stops with a clear message if either is missing. `.ci/run` calls `make test`.
+packages of `pyproject.toml` (and `scripts/constraints.txt` for what they pull in). The machine
+must provide the kit at `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the Python with which the
+kit's `run_drc.py`/`run_lvs.py` run); set-up stops with a clear message if either is missing.
 
-Measured on a clean clone (2026-12-16, `git clone; taskset -c 0,1 bash .ci/run`): 323
-passed in 63 min on 2 cores of this machine (62 min of pytest, the rest set-up); 37 min on
-4 cores. About 44 of the 2-core minutes are the extracted
-characterisation of every cell (`idring table` at typ/slow, -40/27/125 C) and 12 the kit's
-DRC/LVS. The CI machine ran the same work about 1.9 times faster than a 2-core slice here.
+`make` characterises the library's three corners and rewrites exactly what is committed of its
+views (`make check-clean` proves it: `make`, then `git status` must be empty). `.ci/run` runs
+`make test` on two cores (the first two it may use: the budget's machine), times it, and at the
+end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
+
+Measured on a clean clone (`git clone; taskset -c 0,1 bash .ci/run`): see reports/ci.md, which
+`.ci/run` rewrites at its end with the wall time and where it went (`idring profile`).
 
 Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (all reports),
-`make hot` (fast corner and 150 C: tests and reports/breakdown.md; not in CI), `make clean`.
+`make hot` (150 C, and the fast corner's function and breakdown: tests and
+reports/breakdown.md; not in CI), `make unmet` (reports/unmet.md from the last checks' records),
+`make release` (tags v<version>; refused while reports/unmet.md holds a row or the tree is not
+clean), `make check-clean`, `make clean`.
 
 ## Commands
 
@@ -36,8 +41,22 @@ Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (a
     idring check breakdown [--hot] [--report]             # worst npn13G2 Vce per cell
     idring ring [--cell C --corner K --temp T]            # extracted ring vs 1/(2 N td)
     idring report sim                                     # reports/sim.md, bias.md (+ placement rule)
-    idring table [CELL...] [--corner typ,slow] [--temp -40,27,125]   # characterise, then write the views
+    idring table [CELL...] [--corner typ,slow,fast] [--temp -40,27,125]   # characterise, then write the views
     idring views [--no-images]                            # LEF, Liberty, Verilog, datasheets, reports/table.md
+    idring unmet [--print]                                # reports/unmet.md: stated figures not met
+    idring release                                        # git tag v<version>, refused while unmet.md has a row
+
+## The list of figures not yet met (idring/unmet.py, reports/unmet.md)
+
+Every figure the project states, with the record that measures it: the CI time (30 min on 2
+cores, issue 8; 60 min, this README), the kit's DRC/LVS verdicts and every fault rejected, the
+swing band, vce_max, the ring oscillator's margin, and issue 9's RC target. `idring unmet`
+reads what the checks last left in build/ (.ci/run's timing in build/ci/run.json, the table's
+records, the sign-off results, the ring's record) and writes one row per figure that is missed
+or not measured; nothing computes a figure for the list, and nothing else is skipped or
+xfailed. `.ci/run` prints it at its end, every run; `make release` refuses while it holds a
+row. Tests show a missed CI time, a swing out of the band and an unmeasured figure each
+appear as a row, and that `idring release` refuses (and tags nothing) while one stands.
 
 ## The template (idring/tech.py)
 
@@ -121,16 +140,37 @@ values replace these hand numbers in reports/ once extraction lands.
 ## Sign-off (idring/signoff/)
 
 - DRC: the kit's `run_drc.py --no_density --mp=1` (full deck; never `--disable_extra_rules`),
-  verdict = number of items in the lyrdb (its exit code is 0 even with violations). Run on
-  each cell, on each tapless cell between two `cml_tap`, and on a 3-row abutment array in
-  which every ordered pair of cells abuts left-right once (Eulerian sequence), row 2 flipped.
+  verdict = number of items in the lyrdb (its exit code is 0 even with violations).
+  - Every cell, each tapless cell between two `cml_tap`, and the M1.b fault copy: one run on
+    the **library sheet** (idring/signoff/sheet.py), all of them side by side 100 um apart
+    (the deck's longest reach is 50 um, LBE.e), in the kit's flat mode; each item goes to the
+    member whose bounding box (+5 um) holds it, an item anywhere else fails the sheet. One run
+    instead of 23: run_drc.py costs about 11 s even on the 0.48 um fill cell, most of it
+    start-up; flat took 20 s on the sheet where deep (the kit's default) took 73 s, with the same
+    items. A test puts items on a member and in a gap of a synthetic sheet and checks where they go.
+  - The abutment arrays (arrays.py): the cells in an Eulerian sequence S of the complete
+    digraph with loops, so every ordered pair abuts left-right once. S is walked in stretches
+    that overlap by one cell; an array takes stretch A for row 0 (upright) and, reversed and
+    flipped, for row 1 (sharing VCC with row 0), and the next stretch B, as wide as A, for row 2
+    (upright, sharing VEE with row 1); the last row 2 holds every cell once and then S again
+    from its start. So the upright rows hold every ordered pair, every cell sits in every row of
+    some array, and every flipped row has neighbours across both rails over its whole length:
+    4 arrays under the kit's 4000-emitter budget (npn13G2.bR), 29.9 mm of rows where the old
+    arrays, whose row 2 was row 0 again, needed 54.5 mm in 7 (the kit's DRC time falls with
+    it). One deep run each (on the long continuous rails flat mode took up to twice as long).
+  - Each run uses one thread (`--density_thr=1`, the decks' thread count): it holds one core.
 - LVS: the kit's `run_lvs.py` against the hand-written `schematics/<cell>.cdl`; verdict read
   from the lvsdb: Match, equal non-zero device counts, and every port paired with the port of
   the same name. (KLayout pairs ports by topology: a schematic with A_P/A_N exchanged
   "matches" a symmetric cell unless the names are checked.)
 - Each check is shown to fail on a damaged copy: a Metal1 square 0.10 um from the VEE rail
-  (M1.b), the schematic with A_P/A_N exchanged, a renamed kit cell (XOR), a moved VB track
-  and a pin off the column grid (template), a device-less cell (LVS vacuity).
+  (M1.b, found on the sheet among clean cells), the schematic with A_P/A_N exchanged, a
+  renamed kit cell (XOR), a moved VB track and a pin off the column grid (template), a
+  device-less cell (LVS vacuity); the Via2 from the VB track to the tail removed, on
+  cml_buf_x1 (PortMismatch on VB) and on cml_and2_x1 (only QT's of its three VB-biased
+  transistors: NoMatch); the only cut of an inner node removed (cml_buf_x1, the Via1 from the
+  tail emitter's strap to RE's head: idring/signoff/cuts.py finds the cuts that alone join two
+  pieces of metal, and a test shows it passes over a doubled cut): NoMatch.
 - No idring cell equals a kit cell: XOR of Activ, GatPoly, Metal1 against every cell of
   sg13g2_stdcell.gds.
 
@@ -176,11 +216,11 @@ typ and slow, -40 and 125 C). A chain's current source counts 0.3 per drive, a x
 
 ## Views (idring/views/) and the table
 
-`idring table` characterises every cell after extraction at typ and slow, -40, 27 and 125 C
-(`make hot` adds fast): the FO1 bench (swing, current, function, Vce, delays; setup/hold,
-toggle rate, converter rate), an NLDM grid (one extracted copy per grid point, 3 input
-transitions x 3 loads) and the input pin capacitances (small-signal, 1 GHz). Records in
-build/table/; from them, with `idring views`:
+`idring table` characterises every cell after extraction at the library's corners, typ, slow
+and fast, -40, 27 and 125 C (what `make` runs; `--corner`/`--temp` for fewer): the FO1 bench
+(swing, current, function, Vce, delays; setup/hold, toggle rate, converter rate), an NLDM grid
+(one extracted copy per grid point, 3 input transitions x 3 loads) and the input pin
+capacitances (small-signal, 1 GHz). Records in build/table/; from them, with `idring views`:
 
 - **Liberty** views/lib/idring_<corner>_3p30V_<T>C.lib: voltage_map VCC/VEE/VDD, pg_pins,
   area, cell_leakage_power = VCC x I (CML's static power; no internal-power model),
@@ -208,15 +248,22 @@ build/table/; from them, with `idring views`:
 - **reports/table.md**: every cell at typ 27 C beside its kit cell, and the measured ranges
   behind the NLDM grid.
 
-Checks in `make test`: committed LEF, Liberty and Verilog equal what the code regenerates; LEF
-pin rectangles equal the GDS pin shapes (a pin moved by one column is caught); OpenSTA reads
-every Liberty file and reports every cell's arcs; one arc per cell re-simulates within 10 % of
-its Liberty entry (a halved delay is caught).
+`make` rewrites exactly what is committed of these, byte for byte (`make check-clean` runs it
+and fails on any difference in `git status`). Checks in `make test`, which characterises typ and
+slow: committed LEF, Liberty and Verilog equal what the code regenerates; every datasheet and
+reports/table.md equal what the code regenerates but for the fast corner's rows (the only rows
+CI does not measure; a test shows nothing else is left out), and so do the layout and waveform
+PNGs, byte for byte; the committed Liberty files, datasheet rows and table rows are exactly the
+library's corners and temperatures; LEF pin rectangles equal the GDS pin shapes (a pin moved by
+one column is caught); OpenSTA reads every Liberty file and reports every cell's arcs; one arc per
+cell re-simulates within 10 % of its Liberty entry (a halved delay is caught).
 
 ## Dependencies
 
 klayout, numpy, ortools, z3-solver, networkx, pytest, PyYAML, klayout-pex, pinned in
-pyproject.toml, all served by PyPI. Kit tools (run_drc.py, run_lvs.py) run with
+pyproject.toml, all served by PyPI; scripts/constraints.txt pins every package they pull in
+(matplotlib and pillow, which draw the datasheets' waveform PNGs, come with klayout-pex), so a
+fresh venv redraws the committed PNGs byte for byte. Kit tools (run_drc.py, run_lvs.py) run with
 `$PYTHON_EXE`; ngspice, OpenROAD, OpenSTA come from the machine.
 
 ## Ring oscillator (stated before the first run)
@@ -246,7 +293,11 @@ full 260 mV amplitude.
   for typ|slow|fast). Per temperature: the DC state of every input combination (function
   against the Verilog model run in Icarus, swing = smallest |Z_P - Z_N|, tail current, Vce),
   and a transient toggling each input where it controls the output (delay from input to
-  output differential zero crossing, rise/fall 10-90 % of Z_P, Vce). The DC states come from
+  output differential zero crossing, rise/fall 10-90 % of Z_P, Vce): a rise and a fall 300 ps
+  apart per input, its sensitizing context set 300 ps before the rise only where it differs
+  from the inputs' state, the run ending 300 ps after the last fall (nor6, whose six contexts
+  are all the operating point's, runs 3.9 ns instead of 6 ns; every edge still follows a full
+  300 ps settle). The DC states come from
   one DC sweep that walks the combinations in Gray-code order, each input moving in 1/8 steps,
   so every point starts from its neighbour's solution: nor6's 64 states in 10 s instead of
   40 s of separate operating points, with the same records (swing, current, Vce, function)
@@ -257,8 +308,24 @@ full 260 mV amplitude.
   over every cell's pin-capacitance deck at typ -40/125 and slow 125 C, each at six VB values
   0.7 mV apart, 3 of 324 failed as written and 2 of 324 with noopiter, never the same deck,
   and the capacitances agree to 7 digits where both converge), then, for a transient that dies on a PWL breakpoint (the
-  latch's setup sweep at typ -40 C), with the maximum step at 0.8, then 0.7 of the print
-  step. The circuit, the sources, the tolerances and the print grid stay the same.
+  latch's setup sweep at typ -40 C, and at 125 C on this machine), with the maximum step at
+  0.8, then 0.7 of the print step. A transient that died after its operating point had
+  converged skips the noopiter attempt (the same operating point by another path dies the same
+  way: it cost the latch two wasted runs per corner). The NLDM decks (nine extracted copies of a
+  cell) and the logic and converter benches run with `.option klu` (KLU's sparse
+  factorisation: cml_nor6_x1's NLDM deck at typ 27 C 41 s -> 25 s, its bench a quarter
+  faster); a KLU deck that fails is run again with the kit's default solver and that deck's own
+  retries. The kit's .spiceinit warns that KLU does not work for every simulation: a latch
+  pin-capacitance operating point failed with it, and the latch's setup sweep died on more
+  breakpoints (17 runs for 9 conditions instead of 12), so the pin-capacitance decks and the
+  clocked benches keep the default. Every deck saves only the vectors it writes (a
+  `save` line; the written files are byte for byte the same, 2-15 % faster). The circuit, the
+  sources, the tolerances and the print grid stay the same.
+- Cores: every ngspice, kpex and kit DRC/LVS run holds a core slot (idring/runs.py): one heavy
+  process per core the process may use, however many threads ask. Every cell and condition is
+  in flight at once and waits for a slot; a free core goes to a foreground run first (a test's
+  own simulation), then to the largest waiting run (extraction first: every simulation of its
+  cell waits for it), so both cores stay busy and a run does not end on one long deck.
 - Pin capacitance of clocked cells: a closed latch is bistable, and an operating point from
   scratch landed on either state or on the metastable point between (Q_P = Q_N), which moved
   D_N's capacitance by 2 %. Each stored state is now set as the circuit sets it: a current

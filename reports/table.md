@@ -27,5 +27,10 @@ Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transi
 
 ## Ranges behind the NLDM grid
 
-Output transitions (FO1, 10-90 %), all CML/ECL cells and conditions: 4.9 to 47.8 ps; grid 5, 15, 45 ps.
-Input pin capacitance per rail: 2.05 to 21.44 fF; loads 3, 10, 40 fF.
+Grid: input transitions 5, 15, 45 ps, loads 3, 10, 40 fF per rail.
+
+| corner | output transitions, FO1 10-90 %, CML/ECL cells (ps) | input pin capacitance per rail (fF) |
+|---|---|---|
+| fast | 4.9 to 33.8 | 2.05 to 16.73 |
+| slow | 5.2 to 47.8 | 2.40 to 21.44 |
+| typ | 5.1 to 39.5 | 2.22 to 19.07 |
