@@ -21,8 +21,27 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a clean clone (`git clone; taskset -c 0,1 bash .ci/run`): see reports/ci.md, which
-`.ci/run` rewrites at its end with the wall time and where it went (`idring profile`).
+Measured on a clean clone of commit 168af86 (2026-12-16, `git clone; taskset -c 0,1 bash
+.ci/run`, no other load): 379 passed, `make test` 26.2 min on 2 cores (25.5 min of pytest, the
+rest set-up); the issue measured 70.6 min for the same checks before. Where the 52 core-minutes
+went (reports/ci.md, which `.ci/run` rewrites at its end; `idring profile`):
+
+| runs of | runs | core-min | share |
+|---|---|---|---|
+| characterisation: FO1 benches | 115 | 21.0 | 40 % |
+| characterisation: NLDM grids | 108 | 13.4 | 26 % |
+| characterisation: pin capacitances | 145 | 2.1 | 4 % |
+| extraction (kpex) | 21 | 3.1 | 6 % |
+| kit DRC: abutment arrays | 4 | 7.5 | 14 % |
+| kit DRC: library sheet (every cell, the tap sandwich, the M1.b copy) | 1 | 0.3 | 1 % |
+| kit LVS: cells and fault copies | 27 | 1.4 | 3 % |
+| the tests' own simulations | 56 | 1.7 | 3 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 1.9 | 4 % |
+
+Before, run one after the other: the characterisation 47 min (2817 s), the sign-off 15 min
+(885 s), the extraction test 5 min, the rest 3 min. Now both long runs start in the background
+at the first test and share the cores with the tests (idring/runs.py), so the cores are busy
+96 % of the wall time.
 
 Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (all reports),
 `make hot` (150 C, and the fast corner's function and breakdown: tests and
