@@ -153,7 +153,10 @@ def _table(a):
 def _unmet(a):
     from . import unmet
     p = unmet.write()
-    print(p.read_text(), end="") if a.print else print(f"report: {p}")
+    if a.print:
+        print(p.read_text(), end="")
+    else:
+        print(f"report: {p}")
 
 
 def _profile(a):

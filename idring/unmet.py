@@ -17,7 +17,6 @@ from . import design, paths
 
 REPORT = paths.REPORTS / "unmet.md"
 CI_CORES = 2                     # the budget's machine: .ci/run runs the tests on two cores
-VCE_MAX = 1.6                    # npn13G2 vce_max in the kit's model file
 
 
 @dataclass
@@ -74,6 +73,7 @@ def _swing(build: Path) -> Result:
 
 
 def _vce(build: Path) -> Result:
+    from .charact.report import VCE_MAX
     recs = _table_records(build)
     if not recs:
         return Result(None, "not measured in this tree: run make test (or idring table)")
@@ -117,7 +117,7 @@ FIGURES = [
            _signoff),
     Figure("swing-band", "README (swing band)", "every CML/ECL swing within 6-12 VT at every corner and temperature",
            _swing),
-    Figure("vce-max", "README (breakdown)", f"every npn13G2 below vce_max = {VCE_MAX} V in every bench", _vce),
+    Figure("vce-max", "README (breakdown)", "every npn13G2 below the model's vce_max (1.6 V) in every bench", _vce),
     Figure("ring-margin", "README (ring oscillator)",
            "extracted 5-stage cml_buf_x1 ring at typ 27 C within +-20 % of 1/(2*5*td)", _ring),
     Figure("rc-delay", "issue 9",

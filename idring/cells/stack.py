@@ -133,6 +133,13 @@ def _width(row) -> tuple:
     return xs, int(round(snap_up(right, COL) / COL))
 
 
+def circuit_of(spec) -> Circuit:
+    """The row circuit a generated cell is drawn from (its definition's params["circuit"])."""
+    if "circuit" not in spec.params:
+        raise ValueError(f"{spec.name}: no row circuit to locate its devices")
+    return spec.params["circuit"](spec.drive)
+
+
 def row_spans(circ: Circuit) -> dict:
     """{row item name: (x, x of the next item or the cell's right edge)}: where each HBT and
     tail resistor of the row sits (fault builders locate a device's wiring by it)."""

@@ -110,13 +110,8 @@ def cut_inner_node(cell: str, left: str, right: str) -> Path:
     (an inner node of the cell split in two)."""
     import klayout.db as kdb
     from ..cells import build as cbuild, stack
-    spec = get(cell)
-    circ = spec.params["circuit"](spec.drive) if "circuit" in spec.params else None
-    if circ is None:
-        raise ValueError(f"{cell}: no circuit to locate its devices")
-    xs, _ = stack._width(circ.row)
-    pos = {it.name: x for it, x in zip(circ.row, xs)}
-    xm = (pos[left] + pos[right]) / 2
+    spans = stack.row_spans(stack.circuit_of(get(cell)))
+    xm = (spans[left][0] + spans[right][0]) / 2
     from ..cells import bjt
     ly = cbuild.read(cell)
     top = ly.cell(cell)

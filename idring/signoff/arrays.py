@@ -60,9 +60,13 @@ def _measures(name: str) -> tuple:
 @functools.lru_cache(maxsize=None)
 def _measured(name: str, mtime_ns: int, size: int) -> tuple:
     ly = cbuild.read(name)
+    return emitters_in(ly, ly.cell(name)), _width(ly, ly.cell(name))
+
+
+def emitters_in(ly: db.Layout, cell: db.Cell) -> int:
+    """npn13G2 emitter fingers under `cell` (its EmWind shapes): the kit's 4000-per-chip budget."""
     li = ly.find_layer(*tech.LAYERS["EmWind"])
-    n = 0 if li is None else sum(1 for _ in ly.cell(name).begin_shapes_rec(li).each())
-    return n, _width(ly, ly.cell(name))
+    return 0 if li is None else sum(1 for _ in cell.begin_shapes_rec(li).each())
 
 
 def emitters(name: str) -> int:

@@ -43,18 +43,11 @@ def swapped_inputs(name: str, a: str = "A_P", b: str = "A_N") -> Path:
     return out
 
 
-def _circuit(name: str):
-    spec = get(name)
-    if "circuit" not in spec.params:
-        raise ValueError(f"{name}: no row circuit to locate its devices")
-    return spec.params["circuit"](spec.drive)
-
-
 def vb_via_removed(name: str, hbt: str = "QT") -> Path:
     """The layout with the Via2 that joins the VB track to the base riser of `hbt` (a tail or
     a follower's current source) removed: that base floats, the others stay on VB."""
     from ..cells import stack
-    x0, x1 = stack.row_spans(_circuit(name))[hbt]
+    x0, x1 = stack.row_spans(stack.circuit_of(get(name)))[hbt]
     ly = cbuild.read(name)
     top = ly.cell(name)
     shapes = top.shapes(ly.layer(*tech.LAYERS["Via2"]))
@@ -75,7 +68,7 @@ def only_cut_removed(name: str, resistor: str = "RE") -> tuple:
     there, and cuts.single_cuts must list it as the only one. Returns (gds, (layer, box))."""
     from ..cells import stack
     from . import cuts
-    x0, x1 = stack.row_spans(_circuit(name))[resistor]
+    x0, x1 = stack.row_spans(stack.circuit_of(get(name)))[resistor]
     ly = cbuild.read(name)
     single = [c for c in cuts.single_cuts(ly, name) if c[0] == "Via1" and x0 <= c[1].center().x < x1]
     if len(single) != 1:

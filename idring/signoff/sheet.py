@@ -48,8 +48,7 @@ def build(members: list) -> Sheet:
         top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(x - bb.left, 0))))
         sh.regions[name] = db.DBox(x, bb.bottom, x + bb.width(), bb.top)
         x += bb.width() + GAP
-        li = src.find_layer(*tech.LAYERS["EmWind"])
-        emitters += 0 if li is None else sum(1 for _ in src.cell(cell).begin_shapes_rec(li).each())
+        emitters += arrays.emitters_in(src, src.cell(cell))
     if emitters > arrays.EMITTERS_PER_ARRAY:      # npn13G2.bR counts per run, like the arrays
         raise ValueError(f"sheet holds {emitters} emitters, over {arrays.EMITTERS_PER_ARRAY}")
     return sh
