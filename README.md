@@ -38,6 +38,12 @@ went (reports/ci.md, which `.ci/run` rewrites at its end; `idring profile`):
 | the tests' own simulations | 56 | 1.7 | 3 % |
 | set-up, Python (layouts, measurements, tests), idle cores | - | 1.9 | 4 % |
 
+The same command the CI runs, on a fresh clone of the final commit 781c80b (`d=$(mktemp -d);
+git clone . $d/idring; ln -s ../shared $d/shared; cd $d/idring; time taskset -c 0,1 bash
+.ci/run`): 379 passed, 22 min 37 s real (make test 22.6 min); earlier runs of the same work took
+19.1 and 21.6 min: this machine's per-run CPU time varies by up to 30 % between runs, and the
+table above is the slowest run seen. Limit: 60 min on 2 cores (30 min, issue 8).
+
 Before, run one after the other: the characterisation 47 min (2817 s), the sign-off 15 min
 (885 s), the extraction test 5 min, the rest 3 min. Now both long runs start in the background
 at the first test and share the cores with the tests (idring/runs.py), so the cores are busy
