@@ -132,6 +132,10 @@ def _views(a):
         for p in table.write_libs(done):
             print(f"liberty -> {p}")
         print(f"table -> {datasheet.table_md(done)}")
+        from .charact import rctarget
+        now = rctarget.measured(done)
+        if now:
+            print(f"rc -> {rctarget.write_report(now)}")
         for n, d in done.items():
             print(f"{n} -> {datasheet.datasheet(n, d, images=not a.no_images)}")
 
@@ -148,6 +152,43 @@ def _table(a):
     table.run(corners, temps, names)
     a.no_images = False
     _views(a)
+
+
+def _rc_report(a):
+    """reports/rc.md from the table's typ 27 C records."""
+    from .charact import rctarget, table
+    recs = {}
+    for n in table.table_cells():
+        try:
+            recs[n] = table.load(n)
+        except FileNotFoundError:
+            pass
+    now = rctarget.measured(recs)
+    if not now:
+        sys.exit("idring rc report: no typ 27 C records; run `idring table` first")
+    print(f"report: {rctarget.write_report(now)}")
+
+
+def _rc_nets(a):
+    from . import cells
+    from .charact import wiring
+    for n in a.cells:
+        cells.get(n)
+    for n in a.cells:
+        print(f"{n}: terminal-to-terminal resistance per net, largest first")
+        for net, ohm, x, y in wiring.nets(n)[:a.top]:
+            print(f"  {net:12s} {ohm:8.2f} ohm  {x} - {y}")
+
+
+def _rc_freeze(a):
+    """The RC target's baselines (history: run once, on the tree they describe)."""
+    from .charact import rctarget, table
+    if a.what == "conly":
+        p = rctarget.save_baseline("conly", rctarget.freeze_conly(a.rev))
+    else:
+        recs = {n: table.load(n) for n in table.table_cells()}
+        p = rctarget.freeze_rc_before(recs, a.rev)
+    print(f"baseline: {p}")
 
 
 def _unmet(a):
@@ -257,6 +298,19 @@ def main(argv=None):
     t.add_argument("--corner", default=None, help="default: the library's corners (typ,slow,fast)")
     t.add_argument("--temp", default=None, help="default: the library's temperatures (-40,27,125)")
     t.set_defaults(fn=_table)
+
+    rc = sub.add_parser("rc", help="the wiring's resistance: issue 9's target, per-net resistance, baselines") \
+        .add_subparsers(dest="sub", required=True)
+    rc.add_parser("report", help="reports/rc.md: C-only, RC before and RC after per cell and arc (typ 27 C)") \
+        .set_defaults(fn=_rc_report)
+    rn = rc.add_parser("nets", help="terminal-to-terminal resistance of each net of extracted cells")
+    rn.add_argument("cells", nargs="+")
+    rn.add_argument("--top", type=int, default=10, help="nets per cell (largest first)")
+    rn.set_defaults(fn=_rc_nets)
+    rf = rc.add_parser("freeze", help="write a baseline of rc_baseline.json (history: once, on its own tree)")
+    rf.add_argument("what", choices=["conly", "rc-before"])
+    rf.add_argument("--rev", default="41e3f6b", help="the commit the baseline describes")
+    rf.set_defaults(fn=_rc_freeze)
 
     u = sub.add_parser("unmet", help="write reports/unmet.md: the stated figures not met, from build/'s records")
     u.add_argument("--print", action="store_true", help="print the list")

@@ -7,7 +7,11 @@ from pathlib import Path
 
 
 class KitMissing(RuntimeError):
-    """The process kit (or one of its scripts) is not where idring looks for it."""
+    """The process kit (or one of its scripts) is not where idring looks for it. The message
+    starts with `nokit`, so a missing kit is told from any other failure at a glance."""
+
+    def __str__(self):
+        return f"nokit: {super().__str__()}"
 
 
 def pdk_root() -> Path:

@@ -10,10 +10,12 @@ SCHEMATICS = ROOT / "schematics"
 
 
 def write_text(path, text: str) -> Path:
-    """Write a report atomically: a reader sees the old file or the new one, never half of it."""
+    """Write a report atomically: a reader sees the old file or the new one, never half of it;
+    two writers at once each write their own temporary file (the last rename wins)."""
+    import threading
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(text)
     tmp.replace(path)
     return path

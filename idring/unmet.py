@@ -105,8 +105,23 @@ def _signoff(build: Path) -> Result:
     return Result(not bad, f"{n} kit DRC/LVS verdicts, {len(bad)} failing", "; ".join(bad[:5]))
 
 
-def _not_built(why: str):
-    return lambda build: Result(None, "not measured: nothing measures it yet", why)
+def _rc_delay(build: Path) -> Result:
+    """Issue 9's target from the table's typ 27 C records against the frozen C-only figures."""
+    from .charact import rctarget
+    recs = {}
+    for f in sorted((build / "table").glob("*.json")):
+        d = json.loads(f.read_text())
+        recs[f.stem] = {c: {float(t): r for t, r in v.items()} for c, v in d.items()}
+    now = rctarget.measured(recs)
+    if not now:
+        return Result(None, "not measured in this tree: run make test (or idring table)")
+    rows = rctarget.rows(now)
+    bad = rctarget.misses(now)
+    met = sum(1 for r in rows if r["met"])
+    worst = max((r for r in rows if r["now_ps"] is not None), key=lambda r: r["now_ps"] / r["conly_ps"])
+    text = (f"{met} of {len(rows)} arc figures met; worst {worst['cell']} {worst['arc']} "
+            f"{worst['kind'].upper()} {worst['edge']} {worst['now_ps'] / worst['conly_ps']:.3f} x C-only")
+    return Result(not bad, text, "; ".join(bad[:6]) + (f"; and {len(bad) - 6} more (reports/rc.md)" if len(bad) > 6 else ""))
 
 
 FIGURES = [
@@ -122,8 +137,7 @@ FIGURES = [
            "extracted 5-stage cml_buf_x1 ring at typ 27 C within +-20 % of 1/(2*5*td)", _ring),
     Figure("rc-delay", "issue 9",
            "with wiring R and C extracted, every arc at typ 27 C no slower than the C-only delay of reports/table.md, "
-           "area +5 % at most per cell",
-           _not_built("no extraction with wiring resistance exists yet (issue 9 is open)")),
+           "area +5 % at most per cell", _rc_delay),
 ]
 
 

@@ -39,7 +39,16 @@ def test_missing_kit_is_a_clear_error(tmp_path):
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
     p = subprocess.run([sys.executable, "-m", "idring.cli", "cells", "build", "cml_tap"],
                        capture_output=True, text=True, env=env)
-    assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr
+    assert p.returncode != 0 and "nokit" in p.stderr and "no ihp-sg13g2 kit" in p.stderr
+
+
+def test_simulation_without_the_kit_is_nokit(tmp_path):
+    """A simulation that finds no kit (no .spiceinit, no models) fails with nokit, it never passes."""
+    import os
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    p = subprocess.run([sys.executable, "-m", "idring.cli", "sim", "cml_buf_x1", "--corner", "typ", "--temp", "27"],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode != 0 and "nokit" in p.stderr
 
 
 def test_negative_temperatures_as_users_type_them():

@@ -40,3 +40,10 @@ def test_a_transient_that_died_after_its_operating_point_is_told_from_an_operati
     assert ngspice.died_in_transient(died)
     assert not ngspice.died_in_transient(op)
     assert not ngspice.died_in_transient("doAnalyses: OP:  Timestep too small; trouble with q1")
+
+
+def test_the_converter_is_tried_with_the_larger_shunt_then_as_written():
+    d = _deck()
+    a = ngspice.converter_attempts(d)
+    assert a[1] == d
+    assert a[0] == d.replace(ngspice.OPTIONS, ngspice.OPTIONS + "\n" + ngspice.CONVERTER_OPTIONS)

@@ -100,17 +100,18 @@ def test_sheet_attributes_each_item_to_the_cell_it_lies_on(tmp_path):
 
 
 @pytest.mark.parametrize("target", ["cml_buf_x1_vb_via_removed_QT", "cml_and2_x1_vb_via_removed_QT",
-                                    "cml_buf_x1_only_cut_removed_RE"])
+                                    "cml_buf_x1_head_cuts_removed_RE"])
 def test_lvs_catches_a_missing_via(signoff_results, target):
     """The via from the VB track to the tail (on a one-tail cell and on one of three VB-biased
-    transistors of cml_and2_x1) and the only cut of an inner node, each removed: LVS rejects."""
+    transistors of cml_and2_x1) and the cuts of an inner node, each removed: LVS rejects."""
     r = by_check(signoff_results, "lvs-fault", target)
     assert r["ok"] and r["status"] != "Match", r["detail"]
 
 
 def test_only_cut_is_the_only_cut():
     """cuts.single_cuts finds a lone cut and passes over a doubled one (a node with two cuts
-    survives losing one)."""
+    survives losing one): the inner-node fault (faults.head_cuts_removed) uses it to show the
+    tail's resistor head hangs on no single cut."""
     import klayout.db as db
     from idring.signoff import cuts
     ly = db.Layout()

@@ -19,6 +19,24 @@ PIN_BELOW = (0.30, None)          # input pin columns: from y=0.30 up to the bas
 PIN_ABOVE_TOP = 6.50              # output pin columns: from the collector via up to here
 FIRST_X = 3.84                    # first finger of the first HBT (pSD 0.49 from the cell edge)
 RING_SHARE = 0.54                 # overlap of neighbouring rings (0.5 um ring each)
+# The wiring's resistance (issue 9): one via cut is about 9 ohm, against a few hundred ohm of
+# load and the 30-90 ohm a follower drives from, so every via in a current path of the row
+# idioms gets CUTS cuts (a resistor head as many as fit along it).
+CUTS = 2
+PIN_SHIFT = 0.03
+
+
+def pin_cuts_for(nx: int) -> int:
+    """Via1 cuts at a pin of an HBT with nx fingers: the path from one cell's collector to the
+    next one's base, whose capacitance grows with nx; three for one finger (about 3 ohm), two
+    more per finger along its longer bars."""
+    return 1 + 2 * nx
+VIA_PITCH = RULES.via + RULES.via_space          # 0.41
+
+
+def cuts_along(length: float) -> int:
+    """How many via cuts fit along a pad of this length (0.05 enclosure at both ends)."""
+    return max(1, int((length - 2 * RULES.via_enc - RULES.via) / VIA_PITCH + 1e-9) + 1)
 
 
 def npn_row(cv: Canvas, specs, x0: float = FIRST_X, gap_after: dict | None = None):
@@ -54,20 +72,52 @@ def bar_to_col(cv: Canvas, p, term: str, xcol: float):
     yc = bar.center().y
     reach = RULES.via / 2 + RULES.via_enc
     cv.rect("Metal1", min(bar.left, xcol - reach), bar.bottom, max(bar.right, xcol + reach), bar.top)
-    cv.via(1, xcol, yc)
+    bar_cuts(cv, bar, xcol)
     return xcol, yc
 
 
+def bar_cuts(cv: Canvas, bar, x: float):
+    """CUTS Via1 cuts along a C or B bar (0.24 um tall) centred at x: the Metal1 pad as tall as
+    the bar (0.025 enclosure, its endcaps along it), the Metal2 pad 0.29 tall, clear of the
+    emitter band by 0.21 (along the bar, not up it: stacked cuts would bring it onto the band)."""
+    w, _ = cv.cuts(1, x, bar.center().y, CUTS, "x")
+    e = RULES.via_enc
+    cv.rect("Metal1", x - w / 2 - e, bar.bottom, x + w / 2 + e, bar.top)
+    yc, h = bar.center().y, RULES.via / 2 + e
+    cv.rect("Metal2", x - w / 2 - e, yc - h, x + w / 2 + e, yc + h)
+
+
+def pin_cuts(cv: Canvas, p, term: str, xcol: float):
+    """The C or B bar of p extended to column xcol, with pin_cuts_for(Nx) Via1 cuts in a row
+    along it from the column towards the device (a pin's signal crosses them into the next
+    cell's base). Returns the via row's centre."""
+    _, bar = p.terminals[term]
+    e = RULES.via_enc
+    # the row sits PIN_SHIFT off the bar's centre, away from the emitter band: a Metal2 pad
+    # over 1 um long beside the band (a wide line) wants 0.24 um of space (rule Mn.e)
+    yc = bar.center().y + (PIN_SHIFT if term == "C" else -PIN_SHIFT)
+    n = pin_cuts_for(p.params["Nx"])
+    w = RULES.via + (n - 1) * VIA_PITCH + 2 * e
+    side = -1 if xcol > bar.center().x else 1              # the row grows towards the device
+    xc = xcol + side * (w / 2 - RULES.via / 2 - e)
+    h = RULES.via / 2 + 0.01                                # Metal1 enclosure of Via1 (V1.c)
+    cv.rect("Metal1", min(bar.left, xc - w / 2), min(bar.bottom, yc - h), max(bar.right, xc + w / 2),
+            max(bar.top, yc + h))
+    cv.cuts(1, xc, yc, n, "x")
+    cv.rect("Metal2", xc - w / 2, yc - RULES.via / 2 - e, xc + w / 2, yc + RULES.via / 2 + e)
+    return xc, yc
+
+
 def input_pin(cv: Canvas, net: str, p, xcol: float):
-    """Base of p to an input pin column: Metal2 from y=0.30 up to the base via."""
-    _, yv = bar_to_col(cv, p, "B", xcol)
+    """Base of p to an input pin column: Metal2 from y=0.30 up to the base via row."""
+    _, yv = pin_cuts(cv, p, "B", xcol)
     h = RULES.via / 2 + RULES.via_enc
     cv.pin(net, "Metal2", xcol - h, PIN_BELOW[0], xcol + h, yv + h)
 
 
 def output_pin(cv: Canvas, net: str, p, xcol: float):
-    """Collector of p to an output pin column: Metal2 from the collector via up to PIN_ABOVE_TOP."""
-    _, yv = bar_to_col(cv, p, "C", xcol)
+    """Collector of p to an output pin column: Metal2 from the collector via row up to PIN_ABOVE_TOP."""
+    _, yv = pin_cuts(cv, p, "C", xcol)
     h = RULES.via / 2 + RULES.via_enc
     cv.pin(net, "Metal2", xcol - h, yv - h, xcol + h, PIN_ABOVE_TOP)
 
@@ -87,7 +137,7 @@ def diode_connect(cv: Canvas, p, xcol: float, via: bool = True):
     cv.rect("Metal1", xcol - w, c.bottom, c.right, c.top)
     cv.rect("Metal1", xcol - w, b.bottom, xcol + w, c.top)
     if via:
-        cv.via(1, xcol, DEVICE_Y)
+        cv.via(1, xcol, DEVICE_Y, count=CUTS)
     return xcol, DEVICE_Y
 
 
@@ -115,9 +165,10 @@ def emitter_to_vee(cv: Canvas, p):
     x = e.center().x if p.params["Nx"] == 1 else p.x
     h = RULES.via / 2 + RULES.via_enc
     y = 0.80                      # via pad 0.18+ below the base bar (1.62), Metal1 on into the rail
-    cv.rect("Metal2", x - h, y - h, x + h, e.top)
-    cv.via(1, x, y)
-    cv.rect("Metal1", x - h, 0, x + h, y)
+    hx = h + (CUTS - 1) * VIA_PITCH / 2
+    cv.rect("Metal2", x - hx, y - h, x + hx, e.top)
+    cv.via(1, x, y, count=CUTS, axis="x")
+    cv.rect("Metal1", x - hx, 0, x + hx, y)
 
 
 def col_to_col_m2(cv: Canvas, x1: float, y1: float, x2: float, y2: float, y_run: float):
@@ -133,8 +184,8 @@ def collector_from_col(cv: Canvas, p, xcol: float):
     Via1 at (xcol, band centre), Metal1 up to the collector bar, bar extended left."""
     _, c = p.terminals["C"]
     w = 0.20
-    cv.via(1, xcol, DEVICE_Y)
-    cv.rect("Metal1", xcol - w, DEVICE_Y, xcol + w, c.top)
+    cv.via(1, xcol, DEVICE_Y, count=CUTS)
+    cv.rect("Metal1", xcol - w, DEVICE_Y - VIA_PITCH / 2, xcol + w, c.top)
     cv.rect("Metal1", xcol - w, c.bottom, c.right, c.top)
 
 
@@ -143,8 +194,8 @@ def base_from_col(cv: Canvas, p, xcol: float):
     (xcol, band centre), Metal1 down to the base bar, bar extended left."""
     _, b = p.terminals["B"]
     w = 0.20
-    cv.via(1, xcol, DEVICE_Y)
-    cv.rect("Metal1", xcol - w, b.bottom, xcol + w, DEVICE_Y)
+    cv.via(1, xcol, DEVICE_Y, count=CUTS)
+    cv.rect("Metal1", xcol - w, b.bottom, xcol + w, DEVICE_Y + VIA_PITCH / 2)
     cv.rect("Metal1", xcol - w, b.bottom, b.right, b.top)
 
 

@@ -29,21 +29,32 @@ class Canvas:
         self.top.shapes(layer(self.ly, lname)).insert(b)
         return b
 
-    def via(self, n: int, x: float, y: float, lo_ext=(0.0, 0.0), hi_ext=(0.0, 0.0)):
-        """Via<n> centred at (x, y) with its metal pads (enclosure on all sides);
-        *_ext widens the lower/upper pad in x / y (for endcap direction)."""
+    def cuts(self, n: int, x: float, y: float, count: int = 1, axis: str = "y"):
+        """`count` Via<n> cuts centred at (x, y) in a line along `axis`, at the via pitch.
+        Returns the (w, h) the cuts span."""
         h = RULES.via / 2
-        e = RULES.via_enc
-        lo, hi = f"Metal{n}", f"Metal{n + 1}"
-        self.rect(f"Via{n}", x - h, y - h, x + h, y + h)
-        self.rect(lo, x - h - e - lo_ext[0], y - h - e - lo_ext[1], x + h + e + lo_ext[0], y + h + e + lo_ext[1])
-        self.rect(hi, x - h - e - hi_ext[0], y - h - e - hi_ext[1], x + h + e + hi_ext[0], y + h + e + hi_ext[1])
+        pitch = RULES.via + RULES.via_space
+        span = RULES.via + pitch * (count - 1)
+        for k in range(count):
+            off = -span / 2 + h + k * pitch
+            cx, cy = (x + off, y) if axis == "x" else (x, y + off)
+            self.rect(f"Via{n}", cx - h, cy - h, cx + h, cy + h)
+        return (span, RULES.via) if axis == "x" else (RULES.via, span)
 
-    def via_pads(self, n: int, x: float, y: float, lo: tuple, hi: tuple):
-        """Via<n> centred at (x, y) with explicit pad sizes (w, h) on Metal<n> and Metal<n+1>;
-        a pad as narrow as a 0.20 track still gives the 0.05 endcap along the track."""
-        h = RULES.via / 2
-        self.rect(f"Via{n}", x - h, y - h, x + h, y + h)
+    def via(self, n: int, x: float, y: float, lo_ext=(0.0, 0.0), hi_ext=(0.0, 0.0), count: int = 1, axis: str = "y"):
+        """Via<n> centred at (x, y), `count` cuts along `axis` (every cut of a current path
+        halves its resistance: one cut is about 9 ohm), with its metal pads (enclosure on all
+        sides); *_ext widens the lower/upper pad in x / y (for endcap direction)."""
+        w, hh = self.cuts(n, x, y, count, axis)
+        e = RULES.via_enc
+        for lname, ext in ((f"Metal{n}", lo_ext), (f"Metal{n + 1}", hi_ext)):
+            self.rect(lname, x - w / 2 - e - ext[0], y - hh / 2 - e - ext[1], x + w / 2 + e + ext[0], y + hh / 2 + e + ext[1])
+
+    def via_pads(self, n: int, x: float, y: float, lo: tuple, hi: tuple, count: int = 1):
+        """Via<n> centred at (x, y), `count` cuts stacked in y, with explicit pad sizes (w, h) on
+        Metal<n> and Metal<n+1>; a pad as narrow as a 0.20 track still gives the 0.05 endcap
+        along the track."""
+        self.cuts(n, x, y, count, "y")
         for lname, (w, hh) in ((f"Metal{n}", lo), (f"Metal{n + 1}", hi)):
             self.rect(lname, x - w / 2, y - hh / 2, x + w / 2, y + hh / 2)
 

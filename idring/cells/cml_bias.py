@@ -18,15 +18,21 @@ from .stack import Hbt, Load, Rmid, Rvee
 
 
 def circuit(nx2: int) -> stack.Circuit:
+    """The row keeps every current of the core off vias and shared metal where a drop would
+    move VB (extracted with the wiring's resistance, issue 9): QX's emitter strap runs into Q3's
+    collector (the feed current, about 0.85 mA, never leaves metal), R2 sits on that collector
+    by a riser (its current I2 sets vq = VBE(Q3) + I2*R2), R1 on Q1's collector by a riser, and
+    Q1's emitter drops to VEE beside R3's foot (the delta-VBE loop shares no rail)."""
     wr, lr = design.tail_resistor(1)
     return stack.Circuit(
         row=[Hbt("QV", 1, "VCC", "VCC", "vcm"), Hbt("QB", 1, "vcm", "vrt", "VB"), Hbt("QL", 1, "VB", "VB", "nl"),
              Rvee("RL", wr, lr, "nl"),
-             Hbt("Q3", 1, "vq", "c2", "VEE"), Hbt("Q1", design.BIAS_NX1, "b1", "b1", "VEE"),
+             Hbt("QX", 1, "vrt", "vrt", "vq"), Hbt("Q3", 1, "vq", "c2", "VEE"),
              Hbt("Q2", nx2, "c2", "b1", "e2"), Rvee("R3", *design.BIAS_R3, "e2"),
-             Hbt("QX", 1, "vrt", "vrt", "vq")],
+             Hbt("Q1", design.BIAS_NX1, "b1", "b1", "VEE")],
         loads=[Load("RF", *design.BIAS_RF, "vrt")],
-        rmids=[Rmid("R1", *design.BIAS_R1, "vq", "b1", "Q1", dx=1.0), Rmid("R2", *design.BIAS_R2, "vq", "c2", "Q2")])
+        rmids=[Rmid("R1", *design.BIAS_R1, "vq", "b1", "Q1", riser=True),
+               Rmid("R2", *design.BIAS_R2, "c2", "vq", "Q3", riser=True)])
 
 
 def draw(spec: CellSpec):

@@ -13,6 +13,10 @@ hold it one VBE above its emitter, as the upper transistors of the path it bypas
 
 Compound cells chain two stacks through an internal differential pair x_P/x_N (its own
 loads), the second stack taking it at the top or through a chain.
+
+Row order (issue 9, the wiring's resistance): a level shifter sits next to the pair it drives
+and a stack next to the one it feeds, so the channel tracks from a follower to the base it
+drives stay short.
 """
 from . import stack
 from .parts import bypass, chain, chains, loads, tail
@@ -21,11 +25,12 @@ from .stack import Hbt
 
 
 def and2(d):
-    """Z = A & B: A on top, B one level down."""
+    """Z = A & B: A on top, B one level down, B_P's level shifter left of the stack (QB1) and
+    B_N's right of it (QB2, past the tail and the bypass diode)."""
     return stack.Circuit(
-        row=chains(["B"], d) + [Hbt("QA1", d, "Z_N", "A_P", "eu"), Hbt("QA2", d, "Z_P", "A_N", "eu"),
-                                Hbt("QB1", d, "eu", "b_p2", "el"), Hbt("QB2", d, "z_pd1", "b_n2", "el")]
-        + tail(d, "el") + bypass(d, "Z_P", 1),
+        row=chain("B_P", d) + [Hbt("QA1", d, "Z_N", "A_P", "eu"), Hbt("QA2", d, "Z_P", "A_N", "eu"),
+                               Hbt("QB1", d, "eu", "b_p2", "el"), Hbt("QB2", d, "z_pd1", "b_n2", "el")]
+        + tail(d, "el") + bypass(d, "Z_P", 1) + chain("B_N", d),
         loads=loads(d, "Z_N", "Z_P"))
 
 
@@ -40,38 +45,41 @@ def _stack3(d, top, mid, bot, hit, miss, tag=""):
 
 
 def and3(d):
-    """Z = A & B & C, a genuine three-level stack."""
+    """Z = A & B & C, a genuine three-level stack. Each level shifter sits beside the pair it
+    drives (B's left of the stack, C's right of it, past the tail): a short channel track."""
     return stack.Circuit(
-        row=chains(["B", "C"], d) + _stack3(d, ("A_P", "A_N"), ("b_p2", "b_n2"), ("c_p3", "c_n3"), "Z_N", "Z_P"),
+        row=chains(["B"], d) + _stack3(d, ("A_P", "A_N"), ("b_p2", "b_n2"), ("c_p3", "c_n3"), "Z_N", "Z_P")
+        + chains(["C"], d),
         loads=loads(d, "Z_N", "Z_P"))
 
 
 def or3(d):
     """Z = A | B | C: the AND of the false rails pulls Z_P low (De Morgan), three levels."""
     return stack.Circuit(
-        row=chains(["B", "C"], d) + _stack3(d, ("A_N", "A_P"), ("b_n2", "b_p2"), ("c_n3", "c_p3"), "Z_P", "Z_N"),
+        row=chains(["B"], d) + _stack3(d, ("A_N", "A_P"), ("b_n2", "b_p2"), ("c_n3", "c_p3"), "Z_P", "Z_N")
+        + chains(["C"], d),
         loads=loads(d, "Z_P", "Z_N"))
 
 
 def aoi21(d):
     """Z = ~((A1 & A2) | B1): B1 at the bottom short-circuits to Z_P, else A1 then A2 decide."""
     return stack.Circuit(
-        row=chains(["A1", "B1"], d) + [
+        row=chains(["A1"], d) + [
             Hbt("QA2t", d, "Z_P", "A2_P", "e2"), Hbt("QA2f", d, "Z_N", "A2_N", "e2"),
             Hbt("QA1t", d, "e2", "a1_p2", "e1"), Hbt("QA1f", d, "z_nd1", "a1_n2", "e1"),
             Hbt("QB1f", d, "e1", "b1_n3", "e0"), Hbt("QB1t", d, "z_pd2", "b1_p3", "e0")] + tail(d, "e0")
-        + bypass(d, "Z_N", 1) + bypass(d, "Z_P", 2),
+        + bypass(d, "Z_N", 1) + bypass(d, "Z_P", 2) + chains(["B1"], d),
         loads=loads(d, "Z_P", "Z_N"))
 
 
 def oai21(d):
     """Z = ~((A1 | A2) & B1): B1 false short-circuits to Z_N, else A1 then A2 decide."""
     return stack.Circuit(
-        row=chains(["A1", "B1"], d) + [
+        row=chains(["A1"], d) + [
             Hbt("QA2t", d, "Z_P", "A2_P", "e2"), Hbt("QA2f", d, "Z_N", "A2_N", "e2"),
             Hbt("QA1f", d, "e2", "a1_n2", "e1"), Hbt("QA1t", d, "z_pd1", "a1_p2", "e1"),
             Hbt("QB1t", d, "e1", "b1_p3", "e0"), Hbt("QB1f", d, "z_nd2", "b1_n3", "e0")] + tail(d, "e0")
-        + bypass(d, "Z_P", 1) + bypass(d, "Z_N", 2),
+        + bypass(d, "Z_P", 1) + bypass(d, "Z_N", 2) + chains(["B1"], d),
         loads=loads(d, "Z_P", "Z_N"))
 
 
@@ -85,7 +93,7 @@ def aoi22(d):
           Hbt("QB1t", d, "e2", "b1_p2", "e1"), Hbt("QB1f", d, "z_nd1", "b1_n2", "e1"),
           Hbt("QXf", d, "e1", "x_n3", "e0"), Hbt("QXt", d, "z_pd2", "x_p3", "e0")] + tail(d, "e0") \
         + bypass(d, "Z_N", 1) + bypass(d, "Z_P", 2)
-    return stack.Circuit(row=chains(["A2", "B1"], d) + s1 + chains(["x"], d) + s2,
+    return stack.Circuit(row=chains(["A2"], d) + s1 + chains(["x"], d) + s2 + chains(["B1"], d),
                          loads=loads(d, "x_N", "x_P", "Z_P", "Z_N"))
 
 
@@ -95,7 +103,7 @@ def nand4(d):
     s2 = [Hbt("QY1", d, "Z_P", "x_P", "eu"), Hbt("QY2", d, "Z_N", "x_N", "eu"),
           Hbt("QY3", d, "eu", "d_p2", "el"), Hbt("QY4", d, "z_nd1", "d_n2", "el")] + tail(d, "el") \
         + bypass(d, "Z_N", 1)
-    return stack.Circuit(row=chains(["B", "C"], d) + s1 + chains(["D"], d) + s2,
+    return stack.Circuit(row=chains(["B", "C"], d) + s1 + s2 + chains(["D"], d),
                          loads=loads(d, "x_N", "x_P", "Z_P", "Z_N"))
 
 
@@ -107,7 +115,7 @@ def nor6(d):
     sz = [Hbt("QZ1", d, "Z_P", "x_P", "eu"), Hbt("QZ2", d, "Z_N", "x_N", "eu"),
           Hbt("QZ3", d, "eu", "y_n2", "el"), Hbt("QZ4", d, "z_pd1", "y_p2", "el")] + tail(d, "el") \
         + bypass(d, "Z_P", 1)
-    return stack.Circuit(row=chains(["B", "C"], d) + sx + chains(["E", "F"], d) + sy + chains(["y"], d) + sz,
+    return stack.Circuit(row=chains(["B", "C"], d) + sx + sz + chains(["y"], d) + sy + chains(["E", "F"], d),
                          loads=loads(d, "x_P", "x_N", "y_P", "y_N", "Z_P", "Z_N"))
 
 

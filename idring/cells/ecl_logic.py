@@ -8,6 +8,7 @@ cascoded CML, fig. 3.18), holding its collector one VBE below VCC. A second leve
 input one more VBE down (an emitter follower without diode, parts.chain(diode=False)), and
 its bypass transistor hangs from the cascode node through a diode. The input followers of that
 second level draw on "vcm", a diode below VCC, since from VCC they would see two VBE.
+Each output follower sits beside the collector it follows (issue 9: short channel tracks).
 """
 from . import stack
 from .parts import bypass, chains, follower, loads, tail, vcc_minus_vbe
@@ -26,7 +27,7 @@ def _cascoded_pair(d, hit, miss, inp, e, tag=""):
 def buf(d):
     """Z = A."""
     top, _ = _cascoded_pair(d, "yn", "yp", ("A_P", "A_N"), "et")
-    return stack.Circuit(row=top + tail(d, "et") + follower("yp", "Z_P", d) + follower("yn", "Z_N", d),
+    return stack.Circuit(row=follower("yn", "Z_N", d) + top + tail(d, "et") + follower("yp", "Z_P", d),
                          loads=loads(d, "yn", "yp"))
 
 
@@ -34,8 +35,8 @@ def and2(d):
     """Z = A & B: A on top (cascoded), B one level down."""
     top, cm = _cascoded_pair(d, "yn", "yp", ("A_P", "A_N"), "eu")
     low = [Hbt("QB1", d, "eu", "b_p3", "el"), Hbt("QB2", d, "cmd1", "b_n3", "el")]
-    return stack.Circuit(row=vcc_minus_vbe() + chains(["B"], d, diode=False) + top + low + tail(d, "el") + bypass(d, cm, 1)
-                         + follower("yp", "Z_P", d) + follower("yn", "Z_N", d),
+    return stack.Circuit(row=vcc_minus_vbe() + chains(["B"], d, diode=False) + follower("yn", "Z_N", d) + top + low
+                         + tail(d, "el") + bypass(d, cm, 1) + follower("yp", "Z_P", d),
                          loads=loads(d, "yn", "yp"))
 
 
@@ -48,10 +49,10 @@ def aoi21(d):
         + tail(d, "el1", "1") + bypass(d, cm1, 1)
     xs = follower("x_P", "xe_P", d) + follower("x_N", "xe_N", d)
     top2, _ = _cascoded_pair(d, "yp", "yn", ("xe_P", "xe_N"), "eu2", tag="2")
-    s2 = chains(["B1"], d, diode=False) + top2 + [
+    s2 = chains(["B1"], d, diode=False) + follower("yp", "Z_P", d) + top2 + [
         Hbt("QB1f", d, "eu2", "b1_n3", "el2"), Hbt("QB1t", d, "ch2d1", "b1_p3", "el2")] \
         + tail(d, "el2", "2") + bypass(d, "ch2", 1)
-    return stack.Circuit(row=s1 + xs + s2 + follower("yp", "Z_P", d) + follower("yn", "Z_N", d),
+    return stack.Circuit(row=s1 + xs + s2 + follower("yn", "Z_N", d),
                          loads=loads(d, "x_N", "x_P", "yn", "yp"))
 
 

@@ -32,6 +32,9 @@ RVEE_Y = 0.995               # body bottom of a tail resistor in the row
 M1_WIDE_SPACE = 0.25         # M1.e: 0.22 next to a line wider than 0.30 (the VCC rail)
 TAB = 0.40                   # Metal1 tab left of an above-row resistor's top head, for its access
 PAD = RULES.via + 2 * RULES.via_enc     # 0.29: a via pad / vertical width
+CUTS = bjt.CUTS                         # via cuts in a current path (bjt.py says why)
+# a wide track: two slots, under the 0.39 um above which Metal3 wants 0.24 um of space (Mn.e)
+WIDE_TRACK = 0.38
 SUPPLIES = ("VCC", "VEE", "VB")
 
 
@@ -65,7 +68,9 @@ class Load:
 @dataclass(frozen=True)
 class Rmid:
     """rppd above HBT `above` (its centre dx to the right), between nets `top` and `bottom`;
-    both heads reach the channel on Metal2 (the top head through a Metal1 tab to its left)."""
+    both heads reach the channel on Metal2 (the top head through a Metal1 tab to its left).
+    With `riser`, the bottom head sits on `above`'s collector instead (a Metal1 riser, no via:
+    the head of a resistor whose current must not cross a via, e.g. the bias cell's R2)."""
     name: str
     w: float
     l: float
@@ -73,6 +78,7 @@ class Rmid:
     bottom: str
     above: str
     dx: float = 0.0
+    riser: bool = False
 
 
 @dataclass
@@ -213,7 +219,9 @@ def draw(spec, circ: Circuit) -> Canvas:
         if isinstance(nxt, Rvee) and nxt.top == it.e:
             top = placed[nxt.name][1].terminals["MINUS"][1]
             x2 = max(x2, top.right)
-            cv.via(1, top.center().x, top.center().y, lo_ext=(top.width() / 2 - 0.145, 0))
+            n = bjt.cuts_along(top.width())
+            cv.via(1, top.center().x, top.center().y, lo_ext=(top.width() / 2 - 0.145 - (n - 1) * 0.205, 0),
+                   count=n, axis="x")
             nets.join((nxt.name, "T"), (it.name, "E"))
         elif isinstance(nxt, Hbt) and it.e in (nxt.c, nxt.b):
             q = placed[nxt.name][1]
@@ -285,12 +293,23 @@ def draw(spec, circ: Circuit) -> Canvas:
                 raise LayoutError(f"{rm.name} and {other} overlap")
         spans.append((lo, hi, rm.name))
         bot, top = r.terminals["PLUS"][1], r.terminals["MINUS"][1]
-        cv.via(1, bot.center().x, bot.center().y)
-        xt = top.left - TAB
-        cv.rect("Metal1", xt - PAD / 2, top.bottom, top.right, top.top)
+        if rm.riser:
+            owner = placed[rm.above][0]
+            if owner.c != rm.bottom:
+                raise LayoutError(f"{rm.name}: its riser's net {rm.bottom} is not {rm.above}'s collector")
+            bjt.collector_up(cv, p, bot)
+            nets.join((rm.name, "B"), (owner.name, "C"))
+        else:
+            cv.via(1, bot.center().x, bot.center().y)
+            rmid_access.append((rm.bottom, ("Metal2", bot.center().x, bot.center().y)))
+        if rm.riser:     # the tab to the right: the collector's own channel access rises at x - 0.48
+            xt = top.right + TAB
+            cv.rect("Metal1", top.left, top.bottom, xt + PAD / 2, top.top)
+        else:
+            xt = top.left - TAB
+            cv.rect("Metal1", xt - PAD / 2, top.bottom, top.right, top.top)
         cv.via(1, xt, top.center().y)
-        rmid_access += [(rm.bottom, ("Metal2", bot.center().x, bot.center().y)),
-                        (rm.top, ("Metal2", xt, top.center().y))]
+        rmid_access.append((rm.top, ("Metal2", xt, top.center().y)))
         placed[rm.name] = (rm, r)
     for it in hbts:
         if it.c == "VCC":
@@ -350,14 +369,15 @@ def draw(spec, circ: Circuit) -> Canvas:
 
 
 def _access(cv, placed, used, terms):
-    """One access to the channel for a piece of a net: (layer, x, y_from)."""
+    """One access to the channel for a piece of a net: (layer, x, y_from). A collector is
+    reached through CUTS Via1 cuts along its bar, a base through a Metal1 column."""
     kinds = {t: it for it, t in reversed(terms)}
     if "C" in kinds:
         it = kinds["C"]
         p = placed[it.name][1]
         bar = p.terminals["C"][1]
         x = p.x - 0.48
-        cv.via(1, x, bar.center().y)
+        bjt.bar_cuts(cv, bar, x)
         return ("Metal2", x, bar.center().y)
     if "E" in kinds:
         it = kinds["E"]
@@ -374,32 +394,63 @@ def _access(cv, placed, used, terms):
     raise LayoutError(f"{it.name}: no free column for its base")
 
 
-def _channel(cv, routes, y_max):
-    """Left-edge track assignment on Metal3, then the verticals and vias."""
-    slots = []                       # per track: list of (x1, x2)
-    tracks = {}
-    n_tracks = int((y_max - TRACK0) / tech.TRACK) + 1
+def _assign(routes, n_tracks, wide):
+    """Left-edge assignment of track slots: {net: first slot}, a wide net taking two slots,
+    or None when the channel is full."""
+    slots = [[] for _ in range(n_tracks)]
+    first = {}
     for n, acc in sorted(routes, key=lambda r: min(a[1] for a in r[1])):
         x1 = min(a[1] for a in acc) - PAD / 2
         x2 = max(a[1] for a in acc) + PAD / 2
-        for k in range(n_tracks):
-            if k == len(slots):
-                slots.append([])
-            if all(x2 + 0.3 < a or b + 0.3 < x1 for a, b in slots[k]):
-                slots[k].append((x1, x2))
+        h = 2 if n in wide else 1
+        for k in range(n_tracks - h + 1):
+            if all(all(x2 + 0.3 < a or b + 0.3 < x1 for a, b in slots[k + j]) for j in range(h)):
+                for j in range(h):
+                    slots[k + j].append((x1, x2))
+                first[n] = k
                 break
         else:
-            raise LayoutError(f"channel full: no track for {n} (raise the cell or reorder the row)")
-        y = TRACK0 + k * tech.TRACK
+            return None
+    return first
+
+
+def _channel(cv, routes, y_max):
+    """Track assignment on Metal3, then the verticals and vias. A net gets a wide track (two
+    slots, WIDE_TRACK tall, CUTS Via2 cuts side by side at every vertical: about a third of a
+    narrow track's resistance) where the channel has room; where it has not, the shortest nets
+    go back to one narrow slot first (the resistance of a track grows with its length)."""
+    n_tracks = int((y_max - TRACK0) / tech.TRACK) + 1
+    span = {n: max(a[1] for a in acc) - min(a[1] for a in acc) for n, acc in routes}
+    wide = {n for n, _ in routes}
+    first = _assign(routes, n_tracks, wide)
+    for n in sorted(wide, key=lambda n: (span[n], n)):
+        if first is not None:
+            break
+        wide.discard(n)
+        first = _assign(routes, n_tracks, wide)
+    if first is None:
+        raise LayoutError("channel full: no track for every net (raise the cell or reorder the row)")
+    tracks = {}
+    for n, acc in routes:
+        x1 = min(a[1] for a in acc) - PAD / 2
+        x2 = max(a[1] for a in acc) + PAD / 2
+        k, w = first[n], n in wide
+        cuts = CUTS if w else 1
+        y = TRACK0 + (k + 0.5 * w) * tech.TRACK
+        hw = (WIDE_TRACK if w else RULES.mx_width) / 2
+        reach = (cuts - 1) * bjt.VIA_PITCH / 2          # the outer cuts' offset from the column
         tracks[n] = y
-        cv.rect("Metal3", x1, y - 0.1, x2, y + 0.1)
+        cv.rect("Metal3", x1 - reach, y - hw, x2 + reach, y + hw)
         for lname, x, y0 in acc:
             if lname == "Metal3":
                 continue
             if lname == "Metal2":
                 cv.rect("Metal2", x - PAD / 2, min(y0, y) - PAD / 2, x + PAD / 2, max(y0, y) + PAD / 2)
-            else:
-                cv.rect("Metal1", x - PAD / 2, y0, x + PAD / 2, y + PAD / 2)
-                cv.via_pads(1, x, y, (PAD, PAD), (PAD, 0.50))       # Metal2 pad >= 0.144 um2 (Mn.d)
-            cv.via_pads(2, x, y, (PAD, PAD), (PAD, 0.20))
+            else:                # a base's Metal1 column: Via1 cuts up the column, a Metal2 pad >= 0.144 um2
+                cv.rect("Metal1", x - PAD / 2, y0, x + PAD / 2, y + reach + PAD / 2)
+                cv.via_pads(1, x, y, (PAD, 2 * reach + PAD), (PAD, max(2 * reach + PAD, 0.50)), count=cuts)
+            # Via2 cuts across the column, side by side (stacked they would need a track over
+            # 0.39 um tall, which wants 0.24 um to its neighbours, rule Mn.e)
+            cv.cuts(2, x, y, cuts, "x")
+            cv.rect("Metal2", x - reach - PAD / 2, y - PAD / 2, x + reach + PAD / 2, y + PAD / 2)
     return tracks

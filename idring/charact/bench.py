@@ -12,9 +12,9 @@ The states are read at integer k. For nor6 (64 states) this took 10 s where 64 s
 operating points, each from scratch with gmin stepping, took 40 s, and gave the same solution
 (outputs within 1 uV, tail current within 10 nA).
 
-The source: X_P = VCC - S(T)*(1 - u_X), X_N = VCC - S(T)*u_X, with u_X a unit ramp of
-SLEW_PS/0.8 (so 10-90 % takes SLEW_PS) and S(T) = SWING*T/300.15, the library swing
-following VT as the bias cell makes it (a 1 mA source into a resistor with tc1 = 1/300.15).
+The source: X_P = H - S*(1 - u_X), X_N = H - S*u_X, with u_X a unit ramp of SLEW_PS/0.8 (so
+10-90 % takes SLEW_PS) and H, S the high level and swing the library's reference buffer
+puts out at that corner and temperature (levels.py; ECL cells: the ECL buffer's).
 """
 import itertools
 from dataclasses import dataclass
@@ -24,7 +24,7 @@ import numpy as np
 
 from .. import design, tech
 from ..cells import get
-from . import extract, ngspice
+from . import extract, levels, ngspice
 
 SETTLE_PS = 300.0
 STEP_PS = 0.5
@@ -149,15 +149,8 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
     L += [f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0",
           instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
           instance("xdut", dut, conn_dut), instance("xload", dut, conn_load),
-          ngspice.nodeset_vb(), "ISW 0 swr dc 1m",
-          f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
-    top = "vcc"
-    if spec.level == 2:
-        # ECL pins sit one VBE below VCC: the level of an emitter follower at the library's
-        # follower current, taken from a real npn13G2 so it tracks corner and temperature
-        top = "nlev"
-        # (a resistor, not a current source: an ideal source drove ngspice to inf in gmin stepping)
-        L += ["XQLEV vcc vcc nlev 0 npn13G2 Nx=1", f"RLEV nlev 0 {(tech.VCC - 0.87) / design.ef_current(1):.0f}"]
+          ngspice.nodeset_vb()] + levels.source(corner, temps[0], spec.level)
+    top = levels.HI                  # the sources swing between the library's own levels (levels.py)
     n_comb = 2 ** len(ins)
     L.append("VKK kk 0 dc 0")              # the DC sweep variable; 0 (all inputs low) in the transient
     for j, x in enumerate(ins):
@@ -173,7 +166,7 @@ def build_deck(name: str, corner: str, temps: list, dut: Netlist, bias: Netlist,
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     combos = list(itertools.product((0, 1), repeat=len(ins)))
     for T in temps:
-        C += [f"set temp = {T}", f"dc VKK 0 {n_comb - 1} {DC_STEP}", f"wrdata dc_{_t(T)}.txt v(kk) {vecs}",
+        C += [f"set temp = {T}", *levels.alter(corner, T, spec.level), f"dc VKK 0 {n_comb - 1} {DC_STEP}", f"wrdata dc_{_t(T)}.txt v(kk) {vecs}",
               ngspice.tran(STEP_PS, t_end), f"wrdata tran_{_t(T)}.txt {vecs}", "destroy all"]
     C += ["quit", ".endc", ".end"]
     info = {"segments": seg, "combos": combos, "devices": devs, "bias_devices": bdevs, "t_end": t_end}
@@ -298,5 +291,6 @@ def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, tabl
                      "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per_dev,
                      "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
                      "vb_V": round(float(np.mean([d["v(vb)"][0] for d in dcs])), 4),
+                     "source_mV": levels.used(workdir / f"bench_{_t(T)}.sp", T),
                      "function_ok": bool(ok)})
     return recs

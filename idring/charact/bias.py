@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import design, devices, paths, runs
-from . import bench, ngspice, sim
+from . import bench, levels, ngspice, sim
 
 LOAD = "cml_buf_x1"
 RSH = {"typ": 260.0, "slow": 286.0, "fast": 234.0}   # rppd sheet resistance per corner (cornerRES.lib)
@@ -41,9 +41,8 @@ def deck(corner: str, temps: list, bias: bench.Netlist, load: bench.Netlist) -> 
          f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0",
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
          bench.instance("xdut", load, conn),
-         # static input A = 1 at the library swing (PTAT, as in the logic bench)
-         ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
-         "VAP a_p vcc 0", "BAN a_n 0 V = v(vcc) - v(swr)",
+         # static input A = 1 from a copy of the buffer (a cell's own levels at every temperature)
+         ngspice.nodeset_vb(), *levels.driver(load, "a"),
          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
          f"dc temp {lo} {hi} {step}",
          "wrdata sweep.txt v(vb) v(z_p) v(z_n) i(vmd)", "quit", ".endc", ".end"]

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import design, kit, paths, tech
-from . import bench, ngspice, sim
+from . import bench, levels, ngspice, sim
 
 VDD = 1.2
 FREQS_MHZ = [200, 400, 800, 1600]
@@ -52,16 +52,16 @@ def deck(corner, temps, dut, bias, c_load):
          f"VCC vcc 0 {tech.VCC}", "VMD vcc vcc_dut 0", f"VDD vdd 0 {VDD}",
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
          bench.instance("xdut", dut, conn), f"CPAD z 0 {c_load:.4g}",
-         ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
+         ngspice.nodeset_vb(), *levels.source(corner, temps[0]),       # the library's CML levels
          f"VU u 0 dc 0 pwl({ngspice.pwl(ev)})",
-         "BP a_p 0 V = v(vcc) - v(swr)*(1 - v(u))", "BN a_n 0 V = v(vcc) - v(swr)*v(u)"]
+         f"BP a_p 0 V = v({levels.HI}) - v({levels.SW})*(1 - v(u))", f"BN a_n 0 V = v({levels.HI}) - v({levels.SW})*v(u)"]
     devs = bench.device_nodes(dut, "xdut", conn)
     nodes = sorted({x for _, c, e, _ in devs for x in (c, e) if x != "0"})
     lv = [f"xdut.{n}" for n in _lv_internal(dut)]
     vecs = " ".join(f"v({x})" for x in dict.fromkeys(["a_p", "a_n", "z", "vb"] + nodes + lv)) + " i(vmd) i(vdd)"
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C.append(f"set temp = {T}")
+        C += [f"set temp = {T}", *levels.alter(corner, T)]
         for k, v in enumerate((0, 1)):
             C += [f"alter VU dc = {v}", "op", f"wrdata dc_{bench._t(T)}_{k}.txt {vecs}"]
         C += ["alter VU dc = 0", ngspice.tran(2.0, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
@@ -91,7 +91,7 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     def run(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
         d, info = deck(corner, [T], dut, bias, c_load)
-        ngspice.run(ngspice.klu_deck(d), wd, f"bench_{bench._t(T)}")
+        ngspice.run(d, wd, f"bench_{bench._t(T)}", tries=ngspice.converter_attempts(d))
         return corner, T, wd, info
 
     recs = []

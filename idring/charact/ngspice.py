@@ -21,6 +21,20 @@ CORNERS = {
 # current (the E1/E2 nodes of an and3 with every input low); 1e12 ohm from every node to
 # ground (3 pA at 3.3 V) lets the operating point converge at every corner.
 OPTIONS = ".option rshunt=1e12"
+# The converter (RC-extracted, its MOS half and the npn pair in one netlist): from scratch its
+# operating point at typ -40 C gave NaN at the first Newton step and failed in every retry
+# (gmin and source stepping, noopiter, gmin 1e-14 or 1e-15, more iterations, nodesets, KLU);
+# with 1e10 ohm (0.33 nA at 3.3 V) from every node it converges (and with 1e9), but then fails
+# at fast 27 C, where 1e12 converges. So its decks are tried with 1e10, then as written with the
+# library's 1e12 (converter_attempts): the first that converges is kept.
+CONVERTER_OPTIONS = ".option rshunt=1e10"
+
+
+def converter_attempts(deck: str) -> list[str]:
+    """The converter's decks, default solver: with CONVERTER_OPTIONS, then as written."""
+    if OPTIONS not in deck:
+        raise ValueError("deck without ngspice.OPTIONS")
+    return [deck.replace(OPTIONS, OPTIONS + "\n" + CONVERTER_OPTIONS, 1), deck]
 
 
 def pwl(points) -> str:
@@ -152,7 +166,7 @@ def kind(workdir: Path, name: str) -> str:
     tag (lib: the bench; nldm, pincap, resim, a fault's tag), build/sim/<ring|placement|bias>/..
     its folder (the profile's categories)."""
     workdir = Path(workdir)
-    if workdir.parent.name in ("ring", "placement", "bias"):
+    if workdir.parent.name in ("ring", "placement", "bias", "levels"):
         return workdir.parent.name
     w = workdir.name
     if w.startswith("pincap"):
@@ -161,9 +175,10 @@ def kind(workdir: Path, name: str) -> str:
     return {"lib": "bench"}.get(tag, tag)
 
 
-def run(deck: str, workdir: Path, name: str = "deck") -> str:
+def run(deck: str, workdir: Path, name: str = "deck", tries: list[str] | None = None) -> str:
     """Write `deck` to workdir/name.sp beside the kit's .spiceinit and run ngspice -b.
-    Returns stdout; raises SimError when ngspice fails or reports an error. A deck that stops on
+    Returns stdout; raises SimError when ngspice fails or reports an error. `tries` replaces the
+    retries by a list of its own (the converter's, converter_attempts). A deck that stops on
     "timestep too small" is run again as the next entry of attempts(deck), skipping the
     noopiter attempt when the operating point had converged (died_in_transient).
     No wall-clock limit: ngspice's own limits are counts (iterations per point, the smallest
@@ -185,7 +200,7 @@ def run(deck: str, workdir: Path, name: str = "deck") -> str:
     if exe is None:
         raise kit.KitMissing("ngspice is not on PATH")
     sp = workdir / f"{name}.sp"
-    todo = attempts(with_saves(deck))
+    todo = [with_saves(d) for d in tries] if tries else attempts(with_saves(deck))
     while todo:
         attempt = todo.pop(0)
         sp.write_text(attempt)
@@ -200,7 +215,7 @@ def run(deck: str, workdir: Path, name: str = "deck") -> str:
                  or "timestep too small" in ln.lower() or "no such vector" in ln.lower()]
         if p.returncode == 0 and not fatal:
             return log
-        if KLU not in attempt and not any("timestep too small" in ln.lower() for ln in fatal):
+        if KLU not in attempt and not tries and not any("timestep too small" in ln.lower() for ln in fatal):
             break
         if died_in_transient(log) and OPTIONS in attempt:
             # the same operating point by another path would die the same way

@@ -2,7 +2,7 @@
 
 One ngspice session per cell and corner (every temperature inside it). The deck holds one
 extracted copy of the cell per grid point (3 input transitions x 3 loads), its inputs from
-ideal CML sources of that transition, each output rail loaded by that capacitance; VB from one
+ideal sources of that transition between the library's own levels (levels.py), each output rail loaded by that capacitance; VB from one
 extracted cml_bias. The input programme toggles each input where it controls the output
 (combinational cells), or walks the latch and the divider through their clock edges; each
 measured edge gives a delay (input crossing to output crossing) and an output transition.
@@ -18,7 +18,7 @@ import numpy as np
 from .. import design, paths, tech
 from ..cells import get
 from ..views import verilog
-from . import bench, ngspice, sim
+from . import bench, levels, ngspice, sim
 
 SETTLE_PS = 150.0            # CML settles in well under 100 ps; the levels are read at 0.8 of this
 STEP_PS = 1.0              # max step; the error control still resolves each edge (re-simulation check: 10 %)
@@ -87,13 +87,10 @@ def deck(name, corner, temps, dut, bias, table, point=None):
          ngspice.model_lines(corner, mos=bool(spec.cmos_outputs)).rstrip(), ngspice.OPTIONS,
          f".include {dut.path}", f".include {bias.path}", f"VCC vcc 0 {tech.VCC}",
          bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}), ngspice.nodeset_vb(),
-         "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+         *levels.source(corner, temps[0], spec.level)]
     if "VDD" in spec.supplies:        # (a source on a node nothing else uses stalled the solver)
         L.append(f"VDD vdd 0 {VDD}")
-    top = "vcc"
-    if spec.level == 2:
-        top = "nlev"
-        L += ["XQLEV vcc vcc nlev 0 npn13G2 Nx=1", f"RLEV nlev 0 {(tech.VCC - 0.87) / design.ef_current(1):.0f}"]
+    top = levels.HI                   # sources between the library's own levels (levels.py)
     edges = []                                       # (time of the input's mid-point, input, measured)
     for i, s in enumerate(slews):
         ramp = s / 0.8
@@ -125,7 +122,7 @@ def deck(name, corner, temps, dut, bias, table, point=None):
     vecs += [f"v({o.lower()}_{i}{j})" for i in range(len(slews)) for j in range(len(loads)) for o in outs]
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", ngspice.tran(step, t_end), f"wrdata nldm_{bench._t(T)}.txt {' '.join(vecs)}",
+        C += [f"set temp = {T}", *levels.alter(corner, T, spec.level), ngspice.tran(step, t_end), f"wrdata nldm_{bench._t(T)}.txt {' '.join(vecs)}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"edges": edges, "outs": outs}
@@ -194,7 +191,10 @@ def characterise(name, corners, temps, tag="nldm", point=None):
     def one(corner, T):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
         dk, info = deck(name, corner, [T], dut, bias, table, point)
-        ngspice.run(ngspice.klu_deck(dk), wd, f"nldm_{bench._t(T)}")
+        if spec.cmos_outputs:
+            ngspice.run(dk, wd, f"nldm_{bench._t(T)}", tries=ngspice.converter_attempts(dk))
+        else:
+            ngspice.run(ngspice.klu_deck(dk), wd, f"nldm_{bench._t(T)}")
         return corner, T, measure(name, [T], wd, info, point)[T]
 
     out = {}

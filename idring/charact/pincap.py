@@ -15,9 +15,9 @@ forcing resistor stepped from 1 ohm to 1e12 ohm in one step left Q_P on the meta
 The capacitance run holds Q_P at that value through 1 ohm and 1 H: no DC current flows
 (checked: below FORCE_LEAK_A), so the operating point is the free one, and at 1 GHz the
 inductor's 6.3 Gohm leaves Q_P free. The larger capacitance over both stored states is kept."""
-from .. import design, paths, tech
+from .. import paths, tech
 from ..cells import get
-from . import bench, ngspice, sim
+from . import bench, levels, ngspice, sim
 
 F_AC = 1e9
 
@@ -51,13 +51,10 @@ def deck(name, corner, temps, dut, vb, stored=None, held=None):
          # the operating point of cml_aoi21_x1 with B1 high at 125 C failed ("timestep too small")
          ".option gmin=1e-14",
          f".include {dut.path}", f"VCC vcc 0 {tech.VCC}", f"VVB vb 0 dc {vb[temps[0]]}",
-         "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+         *levels.source(corner, temps[0], spec.level)]
     if "VDD" in spec.supplies:
         L.append("VDD vdd 0 1.2")
-    top = "vcc"
-    if spec.level == 2:
-        top = "nlev"
-        L += ["XQLEV vcc vcc nlev 0 npn13G2 Nx=1", f"RLEV nlev 0 {(tech.VCC - 0.87) / design.ef_current(1):.0f}"]
+    top = levels.HI                   # the inputs at the library's own levels (levels.py)
     conn = {"VCC": "vcc", "VEE": "0", "VB": "vb", "VDD": "vdd"}
     for x in spec.inputs:
         lx = x.lower()
@@ -77,7 +74,7 @@ def deck(name, corner, temps, dut, vb, stored=None, held=None):
         L += [f"VF qf 0 dc {tech.VCC}", f"RF {qp} qm 1", "LF qm qf 1"]
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for T in temps:
-        C += [f"set temp = {T}", f"alter VVB dc = {vb[T]}"]
+        C += [f"set temp = {T}", f"alter VVB dc = {vb[T]}", *levels.alter(corner, T, spec.level)]
         for x, pol, state in _keys(spec):
             k, src = _key(x, pol, state), f"VA_{x.lower()}_{pol.lower()}"
             C += [f"alter VU_{x.lower()} dc = {state}"]

@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import design, paths, runs, tech
 from ..cells import build as cbuild
-from . import bench, ngspice, sim
+from . import bench, levels, ngspice, sim
 
 M3_SHEET = 0.088              # ohm/sq, Metal3 (klayout-pex ihp-sg13g2 technology)
 GATE = "cml_buf_x1"
@@ -24,11 +24,11 @@ COUNTS = [1, 4, 8, 16, 24, 32, 48, 64]
 def deck(corner, temps, n, bias, gate, width_um):
     r_seg = M3_SHEET * width_um / tech.VB_WIDTH
     L = [f"* idring bias placement: {n} x {GATE}, corner {corner}", ngspice.model_lines(corner).rstrip(),
-         ngspice.OPTIONS, f".include {bias.path}", f".include {gate.path}", f"VCC vcc 0 {tech.VCC}",
-         "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}",
-         "VAP a_p vcc 0", "BAN a_n 0 V = v(vcc) - v(swr)"]
+         ngspice.OPTIONS, f".include {bias.path}", f".include {gate.path}", f"VCC vcc 0 {tech.VCC}"]
     mid = n // 2
     L.append(bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": f"vb{mid}"}))
+    # every gate's input A = 1 from a copy of the gate on the bias cell's own track
+    L += levels.driver(gate, "a", vb=f"vb{mid}")
     L.append(ngspice.nodeset_vb(f"vb{mid}"))
     for k in range(n):
         L.append(f"VM{k} vcc vcc{k} 0")

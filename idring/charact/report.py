@@ -87,9 +87,10 @@ def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS /
     L = ["# Extracted simulation", "",
          "Regenerate: `idring report sim` (typ and slow at -40, 27, 125 C; the fast corner and 150 C are "
          "`make hot`'s, reports/breakdown.md).",
-         "klayout-pex 2.5D CC netlists of every cell and of the bias cell; ngspice, kit corners "
-         "typ = hbt_typ/res_typ, slow = hbt_wcs/res_wcs, fast = hbt_bcs/res_bcs. Each cell drives a "
-         f"copy of itself (FO1) from a CML source of the library swing (PTAT) and {design.SLEW_PS:g} ps slew; "
+         "klayout-pex 2.5D RC netlists (the wiring's R and C, TICER-reduced) of every cell and of the bias "
+         "cell; ngspice, kit corners typ = hbt_typ/res_typ, slow = hbt_wcs/res_wcs, fast = hbt_bcs/res_bcs. "
+         "Each cell drives a copy of itself (FO1) from a source between the library's own levels at that "
+         f"corner and temperature (charact/levels.py) with {design.SLEW_PS:g} ps slew; "
          f"VB from the extracted cml_bias. Band = {design.BAND_VT[0]:g}..{design.BAND_VT[1]:g} VT (design.py).", "",
          "| cell | corner | T (C) | swing (mV) | band (mV) | swing/VT | tail (uA) | arc | delay (ps) | rise (ps) | fall (ps) | max Vce (V) | function |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -1,6 +1,6 @@
 """Clocked benches: the latch (function, CK->Q and D->Q, setup/hold) and the divider
 (function and maximum toggle rate). Extracted netlists, FO1, VB from the extracted bias
-cell, sources at the library swing (PTAT) and slew, as in the logic bench.
+cell, sources at the library's own levels (levels.py) and slew, as in the logic bench.
 
 Latch setup/hold: windows in which D changes at an offset from the closing CK edge, from
 -15 ps to +15 ps in 1 ps steps; a window captures the new value if Q holds it afterwards.
@@ -27,7 +27,7 @@ import numpy as np
 from .. import design, paths, tech
 from ..cells import get
 from ..views import verilog
-from . import bench, ngspice, sim
+from . import bench, levels, ngspice, sim
 
 STEP_PS = 0.2              # the setup sweep puts D and CK edges a fraction of a ps apart: coarser steps stalled
 OFFSETS = list(range(-15, 16))          # ps, D edge minus closing CK edge
@@ -36,12 +36,12 @@ FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
 CYCLES, CHECK = 24, 16
 
 
-def _head(name, corner, dut, bias, tag):
+def _head(name, corner, temp, dut, bias, tag):
     return [f"* idring clocked bench {name} corner {corner} ({tag})", ngspice.model_lines(corner).rstrip(),
             ngspice.OPTIONS, f".include {dut.path}", f".include {bias.path}",
             f"VCC vcc 0 {tech.VCC}", "VMD vcc vcc_dut 0",
             bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
-            ngspice.nodeset_vb(), "ISW 0 swr dc 1m", f"RSW swr 0 {design.SWING * 1e3:g} tc1={1 / design.T_NOM_K:.8g}"]
+            ngspice.nodeset_vb(), *levels.source(corner, temp, get(name).level)]
 
 
 def _unit(events):
@@ -50,8 +50,8 @@ def _unit(events):
 
 def _diff_source(pin, unit_node):
     p = pin.lower()
-    return [f"BP_{p} {p}_p 0 V = v(vcc) - v(swr)*(1 - v({unit_node}))",
-            f"BN_{p} {p}_n 0 V = v(vcc) - v(swr)*v({unit_node})"]
+    return [f"BP_{p} {p}_p 0 V = v({levels.HI}) - v({levels.SW})*(1 - v({unit_node}))",
+            f"BN_{p} {p}_n 0 V = v({levels.HI}) - v({levels.SW})*v({unit_node})"]
 
 
 class _Prog:
@@ -102,7 +102,7 @@ def latch_deck(name, corner, temps, dut, bias, tag):
         pr.set("D", 1 - old, close + off)
         windows.append((off, old, close, t0 + WINDOW_PS - 10.0))
     t_end = phase_a_end + len(OFFSETS) * WINDOW_PS + 50.0
-    L = _head(name, corner, dut, bias, tag)
+    L = _head(name, corner, temps[0], dut, bias, tag)
     L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load)]
     for n in ("D", "CK"):
         L.append(f"VU_{n.lower()} u_{n.lower()} 0 dc 0 pwl({_unit(pr.ev[n] + [(t_end + 100.0, pr.val[n])])})")
@@ -114,7 +114,7 @@ def latch_deck(name, corner, temps, dut, bias, tag):
                     + ["i(vmd)"])
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
+        C += [f"set temp = {T}", *levels.alter(corner, T, get(name).level), ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     info = {"events": pr.ev, "samples": samples, "windows": windows, "devices": devs, "bias_devices": bdevs,
@@ -225,7 +225,7 @@ def div_deck(name, corner, temps, dut, bias, tag):
         ph += 2 * math.pi * CYCLES
         pts.append((t, ph))
     t_end = t
-    L = _head(name, corner, dut, bias, tag)
+    L = _head(name, corner, temps[0], dut, bias, tag)
     L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load),
           f"VPH ph 0 dc 0 pwl({ngspice.pwl(pts)})",
           # differential sine at the library swing about the CML levels (start at the low rail)
@@ -236,7 +236,7 @@ def div_deck(name, corner, temps, dut, bias, tag):
     vecs = " ".join([f"v({x})" for x in dict.fromkeys(["ck_p", "ck_n", "q_p", "q_n", "vb"] + nodes)] + ["i(vmd)"])
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
+        C += [f"set temp = {T}", *levels.alter(corner, T, get(name).level), ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"bounds": bounds, "devices": devs, "bias_devices": bdevs}

@@ -12,13 +12,14 @@ SIM = paths.BUILD / "sim"
 BIAS = "cml_bias"
 
 
-def netlist(name: str) -> bench.Netlist:
-    """The extracted netlist of a library cell (built and extracted when needed)."""
+def netlist(name: str, mode: str = "RC") -> bench.Netlist:
+    """The extracted netlist of a library cell (built and extracted when needed): RC, what
+    every bench reads, or CC (capacitance only, the reference the RC netlist is checked by)."""
     spec = get(name)
     gds = cbuild.gds_path(name)
     if not gds.exists():
         cbuild.build(name)
-    return bench.load(name, extract.extract(name, gds, spec.schematic))
+    return bench.load(name, extract.extract(name, gds, spec.schematic, mode=mode))
 
 
 def parse_list(text: str, kind=float) -> list:
@@ -86,13 +87,18 @@ def save(name: str, recs: list) -> Path:
     return p
 
 
+def _num(v, width: int) -> str:
+    """A table number, or '-' where the record has none (the converter's CMOS swing in VT)."""
+    return f"{v:{width}.2f}" if v is not None else f"{'-':>{width}s}"
+
+
 def table_text(recs: list) -> str:
     lines = [f"{'cell':14s} {'corner':6s} {'T/C':>5s} {'swing mV':>9s} {'band mV':>13s} {'/VT':>5s} "
              f"{'tail uA':>8s} {'arc':>6s} {'tpd ps':>7s} {'rise':>6s} {'fall':>6s} {'Vce max':>8s} func"]
     for r in recs:
         for a in r["arcs"] or [{}]:
             lines.append(f"{r['cell']:14s} {r['corner']:6s} {r['temp_C']:5g} {r['swing_mV']:9.1f} "
-                         f"{str(r['band_mV']):>13s} {r['swing_VT']:5.2f} {r['tail_uA']:8.1f} "
+                         f"{str(r['band_mV']):>13s} {_num(r['swing_VT'], 5)} {r['tail_uA']:8.1f} "
                          f"{a.get('from', '-') + '>' + a.get('to', '-'):>6s} {a.get('delay_ps') or float('nan'):7.2f} "
                          f"{a.get('rise_ps', float('nan')):6.2f} {a.get('fall_ps', float('nan')):6.2f} "
                          f"{r['max_vce_V']:8.3f} {'ok' if r['function_ok'] else 'FAIL'}")

@@ -3,7 +3,7 @@
 - m1_spacing: a Metal1 square 0.10 um above the VEE rail (rule M1.b asks 0.18).
 - swapped_inputs: the schematic with A_P and A_N exchanged on the devices (ports kept).
 - vb_via_removed: the Via2 from the VB track to one tail's base removed (LVS: that base floats).
-- only_cut_removed: the one Via1 of an inner node (tail emitter to its resistor) removed.
+- head_cuts_removed: the Via1 cuts of an inner node (tail emitter to its resistor) removed.
 """
 import re
 from pathlib import Path
@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import paths, tech
-from ..cells import build as cbuild, get
+from ..cells import bjt, build as cbuild, get
 
 FAULTS = paths.BUILD / "faults"
 M1_GAP = 0.10
@@ -62,21 +62,28 @@ def vb_via_removed(name: str, hbt: str = "QT") -> Path:
     return out
 
 
-def only_cut_removed(name: str, resistor: str = "RE") -> tuple:
-    """The layout without the single Via1 that joins the tail emitter's Metal2 strap to the top
-    head of its degeneration resistor `resistor`: the node (tail emitter - RE) has one cut
-    there, and cuts.single_cuts must list it as the only one. Returns (gds, (layer, box))."""
+def head_cuts_removed(name: str, resistor: str = "RE") -> tuple:
+    """The layout without the Via1 cuts that join the tail emitter's Metal2 strap to the top
+    head of its degeneration resistor `resistor`: the inner node (tail emitter - RE) opens.
+    There are several (stack.py: as many cuts as fit along a head, issue 9), so no one of them
+    alone carries the node: cuts.single_cuts must list none of them. Returns (gds, [(layer, box)])."""
     from ..cells import stack
     from . import cuts
     x0, x1 = stack.row_spans(stack.circuit_of(get(name)))[resistor]
     ly = cbuild.read(name)
-    single = [c for c in cuts.single_cuts(ly, name) if c[0] == "Via1" and x0 <= c[1].center().x < x1]
-    if len(single) != 1:
-        raise RuntimeError(f"{name}: {len(single)} single Via1 cuts on {resistor}, expected one: {single}")
-    cut = single[0]
-    if cuts.remove(ly, name, *cut) != 1:
-        raise RuntimeError(f"{name}: the cut {cut} was not removed")
-    out = FAULTS / f"{name}_only_cut_removed_{resistor}.gds"
+    top = ly.cell(name)
+    band = bjt.EMITTER_BAND
+    on_head = [("Via1", s.dbbox()) for s in top.shapes(ly.layer(*tech.LAYERS["Via1"])).each()
+               if x0 <= s.dbbox().center().x < x1 and band[0] <= s.dbbox().center().y <= band[1]]
+    if len(on_head) < 2:
+        raise RuntimeError(f"{name}: {len(on_head)} Via1 cuts on {resistor}'s head, expected several")
+    lone = [c for c in cuts.single_cuts(ly, name) if c in on_head]
+    if lone:
+        raise RuntimeError(f"{name}: {resistor}'s head hangs on single cuts {lone}")
+    for c in on_head:
+        if cuts.remove(ly, name, *c) != 1:
+            raise RuntimeError(f"{name}: the cut {c} was not removed")
+    out = FAULTS / f"{name}_head_cuts_removed_{resistor}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
-    return out, cut
+    return out, on_head

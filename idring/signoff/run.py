@@ -102,8 +102,8 @@ def kit_runs(names: list) -> list:
                              f"{FAULT_CELL}_swapped_A_P_A_N", expect_fail=True))
         work.append(_lvs_job(faults.vb_via_removed(FAULT_CELL), sch, FAULT_CELL,
                              f"{FAULT_CELL}_vb_via_removed_QT", expect_fail=True))
-        gds_cut, _ = faults.only_cut_removed(FAULT_CELL)
-        work.append(_lvs_job(gds_cut, sch, FAULT_CELL, f"{FAULT_CELL}_only_cut_removed_RE", expect_fail=True))
+        gds_cut, _ = faults.head_cuts_removed(FAULT_CELL)
+        work.append(_lvs_job(gds_cut, sch, FAULT_CELL, f"{FAULT_CELL}_head_cuts_removed_RE", expect_fail=True))
     if MULTI_TAIL_CELL in names:
         work.append(_lvs_job(faults.vb_via_removed(MULTI_TAIL_CELL), cells.get(MULTI_TAIL_CELL).schematic,
                              MULTI_TAIL_CELL, f"{MULTI_TAIL_CELL}_vb_via_removed_QT", expect_fail=True))

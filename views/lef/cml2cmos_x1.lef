@@ -15,7 +15,7 @@ MACRO cml2cmos_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.300 2.545 1.885 ;
+        RECT 2.255 0.300 2.545 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO cml2cmos_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.415 0.300 22.705 1.885 ;
+        RECT 22.415 0.300 22.705 1.855 ;
     END
   END A_N
   PIN Z
@@ -71,68 +71,52 @@ MACRO cml2cmos_x1
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 2.255 1.595 2.545 1.885 ;
-      RECT 2.545 1.620 4.815 1.860 ;
+      RECT 2.255 1.605 4.815 1.860 ;
       RECT 2.915 3.890 4.765 12.180 ;
       RECT 3.490 2.095 4.190 3.650 ;
       RECT 7.960 1.620 10.575 1.860 ;
       RECT 7.960 1.860 8.360 3.890 ;
-      RECT 7.960 3.890 8.975 4.130 ;
-      RECT 8.975 3.865 9.265 4.155 ;
+      RECT 7.960 3.890 10.525 4.130 ;
       RECT 9.250 2.095 9.950 3.650 ;
-      RECT 9.265 3.890 10.525 4.130 ;
-      RECT 13.720 2.880 14.120 4.130 ;
-      RECT 13.775 2.735 14.065 2.880 ;
-      RECT 14.120 3.890 16.285 4.130 ;
-      RECT 14.385 1.620 16.655 1.860 ;
+      RECT 13.720 2.675 14.120 3.890 ;
+      RECT 13.720 3.890 16.285 4.130 ;
+      RECT 13.775 2.530 14.065 2.675 ;
+      RECT 14.385 1.620 17.150 1.860 ;
       RECT 15.010 2.095 15.710 3.650 ;
-      RECT 16.655 1.595 16.945 1.885 ;
       RECT 19.240 0.420 19.700 0.865 ;
       RECT 19.240 3.000 19.700 3.300 ;
-      RECT 22.415 1.595 22.705 1.885 ;
-      RECT 22.705 1.620 24.975 1.860 ;
+      RECT 22.415 1.605 24.975 1.860 ;
       RECT 23.075 3.890 24.925 12.180 ;
       RECT 23.650 2.095 24.350 3.650 ;
       RECT 28.120 1.620 30.735 1.860 ;
       RECT 28.120 1.860 28.520 3.890 ;
-      RECT 28.120 3.890 29.135 4.130 ;
-      RECT 29.135 3.865 29.425 4.155 ;
+      RECT 28.120 3.890 30.685 4.130 ;
       RECT 29.410 2.095 30.110 3.650 ;
-      RECT 29.425 3.890 30.685 4.130 ;
-      RECT 33.880 2.880 34.280 4.130 ;
-      RECT 33.935 2.735 34.225 2.880 ;
-      RECT 34.280 3.890 36.445 4.130 ;
-      RECT 34.545 1.620 36.815 1.860 ;
+      RECT 33.880 2.675 34.280 3.890 ;
+      RECT 33.880 3.890 36.445 4.130 ;
+      RECT 33.935 2.530 34.225 2.675 ;
+      RECT 34.545 1.620 37.310 1.860 ;
       RECT 35.170 2.095 35.870 3.650 ;
-      RECT 36.815 1.595 37.105 1.885 ;
       RECT 39.400 0.420 39.860 0.865 ;
       RECT 39.400 3.000 39.860 3.300 ;
       RECT 42.575 1.620 45.135 1.860 ;
-      RECT 42.575 1.860 42.865 4.765 ;
-      RECT 43.235 3.890 43.535 4.130 ;
-      RECT 43.535 3.865 43.825 4.155 ;
+      RECT 42.575 1.860 42.865 5.180 ;
+      RECT 43.235 3.890 45.085 4.130 ;
       RECT 43.810 2.095 44.510 3.650 ;
-      RECT 43.825 3.890 45.085 4.130 ;
       RECT 48.335 1.620 50.895 1.860 ;
-      RECT 48.335 1.860 48.625 5.185 ;
-      RECT 48.995 3.890 49.295 4.130 ;
-      RECT 49.295 3.865 49.585 4.155 ;
+      RECT 48.335 1.860 48.625 6.020 ;
+      RECT 48.995 3.890 50.845 4.130 ;
       RECT 49.570 2.095 50.270 3.650 ;
-      RECT 49.585 3.890 50.845 4.130 ;
-      RECT 54.040 2.880 54.440 4.130 ;
-      RECT 54.095 2.735 54.385 2.880 ;
-      RECT 54.440 3.890 56.605 4.130 ;
-      RECT 54.705 1.620 56.975 1.860 ;
+      RECT 54.040 2.675 54.440 3.890 ;
+      RECT 54.040 3.890 56.605 4.130 ;
+      RECT 54.095 2.530 54.385 2.675 ;
+      RECT 54.705 1.620 57.470 1.860 ;
       RECT 55.330 2.095 56.030 3.650 ;
-      RECT 56.975 1.595 57.265 1.885 ;
       RECT 59.560 0.420 60.520 0.865 ;
       RECT 59.560 3.125 60.520 3.425 ;
-      RECT 63.825 1.620 66.095 1.860 ;
-      RECT 63.875 3.890 64.175 4.130 ;
-      RECT 64.175 3.865 64.465 4.155 ;
+      RECT 63.825 1.620 66.590 1.860 ;
+      RECT 63.875 3.890 65.725 4.130 ;
       RECT 64.450 2.095 65.150 3.650 ;
-      RECT 64.465 3.890 65.725 4.130 ;
-      RECT 66.095 1.595 66.385 1.885 ;
       RECT 68.680 0.420 69.140 0.865 ;
       RECT 68.680 3.000 69.140 3.300 ;
       RECT 71.820 11.080 136.220 12.180 ;
@@ -345,26 +329,46 @@ MACRO cml2cmos_x1
       RECT 149.170 7.600 149.330 10.680 ;
       RECT 149.420 10.680 150.165 11.050 ;
     LAYER Metal2 ;
+      RECT 2.545 1.565 3.365 1.855 ;
       RECT 2.915 2.095 8.305 3.650 ;
       RECT 8.675 2.095 14.065 3.650 ;
-      RECT 8.975 3.865 9.265 4.765 ;
+      RECT 8.770 3.865 9.470 4.155 ;
+      RECT 8.770 4.685 9.470 4.975 ;
+      RECT 8.975 4.155 9.265 4.685 ;
       RECT 14.435 2.095 19.700 3.650 ;
-      RECT 16.655 1.115 16.945 1.885 ;
+      RECT 16.450 1.595 17.150 1.885 ;
+      RECT 16.655 1.115 16.945 1.595 ;
+      RECT 22.705 1.565 23.525 1.855 ;
       RECT 23.075 2.095 28.465 3.650 ;
       RECT 28.835 2.095 34.225 3.650 ;
-      RECT 29.135 3.865 29.425 5.185 ;
+      RECT 28.930 3.865 29.630 4.155 ;
+      RECT 28.930 5.525 29.630 5.815 ;
+      RECT 29.135 4.155 29.425 5.525 ;
       RECT 34.595 2.095 39.860 3.650 ;
-      RECT 36.815 1.115 37.105 1.885 ;
-      RECT 42.575 4.370 42.865 4.870 ;
+      RECT 36.610 1.595 37.310 1.885 ;
+      RECT 36.815 1.115 37.105 1.595 ;
+      RECT 42.370 4.685 43.070 4.975 ;
+      RECT 42.575 4.480 42.865 4.685 ;
+      RECT 42.575 4.975 42.865 5.180 ;
       RECT 43.235 2.095 54.385 3.650 ;
-      RECT 43.535 3.865 43.825 4.765 ;
-      RECT 48.335 4.790 48.625 5.290 ;
-      RECT 49.295 3.865 49.585 5.185 ;
+      RECT 43.330 3.865 44.030 4.155 ;
+      RECT 43.330 4.685 44.030 4.975 ;
+      RECT 43.535 4.155 43.825 4.685 ;
+      RECT 48.130 5.525 48.830 5.815 ;
+      RECT 48.335 5.320 48.625 5.525 ;
+      RECT 48.335 5.815 48.625 6.020 ;
+      RECT 49.090 3.865 49.790 4.155 ;
+      RECT 49.090 5.525 49.790 5.815 ;
+      RECT 49.295 4.155 49.585 5.525 ;
       RECT 54.755 2.095 60.520 3.650 ;
-      RECT 56.975 1.115 57.265 1.885 ;
+      RECT 56.770 1.595 57.470 1.885 ;
+      RECT 56.975 1.115 57.265 1.595 ;
       RECT 63.875 2.095 69.140 3.650 ;
-      RECT 64.175 3.865 64.465 5.605 ;
-      RECT 66.095 1.115 66.385 1.885 ;
+      RECT 63.970 3.865 64.670 4.155 ;
+      RECT 63.970 6.365 64.670 6.655 ;
+      RECT 64.175 4.155 64.465 6.365 ;
+      RECT 65.890 1.595 66.590 1.885 ;
+      RECT 66.095 1.115 66.385 1.595 ;
       RECT 72.255 4.885 72.545 5.385 ;
       RECT 72.550 7.455 73.650 7.745 ;
       RECT 75.905 4.885 76.195 5.385 ;
@@ -400,11 +404,11 @@ MACRO cml2cmos_x1
       RECT 149.875 10.600 150.165 11.100 ;
       RECT 150.165 10.705 150.395 10.995 ;
     LAYER Metal3 ;
-      RECT 8.975 4.520 42.865 4.720 ;
-      RECT 29.135 4.940 48.625 5.140 ;
-      RECT 43.535 4.520 70.765 4.720 ;
-      RECT 49.295 4.940 71.265 5.140 ;
-      RECT 64.175 5.360 71.765 5.560 ;
+      RECT 8.770 4.640 43.070 5.020 ;
+      RECT 28.930 5.480 48.830 5.860 ;
+      RECT 43.330 4.640 70.970 5.020 ;
+      RECT 49.090 5.480 71.470 5.860 ;
+      RECT 63.970 6.320 71.970 6.700 ;
       RECT 72.255 4.885 72.545 5.385 ;
       RECT 72.955 7.350 73.245 7.850 ;
       RECT 75.905 4.885 76.195 5.385 ;
@@ -439,9 +443,9 @@ MACRO cml2cmos_x1
       RECT 148.905 8.350 149.195 8.850 ;
       RECT 150.105 10.600 150.395 11.100 ;
     LAYER Metal4 ;
-      RECT 70.475 1.535 70.765 4.765 ;
-      RECT 70.975 1.955 71.265 5.185 ;
-      RECT 71.475 2.375 71.765 5.605 ;
+      RECT 70.475 1.535 70.765 4.975 ;
+      RECT 70.975 1.955 71.265 5.815 ;
+      RECT 71.475 2.375 71.765 6.655 ;
       RECT 72.255 2.375 72.545 5.385 ;
       RECT 72.955 2.375 73.245 7.745 ;
       RECT 75.905 2.375 76.195 5.385 ;

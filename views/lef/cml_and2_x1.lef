@@ -7,7 +7,7 @@ MACRO cml_and2_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cml_and2_x1 0 0 ;
-  SIZE 81.120 BY 12.600 ;
+  SIZE 79.200 BY 12.600 ;
   SYMMETRY X ;
   SITE idring_cml ;
   PIN A_P
@@ -15,7 +15,7 @@ MACRO cml_and2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 42.575 0.300 42.865 1.885 ;
+        RECT 22.415 0.300 22.705 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO cml_and2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 48.335 0.300 48.625 1.885 ;
+        RECT 28.175 0.300 28.465 1.855 ;
     END
   END A_N
   PIN B_P
@@ -31,7 +31,7 @@ MACRO cml_and2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.300 2.545 1.885 ;
+        RECT 2.255 0.300 2.545 1.855 ;
     END
   END B_P
   PIN B_N
@@ -39,7 +39,7 @@ MACRO cml_and2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.415 0.300 22.705 1.885 ;
+        RECT 61.295 0.300 61.585 1.855 ;
     END
   END B_N
   PIN Z_P
@@ -47,7 +47,7 @@ MACRO cml_and2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 51.215 3.865 51.505 6.500 ;
+        RECT 31.055 3.895 31.345 6.500 ;
     END
   END Z_P
   PIN Z_N
@@ -55,7 +55,7 @@ MACRO cml_and2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 45.455 3.865 45.745 6.500 ;
+        RECT 25.295 3.895 25.585 6.500 ;
     END
   END Z_N
   PIN VB
@@ -63,7 +63,7 @@ MACRO cml_and2_x1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.110 81.120 1.410 ;
+        RECT 0.000 1.110 79.200 1.410 ;
     END
   END VB
   PIN VCC
@@ -72,7 +72,7 @@ MACRO cml_and2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.180 81.120 13.020 ;
+        RECT 0.000 12.180 79.200 13.020 ;
     END
   END VCC
   PIN VEE
@@ -81,118 +81,126 @@ MACRO cml_and2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.420 81.120 0.420 ;
+        RECT 0.000 -0.420 79.200 0.420 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 2.255 1.595 2.545 1.885 ;
-      RECT 2.545 1.620 4.815 1.860 ;
+      RECT 2.255 1.605 4.815 1.860 ;
       RECT 2.915 3.890 4.765 12.180 ;
       RECT 3.490 2.095 4.190 3.650 ;
       RECT 7.960 1.620 10.575 1.860 ;
       RECT 7.960 1.860 8.360 3.890 ;
-      RECT 7.960 3.890 8.975 4.130 ;
-      RECT 8.975 3.865 9.265 4.155 ;
+      RECT 7.960 3.890 10.525 4.130 ;
       RECT 9.250 2.095 9.950 3.650 ;
-      RECT 9.265 3.890 10.525 4.130 ;
-      RECT 13.720 2.880 14.120 4.130 ;
-      RECT 13.775 2.735 14.065 2.880 ;
-      RECT 14.120 3.890 16.285 4.130 ;
-      RECT 14.385 1.620 16.655 1.860 ;
+      RECT 13.720 2.675 14.120 3.890 ;
+      RECT 13.720 3.890 16.285 4.130 ;
+      RECT 13.775 2.530 14.065 2.675 ;
+      RECT 14.385 1.620 17.150 1.860 ;
       RECT 15.010 2.095 15.710 3.650 ;
-      RECT 16.655 1.595 16.945 1.885 ;
       RECT 19.240 0.420 19.700 0.865 ;
       RECT 19.240 3.000 19.700 3.300 ;
-      RECT 22.415 1.595 22.705 1.885 ;
-      RECT 22.705 1.620 24.975 1.860 ;
-      RECT 23.075 3.890 24.925 12.180 ;
+      RECT 22.415 1.605 24.975 1.860 ;
+      RECT 23.020 9.660 24.980 9.960 ;
+      RECT 23.020 11.880 24.980 12.180 ;
+      RECT 23.075 3.890 25.585 4.145 ;
+      RECT 23.075 4.145 24.925 9.660 ;
       RECT 23.650 2.095 24.350 3.650 ;
-      RECT 28.120 1.620 30.735 1.860 ;
-      RECT 28.120 1.860 28.520 3.890 ;
-      RECT 28.120 3.890 29.135 4.130 ;
-      RECT 29.135 3.865 29.425 4.155 ;
+      RECT 28.175 1.605 30.735 1.860 ;
+      RECT 28.780 9.660 30.740 9.960 ;
+      RECT 28.780 11.880 30.740 12.180 ;
+      RECT 28.835 3.890 31.345 4.145 ;
+      RECT 28.835 4.145 30.685 9.660 ;
       RECT 29.410 2.095 30.110 3.650 ;
-      RECT 29.425 3.890 30.685 4.130 ;
-      RECT 33.880 2.880 34.280 4.130 ;
-      RECT 33.935 2.735 34.225 2.880 ;
-      RECT 34.280 3.890 36.445 4.130 ;
-      RECT 34.545 1.620 36.815 1.860 ;
+      RECT 33.880 2.675 34.280 3.890 ;
+      RECT 33.880 3.890 36.445 4.130 ;
+      RECT 33.935 2.530 34.225 2.675 ;
+      RECT 34.545 1.620 37.105 1.860 ;
       RECT 35.170 2.095 35.870 3.650 ;
-      RECT 36.815 1.595 37.105 1.885 ;
-      RECT 39.400 0.420 39.860 0.865 ;
-      RECT 39.400 3.000 39.860 3.300 ;
-      RECT 42.575 1.595 42.865 1.885 ;
-      RECT 42.865 1.620 45.135 1.860 ;
-      RECT 43.180 9.660 45.140 9.960 ;
-      RECT 43.180 11.880 45.140 12.180 ;
-      RECT 43.235 3.890 45.455 4.130 ;
-      RECT 43.235 4.130 45.085 9.660 ;
-      RECT 43.810 2.095 44.510 3.650 ;
-      RECT 45.455 3.865 45.745 4.155 ;
-      RECT 48.335 1.595 48.625 1.885 ;
-      RECT 48.625 1.620 50.895 1.860 ;
-      RECT 48.940 9.660 50.900 9.960 ;
-      RECT 48.940 11.880 50.900 12.180 ;
-      RECT 48.995 3.890 51.215 4.130 ;
-      RECT 48.995 4.130 50.845 9.660 ;
-      RECT 49.295 3.865 49.585 3.890 ;
-      RECT 49.570 2.095 50.270 3.650 ;
-      RECT 51.215 3.865 51.505 4.155 ;
-      RECT 54.040 2.880 54.440 4.130 ;
-      RECT 54.095 2.735 54.385 2.880 ;
-      RECT 54.440 3.890 56.605 4.130 ;
-      RECT 54.705 1.620 57.265 1.860 ;
-      RECT 55.330 2.095 56.030 3.650 ;
-      RECT 56.975 1.860 57.265 4.765 ;
-      RECT 59.855 1.620 62.415 1.860 ;
-      RECT 59.855 1.860 60.145 5.185 ;
-      RECT 60.515 3.890 60.815 4.130 ;
-      RECT 60.815 3.865 61.105 4.155 ;
-      RECT 61.090 2.095 61.790 3.650 ;
-      RECT 61.105 3.890 62.365 4.130 ;
-      RECT 65.560 2.880 65.960 4.130 ;
-      RECT 65.615 2.735 65.905 2.880 ;
-      RECT 65.960 3.890 68.125 4.130 ;
-      RECT 66.225 1.620 68.495 1.860 ;
-      RECT 66.850 2.095 67.550 3.650 ;
-      RECT 68.495 1.595 68.785 1.885 ;
-      RECT 71.080 0.420 73.040 0.865 ;
-      RECT 71.080 3.170 73.040 3.470 ;
-      RECT 75.695 1.620 78.255 1.860 ;
-      RECT 75.695 1.860 75.985 5.605 ;
-      RECT 76.355 3.890 76.655 4.130 ;
-      RECT 76.655 3.865 76.945 4.155 ;
-      RECT 76.930 2.095 77.630 3.650 ;
-      RECT 76.945 3.890 78.205 4.130 ;
+      RECT 36.815 1.860 37.105 5.180 ;
+      RECT 39.695 1.620 42.255 1.860 ;
+      RECT 39.695 1.860 39.985 5.180 ;
+      RECT 40.355 3.890 42.205 4.130 ;
+      RECT 40.930 2.095 41.630 3.650 ;
+      RECT 45.400 2.675 45.800 3.890 ;
+      RECT 45.400 3.890 47.965 4.130 ;
+      RECT 45.455 2.530 45.745 2.675 ;
+      RECT 46.065 1.620 48.830 1.860 ;
+      RECT 46.690 2.095 47.390 3.650 ;
+      RECT 50.920 0.420 52.880 0.865 ;
+      RECT 50.920 3.170 52.880 3.470 ;
+      RECT 55.535 1.620 58.095 1.860 ;
+      RECT 55.535 1.860 55.825 6.020 ;
+      RECT 56.195 3.890 58.045 4.130 ;
+      RECT 56.770 2.095 57.470 3.650 ;
+      RECT 61.295 1.605 63.855 1.860 ;
+      RECT 61.955 3.890 63.805 12.180 ;
+      RECT 62.530 2.095 63.230 3.650 ;
+      RECT 67.000 1.620 69.615 1.860 ;
+      RECT 67.000 1.860 67.400 3.890 ;
+      RECT 67.000 3.890 69.565 4.130 ;
+      RECT 68.290 2.095 68.990 3.650 ;
+      RECT 72.760 2.675 73.160 3.890 ;
+      RECT 72.760 3.890 75.325 4.130 ;
+      RECT 72.815 2.530 73.105 2.675 ;
+      RECT 73.425 1.620 76.190 1.860 ;
+      RECT 74.050 2.095 74.750 3.650 ;
+      RECT 78.280 0.420 78.740 0.865 ;
+      RECT 78.280 3.000 78.740 3.300 ;
     LAYER Metal2 ;
+      RECT 2.545 1.565 3.365 1.855 ;
       RECT 2.915 2.095 8.305 3.650 ;
       RECT 8.675 2.095 14.065 3.650 ;
-      RECT 8.975 3.865 9.265 4.765 ;
+      RECT 8.770 3.865 9.470 4.155 ;
+      RECT 8.770 4.685 9.470 4.975 ;
+      RECT 8.975 4.155 9.265 4.685 ;
       RECT 14.435 2.095 19.700 3.650 ;
-      RECT 16.655 1.115 16.945 1.885 ;
-      RECT 23.075 2.095 28.465 3.650 ;
-      RECT 28.835 2.095 34.225 3.650 ;
-      RECT 29.135 3.865 29.425 5.185 ;
-      RECT 34.595 2.095 39.860 3.650 ;
-      RECT 36.815 1.115 37.105 1.885 ;
-      RECT 43.235 2.095 54.385 3.650 ;
-      RECT 49.295 3.865 49.585 5.605 ;
-      RECT 54.755 2.095 65.905 3.650 ;
-      RECT 56.975 4.370 57.265 4.870 ;
-      RECT 59.855 4.790 60.145 5.290 ;
-      RECT 60.815 3.865 61.105 4.765 ;
-      RECT 66.275 2.095 73.040 3.650 ;
-      RECT 68.495 1.115 68.785 1.885 ;
-      RECT 75.695 5.210 75.985 5.710 ;
-      RECT 76.355 2.095 78.205 3.650 ;
-      RECT 76.655 3.865 76.945 5.605 ;
-      RECT 77.615 3.650 77.905 4.765 ;
+      RECT 16.450 1.595 17.150 1.885 ;
+      RECT 16.655 1.115 16.945 1.595 ;
+      RECT 22.705 1.565 23.525 1.855 ;
+      RECT 23.075 2.095 34.225 3.650 ;
+      RECT 24.475 3.895 25.295 4.185 ;
+      RECT 28.465 1.565 29.285 1.855 ;
+      RECT 28.930 3.865 29.630 4.155 ;
+      RECT 28.930 5.525 29.630 5.815 ;
+      RECT 29.135 4.155 29.425 5.525 ;
+      RECT 30.235 3.895 31.055 4.185 ;
+      RECT 34.595 2.095 45.745 3.650 ;
+      RECT 36.610 4.685 37.310 4.975 ;
+      RECT 36.815 4.480 37.105 4.685 ;
+      RECT 36.815 4.975 37.105 5.180 ;
+      RECT 39.490 4.685 40.190 4.975 ;
+      RECT 39.695 4.480 39.985 4.685 ;
+      RECT 39.695 4.975 39.985 5.180 ;
+      RECT 40.450 3.865 41.150 4.155 ;
+      RECT 40.450 6.365 41.150 6.655 ;
+      RECT 40.655 4.155 40.945 6.365 ;
+      RECT 46.115 2.095 52.880 3.650 ;
+      RECT 48.130 1.595 48.830 1.885 ;
+      RECT 48.335 1.115 48.625 1.595 ;
+      RECT 55.330 5.525 56.030 5.815 ;
+      RECT 55.535 5.320 55.825 5.525 ;
+      RECT 55.535 5.815 55.825 6.020 ;
+      RECT 56.195 2.095 58.045 3.650 ;
+      RECT 56.290 3.865 56.990 4.155 ;
+      RECT 56.290 5.525 56.990 5.815 ;
+      RECT 56.495 4.155 56.785 5.525 ;
+      RECT 57.250 6.365 57.950 6.655 ;
+      RECT 57.455 3.650 57.745 6.365 ;
+      RECT 61.585 1.565 62.405 1.855 ;
+      RECT 61.955 2.095 67.345 3.650 ;
+      RECT 67.715 2.095 73.105 3.650 ;
+      RECT 67.810 3.865 68.510 4.155 ;
+      RECT 67.810 4.685 68.510 4.975 ;
+      RECT 68.015 4.155 68.305 4.685 ;
+      RECT 73.475 2.095 78.740 3.650 ;
+      RECT 75.490 1.595 76.190 1.885 ;
+      RECT 75.695 1.115 75.985 1.595 ;
     LAYER Metal3 ;
-      RECT 8.975 4.520 57.265 4.720 ;
-      RECT 29.135 4.940 60.145 5.140 ;
-      RECT 49.295 5.360 76.945 5.560 ;
-      RECT 60.815 4.520 77.905 4.720 ;
+      RECT 8.770 4.640 37.310 5.020 ;
+      RECT 28.930 5.480 56.990 5.860 ;
+      RECT 39.490 4.640 68.510 5.020 ;
+      RECT 40.450 6.320 57.950 6.700 ;
   END
 END cml_and2_x1
 

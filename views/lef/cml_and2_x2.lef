@@ -7,7 +7,7 @@ MACRO cml_and2_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cml_and2_x2 0 0 ;
-  SIZE 95.520 BY 12.600 ;
+  SIZE 93.600 BY 12.600 ;
   SYMMETRY X ;
   SITE idring_cml ;
   PIN A_P
@@ -15,7 +15,7 @@ MACRO cml_and2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 43.535 0.300 43.825 1.885 ;
+        RECT 22.895 0.300 23.185 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO cml_and2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 51.215 0.300 51.505 1.885 ;
+        RECT 30.575 0.300 30.865 1.855 ;
     END
   END A_N
   PIN B_P
@@ -31,7 +31,7 @@ MACRO cml_and2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.300 2.545 1.885 ;
+        RECT 2.255 0.300 2.545 1.855 ;
     END
   END B_P
   PIN B_N
@@ -39,7 +39,7 @@ MACRO cml_and2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.895 0.300 23.185 1.885 ;
+        RECT 75.215 0.300 75.505 1.855 ;
     END
   END B_N
   PIN Z_P
@@ -47,7 +47,7 @@ MACRO cml_and2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.015 3.975 56.305 6.500 ;
+        RECT 35.375 4.005 35.665 6.500 ;
     END
   END Z_P
   PIN Z_N
@@ -55,7 +55,7 @@ MACRO cml_and2_x2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 48.335 3.975 48.625 6.500 ;
+        RECT 27.695 4.005 27.985 6.500 ;
     END
   END Z_N
   PIN VB
@@ -63,7 +63,7 @@ MACRO cml_and2_x2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.110 95.520 1.410 ;
+        RECT 0.000 1.110 93.600 1.410 ;
     END
   END VB
   PIN VCC
@@ -72,7 +72,7 @@ MACRO cml_and2_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.180 95.520 13.020 ;
+        RECT 0.000 12.180 93.600 13.020 ;
     END
   END VCC
   PIN VEE
@@ -81,117 +81,132 @@ MACRO cml_and2_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.420 95.520 0.420 ;
+        RECT 0.000 -0.420 93.600 0.420 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 2.255 1.595 2.545 1.885 ;
-      RECT 2.545 1.620 4.815 1.860 ;
+      RECT 2.255 1.605 4.815 1.860 ;
       RECT 2.915 3.890 4.765 12.180 ;
       RECT 3.490 2.095 4.190 3.650 ;
       RECT 7.960 1.620 10.575 1.860 ;
       RECT 7.960 1.860 8.360 3.890 ;
-      RECT 7.960 3.890 8.975 4.130 ;
-      RECT 8.975 3.865 9.265 4.155 ;
+      RECT 7.960 3.890 10.525 4.130 ;
       RECT 9.250 2.095 9.950 3.650 ;
-      RECT 9.265 3.890 10.525 4.130 ;
-      RECT 13.720 2.880 14.120 4.130 ;
-      RECT 13.775 2.735 14.065 2.880 ;
-      RECT 14.120 3.890 16.285 4.130 ;
-      RECT 14.385 1.620 16.655 1.860 ;
+      RECT 13.720 2.675 14.120 3.890 ;
+      RECT 13.720 3.890 16.285 4.130 ;
+      RECT 13.775 2.530 14.065 2.675 ;
+      RECT 14.385 1.620 17.150 1.860 ;
       RECT 15.010 2.095 15.710 3.650 ;
-      RECT 16.655 1.595 16.945 1.885 ;
       RECT 19.240 0.420 20.200 0.865 ;
       RECT 19.240 2.875 20.200 3.175 ;
-      RECT 22.895 1.595 23.185 1.885 ;
-      RECT 23.185 1.620 25.455 1.860 ;
-      RECT 23.555 3.890 25.405 12.180 ;
+      RECT 22.895 1.605 27.305 1.860 ;
+      RECT 23.425 9.665 27.385 9.965 ;
+      RECT 23.425 11.880 27.385 12.180 ;
+      RECT 23.555 3.900 27.985 4.340 ;
+      RECT 23.555 4.340 27.255 9.665 ;
       RECT 24.130 2.095 24.830 3.650 ;
-      RECT 28.600 1.620 31.215 1.860 ;
-      RECT 28.600 1.860 29.000 3.890 ;
-      RECT 28.600 3.890 29.615 4.130 ;
-      RECT 29.615 3.865 29.905 4.155 ;
-      RECT 29.890 2.095 30.590 3.650 ;
-      RECT 29.905 3.890 31.165 4.130 ;
-      RECT 34.360 2.880 34.760 4.130 ;
-      RECT 34.415 2.735 34.705 2.880 ;
-      RECT 34.760 3.890 36.925 4.130 ;
-      RECT 35.025 1.620 37.295 1.860 ;
-      RECT 35.650 2.095 36.350 3.650 ;
-      RECT 37.295 1.595 37.585 1.885 ;
-      RECT 39.880 0.420 40.840 0.865 ;
-      RECT 39.880 2.875 40.840 3.175 ;
-      RECT 43.535 1.595 43.825 1.885 ;
-      RECT 43.825 1.620 47.945 1.860 ;
-      RECT 44.065 9.665 48.025 9.965 ;
-      RECT 44.065 11.880 48.025 12.180 ;
-      RECT 44.195 3.900 48.625 4.340 ;
-      RECT 44.195 4.340 47.895 9.665 ;
-      RECT 44.770 2.095 45.470 3.650 ;
-      RECT 46.620 2.095 47.320 3.650 ;
-      RECT 51.215 1.595 51.505 1.885 ;
-      RECT 51.505 1.620 55.625 1.860 ;
-      RECT 51.745 9.665 55.705 9.965 ;
-      RECT 51.745 11.880 55.705 12.180 ;
-      RECT 51.875 3.900 56.305 4.340 ;
-      RECT 51.875 4.340 55.575 9.665 ;
-      RECT 52.450 2.095 53.150 3.650 ;
-      RECT 54.300 2.095 55.000 3.650 ;
-      RECT 58.840 2.880 59.240 4.340 ;
-      RECT 58.895 2.735 59.185 2.880 ;
-      RECT 59.240 3.900 63.255 4.340 ;
-      RECT 59.505 1.620 63.695 1.860 ;
-      RECT 60.130 2.095 60.830 3.650 ;
-      RECT 61.980 2.095 62.680 3.650 ;
-      RECT 63.695 1.620 63.985 4.765 ;
-      RECT 66.575 1.620 66.865 5.185 ;
-      RECT 66.865 1.620 70.985 1.860 ;
-      RECT 67.235 3.900 70.935 4.340 ;
-      RECT 67.810 2.095 68.510 3.650 ;
-      RECT 69.660 2.095 70.360 3.650 ;
-      RECT 74.200 2.880 74.600 4.340 ;
-      RECT 74.255 2.735 74.545 2.880 ;
-      RECT 74.600 3.900 78.615 4.340 ;
-      RECT 74.865 1.620 79.055 1.860 ;
-      RECT 75.490 2.095 76.190 3.650 ;
-      RECT 77.340 2.095 78.040 3.650 ;
-      RECT 79.055 1.595 79.345 1.885 ;
-      RECT 81.570 0.420 85.530 0.865 ;
-      RECT 81.570 3.165 85.530 3.465 ;
-      RECT 88.175 1.620 92.585 1.860 ;
-      RECT 88.175 1.860 88.465 5.605 ;
-      RECT 88.835 3.900 92.535 4.340 ;
-      RECT 89.410 2.095 90.110 3.650 ;
-      RECT 91.260 2.095 91.960 3.650 ;
+      RECT 25.980 2.095 26.680 3.650 ;
+      RECT 30.575 1.605 34.985 1.860 ;
+      RECT 31.105 9.665 35.065 9.965 ;
+      RECT 31.105 11.880 35.065 12.180 ;
+      RECT 31.235 3.900 35.665 4.340 ;
+      RECT 31.235 4.340 34.935 9.665 ;
+      RECT 31.810 2.095 32.510 3.650 ;
+      RECT 33.660 2.095 34.360 3.650 ;
+      RECT 38.200 2.675 38.600 4.340 ;
+      RECT 38.255 2.530 38.545 2.675 ;
+      RECT 38.600 3.900 42.615 4.340 ;
+      RECT 38.865 1.620 43.055 1.860 ;
+      RECT 39.490 2.095 40.190 3.650 ;
+      RECT 41.340 2.095 42.040 3.650 ;
+      RECT 43.055 1.620 43.345 5.180 ;
+      RECT 45.935 1.620 46.225 5.180 ;
+      RECT 46.225 1.620 50.345 1.860 ;
+      RECT 46.595 3.900 50.295 4.340 ;
+      RECT 47.170 2.095 47.870 3.650 ;
+      RECT 49.020 2.095 49.720 3.650 ;
+      RECT 53.560 2.675 53.960 4.340 ;
+      RECT 53.615 2.530 53.905 2.675 ;
+      RECT 53.960 3.900 57.975 4.340 ;
+      RECT 54.225 1.620 58.910 1.860 ;
+      RECT 54.850 2.095 55.550 3.650 ;
+      RECT 56.700 2.095 57.400 3.650 ;
+      RECT 60.930 0.420 64.890 0.865 ;
+      RECT 60.930 3.165 64.890 3.465 ;
+      RECT 67.535 1.620 71.945 1.860 ;
+      RECT 67.535 1.860 67.825 6.020 ;
+      RECT 68.195 3.900 71.895 4.340 ;
+      RECT 68.770 2.095 69.470 3.650 ;
+      RECT 70.620 2.095 71.320 3.650 ;
+      RECT 75.215 1.605 77.775 1.860 ;
+      RECT 75.875 3.890 77.725 12.180 ;
+      RECT 76.450 2.095 77.150 3.650 ;
+      RECT 80.920 1.620 83.535 1.860 ;
+      RECT 80.920 1.860 81.320 3.890 ;
+      RECT 80.920 3.890 83.485 4.130 ;
+      RECT 82.210 2.095 82.910 3.650 ;
+      RECT 86.680 2.675 87.080 3.890 ;
+      RECT 86.680 3.890 89.245 4.130 ;
+      RECT 86.735 2.530 87.025 2.675 ;
+      RECT 87.345 1.620 90.110 1.860 ;
+      RECT 87.970 2.095 88.670 3.650 ;
+      RECT 92.200 0.420 93.160 0.865 ;
+      RECT 92.200 2.875 93.160 3.175 ;
     LAYER Metal2 ;
+      RECT 2.545 1.565 3.365 1.855 ;
       RECT 2.915 2.095 8.305 3.650 ;
       RECT 8.675 2.095 14.065 3.650 ;
-      RECT 8.975 3.865 9.265 4.765 ;
+      RECT 8.770 3.865 9.470 4.155 ;
+      RECT 8.770 4.685 9.470 4.975 ;
+      RECT 8.975 4.155 9.265 4.685 ;
       RECT 14.435 2.095 20.200 3.650 ;
-      RECT 16.655 1.115 16.945 1.885 ;
-      RECT 23.555 2.095 28.945 3.650 ;
-      RECT 29.315 2.095 34.705 3.650 ;
-      RECT 29.615 3.865 29.905 5.185 ;
-      RECT 35.075 2.095 40.840 3.650 ;
-      RECT 37.295 1.115 37.585 1.885 ;
-      RECT 44.195 2.095 59.185 3.650 ;
-      RECT 52.175 3.975 52.465 5.605 ;
-      RECT 59.555 2.095 74.545 3.650 ;
-      RECT 63.695 4.370 63.985 4.870 ;
-      RECT 66.575 4.790 66.865 5.290 ;
-      RECT 67.535 3.975 67.825 4.765 ;
-      RECT 74.915 2.095 85.530 3.650 ;
-      RECT 79.055 1.115 79.345 1.885 ;
-      RECT 88.175 5.210 88.465 5.710 ;
-      RECT 88.835 2.095 92.535 3.650 ;
-      RECT 89.135 3.975 89.425 5.605 ;
-      RECT 90.095 3.650 90.385 4.765 ;
+      RECT 16.450 1.595 17.150 1.885 ;
+      RECT 16.655 1.115 16.945 1.595 ;
+      RECT 23.185 1.565 24.825 1.855 ;
+      RECT 23.555 2.095 38.545 3.650 ;
+      RECT 26.055 4.005 27.695 4.295 ;
+      RECT 30.865 1.565 32.505 1.855 ;
+      RECT 31.330 3.975 32.030 4.265 ;
+      RECT 31.330 5.525 32.030 5.815 ;
+      RECT 31.535 4.265 31.825 5.525 ;
+      RECT 33.735 4.005 35.375 4.295 ;
+      RECT 38.915 2.095 53.905 3.650 ;
+      RECT 42.850 4.685 43.550 4.975 ;
+      RECT 43.055 4.480 43.345 4.685 ;
+      RECT 43.055 4.975 43.345 5.180 ;
+      RECT 45.730 4.685 46.430 4.975 ;
+      RECT 45.935 4.480 46.225 4.685 ;
+      RECT 45.935 4.975 46.225 5.180 ;
+      RECT 46.690 3.975 47.390 4.265 ;
+      RECT 46.690 6.365 47.390 6.655 ;
+      RECT 46.895 4.265 47.185 6.365 ;
+      RECT 54.275 2.095 64.890 3.650 ;
+      RECT 58.210 1.595 58.910 1.885 ;
+      RECT 58.415 1.115 58.705 1.595 ;
+      RECT 67.330 5.525 68.030 5.815 ;
+      RECT 67.535 5.320 67.825 5.525 ;
+      RECT 67.535 5.815 67.825 6.020 ;
+      RECT 68.195 2.095 71.895 3.650 ;
+      RECT 68.290 3.975 68.990 4.265 ;
+      RECT 68.290 5.525 68.990 5.815 ;
+      RECT 68.495 4.265 68.785 5.525 ;
+      RECT 69.250 6.365 69.950 6.655 ;
+      RECT 69.455 3.650 69.745 6.365 ;
+      RECT 75.505 1.565 76.325 1.855 ;
+      RECT 75.875 2.095 81.265 3.650 ;
+      RECT 81.635 2.095 87.025 3.650 ;
+      RECT 81.730 3.865 82.430 4.155 ;
+      RECT 81.730 4.685 82.430 4.975 ;
+      RECT 81.935 4.155 82.225 4.685 ;
+      RECT 87.395 2.095 93.160 3.650 ;
+      RECT 89.410 1.595 90.110 1.885 ;
+      RECT 89.615 1.115 89.905 1.595 ;
     LAYER Metal3 ;
-      RECT 8.975 4.520 63.985 4.720 ;
-      RECT 29.615 4.940 66.865 5.140 ;
-      RECT 52.175 5.360 89.425 5.560 ;
-      RECT 67.535 4.520 90.385 4.720 ;
+      RECT 8.770 4.640 43.550 5.020 ;
+      RECT 31.330 5.480 68.990 5.860 ;
+      RECT 45.730 4.640 82.430 5.020 ;
+      RECT 46.690 6.320 69.950 6.700 ;
   END
 END cml_and2_x2
 

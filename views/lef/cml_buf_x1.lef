@@ -15,7 +15,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.300 2.545 1.885 ;
+        RECT 2.255 0.300 2.545 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.015 0.300 8.305 1.885 ;
+        RECT 8.015 0.300 8.305 1.855 ;
     END
   END A_N
   PIN Z_P
@@ -31,7 +31,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.895 3.865 11.185 6.500 ;
+        RECT 10.895 3.895 11.185 6.500 ;
     END
   END Z_P
   PIN Z_N
@@ -39,7 +39,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.135 3.865 5.425 6.500 ;
+        RECT 5.135 3.895 5.425 6.500 ;
     END
   END Z_N
   PIN VB
@@ -70,39 +70,39 @@ MACRO cml_buf_x1
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 2.255 1.595 2.545 1.885 ;
-      RECT 2.545 1.620 4.815 1.860 ;
+      RECT 2.255 1.605 4.815 1.860 ;
       RECT 2.860 9.660 4.820 9.960 ;
       RECT 2.860 11.880 4.820 12.180 ;
-      RECT 2.915 3.890 5.135 4.130 ;
-      RECT 2.915 4.130 4.765 9.660 ;
+      RECT 2.915 3.890 5.425 4.145 ;
+      RECT 2.915 4.145 4.765 9.660 ;
       RECT 3.490 2.095 4.190 3.650 ;
-      RECT 5.135 3.865 5.425 4.155 ;
-      RECT 8.015 1.595 8.305 1.885 ;
-      RECT 8.305 1.620 10.575 1.860 ;
+      RECT 8.015 1.605 10.575 1.860 ;
       RECT 8.620 9.660 10.580 9.960 ;
       RECT 8.620 11.880 10.580 12.180 ;
-      RECT 8.675 3.890 10.895 4.130 ;
-      RECT 8.675 4.130 10.525 9.660 ;
+      RECT 8.675 3.890 11.185 4.145 ;
+      RECT 8.675 4.145 10.525 9.660 ;
       RECT 9.250 2.095 9.950 3.650 ;
-      RECT 10.895 3.865 11.185 4.155 ;
       RECT 13.720 1.620 16.335 1.860 ;
       RECT 13.720 1.860 14.120 3.890 ;
       RECT 13.720 3.890 16.285 4.130 ;
       RECT 15.010 2.095 15.710 3.650 ;
-      RECT 19.480 2.880 19.880 4.130 ;
-      RECT 19.535 2.735 19.825 2.880 ;
-      RECT 19.880 3.890 22.045 4.130 ;
-      RECT 20.145 1.620 22.415 1.860 ;
+      RECT 19.480 2.675 19.880 3.890 ;
+      RECT 19.480 3.890 22.045 4.130 ;
+      RECT 19.535 2.530 19.825 2.675 ;
+      RECT 20.145 1.620 22.910 1.860 ;
       RECT 20.770 2.095 21.470 3.650 ;
-      RECT 22.415 1.595 22.705 1.885 ;
       RECT 25.000 0.420 26.960 0.865 ;
       RECT 25.000 3.170 26.960 3.470 ;
     LAYER Metal2 ;
+      RECT 2.545 1.565 3.365 1.855 ;
       RECT 2.915 2.095 14.065 3.650 ;
+      RECT 4.315 3.895 5.135 4.185 ;
+      RECT 8.305 1.565 9.125 1.855 ;
+      RECT 10.075 3.895 10.895 4.185 ;
       RECT 14.435 2.095 19.825 3.650 ;
       RECT 20.195 2.095 26.960 3.650 ;
-      RECT 22.415 1.115 22.705 1.885 ;
+      RECT 22.210 1.595 22.910 1.885 ;
+      RECT 22.415 1.115 22.705 1.595 ;
   END
 END cml_buf_x1
 

@@ -15,7 +15,7 @@ MACRO cml_buf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.300 2.545 1.885 ;
+        RECT 2.255 0.300 2.545 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO cml_buf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.775 0.300 14.065 1.885 ;
+        RECT 13.775 0.300 14.065 1.855 ;
     END
   END A_N
   PIN Z_P
@@ -31,7 +31,7 @@ MACRO cml_buf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.415 3.975 22.705 6.500 ;
+        RECT 22.415 4.005 22.705 6.500 ;
     END
   END Z_P
   PIN Z_N
@@ -39,7 +39,7 @@ MACRO cml_buf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.895 3.975 11.185 6.500 ;
+        RECT 10.895 4.005 11.185 6.500 ;
     END
   END Z_N
   PIN VB
@@ -70,8 +70,7 @@ MACRO cml_buf_x4
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 2.255 1.595 2.545 1.885 ;
-      RECT 2.545 1.620 10.365 1.860 ;
+      RECT 2.255 1.605 10.365 1.860 ;
       RECT 2.635 9.665 10.595 9.965 ;
       RECT 2.635 11.880 10.595 12.180 ;
       RECT 2.915 3.900 11.185 4.340 ;
@@ -80,8 +79,7 @@ MACRO cml_buf_x4
       RECT 5.340 2.095 6.040 3.650 ;
       RECT 7.190 2.095 7.890 3.650 ;
       RECT 9.040 2.095 9.740 3.650 ;
-      RECT 13.775 1.595 14.065 1.885 ;
-      RECT 14.065 1.620 21.885 1.860 ;
+      RECT 13.775 1.605 21.885 1.860 ;
       RECT 14.155 9.665 22.115 9.965 ;
       RECT 14.155 11.880 22.115 12.180 ;
       RECT 14.435 3.900 22.705 4.340 ;
@@ -97,22 +95,26 @@ MACRO cml_buf_x4
       RECT 28.380 2.095 29.080 3.650 ;
       RECT 30.230 2.095 30.930 3.650 ;
       RECT 32.080 2.095 32.780 3.650 ;
-      RECT 36.760 2.880 37.160 4.340 ;
-      RECT 36.815 2.735 37.105 2.880 ;
+      RECT 36.760 2.675 37.160 4.340 ;
+      RECT 36.815 2.530 37.105 2.675 ;
       RECT 37.160 3.900 44.875 4.340 ;
-      RECT 37.425 1.620 45.455 1.860 ;
+      RECT 37.425 1.620 45.950 1.860 ;
       RECT 38.050 2.095 38.750 3.650 ;
       RECT 39.900 2.095 40.600 3.650 ;
       RECT 41.750 2.095 42.450 3.650 ;
       RECT 43.600 2.095 44.300 3.650 ;
-      RECT 45.455 1.595 45.745 1.885 ;
       RECT 47.830 0.420 55.790 0.865 ;
       RECT 47.830 3.165 55.790 3.465 ;
     LAYER Metal2 ;
+      RECT 2.545 1.565 5.825 1.855 ;
       RECT 2.915 2.095 25.585 3.650 ;
+      RECT 7.615 4.005 10.895 4.295 ;
+      RECT 14.065 1.565 17.345 1.855 ;
+      RECT 19.135 4.005 22.415 4.295 ;
       RECT 25.955 2.095 37.105 3.650 ;
       RECT 37.475 2.095 55.790 3.650 ;
-      RECT 45.455 1.115 45.745 1.885 ;
+      RECT 45.250 1.595 45.950 1.885 ;
+      RECT 45.455 1.115 45.745 1.595 ;
   END
 END cml_buf_x4
 

@@ -7,7 +7,7 @@ MACRO cml_nor6_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cml_nor6_x1 0 0 ;
-  SIZE 354.720 BY 12.600 ;
+  SIZE 352.800 BY 12.600 ;
   SYMMETRY X ;
   SITE idring_cml ;
   PIN A_P
@@ -15,7 +15,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 88.655 0.300 88.945 1.885 ;
+        RECT 88.655 0.300 88.945 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 82.895 0.300 83.185 1.885 ;
+        RECT 82.895 0.300 83.185 1.855 ;
     END
   END A_N
   PIN B_P
@@ -31,7 +31,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.255 0.300 2.545 1.885 ;
+        RECT 2.255 0.300 2.545 1.855 ;
     END
   END B_P
   PIN B_N
@@ -39,7 +39,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.415 0.300 22.705 1.885 ;
+        RECT 22.415 0.300 22.705 1.855 ;
     END
   END B_N
   PIN C_P
@@ -47,7 +47,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 42.575 0.300 42.865 1.885 ;
+        RECT 42.575 0.300 42.865 1.855 ;
     END
   END C_P
   PIN C_N
@@ -55,7 +55,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 62.735 0.300 63.025 1.885 ;
+        RECT 62.735 0.300 63.025 1.855 ;
     END
   END C_N
   PIN D_P
@@ -63,7 +63,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 225.455 0.300 225.745 1.885 ;
+        RECT 224.015 0.300 224.305 1.855 ;
     END
   END D_P
   PIN D_N
@@ -71,7 +71,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 219.695 0.300 219.985 1.885 ;
+        RECT 218.255 0.300 218.545 1.855 ;
     END
   END D_N
   PIN E_P
@@ -79,7 +79,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 139.055 0.300 139.345 1.885 ;
+        RECT 274.415 0.300 274.705 1.855 ;
     END
   END E_P
   PIN E_N
@@ -87,7 +87,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 159.215 0.300 159.505 1.885 ;
+        RECT 294.575 0.300 294.865 1.855 ;
     END
   END E_N
   PIN F_P
@@ -95,7 +95,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 179.375 0.300 179.665 1.885 ;
+        RECT 314.735 0.300 315.025 1.855 ;
     END
   END F_P
   PIN F_N
@@ -103,7 +103,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 199.535 0.300 199.825 1.885 ;
+        RECT 334.895 0.300 335.185 1.855 ;
     END
   END F_N
   PIN Z_P
@@ -111,7 +111,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 319.055 3.865 319.345 6.500 ;
+        RECT 141.935 3.895 142.225 6.500 ;
     END
   END Z_P
   PIN Z_N
@@ -119,7 +119,7 @@ MACRO cml_nor6_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 324.815 3.865 325.105 6.500 ;
+        RECT 147.695 3.895 147.985 6.500 ;
     END
   END Z_N
   PIN VB
@@ -127,7 +127,7 @@ MACRO cml_nor6_x1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.110 354.720 1.410 ;
+        RECT 0.000 1.110 352.800 1.410 ;
     END
   END VB
   PIN VCC
@@ -136,7 +136,7 @@ MACRO cml_nor6_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.180 354.720 13.020 ;
+        RECT 0.000 12.180 352.800 13.020 ;
     END
   END VCC
   PIN VEE
@@ -145,476 +145,492 @@ MACRO cml_nor6_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.420 354.720 0.420 ;
+        RECT 0.000 -0.420 352.800 0.420 ;
     END
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 2.255 1.595 2.545 1.885 ;
-      RECT 2.545 1.620 4.815 1.860 ;
+      RECT 2.255 1.605 4.815 1.860 ;
       RECT 2.915 3.890 4.765 12.180 ;
       RECT 3.490 2.095 4.190 3.650 ;
       RECT 7.960 1.620 10.575 1.860 ;
       RECT 7.960 1.860 8.360 3.890 ;
-      RECT 7.960 3.890 8.975 4.130 ;
-      RECT 8.975 3.865 9.265 4.155 ;
+      RECT 7.960 3.890 10.525 4.130 ;
       RECT 9.250 2.095 9.950 3.650 ;
-      RECT 9.265 3.890 10.525 4.130 ;
-      RECT 13.720 2.880 14.120 4.130 ;
-      RECT 13.775 2.735 14.065 2.880 ;
-      RECT 14.120 3.890 16.285 4.130 ;
-      RECT 14.385 1.620 16.655 1.860 ;
+      RECT 13.720 2.675 14.120 3.890 ;
+      RECT 13.720 3.890 16.285 4.130 ;
+      RECT 13.775 2.530 14.065 2.675 ;
+      RECT 14.385 1.620 17.150 1.860 ;
       RECT 15.010 2.095 15.710 3.650 ;
-      RECT 16.655 1.595 16.945 1.885 ;
       RECT 19.240 0.420 19.700 0.865 ;
       RECT 19.240 3.000 19.700 3.300 ;
-      RECT 22.415 1.595 22.705 1.885 ;
-      RECT 22.705 1.620 24.975 1.860 ;
+      RECT 22.415 1.605 24.975 1.860 ;
       RECT 23.075 3.890 24.925 12.180 ;
       RECT 23.650 2.095 24.350 3.650 ;
       RECT 28.120 1.620 30.735 1.860 ;
       RECT 28.120 1.860 28.520 3.890 ;
-      RECT 28.120 3.890 29.135 4.130 ;
-      RECT 29.135 3.865 29.425 4.155 ;
+      RECT 28.120 3.890 30.685 4.130 ;
       RECT 29.410 2.095 30.110 3.650 ;
-      RECT 29.425 3.890 30.685 4.130 ;
-      RECT 33.880 2.880 34.280 4.130 ;
-      RECT 33.935 2.735 34.225 2.880 ;
-      RECT 34.280 3.890 36.445 4.130 ;
-      RECT 34.545 1.620 36.815 1.860 ;
+      RECT 33.880 2.675 34.280 3.890 ;
+      RECT 33.880 3.890 36.445 4.130 ;
+      RECT 33.935 2.530 34.225 2.675 ;
+      RECT 34.545 1.620 37.310 1.860 ;
       RECT 35.170 2.095 35.870 3.650 ;
-      RECT 36.815 1.595 37.105 1.885 ;
       RECT 39.400 0.420 39.860 0.865 ;
       RECT 39.400 3.000 39.860 3.300 ;
-      RECT 42.575 1.595 42.865 1.885 ;
-      RECT 42.865 1.620 45.135 1.860 ;
+      RECT 42.575 1.605 45.135 1.860 ;
       RECT 43.235 3.890 45.085 12.180 ;
       RECT 43.810 2.095 44.510 3.650 ;
       RECT 48.280 1.620 50.895 1.860 ;
       RECT 48.280 1.860 48.680 3.890 ;
       RECT 48.280 3.890 50.845 4.130 ;
       RECT 49.570 2.095 50.270 3.650 ;
-      RECT 54.040 2.880 54.440 3.890 ;
-      RECT 54.040 3.890 55.055 4.130 ;
-      RECT 54.095 2.735 54.385 2.880 ;
-      RECT 54.705 1.620 56.975 1.860 ;
-      RECT 55.055 3.865 55.345 4.155 ;
+      RECT 54.040 2.675 54.440 3.890 ;
+      RECT 54.040 3.890 56.605 4.130 ;
+      RECT 54.095 2.530 54.385 2.675 ;
+      RECT 54.705 1.620 57.470 1.860 ;
       RECT 55.330 2.095 56.030 3.650 ;
-      RECT 55.345 3.890 56.605 4.130 ;
-      RECT 56.975 1.595 57.265 1.885 ;
       RECT 59.560 0.420 60.020 0.865 ;
       RECT 59.560 3.000 60.020 3.300 ;
-      RECT 62.735 1.595 63.025 1.885 ;
-      RECT 63.025 1.620 65.295 1.860 ;
+      RECT 62.735 1.605 65.295 1.860 ;
       RECT 63.395 3.890 65.245 12.180 ;
       RECT 63.970 2.095 64.670 3.650 ;
       RECT 68.440 1.620 71.055 1.860 ;
       RECT 68.440 1.860 68.840 3.890 ;
       RECT 68.440 3.890 71.005 4.130 ;
       RECT 69.730 2.095 70.430 3.650 ;
-      RECT 74.200 2.880 74.600 3.890 ;
-      RECT 74.200 3.890 75.215 4.130 ;
-      RECT 74.255 2.735 74.545 2.880 ;
-      RECT 74.865 1.620 77.135 1.860 ;
-      RECT 75.215 3.865 75.505 4.155 ;
+      RECT 74.200 2.675 74.600 3.890 ;
+      RECT 74.200 3.890 76.765 4.130 ;
+      RECT 74.255 2.530 74.545 2.675 ;
+      RECT 74.865 1.620 77.630 1.860 ;
       RECT 75.490 2.095 76.190 3.650 ;
-      RECT 75.505 3.890 76.765 4.130 ;
-      RECT 77.135 1.595 77.425 1.885 ;
       RECT 79.720 0.420 80.180 0.865 ;
       RECT 79.720 3.000 80.180 3.300 ;
-      RECT 82.895 1.595 83.185 1.885 ;
-      RECT 83.185 1.620 85.455 1.860 ;
+      RECT 82.895 1.605 85.455 1.860 ;
       RECT 83.500 9.660 85.460 9.960 ;
       RECT 83.500 11.880 85.460 12.180 ;
       RECT 83.555 3.890 85.405 9.660 ;
-      RECT 83.855 3.865 84.145 3.890 ;
       RECT 84.130 2.095 84.830 3.650 ;
-      RECT 88.655 1.595 88.945 1.885 ;
-      RECT 88.945 1.620 91.215 1.860 ;
+      RECT 88.655 1.605 91.215 1.860 ;
       RECT 89.260 9.660 91.220 9.960 ;
       RECT 89.260 11.880 91.220 12.180 ;
       RECT 89.315 3.890 91.165 9.660 ;
-      RECT 89.615 3.865 89.905 3.890 ;
       RECT 89.890 2.095 90.590 3.650 ;
-      RECT 94.360 2.880 94.760 4.130 ;
-      RECT 94.415 2.735 94.705 2.880 ;
-      RECT 94.760 3.890 96.925 4.130 ;
+      RECT 94.360 2.675 94.760 3.890 ;
+      RECT 94.360 3.890 96.925 4.130 ;
+      RECT 94.415 2.530 94.705 2.675 ;
       RECT 95.025 1.620 97.585 1.860 ;
       RECT 95.650 2.095 96.350 3.650 ;
-      RECT 97.295 1.860 97.585 5.185 ;
+      RECT 97.295 1.860 97.585 6.020 ;
       RECT 100.175 1.620 102.735 1.860 ;
-      RECT 100.175 1.860 100.465 4.765 ;
-      RECT 100.835 3.890 101.135 4.130 ;
-      RECT 101.135 3.865 101.425 4.155 ;
+      RECT 100.175 1.860 100.465 5.180 ;
+      RECT 100.835 3.890 102.685 4.130 ;
       RECT 101.410 2.095 102.110 3.650 ;
-      RECT 101.425 3.890 102.685 4.130 ;
-      RECT 105.880 2.880 106.280 4.130 ;
-      RECT 105.935 2.735 106.225 2.880 ;
-      RECT 106.280 3.890 108.445 4.130 ;
+      RECT 105.880 2.675 106.280 3.890 ;
+      RECT 105.880 3.890 108.445 4.130 ;
+      RECT 105.935 2.530 106.225 2.675 ;
       RECT 106.545 1.620 109.105 1.860 ;
       RECT 107.170 2.095 107.870 3.650 ;
-      RECT 108.815 1.860 109.105 6.025 ;
+      RECT 108.815 1.860 109.105 7.285 ;
       RECT 111.695 1.620 114.255 1.860 ;
-      RECT 111.695 1.860 111.985 5.605 ;
-      RECT 112.355 3.890 112.655 4.130 ;
-      RECT 112.655 3.865 112.945 4.155 ;
+      RECT 111.695 1.860 111.985 6.860 ;
+      RECT 112.355 3.890 114.205 4.130 ;
       RECT 112.930 2.095 113.630 3.650 ;
-      RECT 112.945 3.890 114.205 4.130 ;
-      RECT 117.400 2.880 117.800 4.130 ;
-      RECT 117.455 2.735 117.745 2.880 ;
-      RECT 117.800 3.890 119.965 4.130 ;
-      RECT 118.065 1.620 120.335 1.860 ;
+      RECT 117.400 2.675 117.800 3.890 ;
+      RECT 117.400 3.890 119.965 4.130 ;
+      RECT 117.455 2.530 117.745 2.675 ;
+      RECT 118.065 1.620 120.830 1.860 ;
       RECT 118.690 2.095 119.390 3.650 ;
-      RECT 120.335 1.595 120.625 1.885 ;
       RECT 122.920 0.420 124.880 0.865 ;
       RECT 122.920 3.170 124.880 3.470 ;
       RECT 127.535 1.620 130.095 1.860 ;
-      RECT 127.535 1.860 127.825 6.865 ;
-      RECT 128.195 3.890 128.495 4.130 ;
-      RECT 128.495 3.865 128.785 4.155 ;
+      RECT 127.535 1.860 127.825 8.960 ;
+      RECT 128.195 3.890 130.045 4.130 ;
       RECT 128.770 2.095 129.470 3.650 ;
-      RECT 128.785 3.890 130.045 4.130 ;
       RECT 133.240 1.620 135.855 1.860 ;
       RECT 133.240 1.860 133.640 3.890 ;
-      RECT 133.240 3.890 134.255 4.130 ;
-      RECT 134.255 3.865 134.545 4.155 ;
+      RECT 133.240 3.890 135.805 4.130 ;
       RECT 134.530 2.095 135.230 3.650 ;
-      RECT 134.545 3.890 135.805 4.130 ;
-      RECT 139.055 1.595 139.345 1.885 ;
-      RECT 139.345 1.620 141.615 1.860 ;
-      RECT 139.715 3.890 141.565 12.180 ;
+      RECT 139.055 1.620 141.615 1.860 ;
+      RECT 139.055 1.860 139.345 8.120 ;
+      RECT 139.660 9.660 141.620 9.960 ;
+      RECT 139.660 11.880 141.620 12.180 ;
+      RECT 139.715 3.890 142.225 4.145 ;
+      RECT 139.715 4.145 141.565 9.660 ;
       RECT 140.290 2.095 140.990 3.650 ;
-      RECT 144.760 1.620 147.375 1.860 ;
-      RECT 144.760 1.860 145.160 3.890 ;
-      RECT 144.760 3.890 145.775 4.130 ;
-      RECT 145.775 3.865 146.065 4.155 ;
+      RECT 144.815 1.620 147.375 1.860 ;
+      RECT 144.815 1.860 145.105 8.960 ;
+      RECT 145.420 9.660 147.380 9.960 ;
+      RECT 145.420 11.880 147.380 12.180 ;
+      RECT 145.475 3.890 147.985 4.145 ;
+      RECT 145.475 4.145 147.325 9.660 ;
       RECT 146.050 2.095 146.750 3.650 ;
-      RECT 146.065 3.890 147.325 4.130 ;
-      RECT 150.520 2.880 150.920 4.130 ;
-      RECT 150.575 2.735 150.865 2.880 ;
-      RECT 150.920 3.890 153.085 4.130 ;
-      RECT 151.185 1.620 153.455 1.860 ;
+      RECT 150.520 2.675 150.920 3.890 ;
+      RECT 150.520 3.890 153.085 4.130 ;
+      RECT 150.575 2.530 150.865 2.675 ;
+      RECT 151.185 1.620 153.745 1.860 ;
       RECT 151.810 2.095 152.510 3.650 ;
-      RECT 153.455 1.595 153.745 1.885 ;
-      RECT 156.040 0.420 156.500 0.865 ;
-      RECT 156.040 3.000 156.500 3.300 ;
-      RECT 159.215 1.595 159.505 1.885 ;
-      RECT 159.505 1.620 161.775 1.860 ;
-      RECT 159.875 3.890 161.725 12.180 ;
-      RECT 160.450 2.095 161.150 3.650 ;
-      RECT 164.920 1.620 167.535 1.860 ;
-      RECT 164.920 1.860 165.320 3.890 ;
-      RECT 164.920 3.890 165.935 4.130 ;
-      RECT 165.935 3.865 166.225 4.155 ;
-      RECT 166.210 2.095 166.910 3.650 ;
-      RECT 166.225 3.890 167.485 4.130 ;
-      RECT 170.680 2.880 171.080 4.130 ;
-      RECT 170.735 2.735 171.025 2.880 ;
-      RECT 171.080 3.890 173.245 4.130 ;
-      RECT 171.345 1.620 173.615 1.860 ;
-      RECT 171.970 2.095 172.670 3.650 ;
-      RECT 173.615 1.595 173.905 1.885 ;
-      RECT 176.200 0.420 176.660 0.865 ;
-      RECT 176.200 3.000 176.660 3.300 ;
-      RECT 179.375 1.595 179.665 1.885 ;
-      RECT 179.665 1.620 181.935 1.860 ;
-      RECT 180.035 3.890 181.885 12.180 ;
-      RECT 180.610 2.095 181.310 3.650 ;
-      RECT 185.080 1.620 187.695 1.860 ;
-      RECT 185.080 1.860 185.480 3.890 ;
-      RECT 185.080 3.890 187.645 4.130 ;
-      RECT 186.370 2.095 187.070 3.650 ;
-      RECT 190.840 2.880 191.240 3.890 ;
-      RECT 190.840 3.890 191.855 4.130 ;
-      RECT 190.895 2.735 191.185 2.880 ;
-      RECT 191.505 1.620 193.775 1.860 ;
-      RECT 191.855 3.865 192.145 4.155 ;
-      RECT 192.130 2.095 192.830 3.650 ;
-      RECT 192.145 3.890 193.405 4.130 ;
-      RECT 193.775 1.595 194.065 1.885 ;
-      RECT 196.360 0.420 196.820 0.865 ;
-      RECT 196.360 3.000 196.820 3.300 ;
-      RECT 199.535 1.595 199.825 1.885 ;
-      RECT 199.825 1.620 202.095 1.860 ;
-      RECT 200.195 3.890 202.045 12.180 ;
-      RECT 200.770 2.095 201.470 3.650 ;
-      RECT 205.240 1.620 207.855 1.860 ;
-      RECT 205.240 1.860 205.640 3.890 ;
-      RECT 205.240 3.890 207.805 4.130 ;
-      RECT 206.530 2.095 207.230 3.650 ;
-      RECT 211.000 2.880 211.400 3.890 ;
-      RECT 211.000 3.890 212.015 4.130 ;
-      RECT 211.055 2.735 211.345 2.880 ;
-      RECT 211.665 1.620 213.935 1.860 ;
-      RECT 212.015 3.865 212.305 4.155 ;
-      RECT 212.290 2.095 212.990 3.650 ;
-      RECT 212.305 3.890 213.565 4.130 ;
-      RECT 213.935 1.595 214.225 1.885 ;
-      RECT 216.520 0.420 216.980 0.865 ;
-      RECT 216.520 3.000 216.980 3.300 ;
-      RECT 219.695 1.595 219.985 1.885 ;
-      RECT 219.985 1.620 222.255 1.860 ;
-      RECT 220.300 9.660 222.260 9.960 ;
-      RECT 220.300 11.880 222.260 12.180 ;
-      RECT 220.355 3.890 222.205 9.660 ;
-      RECT 220.655 3.865 220.945 3.890 ;
-      RECT 220.930 2.095 221.630 3.650 ;
-      RECT 225.455 1.595 225.745 1.885 ;
-      RECT 225.745 1.620 228.015 1.860 ;
-      RECT 226.060 9.660 228.020 9.960 ;
-      RECT 226.060 11.880 228.020 12.180 ;
-      RECT 226.115 3.890 227.965 9.660 ;
-      RECT 226.415 3.865 226.705 3.890 ;
-      RECT 226.690 2.095 227.390 3.650 ;
-      RECT 231.160 2.880 231.560 4.130 ;
-      RECT 231.215 2.735 231.505 2.880 ;
-      RECT 231.560 3.890 233.725 4.130 ;
-      RECT 231.825 1.620 234.385 1.860 ;
-      RECT 232.450 2.095 233.150 3.650 ;
-      RECT 234.095 1.860 234.385 5.185 ;
-      RECT 236.975 1.620 239.535 1.860 ;
-      RECT 236.975 1.860 237.265 4.765 ;
-      RECT 237.635 3.890 237.935 4.130 ;
-      RECT 237.935 3.865 238.225 4.155 ;
-      RECT 238.210 2.095 238.910 3.650 ;
-      RECT 238.225 3.890 239.485 4.130 ;
-      RECT 242.680 2.880 243.080 4.130 ;
-      RECT 242.735 2.735 243.025 2.880 ;
-      RECT 243.080 3.890 245.245 4.130 ;
-      RECT 243.345 1.620 245.905 1.860 ;
-      RECT 243.970 2.095 244.670 3.650 ;
-      RECT 245.615 1.860 245.905 6.025 ;
-      RECT 248.495 1.620 251.055 1.860 ;
-      RECT 248.495 1.860 248.785 5.605 ;
-      RECT 249.155 3.890 249.455 4.130 ;
-      RECT 249.455 3.865 249.745 4.155 ;
-      RECT 249.730 2.095 250.430 3.650 ;
-      RECT 249.745 3.890 251.005 4.130 ;
-      RECT 254.200 2.880 254.600 4.130 ;
-      RECT 254.255 2.735 254.545 2.880 ;
-      RECT 254.600 3.890 256.765 4.130 ;
-      RECT 254.865 1.620 257.135 1.860 ;
-      RECT 255.490 2.095 256.190 3.650 ;
-      RECT 257.135 1.595 257.425 1.885 ;
-      RECT 259.720 0.420 261.680 0.865 ;
-      RECT 259.720 3.170 261.680 3.470 ;
-      RECT 264.335 1.620 266.895 1.860 ;
-      RECT 264.335 1.860 264.625 7.705 ;
-      RECT 264.995 3.890 265.295 4.130 ;
-      RECT 265.295 3.865 265.585 4.155 ;
-      RECT 265.570 2.095 266.270 3.650 ;
-      RECT 265.585 3.890 266.845 4.130 ;
-      RECT 270.040 1.620 272.655 1.860 ;
-      RECT 270.040 1.860 270.440 3.890 ;
-      RECT 270.040 3.890 271.055 4.130 ;
-      RECT 271.055 3.865 271.345 4.155 ;
-      RECT 271.330 2.095 272.030 3.650 ;
-      RECT 271.345 3.890 272.605 4.130 ;
-      RECT 275.855 1.620 278.415 1.860 ;
-      RECT 275.855 1.860 276.145 7.285 ;
-      RECT 276.515 3.890 278.365 12.180 ;
-      RECT 277.090 2.095 277.790 3.650 ;
-      RECT 281.560 1.620 284.175 1.860 ;
-      RECT 281.560 1.860 281.960 3.890 ;
-      RECT 281.560 3.890 282.575 4.130 ;
-      RECT 282.575 3.865 282.865 4.155 ;
-      RECT 282.850 2.095 283.550 3.650 ;
-      RECT 282.865 3.890 284.125 4.130 ;
-      RECT 287.320 2.880 287.720 4.130 ;
-      RECT 287.375 2.735 287.665 2.880 ;
-      RECT 287.720 3.890 289.885 4.130 ;
-      RECT 287.985 1.620 290.255 1.860 ;
-      RECT 288.610 2.095 289.310 3.650 ;
-      RECT 290.255 1.595 290.545 1.885 ;
-      RECT 292.840 0.420 293.300 0.865 ;
-      RECT 292.840 3.000 293.300 3.300 ;
-      RECT 296.015 1.620 298.575 1.860 ;
-      RECT 296.015 1.860 296.305 7.705 ;
-      RECT 296.675 3.890 298.525 12.180 ;
-      RECT 297.250 2.095 297.950 3.650 ;
-      RECT 301.720 1.620 304.335 1.860 ;
-      RECT 301.720 1.860 302.120 3.890 ;
-      RECT 301.720 3.890 302.735 4.130 ;
-      RECT 302.735 3.865 303.025 4.155 ;
-      RECT 303.010 2.095 303.710 3.650 ;
-      RECT 303.025 3.890 304.285 4.130 ;
-      RECT 307.480 2.880 307.880 4.130 ;
-      RECT 307.535 2.735 307.825 2.880 ;
-      RECT 307.880 3.890 310.045 4.130 ;
-      RECT 308.145 1.620 310.415 1.860 ;
-      RECT 308.770 2.095 309.470 3.650 ;
-      RECT 310.415 1.595 310.705 1.885 ;
-      RECT 313.000 0.420 313.460 0.865 ;
-      RECT 313.000 3.000 313.460 3.300 ;
-      RECT 316.175 1.620 318.735 1.860 ;
-      RECT 316.175 1.860 316.465 6.445 ;
-      RECT 316.780 9.660 318.740 9.960 ;
-      RECT 316.780 11.880 318.740 12.180 ;
-      RECT 316.835 3.890 319.055 4.130 ;
-      RECT 316.835 4.130 318.685 9.660 ;
-      RECT 317.135 3.865 317.425 3.890 ;
-      RECT 317.410 2.095 318.110 3.650 ;
-      RECT 319.055 3.865 319.345 4.155 ;
-      RECT 321.935 1.620 324.495 1.860 ;
-      RECT 321.935 1.860 322.225 6.865 ;
-      RECT 322.540 9.660 324.500 9.960 ;
-      RECT 322.540 11.880 324.500 12.180 ;
-      RECT 322.595 3.890 324.815 4.130 ;
-      RECT 322.595 4.130 324.445 9.660 ;
-      RECT 323.170 2.095 323.870 3.650 ;
-      RECT 324.815 3.865 325.105 4.155 ;
-      RECT 327.640 2.880 328.040 4.130 ;
-      RECT 327.695 2.735 327.985 2.880 ;
-      RECT 328.040 3.890 330.205 4.130 ;
-      RECT 328.305 1.620 330.865 1.860 ;
-      RECT 328.930 2.095 329.630 3.650 ;
-      RECT 330.575 1.860 330.865 5.185 ;
-      RECT 333.455 1.620 336.015 1.860 ;
-      RECT 333.455 1.860 333.745 4.765 ;
-      RECT 334.115 3.890 334.415 4.130 ;
-      RECT 334.415 3.865 334.705 4.155 ;
-      RECT 334.690 2.095 335.390 3.650 ;
-      RECT 334.705 3.890 335.965 4.130 ;
-      RECT 339.160 2.880 339.560 4.130 ;
-      RECT 339.215 2.735 339.505 2.880 ;
-      RECT 339.560 3.890 341.725 4.130 ;
-      RECT 339.825 1.620 342.095 1.860 ;
-      RECT 340.450 2.095 341.150 3.650 ;
-      RECT 342.095 1.595 342.385 1.885 ;
-      RECT 344.680 0.420 346.640 0.865 ;
-      RECT 344.680 3.170 346.640 3.470 ;
-      RECT 349.295 1.620 351.855 1.860 ;
-      RECT 349.295 1.860 349.585 5.605 ;
-      RECT 349.955 3.890 350.255 4.130 ;
-      RECT 350.255 3.865 350.545 4.155 ;
-      RECT 350.530 2.095 351.230 3.650 ;
-      RECT 350.545 3.890 351.805 4.130 ;
+      RECT 153.455 1.860 153.745 5.600 ;
+      RECT 156.335 1.620 158.895 1.860 ;
+      RECT 156.335 1.860 156.625 6.025 ;
+      RECT 156.995 3.890 158.845 4.130 ;
+      RECT 157.570 2.095 158.270 3.650 ;
+      RECT 162.040 2.675 162.440 3.890 ;
+      RECT 162.040 3.890 164.605 4.130 ;
+      RECT 162.095 2.530 162.385 2.675 ;
+      RECT 162.705 1.620 165.470 1.860 ;
+      RECT 163.330 2.095 164.030 3.650 ;
+      RECT 167.560 0.420 169.520 0.865 ;
+      RECT 167.560 3.170 169.520 3.470 ;
+      RECT 172.175 1.620 174.735 1.860 ;
+      RECT 172.175 1.860 172.465 4.765 ;
+      RECT 172.835 3.890 174.685 4.130 ;
+      RECT 173.410 2.095 174.110 3.650 ;
+      RECT 177.935 1.620 180.495 1.860 ;
+      RECT 177.935 1.860 178.225 4.765 ;
+      RECT 178.595 3.890 180.445 12.180 ;
+      RECT 179.170 2.095 179.870 3.650 ;
+      RECT 183.640 1.620 186.255 1.860 ;
+      RECT 183.640 1.860 184.040 3.890 ;
+      RECT 183.640 3.890 186.205 4.130 ;
+      RECT 184.930 2.095 185.630 3.650 ;
+      RECT 189.400 2.675 189.800 3.890 ;
+      RECT 189.400 3.890 191.965 4.130 ;
+      RECT 189.455 2.530 189.745 2.675 ;
+      RECT 190.065 1.620 192.830 1.860 ;
+      RECT 190.690 2.095 191.390 3.650 ;
+      RECT 194.920 0.420 195.380 0.865 ;
+      RECT 194.920 3.000 195.380 3.300 ;
+      RECT 198.095 1.620 200.655 1.860 ;
+      RECT 198.095 1.860 198.385 6.440 ;
+      RECT 198.755 3.890 200.605 12.180 ;
+      RECT 199.330 2.095 200.030 3.650 ;
+      RECT 203.800 1.620 206.415 1.860 ;
+      RECT 203.800 1.860 204.200 3.890 ;
+      RECT 203.800 3.890 206.365 4.130 ;
+      RECT 205.090 2.095 205.790 3.650 ;
+      RECT 209.560 2.675 209.960 3.890 ;
+      RECT 209.560 3.890 212.125 4.130 ;
+      RECT 209.615 2.530 209.905 2.675 ;
+      RECT 210.225 1.620 212.990 1.860 ;
+      RECT 210.850 2.095 211.550 3.650 ;
+      RECT 215.080 0.420 215.540 0.865 ;
+      RECT 215.080 3.000 215.540 3.300 ;
+      RECT 218.255 1.605 220.815 1.860 ;
+      RECT 218.860 9.660 220.820 9.960 ;
+      RECT 218.860 11.880 220.820 12.180 ;
+      RECT 218.915 3.890 220.765 9.660 ;
+      RECT 219.490 2.095 220.190 3.650 ;
+      RECT 224.015 1.605 226.575 1.860 ;
+      RECT 224.620 9.660 226.580 9.960 ;
+      RECT 224.620 11.880 226.580 12.180 ;
+      RECT 224.675 3.890 226.525 9.660 ;
+      RECT 225.250 2.095 225.950 3.650 ;
+      RECT 229.720 2.675 230.120 3.890 ;
+      RECT 229.720 3.890 232.285 4.130 ;
+      RECT 229.775 2.530 230.065 2.675 ;
+      RECT 230.385 1.620 232.945 1.860 ;
+      RECT 231.010 2.095 231.710 3.650 ;
+      RECT 232.655 1.860 232.945 5.180 ;
+      RECT 235.535 1.620 238.095 1.860 ;
+      RECT 235.535 1.860 235.825 5.605 ;
+      RECT 236.195 3.890 238.045 4.130 ;
+      RECT 236.770 2.095 237.470 3.650 ;
+      RECT 241.240 2.675 241.640 3.890 ;
+      RECT 241.240 3.890 243.805 4.130 ;
+      RECT 241.295 2.530 241.585 2.675 ;
+      RECT 241.905 1.620 244.465 1.860 ;
+      RECT 242.530 2.095 243.230 3.650 ;
+      RECT 244.175 1.860 244.465 7.700 ;
+      RECT 247.055 1.620 249.615 1.860 ;
+      RECT 247.055 1.860 247.345 8.540 ;
+      RECT 247.715 3.890 249.565 4.130 ;
+      RECT 248.290 2.095 248.990 3.650 ;
+      RECT 252.760 2.675 253.160 3.890 ;
+      RECT 252.760 3.890 255.325 4.130 ;
+      RECT 252.815 2.530 253.105 2.675 ;
+      RECT 253.425 1.620 256.190 1.860 ;
+      RECT 254.050 2.095 254.750 3.650 ;
+      RECT 258.280 0.420 260.240 0.865 ;
+      RECT 258.280 3.170 260.240 3.470 ;
+      RECT 262.895 1.620 265.455 1.860 ;
+      RECT 262.895 1.860 263.185 6.440 ;
+      RECT 263.555 3.890 265.405 4.130 ;
+      RECT 264.130 2.095 264.830 3.650 ;
+      RECT 268.600 1.620 271.215 1.860 ;
+      RECT 268.600 1.860 269.000 3.890 ;
+      RECT 268.600 3.890 271.165 4.130 ;
+      RECT 269.890 2.095 270.590 3.650 ;
+      RECT 274.415 1.605 276.975 1.860 ;
+      RECT 275.075 3.890 276.925 12.180 ;
+      RECT 275.650 2.095 276.350 3.650 ;
+      RECT 280.120 1.620 282.735 1.860 ;
+      RECT 280.120 1.860 280.520 3.890 ;
+      RECT 280.120 3.890 282.685 4.130 ;
+      RECT 281.410 2.095 282.110 3.650 ;
+      RECT 285.880 2.675 286.280 3.890 ;
+      RECT 285.880 3.890 288.445 4.130 ;
+      RECT 285.935 2.530 286.225 2.675 ;
+      RECT 286.545 1.620 289.310 1.860 ;
+      RECT 287.170 2.095 287.870 3.650 ;
+      RECT 291.400 0.420 291.860 0.865 ;
+      RECT 291.400 3.000 291.860 3.300 ;
+      RECT 294.575 1.605 297.135 1.860 ;
+      RECT 295.235 3.890 297.085 12.180 ;
+      RECT 295.810 2.095 296.510 3.650 ;
+      RECT 300.280 1.620 302.895 1.860 ;
+      RECT 300.280 1.860 300.680 3.890 ;
+      RECT 300.280 3.890 302.845 4.130 ;
+      RECT 301.570 2.095 302.270 3.650 ;
+      RECT 306.040 2.675 306.440 3.890 ;
+      RECT 306.040 3.890 308.605 4.130 ;
+      RECT 306.095 2.530 306.385 2.675 ;
+      RECT 306.705 1.620 309.470 1.860 ;
+      RECT 307.330 2.095 308.030 3.650 ;
+      RECT 311.560 0.420 312.020 0.865 ;
+      RECT 311.560 3.000 312.020 3.300 ;
+      RECT 314.735 1.605 317.295 1.860 ;
+      RECT 315.395 3.890 317.245 12.180 ;
+      RECT 315.970 2.095 316.670 3.650 ;
+      RECT 320.440 1.620 323.055 1.860 ;
+      RECT 320.440 1.860 320.840 3.890 ;
+      RECT 320.440 3.890 323.005 4.130 ;
+      RECT 321.730 2.095 322.430 3.650 ;
+      RECT 326.200 2.675 326.600 3.890 ;
+      RECT 326.200 3.890 328.765 4.130 ;
+      RECT 326.255 2.530 326.545 2.675 ;
+      RECT 326.865 1.620 329.630 1.860 ;
+      RECT 327.490 2.095 328.190 3.650 ;
+      RECT 331.720 0.420 332.180 0.865 ;
+      RECT 331.720 3.000 332.180 3.300 ;
+      RECT 334.895 1.605 337.455 1.860 ;
+      RECT 335.555 3.890 337.405 12.180 ;
+      RECT 336.130 2.095 336.830 3.650 ;
+      RECT 340.600 1.620 343.215 1.860 ;
+      RECT 340.600 1.860 341.000 3.890 ;
+      RECT 340.600 3.890 343.165 4.130 ;
+      RECT 341.890 2.095 342.590 3.650 ;
+      RECT 346.360 2.675 346.760 3.890 ;
+      RECT 346.360 3.890 348.925 4.130 ;
+      RECT 346.415 2.530 346.705 2.675 ;
+      RECT 347.025 1.620 349.790 1.860 ;
+      RECT 347.650 2.095 348.350 3.650 ;
+      RECT 351.880 0.420 352.340 0.865 ;
+      RECT 351.880 3.000 352.340 3.300 ;
     LAYER Metal2 ;
+      RECT 2.545 1.565 3.365 1.855 ;
       RECT 2.915 2.095 8.305 3.650 ;
       RECT 8.675 2.095 14.065 3.650 ;
-      RECT 8.975 3.865 9.265 4.765 ;
+      RECT 8.770 3.865 9.470 4.155 ;
+      RECT 8.770 4.685 9.470 4.975 ;
+      RECT 8.975 4.155 9.265 4.685 ;
       RECT 14.435 2.095 19.700 3.650 ;
-      RECT 16.655 1.115 16.945 1.885 ;
+      RECT 16.450 1.595 17.150 1.885 ;
+      RECT 16.655 1.115 16.945 1.595 ;
+      RECT 22.705 1.565 23.525 1.855 ;
       RECT 23.075 2.095 28.465 3.650 ;
       RECT 28.835 2.095 34.225 3.650 ;
-      RECT 29.135 3.865 29.425 5.185 ;
+      RECT 28.930 3.865 29.630 4.155 ;
+      RECT 28.930 5.525 29.630 5.815 ;
+      RECT 29.135 4.155 29.425 5.525 ;
       RECT 34.595 2.095 39.860 3.650 ;
-      RECT 36.815 1.115 37.105 1.885 ;
+      RECT 36.610 1.595 37.310 1.885 ;
+      RECT 36.815 1.115 37.105 1.595 ;
+      RECT 42.865 1.565 43.685 1.855 ;
       RECT 43.235 2.095 48.625 3.650 ;
       RECT 48.995 2.095 54.385 3.650 ;
       RECT 54.755 2.095 60.020 3.650 ;
-      RECT 55.055 3.865 55.345 5.605 ;
-      RECT 56.975 1.115 57.265 1.885 ;
+      RECT 54.850 3.865 55.550 4.155 ;
+      RECT 54.850 6.365 55.550 6.655 ;
+      RECT 55.055 4.155 55.345 6.365 ;
+      RECT 56.770 1.595 57.470 1.885 ;
+      RECT 56.975 1.115 57.265 1.595 ;
+      RECT 63.025 1.565 63.845 1.855 ;
       RECT 63.395 2.095 68.785 3.650 ;
       RECT 69.155 2.095 74.545 3.650 ;
       RECT 74.915 2.095 80.180 3.650 ;
-      RECT 75.215 3.865 75.505 6.025 ;
-      RECT 77.135 1.115 77.425 1.885 ;
+      RECT 75.010 3.865 75.710 4.155 ;
+      RECT 75.215 4.155 75.505 7.285 ;
+      RECT 76.930 1.595 77.630 1.885 ;
+      RECT 77.135 1.115 77.425 1.595 ;
+      RECT 83.185 1.565 84.005 1.855 ;
       RECT 83.555 2.095 94.705 3.650 ;
-      RECT 83.855 3.865 84.145 6.445 ;
-      RECT 89.615 3.865 89.905 6.865 ;
+      RECT 83.650 3.865 84.350 4.155 ;
+      RECT 83.650 7.625 84.350 7.915 ;
+      RECT 83.855 4.155 84.145 7.625 ;
+      RECT 88.945 1.565 89.765 1.855 ;
+      RECT 89.410 3.865 90.110 4.155 ;
+      RECT 89.410 8.465 90.110 8.755 ;
+      RECT 89.615 4.155 89.905 8.465 ;
       RECT 95.075 2.095 106.225 3.650 ;
-      RECT 97.295 4.790 97.585 5.290 ;
-      RECT 100.175 4.370 100.465 4.870 ;
-      RECT 101.135 3.865 101.425 4.765 ;
+      RECT 97.090 5.525 97.790 5.815 ;
+      RECT 97.295 5.320 97.585 5.525 ;
+      RECT 97.295 5.815 97.585 6.020 ;
+      RECT 99.970 4.685 100.670 4.975 ;
+      RECT 100.175 4.480 100.465 4.685 ;
+      RECT 100.175 4.975 100.465 5.180 ;
+      RECT 100.930 3.865 101.630 4.155 ;
+      RECT 101.135 4.155 101.425 4.765 ;
       RECT 106.595 2.095 117.745 3.650 ;
-      RECT 108.815 5.630 109.105 6.130 ;
-      RECT 111.695 5.210 111.985 5.710 ;
-      RECT 112.655 3.865 112.945 5.185 ;
+      RECT 108.815 6.890 109.105 7.390 ;
+      RECT 111.490 6.365 112.190 6.655 ;
+      RECT 111.695 6.160 111.985 6.365 ;
+      RECT 111.695 6.655 111.985 6.860 ;
+      RECT 112.450 3.865 113.150 4.155 ;
+      RECT 112.655 4.155 112.945 5.185 ;
       RECT 118.115 2.095 124.880 3.650 ;
-      RECT 120.335 1.115 120.625 1.885 ;
-      RECT 127.535 6.470 127.825 6.970 ;
+      RECT 120.130 1.595 120.830 1.885 ;
+      RECT 120.335 1.115 120.625 1.595 ;
+      RECT 127.330 8.465 128.030 8.755 ;
+      RECT 127.535 8.260 127.825 8.465 ;
+      RECT 127.535 8.755 127.825 8.960 ;
       RECT 128.195 2.095 133.585 3.650 ;
-      RECT 128.495 3.865 128.785 6.865 ;
+      RECT 128.290 3.865 128.990 4.155 ;
+      RECT 128.290 8.465 128.990 8.755 ;
+      RECT 128.495 4.155 128.785 8.465 ;
       RECT 133.955 2.095 135.805 3.650 ;
-      RECT 134.255 3.865 134.545 4.765 ;
+      RECT 134.050 3.865 134.750 4.155 ;
+      RECT 134.255 4.155 134.545 4.765 ;
       RECT 135.215 3.650 135.505 5.185 ;
-      RECT 139.715 2.095 145.105 3.650 ;
-      RECT 145.475 2.095 150.865 3.650 ;
-      RECT 145.775 3.865 146.065 4.765 ;
-      RECT 151.235 2.095 156.500 3.650 ;
-      RECT 153.455 1.115 153.745 1.885 ;
-      RECT 159.875 2.095 165.265 3.650 ;
-      RECT 165.635 2.095 171.025 3.650 ;
-      RECT 165.935 3.865 166.225 5.185 ;
-      RECT 171.395 2.095 176.660 3.650 ;
-      RECT 173.615 1.115 173.905 1.885 ;
-      RECT 180.035 2.095 185.425 3.650 ;
-      RECT 185.795 2.095 191.185 3.650 ;
-      RECT 191.555 2.095 196.820 3.650 ;
-      RECT 191.855 3.865 192.145 5.605 ;
-      RECT 193.775 1.115 194.065 1.885 ;
-      RECT 200.195 2.095 205.585 3.650 ;
-      RECT 205.955 2.095 211.345 3.650 ;
-      RECT 211.715 2.095 216.980 3.650 ;
-      RECT 212.015 3.865 212.305 6.025 ;
-      RECT 213.935 1.115 214.225 1.885 ;
-      RECT 220.355 2.095 231.505 3.650 ;
-      RECT 220.655 3.865 220.945 7.285 ;
-      RECT 226.415 3.865 226.705 7.705 ;
-      RECT 231.875 2.095 243.025 3.650 ;
-      RECT 234.095 4.790 234.385 5.290 ;
-      RECT 236.975 4.370 237.265 4.870 ;
-      RECT 237.935 3.865 238.225 4.765 ;
-      RECT 243.395 2.095 254.545 3.650 ;
-      RECT 245.615 5.630 245.905 6.130 ;
-      RECT 248.495 5.210 248.785 5.710 ;
-      RECT 249.455 3.865 249.745 5.185 ;
-      RECT 254.915 2.095 261.680 3.650 ;
-      RECT 257.135 1.115 257.425 1.885 ;
-      RECT 264.335 7.310 264.625 7.810 ;
-      RECT 264.995 2.095 270.385 3.650 ;
-      RECT 265.295 3.865 265.585 7.705 ;
-      RECT 270.755 2.095 272.605 3.650 ;
-      RECT 271.055 3.865 271.345 4.765 ;
-      RECT 272.015 3.650 272.305 5.185 ;
-      RECT 275.855 6.890 276.145 7.390 ;
-      RECT 276.515 2.095 281.905 3.650 ;
-      RECT 282.275 2.095 287.665 3.650 ;
-      RECT 282.575 3.865 282.865 4.765 ;
-      RECT 288.035 2.095 293.300 3.650 ;
-      RECT 290.255 1.115 290.545 1.885 ;
-      RECT 296.015 7.310 296.305 7.810 ;
-      RECT 296.675 2.095 302.065 3.650 ;
-      RECT 302.435 2.095 307.825 3.650 ;
-      RECT 302.735 3.865 303.025 5.185 ;
-      RECT 308.195 2.095 313.460 3.650 ;
-      RECT 310.415 1.115 310.705 1.885 ;
-      RECT 316.175 6.050 316.465 6.550 ;
-      RECT 316.835 2.095 327.985 3.650 ;
-      RECT 317.135 3.865 317.425 5.605 ;
-      RECT 321.935 6.470 322.225 6.970 ;
-      RECT 328.355 2.095 339.505 3.650 ;
-      RECT 330.575 4.790 330.865 5.290 ;
-      RECT 333.455 4.370 333.745 4.870 ;
-      RECT 334.415 3.865 334.705 4.765 ;
-      RECT 339.875 2.095 346.640 3.650 ;
-      RECT 342.095 1.115 342.385 1.885 ;
-      RECT 349.295 5.210 349.585 5.710 ;
-      RECT 349.955 2.095 351.805 3.650 ;
-      RECT 350.255 3.865 350.545 5.605 ;
-      RECT 351.215 3.650 351.505 4.765 ;
+      RECT 138.850 7.625 139.550 7.915 ;
+      RECT 139.055 7.420 139.345 7.625 ;
+      RECT 139.055 7.915 139.345 8.120 ;
+      RECT 139.715 2.095 150.865 3.650 ;
+      RECT 139.810 3.865 140.510 4.155 ;
+      RECT 140.015 4.155 140.305 4.765 ;
+      RECT 141.115 3.895 141.935 4.185 ;
+      RECT 144.610 8.465 145.310 8.755 ;
+      RECT 144.815 8.260 145.105 8.465 ;
+      RECT 144.815 8.755 145.105 8.960 ;
+      RECT 146.875 3.895 147.695 4.185 ;
+      RECT 151.235 2.095 162.385 3.650 ;
+      RECT 153.250 5.105 153.950 5.395 ;
+      RECT 153.455 4.900 153.745 5.105 ;
+      RECT 153.455 5.395 153.745 5.600 ;
+      RECT 156.335 5.630 156.625 6.130 ;
+      RECT 157.090 3.865 157.790 4.155 ;
+      RECT 157.295 4.155 157.585 6.445 ;
+      RECT 162.755 2.095 169.520 3.650 ;
+      RECT 164.770 1.595 165.470 1.885 ;
+      RECT 164.975 1.115 165.265 1.595 ;
+      RECT 172.175 4.370 172.465 4.870 ;
+      RECT 172.835 2.095 174.685 3.650 ;
+      RECT 172.930 3.865 173.630 4.155 ;
+      RECT 173.135 4.155 173.425 4.765 ;
+      RECT 174.095 3.650 174.385 6.445 ;
+      RECT 177.935 4.370 178.225 4.870 ;
+      RECT 178.595 2.095 183.985 3.650 ;
+      RECT 184.355 2.095 189.745 3.650 ;
+      RECT 184.450 3.865 185.150 4.155 ;
+      RECT 184.655 4.155 184.945 6.025 ;
+      RECT 190.115 2.095 195.380 3.650 ;
+      RECT 192.130 1.595 192.830 1.885 ;
+      RECT 192.335 1.115 192.625 1.595 ;
+      RECT 197.890 5.945 198.590 6.235 ;
+      RECT 198.095 5.740 198.385 5.945 ;
+      RECT 198.095 6.235 198.385 6.440 ;
+      RECT 198.755 2.095 204.145 3.650 ;
+      RECT 204.515 2.095 209.905 3.650 ;
+      RECT 204.610 3.865 205.310 4.155 ;
+      RECT 204.610 5.105 205.310 5.395 ;
+      RECT 204.815 4.155 205.105 5.105 ;
+      RECT 210.275 2.095 215.540 3.650 ;
+      RECT 212.290 1.595 212.990 1.885 ;
+      RECT 212.495 1.115 212.785 1.595 ;
+      RECT 218.545 1.565 219.365 1.855 ;
+      RECT 218.915 2.095 230.065 3.650 ;
+      RECT 219.010 3.865 219.710 4.155 ;
+      RECT 219.215 4.155 219.505 4.765 ;
+      RECT 224.305 1.565 225.125 1.855 ;
+      RECT 224.770 3.865 225.470 4.155 ;
+      RECT 224.770 5.945 225.470 6.235 ;
+      RECT 224.975 4.155 225.265 5.945 ;
+      RECT 230.435 2.095 241.585 3.650 ;
+      RECT 232.450 4.685 233.150 4.975 ;
+      RECT 232.655 4.480 232.945 4.685 ;
+      RECT 232.655 4.975 232.945 5.180 ;
+      RECT 235.535 5.210 235.825 5.710 ;
+      RECT 236.290 3.865 236.990 4.155 ;
+      RECT 236.495 4.155 236.785 6.865 ;
+      RECT 241.955 2.095 253.105 3.650 ;
+      RECT 243.970 7.205 244.670 7.495 ;
+      RECT 244.175 7.000 244.465 7.205 ;
+      RECT 244.175 7.495 244.465 7.700 ;
+      RECT 246.850 8.045 247.550 8.335 ;
+      RECT 247.055 7.840 247.345 8.045 ;
+      RECT 247.055 8.335 247.345 8.540 ;
+      RECT 247.810 3.865 248.510 4.155 ;
+      RECT 248.015 4.155 248.305 8.965 ;
+      RECT 253.475 2.095 260.240 3.650 ;
+      RECT 255.490 1.595 256.190 1.885 ;
+      RECT 255.695 1.115 255.985 1.595 ;
+      RECT 262.690 5.945 263.390 6.235 ;
+      RECT 262.895 5.740 263.185 5.945 ;
+      RECT 262.895 6.235 263.185 6.440 ;
+      RECT 263.555 2.095 268.945 3.650 ;
+      RECT 263.650 3.865 264.350 4.155 ;
+      RECT 263.650 5.945 264.350 6.235 ;
+      RECT 263.855 4.155 264.145 5.945 ;
+      RECT 269.315 2.095 271.165 3.650 ;
+      RECT 269.410 3.865 270.110 4.155 ;
+      RECT 269.615 4.155 269.905 6.865 ;
+      RECT 270.575 3.650 270.865 8.965 ;
+      RECT 274.705 1.565 275.525 1.855 ;
+      RECT 275.075 2.095 280.465 3.650 ;
+      RECT 280.835 2.095 286.225 3.650 ;
+      RECT 280.930 3.865 281.630 4.155 ;
+      RECT 281.135 4.155 281.425 5.605 ;
+      RECT 286.595 2.095 291.860 3.650 ;
+      RECT 288.610 1.595 289.310 1.885 ;
+      RECT 288.815 1.115 289.105 1.595 ;
+      RECT 294.865 1.565 295.685 1.855 ;
+      RECT 295.235 2.095 300.625 3.650 ;
+      RECT 300.995 2.095 306.385 3.650 ;
+      RECT 301.090 3.865 301.790 4.155 ;
+      RECT 301.090 4.685 301.790 4.975 ;
+      RECT 301.295 4.155 301.585 4.685 ;
+      RECT 306.755 2.095 312.020 3.650 ;
+      RECT 308.770 1.595 309.470 1.885 ;
+      RECT 308.975 1.115 309.265 1.595 ;
+      RECT 315.025 1.565 315.845 1.855 ;
+      RECT 315.395 2.095 320.785 3.650 ;
+      RECT 321.155 2.095 326.545 3.650 ;
+      RECT 326.915 2.095 332.180 3.650 ;
+      RECT 327.010 3.865 327.710 4.155 ;
+      RECT 327.010 8.045 327.710 8.335 ;
+      RECT 327.215 4.155 327.505 8.045 ;
+      RECT 328.930 1.595 329.630 1.885 ;
+      RECT 329.135 1.115 329.425 1.595 ;
+      RECT 335.185 1.565 336.005 1.855 ;
+      RECT 335.555 2.095 340.945 3.650 ;
+      RECT 341.315 2.095 346.705 3.650 ;
+      RECT 347.075 2.095 352.340 3.650 ;
+      RECT 347.170 3.865 347.870 4.155 ;
+      RECT 347.170 7.205 347.870 7.495 ;
+      RECT 347.375 4.155 347.665 7.205 ;
+      RECT 349.090 1.595 349.790 1.885 ;
+      RECT 349.295 1.115 349.585 1.595 ;
     LAYER Metal3 ;
-      RECT 8.975 4.520 100.465 4.720 ;
-      RECT 29.135 4.940 97.585 5.140 ;
-      RECT 55.055 5.360 111.985 5.560 ;
-      RECT 75.215 5.780 109.105 5.980 ;
-      RECT 83.855 6.200 316.465 6.400 ;
-      RECT 89.615 6.620 322.225 6.820 ;
+      RECT 8.770 4.640 100.670 5.020 ;
+      RECT 28.930 5.480 97.790 5.860 ;
+      RECT 54.850 6.320 112.190 6.700 ;
+      RECT 75.215 7.040 109.105 7.240 ;
+      RECT 83.650 7.580 139.550 7.960 ;
+      RECT 89.410 8.420 145.310 8.800 ;
       RECT 101.135 4.520 134.545 4.720 ;
       RECT 112.655 4.940 135.505 5.140 ;
-      RECT 145.775 4.520 237.265 4.720 ;
-      RECT 165.935 4.940 234.385 5.140 ;
-      RECT 191.855 5.360 248.785 5.560 ;
-      RECT 212.015 5.780 245.905 5.980 ;
-      RECT 220.655 7.040 276.145 7.240 ;
-      RECT 226.415 7.460 296.305 7.660 ;
-      RECT 237.935 4.520 271.345 4.720 ;
-      RECT 249.455 4.940 272.305 5.140 ;
-      RECT 282.575 4.520 333.745 4.720 ;
-      RECT 302.735 4.940 330.865 5.140 ;
-      RECT 317.135 5.360 350.545 5.560 ;
-      RECT 334.415 4.520 351.505 4.720 ;
+      RECT 140.015 4.520 173.425 4.720 ;
+      RECT 153.250 5.060 205.310 5.440 ;
+      RECT 156.335 5.780 184.945 5.980 ;
+      RECT 157.295 6.200 174.385 6.400 ;
+      RECT 177.935 4.520 219.505 4.720 ;
+      RECT 197.890 5.900 264.350 6.280 ;
+      RECT 232.450 4.640 301.790 5.020 ;
+      RECT 235.535 5.360 281.425 5.560 ;
+      RECT 236.495 6.620 269.905 6.820 ;
+      RECT 243.970 7.160 347.870 7.540 ;
+      RECT 246.850 8.000 327.710 8.380 ;
+      RECT 248.015 8.720 270.865 8.920 ;
   END
 END cml_nor6_x1
 

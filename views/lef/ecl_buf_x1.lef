@@ -15,7 +15,7 @@ MACRO ecl_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.015 0.300 8.305 1.885 ;
+        RECT 28.175 0.300 28.465 1.855 ;
     END
   END A_P
   PIN A_N
@@ -23,7 +23,7 @@ MACRO ecl_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.775 0.300 14.065 1.885 ;
+        RECT 33.935 0.300 34.225 1.855 ;
     END
   END A_N
   PIN Z_P
@@ -31,7 +31,7 @@ MACRO ecl_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 44.015 3.865 44.305 6.500 ;
+        RECT 64.175 3.895 64.465 6.500 ;
     END
   END Z_P
   PIN Z_N
@@ -39,7 +39,7 @@ MACRO ecl_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 64.175 3.865 64.465 6.500 ;
+        RECT 10.895 3.895 11.185 6.500 ;
     END
   END Z_N
   PIN VB
@@ -71,100 +71,110 @@ MACRO ecl_buf_x1
   OBS
     LAYER Metal1 ;
       RECT 2.255 1.620 4.815 1.860 ;
-      RECT 2.255 1.860 2.545 12.180 ;
-      RECT 2.860 9.660 4.820 9.960 ;
-      RECT 2.860 11.880 4.820 12.180 ;
-      RECT 2.915 3.890 4.765 9.660 ;
-      RECT 3.215 3.865 3.505 3.890 ;
+      RECT 2.255 1.860 2.545 5.180 ;
+      RECT 2.915 3.890 4.765 12.180 ;
       RECT 3.490 2.095 4.190 3.650 ;
-      RECT 7.960 2.880 8.360 4.130 ;
-      RECT 8.015 1.595 8.305 1.885 ;
-      RECT 8.015 2.735 8.305 2.880 ;
-      RECT 8.305 1.620 10.575 1.860 ;
-      RECT 8.360 3.890 10.525 4.130 ;
+      RECT 7.960 1.620 10.575 1.860 ;
+      RECT 7.960 1.860 8.360 3.890 ;
+      RECT 7.960 3.890 8.675 4.130 ;
+      RECT 8.675 3.890 11.185 4.145 ;
       RECT 9.250 2.095 9.950 3.650 ;
-      RECT 13.775 1.595 14.065 1.885 ;
-      RECT 14.065 1.620 16.335 1.860 ;
-      RECT 14.435 3.890 14.735 4.130 ;
-      RECT 14.735 3.865 15.025 4.155 ;
+      RECT 13.720 2.675 14.120 3.890 ;
+      RECT 13.720 3.890 16.285 4.130 ;
+      RECT 13.775 2.530 14.065 2.675 ;
+      RECT 14.385 1.620 17.150 1.860 ;
       RECT 15.010 2.095 15.710 3.650 ;
-      RECT 15.025 3.890 16.285 4.130 ;
-      RECT 19.535 1.620 22.095 1.860 ;
-      RECT 19.535 1.860 19.825 12.180 ;
-      RECT 20.140 9.660 22.100 9.960 ;
-      RECT 20.140 11.880 22.100 12.180 ;
-      RECT 20.195 3.890 22.045 9.660 ;
-      RECT 20.495 3.865 20.785 3.890 ;
-      RECT 20.770 2.095 21.470 3.650 ;
-      RECT 25.905 1.620 28.175 1.860 ;
-      RECT 25.955 3.890 26.255 4.130 ;
-      RECT 26.255 3.865 26.545 4.155 ;
-      RECT 26.530 2.095 27.230 3.650 ;
-      RECT 26.545 3.890 27.805 4.130 ;
-      RECT 28.175 1.595 28.465 1.885 ;
-      RECT 30.760 0.420 32.720 0.865 ;
-      RECT 30.760 3.170 32.720 3.470 ;
-      RECT 35.375 1.620 37.935 1.860 ;
-      RECT 35.375 1.860 35.665 6.025 ;
-      RECT 36.035 3.890 37.885 12.180 ;
-      RECT 36.610 2.095 37.310 3.650 ;
-      RECT 41.080 1.620 43.695 1.860 ;
-      RECT 41.080 1.860 41.480 3.890 ;
-      RECT 41.080 3.890 44.015 4.130 ;
-      RECT 42.370 2.095 43.070 3.650 ;
-      RECT 44.015 3.865 44.305 4.155 ;
-      RECT 46.840 2.880 47.240 4.130 ;
-      RECT 46.895 2.735 47.185 2.880 ;
-      RECT 47.240 3.890 49.405 4.130 ;
-      RECT 47.505 1.620 49.775 1.860 ;
-      RECT 48.130 2.095 48.830 3.650 ;
-      RECT 49.775 1.595 50.065 1.885 ;
-      RECT 52.360 0.420 52.820 0.865 ;
-      RECT 52.360 3.000 52.820 3.300 ;
+      RECT 19.240 0.420 19.700 0.865 ;
+      RECT 19.240 3.000 19.700 3.300 ;
+      RECT 22.415 1.620 24.975 1.860 ;
+      RECT 22.415 1.860 22.705 12.180 ;
+      RECT 23.020 9.660 24.980 9.960 ;
+      RECT 23.020 11.880 24.980 12.180 ;
+      RECT 23.075 3.890 24.925 9.660 ;
+      RECT 23.650 2.095 24.350 3.650 ;
+      RECT 28.120 2.675 28.520 3.890 ;
+      RECT 28.120 3.890 30.685 4.130 ;
+      RECT 28.175 1.605 30.735 1.860 ;
+      RECT 28.175 2.530 28.465 2.675 ;
+      RECT 29.410 2.095 30.110 3.650 ;
+      RECT 33.935 1.605 36.495 1.860 ;
+      RECT 34.595 3.890 36.445 4.130 ;
+      RECT 35.170 2.095 35.870 3.650 ;
+      RECT 39.695 1.620 42.255 1.860 ;
+      RECT 39.695 1.860 39.985 12.180 ;
+      RECT 40.300 9.660 42.260 9.960 ;
+      RECT 40.300 11.880 42.260 12.180 ;
+      RECT 40.355 3.890 42.205 9.660 ;
+      RECT 40.930 2.095 41.630 3.650 ;
+      RECT 46.065 1.620 48.830 1.860 ;
+      RECT 46.115 3.890 47.965 4.130 ;
+      RECT 46.690 2.095 47.390 3.650 ;
+      RECT 50.920 0.420 52.880 0.865 ;
+      RECT 50.920 3.170 52.880 3.470 ;
       RECT 55.535 1.620 58.095 1.860 ;
-      RECT 55.535 1.860 55.825 4.765 ;
+      RECT 55.535 1.860 55.825 6.860 ;
       RECT 56.195 3.890 58.045 12.180 ;
       RECT 56.770 2.095 57.470 3.650 ;
       RECT 61.240 1.620 63.855 1.860 ;
       RECT 61.240 1.860 61.640 3.890 ;
-      RECT 61.240 3.890 64.175 4.130 ;
+      RECT 61.240 3.890 61.955 4.130 ;
+      RECT 61.955 3.890 64.465 4.145 ;
       RECT 62.530 2.095 63.230 3.650 ;
-      RECT 64.175 3.865 64.465 4.155 ;
-      RECT 67.000 2.880 67.400 4.130 ;
-      RECT 67.055 2.735 67.345 2.880 ;
-      RECT 67.400 3.890 69.565 4.130 ;
-      RECT 67.665 1.620 69.935 1.860 ;
+      RECT 67.000 2.675 67.400 3.890 ;
+      RECT 67.000 3.890 69.565 4.130 ;
+      RECT 67.055 2.530 67.345 2.675 ;
+      RECT 67.665 1.620 70.430 1.860 ;
       RECT 68.290 2.095 68.990 3.650 ;
-      RECT 69.935 1.595 70.225 1.885 ;
       RECT 72.520 0.420 72.980 0.865 ;
       RECT 72.520 3.000 72.980 3.300 ;
     LAYER Metal2 ;
+      RECT 2.050 4.685 2.750 4.975 ;
+      RECT 2.255 4.480 2.545 4.685 ;
+      RECT 2.255 4.975 2.545 5.180 ;
       RECT 2.915 2.095 8.305 3.650 ;
-      RECT 3.215 3.865 3.505 4.765 ;
-      RECT 8.675 2.095 16.285 3.650 ;
-      RECT 9.935 3.650 10.225 5.185 ;
-      RECT 14.735 3.865 15.025 5.605 ;
-      RECT 20.195 2.095 22.045 3.650 ;
-      RECT 20.495 3.865 20.785 6.025 ;
-      RECT 21.455 3.650 21.745 5.605 ;
-      RECT 25.955 2.095 32.720 3.650 ;
-      RECT 26.255 3.865 26.545 5.185 ;
-      RECT 28.175 1.115 28.465 1.885 ;
-      RECT 35.375 5.630 35.665 6.130 ;
-      RECT 36.035 2.095 41.425 3.650 ;
-      RECT 41.795 2.095 47.185 3.650 ;
-      RECT 47.555 2.095 52.820 3.650 ;
-      RECT 49.775 1.115 50.065 1.885 ;
-      RECT 55.535 4.370 55.825 4.870 ;
+      RECT 8.675 2.095 14.065 3.650 ;
+      RECT 10.075 3.895 10.895 4.185 ;
+      RECT 14.435 2.095 19.700 3.650 ;
+      RECT 16.450 1.595 17.150 1.885 ;
+      RECT 16.655 1.115 16.945 1.595 ;
+      RECT 23.075 2.095 28.465 3.650 ;
+      RECT 23.170 3.865 23.870 4.155 ;
+      RECT 23.170 4.685 23.870 4.975 ;
+      RECT 23.375 4.155 23.665 4.685 ;
+      RECT 28.465 1.565 29.285 1.855 ;
+      RECT 28.835 2.095 36.445 3.650 ;
+      RECT 29.890 4.685 30.590 4.975 ;
+      RECT 30.095 3.650 30.385 4.685 ;
+      RECT 34.225 1.565 35.045 1.855 ;
+      RECT 34.690 3.865 35.390 4.155 ;
+      RECT 34.690 5.525 35.390 5.815 ;
+      RECT 34.895 4.155 35.185 5.525 ;
+      RECT 40.355 2.095 42.205 3.650 ;
+      RECT 40.450 3.865 41.150 4.155 ;
+      RECT 40.450 6.365 41.150 6.655 ;
+      RECT 40.655 4.155 40.945 6.365 ;
+      RECT 41.410 5.525 42.110 5.815 ;
+      RECT 41.615 3.650 41.905 5.525 ;
+      RECT 46.115 2.095 52.880 3.650 ;
+      RECT 46.210 3.865 46.910 4.155 ;
+      RECT 46.210 4.685 46.910 4.975 ;
+      RECT 46.415 4.155 46.705 4.685 ;
+      RECT 48.130 1.595 48.830 1.885 ;
+      RECT 48.335 1.115 48.625 1.595 ;
+      RECT 55.330 6.365 56.030 6.655 ;
+      RECT 55.535 6.160 55.825 6.365 ;
+      RECT 55.535 6.655 55.825 6.860 ;
       RECT 56.195 2.095 61.585 3.650 ;
       RECT 61.955 2.095 67.345 3.650 ;
+      RECT 63.355 3.895 64.175 4.185 ;
       RECT 67.715 2.095 72.980 3.650 ;
-      RECT 69.935 1.115 70.225 1.885 ;
+      RECT 69.730 1.595 70.430 1.885 ;
+      RECT 69.935 1.115 70.225 1.595 ;
     LAYER Metal3 ;
-      RECT 3.215 4.520 55.825 4.720 ;
-      RECT 9.935 4.940 26.545 5.140 ;
-      RECT 14.735 5.360 21.745 5.560 ;
-      RECT 20.495 5.780 35.665 5.980 ;
+      RECT 2.050 4.640 23.870 5.020 ;
+      RECT 29.890 4.640 46.910 5.020 ;
+      RECT 34.690 5.480 42.110 5.860 ;
+      RECT 40.450 6.320 56.030 6.700 ;
   END
 END ecl_buf_x1
 

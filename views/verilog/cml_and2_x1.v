@@ -10,14 +10,14 @@ module cml_and2_x1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (4.36, 4.40);
-    (A_N => Z_P) = (4.36, 4.40);
-    (A_P => Z_N) = (4.40, 4.36);
-    (A_N => Z_N) = (4.40, 4.36);
-    (B_P => Z_P) = (9.68, 8.90);
-    (B_N => Z_P) = (9.68, 8.90);
-    (B_P => Z_N) = (8.90, 9.68);
-    (B_N => Z_N) = (8.90, 9.68);
+    (A_P => Z_P) = (4.46, 4.51);
+    (A_N => Z_P) = (4.46, 4.51);
+    (A_P => Z_N) = (4.51, 4.46);
+    (A_N => Z_N) = (4.51, 4.46);
+    (B_P => Z_P) = (9.37, 8.72);
+    (B_N => Z_P) = (9.37, 8.72);
+    (B_P => Z_N) = (8.72, 9.37);
+    (B_N => Z_N) = (8.72, 9.37);
   endspecify
 endmodule
 

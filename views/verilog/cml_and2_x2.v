@@ -10,14 +10,14 @@ module cml_and2_x2 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (3.35, 3.39);
-    (A_N => Z_P) = (3.35, 3.39);
-    (A_P => Z_N) = (3.39, 3.35);
-    (A_N => Z_N) = (3.39, 3.35);
-    (B_P => Z_P) = (8.18, 7.45);
-    (B_N => Z_P) = (8.18, 7.45);
-    (B_P => Z_N) = (7.45, 8.18);
-    (B_N => Z_N) = (7.45, 8.18);
+    (A_P => Z_P) = (3.44, 3.51);
+    (A_N => Z_P) = (3.44, 3.51);
+    (A_P => Z_N) = (3.51, 3.44);
+    (A_N => Z_N) = (3.51, 3.44);
+    (B_P => Z_P) = (8.62, 8.01);
+    (B_N => Z_P) = (8.62, 8.01);
+    (B_P => Z_N) = (8.01, 8.62);
+    (B_N => Z_N) = (8.01, 8.62);
   endspecify
 endmodule
 

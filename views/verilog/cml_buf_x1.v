@@ -9,9 +9,9 @@ module cml_buf_x1 (A_P, A_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (4.14, 3.70);
-    (A_N => Z_P) = (4.14, 3.70);
-    (A_P => Z_N) = (3.70, 4.14);
-    (A_N => Z_N) = (3.70, 4.14);
+    (A_P => Z_P) = (4.25, 3.81);
+    (A_N => Z_P) = (4.25, 3.81);
+    (A_P => Z_N) = (3.81, 4.25);
+    (A_N => Z_N) = (3.81, 4.25);
   endspecify
 endmodule

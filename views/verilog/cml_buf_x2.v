@@ -9,9 +9,9 @@ module cml_buf_x2 (A_P, A_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (3.23, 2.75);
-    (A_N => Z_P) = (3.23, 2.75);
-    (A_P => Z_N) = (2.75, 3.23);
-    (A_N => Z_N) = (2.75, 3.23);
+    (A_P => Z_P) = (3.34, 2.87);
+    (A_N => Z_P) = (3.34, 2.87);
+    (A_P => Z_N) = (2.87, 3.34);
+    (A_N => Z_N) = (2.87, 3.34);
   endspecify
 endmodule

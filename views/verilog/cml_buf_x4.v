@@ -9,9 +9,9 @@ module cml_buf_x4 (A_P, A_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (2.72, 2.21);
-    (A_N => Z_P) = (2.72, 2.21);
-    (A_P => Z_N) = (2.21, 2.72);
-    (A_N => Z_N) = (2.21, 2.72);
+    (A_P => Z_P) = (2.86, 2.38);
+    (A_N => Z_P) = (2.86, 2.38);
+    (A_P => Z_N) = (2.38, 2.86);
+    (A_N => Z_N) = (2.38, 2.86);
   endspecify
 endmodule

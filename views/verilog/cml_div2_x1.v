@@ -12,9 +12,9 @@ module cml_div2_x1 (CK_P, CK_N, Q_P, Q_N);
   assign Q_N = ~Q_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (CK_P => Q_P) = (17.72, 19.04);
-    (CK_N => Q_P) = (17.72, 19.04);
-    (CK_P => Q_N) = (19.04, 17.72);
-    (CK_N => Q_N) = (19.04, 17.72);
+    (CK_P => Q_P) = (16.57, 17.03);
+    (CK_N => Q_P) = (16.57, 17.03);
+    (CK_P => Q_N) = (17.03, 16.57);
+    (CK_N => Q_N) = (17.03, 16.57);
   endspecify
 endmodule

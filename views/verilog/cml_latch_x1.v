@@ -13,13 +13,13 @@ module cml_latch_x1 (D_P, D_N, CK_P, CK_N, Q_P, Q_N);
   assign Q_N = ~Q_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (D_P => Q_P) = (7.21, 7.20);
-    (D_N => Q_P) = (7.21, 7.20);
-    (D_P => Q_N) = (7.20, 7.21);
-    (D_N => Q_N) = (7.20, 7.21);
-    (CK_P => Q_P) = (12.43, 12.74);
-    (CK_N => Q_P) = (12.43, 12.74);
-    (CK_P => Q_N) = (12.74, 12.43);
-    (CK_N => Q_N) = (12.74, 12.43);
+    (D_P => Q_P) = (6.73, 6.71);
+    (D_N => Q_P) = (6.73, 6.71);
+    (D_P => Q_N) = (6.71, 6.73);
+    (D_N => Q_N) = (6.71, 6.73);
+    (CK_P => Q_P) = (12.10, 12.20);
+    (CK_N => Q_P) = (12.10, 12.20);
+    (CK_P => Q_N) = (12.20, 12.10);
+    (CK_N => Q_N) = (12.20, 12.10);
   endspecify
 endmodule

@@ -10,13 +10,13 @@ module ecl_and2_x1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (8.81, 8.13);
-    (A_N => Z_P) = (8.81, 8.13);
-    (A_P => Z_N) = (8.13, 8.81);
-    (A_N => Z_N) = (8.13, 8.81);
-    (B_P => Z_P) = (13.16, 13.26);
-    (B_N => Z_P) = (13.16, 13.26);
-    (B_P => Z_N) = (13.26, 13.16);
-    (B_N => Z_N) = (13.26, 13.16);
+    (A_P => Z_P) = (8.76, 7.81);
+    (A_N => Z_P) = (8.76, 7.81);
+    (A_P => Z_N) = (7.81, 8.76);
+    (A_N => Z_N) = (7.81, 8.76);
+    (B_P => Z_P) = (13.57, 13.19);
+    (B_N => Z_P) = (13.57, 13.19);
+    (B_P => Z_N) = (13.19, 13.57);
+    (B_N => Z_N) = (13.19, 13.57);
   endspecify
 endmodule

@@ -9,9 +9,9 @@ module ecl_buf_x1 (A_P, A_N, Z_P, Z_N);
   assign Z_N = ~Z_P;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 10 fF (idring table)
   specify
-    (A_P => Z_P) = (7.62, 7.05);
-    (A_N => Z_P) = (7.62, 7.05);
-    (A_P => Z_N) = (7.05, 7.62);
-    (A_N => Z_N) = (7.05, 7.62);
+    (A_P => Z_P) = (7.62, 6.96);
+    (A_N => Z_P) = (7.62, 6.96);
+    (A_P => Z_N) = (6.96, 7.62);
+    (A_N => Z_N) = (6.96, 7.62);
   endspecify
 endmodule

@@ -68,6 +68,8 @@ clean), `make check-clean`, `make clean`.
     idring report sim                                     # reports/sim.md, bias.md (+ placement rule)
     idring table [CELL...] [--corner typ,slow,fast] [--temp -40,27,125]   # characterise, then write the views
     idring views [--no-images]                            # LEF, Liberty, Verilog, datasheets, reports/table.md
+    idring rc report                                      # reports/rc.md: C-only, RC before, RC after per arc
+    idring rc nets CELL... [--top N]                      # each net's terminal-to-terminal resistance
     idring unmet [--print]                                # reports/unmet.md: stated figures not met
     idring release                                        # git tag v<version>, refused while unmet.md has a row
 
@@ -75,7 +77,10 @@ clean), `make check-clean`, `make clean`.
 
 Every figure the project states, with the record that measures it: the CI time (30 min on 2
 cores, issue 8; 60 min, this README), the kit's DRC/LVS verdicts and every fault rejected, the
-swing band, vce_max, the ring oscillator's margin, and issue 9's RC target. `idring unmet`
+swing band, vce_max, the ring oscillator's margin, and issue 9's RC target (every arc at typ
+27 C, RC-extracted, no slower than the C-only figure published before, area +5 % at most: the
+table's typ 27 C records against the frozen baseline, idring/charact/rc_baseline.json; one
+slower arc or a cell not measured is a row, a test shows it). `idring unmet`
 reads what the checks last left in build/ (.ci/run's timing in build/ci/run.json, the table's
 records, the sign-off results, the ring's record) and writes one row per figure that is missed
 or not measured; nothing computes a figure for the list, and nothing else is skipped or
@@ -193,9 +198,10 @@ values replace these hand numbers in reports/ once extraction lands.
   renamed kit cell (XOR), a moved VB track and a pin off the column grid (template), a
   device-less cell (LVS vacuity); the Via2 from the VB track to the tail removed, on
   cml_buf_x1 (PortMismatch on VB) and on cml_and2_x1 (only QT's of its three VB-biased
-  transistors: NoMatch); the only cut of an inner node removed (cml_buf_x1, the Via1 from the
-  tail emitter's strap to RE's head: idring/signoff/cuts.py finds the cuts that alone join two
-  pieces of metal, and a test shows it passes over a doubled cut): NoMatch.
+  transistors: NoMatch); the cuts of an inner node removed (cml_buf_x1, the five Via1 cuts
+  from the tail emitter's strap to RE's head; idring/signoff/cuts.py, which finds the cuts that
+  alone join two pieces of metal and passes over a doubled one (a test shows both), confirms
+  that none of the five is such a cut, so one lost cut does not open the node): NoMatch.
 - No idring cell equals a kit cell: XOR of Activ, GatPoly, Metal1 against every cell of
   sg13g2_stdcell.gds.
 
@@ -229,6 +235,22 @@ loads, resistors above the row) into its layout: supplies, emitter straps, bridg
 emitter strap into the next HBT's collector or base, loads over their collectors, and a Metal3
 channel with Metal2/Metal1 verticals for whatever is left. The converter's MOS part is placed
 by hand (`cml2cmos.py`) and routed on Metal4 columns and Metal5 tracks.
+
+The wiring's resistance (issue 9) is paid for in the generator, for every cell at once: a via
+cut is about 9 ohm and a 0.20 um Metal3 track 0.44 ohm per um, against the 250 ohm loads and the
+30-90 ohm an emitter follower drives from. So every via of a current path has two cuts
+(`bjt.CUTS`: bridges, diode ties, collector accesses, emitters to VEE), a resistor's head as many
+as fit along it (five on a x1 tail's RE), a pin a row of 1 + 2·Nx (`bjt.pin_cuts_for`: the path
+from one cell's collector into the next one's base); a channel net gets a track two slots tall
+(0.38 um, under the 0.39 um above which Metal3 wants 0.24 um of space, rule Mn.e) with two Via2
+cuts side by side at every vertical where the channel has room, the shortest nets going back
+to one slot first when it has not. The cells' rows put each level shifter beside the pair it
+drives and each output follower beside the collector it follows (and3/or3: C's shifters right
+of the stack; aoi21/oai21: B1's; aoi22, nand4 and nor6: the stack that feeds another beside it).
+The bias cell keeps every current of its core off vias and shared rails where a drop would move
+VB: QX's emitter strap runs into Q3's collector, R2 and R1 sit on their collectors by Metal1
+risers, Q1 drops to VEE beside R3's foot (its extracted VB moved 29 mV from the C-only value
+before, 4.4 mV after). `idring rc nets CELL` prints each net's terminal-to-terminal resistance.
 
 Stated DC tests of the cells without logic: cml_tap ties the substrate to VEE through its one
 ptap1 (1 mA into the substrate raises it by the model's 262.8 ohm); cml_bias sets VB and a tail
@@ -299,20 +321,48 @@ by an initial condition) must oscillate at typ 27 C, and its frequency must agre
 the bench drives the cell with a symmetric 9 ps source, while in the ring each stage sees
 its neighbour's own asymmetric edges (about 12 ps rising, 5 ps falling), and at a period of
 only ten delays the outputs may not settle fully between edges.
-Measured (reports/sim.md, `idring ring`): 35.2 GHz against 33.7 GHz from td = 2.97 ps, +4.7 %;
-full 260 mV amplitude.
+Measured (reports/sim.md, `idring ring`, RC netlists): 33.2 GHz against 32.2 GHz from td = 3.11
+ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %).
 
 ## Extraction and simulation (idring/charact/)
 
-- Extraction: klayout-pex, `kpex extract --pdk ihp-sg13g2 --2.5D --mode CC` (its LVS inside),
-  to build/pex/<cell>/<cell>.pex.spice; re-run only when the GDS or schematic changes. Its RC
-  mode fails on npn13G2's EmWind layer ("can't model emwind_drw 33/0"), so resistance of the
-  wiring is not extracted; CC mode keeps every device line (npn13G2 with Nx, le, we; rppd with
-  w, l; a test compares them with the schematic) and adds wiring capacitance.
+- Extraction (extract.py, kpex.py): klayout-pex, `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC
+  --reduce ticer --reduce-tau 0.1p` (its LVS inside), to build/pex/<cell>/<cell>.pex.spice,
+  re-run only when the GDS, the schematic or the technology changes: every device line of the
+  LVS netlist (npn13G2 with Nx, le, we; rppd with w, l; the MOSFETs: a test compares them with
+  the schematic), the wiring's resistor network on every net, rails VCC, VEE and VB included
+  (a test), and its capacitances on the network's nodes. kpex 0.6.12's RC mode stops on any
+  npn13G2 ("can't model emwind_drw 33/0"): its IHP technology file lacks the emitter window,
+  through which its LVS deck joins the emitter to Metal1. The window is inside the device, whose
+  model holds its resistance, so idring gives kpex its own technology file plus EmWind as a layer
+  outside the wiring (the kind kpex gives pin layers), written to build/pex/tech/ from the
+  installed kpex's at run time; kpex then puts each HBT terminal where it overlaps its net's
+  Metal1 (the PCell's bars and emitter metal), where the model's terminals are, and a test
+  shows nothing else of the technology differs. kpex has no option for another technology
+  file, so `python -m idring.charact.kpex TECH kpex-args` runs its command line with it.
+  TICER (kpex's netlist reduction, Sheehan, ICCAD 1999) eliminates the nodes whose time
+  constant is under 0.1 ps and folds their R and C into their neighbours, keeping every
+  terminal, the DC resistances between them and the total capacitance: unreduced, nodes joined
+  by 0.01 ohm made an aoi21 bench run past 12 minutes; 0.02 ps instead of 0.1 ps moved no arc
+  of cml_aoi21_x1 by more than 0.6 %. Per net, the rppd heads' poly contacts are counted twice
+  (kpex extracts 1.3 ohm per 2 um head, the model's end resistance holds them too): 0.5 % of
+  a load, in the same direction on RL and RE, so the swing (I·RL = V_RE·RL/RE) is untouched.
+  The CC netlist (capacitance only: what the library was first characterised with) is kept
+  beside it (build/pex/<cell>/cc/): with every wiring resistor shorted (extract.shorted), the
+  RC netlists of cml_buf_x1, cml_aoi21_x1 and ecl_and2_x1 and of the bias cell give the CC
+  netlists' delays, swing and current within 0.1 % (tests/test_rc.py; the same RC netlist
+  without its largest signal capacitance does not).
 - Bench (bench.py): the extracted cell drives an extracted copy of itself (FO1); VB comes from
-  the extracted cml_bias; the source is differential CML at the library swing, made PTAT like
-  the bias (SWING·T/300.15 K), with a 9 ps 10-90 % slew (the mean of cml_buf_x1's own FO1 rise
-  and fall). One ngspice session per corner and temperature, run in parallel on the cores
+  the extracted cml_bias; the source is differential, between the levels the library's own
+  cells put out at that corner and temperature (levels.py: the extracted reference buffer,
+  cml_buf_x1 for CML pins, ecl_buf_x1 for ECL, driven by a copy of itself and loaded by one,
+  its output's high level and swing measured at DC), with a 9 ps 10-90 % slew (the mean of
+  cml_buf_x1's own FO1 rise and fall). Before, the source was the nominal swing scaled by T
+  (331 mV at 125 C, where the cells swing about 305 mV). The NLDM grid, the pin capacitances,
+  the clocked benches and the converter use the same levels; the DC temperature sweeps (bias
+  sweep, placement rule) drive their buffer from a copy of it. The records keep the levels
+  each bench used (source_mV), and a test shows the reference buffer puts out exactly what its
+  source swings (a PTAT source is caught: 26 mV off at 125 C). One ngspice session per corner and temperature, run in parallel on the cores
   the process may use (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
   `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib res_typ|res_wcs|res_bcs`
   for typ|slow|fast). Per temperature: the DC state of every input combination (function
@@ -337,10 +387,16 @@ full 260 mV amplitude.
   0.8, then 0.7 of the print step. A transient that died after its operating point had
   converged skips the noopiter attempt (the same operating point by another path dies the same
   way: it cost the latch two wasted runs per corner). The NLDM decks (nine extracted copies of a
-  cell) and the logic and converter benches run with `.option klu` (KLU's sparse
-  factorisation: cml_nor6_x1's NLDM deck at typ 27 C 41 s -> 25 s, its bench a quarter
+  cell) and the logic benches run with `.option klu` (KLU's sparse factorisation:
+  cml_nor6_x1's NLDM deck at typ 27 C 41 s -> 25 s on the CC netlist, its bench a quarter
   faster); a KLU deck that fails is run again with the kit's default solver and that deck's own
-  retries. The kit's .spiceinit warns that KLU does not work for every simulation: a latch
+  retries. On the RC netlists KLU's operating point fails on some cells (singular pivots in its
+  gmin stepping; 2 of 18 benches at typ 27 C, for 1 and 5 s), so the retry costs little. The
+  converter's decks (bench and NLDM) run with the default solver and their own two tries
+  (ngspice.converter_attempts): its RC netlist's operating point from scratch diverged (NaN
+  at the first Newton step) at typ -40 C in every retry above and with KLU, but converges with
+  1e10 ohm from every node instead of 1e12 (0.33 nA at 3.3 V), which in turn fails at fast 27 C,
+  where 1e12 converges; so each deck is tried with 1e10, then as written. The kit's .spiceinit warns that KLU does not work for every simulation: a latch
   pin-capacitance operating point failed with it, and the latch's setup sweep died on more
   breakpoints (17 runs for 9 conditions instead of 12), so the pin-capacitance decks and the
   clocked benches keep the default. Every deck saves only the vectors it writes (a
@@ -365,7 +421,29 @@ full 260 mV amplitude.
   side of zero is below this resolution). If it ever left the sweep, no pair of windows would
   bracket it and the test fails.
 - Records: build/sim/<cell>.json, a list of {cell, corner, temp_C, netlist: "pex", swing_mV,
-  band_mV, tail_uA, arcs: [{from, to, delay_ps, rise_ps, fall_ps}], max_vce_V, function_ok}.
+  band_mV, tail_uA, arcs: [{from, to, delay_ps, rise_ps, fall_ps}], max_vce_V, function_ok,
+  source_mV: {high, swing}}.
+
+### The wiring's resistance (issue 9, reports/rc.md)
+
+Target, stated in the issue: with R and C extracted, every arc of every cell at typ 27 C no
+slower than the C-only figure published before (FO1 delay per arc, and NLDM cell_rise/fall at
+the table's point, 15 ps / 10 fF), area +5 % at most. `idring rc report` writes, per cell and
+arc, the C-only figure (commit 41e3f6b), RC before the layout change (that commit's layouts,
+RC-extracted, these benches) and RC after. Extremes against C-only, RC before: +33 % (cml_nor6_x1
+B>Z, NLDM rise), median +13 %; RC after: from -52 % (cml_nor6_x1 A>Z, FO1: its x stack now
+abuts the stack it feeds) to +12 % (cml_nor6_x1 F>Z, NLDM fall), median -4 %. 88 of the 129
+figures meet the target; no cell grew (-2.4 % to 0 %). The 41 that do not, and why (their rows
+stand in reports/unmet.md):
+- the top-level arcs of the small cells (cml_buf_x1/x2/x4 up to +3/+4/+8 %, cml_and2_x1/x2 A,
+  cml_and3 A, cml_or3 A +2-4 %): the signal crosses the driver's collector-to-pin vias and the receiver's
+  pin-to-base vias (1 + 2·Nx cuts each, 1-3 ohm) in series with a load the C-only figure saw
+  through no resistance at all; the pins are Metal2 columns by the template, and the drive's
+  larger capacitance makes x4 the worst;
+- level shifters still 20-40 um from the pair they drive: cml_nand4_x1 D (+9-11 %), cml_nor6_x1
+  F and D (+8-12 %, +1-2 %), cml_or3_x1 C (+4 %, NLDM rise), cml_and2_x2 B (+4-8 %),
+  ecl_aoi21_x1 B1 (+4-8 %) and A2 (+1 %, NLDM fall), ecl_and2_x1 B (+3 %, NLDM rise);
+- cml2cmos_x1 (+2-3 %): its MOS half's wiring, which the generator's cut rules do not cover.
 
 ### The swing band (design.py, stated before any run)
 
@@ -387,23 +465,25 @@ currents come from a 1 mA follower and not from the core. QB's load is a replica
     VB ~ vq = VBE(Q3) + (R2/R3)·ln(A2/A1)·VT   (thesis eq. 6.25-6.27, gamma = R2/R3·ln 8)
     I_tail = (VB - VBE(tail))/RE  ->  hand value VT·ln(A2/A1)/R,  R = RE·R3/R2 = 52.9 ohm
 
-Measured (reports/bias.md, extracted, typ): 831 uA at -40 C (hand 789, +5 %), 984 uA at 20 C
-(hand 992, -1 %), 1239 uA at 125 C (hand 1348, -8 %). Why they differ: (1) the hand value
+Measured (reports/bias.md, RC-extracted, typ): 828 uA at -40 C (hand 789, +5 %), 975 uA at 20 C
+(hand 992, -2 %), 1220 uA at 125 C (hand 1348, -9 %). Why they differ: (1) the hand value
 assumes VBE(Q3) + VBE(QX) - VBE(QB) = VBE(tail); Q3 runs at about half a milliamp, and its share
 of the fixed feed current falls as I1 + I2 rise with T, so its VBE falls behind the tail's by a
 growing VT·ln(J3/Jtail); (2) the ΔVBE term is VT·ln(A2/A1·I1/I2) with I1 not equal to I2;
 (3) rppd contact resistance has a -950 ppm/K coefficient and is a larger part of the short R3
 than of R2; (4) base currents and self-heating. The swing, I·RL = V_RE·RL/RE with RL and RE
-both rppd, is what matters: 10.3 VT at -40 C and 9.05 VT at 125 C at typ (8.8-10.4 VT over
+both rppd, is what matters: 10.4 VT at -40 C and 9.04 VT at 125 C at typ (8.8-10.5 VT over
 typ/slow/fast, -40..150 C), inside the 6-12 VT band everywhere.
-The damaged copy with A2 = A1 (no PTAT term) gives 155 mV = 4.5 VT at 125 C (typ and slow):
+The damaged copy with A2 = A1 (no PTAT term) gives 160 mV = 4.7 VT at 125 C (typ and slow):
 out of the band, and the test that checks the band fails on it (tests/test_extracted.py).
 
 ### Breakdown
 
 Every npn13G2 of every cell (and of the bias cell in each bench) stays under the model's
-vce_max of 1.6 V over all DC input states and the transient: reports/breakdown.md. The worst
-device is the tail (QT), 1.33 V at fast 150 C; the series diode QD is what keeps it there
-(3.3 V - 2·VBE - V_RE instead of 3.3 V - VBE - V_RE ≈ 2.1-2.4 V). `make test` runs typ and slow
+vce_max of 1.6 V over all DC input states and the transient: reports/breakdown.md (RC netlists).
+The worst device is cml_aoi22_x1's QXT, 1.46 V at fast 150 C in the transient (1.53 V, cml_oai21_x1's
+QA1T, with the CC netlists and the PTAT source before); a buffer's tail (QT) sees 1.26-1.31 V there,
+and the series diode QD is what keeps it there (3.3 V - 2·VBE - V_RE instead of 3.3 V - VBE -
+V_RE ≈ 2.1-2.4 V). `make test` runs typ and slow
 at -40 and 125 C; `make hot` adds fast and 150 C (the model is validated to 125 C; 150 C is
 extrapolation).

@@ -8,8 +8,8 @@ Size 156.96 x 12.6 um (1978 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 2.286 |
-| A_N | input signal | 2.288 |
+| A_P | input signal | 2.341 |
+| A_N | input signal | 2.343 |
 | Z | output signal | - |
 | VB | input analog | - |
 | VCC | inout power | - |
@@ -76,15 +76,15 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 1200 | 1638 | 5.36 | 642.22 | A>Z 610.5 | rate 1600 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.38 V |
-| fast | 27 | 1200 | 1991 | 6.52 | 663.77 | A>Z 567.9 | rate 800 MHz, 1.2 V nodes <= 1.259 V; Vce <= 1.41 V |
-| fast | 125 | 1200 | 2492 | 8.17 | 786.03 | A>Z 605.6 | rate 400 MHz, 1.2 V nodes <= 1.272 V; Vce <= 1.45 V |
-| slow | -40 | 1200 | 1428 | 4.68 | 823.55 | A>Z 801.0 | rate 800 MHz, 1.2 V nodes <= 1.245 V; Vce <= 1.27 V |
-| slow | 27 | 1200 | 1706 | 5.59 | 872.90 | A>Z 753.6 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.30 V |
-| slow | 125 | 1200 | 2091 | 6.86 | 1015.97 | A>Z 786.4 | rate 400 MHz, 1.2 V nodes <= 1.266 V; Vce <= 1.35 V |
-| typ | -40 | 1200 | 1528 | 5.01 | 725.18 | A>Z 700.0 | rate 800 MHz, 1.2 V nodes <= 1.247 V; Vce <= 1.33 V |
-| typ | 27 | 1200 | 1841 | 6.03 | 755.18 | A>Z 651.2 | rate 800 MHz, 1.2 V nodes <= 1.257 V; Vce <= 1.35 V |
-| typ | 125 | 1200 | 2280 | 7.48 | 881.20 | A>Z 683.1 | rate 400 MHz, 1.2 V nodes <= 1.269 V; Vce <= 1.39 V |
+| fast | -40 | 1198 | 1621 | 5.31 | 654.56 | A>Z 622.0 | rate 800 MHz, 1.2 V nodes <= 1.251 V; Vce <= 1.39 V |
+| fast | 27 | 1198 | 1958 | 6.42 | 675.00 | A>Z 581.4 | rate 800 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.40 V |
+| fast | 125 | 1197 | 2437 | 7.99 | 797.65 | A>Z 619.5 | rate 400 MHz, 1.2 V nodes <= 1.269 V; Vce <= 1.39 V |
+| slow | -40 | 1198 | 1412 | 4.62 | 837.33 | A>Z 815.3 | rate 800 MHz, 1.2 V nodes <= 1.246 V; Vce <= 1.28 V |
+| slow | 27 | 1198 | 1678 | 5.50 | 883.50 | A>Z 768.8 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.28 V |
+| slow | 125 | 1197 | 2049 | 6.72 | 1025.68 | A>Z 801.1 | rate 400 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.34 V |
+| typ | -40 | 1198 | 1511 | 4.95 | 738.46 | A>Z 712.7 | rate 800 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.33 V |
+| typ | 27 | 1198 | 1811 | 5.93 | 766.20 | A>Z 665.3 | rate 800 MHz, 1.2 V nodes <= 1.257 V; Vce <= 1.34 V |
+| typ | 125 | 1197 | 2232 | 7.32 | 891.70 | A>Z 697.2 | rate 400 MHz, 1.2 V nodes <= 1.265 V; Vce <= 1.36 V |
 
 ## Beside the kit
 

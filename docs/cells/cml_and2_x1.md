@@ -2,16 +2,16 @@
 
 Function: `A & B` (NAND2: exchange Z_P and Z_N).
 Family cml, drive x1; pins at the CML level.
-Size 81.12 x 12.6 um (1022 um2).
+Size 79.2 x 12.6 um (998 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 4.309 |
-| A_N | input signal | 4.415 |
-| B_P | input signal | 2.289 |
-| B_N | input signal | 2.292 |
+| A_P | input signal | 4.394 |
+| A_N | input signal | 4.502 |
+| B_P | input signal | 2.339 |
+| B_N | input signal | 2.338 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -65,20 +65,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 205 | 1463 | 4.83 | 8.10 | A>Z 2.8, B>Z 6.9 | Vce <= 1.28 V |
-| fast | 27 | 249 | 1782 | 5.88 | 8.36 | A>Z 2.9, B>Z 7.2 | Vce <= 1.32 V |
-| fast | 125 | 312 | 2234 | 7.37 | 8.81 | A>Z 3.0, B>Z 7.7 | Vce <= 1.39 V |
-| slow | -40 | 208 | 1266 | 4.18 | 10.70 | A>Z 3.8, B>Z 9.5 | Vce <= 1.24 V |
-| slow | 27 | 248 | 1514 | 5.00 | 11.10 | A>Z 3.9, B>Z 9.9 | Vce <= 1.28 V |
-| slow | 125 | 304 | 1860 | 6.14 | 11.81 | A>Z 4.1, B>Z 10.7 | Vce <= 1.35 V |
-| typ | -40 | 207 | 1359 | 4.49 | 9.36 | A>Z 3.3, B>Z 8.2 | Vce <= 1.26 V |
-| typ | 27 | 249 | 1640 | 5.41 | 9.68 | A>Z 3.4, B>Z 8.5 | Vce <= 1.30 V |
-| typ | 125 | 309 | 2035 | 6.72 | 10.26 | A>Z 3.6, B>Z 9.2 | Vce <= 1.38 V |
+| fast | -40 | 207 | 1456 | 4.81 | 7.86 | A>Z 2.9, B>Z 6.5 | Vce <= 1.27 V |
+| fast | 27 | 249 | 1762 | 5.81 | 8.14 | A>Z 3.0, B>Z 6.8 | Vce <= 1.31 V |
+| fast | 125 | 310 | 2195 | 7.24 | 8.63 | A>Z 3.2, B>Z 7.3 | Vce <= 1.38 V |
+| slow | -40 | 209 | 1257 | 4.15 | 10.26 | A>Z 3.9, B>Z 8.9 | Vce <= 1.23 V |
+| slow | 27 | 248 | 1497 | 4.94 | 10.69 | A>Z 4.0, B>Z 9.3 | Vce <= 1.27 V |
+| slow | 125 | 302 | 1830 | 6.04 | 11.44 | A>Z 4.3, B>Z 10.1 | Vce <= 1.35 V |
+| typ | -40 | 209 | 1351 | 4.46 | 9.02 | A>Z 3.4, B>Z 7.7 | Vce <= 1.25 V |
+| typ | 27 | 249 | 1621 | 5.35 | 9.37 | A>Z 3.5, B>Z 8.0 | Vce <= 1.29 V |
+| typ | 125 | 307 | 2001 | 6.60 | 9.98 | A>Z 3.7, B>Z 8.6 | Vce <= 1.37 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_and2_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 1022 | 9.1 |
-| delay (ps) | 9.68 | 70.9 (18.6 ps / 1 fF) |
-| static power | 5.41 mW | 0.138 nW |
+| area (um2) | 998 | 9.1 |
+| delay (ps) | 9.37 | 70.9 (18.6 ps / 1 fF) |
+| static power | 5.35 mW | 0.138 nW |

@@ -2,16 +2,16 @@
 
 Function: `A & B` (NAND2: exchange Z_P and Z_N).
 Family cml, drive x2; pins at the CML level.
-Size 95.52 x 12.6 um (1204 um2).
+Size 93.6 x 12.6 um (1179 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 8.14 |
-| A_N | input signal | 8.338 |
-| B_P | input signal | 2.305 |
-| B_N | input signal | 2.309 |
+| A_P | input signal | 8.309 |
+| A_N | input signal | 8.504 |
+| B_P | input signal | 2.356 |
+| B_N | input signal | 2.354 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -64,20 +64,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 206 | 2904 | 9.58 | 6.72 | A>Z 2.7, B>Z 6.2 | Vce <= 1.26 V |
-| fast | 27 | 249 | 3533 | 11.66 | 6.93 | A>Z 2.7, B>Z 6.4 | Vce <= 1.30 V |
-| fast | 125 | 312 | 4423 | 14.60 | 7.30 | A>Z 2.9, B>Z 6.8 | Vce <= 1.36 V |
-| slow | -40 | 208 | 2503 | 8.26 | 9.20 | A>Z 3.6, B>Z 8.7 | Vce <= 1.22 V |
-| slow | 27 | 248 | 2990 | 9.87 | 9.51 | A>Z 3.7, B>Z 9.0 | Vce <= 1.26 V |
-| slow | 125 | 303 | 3665 | 12.09 | 10.10 | A>Z 3.9, B>Z 9.6 | Vce <= 1.32 V |
-| typ | -40 | 207 | 2693 | 8.89 | 7.92 | A>Z 3.1, B>Z 7.4 | Vce <= 1.24 V |
-| typ | 27 | 249 | 3245 | 10.71 | 8.18 | A>Z 3.2, B>Z 7.6 | Vce <= 1.28 V |
-| typ | 125 | 309 | 4021 | 13.27 | 8.65 | A>Z 3.4, B>Z 8.2 | Vce <= 1.35 V |
+| fast | -40 | 204 | 2853 | 9.41 | 7.15 | A>Z 2.7, B>Z 6.5 | Vce <= 1.25 V |
+| fast | 27 | 245 | 3447 | 11.38 | 7.42 | A>Z 2.8, B>Z 6.8 | Vce <= 1.28 V |
+| fast | 125 | 305 | 4289 | 14.15 | 7.89 | A>Z 3.0, B>Z 7.3 | Vce <= 1.35 V |
+| slow | -40 | 206 | 2458 | 8.11 | 9.51 | A>Z 3.7, B>Z 8.9 | Vce <= 1.21 V |
+| slow | 27 | 244 | 2923 | 9.65 | 9.90 | A>Z 3.8, B>Z 9.3 | Vce <= 1.25 V |
+| slow | 125 | 297 | 3566 | 11.77 | 10.62 | A>Z 4.1, B>Z 10.0 | Vce <= 1.31 V |
+| typ | -40 | 205 | 2645 | 8.73 | 8.30 | A>Z 3.2, B>Z 7.6 | Vce <= 1.23 V |
+| typ | 27 | 245 | 3170 | 10.46 | 8.62 | A>Z 3.3, B>Z 8.0 | Vce <= 1.27 V |
+| typ | 125 | 302 | 3906 | 12.89 | 9.21 | A>Z 3.6, B>Z 8.6 | Vce <= 1.33 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_and2_2 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 1204 | 10.9 |
-| delay (ps) | 8.18 | 86.4 (18.6 ps / 1 fF) |
-| static power | 10.71 mW | 0.21 nW |
+| area (um2) | 1179 | 10.9 |
+| delay (ps) | 8.62 | 86.4 (18.6 ps / 1 fF) |
+| static power | 10.46 mW | 0.21 nW |

@@ -2,18 +2,18 @@
 
 Function: `A & B & C`.
 Family cml, drive x1; pins at the CML level.
-Size 138.72 x 12.6 um (1748 um2).
+Size 136.8 x 12.6 um (1724 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 4.245 |
-| A_N | input signal | 4.35 |
-| B_P | input signal | 2.3 |
-| B_N | input signal | 2.308 |
-| C_P | input signal | 2.301 |
-| C_N | input signal | 2.296 |
+| A_P | input signal | 4.333 |
+| A_N | input signal | 4.44 |
+| B_P | input signal | 2.346 |
+| B_N | input signal | 2.348 |
+| C_P | input signal | 2.342 |
+| C_N | input signal | 2.345 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -78,20 +78,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 2003 | 6.61 | 12.54 | A>Z 3.0, B>Z 9.3, C>Z 11.4 | Vce <= 1.29 V |
-| fast | 27 | 243 | 2443 | 8.06 | 13.01 | A>Z 3.0, B>Z 9.7, C>Z 11.9 | Vce <= 1.33 V |
-| fast | 125 | 305 | 3069 | 10.13 | 13.80 | A>Z 3.2, B>Z 10.4, C>Z 12.8 | Vce <= 1.41 V |
-| slow | -40 | 204 | 1744 | 5.75 | 16.77 | A>Z 4.0, B>Z 12.6, C>Z 15.7 | Vce <= 1.27 V |
-| slow | 27 | 242 | 2088 | 6.89 | 17.46 | A>Z 4.1, B>Z 13.2, C>Z 16.4 | Vce <= 1.33 V |
-| slow | 125 | 297 | 2568 | 8.47 | 18.70 | A>Z 4.3, B>Z 14.2, C>Z 17.7 | Vce <= 1.37 V |
-| typ | -40 | 202 | 1867 | 6.16 | 14.58 | A>Z 3.5, B>Z 10.8, C>Z 13.5 | Vce <= 1.27 V |
-| typ | 27 | 243 | 2256 | 7.44 | 15.13 | A>Z 3.5, B>Z 11.4, C>Z 14.1 | Vce <= 1.33 V |
-| typ | 125 | 302 | 2803 | 9.25 | 16.13 | A>Z 3.7, B>Z 12.2, C>Z 15.1 | Vce <= 1.39 V |
+| fast | -40 | 201 | 1982 | 6.54 | 12.02 | A>Z 3.0, B>Z 7.5, C>Z 10.9 | Vce <= 1.28 V |
+| fast | 27 | 242 | 2402 | 7.93 | 12.52 | A>Z 3.1, B>Z 7.8, C>Z 11.4 | Vce <= 1.33 V |
+| fast | 125 | 302 | 2998 | 9.89 | 13.40 | A>Z 3.3, B>Z 8.3, C>Z 12.2 | Vce <= 1.39 V |
+| slow | -40 | 204 | 1723 | 5.68 | 15.98 | A>Z 4.0, B>Z 10.2, C>Z 14.9 | Vce <= 1.29 V |
+| slow | 27 | 242 | 2053 | 6.78 | 16.75 | A>Z 4.1, B>Z 10.7, C>Z 15.6 | Vce <= 1.34 V |
+| slow | 125 | 294 | 2513 | 8.29 | 18.11 | A>Z 4.4, B>Z 11.4, C>Z 16.9 | Vce <= 1.36 V |
+| typ | -40 | 203 | 1846 | 6.09 | 13.92 | A>Z 3.5, B>Z 8.8, C>Z 12.8 | Vce <= 1.28 V |
+| typ | 27 | 243 | 2218 | 7.32 | 14.55 | A>Z 3.6, B>Z 9.2, C>Z 13.4 | Vce <= 1.33 V |
+| typ | 125 | 299 | 2742 | 9.05 | 15.65 | A>Z 3.8, B>Z 9.8, C>Z 14.4 | Vce <= 1.38 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_and3_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 1748 | 12.7 |
-| delay (ps) | 15.13 | 103.0 (18.6 ps / 1 fF) |
-| static power | 7.44 mW | 0.147 nW |
+| area (um2) | 1724 | 12.7 |
+| delay (ps) | 14.55 | 103.0 (18.6 ps / 1 fF) |
+| static power | 7.32 mW | 0.147 nW |

@@ -2,18 +2,18 @@
 
 Function: `~((A1 & A2) | B1)`.
 Family cml, drive x1; pins at the CML level.
-Size 144.48 x 12.6 um (1820 um2).
+Size 142.56 x 12.6 um (1796 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A1_P | input signal | 2.298 |
-| A1_N | input signal | 2.305 |
-| A2_P | input signal | 4.315 |
-| A2_N | input signal | 4.419 |
-| B1_P | input signal | 2.301 |
-| B1_N | input signal | 2.296 |
+| A1_P | input signal | 2.344 |
+| A1_N | input signal | 2.346 |
+| A2_P | input signal | 4.402 |
+| A2_N | input signal | 4.508 |
+| B1_P | input signal | 2.345 |
+| B1_N | input signal | 2.344 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -79,20 +79,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 2003 | 6.61 | 14.99 | A1>Z 10.9, A2>Z 4.3, B1>Z 13.2 | Vce <= 1.29 V |
-| fast | 27 | 243 | 2443 | 8.06 | 15.41 | A1>Z 11.4, A2>Z 4.3, B1>Z 13.7 | Vce <= 1.35 V |
-| fast | 125 | 305 | 3070 | 10.13 | 16.07 | A1>Z 12.1, A2>Z 4.5, B1>Z 14.5 | Vce <= 1.43 V |
-| slow | -40 | 204 | 1744 | 5.76 | 19.30 | A1>Z 14.4, A2>Z 5.6, B1>Z 17.5 | Vce <= 1.27 V |
-| slow | 27 | 243 | 2089 | 6.89 | 19.94 | A1>Z 15.1, A2>Z 5.6, B1>Z 18.2 | Vce <= 1.34 V |
-| slow | 125 | 298 | 2569 | 8.48 | 20.99 | A1>Z 16.1, A2>Z 5.8, B1>Z 19.5 | Vce <= 1.43 V |
-| typ | -40 | 203 | 1868 | 6.16 | 17.07 | A1>Z 12.6, A2>Z 4.9, B1>Z 15.2 | Vce <= 1.28 V |
-| typ | 27 | 244 | 2256 | 7.45 | 17.60 | A1>Z 13.2, A2>Z 5.0, B1>Z 15.9 | Vce <= 1.34 V |
-| typ | 125 | 303 | 2804 | 9.25 | 18.43 | A1>Z 14.0, A2>Z 5.1, B1>Z 16.9 | Vce <= 1.43 V |
+| fast | -40 | 202 | 1984 | 6.55 | 13.19 | A1>Z 8.1, A2>Z 3.6, B1>Z 11.4 | Vce <= 1.30 V |
+| fast | 27 | 243 | 2404 | 7.93 | 13.52 | A1>Z 8.4, A2>Z 3.7, B1>Z 11.8 | Vce <= 1.32 V |
+| fast | 125 | 303 | 3001 | 9.90 | 14.10 | A1>Z 8.9, A2>Z 3.9, B1>Z 12.6 | Vce <= 1.40 V |
+| slow | -40 | 204 | 1724 | 5.69 | 17.07 | A1>Z 10.8, A2>Z 4.7, B1>Z 15.2 | Vce <= 1.30 V |
+| slow | 27 | 242 | 2055 | 6.78 | 17.55 | A1>Z 11.3, A2>Z 4.9, B1>Z 15.8 | Vce <= 1.32 V |
+| slow | 125 | 296 | 2516 | 8.30 | 18.42 | A1>Z 12.0, A2>Z 5.2, B1>Z 16.9 | Vce <= 1.36 V |
+| typ | -40 | 204 | 1847 | 6.10 | 15.06 | A1>Z 9.4, A2>Z 4.2, B1>Z 13.2 | Vce <= 1.30 V |
+| typ | 27 | 243 | 2220 | 7.32 | 15.47 | A1>Z 9.8, A2>Z 4.3, B1>Z 13.7 | Vce <= 1.32 V |
+| typ | 125 | 300 | 2745 | 9.06 | 16.17 | A1>Z 10.4, A2>Z 4.5, B1>Z 14.7 | Vce <= 1.38 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_a21oi_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 1820 | 9.1 |
-| delay (ps) | 17.60 | 54.9 (18.6 ps / 1 fF) |
-| static power | 7.45 mW | 0.114 nW |
+| area (um2) | 1796 | 9.1 |
+| delay (ps) | 15.47 | 54.9 (18.6 ps / 1 fF) |
+| static power | 7.32 mW | 0.114 nW |

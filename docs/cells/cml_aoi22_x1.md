@@ -2,20 +2,20 @@
 
 Function: `~((A1 & A2) | (B1 & B2))`.
 Family cml, drive x1; pins at the CML level.
-Size 223.68 x 12.6 um (2818 um2).
+Size 221.76 x 12.6 um (2794 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A1_P | input signal | 4.307 |
-| A1_N | input signal | 4.413 |
-| A2_P | input signal | 2.298 |
-| A2_N | input signal | 2.306 |
-| B1_P | input signal | 2.32 |
-| B1_N | input signal | 2.319 |
-| B2_P | input signal | 4.315 |
-| B2_N | input signal | 4.419 |
+| A1_P | input signal | 4.393 |
+| A1_N | input signal | 4.501 |
+| A2_P | input signal | 2.347 |
+| A2_N | input signal | 2.35 |
+| B1_P | input signal | 2.346 |
+| B1_N | input signal | 2.349 |
+| B2_P | input signal | 4.404 |
+| B2_N | input signal | 4.507 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -101,20 +101,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 3465 | 11.44 | 25.29 | A1>Z 18.2, A2>Z 24.2, B1>Z 13.8, B2>Z 4.4 | Vce <= 1.31 V |
-| fast | 27 | 243 | 4224 | 13.94 | 26.15 | A1>Z 18.7, A2>Z 25.2, B1>Z 14.3, B2>Z 4.4 | Vce <= 1.34 V |
-| fast | 125 | 304 | 5300 | 17.49 | 27.55 | A1>Z 19.7, A2>Z 26.7, B1>Z 15.2, B2>Z 4.5 | Vce <= 1.40 V |
-| slow | -40 | 204 | 3008 | 9.93 | 33.21 | A1>Z 24.2, A2>Z 32.2, B1>Z 17.9, B2>Z 5.7 | Vce <= 1.32 V |
-| slow | 27 | 242 | 3598 | 11.88 | 34.52 | A1>Z 25.0, A2>Z 33.6, B1>Z 18.8, B2>Z 5.7 | Vce <= 1.35 V |
-| slow | 125 | 296 | 4418 | 14.58 | 36.72 | A1>Z 26.4, A2>Z 35.9, B1>Z 20.0, B2>Z 5.8 | Vce <= 1.37 V |
-| typ | -40 | 202 | 3226 | 10.65 | 29.11 | A1>Z 21.1, A2>Z 28.1, B1>Z 15.8, B2>Z 5.0 | Vce <= 1.31 V |
-| typ | 27 | 243 | 3894 | 12.85 | 30.19 | A1>Z 21.7, A2>Z 29.2, B1>Z 16.5, B2>Z 5.0 | Vce <= 1.34 V |
-| typ | 125 | 302 | 4834 | 15.95 | 31.95 | A1>Z 22.9, A2>Z 31.2, B1>Z 17.5, B2>Z 5.2 | Vce <= 1.39 V |
+| fast | -40 | 196 | 3370 | 11.12 | 22.66 | A1>Z 17.3, A2>Z 21.4, B1>Z 9.9, B2>Z 3.9 | Vce <= 1.37 V |
+| fast | 27 | 236 | 4080 | 13.47 | 23.47 | A1>Z 17.9, A2>Z 22.3, B1>Z 10.2, B2>Z 4.0 | Vce <= 1.41 V |
+| fast | 125 | 294 | 5089 | 16.79 | 24.88 | A1>Z 19.0, A2>Z 23.8, B1>Z 10.7, B2>Z 4.2 | Vce <= 1.45 V |
+| slow | -40 | 200 | 2929 | 9.66 | 29.62 | A1>Z 23.0, A2>Z 28.5, B1>Z 13.1, B2>Z 5.1 | Vce <= 1.37 V |
+| slow | 27 | 236 | 3488 | 11.51 | 30.83 | A1>Z 23.8, A2>Z 29.7, B1>Z 13.5, B2>Z 5.2 | Vce <= 1.40 V |
+| slow | 125 | 287 | 4263 | 14.07 | 32.98 | A1>Z 25.4, A2>Z 31.9, B1>Z 14.3, B2>Z 5.5 | Vce <= 1.43 V |
+| typ | -40 | 198 | 3139 | 10.36 | 26.01 | A1>Z 20.0, A2>Z 24.8, B1>Z 11.4, B2>Z 4.5 | Vce <= 1.37 V |
+| typ | 27 | 237 | 3768 | 12.43 | 27.01 | A1>Z 20.8, A2>Z 25.8, B1>Z 11.8, B2>Z 4.6 | Vce <= 1.41 V |
+| typ | 125 | 292 | 4653 | 15.36 | 28.75 | A1>Z 22.1, A2>Z 27.7, B1>Z 12.4, B2>Z 4.8 | Vce <= 1.44 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_a22oi_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 2818 | 10.8 |
-| delay (ps) | 30.19 | 61.4 (18.6 ps / 1 fF) |
-| static power | 12.85 mW | 0.139 nW |
+| area (um2) | 2794 | 10.8 |
+| delay (ps) | 27.01 | 61.4 (18.6 ps / 1 fF) |
+| static power | 12.43 mW | 0.139 nW |

@@ -8,8 +8,8 @@ Size 27.36 x 12.6 um (345 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 5.017 |
-| A_N | input signal | 5.054 |
+| A_P | input signal | 5.113 |
+| A_N | input signal | 5.168 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -53,20 +53,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 205 | 900 | 2.97 | 3.69 | A>Z 2.5 | Vce <= 1.23 V |
-| fast | 27 | 249 | 1094 | 3.61 | 3.69 | A>Z 2.6 | Vce <= 1.26 V |
-| fast | 125 | 312 | 1368 | 4.52 | 3.75 | A>Z 2.7 | Vce <= 1.32 V |
-| slow | -40 | 208 | 772 | 2.55 | 4.59 | A>Z 3.4 | Vce <= 1.19 V |
-| slow | 27 | 248 | 922 | 3.04 | 4.62 | A>Z 3.5 | Vce <= 1.22 V |
-| slow | 125 | 305 | 1132 | 3.73 | 4.73 | A>Z 3.7 | Vce <= 1.27 V |
-| typ | -40 | 207 | 832 | 2.75 | 4.13 | A>Z 2.9 | Vce <= 1.21 V |
-| typ | 27 | 249 | 1002 | 3.31 | 4.14 | A>Z 3.0 | Vce <= 1.24 V |
-| typ | 125 | 309 | 1242 | 4.10 | 4.23 | A>Z 3.2 | Vce <= 1.30 V |
+| fast | -40 | 208 | 898 | 2.96 | 3.74 | A>Z 2.5 | Vce <= 1.22 V |
+| fast | 27 | 250 | 1084 | 3.58 | 3.80 | A>Z 2.6 | Vce <= 1.24 V |
+| fast | 125 | 311 | 1348 | 4.45 | 3.91 | A>Z 2.9 | Vce <= 1.30 V |
+| slow | -40 | 210 | 768 | 2.53 | 4.62 | A>Z 3.5 | Vce <= 1.18 V |
+| slow | 27 | 249 | 914 | 3.02 | 4.73 | A>Z 3.6 | Vce <= 1.20 V |
+| slow | 125 | 304 | 1116 | 3.68 | 4.93 | A>Z 3.9 | Vce <= 1.26 V |
+| typ | -40 | 209 | 829 | 2.74 | 4.17 | A>Z 3.0 | Vce <= 1.20 V |
+| typ | 27 | 250 | 993 | 3.28 | 4.25 | A>Z 3.1 | Vce <= 1.23 V |
+| typ | 125 | 308 | 1224 | 4.04 | 4.41 | A>Z 3.4 | Vce <= 1.28 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_buf_1 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 345 | 7.3 |
-| delay (ps) | 4.14 | 52.7 (18.6 ps / 1 fF) |
-| static power | 3.31 mW | 0.11 nW |
+| delay (ps) | 4.25 | 52.7 (18.6 ps / 1 fF) |
+| static power | 3.28 mW | 0.11 nW |

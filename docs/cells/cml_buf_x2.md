@@ -8,8 +8,8 @@ Size 36.96 x 12.6 um (466 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 9.668 |
-| A_N | input signal | 9.705 |
+| A_P | input signal | 9.887 |
+| A_N | input signal | 9.943 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -53,20 +53,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 206 | 1803 | 5.95 | 2.84 | A>Z 2.4 | Vce <= 1.23 V |
-| fast | 27 | 249 | 2192 | 7.23 | 2.85 | A>Z 2.5 | Vce <= 1.26 V |
-| fast | 125 | 312 | 2742 | 9.05 | 2.90 | A>Z 2.6 | Vce <= 1.32 V |
-| slow | -40 | 208 | 1545 | 5.10 | 3.59 | A>Z 3.3 | Vce <= 1.19 V |
-| slow | 27 | 249 | 1846 | 6.09 | 3.63 | A>Z 3.4 | Vce <= 1.22 V |
-| slow | 125 | 305 | 2264 | 7.47 | 3.74 | A>Z 3.6 | Vce <= 1.27 V |
-| typ | -40 | 208 | 1666 | 5.50 | 3.20 | A>Z 2.8 | Vce <= 1.21 V |
-| typ | 27 | 250 | 2008 | 6.63 | 3.23 | A>Z 2.9 | Vce <= 1.24 V |
-| typ | 125 | 310 | 2486 | 8.21 | 3.31 | A>Z 3.1 | Vce <= 1.30 V |
+| fast | -40 | 205 | 1775 | 5.86 | 2.90 | A>Z 2.5 | Vce <= 1.20 V |
+| fast | 27 | 247 | 2143 | 7.07 | 2.96 | A>Z 2.6 | Vce <= 1.23 V |
+| fast | 125 | 307 | 2663 | 8.79 | 3.05 | A>Z 2.8 | Vce <= 1.28 V |
+| slow | -40 | 208 | 1520 | 5.02 | 3.64 | A>Z 3.4 | Vce <= 1.17 V |
+| slow | 27 | 246 | 1808 | 5.97 | 3.74 | A>Z 3.5 | Vce <= 1.19 V |
+| slow | 125 | 300 | 2207 | 7.28 | 3.93 | A>Z 3.8 | Vce <= 1.24 V |
+| typ | -40 | 207 | 1640 | 5.41 | 3.26 | A>Z 2.9 | Vce <= 1.19 V |
+| typ | 27 | 247 | 1965 | 6.48 | 3.34 | A>Z 3.0 | Vce <= 1.21 V |
+| typ | 125 | 305 | 2420 | 7.99 | 3.48 | A>Z 3.3 | Vce <= 1.26 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_buf_2 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 466 | 9.1 |
-| delay (ps) | 3.23 | 61.0 (18.6 ps / 1 fF) |
-| static power | 6.63 mW | 0.182 nW |
+| delay (ps) | 3.34 | 61.0 (18.6 ps / 1 fF) |
+| static power | 6.48 mW | 0.182 nW |

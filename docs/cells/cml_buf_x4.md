@@ -8,8 +8,8 @@ Size 56.64 x 12.6 um (714 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 18.87 |
-| A_N | input signal | 18.908 |
+| A_P | input signal | 19.338 |
+| A_N | input signal | 19.404 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -53,20 +53,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 206 | 3611 | 11.92 | 2.36 | A>Z 2.4 | Vce <= 1.23 V |
-| fast | 27 | 250 | 4389 | 14.48 | 2.38 | A>Z 2.4 | Vce <= 1.26 V |
-| fast | 125 | 313 | 5488 | 18.11 | 2.43 | A>Z 2.6 | Vce <= 1.32 V |
-| slow | -40 | 209 | 3090 | 10.20 | 3.03 | A>Z 3.3 | Vce <= 1.19 V |
-| slow | 27 | 249 | 3690 | 12.18 | 3.08 | A>Z 3.4 | Vce <= 1.22 V |
-| slow | 125 | 305 | 4518 | 14.91 | 3.20 | A>Z 3.6 | Vce <= 1.28 V |
-| typ | -40 | 208 | 3336 | 11.01 | 2.69 | A>Z 2.8 | Vce <= 1.21 V |
-| typ | 27 | 250 | 4017 | 13.26 | 2.72 | A>Z 2.9 | Vce <= 1.24 V |
-| typ | 125 | 310 | 4972 | 16.41 | 2.81 | A>Z 3.1 | Vce <= 1.30 V |
+| fast | -40 | 198 | 3428 | 11.31 | 2.47 | A>Z 2.5 | Vce <= 1.18 V |
+| fast | 27 | 238 | 4138 | 13.66 | 2.52 | A>Z 2.6 | Vce <= 1.21 V |
+| fast | 125 | 296 | 5141 | 16.97 | 2.60 | A>Z 2.8 | Vce <= 1.25 V |
+| slow | -40 | 201 | 2953 | 9.74 | 3.13 | A>Z 3.4 | Vce <= 1.15 V |
+| slow | 27 | 239 | 3509 | 11.58 | 3.23 | A>Z 3.5 | Vce <= 1.17 V |
+| slow | 125 | 291 | 4276 | 14.11 | 3.40 | A>Z 3.9 | Vce <= 1.22 V |
+| typ | -40 | 200 | 3178 | 10.49 | 2.79 | A>Z 2.9 | Vce <= 1.17 V |
+| typ | 27 | 239 | 3805 | 12.56 | 2.86 | A>Z 3.1 | Vce <= 1.19 V |
+| typ | 125 | 295 | 4684 | 15.46 | 2.99 | A>Z 3.3 | Vce <= 1.24 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_buf_4 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 714 | 14.5 |
-| delay (ps) | 2.72 | 70.9 (18.6 ps / 1 fF) |
-| static power | 13.26 mW | 0.337 nW |
+| delay (ps) | 2.86 | 70.9 (18.6 ps / 1 fF) |
+| static power | 12.56 mW | 0.337 nW |

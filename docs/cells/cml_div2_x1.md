@@ -8,8 +8,8 @@ Size 131.52 x 12.6 um (1657 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| CK_P | input signal | 2.255 |
-| CK_N | input signal | 2.312 |
+| CK_P | input signal | 2.306 |
+| CK_N | input signal | 2.357 |
 | Q_P | output signal | - |
 | Q_N | output signal | - |
 | VB | input analog | - |
@@ -75,20 +75,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 214 | 2369 | 7.82 | 15.90 | CK>Q 14.0 | toggles to 60 GHz; Vce <= 1.27 V |
-| fast | 27 | 260 | 2883 | 9.51 | 16.44 | CK>Q 14.4 | toggles to 55 GHz; Vce <= 1.31 V |
-| fast | 125 | 327 | 3610 | 11.91 | 17.30 | CK>Q 15.2 | toggles to 52.5 GHz; Vce <= 1.38 V |
-| slow | -40 | 217 | 2041 | 6.74 | 21.02 | CK>Q 18.6 | toggles to 42.5 GHz; Vce <= 1.24 V |
-| slow | 27 | 260 | 2440 | 8.05 | 21.82 | CK>Q 19.2 | toggles to 40 GHz; Vce <= 1.28 V |
-| slow | 125 | 320 | 2996 | 9.89 | 23.12 | CK>Q 20.3 | toggles to 40 GHz; Vce <= 1.35 V |
-| typ | -40 | 217 | 2196 | 7.25 | 18.38 | CK>Q 16.2 | toggles to 52.5 GHz; Vce <= 1.26 V |
-| typ | 27 | 262 | 2646 | 8.73 | 19.04 | CK>Q 16.8 | toggles to 47.5 GHz; Vce <= 1.30 V |
-| typ | 125 | 325 | 3281 | 10.83 | 20.11 | CK>Q 17.7 | toggles to 42.5 GHz; Vce <= 1.37 V |
+| fast | -40 | 213 | 2342 | 7.73 | 14.25 | CK>Q 13.1 | toggles to 60 GHz; Vce <= 1.26 V |
+| fast | 27 | 257 | 2831 | 9.34 | 14.74 | CK>Q 13.6 | toggles to 55 GHz; Vce <= 1.30 V |
+| fast | 125 | 318 | 3525 | 11.63 | 15.52 | CK>Q 14.3 | toggles to 52.5 GHz; Vce <= 1.37 V |
+| slow | -40 | 217 | 2021 | 6.67 | 18.82 | CK>Q 17.3 | toggles to 42.5 GHz; Vce <= 1.23 V |
+| slow | 27 | 257 | 2404 | 7.93 | 19.52 | CK>Q 18.0 | toggles to 40 GHz; Vce <= 1.27 V |
+| slow | 125 | 311 | 2935 | 9.69 | 20.70 | CK>Q 19.1 | toggles to 35 GHz; Vce <= 1.34 V |
+| typ | -40 | 216 | 2174 | 7.18 | 16.45 | CK>Q 15.2 | toggles to 50 GHz; Vce <= 1.25 V |
+| typ | 27 | 258 | 2607 | 8.60 | 17.03 | CK>Q 15.7 | toggles to 47.5 GHz; Vce <= 1.29 V |
+| typ | 125 | 317 | 3215 | 10.61 | 18.00 | CK>Q 16.6 | toggles to 42.5 GHz; Vce <= 1.36 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_dfrbp_1 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 1657 | 52.6 |
-| delay (ps) | 19.04 | 242.1 (18.6 ps / 1 fF) |
-| static power | 8.73 mW | 0.567 nW |
+| delay (ps) | 17.03 | 242.1 (18.6 ps / 1 fF) |
+| static power | 8.60 mW | 0.567 nW |

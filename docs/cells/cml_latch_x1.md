@@ -8,10 +8,10 @@ Size 86.88 x 12.6 um (1095 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| D_P | input signal | 4.41 |
-| D_N | input signal | 4.422 |
-| CK_P | input signal | 2.289 |
-| CK_N | input signal | 2.293 |
+| D_P | input signal | 4.497 |
+| D_N | input signal | 4.512 |
+| CK_P | input signal | 2.342 |
+| CK_N | input signal | 2.345 |
 | Q_P | output signal | - |
 | Q_N | output signal | - |
 | VB | input analog | - |
@@ -65,20 +65,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 205 | 1463 | 4.83 | 10.70 | CK>Q 9.6, D>Q 5.2 | setup 0.5 / hold -0.5 ps; Vce <= 1.28 V |
-| fast | 27 | 249 | 1782 | 5.88 | 11.00 | CK>Q 10.0, D>Q 5.3 | setup 0.5 / hold -0.5 ps; Vce <= 1.32 V |
-| fast | 125 | 311 | 2235 | 7.37 | 11.54 | CK>Q 10.5, D>Q 5.5 | setup -0.5 / hold 0.5 ps; Vce <= 1.39 V |
-| slow | -40 | 208 | 1266 | 4.18 | 14.16 | CK>Q 13.2, D>Q 6.9 | setup 0.5 / hold -0.5 ps; Vce <= 1.24 V |
-| slow | 27 | 248 | 1515 | 5.00 | 14.64 | CK>Q 13.7, D>Q 6.9 | setup 0.5 / hold -0.5 ps; Vce <= 1.28 V |
-| slow | 125 | 303 | 1861 | 6.14 | 15.44 | CK>Q 14.5, D>Q 7.2 | setup -0.5 / hold 0.5 ps; Vce <= 1.35 V |
-| typ | -40 | 207 | 1360 | 4.49 | 12.40 | CK>Q 11.5, D>Q 6.0 | setup 0.5 / hold -0.5 ps; Vce <= 1.26 V |
-| typ | 27 | 249 | 1641 | 5.41 | 12.74 | CK>Q 11.8, D>Q 6.1 | setup 0.5 / hold -0.5 ps; Vce <= 1.30 V |
-| typ | 125 | 308 | 2036 | 6.72 | 13.40 | CK>Q 12.4, D>Q 6.3 | setup -0.5 / hold 0.5 ps; Vce <= 1.38 V |
+| fast | -40 | 206 | 1454 | 4.80 | 10.23 | CK>Q 9.1, D>Q 4.7 | setup 0.5 / hold -0.5 ps; Vce <= 1.27 V |
+| fast | 27 | 248 | 1759 | 5.81 | 10.61 | CK>Q 9.5, D>Q 4.8 | setup 0.5 / hold -0.5 ps; Vce <= 1.31 V |
+| fast | 125 | 309 | 2192 | 7.23 | 11.16 | CK>Q 10.0, D>Q 5.1 | setup -0.5 / hold 0.5 ps; Vce <= 1.38 V |
+| slow | -40 | 208 | 1255 | 4.14 | 13.45 | CK>Q 12.5, D>Q 6.2 | setup 0.5 / hold -0.5 ps; Vce <= 1.23 V |
+| slow | 27 | 247 | 1495 | 4.93 | 13.96 | CK>Q 12.9, D>Q 6.4 | setup 0.5 / hold -0.5 ps; Vce <= 1.27 V |
+| slow | 125 | 301 | 1828 | 6.03 | 14.80 | CK>Q 13.8, D>Q 6.8 | setup -0.5 / hold 0.5 ps; Vce <= 1.35 V |
+| typ | -40 | 208 | 1349 | 4.45 | 11.78 | CK>Q 10.7, D>Q 5.5 | setup 0.5 / hold -0.5 ps; Vce <= 1.25 V |
+| typ | 27 | 248 | 1619 | 5.34 | 12.20 | CK>Q 11.1, D>Q 5.6 | setup 0.5 / hold -0.5 ps; Vce <= 1.29 V |
+| typ | 125 | 306 | 1999 | 6.60 | 12.91 | CK>Q 11.8, D>Q 5.9 | setup -0.5 / hold 0.5 ps; Vce <= 1.37 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_dlhq_1 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 1095 | 30.8 |
-| delay (ps) | 12.74 | 176.5 (18.6 ps / 1 fF) |
-| static power | 5.41 mW | 0.369 nW |
+| delay (ps) | 12.20 | 176.5 (18.6 ps / 1 fF) |
+| static power | 5.34 mW | 0.369 nW |

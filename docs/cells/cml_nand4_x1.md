@@ -2,20 +2,20 @@
 
 Function: `~(A & B & C & D)`.
 Family cml, drive x1; pins at the CML level.
-Size 217.92 x 12.6 um (2746 um2).
+Size 216.0 x 12.6 um (2722 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 4.242 |
-| A_N | input signal | 4.347 |
-| B_P | input signal | 2.3 |
-| B_N | input signal | 2.307 |
-| C_P | input signal | 2.301 |
-| C_N | input signal | 2.297 |
-| D_P | input signal | 2.289 |
-| D_N | input signal | 2.292 |
+| A_P | input signal | 4.329 |
+| A_N | input signal | 4.435 |
+| B_P | input signal | 2.353 |
+| B_N | input signal | 2.356 |
+| C_P | input signal | 2.353 |
+| C_N | input signal | 2.351 |
+| D_P | input signal | 2.345 |
+| D_N | input signal | 2.346 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -99,20 +99,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 205 | 3465 | 11.44 | 19.00 | A>Z 9.3, B>Z 16.4, C>Z 17.9, D>Z 7.0 | Vce <= 1.29 V |
-| fast | 27 | 249 | 4223 | 13.94 | 19.56 | A>Z 9.5, B>Z 16.9, C>Z 18.6, D>Z 7.3 | Vce <= 1.33 V |
-| fast | 125 | 311 | 5300 | 17.49 | 20.60 | A>Z 9.9, B>Z 17.9, C>Z 19.7, D>Z 7.8 | Vce <= 1.41 V |
-| slow | -40 | 208 | 3007 | 9.92 | 25.18 | A>Z 12.4, B>Z 21.7, C>Z 24.2, D>Z 9.6 | Vce <= 1.27 V |
-| slow | 27 | 247 | 3598 | 11.87 | 26.02 | A>Z 12.6, B>Z 22.6, C>Z 25.1, D>Z 10.1 | Vce <= 1.34 V |
-| slow | 125 | 303 | 4417 | 14.58 | 27.68 | A>Z 13.2, B>Z 24.0, C>Z 26.8, D>Z 10.9 | Vce <= 1.37 V |
-| typ | -40 | 207 | 3226 | 10.64 | 21.98 | A>Z 10.8, B>Z 18.9, C>Z 21.0, D>Z 8.2 | Vce <= 1.27 V |
-| typ | 27 | 249 | 3893 | 12.85 | 22.67 | A>Z 11.0, B>Z 19.7, C>Z 21.7, D>Z 8.6 | Vce <= 1.33 V |
-| typ | 125 | 308 | 4833 | 15.95 | 23.99 | A>Z 11.5, B>Z 20.9, C>Z 23.1, D>Z 9.3 | Vce <= 1.39 V |
+| fast | -40 | 199 | 3364 | 11.10 | 17.09 | A>Z 7.2, B>Z 13.2, C>Z 15.8, D>Z 7.8 | Vce <= 1.28 V |
+| fast | 27 | 239 | 4074 | 13.44 | 17.80 | A>Z 7.5, B>Z 13.7, C>Z 16.5, D>Z 8.2 | Vce <= 1.33 V |
+| fast | 125 | 298 | 5081 | 16.77 | 19.05 | A>Z 8.0, B>Z 14.5, C>Z 17.6, D>Z 8.8 | Vce <= 1.39 V |
+| slow | -40 | 202 | 2924 | 9.65 | 22.74 | A>Z 9.7, B>Z 17.7, C>Z 21.4, D>Z 10.5 | Vce <= 1.29 V |
+| slow | 27 | 239 | 3482 | 11.49 | 23.78 | A>Z 10.1, B>Z 18.4, C>Z 22.5, D>Z 11.0 | Vce <= 1.34 V |
+| slow | 125 | 291 | 4256 | 14.05 | 25.70 | A>Z 10.8, B>Z 19.7, C>Z 24.2, D>Z 11.9 | Vce <= 1.36 V |
+| typ | -40 | 201 | 3134 | 10.34 | 19.80 | A>Z 8.4, B>Z 15.3, C>Z 18.5, D>Z 9.1 | Vce <= 1.28 V |
+| typ | 27 | 240 | 3762 | 12.41 | 20.66 | A>Z 8.7, B>Z 15.9, C>Z 19.3, D>Z 9.5 | Vce <= 1.33 V |
+| typ | 125 | 295 | 4646 | 15.33 | 22.21 | A>Z 9.3, B>Z 17.0, C>Z 20.8, D>Z 10.2 | Vce <= 1.37 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_nand4_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 2746 | 10.9 |
-| delay (ps) | 22.67 | 83.0 (18.6 ps / 1 fF) |
-| static power | 12.85 mW | 0.0916 nW |
+| area (um2) | 2722 | 10.9 |
+| delay (ps) | 20.66 | 83.0 (18.6 ps / 1 fF) |
+| static power | 12.41 mW | 0.0916 nW |

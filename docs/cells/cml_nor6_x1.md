@@ -2,24 +2,24 @@
 
 Function: `~(A | B | C | D | E | F)`.
 Family cml, drive x1; pins at the CML level.
-Size 354.72 x 12.6 um (4469 um2).
+Size 352.8 x 12.6 um (4445 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 5.057 |
-| A_N | input signal | 5.018 |
-| B_P | input signal | 2.298 |
-| B_N | input signal | 2.305 |
-| C_P | input signal | 2.301 |
-| C_N | input signal | 2.296 |
-| D_P | input signal | 5.057 |
-| D_N | input signal | 5.018 |
-| E_P | input signal | 2.298 |
-| E_N | input signal | 2.304 |
-| F_P | input signal | 2.301 |
-| F_N | input signal | 2.297 |
+| A_P | input signal | 5.172 |
+| A_N | input signal | 5.118 |
+| B_P | input signal | 2.358 |
+| B_N | input signal | 2.36 |
+| C_P | input signal | 2.36 |
+| C_N | input signal | 2.357 |
+| D_P | input signal | 5.165 |
+| D_N | input signal | 5.111 |
+| E_P | input signal | 2.354 |
+| E_N | input signal | 2.351 |
+| F_P | input signal | 2.357 |
+| F_N | input signal | 2.357 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -132,20 +132,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 205 | 5467 | 18.04 | 27.19 | A>Z 15.8, B>Z 22.7, C>Z 25.0, D>Z 12.2, E>Z 19.0, F>Z 21.2 | Vce <= 1.28 V |
-| fast | 27 | 249 | 6664 | 21.99 | 27.66 | A>Z 16.0, B>Z 23.2, C>Z 25.7, D>Z 12.6, E>Z 19.8, F>Z 22.1 | Vce <= 1.33 V |
-| fast | 125 | 311 | 8362 | 27.59 | 28.50 | A>Z 16.4, B>Z 24.2, C>Z 26.8, D>Z 13.3, E>Z 21.1, F>Z 23.5 | Vce <= 1.40 V |
-| slow | -40 | 208 | 4747 | 15.66 | 34.59 | A>Z 20.1, B>Z 29.2, C>Z 32.6, D>Z 16.5, E>Z 25.5, F>Z 28.7 | Vce <= 1.25 V |
-| slow | 27 | 247 | 5676 | 18.73 | 35.34 | A>Z 20.4, B>Z 30.1, C>Z 33.5, D>Z 17.1, E>Z 26.7, F>Z 30.0 | Vce <= 1.31 V |
-| slow | 125 | 301 | 6963 | 22.98 | 36.69 | A>Z 21.0, B>Z 31.5, C>Z 35.2, D>Z 18.1, E>Z 28.6, F>Z 32.1 | Vce <= 1.39 V |
-| typ | -40 | 207 | 5091 | 16.80 | 30.79 | A>Z 17.9, B>Z 25.8, C>Z 28.7, D>Z 14.3, E>Z 22.1, F>Z 24.8 | Vce <= 1.27 V |
-| typ | 27 | 248 | 6143 | 20.27 | 31.39 | A>Z 18.1, B>Z 26.6, C>Z 29.5, D>Z 14.7, E>Z 23.1, F>Z 25.9 | Vce <= 1.31 V |
-| typ | 125 | 307 | 7624 | 25.16 | 32.47 | A>Z 18.6, B>Z 27.8, C>Z 30.9, D>Z 15.6, E>Z 24.7, F>Z 27.6 | Vce <= 1.39 V |
+| fast | -40 | 205 | 5157 | 17.02 | 25.20 | A>Z 7.3, B>Z 13.5, C>Z 16.6, D>Z 12.3, E>Z 18.7, F>Z 23.8 | Vce <= 1.28 V |
+| fast | 27 | 246 | 6244 | 20.61 | 26.04 | A>Z 7.5, B>Z 14.0, C>Z 17.2, D>Z 12.8, E>Z 19.4, F>Z 24.8 | Vce <= 1.32 V |
+| fast | 125 | 306 | 7790 | 25.71 | 27.30 | A>Z 8.0, B>Z 14.8, C>Z 18.4, D>Z 13.6, E>Z 20.6, F>Z 26.4 | Vce <= 1.39 V |
+| slow | -40 | 207 | 4504 | 14.86 | 32.54 | A>Z 9.7, B>Z 18.1, C>Z 22.4, D>Z 16.5, E>Z 24.8, F>Z 31.6 | Vce <= 1.29 V |
+| slow | 27 | 244 | 5360 | 17.69 | 33.79 | A>Z 10.1, B>Z 18.8, C>Z 23.4, D>Z 17.2, E>Z 25.8, F>Z 32.9 | Vce <= 1.31 V |
+| slow | 125 | 297 | 6546 | 21.60 | 35.72 | A>Z 10.8, B>Z 20.1, C>Z 25.1, D>Z 18.4, E>Z 27.7, F>Z 35.3 | Vce <= 1.36 V |
+| typ | -40 | 206 | 4816 | 15.89 | 28.72 | A>Z 8.4, B>Z 15.7, C>Z 19.3, D>Z 14.3, E>Z 21.6, F>Z 27.6 | Vce <= 1.29 V |
+| typ | 27 | 246 | 5781 | 19.08 | 29.76 | A>Z 8.8, B>Z 16.3, C>Z 20.2, D>Z 14.9, E>Z 22.5, F>Z 28.7 | Vce <= 1.30 V |
+| typ | 125 | 302 | 7138 | 23.56 | 31.31 | A>Z 9.3, B>Z 17.4, C>Z 21.6, D>Z 15.9, E>Z 24.0, F>Z 30.6 | Vce <= 1.38 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_nor4_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 4469 | 10.9 |
-| delay (ps) | 31.39 | 115.9 (18.6 ps / 1 fF) |
-| static power | 20.27 mW | 0.0998 nW |
+| area (um2) | 4445 | 10.9 |
+| delay (ps) | 29.76 | 115.9 (18.6 ps / 1 fF) |
+| static power | 19.08 mW | 0.0998 nW |

@@ -2,18 +2,18 @@
 
 Function: `~((A1 | A2) & B1)`.
 Family cml, drive x1; pins at the CML level.
-Size 144.48 x 12.6 um (1820 um2).
+Size 142.56 x 12.6 um (1796 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A1_P | input signal | 2.3 |
-| A1_N | input signal | 2.307 |
-| A2_P | input signal | 4.316 |
-| A2_N | input signal | 4.42 |
-| B1_P | input signal | 2.3 |
-| B1_N | input signal | 2.297 |
+| A1_P | input signal | 2.347 |
+| A1_N | input signal | 2.349 |
+| A2_P | input signal | 4.403 |
+| A2_N | input signal | 4.51 |
+| B1_P | input signal | 2.342 |
+| B1_N | input signal | 2.346 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -78,20 +78,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 2003 | 6.61 | 14.02 | A1>Z 11.4, A2>Z 4.3, B1>Z 12.7 | Vce <= 1.35 V |
-| fast | 27 | 243 | 2443 | 8.06 | 14.44 | A1>Z 11.9, A2>Z 4.3, B1>Z 13.2 | Vce <= 1.44 V |
-| fast | 125 | 305 | 3070 | 10.13 | 15.20 | A1>Z 12.6, A2>Z 4.5, B1>Z 14.0 | Vce <= 1.53 V |
-| slow | -40 | 204 | 1744 | 5.76 | 18.55 | A1>Z 15.1, A2>Z 5.5, B1>Z 17.1 | Vce <= 1.35 V |
-| slow | 27 | 243 | 2089 | 6.89 | 19.19 | A1>Z 15.8, A2>Z 5.6, B1>Z 17.9 | Vce <= 1.44 V |
-| slow | 125 | 298 | 2569 | 8.48 | 20.41 | A1>Z 16.9, A2>Z 5.8, B1>Z 19.1 | Vce <= 1.53 V |
-| typ | -40 | 203 | 1868 | 6.16 | 16.19 | A1>Z 13.2, A2>Z 4.9, B1>Z 14.8 | Vce <= 1.35 V |
-| typ | 27 | 244 | 2256 | 7.45 | 16.72 | A1>Z 13.8, A2>Z 5.0, B1>Z 15.4 | Vce <= 1.44 V |
-| typ | 125 | 303 | 2804 | 9.25 | 17.69 | A1>Z 14.7, A2>Z 5.1, B1>Z 16.5 | Vce <= 1.52 V |
+| fast | -40 | 202 | 1984 | 6.55 | 13.41 | A1>Z 8.6, A2>Z 3.6, B1>Z 11.8 | Vce <= 1.34 V |
+| fast | 27 | 243 | 2404 | 7.93 | 13.93 | A1>Z 8.9, A2>Z 3.7, B1>Z 12.3 | Vce <= 1.40 V |
+| fast | 125 | 303 | 3001 | 9.90 | 14.81 | A1>Z 9.5, A2>Z 3.9, B1>Z 13.2 | Vce <= 1.44 V |
+| slow | -40 | 204 | 1724 | 5.69 | 17.59 | A1>Z 11.5, A2>Z 4.7, B1>Z 15.9 | Vce <= 1.35 V |
+| slow | 27 | 242 | 2055 | 6.78 | 18.35 | A1>Z 12.0, A2>Z 4.9, B1>Z 16.6 | Vce <= 1.41 V |
+| slow | 125 | 296 | 2516 | 8.30 | 19.71 | A1>Z 12.8, A2>Z 5.1, B1>Z 17.9 | Vce <= 1.43 V |
+| typ | -40 | 204 | 1847 | 6.10 | 15.41 | A1>Z 10.0, A2>Z 4.1, B1>Z 13.8 | Vce <= 1.35 V |
+| typ | 27 | 243 | 2220 | 7.32 | 16.03 | A1>Z 10.4, A2>Z 4.3, B1>Z 14.4 | Vce <= 1.40 V |
+| typ | 125 | 300 | 2745 | 9.06 | 17.14 | A1>Z 11.1, A2>Z 4.5, B1>Z 15.4 | Vce <= 1.44 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_o21ai_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 1820 | 9.1 |
-| delay (ps) | 16.72 | 66.9 (18.6 ps / 1 fF) |
-| static power | 7.45 mW | 0.127 nW |
+| area (um2) | 1796 | 9.1 |
+| delay (ps) | 16.03 | 66.9 (18.6 ps / 1 fF) |
+| static power | 7.32 mW | 0.127 nW |

@@ -2,18 +2,18 @@
 
 Function: `A | B | C`.
 Family cml, drive x1; pins at the CML level.
-Size 138.72 x 12.6 um (1748 um2).
+Size 136.8 x 12.6 um (1724 um2).
 
 ## Pins
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 5.056 |
-| A_N | input signal | 5.018 |
-| B_P | input signal | 2.298 |
-| B_N | input signal | 2.305 |
-| C_P | input signal | 2.301 |
-| C_N | input signal | 2.295 |
+| A_P | input signal | 5.17 |
+| A_N | input signal | 5.115 |
+| B_P | input signal | 2.344 |
+| B_N | input signal | 2.346 |
+| C_P | input signal | 2.345 |
+| C_N | input signal | 2.344 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -78,20 +78,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 2003 | 6.61 | 12.38 | A>Z 3.0, B>Z 9.3, C>Z 11.2 | Vce <= 1.28 V |
-| fast | 27 | 243 | 2443 | 8.06 | 12.79 | A>Z 3.0, B>Z 9.8, C>Z 11.8 | Vce <= 1.33 V |
-| fast | 125 | 305 | 3069 | 10.13 | 13.39 | A>Z 3.2, B>Z 10.5, C>Z 12.6 | Vce <= 1.40 V |
-| slow | -40 | 204 | 1744 | 5.75 | 16.24 | A>Z 4.0, B>Z 12.6, C>Z 15.5 | Vce <= 1.26 V |
-| slow | 27 | 242 | 2088 | 6.89 | 16.83 | A>Z 4.1, B>Z 13.3, C>Z 16.2 | Vce <= 1.31 V |
-| slow | 125 | 297 | 2568 | 8.47 | 18.23 | A>Z 4.2, B>Z 14.3, C>Z 17.5 | Vce <= 1.39 V |
-| typ | -40 | 202 | 1867 | 6.16 | 14.24 | A>Z 3.5, B>Z 10.9, C>Z 13.3 | Vce <= 1.27 V |
-| typ | 27 | 243 | 2256 | 7.44 | 14.73 | A>Z 3.5, B>Z 11.4, C>Z 13.9 | Vce <= 1.31 V |
-| typ | 125 | 302 | 2803 | 9.25 | 15.67 | A>Z 3.7, B>Z 12.3, C>Z 14.9 | Vce <= 1.39 V |
+| fast | -40 | 201 | 1982 | 6.54 | 13.11 | A>Z 3.0, B>Z 7.5, C>Z 11.2 | Vce <= 1.30 V |
+| fast | 27 | 242 | 2402 | 7.93 | 13.50 | A>Z 3.1, B>Z 7.8, C>Z 11.7 | Vce <= 1.32 V |
+| fast | 125 | 302 | 2998 | 9.89 | 14.08 | A>Z 3.3, B>Z 8.4, C>Z 12.5 | Vce <= 1.39 V |
+| slow | -40 | 204 | 1723 | 5.68 | 16.85 | A>Z 4.0, B>Z 10.3, C>Z 15.3 | Vce <= 1.30 V |
+| slow | 27 | 242 | 2053 | 6.78 | 17.41 | A>Z 4.1, B>Z 10.7, C>Z 16.0 | Vce <= 1.32 V |
+| slow | 125 | 294 | 2513 | 8.29 | 18.28 | A>Z 4.4, B>Z 11.5, C>Z 17.2 | Vce <= 1.35 V |
+| typ | -40 | 203 | 1846 | 6.09 | 14.91 | A>Z 3.5, B>Z 8.8, C>Z 13.2 | Vce <= 1.30 V |
+| typ | 27 | 243 | 2218 | 7.32 | 15.38 | A>Z 3.6, B>Z 9.2, C>Z 13.8 | Vce <= 1.32 V |
+| typ | 125 | 299 | 2742 | 9.05 | 16.09 | A>Z 3.8, B>Z 9.8, C>Z 14.7 | Vce <= 1.37 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_or3_1 (typ 25 C, 1.2 V) |
 |---|---|---|
-| area (um2) | 1748 | 12.7 |
-| delay (ps) | 14.73 | 133.0 (18.6 ps / 1 fF) |
-| static power | 7.44 mW | 0.122 nW |
+| area (um2) | 1724 | 12.7 |
+| delay (ps) | 15.38 | 133.0 (18.6 ps / 1 fF) |
+| static power | 7.32 mW | 0.122 nW |

@@ -8,10 +8,10 @@ Size 125.28 x 12.6 um (1579 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 4.071 |
-| A_N | input signal | 4.525 |
-| B_P | input signal | 2.325 |
-| B_N | input signal | 2.299 |
+| A_P | input signal | 4.091 |
+| A_N | input signal | 4.544 |
+| B_P | input signal | 2.377 |
+| B_N | input signal | 2.358 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -76,20 +76,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 2003 | 6.61 | 10.91 | A>Z 6.1, B>Z 10.2 | Vce <= 1.30 V |
-| fast | 27 | 242 | 2444 | 8.06 | 11.39 | A>Z 6.4, B>Z 10.7 | Vce <= 1.36 V |
-| fast | 125 | 304 | 3071 | 10.13 | 12.14 | A>Z 6.7, B>Z 11.4 | Vce <= 1.42 V |
-| slow | -40 | 203 | 1744 | 5.76 | 14.55 | A>Z 8.4, B>Z 14.0 | Vce <= 1.31 V |
-| slow | 27 | 242 | 2090 | 6.90 | 15.25 | A>Z 8.7, B>Z 14.7 | Vce <= 1.39 V |
-| slow | 125 | 297 | 2571 | 8.48 | 16.32 | A>Z 9.2, B>Z 15.8 | Vce <= 1.45 V |
-| typ | -40 | 202 | 1868 | 6.16 | 12.66 | A>Z 7.2, B>Z 12.0 | Vce <= 1.30 V |
-| typ | 27 | 243 | 2257 | 7.45 | 13.26 | A>Z 7.5, B>Z 12.6 | Vce <= 1.37 V |
-| typ | 125 | 301 | 2806 | 9.26 | 14.16 | A>Z 7.9, B>Z 13.5 | Vce <= 1.44 V |
+| fast | -40 | 200 | 1978 | 6.53 | 11.32 | A>Z 5.9, B>Z 10.3 | Vce <= 1.31 V |
+| fast | 27 | 241 | 2397 | 7.91 | 11.77 | A>Z 6.2, B>Z 10.8 | Vce <= 1.37 V |
+| fast | 125 | 300 | 2993 | 9.88 | 12.44 | A>Z 6.6, B>Z 11.5 | Vce <= 1.39 V |
+| slow | -40 | 203 | 1720 | 5.68 | 14.86 | A>Z 8.1, B>Z 13.9 | Vce <= 1.33 V |
+| slow | 27 | 241 | 2051 | 6.77 | 15.52 | A>Z 8.5, B>Z 14.6 | Vce <= 1.38 V |
+| slow | 125 | 293 | 2512 | 8.29 | 16.53 | A>Z 9.0, B>Z 15.7 | Vce <= 1.40 V |
+| typ | -40 | 202 | 1843 | 6.08 | 13.03 | A>Z 7.0, B>Z 12.0 | Vce <= 1.32 V |
+| typ | 27 | 242 | 2214 | 7.31 | 13.57 | A>Z 7.3, B>Z 12.6 | Vce <= 1.37 V |
+| typ | 125 | 298 | 2739 | 9.04 | 14.40 | A>Z 7.8, B>Z 13.5 | Vce <= 1.40 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_and2_1 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 1579 | 9.1 |
-| delay (ps) | 13.26 | 70.9 (18.6 ps / 1 fF) |
-| static power | 7.45 mW | 0.138 nW |
+| delay (ps) | 13.57 | 70.9 (18.6 ps / 1 fF) |
+| static power | 7.31 mW | 0.138 nW |

@@ -8,12 +8,12 @@ Size 244.8 x 12.6 um (3084 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A1_P | input signal | 4.076 |
-| A1_N | input signal | 4.53 |
-| A2_P | input signal | 2.338 |
-| A2_N | input signal | 2.314 |
-| B1_P | input signal | 2.318 |
-| B1_N | input signal | 2.309 |
+| A1_P | input signal | 4.153 |
+| A1_N | input signal | 4.614 |
+| A2_P | input signal | 2.396 |
+| A2_N | input signal | 2.382 |
+| B1_P | input signal | 2.393 |
+| B1_N | input signal | 2.389 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -103,20 +103,20 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 200 | 4006 | 13.22 | 20.35 | A1>Z 15.9, A2>Z 19.8, B1>Z 10.3 | Vce <= 1.30 V |
-| fast | 27 | 242 | 4886 | 16.12 | 21.09 | A1>Z 16.4, A2>Z 20.6, B1>Z 10.8 | Vce <= 1.37 V |
-| fast | 125 | 303 | 6138 | 20.25 | 22.23 | A1>Z 17.3, A2>Z 21.8, B1>Z 11.4 | Vce <= 1.43 V |
-| slow | -40 | 203 | 3486 | 11.50 | 27.07 | A1>Z 21.4, A2>Z 26.6, B1>Z 14.0 | Vce <= 1.32 V |
-| slow | 27 | 242 | 4173 | 13.77 | 28.19 | A1>Z 22.2, A2>Z 27.8, B1>Z 14.7 | Vce <= 1.39 V |
-| slow | 125 | 296 | 5128 | 16.92 | 29.98 | A1>Z 23.5, A2>Z 29.6, B1>Z 15.7 | Vce <= 1.46 V |
-| typ | -40 | 202 | 3734 | 12.32 | 23.59 | A1>Z 18.5, A2>Z 23.1, B1>Z 12.1 | Vce <= 1.31 V |
-| typ | 27 | 243 | 4510 | 14.88 | 24.50 | A1>Z 19.2, A2>Z 24.0, B1>Z 12.6 | Vce <= 1.38 V |
-| typ | 125 | 300 | 5604 | 18.49 | 25.95 | A1>Z 20.3, A2>Z 25.6, B1>Z 13.4 | Vce <= 1.44 V |
+| fast | -40 | 191 | 3868 | 12.76 | 20.53 | A1>Z 15.7, A2>Z 19.6, B1>Z 11.0 | Vce <= 1.29 V |
+| fast | 27 | 230 | 4686 | 15.47 | 21.35 | A1>Z 16.3, A2>Z 20.5, B1>Z 11.5 | Vce <= 1.34 V |
+| fast | 125 | 286 | 5850 | 19.31 | 22.58 | A1>Z 17.2, A2>Z 21.7, B1>Z 12.1 | Vce <= 1.38 V |
+| slow | -40 | 195 | 3374 | 11.14 | 27.01 | A1>Z 21.0, A2>Z 26.2, B1>Z 14.8 | Vce <= 1.32 V |
+| slow | 27 | 231 | 4020 | 13.27 | 28.23 | A1>Z 21.9, A2>Z 27.4, B1>Z 15.4 | Vce <= 1.36 V |
+| slow | 125 | 281 | 4918 | 16.23 | 30.14 | A1>Z 23.2, A2>Z 29.3, B1>Z 16.4 | Vce <= 1.38 V |
+| typ | -40 | 194 | 3610 | 11.91 | 23.65 | A1>Z 18.3, A2>Z 22.8, B1>Z 12.8 | Vce <= 1.31 V |
+| typ | 27 | 231 | 4336 | 14.31 | 24.66 | A1>Z 19.0, A2>Z 23.8, B1>Z 13.3 | Vce <= 1.35 V |
+| typ | 125 | 285 | 5360 | 17.69 | 26.19 | A1>Z 20.1, A2>Z 25.4, B1>Z 14.2 | Vce <= 1.37 V |
 
 ## Beside the kit
 
 | | this cell (typ 27 C, 3.3 V) | sg13g2_a21oi_1 (typ 25 C, 1.2 V) |
 |---|---|---|
 | area (um2) | 3084 | 9.1 |
-| delay (ps) | 24.50 | 54.9 (18.6 ps / 1 fF) |
-| static power | 14.88 mW | 0.114 nW |
+| delay (ps) | 24.66 | 54.9 (18.6 ps / 1 fF) |
+| static power | 14.31 mW | 0.114 nW |

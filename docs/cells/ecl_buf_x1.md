@@ -8,8 +8,8 @@ Size 73.44 x 12.6 um (925 um2).
 
 | pin | direction | capacitance typ 27 C (fF) |
 |---|---|---|
-| A_P | input signal | 4.631 |
-| A_N | input signal | 4.693 |
+| A_P | input signal | 4.731 |
+| A_N | input signal | 4.806 |
 | Z_P | output signal | - |
 | Z_N | output signal | - |
 | VB | input analog | - |
@@ -61,15 +61,15 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 205 | 1463 | 4.83 | 6.42 | A>Z 5.2 | Vce <= 1.28 V |
-| fast | 27 | 248 | 1782 | 5.88 | 6.60 | A>Z 5.4 | Vce <= 1.32 V |
-| fast | 125 | 311 | 2236 | 7.38 | 6.90 | A>Z 5.8 | Vce <= 1.39 V |
-| slow | -40 | 208 | 1266 | 4.18 | 8.42 | A>Z 7.2 | Vce <= 1.24 V |
-| slow | 27 | 248 | 1516 | 5.00 | 8.71 | A>Z 7.5 | Vce <= 1.28 V |
-| slow | 125 | 304 | 1863 | 6.15 | 9.19 | A>Z 8.0 | Vce <= 1.35 V |
-| typ | -40 | 207 | 1360 | 4.49 | 7.39 | A>Z 6.1 | Vce <= 1.26 V |
-| typ | 27 | 248 | 1641 | 5.42 | 7.62 | A>Z 6.4 | Vce <= 1.30 V |
-| typ | 125 | 308 | 2038 | 6.72 | 8.01 | A>Z 6.8 | Vce <= 1.38 V |
+| fast | -40 | 206 | 1455 | 4.80 | 6.42 | A>Z 5.2 | Vce <= 1.27 V |
+| fast | 27 | 248 | 1760 | 5.81 | 6.61 | A>Z 5.4 | Vce <= 1.31 V |
+| fast | 125 | 309 | 2194 | 7.24 | 6.90 | A>Z 5.8 | Vce <= 1.38 V |
+| slow | -40 | 209 | 1256 | 4.15 | 8.41 | A>Z 7.1 | Vce <= 1.23 V |
+| slow | 27 | 247 | 1497 | 4.94 | 8.69 | A>Z 7.4 | Vce <= 1.27 V |
+| slow | 125 | 301 | 1831 | 6.04 | 9.17 | A>Z 8.0 | Vce <= 1.35 V |
+| typ | -40 | 208 | 1350 | 4.46 | 7.39 | A>Z 6.1 | Vce <= 1.25 V |
+| typ | 27 | 248 | 1620 | 5.35 | 7.62 | A>Z 6.4 | Vce <= 1.29 V |
+| typ | 125 | 306 | 2001 | 6.60 | 8.00 | A>Z 6.8 | Vce <= 1.37 V |
 
 ## Beside the kit
 
@@ -77,4 +77,4 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 |---|---|---|
 | area (um2) | 925 | 7.3 |
 | delay (ps) | 7.62 | 52.7 (18.6 ps / 1 fF) |
-| static power | 5.42 mW | 0.11 nW |
+| static power | 5.35 mW | 0.11 nW |
