@@ -145,7 +145,7 @@ def test_divider_divides_up_to_its_toggle_rate(records, name):
 
 def test_tap_ties_the_substrate_through_its_ptap1(tmp_path):
     from idring.charact import bench, dc
-    assert abs(dc.tap_resistance() / dc.PTAP1_OHM - 1) < 0.01
+    assert abs(dc.tap_resistance() / (dc.PTAP1_OHM + dc.tie_wiring_ohm()) - 1) < 0.01
     # damaged copy: the ptap1 removed from the extracted netlist -> the substrate floats
     nl = sim.netlist("cml_tap")
     bad = tmp_path / "tap_noptap.spice"

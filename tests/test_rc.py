@@ -96,13 +96,18 @@ def test_the_shorted_check_catches_a_lost_capacitance(tmp_path):
 
 @pytest.mark.parametrize("level", [1, 2])
 def test_bench_sources_are_the_levels_the_reference_buffer_puts_out(records, level):
-    """The reference buffer, driven by the bench's sources, puts out what its sources swing:
-    the sources are at the library's levels (a PTAT source is not, below)."""
+    """The bench's sources sit at the levels measured on the reference buffer driven by a copy
+    of itself, and the reference buffer driven by the bench's sources puts out what it puts out
+    driven by itself (its smaller swing of the two input states; the mean of the two, the
+    source's swing, lies up to 1 mV above it: the rails differ). A PTAT source is 22 mV off."""
     ref = levels.REFERENCE[level]
     for r in records[ref]:
-        assert abs(r["swing_mV"] - r["source_mV"]["swing"]) < 0.5, (r["corner"], r["temp_C"], r["source_mV"])
         rec = levels.measure(r["corner"], r["temp_C"], level)
         assert r["source_mV"] == {"high": round(rec["high_V"] * 1e3, 3), "swing": round(rec["swing_V"] * 1e3, 3)}
+        own = min(rec["swing_by_state_V"]) * 1e3
+        # 0.5 mV: the record's 0.1 mV rounding, and an ideal source at the mean of the two states'
+        # levels against a real driver (measured: at most 0.39 mV, ecl_buf_x1 slow 125 C)
+        assert abs(r["swing_mV"] - own) < 0.5, (r["corner"], r["temp_C"], r["swing_mV"], own)
 
 
 def test_a_ptat_source_is_not_at_the_library_levels(monkeypatch):
@@ -116,7 +121,8 @@ def test_a_ptat_source_is_not_at_the_library_levels(monkeypatch):
     monkeypatch.setattr(levels, "source", ptat)
     monkeypatch.setattr(levels, "alter", ptat_alter)
     r = sim.simulate("cml_buf_x1", ["typ"], [125.0], tag="ptat")[0]
-    assert abs(r["swing_mV"] - r["source_mV"]["swing"]) > 10, r["source_mV"]
+    own = min(levels.measure("typ", 125.0, 1)["swing_by_state_V"]) * 1e3
+    assert abs(r["source_mV"]["swing"] - own) > 10, r["source_mV"]
 
 
 def _baseline_as_now():

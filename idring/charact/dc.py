@@ -2,7 +2,8 @@
 
 - cml_tap: the extracted cell ties the substrate to VEE through its one ptap1: 1 mA pushed into
   the substrate node must raise it by the ptap1 model's resistance (262.8 ohm for the 0.78 um
-  square) -- an open or a short shows at once.
+  square) plus the extracted wiring from the VEE pin to the ptap1 (tie_wiring_ohm, about 4 ohm)
+  -- an open or a short shows at once.
 - cml_bias: VB and the tail current it sets against temperature (bias.py, reports/bias.md).
 - cml_fill: no devices; its rails and VB track are continuous (signoff/template.py).
 """
@@ -37,3 +38,16 @@ def tap_resistance(corner: str = "typ", temp: float = 27.0, nl: bench.Netlist | 
     if not m:
         raise ngspice.SimError("no v(sub) in the tap DC test")
     return float(m.group(1)) / 1e-3
+
+
+def tie_wiring_ohm(nl: bench.Netlist | None = None) -> float:
+    """Ohms of the extracted VEE wiring from the cell's VEE port to its ptap1's VEE terminal."""
+    from . import wiring
+    nl = nl or sim.netlist("cml_tap")
+    taps = [nodes[0] for _, nodes, model, _ in nl.sub.devices if model == "ptap1"]
+    if len(taps) != 1:
+        raise RuntimeError(f"cml_tap: {len(taps)} ptap1 devices, expected one")
+    if taps[0] == "VEE":
+        return 0.0
+    res = [r for r in wiring.resistors(nl.path.read_text()) if r[0].split(".")[0] == "VEE"]
+    return wiring.effective(res, "VEE", [taps[0]])[taps[0]]

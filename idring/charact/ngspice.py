@@ -30,11 +30,13 @@ OPTIONS = ".option rshunt=1e12"
 CONVERTER_OPTIONS = ".option rshunt=1e10"
 
 
-def converter_attempts(deck: str) -> list[str]:
-    """The converter's decks, default solver: with CONVERTER_OPTIONS, then as written."""
+def converter_attempts(deck: str, klu: bool = False) -> list[str]:
+    """The converter's decks, default solver: with CONVERTER_OPTIONS, then as written; with `klu`,
+    first as written with KLU (its NLDM deck, nine copies of the converter: 129 s with KLU at
+    typ 27 C, about 210 s without)."""
     if OPTIONS not in deck:
         raise ValueError("deck without ngspice.OPTIONS")
-    return [deck.replace(OPTIONS, OPTIONS + "\n" + CONVERTER_OPTIONS, 1), deck]
+    return ([klu_deck(deck)] if klu else []) + [deck.replace(OPTIONS, OPTIONS + "\n" + CONVERTER_OPTIONS, 1), deck]
 
 
 def pwl(points) -> str:

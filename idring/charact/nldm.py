@@ -192,7 +192,7 @@ def characterise(name, corners, temps, tag="nldm", point=None):
         wd = paths.BUILD / "sim" / name / f"{tag}_{corner}"
         dk, info = deck(name, corner, [T], dut, bias, table, point)
         if spec.cmos_outputs:
-            ngspice.run(dk, wd, f"nldm_{bench._t(T)}", tries=ngspice.converter_attempts(dk))
+            ngspice.run(dk, wd, f"nldm_{bench._t(T)}", tries=ngspice.converter_attempts(dk, klu=True))
         else:
             ngspice.run(ngspice.klu_deck(dk), wd, f"nldm_{bench._t(T)}")
         return corner, T, measure(name, [T], wd, info, point)[T]

@@ -361,8 +361,10 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   (331 mV at 125 C, where the cells swing about 305 mV). The NLDM grid, the pin capacitances,
   the clocked benches and the converter use the same levels; the DC temperature sweeps (bias
   sweep, placement rule) drive their buffer from a copy of it. The records keep the levels
-  each bench used (source_mV), and a test shows the reference buffer puts out exactly what its
-  source swings (a PTAT source is caught: 26 mV off at 125 C). One ngspice session per corner and temperature, run in parallel on the cores
+  each bench used (source_mV); a test shows they are exactly the measured levels, and that the
+  reference buffer driven by them puts out what it puts out driven by a copy of itself (its
+  smaller swing of the two input states, within 0.5 mV); a PTAT source is caught (22 mV off at
+  typ 125 C). One ngspice session per corner and temperature, run in parallel on the cores
   the process may use (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
   `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib res_typ|res_wcs|res_bcs`
   for typ|slow|fast). Per temperature: the DC state of every input combination (function
@@ -396,7 +398,8 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   (ngspice.converter_attempts): its RC netlist's operating point from scratch diverged (NaN
   at the first Newton step) at typ -40 C in every retry above and with KLU, but converges with
   1e10 ohm from every node instead of 1e12 (0.33 nA at 3.3 V), which in turn fails at fast 27 C,
-  where 1e12 converges; so each deck is tried with 1e10, then as written. The kit's .spiceinit warns that KLU does not work for every simulation: a latch
+  where 1e12 converges; so each deck is tried with 1e10, then as written (its NLDM deck, nine
+  copies of the converter, first as written with KLU: 129 s at typ 27 C, about 210 s without). The kit's .spiceinit warns that KLU does not work for every simulation: a latch
   pin-capacitance operating point failed with it, and the latch's setup sweep died on more
   breakpoints (17 runs for 9 conditions instead of 12), so the pin-capacitance decks and the
   clocked benches keep the default. Every deck saves only the vectors it writes (a
