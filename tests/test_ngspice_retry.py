@@ -47,4 +47,4 @@ def test_the_converter_is_tried_with_the_larger_shunt_then_as_written():
     a = ngspice.converter_attempts(d)
     assert a[1] == d
     assert a[0] == d.replace(ngspice.OPTIONS, ngspice.OPTIONS + "\n" + ngspice.CONVERTER_OPTIONS)
-    assert ngspice.converter_attempts(d, klu=True) == [ngspice.klu_deck(d)] + a
+    assert ngspice.converter_attempts(d, klu=True) == [ngspice.klu_deck(d), ngspice.klu_deck(a[0])] + a

@@ -1,11 +1,13 @@
 """Issue 9: the wiring's resistance in every extracted netlist, benches at the library's own
 levels, and the target against the C-only figures."""
+import contextvars
 import copy
 import json
+import threading
 
 import pytest
 
-from idring import cells
+from idring import cells, runs
 from idring.charact import bench, extract, kpex, levels, rctarget, sim, wiring
 
 WITH_DEVICES = [n for n in cells.names() if cells.get(n).has_devices]
@@ -110,19 +112,38 @@ def test_bench_sources_are_the_levels_the_reference_buffer_puts_out(records, lev
         assert abs(r["swing_mV"] - own) < 0.5, (r["corner"], r["temp_C"], r["swing_mV"], own)
 
 
-def test_a_ptat_source_is_not_at_the_library_levels(monkeypatch):
-    """The damaged copy: the old source (the nominal swing scaled by T) at 125 C."""
-    def ptat(corner, temp, level=1):
-        sw = 0.250 * (temp + 273.15) / 300.15
-        return [f"VLHI {levels.HI} 0 dc 3.3", f"VLSW {levels.SW} 0 dc {sw:.6f}"]
+def _ptat(corner, temp, level=1):
+    """The old source: the nominal swing scaled by T, high at VCC."""
+    return {"high_V": 3.3, "swing_V": 0.250 * (temp + 273.15) / 300.15}
 
-    def ptat_alter(corner, temp, level=1):
-        return [f"alter VLHI dc = 3.3", f"alter VLSW dc = {0.250 * (temp + 273.15) / 300.15:.6f}"]
-    monkeypatch.setattr(levels, "source", ptat)
-    monkeypatch.setattr(levels, "alter", ptat_alter)
-    r = sim.simulate("cml_buf_x1", ["typ"], [125.0], tag="ptat")[0]
+
+def test_a_ptat_source_is_not_at_the_library_levels():
+    """The damaged copy: the old source (the nominal swing scaled by T) at 125 C."""
+    with levels.stand_in(_ptat):
+        r = sim.simulate("cml_buf_x1", ["typ"], [125.0], tag="ptat")[0]
     own = min(levels.measure("typ", 125.0, 1)["swing_by_state_V"]) * 1e3
     assert abs(r["source_mV"]["swing"] - own) > 10, r["source_mV"]
+
+
+def test_a_stand_in_source_never_reaches_runs_already_in_flight():
+    """The session's characterisation runs in threads started before any test: a test's damaged
+    source must reach its own runs (a Pool started inside the block) and none of those."""
+    started, inside, theirs = threading.Event(), threading.Event(), []
+
+    def in_flight():                    # a background run's thread, started before the block
+        started.set()
+        inside.wait()
+        theirs.append(levels.stand_in_active())
+    t = threading.Thread(target=contextvars.copy_context().run, args=(in_flight,))
+    t.start()
+    started.wait()
+    with levels.stand_in(_ptat):
+        inside.set()
+        t.join()
+        with runs.Pool(max_workers=1) as own:
+            mine = own.submit(levels.stand_in_active).result()
+        assert levels.source("typ", 125.0)[1] == f"VLSW {levels.SW} 0 dc {_ptat('typ', 125.0)['swing_V']:.6f}"
+    assert mine is _ptat and theirs == [None] and levels.stand_in_active() is None
 
 
 def _baseline_as_now():

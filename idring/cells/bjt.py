@@ -23,7 +23,8 @@ RING_SHARE = 0.54                 # overlap of neighbouring rings (0.5 um ring e
 # load and the 30-90 ohm a follower drives from, so every via in a current path of the row
 # idioms gets CUTS cuts (a resistor head as many as fit along it).
 CUTS = 2
-PIN_SHIFT = 0.03
+VIA_PITCH = RULES.via + RULES.via_space          # 0.41
+PIN_SHIFT = 0.03                  # a pin's via row off its bar's centre, away from the band (pin_cuts)
 
 
 def pin_cuts_for(nx: int) -> int:
@@ -31,7 +32,6 @@ def pin_cuts_for(nx: int) -> int:
     next one's base, whose capacitance grows with nx; three for one finger (about 3 ohm), two
     more per finger along its longer bars."""
     return 1 + 2 * nx
-VIA_PITCH = RULES.via + RULES.via_space          # 0.41
 
 
 def cuts_along(length: float) -> int:
@@ -77,9 +77,9 @@ def bar_to_col(cv: Canvas, p, term: str, xcol: float):
 
 
 def bar_cuts(cv: Canvas, bar, x: float):
-    """CUTS Via1 cuts along a C or B bar (0.24 um tall) centred at x: the Metal1 pad as tall as
-    the bar (0.025 enclosure, its endcaps along it), the Metal2 pad 0.29 tall, clear of the
-    emitter band by 0.21 (along the bar, not up it: stacked cuts would bring it onto the band)."""
+    """CUTS Via1 cuts along a C or B bar centred at x: the Metal1 pad as tall as the bar (0.24 um
+    or more: 0.025 of enclosure, its endcaps along the bar), the Metal2 pad 0.29 tall, clear of
+    the emitter band by 0.21 (along the bar, not up it: stacked cuts would bring it onto the band)."""
     w, _ = cv.cuts(1, x, bar.center().y, CUTS, "x")
     e = RULES.via_enc
     cv.rect("Metal1", x - w / 2 - e, bar.bottom, x + w / 2 + e, bar.top)

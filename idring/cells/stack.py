@@ -219,9 +219,9 @@ def draw(spec, circ: Circuit) -> Canvas:
         if isinstance(nxt, Rvee) and nxt.top == it.e:
             top = placed[nxt.name][1].terminals["MINUS"][1]
             x2 = max(x2, top.right)
-            n = bjt.cuts_along(top.width())
-            cv.via(1, top.center().x, top.center().y, lo_ext=(top.width() / 2 - 0.145 - (n - 1) * 0.205, 0),
-                   count=n, axis="x")
+            n = bjt.cuts_along(top.width())           # the head's Metal1 pad spans the head
+            cv.via(1, top.center().x, top.center().y, count=n, axis="x",
+                   lo_ext=(top.width() / 2 - PAD / 2 - (n - 1) * bjt.VIA_PITCH / 2, 0))
             nets.join((nxt.name, "T"), (it.name, "E"))
         elif isinstance(nxt, Hbt) and it.e in (nxt.c, nxt.b):
             q = placed[nxt.name][1]
@@ -299,13 +299,11 @@ def draw(spec, circ: Circuit) -> Canvas:
                 raise LayoutError(f"{rm.name}: its riser's net {rm.bottom} is not {rm.above}'s collector")
             bjt.collector_up(cv, p, bot)
             nets.join((rm.name, "B"), (owner.name, "C"))
+            xt = top.right + TAB     # the tab to the right: the collector's channel access rises at x - 0.48
+            cv.rect("Metal1", top.left, top.bottom, xt + PAD / 2, top.top)
         else:
             cv.via(1, bot.center().x, bot.center().y)
             rmid_access.append((rm.bottom, ("Metal2", bot.center().x, bot.center().y)))
-        if rm.riser:     # the tab to the right: the collector's own channel access rises at x - 0.48
-            xt = top.right + TAB
-            cv.rect("Metal1", top.left, top.bottom, xt + PAD / 2, top.top)
-        else:
             xt = top.left - TAB
             cv.rect("Metal1", xt - PAD / 2, top.bottom, top.right, top.top)
         cv.via(1, xt, top.center().y)
@@ -416,9 +414,9 @@ def _assign(routes, n_tracks, wide):
 
 def _channel(cv, routes, y_max):
     """Track assignment on Metal3, then the verticals and vias. A net gets a wide track (two
-    slots, WIDE_TRACK tall, CUTS Via2 cuts side by side at every vertical: about a third of a
-    narrow track's resistance) where the channel has room; where it has not, the shortest nets
-    go back to one narrow slot first (the resistance of a track grows with its length)."""
+    slots, WIDE_TRACK tall: half a narrow track's resistance, and CUTS Via2 cuts side by side at
+    every vertical) where the channel has room; where it has not, the shortest nets go back to
+    one narrow slot first (the resistance of a track grows with its length)."""
     n_tracks = int((y_max - TRACK0) / tech.TRACK) + 1
     span = {n: max(a[1] for a in acc) - min(a[1] for a in acc) for n, acc in routes}
     wide = {n for n, _ in routes}

@@ -18,6 +18,11 @@ from . import bench, levels, ngspice, sim
 VDD = 1.2
 FREQS_MHZ = [200, 400, 800, 1600]
 CYCLES, CHECK = 6, 3
+# Print (and maximum) step: the converter's output edges take 100-300 ps. Against 2 ps at typ
+# 27 C: A->Z 665.1 ps (665.3), rise/fall within 0.5 ps, the same rate steps, the transient Vce
+# peak 1.318 V (1.335: the coarser samples catch less of it; the limit is 1.6 V), in a quarter of
+# the run time (its 56 ns transient held 31,000 points at 2 ps).
+STEP_PS = 5.0
 LV_NODES = ("out", "outb", "g")            # internal nodes on 1.2 V gates (schematic names)
 
 
@@ -64,7 +69,7 @@ def deck(corner, temps, dut, bias, c_load):
         C += [f"set temp = {T}", *levels.alter(corner, T)]
         for k, v in enumerate((0, 1)):
             C += [f"alter VU dc = {v}", "op", f"wrdata dc_{bench._t(T)}_{k}.txt {vecs}"]
-        C += ["alter VU dc = 0", ngspice.tran(2.0, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
+        C += ["alter VU dc = 0", ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"devices": devs, "bounds": bounds, "lv": lv}
 

@@ -32,11 +32,13 @@ CONVERTER_OPTIONS = ".option rshunt=1e10"
 
 def converter_attempts(deck: str, klu: bool = False) -> list[str]:
     """The converter's decks, default solver: with CONVERTER_OPTIONS, then as written; with `klu`,
-    first as written with KLU (its NLDM deck, nine copies of the converter: 129 s with KLU at
-    typ 27 C, about 210 s without)."""
+    first as written with KLU, then with CONVERTER_OPTIONS and KLU (its NLDM deck, nine copies of
+    the converter: at typ -40 C the KLU deck as written fails its operating point in 43 s, with
+    CONVERTER_OPTIONS KLU takes 123 s where the default solver took 300 s, to the same numbers)."""
     if OPTIONS not in deck:
         raise ValueError("deck without ngspice.OPTIONS")
-    return ([klu_deck(deck)] if klu else []) + [deck.replace(OPTIONS, OPTIONS + "\n" + CONVERTER_OPTIONS, 1), deck]
+    shunt = deck.replace(OPTIONS, OPTIONS + "\n" + CONVERTER_OPTIONS, 1)
+    return ([klu_deck(deck), klu_deck(shunt)] if klu else []) + [shunt, deck]
 
 
 def pwl(points) -> str:

@@ -364,7 +364,10 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   each bench used (source_mV); a test shows they are exactly the measured levels, and that the
   reference buffer driven by them puts out what it puts out driven by a copy of itself (its
   smaller swing of the two input states, within 0.5 mV); a PTAT source is caught (22 mV off at
-  typ 125 C). One ngspice session per corner and temperature, run in parallel on the cores
+  typ 125 C). That test swaps the source through `levels.stand_in`, which reaches only the runs
+  started inside it (a context variable): the module attribute it once patched also reached the
+  session's characterisation in flight, and CI's cml_nand4_x1 tables at -40 and 125 C came out
+  1 % off the committed ones (a test shows a thread started before the block never sees it). One ngspice session per corner and temperature, run in parallel on the cores
   the process may use (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
   `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib res_typ|res_wcs|res_bcs`
   for typ|slow|fast). Per temperature: the DC state of every input combination (function
@@ -398,13 +401,21 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   (ngspice.converter_attempts): its RC netlist's operating point from scratch diverged (NaN
   at the first Newton step) at typ -40 C in every retry above and with KLU, but converges with
   1e10 ohm from every node instead of 1e12 (0.33 nA at 3.3 V), which in turn fails at fast 27 C,
-  where 1e12 converges; so each deck is tried with 1e10, then as written (its NLDM deck, nine
-  copies of the converter, first as written with KLU: 129 s at typ 27 C, about 210 s without). The kit's .spiceinit warns that KLU does not work for every simulation: a latch
+  where 1e12 converges; so each deck is tried with 1e10, then as written. Its NLDM deck (nine
+  copies of the converter) first tries both with KLU: as written at typ 27 C (95 s), with 1e10
+  at typ -40 C, where as written fails (123 s with KLU, 300 s without, the same numbers). The kit's .spiceinit warns that KLU does not work for every simulation: a latch
   pin-capacitance operating point failed with it, and the latch's setup sweep died on more
   breakpoints (17 runs for 9 conditions instead of 12), so the pin-capacitance decks and the
   clocked benches keep the default. Every deck saves only the vectors it writes (a
   `save` line; the written files are byte for byte the same, 2-15 % faster). The circuit, the
   sources, the tolerances and the print grid stay the same.
+- Steps (the print step, 0.9 of it the maximum step, ngspice.tran): logic bench 0.5 ps, NLDM
+  1 ps, latch 0.2 ps (its setup sweep puts D and CK edges a fraction of a ps apart), divider
+  0.5 ps (a sine clock; 0.2 ps before: CK->Q 15.73 ps against 15.72, the same toggle steps, 40 %
+  of the run time), converter bench and NLDM 5 ps (its output edges take 100-300 ps; 2 ps
+  before: A->Z 665.1 ps against 665.3, NLDM delays within 0.1 ps, transitions within 0.5 ps, the
+  transient Vce peak 1.318 V against 1.335 V, a quarter to a half of the run time). On the RC
+  netlists these four decks were half of the characterisation's time.
 - Cores: every ngspice, kpex and kit DRC/LVS run holds a core slot (idring/runs.py): one heavy
   process per core the process may use, however many threads ask. Every cell and condition is
   in flight at once and waits for a slot; a free core goes to a foreground run first (a test's

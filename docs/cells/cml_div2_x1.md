@@ -81,7 +81,7 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 | slow | -40 | 217 | 2021 | 6.67 | 18.82 | CK>Q 17.3 | toggles to 42.5 GHz; Vce <= 1.23 V |
 | slow | 27 | 257 | 2404 | 7.93 | 19.52 | CK>Q 18.0 | toggles to 40 GHz; Vce <= 1.27 V |
 | slow | 125 | 311 | 2935 | 9.69 | 20.70 | CK>Q 19.1 | toggles to 35 GHz; Vce <= 1.34 V |
-| typ | -40 | 216 | 2174 | 7.18 | 16.45 | CK>Q 15.2 | toggles to 50 GHz; Vce <= 1.25 V |
+| typ | -40 | 216 | 2175 | 7.18 | 16.45 | CK>Q 15.2 | toggles to 50 GHz; Vce <= 1.25 V |
 | typ | 27 | 258 | 2607 | 8.60 | 17.03 | CK>Q 15.7 | toggles to 47.5 GHz; Vce <= 1.29 V |
 | typ | 125 | 317 | 3215 | 10.61 | 18.00 | CK>Q 16.6 | toggles to 42.5 GHz; Vce <= 1.36 V |
 
