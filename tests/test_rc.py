@@ -181,3 +181,13 @@ def test_committed_rc_report_equals_regenerated(table_data):
     committed = rctarget.REPORT.read_text()
     diff = textcmp.differences(committed, rctarget.report_text(rctarget.measured(table_data)))
     assert not diff, diff[:5]
+
+
+def test_kpex_runs_its_lvs_on_one_thread():
+    """kpex 0.6.12 runs KLayout's LVS with 22 threads; a kpex run holds one core slot, so the
+    runner (idring.charact.kpex) gives it one, RC and CC alike."""
+    import re
+    for mode in extract.MODES:
+        sim.netlist("cml_buf_x1", mode)
+        log = re.sub(r"\s+", "", (extract.extract_dir("cml_buf_x1", mode) / "kpex.log").read_text())
+        assert "-rdthr=1-rd" in log, (mode, re.findall(r"thr=\d+", log))

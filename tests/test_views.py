@@ -186,8 +186,10 @@ def test_committed_table_md_equals_regenerated(table_data):
 
 @pytest.mark.parametrize("name", TABLE_CELLS)
 def test_committed_datasheet_images_equal_regenerated(table_data, name, tmp_path):
-    """The layout PNG (from the GDS) and the waveform PNG (the typ 27 C bench) come out byte
-    for byte as committed (every package version pinned: scripts/constraints.txt)."""
+    """The layout PNG (from the GDS) comes out byte for byte as committed; the waveform PNG is
+    byte for byte the drawing of the data it carries, and that data is what the typ 27 C bench
+    gives now, as every simulated number is compared (textcmp). Every package version pinned:
+    scripts/constraints.txt."""
     import hashlib
 
     def digest(p):                 # (comparing the bytes themselves makes pytest diff 100 kB)
@@ -195,5 +197,29 @@ def test_committed_datasheet_images_equal_regenerated(table_data, name, tmp_path
     img = datasheet.DOCS / "img"
     assert digest(datasheet.layout_png(name, tmp_path / "layout.png")) == digest(img / f"{name}.png"), \
         f"{name}: layout PNG differs from the committed one: run `make`"
-    assert digest(datasheet.wave_png(name, tmp_path / "wave.png")) == digest(img / f"{name}_wave.png"), \
-        f"{name}: waveform PNG differs from the committed one: run `make`"
+    committed = img / f"{name}_wave.png"
+    carried = datasheet.carried_wave(committed)
+    assert carried, f"{name}: the waveform PNG carries no data: run `make`"
+    assert digest(datasheet.draw_wave(name, carried, tmp_path / "wave.png")) == digest(committed), \
+        f"{name}: the waveform PNG is not the drawing of the data it carries: run `make`"
+    diff = textcmp.differences(carried, datasheet.wave_data(name))
+    assert not diff, f"{name}: the waveform differs from the typ 27 C bench: run `make`; first differences {diff[:2]}"
+
+
+def test_a_waveform_png_off_its_data_or_off_the_bench_is_caught(tmp_path):
+    """Damaged copies: a picture drawn from other data than it carries, and carried data with
+    one trace 1 % off."""
+    name = "cml_buf_x1"
+    committed = datasheet.DOCS / "img" / f"{name}_wave.png"
+    data = datasheet.carried_wave(committed)
+    head, *rows = data.splitlines()
+    moved = "\n".join([head] + [" ".join(r.split()[:-1] + [f"{float(r.split()[-1]) * 1.01:.5f}"]) for r in rows]) + "\n"
+    assert textcmp.differences(data, moved)
+    other = datasheet.draw_wave(name, moved, tmp_path / "other.png")
+    from PIL import Image, PngImagePlugin
+    info = PngImagePlugin.PngInfo()
+    info.add_text(datasheet.WAVE_KEY, data, zip=True)
+    with Image.open(other) as im:
+        im.save(tmp_path / "forged.png", format="PNG", pnginfo=info, compress_level=9)
+    redrawn = datasheet.draw_wave(name, datasheet.carried_wave(tmp_path / "forged.png"), tmp_path / "redrawn.png")
+    assert redrawn.read_bytes() != (tmp_path / "forged.png").read_bytes()

@@ -18,11 +18,13 @@ from . import bench, levels, ngspice, sim
 VDD = 1.2
 FREQS_MHZ = [200, 400, 800, 1600]
 CYCLES, CHECK = 6, 3
-# Print (and maximum) step: the converter's output edges take 100-300 ps. Against 2 ps at typ
-# 27 C: A->Z 665.1 ps (665.3), rise/fall within 0.5 ps, the same rate steps, the transient Vce
-# peak 1.318 V (1.335: the coarser samples catch less of it; the limit is 1.6 V), in a quarter of
-# the run time (its 56 ns transient held 31,000 points at 2 ps).
-STEP_PS = 5.0
+# Print (and maximum) step: the converter's output edges take 100-300 ps, and on them the error
+# control sets a finer step itself; the maximum only bounds the flat stretches between. Against
+# 2 ps at typ 27 C: A->Z 665.1 ps (665.3), rise/fall within 0.5 ps, the same rate steps, the
+# transient Vce peak 1.318 V (1.335: coarser samples catch less of it; the limit is 1.6 V); 5 ps
+# and 10 ps give the same records at typ 27 C, and at slow 125 C within 0.3 ps. A sixth of the
+# run time of 2 ps (its 56 ns transient held 31,000 points).
+STEP_PS = 10.0
 LV_NODES = ("out", "outb", "g")            # internal nodes on 1.2 V gates (schematic names)
 
 

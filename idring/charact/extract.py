@@ -42,15 +42,14 @@ class Subckt:
 
 
 def _kpex(mode: str) -> list:
-    """The kpex command: RC through the runner with the HBT technology file (kpex.py)."""
+    """The kpex command, through the runner (kpex.py): RC with the HBT technology file, CC with
+    kpex's own."""
     try:
         import klayout_pex  # noqa: F401
     except ImportError:
         raise kit.KitMissing(f"klayout-pex (kpex) not installed for {sys.executable}") from None
-    if mode == "RC":
-        from . import kpex
-        return [sys.executable, "-m", "idring.charact.kpex", str(kpex.tech_file())]
-    return [sys.executable, "-m", "klayout_pex"]
+    from . import kpex
+    return [sys.executable, "-m", "idring.charact.kpex", str(kpex.tech_file()) if mode == "RC" else "-"]
 
 
 def _stamp(gds: Path, cdl: Path, mode: str) -> str:

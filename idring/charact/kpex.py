@@ -15,7 +15,8 @@ stack and the capacitance rules are its own (a test compares the two files).
 
 The file is written to build/pex/tech/ from the installed kpex's at run time (never copied into
 the repository), and `python -m idring.charact.kpex TECH.json extract ...` runs kpex's own
-command line with it, since kpex 0.6.12 has no option for another technology file.
+command line with it, since kpex 0.6.12 has no option for another technology file (`-` for
+kpex's own file: the C-only runs). The runner also holds kpex's LVS to one thread.
 """
 import json
 import sys
@@ -69,17 +70,22 @@ def tech_file() -> Path:
 
 
 def main(argv: list) -> int:
-    """kpex's command line (argv[1:]) with the technology file argv[0] for ihp-sg13g2."""
-    tech = Path(argv[0])
-    if not tech.exists():
-        raise SystemExit(f"kpex runner: no technology file {tech}")
+    """kpex's command line (argv[1:]) for ihp-sg13g2 with the technology file argv[0] ("-": kpex's
+    own), its LVS on one thread: kpex 0.6.12 runs KLayout's LVS with 22 (`thr`, not one of its
+    options), where a run holds one core slot (runs.py)."""
     from klayout_pex import pdk_config
     from klayout_pex.__main__ import main as kpex_main
-    pdk = pdk_config.PDK.IHP_SG13G2
-    own = pdk.config
-    # PDK.config is a cached_property: the member's own attribute takes its place
-    pdk.__dict__["config"] = pdk_config.PDKConfig(name=own.name, pex_lvs_script_path=own.pex_lvs_script_path,
-                                                  tech_pb_json_path=str(tech))
+    from klayout_pex.klayout.lvs_runner import LVSRunner
+    LVSRunner.SCRIPT_PARAMETERS["thr"] = "1"
+    if argv[0] != "-":
+        tech = Path(argv[0])
+        if not tech.exists():
+            raise SystemExit(f"kpex runner: no technology file {tech}")
+        pdk = pdk_config.PDK.IHP_SG13G2
+        own = pdk.config
+        # PDK.config is a cached_property: the member's own attribute takes its place
+        pdk.__dict__["config"] = pdk_config.PDKConfig(name=own.name, pex_lvs_script_path=own.pex_lvs_script_path,
+                                                      tech_pb_json_path=str(tech))
     sys.argv = ["kpex", *argv[1:]]
     return kpex_main()
 

@@ -25,9 +25,9 @@ STEP_PS = 1.0              # max step; the error control still resolves each edg
 # The converter's CMOS output takes 0.5-1.1 ns into 120 fF (window 0.8 x settle = 1.6 ns): its own
 # spacing and step, or no output edge falls inside the window and the cell gets no arcs.
 # Its step as the converter bench's (cmosbench.STEP_PS): against 2 ps at typ 27 C every
-# cell_rise/fall within 0.1 ps of 540-845, transitions within 0.4 ps, in half the run time.
+# cell_rise/fall within 0.2 ps of 540-845, transitions within 0.8 ps, in a quarter of the run time.
 SETTLE_CMOS_PS = 2000.0
-STEP_CMOS_PS = 5.0
+STEP_CMOS_PS = 10.0
 
 
 def timing(spec):

@@ -29,11 +29,12 @@ from ..cells import get
 from ..views import verilog
 from . import bench, levels, ngspice, sim
 
-STEP_PS = 0.2              # the setup sweep puts D and CK edges a fraction of a ps apart: coarser steps stalled
-# The divider's clock is a sine, no PWL corners a fraction of a ps apart: the logic bench's step.
-# Against 0.2 ps at typ 27 C: CK->Q 15.73 ps (15.72), rise/fall within 0.02 ps, the same toggle
-# steps and Vce, in 40 % of the run time (its 9.7 ns transient held 54,000 points at 0.2 ps).
-DIV_STEP_PS = bench.STEP_PS
+# The logic bench's step (0.2 ps before, when coarser steps stalled the latch's setup sweep on the
+# C-only netlists). On the RC netlists, against 0.2 ps: latch CK->Q and D->Q equal to 0.01 ps at
+# typ 27/125 C and slow -40 C, rise/fall within 0.08 ps, the same setup/hold, swing and Vce, with
+# no stalled run (typ 125 C stalled at 0.2 ps, then passed at 0.8 of it); divider CK->Q 15.73 ps
+# (15.72), the same toggle steps. 40 % of the run time (the latch's 14.8 ns held 83,000 points).
+STEP_PS = bench.STEP_PS
 OFFSETS = list(range(-15, 16))          # ps, D edge minus closing CK edge
 WINDOW_PS = 360.0
 FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
@@ -240,7 +241,7 @@ def div_deck(name, corner, temps, dut, bias, tag):
     vecs = " ".join([f"v({x})" for x in dict.fromkeys(["ck_p", "ck_n", "q_p", "q_n", "vb"] + nodes)] + ["i(vmd)"])
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for T in temps:
-        C += [f"set temp = {T}", *levels.alter(corner, T, get(name).level), ngspice.tran(DIV_STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
+        C += [f"set temp = {T}", *levels.alter(corner, T, get(name).level), ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n", {"bounds": bounds, "devices": devs, "bias_devices": bdevs}

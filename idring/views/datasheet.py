@@ -137,37 +137,94 @@ def layout_png(name: str, path: Path) -> Path:
     return path
 
 
-def wave_png(name: str, path: Path) -> Path | None:
-    """Inputs and outputs of the typ 27 C bench transient."""
+# The waveform PNG is drawn from its own data, carried inside it (a compressed text chunk): the
+# typ 27 C transient resampled at WAVE_POINTS times across the run, ps and V. Two extractions of one
+# GDS can differ in their last capacitances (KLayout numbers unnamed nets in no fixed order and
+# kpex's distribution follows the names: cml_nand4_x1's four capacitors by up to 0.5 aF), which
+# moved the waveform by parts per million and redrew the PNG. So the picture is a function of its
+# data alone (a test redraws it byte for byte from what it carries), and its data is compared with
+# a fresh run as every other simulated number is (views/textcmp.py: 0.1 % or 0.001); `make` keeps
+# a committed PNG whose data the fresh run reproduces so.
+WAVE_POINTS = 700                  # one per pixel column of the 10 in x 70 dpi figure
+WAVE_KEY = "idring-wave"
+
+
+def wave_data(name: str) -> str | None:
+    """The typ 27 C bench transient as text: a header (time_ps, then the traces drawn), then
+    WAVE_POINTS rows, time to 0.01 ps and volts to 0.01 mV."""
     from ..charact import ngspice
     f = paths.BUILD / "sim" / name / "lib_typ" / "tran_27.0.txt"
     if not f.exists():
         return None
     d = ngspice.read_wrdata(f)
+    spec = get(name)
+    names = [f"{x}_{p}" for x in spec.inputs + spec.outputs for p in "PN"] + list(spec.cmos_outputs)
+    names = [n for n in names if f"v({n.lower()})" in d]
+    t = d["time"] * 1e12
+    grid = np.linspace(t[0], t[-1], WAVE_POINTS)
+    cols = [grid] + [np.interp(grid, t, d[f"v({n.lower()})"]) for n in names]
+    rows = [" ".join(["time_ps"] + names)]
+    rows += [" ".join([f"{r[0]:.2f}"] + [f"{v:.5f}" for v in r[1:]]) for r in zip(*cols)]
+    return "\n".join(rows) + "\n"
+
+
+def draw_wave(name: str, data: str, path: Path) -> Path:
+    """The PNG of `data` (wave_data's text), which it carries as the zTXt chunk WAVE_KEY."""
+    import io
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image, PngImagePlugin
+    lines = data.splitlines()
+    head = lines[0].split()[1:]
+    a = np.array([[float(v) for v in ln.split()] for ln in lines[1:]])
+    t, col = a[:, 0] * 1e-3, {n: a[:, k + 1] for k, n in enumerate(head)}
     spec = get(name)
-    t = d["time"] * 1e9
-    sig = [(x, f"v({x.lower()}_p)", f"v({x.lower()}_n)") for x in spec.inputs] + \
-          [(z, f"v({z.lower()}_p)", f"v({z.lower()}_n)") for z in spec.outputs] + \
-          [(z, f"v({z.lower()})", None) for z in spec.cmos_outputs]
-    sig = [s for s in sig if s[1] in d]
+    sig = [(x, f"{x}_P", f"{x}_N") for x in spec.inputs + spec.outputs] + [(z, z, None) for z in spec.cmos_outputs]
+    sig = [s for s in sig if s[1] in col]
     fig, axes = plt.subplots(len(sig), 1, figsize=(10, 1.3 * len(sig) + 0.6), sharex=True)
     axes = np.atleast_1d(axes)
     for ax, (lab, p, n) in zip(axes, sig):
-        ax.plot(t, d[p], lw=0.8, label=f"{lab}_P" if n else lab)
+        ax.plot(t, col[p], lw=0.8, label=p if n else lab)
         if n:
-            ax.plot(t, d[n], lw=0.8, label=f"{lab}_N")
+            ax.plot(t, col[n], lw=0.8, label=n)
         ax.set_ylabel("V")
         ax.legend(loc="upper right", fontsize=7)
         ax.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
     fig.suptitle(f"{name}, extracted, typ 27 C")
     fig.tight_layout()
-    fig.savefig(path, dpi=70)
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=70, format="png")
     plt.close(fig)
-    return path
+    info = PngImagePlugin.PngInfo()
+    info.add_text(WAVE_KEY, data, zip=True)
+    with Image.open(io.BytesIO(buf.getvalue())) as im:
+        im.save(path, format="PNG", pnginfo=info, compress_level=9)
+    return Path(path)
+
+
+def carried_wave(path: Path) -> str | None:
+    """The data a waveform PNG carries (None: no such chunk)."""
+    from PIL import Image
+    with Image.open(path) as im:
+        im.load()
+        return im.text.get(WAVE_KEY)
+
+
+def wave_png(name: str, path: Path) -> Path | None:
+    """Inputs and outputs of the typ 27 C bench transient; a PNG already at `path` whose data the
+    fresh run reproduces (textcmp) is kept as it is."""
+    from . import textcmp
+    data = wave_data(name)
+    if data is None:
+        return None
+    path = Path(path)
+    if path.exists():
+        old = carried_wave(path)
+        if old is not None and not textcmp.differences(old, data):
+            return path
+    return draw_wave(name, data, path)
 
 
 def datasheet(name: str, d: dict, images: bool = True, docs: Path = DOCS) -> Path:

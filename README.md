@@ -299,8 +299,16 @@ capacitances (small-signal, 1 GHz). Records in build/table/; from them, with `id
 and fails on any difference in `git status`). Checks in `make test`, which characterises typ and
 slow: committed LEF, Liberty and Verilog equal what the code regenerates; every datasheet and
 reports/table.md equal what the code regenerates but for the fast corner's rows (the only rows
-CI does not measure; a test shows nothing else is left out), and so do the layout and waveform
-PNGs, byte for byte; the committed Liberty files, datasheet rows and table rows are exactly the
+CI does not measure; a test shows nothing else is left out); the layout PNG equals the regenerated
+one byte for byte; the waveform PNG carries its data (the typ 27 C transient at 700 times, in a
+compressed text chunk), is byte for byte the drawing of that data, and that data equals a fresh
+run under the same normalisation as the numbers (a picture drawn from other data than it carries,
+and a trace 1 % off, are caught). Why not the waveform PNG's bytes: two extractions of one GDS
+differ in their last capacitances (KLayout numbers a layout's unnamed nets in no fixed order,
+"they may even change between runs", KLayout issue #2068, and kpex's capacitance distribution
+follows the names: cml_nand4_x1's four capacitors by up to 0.5 aF), which moves a waveform by
+parts per million and redrew CI's PNG; naming the nets by labels would make them pins in kpex's
+LVS. `make` keeps a committed waveform PNG whose data a fresh run reproduces so; the committed Liberty files, datasheet rows and table rows are exactly the
 library's corners and temperatures; LEF pin rectangles equal the GDS pin shapes (a pin moved by
 one column is caught); OpenSTA reads every Liberty file and reports every cell's arcs; one arc per
 cell re-simulates within 10 % of its Liberty entry (a halved delay is caught).
@@ -339,7 +347,8 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   installed kpex's at run time; kpex then puts each HBT terminal where it overlaps its net's
   Metal1 (the PCell's bars and emitter metal), where the model's terminals are, and a test
   shows nothing else of the technology differs. kpex has no option for another technology
-  file, so `python -m idring.charact.kpex TECH kpex-args` runs its command line with it.
+  file, so `python -m idring.charact.kpex TECH kpex-args` runs its command line with it (and
+  with KLayout's LVS inside kpex on one thread: kpex sets 22, where each run holds one core).
   TICER (kpex's netlist reduction, Sheehan, ICCAD 1999) eliminates the nodes whose time
   constant is under 0.1 ps and folds their R and C into their neighbours, keeping every
   terminal, the DC resistances between them and the total capacitance: unreduced, nodes joined
@@ -409,13 +418,18 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   clocked benches keep the default. Every deck saves only the vectors it writes (a
   `save` line; the written files are byte for byte the same, 2-15 % faster). The circuit, the
   sources, the tolerances and the print grid stay the same.
-- Steps (the print step, 0.9 of it the maximum step, ngspice.tran): logic bench 0.5 ps, NLDM
-  1 ps, latch 0.2 ps (its setup sweep puts D and CK edges a fraction of a ps apart), divider
-  0.5 ps (a sine clock; 0.2 ps before: CK->Q 15.73 ps against 15.72, the same toggle steps, 40 %
-  of the run time), converter bench and NLDM 5 ps (its output edges take 100-300 ps; 2 ps
-  before: A->Z 665.1 ps against 665.3, NLDM delays within 0.1 ps, transitions within 0.5 ps, the
-  transient Vce peak 1.318 V against 1.335 V, a quarter to a half of the run time). On the RC
-  netlists these four decks were half of the characterisation's time.
+- Steps (the print step, 0.9 of it the maximum step, ngspice.tran): logic, latch and divider
+  benches 0.5 ps, NLDM 1 ps, converter bench and NLDM 10 ps. The clocked benches ran at 0.2 ps
+  (coarser steps stalled the latch's setup sweep on the C-only netlists); on the RC netlists
+  0.5 ps gives the latch's CK->Q and D->Q to 0.01 ps, rise/fall within 0.08 ps, the same
+  setup/hold, swing and Vce at typ 27/125 C and slow -40 C, without the stall typ 125 C had at
+  0.2 ps, and the divider's CK->Q within 0.01 ps and the same toggle steps, in 40 % of the time.
+  The converter's output edges take 100-300 ps, where the error control picks a finer step
+  itself: 2 ps before, against which A->Z moved 0.2 ps of 665, NLDM delays 0.2 ps, transitions
+  0.8 ps, the transient Vce peak read 1.318 V instead of 1.335 V (limit 1.6 V), and 5 and 10 ps
+  gave the same records; a sixth of the run time. These decks were half of the
+  characterisation's time on the RC netlists (NLDM at 2 ps instead of 1 moved logic delays by
+  0.3-0.6 %: kept at 1 ps).
 - Cores: every ngspice, kpex and kit DRC/LVS run holds a core slot (idring/runs.py): one heavy
   process per core the process may use, however many threads ask. Every cell and condition is
   in flight at once and waits for a slot; a free core goes to a foreground run first (a test's

@@ -12,7 +12,7 @@ Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table
 |---|---|---|---|---|---|---|---|---|---|---|
 | cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z | FO1 | 651.20 | 655.60 | 665.10 | 1.021 | no |
 | cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z positive | NLDM rise | 755.20 | 764.60 | 767.60 | 1.016 | no |
-| cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z positive | NLDM fall | 564.90 | 563.10 | 580.50 | 1.028 | no |
+| cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z positive | NLDM fall | 564.90 | 563.10 | 580.60 | 1.028 | no |
 | cml_and2_x1 | 1022 | 998 | -2.4 % | A>Z | FO1 | 3.39 | 3.50 | 3.48 | 1.027 | no |
 | cml_and2_x1 | 1022 | 998 | -2.4 % | B>Z | FO1 | 8.52 | 9.60 | 8.02 | 0.941 | yes |
 | cml_and2_x1 | 1022 | 998 | -2.4 % | A>Z positive | NLDM rise | 4.36 | 4.54 | 4.46 | 1.024 | no |

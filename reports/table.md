@@ -23,7 +23,7 @@ Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transi
 | ecl_aoi21_x1 | 3084 | 14.31 | 231 | 24.66 | 23.81 | - | sg13g2_a21oi_1 | 9.1 | 54.9 | 0.114 |
 | cml_latch_x1 | 1095 | 5.34 | 248 | 12.20 | 11.10 | - | sg13g2_dlhq_1 | 30.8 | 176.5 | 0.369 |
 | cml_div2_x1 | 1657 | 8.60 | 258 | 17.03 | 15.73 | 47.5 GHz toggle | sg13g2_dfrbp_1 | 52.6 | 242.1 | 0.567 |
-| cml2cmos_x1 | 1978 | 5.93 | 1198 | 767.61 | 665.10 | 800 MHz | - | - | - | - |
+| cml2cmos_x1 | 1978 | 5.93 | 1198 | 767.59 | 665.10 | 800 MHz | - | - | - | - |
 
 ## Ranges behind the NLDM grid
 

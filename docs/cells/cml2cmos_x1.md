@@ -76,15 +76,15 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 1198 | 1621 | 5.31 | 658.11 | A>Z 622.1 | rate 800 MHz, 1.2 V nodes <= 1.251 V; Vce <= 1.38 V |
-| fast | 27 | 1198 | 1958 | 6.42 | 676.49 | A>Z 581.5 | rate 800 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.39 V |
-| fast | 125 | 1197 | 2437 | 7.99 | 797.73 | A>Z 619.5 | rate 400 MHz, 1.2 V nodes <= 1.269 V; Vce <= 1.38 V |
-| slow | -40 | 1198 | 1412 | 4.62 | 840.63 | A>Z 815.1 | rate 800 MHz, 1.2 V nodes <= 1.246 V; Vce <= 1.27 V |
-| slow | 27 | 1198 | 1678 | 5.50 | 884.67 | A>Z 768.4 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.27 V |
-| slow | 125 | 1197 | 2049 | 6.72 | 1025.83 | A>Z 800.8 | rate 400 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.34 V |
-| typ | -40 | 1198 | 1511 | 4.95 | 738.46 | A>Z 712.6 | rate 800 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.32 V |
-| typ | 27 | 1198 | 1811 | 5.93 | 767.61 | A>Z 665.1 | rate 800 MHz, 1.2 V nodes <= 1.257 V; Vce <= 1.32 V |
-| typ | 125 | 1197 | 2232 | 7.32 | 891.83 | A>Z 697.0 | rate 400 MHz, 1.2 V nodes <= 1.265 V; Vce <= 1.36 V |
+| fast | -40 | 1198 | 1621 | 5.31 | 658.12 | A>Z 622.1 | rate 800 MHz, 1.2 V nodes <= 1.251 V; Vce <= 1.38 V |
+| fast | 27 | 1198 | 1958 | 6.42 | 676.48 | A>Z 581.5 | rate 800 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.39 V |
+| fast | 125 | 1197 | 2437 | 7.99 | 797.71 | A>Z 619.5 | rate 400 MHz, 1.2 V nodes <= 1.269 V; Vce <= 1.38 V |
+| slow | -40 | 1198 | 1412 | 4.62 | 840.61 | A>Z 815.0 | rate 800 MHz, 1.2 V nodes <= 1.246 V; Vce <= 1.26 V |
+| slow | 27 | 1198 | 1678 | 5.50 | 884.67 | A>Z 768.5 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.27 V |
+| slow | 125 | 1197 | 2049 | 6.72 | 1025.77 | A>Z 800.9 | rate 400 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.34 V |
+| typ | -40 | 1198 | 1511 | 4.95 | 738.46 | A>Z 712.5 | rate 800 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.32 V |
+| typ | 27 | 1198 | 1811 | 5.93 | 767.59 | A>Z 665.1 | rate 800 MHz, 1.2 V nodes <= 1.257 V; Vce <= 1.32 V |
+| typ | 125 | 1197 | 2232 | 7.32 | 891.76 | A>Z 697.1 | rate 400 MHz, 1.2 V nodes <= 1.265 V; Vce <= 1.36 V |
 
 ## Beside the kit
 
