@@ -124,7 +124,11 @@ def capacitances(name, corner, T, vb: dict, stored=None, held=None, run_name=Non
     spec, dut = get(name), sim.netlist(name)
     d = deck(name, corner, [T], dut, vb, stored, held)
     run_name = run_name or ("pincap" if stored is None else f"pincap_q{stored}")
-    log = ngspice.run(d, _workdir(name, corner, T), run_name)
+    # KLU for the combinational cells (cml_nor6_x1 typ 27 C: 14 s instead of 35 s, every
+    # capacitance the same to 8 digits; a KLU deck that fails is run again with the default
+    # solver); the clocked cells' stored states keep the default: a latch's operating point failed
+    # with KLU
+    log = ngspice.run(ngspice.klu_deck(d) if stored is None else d, _workdir(name, corner, T), run_name)
     n = len(_keys(spec))
     vals = [abs(v) * 1e15 for v in _values(log, "c", n, f"pin capacitances ({name} {corner} {T} C)")]
     leak = _values(log, "i", n, f"holding currents ({name} {corner} {T} C)") if held else None

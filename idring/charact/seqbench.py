@@ -319,9 +319,11 @@ def _div_model(name, n, q0):
     return q if q0 == q[0] else [1 - x for x in q]
 
 
-# The clocked benches keep the kit's default solver: with `.option klu` the latch's setup sweep
-# (D and CK edges a fraction of a ps apart) died on more breakpoints (17 runs for 9 conditions
-# where SPARSE needed 12), costing more than KLU saved.
+# The latch keeps the kit's default solver: with `.option klu` its setup sweep (D and CK edges a
+# fraction of a ps apart) died on more breakpoints (C-only netlists: 17 runs for 9 conditions where
+# SPARSE needed 12), and on the RC netlist its operating point fails with KLU. The divider (a sine
+# clock) runs with KLU: at typ 27 C 45 s instead of 112 s, every record the same to the last digit;
+# a KLU deck that fails is run again with the default solver (ngspice.attempts).
 def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
     spec = get(name)
     dut = dut or sim.netlist(name)
@@ -337,7 +339,7 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
             model_q = _model_samples(name, info["events"], info["samples"])
             return latch_measure(name, corner, [T], wd, info, model_q)
         deck, info = div_deck(name, corner, [T], dut, bias, tag)
-        ngspice.run(deck, wd, run)
+        ngspice.run(ngspice.klu_deck(deck), wd, run)
         return div_measure(name, corner, [T], wd, info)
 
     return [r for rs in sim.per_condition(one, corners, temps) for r in rs]

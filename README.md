@@ -414,8 +414,10 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   copies of the converter) first tries both with KLU: as written at typ 27 C (95 s), with 1e10
   at typ -40 C, where as written fails (123 s with KLU, 300 s without, the same numbers). The kit's .spiceinit warns that KLU does not work for every simulation: a latch
   pin-capacitance operating point failed with it, and the latch's setup sweep died on more
-  breakpoints (17 runs for 9 conditions instead of 12), so the pin-capacitance decks and the
-  clocked benches keep the default. Every deck saves only the vectors it writes (a
+  breakpoints (17 runs for 9 conditions instead of 12), so the clocked cells' pin-capacitance
+  decks and the latch keep the default (the other cells' pin-capacitance decks run with KLU:
+  cml_nor6_x1 typ 27 C 14 s instead of 35 s, the same capacitances to 8 digits); the divider's bench (a sine clock) runs with KLU on the RC netlists
+  (typ 27 C: 45 s instead of 112 s, every record the same to the last digit). Every deck saves only the vectors it writes (a
   `save` line; the written files are byte for byte the same, 2-15 % faster). The circuit, the
   sources, the tolerances and the print grid stay the same.
 - Steps (the print step, 0.9 of it the maximum step, ngspice.tran): logic, latch and divider
