@@ -21,28 +21,34 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a clean clone of commit 168af86 (2026-12-16, `git clone; taskset -c 0,1 bash
-.ci/run`, no other load): 379 passed, `make test` 26.2 min on 2 cores (25.5 min of pytest, the
-rest set-up); the issue measured 70.6 min for the same checks before. Where the 52 core-minutes
-went (reports/ci.md, which `.ci/run` rewrites at its end; `idring profile`):
+Measured on a clean clone of commit a44756a (2026-12-17, `d=/tmp/ci3; git clone . $d/idring;
+ln -s ../shared $d/shared; cd $d/idring; time taskset -c 0,1 bash .ci/run`; the machine's other
+six cores were not idle): 417 passed, `make test` 57.9 min on 2 cores, .ci/run 58.0 min real.
+Limit 60 min: met, narrowly; issue 8's 30 min is not (a row of reports/unmet.md). Issue 9 more
+than doubled the work: every bench, NLDM grid and pin capacitance now runs on RC-extracted
+netlists (klayout-pex RC, TICER-reduced: many more nodes than the C-only netlists), 116
+core-minutes where issue 8's checks took 52. Where they went (reports/ci.md, which `.ci/run`
+rewrites at its end; `idring profile`):
 
 | runs of | runs | core-min | share |
 |---|---|---|---|
-| characterisation: FO1 benches | 115 | 21.0 | 40 % |
-| characterisation: NLDM grids | 108 | 13.4 | 26 % |
-| characterisation: pin capacitances | 145 | 2.1 | 4 % |
-| extraction (kpex) | 21 | 3.1 | 6 % |
-| kit DRC: abutment arrays | 4 | 7.5 | 14 % |
-| kit DRC: library sheet (every cell, the tap sandwich, the M1.b copy) | 1 | 0.3 | 1 % |
-| kit LVS: cells and fault copies | 27 | 1.4 | 3 % |
-| the tests' own simulations | 56 | 1.7 | 3 % |
-| set-up, Python (layouts, measurements, tests), idle cores | - | 1.9 | 4 % |
+| characterisation: FO1 benches | 116 | 39.1 | 34 % |
+| characterisation: NLDM grids | 109 | 42.1 | 36 % |
+| characterisation: pin capacitances | 151 | 5.7 | 5 % |
+| extraction (kpex) | 25 | 8.7 | 8 % |
+| kit DRC: abutment arrays | 4 | 9.6 | 8 % |
+| kit DRC: library sheet (every cell, the tap sandwich, the M1.b copy) | 1 | 0.4 | 0 % |
+| kit LVS: cells and fault copies | 27 | 2.7 | 2 % |
+| the tests' own simulations | 77 | 3.7 | 3 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 3.8 | 3 % |
 
-The same command the CI runs, on a fresh clone of the final commit 781c80b (`d=$(mktemp -d);
-git clone . $d/idring; ln -s ../shared $d/shared; cd $d/idring; time taskset -c 0,1 bash
-.ci/run`): 379 passed, 22 min 37 s real (make test 22.6 min); earlier runs of the same work took
-19.1 and 21.6 min: this machine's per-run CPU time varies by up to 30 % between runs, and the
-table above is the slowest run seen. Limit: 60 min on 2 cores (30 min, issue 8).
+What made it fit (each checked to give the same records): the clocked benches at the logic
+bench's 0.5 ps step (latch records equal to 0.01 ps), the converter's benches at 10 ps (records
+within 0.3 ps), KLU for the divider (45 s instead of 112 s) and for the combinational cells'
+pin-capacitance decks (14 s instead of 35 s), kpex's LVS on one thread. Tried and refused
+because they moved the numbers: the NLDM grid at a 2 ps step (delays 0.3-0.6 %), small coupling
+capacitors grounded. Earlier figures of this machine: issue 8's checks 22.6 min on a clean
+clone of 781c80b (19.1 to 26.2 min over runs: per-run CPU time varies by up to 30 %).
 
 Before, run one after the other: the characterisation 47 min (2817 s), the sign-off 15 min
 (885 s), the extraction test 5 min, the rest 3 min. Now both long runs start in the background

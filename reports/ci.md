@@ -2,16 +2,16 @@
 
 Regenerate: `.ci/run` (at its end), `idring profile --report`. Heavy runs: every ngspice, kpex and kit DRC/LVS process, one per core at a time (idring/runs.py); their time is CPU time.
 
-`make test`: 26.2 min wall on 2 cores (52 core-min), exit 0.
+`make test`: 57.9 min wall on 2 cores (116 core-min), exit 0.
 
 | runs of | runs | core-min | share |
 |---|---|---|---|
-| characterisation: FO1 benches | 115 | 21.0 | 40 % |
-| characterisation: NLDM grids | 108 | 13.4 | 26 % |
-| characterisation: pin capacitances | 145 | 2.1 | 4 % |
-| extraction (kpex) | 21 | 3.1 | 6 % |
-| kit DRC: abutment arrays | 4 | 7.5 | 14 % |
-| kit DRC: library sheet | 1 | 0.3 | 1 % |
-| kit LVS: cells and fault copies | 27 | 1.4 | 3 % |
-| the tests' own simulations | 56 | 1.7 | 3 % |
-| set-up, Python (layouts, measurements, tests), idle cores | - | 1.9 | 4 % |
+| characterisation: FO1 benches | 116 | 39.1 | 34 % |
+| characterisation: NLDM grids | 109 | 42.1 | 36 % |
+| characterisation: pin capacitances | 151 | 5.7 | 5 % |
+| extraction (kpex) | 25 | 8.7 | 8 % |
+| kit DRC: abutment arrays | 4 | 9.6 | 8 % |
+| kit DRC: library sheet | 1 | 0.4 | 0 % |
+| kit LVS: cells and fault copies | 27 | 2.7 | 2 % |
+| the tests' own simulations | 77 | 3.7 | 3 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 3.8 | 3 % |

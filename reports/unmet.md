@@ -4,13 +4,13 @@ Every figure the project states, against what its checks last measured in build/
 
 | figure | stated in | target | measured | why |
 |---|---|---|---|---|
-| rc-delay (not measured) | issue 9 | with wiring R and C extracted, every arc at typ 27 C no slower than the C-only delay of reports/table.md, area +5 % at most per cell | not measured: nothing measures it yet | no extraction with wiring resistance exists yet (issue 9 is open) |
+| ci-time-30 (missed) | issue 8 | `make test` on a clean clone, on 2 cores, in at most 30 min | 57.9 min on 2 cores (passed) | over the budget |
+| rc-delay (missed) | issue 9 | with wiring R and C extracted, every arc at typ 27 C no slower than the C-only delay of reports/table.md, area +5 % at most per cell | 88 of 129 arc figures met; worst cml_nor6_x1 F>Z negative NLDM fall 1.124 x C-only | cml2cmos_x1 A>Z delay (fo1) 665.10 ps > 651.20; cml2cmos_x1 A>Z positive rise (nldm) 767.60 ps > 755.20; cml2cmos_x1 A>Z positive fall (nldm) 580.60 ps > 564.90; cml_and2_x1 A>Z delay (fo1) 3.48 ps > 3.39; cml_and2_x1 A>Z positive rise (nldm) 4.46 ps > 4.36; cml_and2_x1 A>Z positive fall (nldm) 4.51 ps > 4.40; and 35 more (reports/rc.md) |
 
-1 of 7 stated figures not met. Met:
+2 of 7 stated figures not met. Met:
 
-- ci-time-30: 26.2 min on 2 cores (passed)
-- ci-time-60: 26.2 min on 2 cores (passed)
+- ci-time-60: 57.9 min on 2 cores (passed)
 - kit-signoff: 47 kit DRC/LVS verdicts, 0 failing
-- swing-band: 8.61 to 10.82 VT over 102 records
-- vce-max: worst 1.526 V (cml_oai21_x1 slow 125 C)
-- ring-margin: 34.389 GHz against 33.113 GHz, +3.9 %
+- swing-band: 8.20 to 10.82 VT over 102 records
+- vce-max: worst 1.442 V (cml_aoi22_x1 typ 125 C)
+- ring-margin: 33.206 GHz against 32.154 GHz, +3.3 %
