@@ -3,11 +3,11 @@ VENV   := .venv
 IDRING := $(VENV)/bin/idring
 export PDK := ihp-sg13g2
 
-.PHONY: all cells table views signoff reports test hot clean unmet release check-clean
+.PHONY: all cells table place views signoff reports test hot clean unmet release check-clean
 
-# the main job: cells, their characterisation after extraction, and every view; it rewrites
-# exactly what is committed of them (views/, docs/cells/, reports/table.md), byte for byte
-all: cells table
+# the main job: cells, their characterisation after extraction, every view and the test
+# structures; it rewrites exactly what is committed of them (views/, docs/, reports/), byte for byte
+all: cells table place
 
 $(VENV)/.stamp: pyproject.toml scripts/setup.sh scripts/constraints.txt
 	bash scripts/setup.sh
@@ -19,6 +19,12 @@ cells: $(VENV)/.stamp
 # Liberty, Verilog, datasheets and reports/table.md
 table: cells
 	$(IDRING) table
+
+# test structures (tests/cases/): placed, routed, proved, traced, kit DRC/LVS; their reports
+# (reports/place_<name>.md) and plan PNGs (docs/place/)
+CASES := tests/cases/chain8.yaml tests/cases/mix3.yaml
+place: cells
+	for c in $(CASES); do $(IDRING) place $$c --signoff --report || exit 1; done
 
 views: $(VENV)/.stamp
 	$(IDRING) views

@@ -20,6 +20,18 @@ def _cells_build(a):
         print(f"[{i}/{len(names)}] {n} -> {p}", flush=True)
 
 
+def _place(a):
+    from .place import flow, placer, router
+    try:
+        b, res = flow.run(a.case, signoff=a.signoff, report_to_repo=a.report)
+    except (placer.Infeasible, router.Unroutable) as e:
+        sys.exit(f"idring place: {e}")
+    print(f"report: {b.dir / 'report.md'}" + (f", reports/place_{b.case.name}.md" if a.report else ""))
+    bad = [k for k, (ok, _) in res.items() if not ok]
+    if bad:
+        sys.exit(f"idring place: {b.case.name}: {', '.join(bad)} failed")
+
+
 def _cells_list(a):
     from . import cells
     for n in cells.names():
@@ -252,6 +264,12 @@ def main(argv=None):
     i.add_argument("cell")
     i.add_argument("--json", action="store_true")
     i.set_defaults(fn=_cells_info)
+
+    pl = sub.add_parser("place", help="place and route a test structure (tests/cases/*.yaml), prove and trace it")
+    pl.add_argument("case")
+    pl.add_argument("--signoff", action="store_true", help="also the kit's DRC and LVS on the structure")
+    pl.add_argument("--report", action="store_true", help="write reports/place_<name>.md and docs/place/<name>.png")
+    pl.set_defaults(fn=_place)
 
     s = sub.add_parser("signoff", help="kit DRC and LVS on every cell, arrays and faults")
     s.add_argument("cells", nargs="*")

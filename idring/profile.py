@@ -17,12 +17,15 @@ GROUPS = [
     ("kit DRC: abutment arrays", lambda k, bg: k == "drc arrays"),
     ("kit DRC: library sheet", lambda k, bg: k == "drc sheet"),
     ("kit LVS: cells and fault copies", lambda k, bg: k == "lvs"),
+    ("kit DRC/LVS: test structures (idring place)", lambda k, bg: k == "place"),
     ("the tests' own simulations", lambda k, bg: k.startswith("ngspice")),
 ]
 
 
 def _kind(label: str) -> str:
     tool, what = (label.split(" ", 2) + ["", ""])[:2]
+    if tool in ("drc", "lvs") and what.startswith("place_"):
+        return "place"
     if tool == "drc":
         return "drc arrays" if what.startswith("abutment_array") else "drc sheet"
     if tool in ("lvs", "kpex"):

@@ -16,7 +16,7 @@ LAYERS = {
     "pSD": (14, 0), "NWell": (31, 0), "EmWind": (33, 0), "TRANS": (26, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "ThickGateOx": (44, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Substrate": (40, 0), "TEXT": (63, 0), "prBoundary": (189, 4),
+    "TopMetal1": (126, 0), "ThickGateOx": (44, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Metal5.pin": (67, 2), "Metal5.text": (67, 25), "Substrate": (40, 0), "TEXT": (63, 0), "prBoundary": (189, 4),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }

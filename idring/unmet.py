@@ -124,6 +124,23 @@ def _rc_delay(build: Path) -> Result:
     return Result(not bad, text, "; ".join(bad[:6]) + (f"; and {len(bad) - 6} more (reports/rc.md)" if len(bad) > 6 else ""))
 
 
+def _structures(build: Path) -> Result:
+    """Every case in tests/cases/: its proof, trace and kit sign-off as the last check left them."""
+    from .place import signoff as psignoff
+    cases = sorted((paths.ROOT / "tests" / "cases").glob("*.yaml"))
+    found, bad, absent = 0, [], []
+    for c in cases:
+        r = _json(psignoff.record_path(c.stem, build=build))
+        if r is None or set(r) != {"z3 proof", "networkx trace", "kit DRC", "kit LVS"}:
+            absent.append(c.stem)
+            continue
+        found += 1
+        bad += [f"{c.stem} {k}: {v['detail']}" for k, v in sorted(r.items()) if not v["ok"]]
+    if absent:
+        return Result(None, f"not measured in this tree: {', '.join(absent)} (run make test, or idring place CASE --signoff)")
+    return Result(not bad, f"{found} structures, {len(bad)} failing checks", "; ".join(bad[:5]))
+
+
 FIGURES = [
     Figure("ci-time-30", "issue 8", "`make test` on a clean clone, on 2 cores, in at most 30 min", _ci(30 * 60)),
     Figure("ci-time-60", "README, DEVELOPERS.md", "`.ci/run` ends within 60 min on 2 cores", _ci(60 * 60)),
@@ -138,6 +155,9 @@ FIGURES = [
     Figure("rc-delay", "issue 9",
            "with wiring R and C extracted, every arc at typ 27 C no slower than the C-only delay of reports/table.md, "
            "area +5 % at most per cell", _rc_delay),
+    Figure("structures", "issue 10",
+           "every structure in tests/cases/: routes proved by z3, each net one component in the networkx trace, "
+           "kit DRC 0 items, kit LVS match", _structures),
 ]
 
 

@@ -57,3 +57,21 @@ def test_release_refuses_while_a_row_stands(tmp_path):
                        env=dict(os.environ, IDRING_BUILD=str(tmp_path)))
     assert p.returncode != 0 and "refused" in p.stderr and "rc-delay" in p.stderr, p.stderr
     assert subprocess.run(["git", "-C", str(paths.ROOT), "tag", "-l"], capture_output=True, text=True).stdout == tags
+
+
+def test_a_structure_check_that_fails_is_a_row(tmp_path):
+    from idring.place import signoff as psignoff
+    good = {"z3 proof": (True, "66 of 66 queries unsat"), "networkx trace": (True, "ok"),
+            "kit DRC": (True, "0 items"), "kit LVS": (True, "Match")}
+    for case in (paths.ROOT / "tests" / "cases").glob("*.yaml"):
+        rec = psignoff.record_path(case.stem, build=tmp_path)
+        rec.parent.mkdir(parents=True, exist_ok=True)
+        rec.write_text(json.dumps({k: {"ok": ok, "detail": d} for k, (ok, d) in good.items()}))
+    assert "structures" not in _keys(tmp_path)
+    path = psignoff.record_path("chain8", build=tmp_path)
+    bad = dict(good, **{"kit DRC": (False, "2 items: M4.b 2")})
+    path.write_text(json.dumps({k: {"ok": ok, "detail": d} for k, (ok, d) in bad.items()}))
+    row = _keys(tmp_path)["structures"]
+    assert row.met is False and "chain8 kit DRC: 2 items: M4.b 2" in row.why
+    path.unlink()
+    assert _keys(tmp_path)["structures"].met is None

@@ -32,6 +32,17 @@ def read(name: str) -> db.Layout:
     return ly
 
 
+def load_into(target: db.Layout, name: str) -> db.Cell:
+    """Copy a built cell (with its PCell sub-cells) into `target`, once."""
+    c = target.cell(name)
+    if c is not None:
+        return c
+    src = read(name)                        # held: its cells die with it
+    c = target.create_cell(name)
+    c.copy_tree(src.cell(name))
+    return c
+
+
 def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict:
     """{net: [(layer name, DBox), ...]} from pin shapes (datatype 2) and their labels (datatype 25)."""
     out = {}

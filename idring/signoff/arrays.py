@@ -30,17 +30,6 @@ def every_pair_sequence(names: list) -> list:
     return [names[i] for i in path]
 
 
-def _load_into(target: db.Layout, name: str) -> db.Cell:
-    """Copy a built cell (with its PCell sub-cells) into `target`, once."""
-    c = target.cell(name)
-    if c is not None:
-        return c
-    src = cbuild.read(name)
-    c = target.create_cell(name)
-    c.copy_tree(src.cell(name))
-    return c
-
-
 def _width(ly: db.Layout, cell: db.Cell) -> float:
     li = ly.layer(*tech.LAYERS["prBoundary"])
     return db.Region(cell.shapes(li)).bbox().to_dtype(ly.dbu).width()
@@ -137,7 +126,7 @@ def abutment_array(a: list, b: list, top: str = "idring_abut") -> db.Layout:
     for r, row in enumerate(rows):
         x = 0.0
         for name in row:
-            c = _load_into(ly, name)
+            c = cbuild.load_into(ly, name)
             if r % 2:   # flipped: mirror about x axis, shift up so it spans r*h .. (r+1)*h
                 t = db.DTrans(db.DTrans.M0, db.DVector(x, (r + 1) * h))
             else:
@@ -154,7 +143,7 @@ def sandwich(name: str, tap: str = "cml_tap") -> db.Layout:
     topc = ly.create_cell(f"{name}_between_taps")
     x = 0.0
     for n in (tap, name, tap):
-        c = _load_into(ly, n)
+        c = cbuild.load_into(ly, n)
         topc.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(x, 0))))
         x += _width(ly, c)
     return ly

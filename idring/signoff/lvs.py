@@ -33,6 +33,14 @@ class LvsResult:
                 and self.layout_devices == self.schematic_devices)
 
 
+def _devices(circuit) -> int:
+    """Devices of a circuit and of every subcircuit below it (a placed structure holds its
+    devices in its cells' circuits)."""
+    if circuit is None:
+        return 0
+    return len(list(circuit.each_device())) + sum(_devices(sc.circuit_ref()) for sc in circuit.each_subcircuit())
+
+
 def verdict(lvsdb: Path, topcell: str):
     """(status, layout devices, schematic devices) of `topcell` in an lvsdb."""
     l2n = db.LayoutVsSchematic()
@@ -47,8 +55,7 @@ def verdict(lvsdb: Path, topcell: str):
                       db.NetlistCrossReference.Mismatch: "Mismatch",
                       db.NetlistCrossReference.NoMatch: "NoMatch",
                       db.NetlistCrossReference.Skipped: "Skipped"}.get(st, str(st))
-            na = len(list(a.each_device())) if a else 0
-            nb = len(list(b.each_device())) if b else 0
+            na, nb = _devices(a), _devices(b)
             if status == "Match":
                 for npair in l2n.xref().each_net_pair(pair):
                     x, y = npair.first(), npair.second()
@@ -60,13 +67,15 @@ def verdict(lvsdb: Path, topcell: str):
     return "Absent", 0, 0
 
 
-def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, mode: str | None = None) -> LvsResult:
+    """The kit's LVS in its default (flat) mode, or `mode` "deep": a placed structure is
+    compared circuit by circuit, its top circuit's nets named by its own labels only."""
     gds, cdl, run_dir = Path(gds), Path(cdl), Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}"]
+           f"--topcell={topcell}", f"--run_dir={run_dir}"] + ([f"--run_mode={mode}"] if mode else [])
     with runs.slot(0.0, f"lvs {run_dir.name}"):
         t0 = time.time()
         p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())

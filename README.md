@@ -76,6 +76,7 @@ clean), `make check-clean`, `make clean`.
     idring views [--no-images]                            # LEF, Liberty, Verilog, datasheets, reports/table.md
     idring rc report                                      # reports/rc.md: C-only, RC before, RC after per arc
     idring rc nets CELL... [--top N]                      # each net's terminal-to-terminal resistance
+    idring place CASE.yaml [--signoff] [--report]         # place, route, prove, trace (+ kit DRC/LVS)
     idring unmet [--print]                                # reports/unmet.md: stated figures not met
     idring release                                        # git tag v<version>, refused while unmet.md has a row
 
@@ -86,9 +87,10 @@ cores, issue 8; 60 min, this README), the kit's DRC/LVS verdicts and every fault
 swing band, vce_max, the ring oscillator's margin, and issue 9's RC target (every arc at typ
 27 C, RC-extracted, no slower than the C-only figure published before, area +5 % at most: the
 table's typ 27 C records against the frozen baseline, idring/charact/rc_baseline.json; one
-slower arc or a cell not measured is a row, a test shows it). `idring unmet`
-reads what the checks last left in build/ (.ci/run's timing in build/ci/run.json, the table's
-records, the sign-off results, the ring's record) and writes one row per figure that is missed
+slower arc or a cell not measured is a row, a test shows it), and issue 10's structures (every
+case in tests/cases/: z3 proof, networkx trace, kit DRC and LVS). `idring unmet` reads what the
+checks last left in build/ (.ci/run's timing in build/ci/run.json, the table's records, the
+sign-off results, the ring's record, build/place/checks/<case>.json) and writes one row per figure that is missed
 or not measured; nothing computes a figure for the list, and nothing else is skipped or
 xfailed. `.ci/run` prints it at its end, every run; `make release` refuses while it holds a
 row. Tests show a missed CI time, a swing out of the band and an unmeasured figure each
@@ -318,6 +320,74 @@ LVS. `make` keeps a committed waveform PNG whose data a fresh run reproduces so;
 library's corners and temperatures; LEF pin rectangles equal the GDS pin shapes (a pin moved by
 one column is caught); OpenSTA reads every Liberty file and reports every cell's arcs; one arc per
 cell re-simulates within 10 % of its Liberty entry (a halved delay is caught).
+
+## Test structures (idring/place/)
+
+A structure is a YAML file in tests/cases/ (the schema: idring/place/case.py); `idring place
+tests/cases/chain8.yaml --signoff --report` takes it to a signed-off GDS in build/place/chain8/
+(`make` runs it for every case and rewrites reports/place_<name>.md and docs/place/<name>.png):
+
+    name: chain8                 # top cell
+    rows: 2                      # odd rows flipped
+    inputs: [IN]                 # ports IN_P/IN_N
+    outputs: [OUT]
+    cells: {u0: cml_buf_x1, u1: cml_buf_x2, ..., g0: cml_and2_x1}
+    nets:                        # net: [driver, load, ...], pins by pair name
+      IN: [u0.A]
+      n1: [u1.Z, u2.A, u3.A]     # a fan-out of two
+      OUT: [u6.Z]
+
+1. **Schema** (case.py): an unknown key, a wrong type, an unknown cell or pin, a pin on two
+   nets, two drivers, an unconnected input or a cell the rules place (bias, tap, fill) stops
+   with the file, the key and what is allowed, before anything is written; a later failure
+   removes build/place/<name>.partial/, so build/ never holds half a structure.
+2. **Netlist** (netlist.py): the library's hand-written CDLs and one line per instance, written
+   from the YAML alone, with the bias cells the rule asks for: one cml_bias per 16 x1 tails
+   (design.BIAS_GATES_PER_CELL, reports/bias.md). A cell's tails are read from its schematic:
+   every npn13G2 on VB draws (V_RE + VT ln(Nx I_UNIT / I)) / R from its emitter rppd (bias.py:
+   buf_x1 1.0, buf_x2 2.0, and2_x1 1.6, nor6_x1 6.0).
+3. **Placement** (placer.py, CP-SAT, seed 1, one worker, a deterministic-time limit): cells as
+   slices on the 0.48 um column pitch in rows of the template, rows abutting, odd rows
+   mirrored about x (shared rails; HBTs never rotated); every row flush with both ends so that
+   cml_fill, which has no tap, only fills gaps between self-tapped cells (no cml_tap: beside
+   self-tapped cells its ptap1 would have both ends on VEE, and the kit's LVS drops it); each
+   cml_bias in the middle of the tails it feeds (the tail weight on its two sides differs by at
+   most one cell's); a pair's P pin never on the column of its own N pin in another row.
+   Objective: area + 0.84 um^2 per um of pair (two tracks) x half-perimeter wire length. It
+   prints status, objective, bound and time (chain8: OPTIMAL, 178.08 x 25.2 um).
+4. **Routing** (router.py): Metal4 (columns) and Metal5 (tracks) are free above every cell but
+   cml2cmos_x1 (not allowed in a case yet). Each pin takes a Via2, a 0.20 x 0.72 um Metal3 pad
+   where the cell and its neighbours leave the kit's spacings, a Via3 and a Metal4 stub; each
+   pair runs on two adjacent Metal5 tracks, **0.22 um apart** (pitch 0.42, width 0.20), both
+   trunks over the same span, so P and N run side by side over their whole trunk; each stub
+   reaches the pair's farther track, so P and N are drawn equally long (**tolerance 1.0 um**;
+   chain8: 0 um on every pair). CP-SAT chooses the tracks (no two trunks on one track
+   overlapping, no two stubs of different nets on one column overlapping, least stub length).
+   VB: a Metal4 strap over the bias cell, on a column no pin uses, with a Via3 onto each row's
+   VB track (every cell's VB pin is on that track). Rails: VEE rails into the left margin and
+   VCC rails into the right, joined by 2 um Metal2 straps with Via1 arrays; VCC/VEE port labels.
+5. **z3 proof** (proof.py, reads the router's shapes, not its reasoning): every net one piece,
+   no two nets (routes, pins, the cells' own metal nearby) closer than the kit's spacing on any
+   layer, every pair at its spacing over its whole trunk and never closer, lengths within the
+   tolerance; `unsat` is the proof of each, a resource-limited query that gives up fails it.
+6. **networkx trace** (trace.py, shares no code with the router): reads only the GDS (merged
+   polygons per metal, cuts as edges between layers, the cells' and the ports' labels as
+   terminals, instance names from GDS property 1) and the generator's CDL: every intended net
+   one component, no two merged.
+7. **Sign-off**: kit run_drc.py --no_density with zero items (flat: 20 s where deep took 26-32
+   s, same items); kit run_lvs.py in its deep mode (the structure's circuit against the
+   generator's netlist, each cell's circuit against its schematic; ports paired by name, devices
+   counted through the hierarchy: chain8 78 = 78, mix3 174 = 174).
+
+Faults, each a test on a damaged copy (tests/test_place.py): the Via3 joining row 1's VB track
+(and every tail on it) to the bias cell removed: the trace finds VB open and LVS fails; the pair
+constraint dropped (`route(..., pair=False)`) on chain8, where it matters (n2's wires then take
+tracks four apart, n3's and n4's rows apart, each wire its own shortest stubs): the proof fails
+on those pairs; every kind of bad YAML above: its message, and nothing in build/. tests/test_place_proof.py and
+tests/test_place_trace.py show each property of the proof and of the trace fail on its own fault.
+Two runs write the same GDS, CDL and routes, byte for byte.
+
+![chain8](docs/place/chain8.png)
 
 ## Dependencies
 
