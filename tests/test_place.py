@@ -66,6 +66,20 @@ def test_a_bad_case_names_the_file_the_key_and_what_is_allowed(tmp_path, what):
         assert frag in msg, (frag, msg)
 
 
+def test_an_output_on_no_net_gets_a_net_of_its_own(tmp_path):
+    d = _good()
+    d["outputs"] = []
+    d["nets"].pop("OUT")
+    c = case.parse(d, tmp_path / "x.yaml")
+    own = [n for n in c.nets if n.name == "u6_Z"]
+    assert len(own) == 1 and str(own[0].driver) == "u6.Z" and not own[0].loads
+    assert "Xu6 n6_P n6_N u6_Z_P u6_Z_N VB VCC VEE cml_buf_x1" in netlist.cdl(c)
+    d["nets"]["u6_Z"] = ["u5.Z", "u6.A"]                  # a case's net may not take that name
+    d["nets"].pop("n6")
+    with pytest.raises(case.CaseError, match="nets.u6_Z"):
+        case.parse(d, tmp_path / "x.yaml")
+
+
 def test_the_good_case_loads_and_a_file_that_is_no_yaml_is_refused(tmp_path):
     c = case.load(CASE)
     assert c.name == "chain8" and c.rows == 2 and len(c.cells) == 8
@@ -173,7 +187,7 @@ def test_every_other_case_passes_every_check(path, tmp_path):
     res = psignoff.checks(b, kit=True, log=lambda *a: None)
     psignoff.save_record(b.case.name, res)
     assert all(ok for ok, _ in res.values()), res
-    md = report.markdown(b.case.name, f"tests/cases/{path.name}", b.placement, b.routed, res)
+    md = report.markdown(b.case, f"tests/cases/{path.name}", b.placement, b.routed, res)
     assert (paths.REPORTS / f"place_{b.case.name}.md").read_text() == md
     png = report.plan_png(b.placement, b.routed.routes, tmp_path / "plan.png")
     assert (paths.ROOT / "docs" / "place" / f"{b.case.name}.png").read_bytes() == png.read_bytes()
@@ -234,7 +248,7 @@ def test_fault_pair_constraint_dropped_is_caught_by_the_proof(chain8):
 # --- the report -------------------------------------------------------------------------------
 
 def test_the_committed_report_and_plan_are_what_the_code_writes(chain8, chain8_checks, tmp_path):
-    md = report.markdown("chain8", "tests/cases/chain8.yaml", chain8.placement, chain8.routed, chain8_checks)
+    md = report.markdown(chain8.case, "tests/cases/chain8.yaml", chain8.placement, chain8.routed, chain8_checks)
     assert (paths.REPORTS / "place_chain8.md").read_text() == md
     png = report.plan_png(chain8.placement, chain8.routed.routes, tmp_path / "chain8.png")
     assert (paths.ROOT / "docs" / "place" / "chain8.png").read_bytes() == png.read_bytes()

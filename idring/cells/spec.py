@@ -29,6 +29,30 @@ class CellSpec:
         """The hand-written CDL schematic (committed, never derived from the layout)."""
         return SCHEMATICS / f"{self.name}.cdl"
 
+    def subckt(self) -> tuple:
+        """(pins, device lines as token lists) of the cell's own .SUBCKT in its schematic."""
+        lines = []
+        for raw in self.schematic.read_text().splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        pins, devices, inside = None, [], False
+        for ln in lines:
+            t = ln.split()
+            if not t or t[0].startswith("*"):
+                continue
+            if t[0].upper() == ".SUBCKT":
+                inside = t[1] == self.name
+                pins = t[2:] if inside else pins
+            elif t[0].upper() == ".ENDS":
+                inside = False
+            elif inside:
+                devices.append(t)
+        if pins is None:
+            raise ValueError(f"{self.schematic}: no .SUBCKT {self.name}")
+        return pins, devices
+
     @property
     def signal_pins(self) -> list:
         return [f"{n}_{s}" for n in self.inputs + self.outputs for s in ("P", "N")] + list(self.cmos_outputs)

@@ -16,27 +16,6 @@ from .. import cells, design, devices
 VT27 = 0.0258640
 
 
-def _subckt(name: str) -> list:
-    text = cells.get(name).schematic.read_text()
-    lines, out, inside = [], [], False
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        t = ln.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0].upper() == ".SUBCKT":
-            inside = t[1] == name
-        elif t[0].upper() == ".ENDS":
-            inside = False
-        elif inside:
-            out.append(t)
-    return out
-
-
 def _um(v: str) -> float:
     return float(re.sub(r"u$", "", v))
 
@@ -46,7 +25,7 @@ def tail_units(name: str) -> float:
     """x1 tails of cell `name` on VB (0 for cells that draw nothing from it)."""
     if name == "cml_bias":
         return 0.0                      # the source, not a load
-    devs = _subckt(name)
+    devs = cells.get(name).subckt()[1]
     res = {}
     for t in devs:
         if t[0][0].upper() == "R" and len(t) >= 5 and t[4] == "rppd":

@@ -13,7 +13,8 @@
       OUT: [g0.Z]                # an output port's net: its driver only
 
 Every cell input is on exactly one net; a net has one driver (a cell output or an input
-port); bias, tap and fill cells are the placer's, never the case's. A mistake stops with the
+port); an output on no net gets a net of its own, <inst>_<pin>; bias, tap and fill cells are
+the placer's, never the case's. A mistake stops with the
 file, the key and what is allowed, before anything is written.
 """
 import re
@@ -187,6 +188,14 @@ def parse(d, path="<case>") -> Case:
         for pin in spec.inputs:
             if Terminal(inst, pin) not in used:
                 raise _err(path, "nets", f"input {inst}.{pin} ({spec.name}) is unconnected: put it on a net")
+    # an output nothing loads is a net of its own (drawn and in the netlist), named <inst>_<pin>
+    for inst, spec in specs.items():
+        for pin in spec.outputs:
+            if Terminal(inst, pin) not in used:
+                if f"{inst}_{pin}" in nets_d:
+                    raise _err(path, f"nets.{inst}_{pin}", f"the name of {inst}.{pin}'s own net (it drives nothing); "
+                               "choose another")
+                nets.append(Net(f"{inst}_{pin}", Terminal(inst, pin), ()))
     return Case(name=name, rows=rows, inputs=tuple(p for p, k in ports.items() if k == "input"),
                 outputs=tuple(p for p, k in ports.items() if k == "output"), cells=dict(cl),
                 nets=tuple(nets), path=Path(path) if path != "<case>" else None,

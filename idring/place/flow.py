@@ -6,7 +6,7 @@ when the whole run has succeeded: a bad case or a failed step leaves nothing beh
 import json
 import shutil
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import paths
@@ -23,7 +23,6 @@ class Built:
     gds: Path
     cdl: Path
     routes_json: Path
-    extra: dict = field(default_factory=dict)
 
 
 def out_dir(name: str) -> Path:
@@ -80,10 +79,11 @@ def run(path, signoff: bool = False, report_to_repo: bool = False, log=print) ->
     res = so.checks(b, kit=signoff, log=log)
     if signoff:
         so.save_record(b.case.name, res)
-    md = report.markdown(b.case.name, path, b.placement, b.routed, res)
-    paths.write_text(b.dir / "report.md", md)
-    report.plan_png(b.placement, b.routed.routes, b.dir / f"{b.case.name}.png")
+    md = paths.write_text(b.dir / "report.md", report.markdown(b.case, path, b.placement, b.routed, res))
+    png = report.plan_png(b.placement, b.routed.routes, b.dir / f"{b.case.name}.png")
     if report_to_repo:
-        paths.write_text(paths.REPORTS / f"place_{b.case.name}.md", md)
-        report.plan_png(b.placement, b.routed.routes, paths.ROOT / "docs" / "place" / f"{b.case.name}.png")
+        for src, dest in ((md, paths.REPORTS / f"place_{b.case.name}.md"),
+                          (png, paths.ROOT / "docs" / "place" / png.name)):
+            dest.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, dest)
     return b, res

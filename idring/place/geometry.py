@@ -7,9 +7,13 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-# the kit's spacing rules the routes are proved against (nm): Metal2..5 Mn.b, Via2..4 Vn.b
-SPACING = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210,
-           "Via1": 220, "Via2": 220, "Via3": 220, "Via4": 220}
+from ..tech import DBU, RULES
+
+# the kit's spacing rules the routes are proved against (nm, from tech.RULES): Metal1 M1.b,
+# Metal2..5 Mn.b, Via1..4 Vn.b
+SPACING = {"Metal1": round(RULES.m1_space / DBU),
+           **{f"Metal{n}": round(RULES.mx_space / DBU) for n in range(2, 6)},
+           **{f"Via{n}": round(RULES.via_space / DBU) for n in range(1, 5)}}
 # what each cut joins
 VIA_LAYERS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
               "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}

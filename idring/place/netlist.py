@@ -30,19 +30,11 @@ def pin_nets(case: Case, inst: str) -> dict:
     nets = {}
     if spec is not None:
         for pin in spec.inputs + spec.outputs:
-            n = case.net_of(inst, pin) or f"{inst}_{pin}"          # an output nothing loads
+            n = case.net_of(inst, pin)
             nets[f"{pin}_P"], nets[f"{pin}_N"] = f"{n}_P", f"{n}_N"
     for s in SUPPLIES:
         nets[s] = s
     return nets
-
-
-def _subckt_pins(name: str) -> list:
-    for ln in cells.get(name).schematic.read_text().splitlines():
-        t = ln.split()
-        if t and t[0].upper() == ".SUBCKT" and t[1] == name:
-            return t[2:]
-    raise ValueError(f"{cells.get(name).schematic}: no .SUBCKT {name}")
 
 
 def instances(case: Case) -> list:
@@ -64,7 +56,7 @@ def cdl(case: Case) -> str:
     L.append(f".SUBCKT {case.name} {' '.join(ports(case))}")
     for inst, c in instances(case):
         nets = pin_nets(case, inst)
-        L.append(f"X{inst} {' '.join(nets[p] for p in _subckt_pins(c))} {c}")
+        L.append(f"X{inst} {' '.join(nets[p] for p in cells.get(c).subckt()[0])} {c}")
     L += [".ENDS", ""]
     return "\n".join(L)
 

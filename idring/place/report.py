@@ -33,8 +33,8 @@ def pair_rows(routes: Routes, tracks: dict) -> list:
     return rows
 
 
-def markdown(name: str, case_path, p: Placement, routed, checks: dict) -> str:
-    L = [f"# Structure {name}", "",
+def markdown(case, case_path, p: Placement, routed, checks: dict) -> str:
+    L = [f"# Structure {case.name}", ""] + ([case.description, ""] if case.description else []) + [
          f"Written by `idring place {case_path} --signoff --report` (idring/place/report.py).", "",
          f"- size: {p.width_um} x {p.height_um} um ({round(p.width_um * p.height_um)} um^2), {p.rows} rows, "
          f"{sum(1 for s in p.slots if s.cell != 'cml_fill')} cells and {sum(1 for s in p.slots if s.cell == 'cml_fill')} fill slices",

@@ -27,22 +27,29 @@ from ortools.sat.python import cp_model
 
 from .. import tech
 from ..cells import build as cbuild
-from . import netlist, solver
+from . import layout, solver
 from .case import Case
 from .geometry import OBSTACLE, SPACING, Pair, Rect, Routes, Wire
 from .placer import MARGIN_COLS, Placement
 
-NM = 1000                       # nm per um
-COL, TRK, H = 480, 420, 12600
-W = 200                         # wire width, Metal2..5 minimum
-CUT, CUT_SPACE = 190, 220
-ENDCAP, SIDE = 50, 5            # via enclosure: along the wire / across it (kit Vn.c1 / Vn.c)
+NM = round(1 / tech.DBU)        # database units per um: the kit's GDS unit is 1 nm
+
+
+def _nm(um: float) -> int:
+    return round(um * NM)
+
+
+# the template and the kit's rules (tech.py), in nm
+COL, TRK, H = _nm(tech.COL), _nm(tech.TRACK), _nm(tech.CELL_HEIGHT)
+W = _nm(tech.RULES.mx_width)    # wire width, Metal2..5 minimum
+CUT, CUT_SPACE = _nm(tech.RULES.via), _nm(tech.RULES.via_space)
+ENDCAP = _nm(tech.RULES.via_enc)  # metal past a cut along the wire (kit Vn.c1); across it 0.005 (Vn.c)
 PAIR_SPACING = TRK - W          # 220 nm edge to edge: adjacent tracks
 LENGTH_TOLERANCE = 1000         # nm: |L(P) - L(N)|, a few femtoseconds of wire
-MIN_LEN = 720                   # a 0.20 wide piece of Metal2..5 needs 0.72 um (area 0.144 um^2)
+MIN_LEN = 720                   # a 0.20 wide piece of Metal2..5 needs 0.72 um (area 0.144 um^2, Mn.d)
 PAD = (W, MIN_LEN)              # the Metal3 pad at a pin: 0.20 x 0.72
 DETERMINISTIC_TIME = 20.0
-STRAP_W = 2000                  # rail straps, Metal2
+STRAP_W = _nm(2.0)              # rail straps, Metal2
 
 
 class Unroutable(RuntimeError):
@@ -72,7 +79,7 @@ class Result:
 
 
 def _box_nm(b) -> db.Box:
-    return db.Box(round(b[0] * NM), round(b[1] * NM), round(b[2] * NM), round(b[3] * NM))
+    return db.Box(*(_nm(v) for v in b))
 
 
 def _flat(ly: db.Layout, lname: str) -> db.Region:
@@ -81,19 +88,13 @@ def _flat(ly: db.Layout, lname: str) -> db.Region:
 
 def _pin_boxes(p: Placement) -> dict:
     """{(inst, pin): [(layer, Box nm)]} every pin shape of every placed cell, in structure nm."""
+    infos = {c: cbuild.info(c) for c in sorted({s.cell for s in p.slots})}
     out = {}
     for s in p.slots:
-        info = cbuild.info(s.cell)
-        t = _trans(s)
-        for pin, shapes in info["pins"].items():
+        t = layout.row_trans(s.row, s.x * tech.COL).to_itype(tech.DBU)
+        for pin, shapes in infos[s.cell]["pins"].items():
             out[(s.inst, pin)] = [(sh["layer"], _box_nm(sh["box"]).transformed(t)) for sh in shapes]
     return out
-
-
-def _trans(s) -> db.Trans:
-    if s.row % 2:
-        return db.Trans(db.Trans.M0, db.Vector(s.x * COL, (s.row + 1) * H))
-    return db.Trans(db.Vector(s.x * COL, s.row * H))
 
 
 def _pads(cx: int, vy: int, flipped: bool):
@@ -133,17 +134,6 @@ def _cut(net, lname, x, y) -> Rect:
     return Rect(net, lname, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
 
 
-def _wire_nets(case: Case) -> list:
-    """[(net name, [(inst, pin base)])] every differential net with its terminals (ports too)."""
-    out = [(n.name, [(t.inst, t.pin) for t in n.terminals], n.port) for n in case.nets]
-    for inst, cell in case.cells.items():          # outputs nothing loads: still a net of their own
-        from .. import cells
-        for pin in cells.get(cell).outputs:
-            if case.net_of(inst, pin) is None:
-                out.append((f"{inst}_{pin}", [(inst, pin)], ""))
-    return out
-
-
 def route(case: Case, p: Placement, ly: db.Layout, pair: bool = True,
           deterministic_time: float = DETERMINISTIC_TIME) -> Result:
     busy = {lname: _flat(ly, lname) for lname in ("Metal3", "Via2", "Via3")}
@@ -152,7 +142,7 @@ def route(case: Case, p: Placement, ly: db.Layout, pair: bool = True,
             raise Unroutable(f"{case.name}: a placed cell uses {lname}, which the router owns")
     boxes = _pin_boxes(p)
     slot = {s.inst: s for s in p.slots}
-    nets = _wire_nets(case)
+    nets = [(n.name, [(t.inst, t.pin) for t in n.terminals], n.port) for n in case.nets]
     rows = p.rows
     t_lo, t_hi = 1, rows * tech.CELL_TRACKS - 1     # usable Metal5 tracks
 

@@ -341,7 +341,8 @@ tests/cases/chain8.yaml --signoff --report` takes it to a signed-off GDS in buil
 
 1. **Schema** (case.py): an unknown key, a wrong type, an unknown cell or pin, a pin on two
    nets, two drivers, an unconnected input or a cell the rules place (bias, tap, fill) stops
-   with the file, the key and what is allowed, before anything is written; a later failure
+   with the file, the key and what is allowed, before anything is written (an output on no net
+   gets a net of its own, <inst>_<pin>, drawn and in the netlist); a later failure
    removes build/place/<name>.partial/, so build/ never holds half a structure.
 2. **Netlist** (netlist.py): the library's hand-written CDLs and one line per instance, written
    from the YAML alone, with the bias cells the rule asks for: one cml_bias per 16 x1 tails

@@ -1,5 +1,7 @@
 # Structure chain8
 
+buffer chain with a fan-out of two into an AND2, two rows
+
 Written by `idring place tests/cases/chain8.yaml --signoff --report` (idring/place/report.py).
 
 - size: 178.08 x 25.2 um (4488 um^2), 2 rows, 9 cells and 3 fill slices

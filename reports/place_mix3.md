@@ -1,5 +1,7 @@
 # Structure mix3
 
+clocked, ECL and compound cells in three rows
+
 Written by `idring place tests/cases/mix3.yaml --signoff --report` (idring/place/report.py).
 
 - size: 295.2 x 37.8 um (11159 um^2), 3 rows, 9 cells and 17 fill slices
