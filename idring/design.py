@@ -10,10 +10,10 @@ Why these values (README "Design"):
 - 250 mV at 27 C is 9.7 VT: above the switching criterion 4 VT + I*re (ch. 3.6.1, eq. 3.5)
   with margin, and it grows with T as VT does.
 """
-from . import devices
+from . import devices, spec
 
 I_UNIT = 1.0e-3          # A, tail current of a x1 gate at 27 C
-SWING = 0.250            # V, single-ended swing at 27 C
+SWING = spec.get("swing.design")   # V, single-ended swing at 27 C (docs/spec.md 4.1)
 V_RE = 0.300             # V, drop across the tail's emitter resistor at 27 C (PTAT)
 RPPD_W_UNIT = 2.0        # um, rppd width of a x1 load; xN uses N times (current density)
 
@@ -74,9 +74,8 @@ BIAS_RF = (0.5, 2.5)         # VCC -> vrt, the feed
 
 # --- characterisation conditions -------------------------------------------------------
 T_NOM_K = 300.15             # 27 C, where SWING and V_RE are specified
-SLEW_PS = 9.0                # library input transition, 10-90 %: the mean of cml_buf_x1's own FO1
-                             # output rise (12 ps) and fall (5 ps) at typ 27 C, so source and cell agree
-FANOUT = 1                   # every bench: the cell drives one copy of itself
+SLEW_PS = spec.get("conditions.input_slew")   # library input transition, 10-90 % (docs/spec.md 2)
+FANOUT = spec.get("conditions.fanout")        # every bench: the cell drives one copy of itself
 
 # --- the swing band, stated before any run ----------------------------------------------
 # A pair switches fully when its swing exceeds several VT plus the re drop (thesis eq. 3.5:
@@ -89,7 +88,7 @@ FANOUT = 1                   # every bench: the cell drives one copy of itself
 #     swing (input high = VCC, its collector low = VCC - swing); 12 VT = 0.41 V at 125 C,
 #     kept below the ~0.5 V onset of saturation charge; larger swings only slow the gate.
 # The design centre is SWING / VT(27 C) = 9.7 VT.
-BAND_VT = (6.0, 12.0)
+BAND_VT = spec.floats("swing.band_vt")     # docs/spec.md 4.1
 K_Q = 8.617333262e-5         # Boltzmann constant over electron charge, V/K
 
 
@@ -104,18 +103,18 @@ def band_mv(temp_c: float):
 # --- bias placement ---------------------------------------------------------------------
 # A gate's tail current may differ from that of a gate alone on its own bias cell by at most
 # this fraction (2 % of current is 2 % of swing: a fifth of a VT at 9.7 VT).
-BIAS_MAX_SPREAD = 0.02
+BIAS_MAX_SPREAD = spec.get("bias.max_spread")
 # The placement rule this spread gives, measured by charact/placement.py (typ and slow,
 # -40 and 125 C) and checked against that measurement in the tests: one cml_bias in the
 # middle of at most this many x1 tails on one VB track (a x2 counts twice; a chain's current
 # source counts 0.3 per drive).
-BIAS_GATES_PER_CELL = 16
+BIAS_GATES_PER_CELL = spec.get("bias.gates_per_cell")
 
 # --- NLDM grid (Liberty): chosen from the measured ranges --------------------------------
 # Input transitions: the library's own output transitions (10-90 %) run from about 5 ps (the
 # fastest fall, typ -40 C) to about 45 ps (the slowest rise, aoi22 slow 125 C) (reports/sim.md).
 # Loads per output rail: an x1 input rail is about 5 fF (pin capacitance, reports/table.md), so
 # 3, 10 and 40 fF span fan-out 0.6 to 8. The converter's output drives CMOS: the pad's c2p (39 fF) is inside.
-NLDM_SLEWS_PS = (5.0, 15.0, 45.0)
-NLDM_LOADS_FF = (3.0, 10.0, 40.0)
-NLDM_LOADS_CMOS_FF = (10.0, 40.0, 120.0)
+NLDM_SLEWS_PS = spec.floats("conditions.nldm_slews")
+NLDM_LOADS_FF = spec.floats("conditions.nldm_loads")
+NLDM_LOADS_CMOS_FF = spec.floats("conditions.nldm_loads_cmos")

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from . import spec
+
 DBU = 0.001          # um per database unit (the kit's GDS unit)
 MFG_GRID = 0.005     # manufacturing grid
 
@@ -38,8 +40,9 @@ TAP_STRIP = 0.50                     # Activ+pSD substrate strip under VEE, cent
 # VCC = 3.3 V shares the sg13g2_io pads' IO supply; VEE = 0 V is the p-substrate.
 # Headroom (README "Headroom"): a one-level gate stacks pair + series diode + tail +
 # emitter resistor: 3.3 - 2*VBE - V_RE across the tail stays under 1.6 V from -40 to 150 C.
-VCC = 3.3
-VEE = 0.0
+VCC = spec.get("supply.vcc")       # docs/spec.md 1
+VEE = float(spec.get("supply.vee"))
+VDD = spec.get("supply.vdd")       # the converters' CMOS supply
 
 
 @dataclass(frozen=True)

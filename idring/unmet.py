@@ -13,10 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from . import design, paths
+from . import design, paths, spec
 
 REPORT = paths.REPORTS / "unmet.md"
-CI_CORES = 2                     # the budget's machine: .ci/run runs the tests on two cores
+CI_CORES = spec.get("ci.cores")     # the budget's machine: .ci/run runs the tests on two cores
 
 
 @dataclass

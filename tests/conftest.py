@@ -10,10 +10,10 @@ import pytest
 
 from idring import runs
 
-# The conditions the CI characterises: the Liberty files of these corners and temperatures are
-# committed and must equal what this run regenerates (the fast corner: `make`, `make hot`).
-CORNERS = ["typ", "slow"]
-TEMPS = [-40.0, 27.0, 125.0]
+# The conditions the CI characterises (docs/spec.md 2): the Liberty files of these corners and
+# temperatures are committed and must equal what this run regenerates (the fast corner: `make`,
+# `make hot`).
+from idring.charact.report import CI_CORNERS as CORNERS, CI_TEMPS as TEMPS  # noqa: E402
 
 
 def _table():

@@ -7,14 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, runs
+from .. import kit, runs, spec
 
 # corner name -> (.lib section of cornerHBT.lib, of cornerRES.lib, of cornerMOSlv/hv.lib)
-CORNERS = {
-    "typ": ("hbt_typ", "res_typ", "mos_tt"),
-    "slow": ("hbt_wcs", "res_wcs", "mos_ss"),
-    "fast": ("hbt_bcs", "res_bcs", "mos_ff"),
-}
+CORNERS = {c: spec.corner_sections(c) for c in spec.CORNERS}      # docs/spec.md 2
 
 
 # Deep stacks leave nodes held only by reverse-biased junctions when their branch carries no

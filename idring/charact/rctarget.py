@@ -20,12 +20,13 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import paths
+from .. import paths, spec
 
 BASELINE = Path(__file__).with_name("rc_baseline.json")
 REPORT = paths.REPORTS / "rc.md"
 CONDITION = ("typ", 27.0)
-AREA_GROWTH = 0.05
+AREA_GROWTH = spec.get("rc.area_growth")       # docs/spec.md 4.6
+DELAY_GROWTH = spec.get("rc.delay_growth")
 CONLY_REV = "41e3f6b"
 
 
@@ -153,7 +154,7 @@ def rows(now: dict, base: dict | None = None) -> list:
                     got = pick(n) if n else None
                     out.append({"cell": cell, "kind": kind, "arc": arc, "edge": edge, "conly_ps": ref,
                                 "before_ps": pick(b), "now_ps": got,
-                                "met": None if got is None else got <= ref})
+                                "met": None if got is None else got <= ref * (1 + DELAY_GROWTH)})
     return out
 
 

@@ -3,16 +3,17 @@ check breakdown, and write reports/sim.md, reports/bias.md (+ bias.png), reports
 import time
 from pathlib import Path
 
-from .. import cells, design, paths
+from .. import cells, design, paths, spec
 from . import bias as biasmod, extract, ring, sim
 
-CI_CORNERS, CI_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
+CI_CORNERS, CI_TEMPS = spec.words("conditions.ci_corners"), list(spec.floats("conditions.ci_temps"))
 # the library's views (Liberty, datasheets, reports/table.md): what `make` characterises and
 # what is committed; CI regenerates and compares the CI_CORNERS part of them
-LIBRARY_CORNERS, LIBRARY_TEMPS = ["typ", "slow", "fast"], [-40.0, 27.0, 125.0]
-REPORT_CORNERS, REPORT_TEMPS = ["typ", "slow"], [-40.0, 27.0, 125.0]
-HOT_CORNERS, HOT_TEMPS = ["typ", "slow", "fast"], [-40.0, 27.0, 125.0, 150.0]
-VCE_MAX = 1.6               # npn13G2 vce_max in the kit's model file
+LIBRARY_CORNERS = spec.words("conditions.library_corners")
+LIBRARY_TEMPS = list(spec.floats("conditions.library_temps"))
+REPORT_CORNERS, REPORT_TEMPS = CI_CORNERS, CI_TEMPS
+HOT_CORNERS, HOT_TEMPS = spec.words("conditions.hot_corners"), list(spec.floats("conditions.hot_temps"))
+VCE_MAX = spec.get("vce.max")        # npn13G2 vce_max in the kit's model file (docs/spec.md 4.2)
 
 
 def logic_cells() -> list:

@@ -9,17 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import paths
+from .. import paths, spec
 from . import bench, ngspice, sim
 
-STAGES = 5
+STAGES = spec.get("ring.stages")
 T_STOP_PS = 4000.0
 STEP_PS = 0.1
-# Margin stated before the first run (README "Ring oscillator"): the bench drives each
-# cell with a symmetric 9 ps source, while in the ring a stage sees its neighbour's own
-# asymmetric edges (about 12 ps rising, 5 ps falling) and, at a period of ~6 delays, outputs
-# that may not settle fully between edges.
-MARGIN = 0.20
+# Margin stated before the first run (docs/spec.md 4.5): the bench drives each cell with a
+# symmetric 9 ps source, while in the ring a stage sees its neighbour's own asymmetric edges.
+MARGIN = spec.get("ring.margin")
 
 
 def deck(cell: str, corner: str, temp: float, dut: bench.Netlist, bias: bench.Netlist, n: int) -> str:

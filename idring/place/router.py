@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 from ortools.sat.python import cp_model
 
-from .. import tech
+from .. import spec, tech
 from ..cells import build as cbuild
 from . import layout, solver
 from .case import Case
@@ -44,8 +44,9 @@ COL, TRK, H = _nm(tech.COL), _nm(tech.TRACK), _nm(tech.CELL_HEIGHT)
 W = _nm(tech.RULES.mx_width)    # wire width, Metal2..5 minimum
 CUT, CUT_SPACE = _nm(tech.RULES.via), _nm(tech.RULES.via_space)
 ENDCAP = _nm(tech.RULES.via_enc)  # metal past a cut along the wire (kit Vn.c1); across it 0.005 (Vn.c)
-PAIR_SPACING = TRK - W          # 220 nm edge to edge: adjacent tracks
-LENGTH_TOLERANCE = 1000         # nm: |L(P) - L(N)|, a few femtoseconds of wire
+PAIR_SPACING = _nm(spec.get("place.pair_spacing"))          # edge to edge (docs/spec.md 7) ...
+assert PAIR_SPACING == TRK - W, "docs/spec.md's pair spacing is not the template's adjacent tracks"
+LENGTH_TOLERANCE = _nm(spec.get("place.length_tolerance"))  # |L(P) - L(N)|
 MIN_LEN = 720                   # a 0.20 wide piece of Metal2..5 needs 0.72 um (area 0.144 um^2, Mn.d)
 PAD = (W, MIN_LEN)              # the Metal3 pad at a pin: 0.20 x 0.72
 DETERMINISTIC_TIME = 20.0

@@ -3,10 +3,10 @@ cell re-simulated (a fresh extracted simulation at one grid point) within RESIM_
 import re
 from pathlib import Path
 
-from .. import design
+from .. import design, spec
 from ..cells import get
 
-RESIM_TOLERANCE = 0.10
+RESIM_TOLERANCE = spec.get("liberty.resim_tolerance")     # docs/spec.md 6
 
 
 def cell_block(text: str, cell: str) -> str:

@@ -16,7 +16,7 @@ significant digits; the header carries no date.
 import re
 from pathlib import Path
 
-from .. import design, paths, tech
+from .. import design, paths, spec, tech
 from ..cells import build as cbuild, get
 
 LIB = paths.ROOT / "views" / "lib"
@@ -151,12 +151,8 @@ def library_text(corner: str, temp: float, recs: dict) -> str:
          f"  nom_voltage : {tech.VCC};",
          f"  operating_conditions ({corner}_3p30V) {{ process : 1; temperature : {temp:g}; voltage : {tech.VCC}; }}",
          f"  default_operating_conditions : {corner}_3p30V;",
-         f"  voltage_map (VCC, {tech.VCC});", "  voltage_map (VEE, 0);", "  voltage_map (VDD, 1.2);",
-         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
-         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
-         "  slew_lower_threshold_pct_rise : 10;", "  slew_upper_threshold_pct_rise : 90;",
-         "  slew_lower_threshold_pct_fall : 10;", "  slew_upper_threshold_pct_fall : 90;",
-         "  slew_derate_from_library : 1;", "  default_max_transition : 200;",
+         f"  voltage_map (VCC, {tech.VCC});", f"  voltage_map (VEE, {tech.VEE:g});", f"  voltage_map (VDD, {tech.VDD});",
+         *header_attributes(),
          "  lu_table_template (idring_3x3) {", "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{s1}");', f'    index_2 ("{l1}");', "  }",
          "  lu_table_template (idring_cmos_3x3) {", "    variable_1 : input_net_transition;",
@@ -165,6 +161,21 @@ def library_text(corner: str, temp: float, recs: dict) -> str:
         L += cell_text(n, recs[n])
     L += ["}", ""]
     return "\n".join(L)
+
+
+def header_attributes() -> list:
+    """The library attributes docs/spec.md states (sections 3 and 6.1), as Liberty lines."""
+    g = spec.get
+    L = []
+    for edge in ("rise", "fall"):
+        L.append(f"  input_threshold_pct_{edge} : {g('liberty.input_threshold_pct')};")
+    for edge in ("rise", "fall"):
+        L.append(f"  output_threshold_pct_{edge} : {g('liberty.output_threshold_pct')};")
+    for edge in ("rise", "fall"):
+        L += [f"  slew_lower_threshold_pct_{edge} : {g('liberty.slew_lower_pct')};",
+              f"  slew_upper_threshold_pct_{edge} : {g('liberty.slew_upper_pct')};"]
+    return L + [f"  slew_derate_from_library : {g('derate.slew_from_library')};",
+                f"  default_max_transition : {g('liberty.default_max_transition')};"]
 
 
 def _corner_secs(corner):

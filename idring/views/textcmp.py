@@ -12,8 +12,10 @@ that; a test shows that a value moved by 1 % is reported.
 """
 import re
 
-REL = 1e-3
-ABS = 1e-3
+from .. import spec
+
+REL = spec.get("views.compare_rel")      # docs/spec.md 6
+ABS = spec.get("views.compare_abs")
 _NUM = re.compile(r"(?<![\w.])[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 
 

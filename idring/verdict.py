@@ -1,0 +1,22 @@
+"""What every check returns when it cannot judge: a missing tool, file or report section, an
+empty or unparsed input, a crash or an undecided proof is never a pass, a zero or a skip."""
+
+
+class CannotJudge(RuntimeError):
+    """The check's input is missing, empty or garbled, so no verdict can be given."""
+
+
+def need(cond, what: str):
+    """Raise CannotJudge(what) unless `cond` holds; returns `cond`."""
+    if not cond:
+        raise CannotJudge(what)
+    return cond
+
+
+def field(rec: dict, key: str, where: str = ""):
+    """rec[key], or CannotJudge naming the record when it lacks the field or holds None."""
+    if not isinstance(rec, dict) or rec.get(key) is None:
+        name = where or (f"{rec.get('cell', '?')} {rec.get('corner', '?')} {rec.get('temp_C', '?')} C"
+                         if isinstance(rec, dict) else repr(rec)[:60])
+        raise CannotJudge(f"{name}: no {key!r} in the record")
+    return rec[key]

@@ -1,0 +1,202 @@
+# idring specification
+
+Every limit the project judges, every condition it characterises at, and every value a view or
+a constraint file carries, in one place. The code reads this document (idring/spec.py parses
+every table whose first column is `key`); nothing in idring/ or tests/ writes one of these
+numbers again. tests/test_spec.py compares the code's constants, the Liberty headers and every
+SDC file with these tables, and the template's kit rule values (idring/tech.py) with the kit's
+own DRC deck (`sg13g2_tech_default.json` of run_drc.py).
+
+A figure that the cells miss stays here as stated and becomes a row of reports/unmet.md
+(`idring unmet`); a limit is never widened to pass. Where a limit is a bound, "at most" means
+the value equal to the limit passes, "below" means it fails.
+
+References are cited by title and section: "SiGe based ROM-less 18.5 GHz Clock Direct Digital
+Synthesizer Design and Characterization" (the ROM-less DDS thesis), chapter 3.
+
+## 1. Supply
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| supply.vcc | 3.3 | V | CML/ECL supply VCC | shares the sg13g2_io pads' IO supply |
+| supply.vee | 0 | V | VEE, the p-substrate | |
+| supply.vdd | 1.2 | V | the converters' CMOS supply VDD | the kit's core supply (sg13g2_stdcell, IOPadIn/IOPadOut core side) |
+
+## 2. Conditions
+
+Device corners are the kit's `.lib` sections; every corner takes the one extraction that the kit
+ships (section 3).
+
+| corner | npn13G2 | rppd/rsil | MOS | extraction |
+|---|---|---|---|---|
+| typ | hbt_typ | res_typ | mos_tt | kpex 2.5D RC, sg13g2 (typical) |
+| slow | hbt_wcs | res_wcs | mos_ss | kpex 2.5D RC, sg13g2 (typical) |
+| fast | hbt_bcs | res_bcs | mos_ff | kpex 2.5D RC, sg13g2 (typical) |
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| conditions.ci_corners | typ, slow | | corners `make test` characterises and judges | the corners the Liberty of CI regenerates |
+| conditions.ci_temps | -40, 27, 125 | C | temperatures `make test` characterises and judges | the mission's range, -40 to 125 C |
+| conditions.library_corners | typ, slow, fast | | corners `make` writes views for | |
+| conditions.library_temps | -40, 27, 125 | C | temperatures `make` writes views for | |
+| conditions.hot_corners | typ, slow, fast | | corners of `make hot` | the fast corner's function and breakdown |
+| conditions.hot_temps | -40, 27, 125, 150 | C | temperatures of `make hot` | "past 125 C": the npn13G2 model is stated valid to 125 C; 150 C is extrapolation |
+| conditions.input_slew | 9.0 | ps | input transition (10-90 %) of every FO1 bench | mean of cml_buf_x1's own FO1 rise (12 ps) and fall (5 ps) at typ 27 C |
+| conditions.fanout | 1 | | every FO1 bench drives one copy of the cell | |
+| conditions.nldm_slews | 5, 15, 45 | ps | NLDM input transitions | the library's output transitions span about 5 to 45 ps |
+| conditions.nldm_loads | 3, 10, 40 | fF | NLDM loads per CML output rail | an x1 input rail is about 5 fF: fan-out 0.6 to 8 |
+| conditions.nldm_loads_cmos | 10, 40, 120 | fF | NLDM loads of a CMOS output | the pad's input (c2p, 39 fF) inside |
+
+## 3. Corner-RC pairs and derates
+
+The kit under PDK_ROOT describes one interconnect corner: `libs.tech/parasitics/itf/sg13g2_typ.itf`,
+and klayout-pex's `sg13g2` technology is the same typical stack. There is no RC-best or RC-worst
+description to pair with the fast and slow device corners, so every device corner is simulated on
+the typical extraction (table of section 2). What that leaves out is stated, not hidden: metal
+width and thickness spread moves wire R and C by some per cent, while the slow device corner
+moves the library's delays by 20 to 30 % (reports/sim.md); an RC corner would not change which
+figures are met.
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| rc.extraction | kpex-2.5d-rc-typical | | the one extraction every corner uses | the only interconnect corner under PDK_ROOT |
+| derate.early | 1.0 | | OpenSTA early derate (set_timing_derate -early) | none: one RC corner, device corners characterised explicitly |
+| derate.late | 1.0 | | OpenSTA late derate (set_timing_derate -late) | none, as above |
+| derate.slew_from_library | 1 | | Liberty slew_derate_from_library | transitions are written 10-90 % as measured |
+
+## 4. Cell limits (every bench record of every cell, at every corner and temperature judged)
+
+### 4.1 Swing band
+
+A pair switches fully when its swing exceeds 4 VT plus the emitter resistance's drop (the ROM-less
+DDS thesis, section 3.6.1, eq. 3.5), so the band is in units of VT = kT/q at the simulated
+temperature. Low edge: 4 VT for full switching + 0.5 to 0.8 VT of re drop + 1 VT for noise and
+mismatch (the thesis's 150 mV minimum at 27 C is 5.8 VT). High edge: the swing forward-biases
+the on-transistor's base-collector junction; 12 VT = 0.41 V at 125 C stays below the ~0.5 V onset
+of saturation charge. The design centre 250 mV at 27 C is 9.7 VT. The swing of a record is the
+least differential output over every DC input state; both edges are "at most" bounds (6.00 VT and
+12.00 VT pass).
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| swing.band_vt | 6, 12 | VT | least DC differential swing, every CML/ECL output | above |
+| swing.design | 0.250 | V | design swing at 27 C | 9.7 VT |
+
+Derived, in mV (rounded to 0.1 mV as the records carry it): -40 C 120.5-241.1; 27 C 155.2-310.4;
+125 C 205.9-411.7; 150 C 218.8-437.6 (design.band_mv, checked by tests/test_spec.py).
+
+### 4.2 Breakdown and the CMOS side
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| vce.max | 1.6 | V | every npn13G2 Vce, DC states and transient, strictly below | vce_max of the kit's npn13G2 model file |
+| cmos.swing_min | 0.9 | of VDD | converter output swing, at least | full-swing CMOS into the pad's input |
+| cmos.lv_max | 1.32 | V | highest node voltage on a 1.2 V device, at most | the kit's 1.2 V device maximum (1.1 x VDD) |
+| cmos.rate_min | 200 | MHz | converter's highest full-swing input rate, at least | the last divider stage's output reaches the pad below this |
+
+### 4.3 Arcs, clocked cells
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| arc.delay_max | 100 | ps | CML/ECL FO1 delay, above zero and below | a bound that catches a measurement gone wrong (the slowest gate is about 35 ps) |
+| arc.delay_max_cmos | 2000 | ps | converter FO1 delay, above zero and below | the converter drives a pad's input (about 700 ps) |
+| arc.transition_factor | 2 | | FO1 rise and fall, above zero and below this times the delay bound | |
+| latch.setup_max | 30 | ps | magnitude of the latch's setup time, below | a tenth of a 10 GHz clock period |
+| latch.hold_max | 30 | ps | magnitude of the latch's hold time, below | as setup |
+| div2.toggle_min | 20 | GHz | divider's highest clock that it divides by two, at least | a ring of the library's gates runs at 15 to 35 GHz |
+
+### 4.4 Bias
+
+The hand value of a tail's current is ln(A2/A1)·VT/R with R = RE·R3/R2 (the ROM-less DDS
+thesis, section 3.4, the bias circuit; idring's bias cell, README "Design"). A library designer
+holds a bias cell to a few per cent of its hand value over temperature; the measured ratio today
+is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md, not a wider band.
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| bias.hand_band | 0.05 | | tail current over the hand value, within 1 ± this, -40 to 125 C, typ and slow | above |
+| bias.ptat_ratio_min | 1.3 | | tail current at 125 C over -40 C, at least | ideal PTAT gives 398/233 = 1.71; a bias without the PTAT term gives about 1.0 |
+| bias.max_spread | 0.02 | | a gate's tail current against a gate alone on its own bias cell, at most | 2 % of current is 2 % of swing: a fifth of a VT |
+| bias.gates_per_cell | 16 | | x1 tails per cml_bias on one VB track, at most (x2 counts 2, a level shifter 0.3 per drive) | measured by charact/placement.py from bias.max_spread |
+| tap.resistance_tolerance | 0.01 | | substrate tap resistance against ptap1 plus its extracted wiring, within | |
+
+### 4.5 Ring oscillator
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| ring.stages | 5 | | stages of the cml_buf_x1 ring | |
+| ring.margin | 0.20 | | extracted ring frequency against 1/(2·N·td), within ± | the bench drives a symmetric 9 ps source, the ring each stage's own asymmetric edges; ten delays a period may not settle |
+
+### 4.6 Wiring resistance
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| rc.delay_growth | 0 | | an arc's delay with wiring R and C at typ 27 C over its C-only delay (41e3f6b), at most 1 + this | the layout pays for its wiring |
+| rc.area_growth | 0.05 | | a cell's area over its C-only layout's, at most 1 + this | |
+
+## 5. Layout rules the project adds to the kit's
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| layout.cuts_current_path | 2 | | cuts of each via joining two conductors of a current path (collector, emitter, tail, load, rail), at least | one cut's resistance (Via1: about 4 ohm) is a tenth of a VT at 1 mA, and a lone cut is a single point of failure |
+| layout.pin_cuts_per_nx | 2 | | cuts on a signal pin: 1 + this x Nx of the HBT it drives, at least | the base current of an Nx-finger device and its redundancy |
+
+## 6. Sign-off verdicts
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| drc.max_items | 0 | | kit run_drc.py (maximal deck, `--no_density` on cells, arrays and structures) items, at most | no rule is waived |
+| lvs.tolerance | 0 | | parameter tolerance of npn13G2, rppd and rsil in the kit's LVS deck | the deck sets none for these (only inductors 5 %, diodes 1 %): le, we, w, l one 0.005 um step off, or Nx + 1, is NoMatch |
+| lef.pin_tolerance | 0 | um | a LEF pin rectangle outside its GDS pin shape, at most | LEF is written from the shapes |
+| views.compare_rel | 0.001 | | committed view against regenerated: numbers agree to this relative ... | one ulp of another libm flips a last digit |
+| views.compare_abs | 0.001 | | ... or this absolute difference, whichever is larger | the finest rounding step of the records |
+| liberty.resim_tolerance | 0.10 | | a Liberty delay against a fresh extracted simulation of the arc, within | |
+
+### 6.1 Liberty header
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| liberty.input_threshold_pct | 50 | % | input_threshold_pct_rise and _fall | delays are differential crossings |
+| liberty.output_threshold_pct | 50 | % | output_threshold_pct_rise and _fall | as above |
+| liberty.slew_lower_pct | 10 | % | slew_lower_threshold_pct_rise and _fall | transitions 10-90 % |
+| liberty.slew_upper_pct | 90 | % | slew_upper_threshold_pct_rise and _fall | |
+| liberty.default_max_transition | 200 | ps | default_max_transition | the converter's CMOS output at the largest NLDM load |
+| liberty.leakage | max | | cell_leakage_power = VCC x the static supply current (plus VDD x its current), the largest over the DC input states | a power budget is signed off on the worst state; the states of a CML cell differ by under 0.1 % |
+
+## 7. Test structures (idring place)
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| place.pair_spacing | 0.22 | um | edge gap of a pair's two Metal5 trunks, exactly, over the whole trunk | adjacent tracks (pitch 0.42, width 0.20) |
+| place.length_tolerance | 1.0 | um | \|L(P) - L(N)\| of a pair, at most | a few femtoseconds of wire |
+| trace.max_open | 0 | | nets of the CDL in more than one piece in the GDS, at most | |
+| trace.max_merged | 0 | | GDS pieces joining two CDL nets, at most | |
+
+## 8. Power integrity (the block and the die)
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| ir.vcc_max | 25 | mV | static IR drop on VCC from its pads or stripes to any cell, at most | a tenth of the 250 mV swing: a level offset between driver and receiver stays under 1 VT |
+| ir.vee_max | 25 | mV | static IR drop (rise) on VEE, at most | as VCC |
+
+## 9. Block constraints (SDC, for the OpenROAD block)
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| sdc.clock_port | CK_P | | the block's clock port (true rail) | the latches' and dividers' CK |
+| sdc.clock_period | 100 | ps | create_clock -period | 10 GHz: divider CK->Q (19 ps at slow 125 C) plus a gate and a latch's setup, with room |
+| sdc.clock_uncertainty | 5 | ps | set_clock_uncertainty | |
+| sdc.input_delay | 0 | ps | set_input_delay, every input against the clock | inputs launched by the clock edge |
+| sdc.output_delay | 0 | ps | set_output_delay, every output against the clock | |
+| sdc.input_transition | 9.0 | ps | set_input_transition | the library's input slew (conditions.input_slew) |
+| sdc.load | 10 | fF | set_load on every output | the NLDM middle load |
+| sdc.max_transition | 45 | ps | set_max_transition | the largest NLDM input transition: no extrapolation |
+| sdc.max_capacitance | 40 | fF | set_max_capacitance | the largest NLDM CML load |
+
+## 10. CI
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| ci.limit_min | 60 | min | `.ci/run` on a clean clone, at most | the project's budget |
+| ci.goal_min | 30 | min | `make test` on a clean clone, at most | the goal the project set itself (a row of the list while missed) |
+| ci.cores | 2 | | cores the CI times are measured on | the budget's machine |
