@@ -5,6 +5,7 @@ import re
 import sys
 
 from . import kit
+from .verdict import CannotJudge
 
 
 def _cells_build(a):
@@ -126,8 +127,9 @@ def _views(a):
     records when they exist (`idring table` makes them)."""
     from . import cells
     from .charact import table
-    from .views import datasheet, lef, verilog
+    from .views import datasheet, lef, sdc, verilog
     print(f"site -> {lef.write_site()}")
+    print(f"sdc -> {sdc.write()}")
     data = {}
     for n in cells.names():
         print(f"{n} -> {lef.write(n)}")
@@ -220,20 +222,16 @@ def _profile(a):
 
 
 def _release(a):
-    """Tag the release, only when no stated figure is missed or unmeasured (reports/unmet.md)."""
+    """Tag the release, only when no stated figure is missed, unmeasured or unjudged
+    (reports/unmet.md) and the work tree is clean (unmet.release_refusal)."""
     import subprocess
     from importlib.metadata import version
     from . import paths, unmet
-    rows = unmet.rows()
-    if rows:
-        lines = [f"  {f.key} ({f.source}): {r.measured}" + (f"; {r.why}" if r.why else "") for f, r in rows]
-        sys.exit(f"idring release: refused, {len(rows)} stated figure(s) not met (reports/unmet.md):\n"
-                 + "\n".join(lines))
-    git = ["git", "-C", str(paths.ROOT)]
-    if subprocess.run(git + ["status", "--porcelain"], capture_output=True, text=True).stdout.strip():
-        sys.exit("idring release: refused, the work tree has uncommitted changes")
+    why = unmet.release_refusal()
+    if why:
+        sys.exit(f"idring release: refused, {why}")
     tag = f"v{version('idring')}"
-    subprocess.run(git + ["tag", "-a", tag, "-m", f"idring {tag}"], check=True)
+    subprocess.run(["git", "-C", str(paths.ROOT), "tag", "-a", tag, "-m", f"idring {tag}"], check=True)
     print(f"tagged {tag}")
 
 
@@ -333,7 +331,7 @@ def main(argv=None):
     u = sub.add_parser("unmet", help="write reports/unmet.md: the stated figures not met, from build/'s records")
     u.add_argument("--print", action="store_true", help="print the list")
     u.set_defaults(fn=_unmet)
-    sub.add_parser("release", help="tag the release (refused while reports/unmet.md holds a row)").set_defaults(fn=_release)
+    sub.add_parser("release", help="tag the release (refused while reports/unmet.md holds a row or the tree has changes)").set_defaults(fn=_release)
     pf = sub.add_parser("profile", help="core time of the heavy runs by kind (build/runs.jsonl), beside .ci/run's wall time")
     pf.add_argument("--report", action="store_true", help="write reports/ci.md")
     pf.set_defaults(fn=_profile)
@@ -341,7 +339,7 @@ def main(argv=None):
     a = ap.parse_args(_negative_values(sys.argv[1:] if argv is None else argv))
     try:
         a.fn(a)
-    except (kit.KitMissing, KeyError, FileNotFoundError, ValueError) as e:
+    except (kit.KitMissing, KeyError, FileNotFoundError, ValueError, CannotJudge) as e:
         sys.exit(f"idring: {e}")
 
 

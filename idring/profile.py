@@ -6,6 +6,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from . import paths, runs
+from .verdict import CannotJudge, field
 
 REPORT = paths.REPORTS / "ci.md"
 # (kind of run -> line of the profile), in the order shown
@@ -33,23 +34,39 @@ def _kind(label: str) -> str:
     return f"{tool} {what}"
 
 
+def _json(p: Path, what: str):
+    """A JSON text, or CannotJudge naming the file: a garbled log is never a profile of nothing."""
+    try:
+        return json.loads(p.read_text() if isinstance(p, Path) else p)
+    except ValueError as e:
+        raise CannotJudge(f"{what} is not JSON ({e})") from None
+
+
 def rows(build: Path = None) -> list:
     """[(line, runs, core-seconds)] of the last session's heavy runs."""
     build = Path(build or paths.BUILD)
     log = build / runs.LOG.name
-    recs = [json.loads(ln) for ln in log.read_text().splitlines() if ln.strip()] if log.exists() else []
+    lines = log.read_text().splitlines() if log.exists() else []
     out = defaultdict(lambda: [0, 0.0])
-    for r in recs:
-        k = _kind(r["label"])
-        line = next((g for g, test in GROUPS if test(k, r["background"])), "other")
+    for n, ln in enumerate(lines, 1):
+        if not ln.strip():
+            continue
+        r = _json(ln, f"{log} line {n}")
+        where = f"{log} line {n}"
+        k = _kind(field(r, "label", where))
+        line = next((g for g, test in GROUPS if test(k, field(r, "background", where))), "other")
         out[line][0] += 1
-        out[line][1] += r["seconds"]
+        out[line][1] += field(r, "seconds", where)
     return [(g, *out[g]) for g, _ in GROUPS + [("other", None)] if g in out]
 
 
 def text(build: Path = None) -> str:
     build = Path(build or paths.BUILD)
-    ci = json.loads((build / "ci" / "run.json").read_text()) if (build / "ci" / "run.json").exists() else None
+    run = build / "ci" / "run.json"
+    ci = _json(run, str(run)) if run.exists() else None
+    if ci is not None:
+        for k in ("seconds", "cores", "status"):
+            field(ci, k, str(run))
     rs = rows(build)
     heavy = sum(s for _, _, s in rs)
     L = ["# Where the CI time goes", "",

@@ -1,174 +1,456 @@
-"""The list of figures not yet met (reports/unmet.md): every figure the project states (in the
-README, an issue, a kit rule, a budget) with what the checks last measured in build/, one row
-for each that is missed or not measured. `.ci/run` writes and prints it at the end of every
-run; `idring release` (make release) refuses while it holds a row.
+"""The list of figures not yet met (reports/unmet.md): every figure docs/spec.md states with what
+the checks last measured in build/, one row for each that is missed, not measured, or cannot be
+judged. `.ci/run` writes and prints it at the end of every run; `idring release` (make release)
+refuses while it holds a row.
 
 A figure is measured by the run that checks it, never here: the tests and commands leave their
-records in build/ (the table, the sign-off results, the ring, .ci/run's own timing) and this
-module only reads them. No record: the figure is "not measured" in this tree, which is a row
-too (a release is cut from a tree where everything was measured).
+records in build/ (the table, the bias sweep, the sign-off results, the ring, .ci/run's own
+timing) and this module only reads them, judging each with the function the tests use
+(idring/charact/limits.py). No record: the figure is "not measured" in this tree, which is a row
+too (a release is cut from a tree where everything was measured). A record that is not JSON or
+lacks a field the verdict reads: "cannot judge", a row as well, and the other figures are still
+listed (a crash of one figure's reading never hides the list).
 """
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
 from . import design, paths, spec
+from .verdict import CannotJudge, field, need
 
 REPORT = paths.REPORTS / "unmet.md"
-CI_CORES = spec.get("ci.cores")     # the budget's machine: .ci/run runs the tests on two cores
+NOT_MEASURED, CANNOT_JUDGE = "not measured", "cannot judge"
+CI_CORES = spec.get("ci.cores")     # the budget's machine (docs/spec.md 10)
 
 
 @dataclass
 class Result:
-    met: bool | None             # None: not measured in this tree
+    met: bool | None             # None: no verdict (not measured, or the records cannot be judged)
     measured: str                # what was measured, or how to measure it
     why: str = ""                # for a missed figure: where and why
+    unknown: str = NOT_MEASURED  # with met None: NOT_MEASURED or CANNOT_JUDGE
+
+    @property
+    def state(self) -> str:
+        return "met" if self.met is True else "missed" if self.met is False else self.unknown
+
+
+def cannot_judge(why: str) -> Result:
+    return Result(None, f"{CANNOT_JUDGE}: {why}", unknown=CANNOT_JUDGE)
+
+
+def not_measured(how: str) -> Result:
+    return Result(None, f"{NOT_MEASURED} in this tree: {how}")
+
+
+def section_of(key: str, doc: Path = spec.DOC) -> str:
+    """The docs/spec.md section whose table states `key` ("4.1", "10"): the "stated in" column is
+    read from the document, so a renumbered section is followed, not copied."""
+    section = None
+    for line in Path(doc).read_text().splitlines():
+        m = re.match(r"#{2,4}\s+(\d+(?:\.\d+)*)\.?\s", line)
+        if m:
+            section = m.group(1)
+        elif line.startswith(f"| {key} |"):
+            if section is None:
+                raise spec.SpecError(f"{key} is stated before any numbered section of docs/spec.md")
+            return section
+    raise spec.SpecError(f"docs/spec.md states no {key!r}")
 
 
 @dataclass(frozen=True)
 class Figure:
     key: str
-    source: str                  # where the project states it
-    target: str                  # the figure, with its number
+    spec_key: str                # the docs/spec.md row that states it (its section is "stated in")
+    target: str                  # the figure, with its numbers from docs/spec.md
     measure: Callable[[Path], Result]
 
+    @property
+    def source(self) -> str:
+        return f"docs/spec.md {section_of(self.spec_key)}"
 
-def _json(p: Path):
-    return json.loads(p.read_text()) if p.exists() else None
+
+def _load(p: Path):
+    """The JSON of `p`, None when it does not exist; CannotJudge when it is not JSON."""
+    if not p.exists():
+        return None
+    try:
+        return json.loads(p.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise CannotJudge(f"{p.name} is not JSON ({e})") from None
 
 
-# --- measurements read from build/ -------------------------------------------------------------
-def _ci(limit_s: float):
+def _number(rec: dict, key: str, where: str) -> float:
+    v = field(rec, key, where)
+    need(isinstance(v, (int, float)) and not isinstance(v, bool), f"{where}: {key} is {v!r}, not a number")
+    return v
+
+
+def _first(bad: list, n: int = 5) -> str:
+    return "; ".join(bad[:n]) + (f"; and {len(bad) - n} more" if len(bad) > n else "")
+
+
+# --- CI time (docs/spec.md 10) -------------------------------------------------------------------
+def ci_time(run: dict, limit_min: float) -> Result:
+    """.ci/run's record against a limit in minutes: at most the limit, on at most ci.cores cores,
+    with make test passing. More cores than the budget's machine is no measurement of it."""
+    need(isinstance(run, dict), f"run.json holds {type(run).__name__}, not a record")
+    seconds = _number(run, "seconds", "run.json")
+    cores = _number(run, "cores", "run.json")
+    status = _number(run, "status", "run.json")
+    text = f"{seconds / 60:.1f} min on {cores} cores ({'passed' if status == 0 else f'failed, exit {status}'})"
+    if cores > CI_CORES:
+        return Result(None, text, f"measured on more than {CI_CORES} cores")
+    over = seconds > limit_min * 60
+    ok = not over and status == 0
+    why = "; ".join(w for w, bad in ((f"over {limit_min} min", over), ("make test failed", status != 0)) if bad)
+    return Result(ok, text, why)
+
+
+def _ci(key: str):
     def measure(build: Path) -> Result:
-        r = _json(build / "ci" / "run.json")
-        if r is None:
-            return Result(None, "not measured in this tree: run .ci/run")
-        text = f"{r['seconds'] / 60:.1f} min on {r['cores']} cores ({'passed' if r['status'] == 0 else 'failed'})"
-        if r["cores"] > CI_CORES:
-            return Result(None, text, f"measured on more than {CI_CORES} cores")
-        ok = r["seconds"] <= limit_s and r["status"] == 0
-        return Result(ok, text, "" if ok else ("over the budget" if r["seconds"] > limit_s else "the run failed"))
+        run = _load(build / "ci" / "run.json")
+        if run is None:
+            return not_measured("run .ci/run")
+        return ci_time(run, spec.get(key))
     return measure
 
 
-def _table_records(build: Path) -> list:
-    out = []
-    for f in sorted((build / "table").glob("*.json")):
-        for corner, by_t in json.loads(f.read_text()).items():
-            out += list(by_t.values())
-    return out
+# --- the table's records: swing (4.1), breakdown (4.2) ------------------------------------------------
+def table_records(build: Path) -> tuple:
+    """(records, absent): every record of build/table/<cell>.json for each cell of the library's
+    table, and what is absent of it (a cell without its table, a CI corner and temperature
+    without its record). CannotJudge on a table that is not JSON or not {corner: {temp: record}}."""
+    from .charact import report
+    recs, absent = [], []
+    for name in report.logic_cells():
+        d = _load(build / "table" / f"{name}.json")
+        if d is None:
+            absent.append(f"{name} (no build/table/{name}.json)")
+            continue
+        need(isinstance(d, dict) and all(isinstance(v, dict) for v in d.values()),
+             f"build/table/{name}.json is not {{corner: {{temperature: record}}}}")
+        for corner, by_t in d.items():
+            for t, r in by_t.items():
+                need(isinstance(r, dict), f"build/table/{name}.json {corner} {t}: not a record")
+                recs.append(r)
+        for corner in report.CI_CORNERS:
+            have = {float(t) for t in d.get(corner, {})}
+            absent += [f"{name} {corner} {t:g} C" for t in report.CI_TEMPS if t not in have]
+    return recs, absent
+
+
+def _judged(build: Path, gate, records_of, describe) -> Result:
+    """A figure of the table's records: gate(records) -> failures (the tests' function),
+    describe(records) -> what was measured. Missed if any record fails; otherwise not measured
+    while a cell or condition is absent."""
+    recs, absent = table_records(build)
+    recs = records_of(recs)
+    if not recs:
+        return not_measured("run make test (or idring table)")
+    return verdict(describe(recs), gate(recs), absent, "run make test (or idring table)")
+
+
+def verdict(text: str, bad: list, absent: list, how: str) -> Result:
+    """Missed when anything judged failed (naming what was absent too); otherwise not measured
+    while anything the figure needs is absent; met only when everything was there and passed."""
+    if bad:
+        return Result(False, text, _first(bad) + (f"; not measured: {_first(absent)}" if absent else ""))
+    if absent:
+        return Result(None, f"{text}; {NOT_MEASURED}: {_first(absent)}", how)
+    return Result(True, text)
+
+
+def vt_range(records: list) -> tuple:
+    """(least, greatest) swing in VT at each record's temperature."""
+    x = [float(r["swing_mV"]) / (design.vt(float(r["temp_C"])) * 1e3) for r in records]
+    return min(x), max(x)
+
+
+def _vce_of(r: dict) -> float:
+    """The greatest of a record's Vce terms (limits.VCE_TERMS: the cell's and its bias cell's)."""
+    from .charact import limits
+    return max(float(r[key]) for key, _ in limits.VCE_TERMS)
+
+
+def worst_vce(records: list) -> tuple:
+    """(volts, record) of the greatest Vce of any cell or bias cell device."""
+    worst = max(records, key=_vce_of)
+    return _vce_of(worst), worst
+
+
+def _where(r: dict) -> str:
+    return f"{r['cell']} {r['corner']} {float(r['temp_C']):g} C"
 
 
 def _swing(build: Path) -> Result:
     from . import cells
-    recs = [r for r in _table_records(build) if not cells.get(r["cell"]).cmos_outputs]
-    if not recs:
-        return Result(None, "not measured in this tree: run make test (or idring table)")
-    bad = [f"{r['cell']} {r['corner']} {r['temp_C']:g} C {r['swing_mV']} mV" for r in recs
-           if not r["band_mV"][0] <= r["swing_mV"] <= r["band_mV"][1]]
-    lo = min(r["swing_mV"] / (design.vt(r["temp_C"]) * 1e3) for r in recs)
-    hi = max(r["swing_mV"] / (design.vt(r["temp_C"]) * 1e3) for r in recs)
-    return Result(not bad, f"{lo:.2f} to {hi:.2f} VT over {len(recs)} records", "; ".join(bad[:5]))
+    from .charact import limits
+
+    def cml(recs):
+        return [r for r in recs if not cells.get(field(r, "cell")).cmos_outputs]
+
+    def text(recs):
+        lo, hi = vt_range(recs)
+        return f"{lo:.2f} to {hi:.2f} VT over {len(recs)} records"
+    return _judged(build, limits.swing, cml, text)
 
 
 def _vce(build: Path) -> Result:
-    from .charact.report import VCE_MAX
-    recs = _table_records(build)
-    if not recs:
-        return Result(None, "not measured in this tree: run make test (or idring table)")
-    worst = max(recs, key=lambda r: max(r["max_vce_V"], r["bias_max_vce_V"]))
-    v = max(worst["max_vce_V"], worst["bias_max_vce_V"])
-    bad = [f"{r['cell']} {r['corner']} {r['temp_C']:g} C {r['max_vce_device']} {r['max_vce_V']} V" for r in recs
-           if max(r["max_vce_V"], r["bias_max_vce_V"]) >= VCE_MAX]
-    return Result(not bad, f"worst {v:.3f} V ({worst['cell']} {worst['corner']} {worst['temp_C']:g} C)", "; ".join(bad[:5]))
+    from .charact import limits
+
+    def text(recs):
+        v, r = worst_vce(recs)
+        return f"worst {v:.3f} V ({_where(r)})"
+    return _judged(build, limits.vce, list, text)
 
 
+def least_vdd(records: list) -> tuple:
+    """(uA, record) of the least VDD current of any converter state."""
+    worst = min(records, key=lambda r: float(r["vdd_uA_min"]))
+    return float(worst["vdd_uA_min"]), worst
+
+
+def _vdd_draw(build: Path) -> Result:
+    from . import cells
+    from .charact import limits
+
+    def cmos(recs):
+        return [r for r in recs if cells.get(field(r, "cell")).cmos_outputs]
+
+    def text(recs):
+        i, r = least_vdd(recs)
+        return f"least {i:g} uA ({_where(r)})"
+    return _judged(build, limits.vdd_draw, cmos, text)
+
+
+# --- bias against its hand value (docs/spec.md 4.4) -------------------------------------------------
+BIAS_SWEEP = Path("checks") / "bias_sweep.json"
+
+
+def _bias_hand(build: Path) -> Result:
+    """The bias sweep's records (build/checks/bias_sweep.json) judged by limits.bias_hand; the
+    sweep must reach both ends of the CI temperatures at every CI corner."""
+    from .charact import limits, report
+    recs = _load(build / BIAS_SWEEP)
+    if recs is None:
+        return not_measured("run make test (the bias sweep's test writes build/checks/bias_sweep.json)")
+    need(isinstance(recs, list) and all(isinstance(r, dict) for r in recs), "bias_sweep.json holds no list of records")
+    bad = limits.bias_hand(recs)
+    lo, hi = limits.hand_ratio_range(recs)
+    text = f"{lo:.3f} to {hi:.3f} x the hand value over {len(recs)} records"
+    absent = []
+    for corner in report.CI_CORNERS:
+        temps = [float(field(r, "temp_C")) for r in recs if field(r, "corner") == corner]
+        for t in (min(report.CI_TEMPS), max(report.CI_TEMPS)):
+            if t not in temps:
+                absent.append(f"{corner} {t:g} C")
+    return verdict(text, bad, absent, "the sweep does not reach them")
+
+
+# --- ring (docs/spec.md 4.5) -------------------------------------------------------------------------
 def _ring(build: Path) -> Result:
-    from .charact import ring
-    r = _json(ring.record_path("cml_buf_x1", "typ", 27.0, build=build))
+    from .charact import limits, ring
+    r = _load(ring.record_path("cml_buf_x1", "typ", 27.0, build=build))
     if r is None:
-        return Result(None, "not measured in this tree: run make test (or idring ring)")
-    if not r["oscillates"]:
-        return Result(False, "no oscillation", "the ring does not oscillate")
-    ok = abs(r["error"]) <= r["margin"]
-    return Result(ok, f"{r['freq_GHz']} GHz against {r['expected_GHz']} GHz, {r['error'] * 100:+.1f} %",
-                  "" if ok else f"outside +-{r['margin'] * 100:.0f} %")
+        return not_measured("run make test (or idring ring)")
+    bad = limits.ring(r)
+    text = (f"{r.get('freq_GHz')} GHz against {r.get('expected_GHz')} GHz, {r['error'] * 100:+.1f} %"
+            if r["oscillates"] else "no oscillation")
+    return Result(not bad, text, _first(bad))
+
+
+# --- kit sign-off (docs/spec.md 6) -------------------------------------------------------------------
+# the verdicts of the kit's runs and of the checks beside them; the cut rule (docs/spec.md 5) is
+# a figure of its own (layout-cuts), so a cell short of cuts does not hide a kit verdict
+KIT_CHECKS = ("drc", "lvs", "drc-fault", "lvs-fault", "template", "kit-xor")
+
+
+def signoff_absent(checks: list, names: list) -> list:
+    """What a sign-off must hold and `checks` lacks: the kit DRC of every cell, the kit LVS of
+    every cell with devices, the template and kit-XOR checks of every cell, the DRC of every
+    tapless cell between taps and of the abutment arrays, and the fault copies each check must
+    reject."""
+    from . import cells
+    have = {(c["check"], c["target"]) for c in checks}
+    kinds = {c["check"] for c in checks}
+    absent = [f"kit DRC of {n}" for n in names if ("drc", n) not in have]
+    absent += [f"kit LVS of {n}" for n in names if cells.get(n).has_devices and ("lvs", n) not in have]
+    absent += [f"{k} of {n}" for k in ("template", "kit-xor") for n in names if (k, n) not in have]
+    absent += [f"kit DRC of {n} between taps" for n in names
+               if cells.get(n).tap == "tapless" and ("drc", f"{n}_between_taps") not in have]
+    if len(names) > 1 and not any(c == "drc" and t.startswith("abutment_array") for c, t in have):
+        absent.append("kit DRC of the abutment arrays")
+    absent += [f"the {k} copies" for k in ("drc-fault", "lvs-fault") if k not in kinds]
+    return absent
+
+
+def cuts_absent(checks: list, names: list) -> list:
+    have = {c["target"] for c in checks if c["check"] == "cuts"}
+    return [f"the cut rule of {n}" for n in names if n not in have]
+
+
+def _signoff_checks(build: Path, kinds: tuple) -> list:
+    """The sign-off's verdicts of these kinds from build/signoff/results.json, each checked to be
+    a record with a boolean verdict; None when there is no results file."""
+    r = _load(build / "signoff" / "results.json")
+    if r is None:
+        return None
+    need(isinstance(r, dict) and isinstance(r.get("checks"), list), "results.json has no list of checks")
+    need(r["checks"], "results.json holds no verdict")
+    mine = [c for c in r["checks"] if not isinstance(c, dict) or c.get("check") in kinds]
+    need(mine, f"results.json holds no verdict of {', '.join(kinds)}")
+    return mine
 
 
 def _signoff(build: Path) -> Result:
-    r = _json(build / "signoff" / "results.json")
-    if r is None:
-        return Result(None, "not measured in this tree: run make test (or idring signoff)")
-    bad = [f"{c['check']} {c['target']}: {c['detail']}" for c in r["checks"] if not c["ok"]]
-    n = sum(1 for c in r["checks"] if c["check"] in ("drc", "lvs"))
-    return Result(not bad, f"{n} kit DRC/LVS verdicts, {len(bad)} failing", "; ".join(bad[:5]))
+    return _judge_signoff(build, KIT_CHECKS, signoff_absent, "kit DRC/LVS verdicts",
+                          lambda cs: sum(1 for c in cs if c["check"] in ("drc", "lvs")))
+
+
+def _cuts(build: Path) -> Result:
+    return _judge_signoff(build, ("cuts",), cuts_absent, "cells judged", len)
+
+
+def _judge_signoff(build: Path, kinds: tuple, absent_of, noun: str, count) -> Result:
+    from . import cells
+    checks = _signoff_checks(build, kinds)
+    if checks is None:
+        return not_measured("run make test (or idring signoff)")
+    for c in checks:
+        where = f"results.json {c.get('check', '?')} {c.get('target', '?')}" if isinstance(c, dict) else "results.json"
+        need(isinstance(c, dict), f"{where}: not a record")
+        field(c, "check", where), field(c, "target", where)
+        need(isinstance(field(c, "ok", where), bool), f"{where}: ok is {c['ok']!r}")
+    bad = [f"{c['check']} {c['target']}: {c.get('detail', '')}" for c in checks if not c["ok"]]
+    absent = absent_of(checks, cells.names())
+    text = f"{count(checks)} {noun}, {len(bad)} failing"
+    unjudged = [c for c in checks if not c["ok"] and c.get("cannot_judge")]
+    if bad and len(unjudged) == len(bad) and not absent:      # nothing failed that could be judged
+        return Result(None, f"{CANNOT_JUDGE}: {text}", _first(bad), unknown=CANNOT_JUDGE)
+    return verdict(text, bad, absent, "run make test (or idring signoff)")
+
+
+# --- wiring resistance (docs/spec.md 4.6) ---------------------------------------------------------------
+def worst_ratio(rows: list) -> dict:
+    """The measured arc row slowest against its C-only figure."""
+    return max((r for r in rows if r["now_ps"] is not None), key=lambda r: r["now_ps"] / r["conly_ps"])
 
 
 def _rc_delay(build: Path) -> Result:
-    """Issue 9's target from the table's typ 27 C records against the frozen C-only figures."""
+    """The table's typ 27 C records against the frozen C-only figures (rctarget, as its test)."""
     from .charact import rctarget
     recs = {}
     for f in sorted((build / "table").glob("*.json")):
-        d = json.loads(f.read_text())
+        d = _load(f)
+        need(isinstance(d, dict) and all(isinstance(v, dict) for v in d.values()),
+             f"build/table/{f.name} is not {{corner: {{temperature: record}}}}")
         recs[f.stem] = {c: {float(t): r for t, r in v.items()} for c, v in d.items()}
     now = rctarget.measured(recs)
     if not now:
-        return Result(None, "not measured in this tree: run make test (or idring table)")
+        return not_measured("run make test (or idring table)")
     rows = rctarget.rows(now)
     bad = rctarget.misses(now)
     met = sum(1 for r in rows if r["met"])
-    worst = max((r for r in rows if r["now_ps"] is not None), key=lambda r: r["now_ps"] / r["conly_ps"])
-    text = (f"{met} of {len(rows)} arc figures met; worst {worst['cell']} {worst['arc']} "
-            f"{worst['kind'].upper()} {worst['edge']} {worst['now_ps'] / worst['conly_ps']:.3f} x C-only")
-    return Result(not bad, text, "; ".join(bad[:6]) + (f"; and {len(bad) - 6} more (reports/rc.md)" if len(bad) > 6 else ""))
+    w = worst_ratio(rows)
+    text = (f"{met} of {len(rows)} arc figures met; worst {w['cell']} {w['arc']} "
+            f"{w['kind'].upper()} {w['edge']} {w['now_ps'] / w['conly_ps']:.3f} x C-only")
+    return Result(not bad, text, _first(bad, 6) + (" (reports/rc.md)" if len(bad) > 6 else ""))
 
 
+# --- test structures (docs/spec.md 7) -------------------------------------------------------------------
 def _structures(build: Path) -> Result:
-    """Every case in tests/cases/: its proof, trace and kit sign-off as the last check left them."""
+    """Every case in tests/cases/: its proof, trace and kit sign-off as the last check left them,
+    judged by place/signoff.failures."""
     from .place import signoff as psignoff
     cases = sorted((paths.ROOT / "tests" / "cases").glob("*.yaml"))
     found, bad, absent = 0, [], []
     for c in cases:
-        r = _json(psignoff.record_path(c.stem, build=build))
-        if r is None or set(r) != {"z3 proof", "networkx trace", "kit DRC", "kit LVS"}:
+        r = _load(psignoff.record_path(c.stem, build=build))
+        if r is None:
             absent.append(c.stem)
             continue
+        try:
+            bad += [f"{c.stem} {f}" for f in psignoff.failures(r)]
+        except CannotJudge as e:
+            raise CannotJudge(f"{c.stem}: {e}") from None
         found += 1
-        bad += [f"{c.stem} {k}: {v['detail']}" for k, v in sorted(r.items()) if not v["ok"]]
-    if absent:
-        return Result(None, f"not measured in this tree: {', '.join(absent)} (run make test, or idring place CASE --signoff)")
-    return Result(not bad, f"{found} structures, {len(bad)} failing checks", "; ".join(bad[:5]))
+    text = f"{found} structures, {len(bad)} failing checks"
+    if bad:
+        return Result(False, text, _first(bad) + (f"; not measured: {', '.join(absent)}" if absent else ""))
+    if absent or not cases:
+        return not_measured(f"{', '.join(absent) or 'no case in tests/cases'} "
+                            "(run make test, or idring place CASE --signoff)")
+    return Result(True, text)
 
 
-FIGURES = [
-    Figure("ci-time-30", "issue 8", "`make test` on a clean clone, on 2 cores, in at most 30 min", _ci(30 * 60)),
-    Figure("ci-time-60", "README, DEVELOPERS.md", "`.ci/run` ends within 60 min on 2 cores", _ci(60 * 60)),
-    Figure("kit-signoff", "kit rules (README Sign-off)",
-           "kit DRC 0 items and LVS match: every cell, the tap sandwich, the abutment arrays; every fault rejected",
-           _signoff),
-    Figure("swing-band", "README (swing band)", "every CML/ECL swing within 6-12 VT at every corner and temperature",
-           _swing),
-    Figure("vce-max", "README (breakdown)", "every npn13G2 below the model's vce_max (1.6 V) in every bench", _vce),
-    Figure("ring-margin", "README (ring oscillator)",
-           "extracted 5-stage cml_buf_x1 ring at typ 27 C within +-20 % of 1/(2*5*td)", _ring),
-    Figure("rc-delay", "issue 9",
-           "with wiring R and C extracted, every arc at typ 27 C no slower than the C-only delay of reports/table.md, "
-           "area +5 % at most per cell", _rc_delay),
-    Figure("structures", "issue 10",
-           "every structure in tests/cases/: routes proved by z3, each net one component in the networkx trace, "
-           "kit DRC 0 items, kit LVS match", _structures),
-]
+def _figures() -> list:
+    g = spec.get
+    lo, hi = spec.floats("swing.band_vt")
+    cores = g("ci.cores")
+    t_lo, t_hi = min(spec.floats("conditions.ci_temps")), max(spec.floats("conditions.ci_temps"))
+    from .charact import rctarget
+    rc_corner, rc_temp = rctarget.CONDITION
+    return [
+        Figure("ci-time-30", "ci.goal_min", f"`make test` on a clean clone, on {cores} cores, in at most "
+               f"{g('ci.goal_min')} min", _ci("ci.goal_min")),
+        Figure("ci-time-60", "ci.limit_min", f"`.ci/run` ends within {g('ci.limit_min')} min on {cores} cores",
+               _ci("ci.limit_min")),
+        Figure("kit-signoff", "drc.max_items",
+               f"kit DRC at most {g('drc.max_items')} items and LVS match: every cell, the tap sandwich, the "
+               "abutment arrays; every fault rejected", _signoff),
+        Figure("layout-cuts", "layout.cuts_current_path",
+               f"every cell: at least {g('layout.cuts_current_path')} cuts on each via of a current path, "
+               f"1 + {g('layout.pin_cuts_per_nx')}*Nx cuts on each signal pin", _cuts),
+        Figure("swing-band", "swing.band_vt",
+               f"every CML/ECL swing within {lo:g}-{hi:g} VT at every corner and temperature", _swing),
+        Figure("vce-max", "vce.max", f"every npn13G2 below the model's vce_max ({g('vce.max')} V) in every bench",
+               _vce),
+        Figure("vdd-draw", "cmos.vdd_current_min",
+               f"every converter draws at least {g('cmos.vdd_current_min'):g} uA from VDD in each DC state "
+               "(never pushes current into the core supply)", _vdd_draw),
+        Figure("bias-hand", "bias.hand_band",
+               f"the bias cell's tail current within 1 +- {g('bias.hand_band'):g} of its hand value "
+               f"ln(A2/A1)*VT/R at {', '.join(spec.words('conditions.ci_corners'))}, {t_lo:g} to {t_hi:g} C",
+               _bias_hand),
+        Figure("ring-margin", "ring.margin",
+               f"extracted {g('ring.stages')}-stage cml_buf_x1 ring at typ 27 C within +-{g('ring.margin') * 100:g} % "
+               f"of 1/(2*{g('ring.stages')}*td)", _ring),
+        Figure("rc-delay", "rc.delay_growth",
+               f"with wiring R and C extracted, every arc at {rc_corner} {rc_temp:g} C at most "
+               f"{1 + g('rc.delay_growth'):g} x its C-only delay, area +{g('rc.area_growth') * 100:g} % at most "
+               "per cell",
+               _rc_delay),
+        Figure("structures", "trace.max_open",
+               "every structure in tests/cases/: routes proved by z3, each net one component in the networkx trace, "
+               f"kit DRC at most {g('drc.max_items')} items, kit LVS match", _structures),
+    ]
+
+
+FIGURES = _figures()
+
+
+def measure(fig: Figure, build: Path) -> Result:
+    """One figure's result; its records unreadable, or its reading crashing, is a row that says
+    so (never a pass, and never a crash that hides the other figures)."""
+    try:
+        return fig.measure(build)
+    except CannotJudge as e:
+        return cannot_judge(str(e))
+    except Exception as e:                     # noqa: BLE001 - any failure to read is a row, not a pass
+        return cannot_judge(f"reading the records failed: {type(e).__name__}: {e}")
 
 
 def evaluate(build: Path = None) -> list:
     """[(figure, result)] for every stated figure."""
     build = Path(build or paths.BUILD)
-    return [(f, f.measure(build)) for f in FIGURES]
+    return [(f, measure(f, build)) for f in FIGURES]
 
 
 def rows(build: Path = None) -> list:
-    """The figures not met (missed or not measured)."""
+    """The figures not met (missed, not measured, or not judged)."""
     return [(f, r) for f, r in evaluate(build) if r.met is not True]
 
 
@@ -176,13 +458,12 @@ def text(build: Path = None) -> str:
     ev = evaluate(build)
     missing = [(f, r) for f, r in ev if r.met is not True]
     L = ["# Figures not yet met", "",
-         "Every figure the project states, against what its checks last measured in build/. Regenerate: "
+         "Every figure docs/spec.md states, against what its checks last measured in build/. Regenerate: "
          "`idring unmet` (`.ci/run` does at its end and prints it). `make release` refuses while a row stands.", ""]
     if missing:
         L += ["| figure | stated in | target | measured | why |", "|---|---|---|---|---|"]
         for f, r in missing:
-            state = "not measured" if r.met is None else "missed"
-            L.append(f"| {f.key} ({state}) | {f.source} | {f.target} | {r.measured} | {r.why or '-'} |")
+            L.append(f"| {f.key} ({r.state}) | {f.source} | {f.target} | {r.measured} | {r.why or '-'} |")
     else:
         L.append("Every stated figure is met.")
     L += ["", f"{len(missing)} of {len(ev)} stated figures not met. Met:", ""]
@@ -192,3 +473,32 @@ def text(build: Path = None) -> str:
 
 def write(path: Path = REPORT, build: Path = None) -> Path:
     return paths.write_text(path, text(build))
+
+
+# --- release ---------------------------------------------------------------------------------------------
+def tree_dirty(root: Path) -> list:
+    """`git status --porcelain` lines of `root`; CannotJudge when git cannot tell."""
+    import subprocess
+    p = subprocess.run(["git", "-C", str(root), "status", "--porcelain"], capture_output=True, text=True)
+    need(p.returncode == 0, f"git status in {root} exited {p.returncode}: {p.stderr.strip()}")
+    return [ln for ln in p.stdout.splitlines() if ln.strip()]
+
+
+def release_refusal(build: Path = None, root: Path = None) -> str:
+    """Why a release of `root` may not be cut ("" when it may): a row of the list, a work tree
+    with changes, or either of them not known."""
+    try:
+        missing = rows(build)
+    except Exception as e:                     # noqa: BLE001 - no list, no release
+        return f"the list of figures not yet met cannot be computed ({type(e).__name__}: {e})"
+    if missing:
+        lines = [f"  {f.key} ({f.source}, {r.state}): {r.measured}" + (f"; {r.why}" if r.why else "")
+                 for f, r in missing]
+        return f"{len(missing)} stated figure(s) not met (reports/unmet.md):\n" + "\n".join(lines)
+    try:
+        dirty = tree_dirty(root or paths.ROOT)
+    except CannotJudge as e:
+        return f"whether the work tree is clean is not known: {e}"
+    if dirty:
+        return f"the work tree has uncommitted changes ({len(dirty)}: {', '.join(dirty[:3])})"
+    return ""

@@ -20,3 +20,17 @@ def field(rec: dict, key: str, where: str = ""):
                          if isinstance(rec, dict) else repr(rec)[:60])
         raise CannotJudge(f"{name}: no {key!r} in the record")
     return rec[key]
+
+
+def read_into(obj, path, what: str):
+    """obj.read(path) for a KLayout object (a Layout, a LayoutVsSchematic, ...), or CannotJudge
+    naming `what` when the file is missing, empty or does not read; returns obj."""
+    from pathlib import Path
+    path = Path(path)
+    need(path.is_file(), f"{what} {path} is missing")
+    need(path.stat().st_size > 0, f"{what} {path} is empty")
+    try:
+        obj.read(str(path))
+    except RuntimeError as e:
+        raise CannotJudge(f"{what} {path} does not read: {e}") from None
+    return obj

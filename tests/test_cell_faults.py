@@ -1,4 +1,4 @@
-"""Issue 4: NAND2 used as AND2 with swapped outputs, and the faults the checks must catch."""
+"""NAND2 used as AND2 with swapped outputs, and the faults the checks must catch."""
 import pytest
 
 from idring import cells

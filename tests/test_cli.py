@@ -3,6 +3,8 @@ import json
 import subprocess
 import sys
 
+import pytest
+
 from idring import cells
 
 
@@ -56,3 +58,39 @@ def test_negative_temperatures_as_users_type_them():
     assert _negative_values(["sim", "X", "--temp", "-40,125"]) == ["sim", "X", "--temp=-40,125"]
     assert _negative_values(["bias", "sweep", "--temp", "-40:150:5"]) == ["bias", "sweep", "--temp=-40:150:5"]
     assert _negative_values(["--corner", "typ"]) == ["--corner", "typ"]
+
+
+def _in_build(build, *args):
+    import os
+    return subprocess.run([sys.executable, "-m", "idring.cli", *args], capture_output=True, text=True,
+                          env=dict(os.environ, IDRING_BUILD=str(build)))
+
+
+def test_release_refuses_a_garbled_record_and_tags_nothing(tmp_path):
+    from idring import paths
+    (tmp_path / "ci").mkdir()
+    (tmp_path / "ci" / "run.json").write_text("{")
+    tags = subprocess.run(["git", "-C", str(paths.ROOT), "tag", "-l"], capture_output=True, text=True).stdout
+    p = _in_build(tmp_path, "release")
+    assert p.returncode != 0 and "refused" in p.stderr and "cannot judge" in p.stderr, p.stderr
+    assert subprocess.run(["git", "-C", str(paths.ROOT), "tag", "-l"], capture_output=True, text=True).stdout == tags
+
+
+def test_profile_sums_the_runs_by_kind(tmp_path):
+    runs = [{"label": "lvs cml_buf_x1", "background": True, "seconds": 90.0},
+            {"label": "lvs cml_and2_x1", "background": True, "seconds": 30.0}]
+    (tmp_path / "runs.jsonl").write_text("".join(json.dumps(r) + "\n" for r in runs))
+    p = _in_build(tmp_path, "profile")
+    assert p.returncode == 0 and "| kit LVS: cells and fault copies | 2 | 2.0 |" in p.stdout, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("log, run", [("not json\n", None), ('{"label": "lvs x", "background": true}\n', None),
+                                      ("", "{"), ("", '{"seconds": 60, "cores": 2}')],
+                         ids=["log-not-json", "log-no-seconds", "run-not-json", "run-no-status"])
+def test_profile_of_a_garbled_record_is_an_error(tmp_path, log, run):
+    (tmp_path / "runs.jsonl").write_text(log)
+    if run is not None:
+        (tmp_path / "ci").mkdir()
+        (tmp_path / "ci" / "run.json").write_text(run)
+    p = _in_build(tmp_path, "profile")
+    assert p.returncode != 0 and p.stderr.startswith("idring: "), p.stderr

@@ -1,5 +1,6 @@
-"""Issue 10: a structure from its YAML to a signed-off GDS (idring/place/), and the faults each
-check is there to catch."""
+"""A structure from its YAML to a signed-off GDS (idring/place/, docs/spec.md section 7), and
+the faults each check is there to catch. The checks' edges on synthetic inputs: test_edges_place.py."""
+import json
 import os
 import shutil
 import subprocess
@@ -162,6 +163,44 @@ def test_the_placement_keeps_the_template_and_the_bias_rule(chain8):
         assert inst.cell.name == s.cell
         assert inst.trans.is_mirror() == bool(s.row % 2) and inst.trans.angle == 0
         assert inst.dtrans.disp.x == pytest.approx(s.x * tech.COL)
+
+
+def test_the_written_placement_holds_the_bias_rule_and_damaged_copies_break_it(chain8, tmp_path):
+    """bias.rule_failures reads placement.json as the flow wrote it; copies with the bias cell
+    removed, or moved to the far right of its row (every tail left of it), are caught."""
+    slots = bias.read_slots(chain8.dir / "placement.json")
+    assert bias.rule_failures(slots) == []
+    tails = sum(bias.tail_units(c) for c in chain8.case.cells.values())
+    right = max(s["x"] + s["width"] for s in slots)
+    damaged = {"bias cell removed": [s for s in slots if s["cell"] != "cml_bias"],
+               "bias cell at the right end": [dict(s, x=right) if s["cell"] == "cml_bias" else s for s in slots]}
+    expect = {"bias cell removed": f"0 cml_bias for {tails:g} x1 tails",
+              "bias cell at the right end": f"bias0: {tails:g} x1 tails left of its centre"}
+    for what, bad in damaged.items():
+        f = tmp_path / "placement.json"
+        f.write_text(json.dumps({"slots": bad}))
+        found = bias.rule_failures(bias.read_slots(f))
+        assert len(found) == 1 and found[0].startswith(expect[what]), (what, found)
+
+
+def test_the_structure_passes_proof_and_trace_without_the_kit(chain8):
+    """The proof reads routes.json, the trace every pin's label: both hold on the real structure."""
+    res = psignoff.checks(chain8, kit=False, log=lambda *a: None)
+    assert set(res) == {"z3 proof", "networkx trace"} and all(ok for ok, _ in res.values()), res
+
+
+def test_reported_pair_wire_is_the_half_perimeter_of_the_pins(chain8):
+    """placement.wirelength_um (the report's "half-perimeter pair wire") recomputed from the slots:
+    per net, greatest minus least pin column and row; a min and max exchanged would turn it
+    negative or zero, and chain8's nets all span several columns."""
+    p, c = chain8.placement, chain8.case
+    total = 0.0
+    for n in c.nets:
+        cols = [p.slot(t.inst).x + off for t in n.terminals for off in placer._pin_cols(c.cells[t.inst])[t.pin]]
+        rows = [p.slot(t.inst).row for t in n.terminals]
+        assert max(cols) > min(cols), n.name
+        total += (max(cols) - min(cols)) * tech.COL + (max(rows) - min(rows)) * tech.CELL_HEIGHT
+    assert p.wirelength_um == pytest.approx(round(2 * total, 2))
 
 
 def test_two_runs_write_the_same_bytes(chain8, tmp_path):

@@ -3,15 +3,18 @@ the check meant for its fault (and only that one where the damage is clean), a q
 resources fails, and a synthetic structure at full size proves within the time budget."""
 import dataclasses
 
+from idring.place import router
 from idring.place.geometry import OBSTACLE, Pair, Rect, Routes, Wire
 from idring.place.proof import prove
 
-W, GAP = 200, 220            # trunk width and edge gap: tracks 420 apart
+# the router's trunk width, pair spacing (docs/spec.md section 7, place.pair_spacing) and length
+# tolerance (place.length_tolerance), so the structures here are judged by the stated rules
+W, GAP, TOL = router.W, router.PAIR_SPACING, router.LENGTH_TOLERANCE     # 200, 220: tracks 420 apart
 D = W + GAP
 CUT = 95                     # half a 190 nm cut
 
 
-def _route_pair(r: Routes, name: str, track: int, cols: list, pin_y: int, seg: int = 2000, tol: int = 10):
+def _route_pair(r: Routes, name: str, track: int, cols: list, pin_y: int, seg: int = 2000, tol: int = TOL):
     """P on `track`, N one track above; a Metal4 stub per tap (P at x, N at x + D) down through
     Via4 and Via3 to a Metal3 pin (N's pin one track above P's, so the stubs are equally long)."""
     p, n = f"{name}_P", f"{name}_N"
@@ -121,8 +124,8 @@ def _shift_n_trunk(r: Routes, dy: int) -> Routes:
 
 def test_n_trunk_one_track_away():
     res = prove(_shift_n_trunk(small(), D))
-    # the stubs grew by a track each, so the lengths differ too
-    assert failed(res) == {"pair a: a_P beside a_N", "pair a: a_N beside a_P", "length a"}, res.text()
+    # the stubs grew by a track each (840 nm in all): within the length tolerance, so only the pair fails
+    assert failed(res) == {"pair a: a_P beside a_N", "pair a: a_N beside a_P"}, res.text()
     assert "has no a_N trunk at 420 nm" in detail(res, "pair a: a_P beside a_N")
 
 
@@ -151,15 +154,19 @@ def test_converging_trunk():
     assert "closer than 420 nm" in detail(res, "pair a: apart")
 
 
+def lengthen(r: Routes, net: str, dl: int) -> Routes:
+    """`net`'s first Metal4 stub drawn `dl` nm further down past its pad (still connected)."""
+    stub = next(s for s in r.shapes if s.net == net and s.layer == "Metal4")
+    wire = next(w for w in r.wires if w.net == net and w.layer == "Metal4")
+    shapes = [dataclasses.replace(s, y1=s.y1 - dl) if s == stub else s for s in r.shapes]
+    wires = [dataclasses.replace(w, y2=w.y2 - dl) if w == wire else w for w in r.wires]
+    return edit(r, shapes=shapes, wires=wires)
+
+
 def test_p_lengthened_beyond_tolerance():
-    r = small()
-    stub = next(s for s in r.shapes if s.net == "a_P" and s.layer == "Metal4")
-    wire = next(w for w in r.wires if w.net == "a_P" and w.layer == "Metal4")
-    shapes = [dataclasses.replace(s, y1=s.y1 - 100) if s == stub else s for s in r.shapes]
-    wires = [dataclasses.replace(w, y2=w.y2 - 100) if w == wire else w for w in r.wires]
-    res = prove(edit(r, shapes=shapes, wires=wires))
+    res = prove(lengthen(small(), "a_P", TOL + 100))
     assert failed(res) == {"length a"}, res.text()
-    assert "a_P 14520 nm, a_N 14420 nm, |difference| 100 nm" in detail(res, "length a")
+    assert f"a_P {14420 + TOL + 100} nm, a_N 14420 nm, |difference| {TOL + 100} nm" in detail(res, "length a")
 
 
 def test_rlimit_reports_unknown():

@@ -1,5 +1,5 @@
-"""Issue 9: the wiring's resistance in every extracted netlist, benches at the library's own
-levels, and the target against the C-only figures."""
+"""The wiring's resistance in every extracted netlist, benches at the library's own levels, and
+the target against the C-only figures (docs/spec.md section 4.6)."""
 import contextvars
 import copy
 import json
@@ -8,12 +8,11 @@ import threading
 import pytest
 
 from idring import cells, runs
-from idring.charact import bench, extract, kpex, levels, rctarget, sim, wiring
+from idring.charact import bench, extract, kpex, levels, limits, rctarget, sim, wiring
 
 WITH_DEVICES = [n for n in cells.names() if cells.get(n).has_devices]
 # the shorted check on a one-level buffer, a three-level gate with its level shifters, an ECL gate
 SHORTED = ["cml_buf_x1", "cml_aoi21_x1", "ecl_and2_x1"]
-SHORTED_TOL = 1e-3                       # the issue's 0.1 %
 
 
 def test_kpex_technology_adds_the_emitter_window_and_nothing_else():
@@ -60,24 +59,11 @@ def _shorted_pair(name, tmp_path, damage=None, tag="shorted"):
     return cc, sh
 
 
-def _agree(cc, sh) -> list:
-    """What differs by more than SHORTED_TOL between the two records."""
-    bad = []
-    for a, b in zip(cc["arcs"], sh["arcs"]):
-        for x, y in zip(a["tpd_ps"], b["tpd_ps"]):
-            if abs(y / x - 1) > SHORTED_TOL:
-                bad.append(f"{a['from']}: {x} -> {y} ps")
-    for k in ("swing_mV", "tail_uA"):
-        if abs(sh[k] / cc[k] - 1) > SHORTED_TOL:
-            bad.append(f"{k}: {cc[k]} -> {sh[k]}")
-    return bad
-
-
 @pytest.mark.parametrize("name", SHORTED)
 def test_rc_netlist_with_every_resistor_shorted_gives_the_cc_delays(name, tmp_path):
     cc, sh = _shorted_pair(name, tmp_path)
-    assert len(cc["arcs"]) == len(sh["arcs"]) > 0
-    assert not _agree(cc, sh)
+    bad = limits.shorted(cc, sh)
+    assert not bad, bad
 
 
 def _drop_largest_output_cap(src, dest):
@@ -93,7 +79,7 @@ def _drop_largest_output_cap(src, dest):
 def test_the_shorted_check_catches_a_lost_capacitance(tmp_path):
     """A damaged copy: the RC netlist without its largest output capacitance, then shorted."""
     cc, sh = _shorted_pair("cml_buf_x1", tmp_path, damage=_drop_largest_output_cap, tag="shorted_damaged")
-    assert _agree(cc, sh)
+    assert limits.shorted(cc, sh)
 
 
 @pytest.mark.parametrize("level", [1, 2])
@@ -106,10 +92,11 @@ def test_bench_sources_are_the_levels_the_reference_buffer_puts_out(records, lev
     for r in records[ref]:
         rec = levels.measure(r["corner"], r["temp_C"], level)
         assert r["source_mV"] == {"high": round(rec["high_V"] * 1e3, 3), "swing": round(rec["swing_V"] * 1e3, 3)}
-        own = min(rec["swing_by_state_V"]) * 1e3
-        # 0.5 mV: the record's 0.1 mV rounding, and an ideal source at the mean of the two states'
-        # levels against a real driver (measured: at most 0.39 mV, ecl_buf_x1 slow 125 C)
-        assert abs(r["swing_mV"] - own) < 0.5, (r["corner"], r["temp_C"], r["swing_mV"], own)
+        own = bench.least_swing(rec["swing_by_state_V"]) * 1e3
+        # levels.swing_tolerance (docs/spec.md section 4): the record's 0.1 mV rounding, and an
+        # ideal source at the mean of the two states' levels against a real driver
+        bad = limits.source_swing(r["swing_mV"], own)
+        assert not bad, (r["corner"], r["temp_C"], bad)
 
 
 def _ptat(corner, temp, level=1):
@@ -121,7 +108,7 @@ def test_a_ptat_source_is_not_at_the_library_levels():
     """The damaged copy: the old source (the nominal swing scaled by T) at 125 C."""
     with levels.stand_in(_ptat):
         r = sim.simulate("cml_buf_x1", ["typ"], [125.0], tag="ptat")[0]
-    own = min(levels.measure("typ", 125.0, 1)["swing_by_state_V"]) * 1e3
+    own = bench.least_swing(levels.measure("typ", 125.0, 1)["swing_by_state_V"]) * 1e3
     assert abs(r["source_mV"]["swing"] - own) > 10, r["source_mV"]
 
 

@@ -1,4 +1,5 @@
-"""Kit DRC and LVS on every cell, the arrangements, and the fault copies (issue 2 item 6)."""
+"""Kit DRC and LVS on every cell, the arrangements, and the fault copies (docs/spec.md section 6);
+the cut rule of docs/spec.md section 5 recorded for every cell."""
 import pytest
 
 from idring import cells
@@ -60,8 +61,10 @@ def test_abutment_arrays_hold_every_ordered_pair():
 
 
 def test_drc_catches_m1_spacing(signoff_results):
-    """The damaged copy sits on the library sheet between clean cells: its M1.b item must be
-    attributed to it (and test_drc_clean shows none went to its neighbours)."""
+    """The damaged copy (a Metal1 square one manufacturing-grid step short of M1.b, faults.py)
+    sits on the library sheet between clean cells: its M1.b item must be attributed to it (and
+    test_drc_clean shows none went to its neighbours). Both sides of M1.b and of V1.b:
+    tests/test_edges_signoff.py."""
     r = by_check(signoff_results, "drc-fault", "cml_buf_x1_m1_spacing")
     assert r["ok"] and r["items"] > 0, r["detail"]
 
@@ -105,7 +108,7 @@ def test_lvs_catches_a_missing_via(signoff_results, target):
     """The via from the VB track to the tail (on a one-tail cell and on one of three VB-biased
     transistors of cml_and2_x1) and the cuts of an inner node, each removed: LVS rejects."""
     r = by_check(signoff_results, "lvs-fault", target)
-    assert r["ok"] and r["status"] != "Match", r["detail"]
+    assert r["ok"] and r["status"] != "Match" and r["problems"], r["detail"]
 
 
 def test_only_cut_is_the_only_cut():
@@ -131,6 +134,16 @@ def test_only_cut_is_the_only_cut():
 def test_lvs_catches_swapped_inputs(signoff_results):
     r = by_check(signoff_results, "lvs-fault", "cml_buf_x1_swapped_A_P_A_N")
     assert r["ok"] and r["status"] != "Match", r["detail"]
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_cut_rule_is_recorded_for_every_cell(signoff_results, name):
+    """The sign-off judges docs/spec.md section 5 on every cell and writes the verdict where the
+    list of figures not yet met reads it (a failing record, never a missing one)."""
+    r = by_check(signoff_results, "cuts", name)
+    assert isinstance(r["ok"], bool) and r["detail"], r
+    if not r["ok"]:
+        assert "short" in r["detail"], r
 
 
 @pytest.mark.parametrize("name", ALL)

@@ -30,15 +30,26 @@ def test_a_missed_ci_time_is_a_row_and_a_met_one_is_not(tmp_path):
 
 
 def test_a_swing_out_of_the_band_is_a_row(tmp_path):
-    rec = {"cell": "cml_buf_x1", "corner": "typ", "temp_C": 125.0, "swing_mV": 150.0,
-           "band_mV": design.band_mv(125.0), "max_vce_V": 1.3, "bias_max_vce_V": 1.2, "max_vce_device": "QT"}
-    (tmp_path / "table").mkdir()
-    (tmp_path / "table" / "cml_buf_x1.json").write_text(json.dumps({"typ": {"125.0": rec}}))
+    """Every cell of the table at every CI condition, one record out of the band (more cases:
+    tests/test_edges_unmet.py)."""
+    from idring.charact import report
+
+    def rec(cell, corner, t, mv):
+        return {"cell": cell, "corner": corner, "temp_C": t, "swing_mV": mv, "max_vce_V": 1.3,
+                "bias_max_vce_V": 1.2, "max_vce_device": "QT", "bias_max_vce_device": "QB1"}
+
+    def table(mv_typ_125):
+        (tmp_path / "table").mkdir(exist_ok=True)
+        for cell in report.logic_cells():
+            d = {c: {str(t): rec(cell, c, t, 9 * design.vt(t) * 1e3) for t in report.CI_TEMPS} for c in report.CI_CORNERS}
+            if cell == "cml_buf_x1":
+                d["typ"]["125.0"]["swing_mV"] = mv_typ_125
+            (tmp_path / "table" / f"{cell}.json").write_text(json.dumps(d))
+    table(150.0)
     row = _keys(tmp_path)["swing-band"]
-    assert row.met is False and "cml_buf_x1 typ 125 C 150.0 mV" in row.why
+    assert row.met is False and "cml_buf_x1 typ 125 C: swing 150.0 mV" in row.why
     assert "vce-max" not in _keys(tmp_path)
-    rec["swing_mV"] = 300.0
-    (tmp_path / "table" / "cml_buf_x1.json").write_text(json.dumps({"typ": {"125.0": rec}}))
+    table(300.0)
     assert "swing-band" not in _keys(tmp_path)
 
 
@@ -48,7 +59,7 @@ def test_an_unmeasured_figure_is_a_row(tmp_path):
     assert all(r.met is None for r in rows.values())
     text = unmet.text(tmp_path)
     assert f"{len(unmet.FIGURES)} of {len(unmet.FIGURES)} stated figures not met" in text
-    assert "| rc-delay (not measured) | issue 9 |" in text
+    assert "| rc-delay (not measured) | docs/spec.md 4.6 |" in text
 
 
 def test_release_refuses_while_a_row_stands(tmp_path):

@@ -1,4 +1,5 @@
-"""Issue 5: the views, regenerated and checked against what they describe."""
+"""The views, regenerated and checked against what they describe (docs/spec.md section 6); their
+checks at their edges: tests/test_edges_views.py."""
 import re
 import shutil
 import subprocess
@@ -90,7 +91,7 @@ def typ27():
 
 
 @pytest.mark.parametrize("name", TABLE_CELLS)
-def test_one_arc_resimulates_within_10_percent(typ27, name):
+def test_one_arc_resimulates_within_the_stated_tolerance(typ27, name):
     r = libcheck.resim_check(name, typ27)
     assert r["ok"], r
 

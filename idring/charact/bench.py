@@ -204,8 +204,31 @@ def transition_time(t, y, t_from, lo, hi, rising):
     return c2[0] - c1[0] if c2 else float("nan")
 
 
+def least_swing(dvs) -> float:
+    """The swing of a record: the least |differential output| over its states, the DC input
+    states of a gate or the settled samples of a latch (a cell is only as good as its weakest
+    state)."""
+    dvs = [abs(float(v)) for v in dvs]
+    if not dvs:
+        raise ValueError("no DC state to take a swing from")
+    return min(dvs)
+
+
+def static_current(currents) -> tuple:
+    """(mean, largest) of a supply's current over the DC input states: the mean is the cell's
+    typical current, the largest what a power budget signs off (docs/spec.md liberty.leakage)."""
+    currents = [float(i) for i in currents]
+    if not currents:
+        raise ValueError("no DC state to take a current from")
+    return float(np.mean(currents)), max(currents)
+
+
 def max_vce(devices: list, runs: list, labels: list):
-    """(worst Vce, "device in run", {device: worst Vce}) over DC states and transients."""
+    """(worst Vce, "device in run", {device: worst Vce}) over DC states and transients; no
+    device or no run is an error, never a worst Vce of nothing."""
+    if not devices or not runs or len(runs) != len(labels):
+        raise ValueError(f"max_vce of {len(devices)} devices over {len(runs)} runs ({len(labels)} labels)")
+
     def v(src, n):
         return np.zeros_like(src["i(vmd)"]) if n == "0" else src[f"v({n})"]
     vmax, where, per_dev = -1.0, "", {}
@@ -253,11 +276,11 @@ def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, tabl
         ok, diffs = True, []
         for bits, d in zip(info["combos"], dcs):
             dv = float(d[zp][0] - d[zn][0])
-            diffs.append(abs(dv))
+            diffs.append(dv)
             got = 1 if dv > 0 else 0
             want = table[bits][f"{spec.outputs[0]}_P"]
             ok &= (got == want)
-        tail = float(np.mean([d["i(vmd)"][0] for d in dcs]))   # VCC -> DUT
+        tail, tail_max = static_current(d["i(vmd)"][0] for d in dcs)   # VCC -> DUT
         labels = [f"DC {''.join(map(str, b))}" for b in info["combos"]] + ["transient"]
         vmax, where, per_dev = max_vce(info["devices"], dcs + [tr], labels)
         bmax, bwhere, _ = max_vce(info["bias_devices"], dcs + [tr], labels)
@@ -284,10 +307,11 @@ def measure(name: str, corner: str, temps: list, workdir: Path, info: dict, tabl
                          "tpd_ps": [round(float(d), 2) for d in ds],
                          "rise_ps": round(float(rise), 2), "fall_ps": round(float(fall), 2),
                          "unate": "positive" if table[bits[:ins.index(x)] + (1,) + bits[ins.index(x) + 1:]][f"{spec.outputs[0]}_P"] == 1 else "negative"})
+        swing = least_swing(diffs)
         recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
-                     "swing_mV": round(min(diffs) * 1e3, 1), "band_mV": design.band_mv(T),
-                     "swing_VT": round(min(diffs) / design.vt(T), 2),
-                     "tail_uA": round(tail * 1e6, 1), "arcs": arcs,
+                     "swing_mV": round(swing * 1e3, 1), "band_mV": design.band_mv(T),
+                     "swing_VT": round(swing / design.vt(T), 2),
+                     "tail_uA": round(tail * 1e6, 1), "tail_uA_max": round(tail_max * 1e6, 1), "arcs": arcs,
                      "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per_dev,
                      "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
                      "vb_V": round(float(np.mean([d["v(vb)"][0] for d in dcs])), 4),

@@ -5,17 +5,19 @@ c2p capacitance in the kit's typical Liberty, read from the file).
 Per corner and temperature: the operating point for A = 0 and 1 (Z must sit within 10 % of the
 rails), a transient at stepped frequencies (Z must make one full-swing edge pair per input
 period: the highest passing step is the converter's rate), delays A->Z and Z's 10-90 % times
-at the first step, the worst npn13G2 Vce, and the highest voltage any 1.2 V device's node sees.
+at the first step, the worst npn13G2 Vce of the cell and of its bias cell, and the highest
+voltage any 1.2 V device's node sees.
 """
 import re
 from pathlib import Path
 
 import numpy as np
 
-from .. import design, kit, paths, tech
-from . import bench, levels, ngspice, sim
+from .. import design, kit, paths, spec, tech
+from . import bench, levels, limits, ngspice, sim
 
-VDD = 1.2
+VDD = tech.VDD
+LOW, HIGH = (f * VDD for f in spec.floats("cmos.logic_levels"))   # docs/spec.md 4.2
 FREQS_MHZ = [200, 400, 800, 1600]
 CYCLES, CHECK = 6, 3
 # Print (and maximum) step: the converter's output edges take 100-300 ps, and on them the error
@@ -24,6 +26,16 @@ CYCLES, CHECK = 6, 3
 # transient Vce peak 1.318 V (1.335: coarser samples catch less of it; the limit is 1.6 V); 5 ps
 # and 10 ps give the same records at typ 27 C, and at slow 125 C within 0.3 ps. A sixth of the
 # run time of 2 ps (its 56 ns transient held 31,000 points).
+def level(v: float):
+    """1 above cmos.logic_levels' high fraction of VDD, 0 below its low one, None between."""
+    return 1 if v > HIGH else 0 if v < LOW else None
+
+
+def rate_step_ok(rises: int, z_min: float, z_max: float) -> bool:
+    """A rate step passes when Z rose once a period over the CHECK periods and reached both levels."""
+    return rises == CHECK and level(z_min) == 0 and level(z_max) == 1
+
+
 STEP_PS = 10.0
 LV_NODES = ("out", "outb", "g")            # internal nodes on 1.2 V gates (schematic names)
 
@@ -63,7 +75,8 @@ def deck(corner, temps, dut, bias, c_load):
          f"VU u 0 dc 0 pwl({ngspice.pwl(ev)})",
          f"BP a_p 0 V = v({levels.HI}) - v({levels.SW})*(1 - v(u))", f"BN a_n 0 V = v({levels.HI}) - v({levels.SW})*v(u)"]
     devs = bench.device_nodes(dut, "xdut", conn)
-    nodes = sorted({x for _, c, e, _ in devs for x in (c, e) if x != "0"})
+    bdevs = bench.device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
+    nodes = sorted({x for _, c, e, _ in devs + bdevs for x in (c, e) if x != "0"})
     lv = [f"xdut.{n}" for n in _lv_internal(dut)]
     vecs = " ".join(f"v({x})" for x in dict.fromkeys(["a_p", "a_n", "z", "vb"] + nodes + lv)) + " i(vmd) i(vdd)"
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
@@ -73,7 +86,7 @@ def deck(corner, temps, dut, bias, c_load):
             C += [f"alter VU dc = {v}", "op", f"wrdata dc_{bench._t(T)}_{k}.txt {vecs}"]
         C += ["alter VU dc = 0", ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}", "destroy all"]
     C += ["quit", ".endc", ".end"]
-    return "\n".join(L + C) + "\n", {"devices": devs, "bounds": bounds, "lv": lv}
+    return "\n".join(L + C) + "\n", {"devices": devs, "bias_devices": bdevs, "bounds": bounds, "lv": lv}
 
 
 def _lv_internal(dut) -> list:
@@ -86,6 +99,14 @@ def _lv_internal(dut) -> list:
                 if n not in dut.sub.ports:
                     out.add(n.lower())
     return sorted(out)
+
+
+def highest_node_voltage(run_nodes: list) -> float:
+    """The highest voltage reached by any (run, node) pair (DC states and transient): the
+    stress on the 1.2 V devices those nodes drive."""
+    if not run_nodes:
+        raise ValueError("no node to take a highest voltage from")
+    return max(float(np.max(d[f"v({n})"])) for d, n in run_nodes)
 
 
 def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
@@ -107,22 +128,19 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
         tr = ngspice.read_wrdata(wd / f"tran_{bench._t(T)}.txt")
         z0, z1 = float(dcs[0]["v(z)"][0]), float(dcs[1]["v(z)"][0])
         # function: each DC state's Z (within 10 % of a rail) against the Verilog model's
-        got = [1 if z > 0.9 * VDD else 0 if z < 0.1 * VDD else None for z in (z0, z1)]
+        got = [level(z) for z in (z0, z1)]
         ok = got == [model[(0,)]["Z"], model[(1,)]["Z"]]
         t = tr["time"] * 1e12
         z = tr["v(z)"]
         du = tr["v(a_p)"] - tr["v(a_n)"]
-        rate, steps, broken = 0, [], False
+        steps = []
         for f, a, b in info["bounds"]:
             per = 1e6 / f
             m = (t >= b - CHECK * per) & (t <= b)
             ups = [c for c, s in bench.crossings(t[m], z[m], VDD / 2) if s > 0]
-            good = len(ups) == CHECK and float(np.min(z[m])) < 0.1 * VDD and float(np.max(z[m])) > 0.9 * VDD
+            good = rate_step_ok(len(ups), float(np.min(z[m])), float(np.max(z[m])))
             steps.append({"f_MHz": f, "z_rises": len(ups), "ok": bool(good)})
-            if good and not broken:
-                rate = f
-            elif not good:
-                broken = True
+        rate = limits.highest_passing(steps, "f_MHz")
         f0, a, b = info["bounds"][0]
         m = (t >= a) & (t <= b)
         cin = bench.crossings(t[m], du[m])
@@ -134,15 +152,22 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
                 ds[s].append(nxt[0] - c)
         rise = bench.transition_time(t, z, a, 0.0, VDD, True)
         fall = bench.transition_time(t, z, a, 0.0, VDD, False)
-        vmax, where, per = bench.max_vce(info["devices"], dcs + [tr], ["DC 0", "DC 1", "transient"])
-        lv_max = max([float(np.max(d[f"v({n})"])) for d in dcs + [tr] for n in info["lv"]] + [float(np.max(z))])
+        labels = ["DC 0", "DC 1", "transient"]
+        vmax, where, per = bench.max_vce(info["devices"], dcs + [tr], labels)
+        bmax, bwhere, _ = bench.max_vce(info["bias_devices"], dcs + [tr], labels)
+        lv_max = highest_node_voltage([(d, n) for d in dcs + [tr] for n in info["lv"]] + [(tr, "z")])
+        # the static supply currents over the two DC input states (docs/spec.md liberty.leakage)
+        tail, tail_max = bench.static_current(d["i(vmd)"][0] for d in dcs)
+        vdd, vdd_max = bench.static_current(-d["i(vdd)"][0] for d in dcs)
+        vdd_min = min(-float(d["i(vdd)"][0]) for d in dcs)     # the state that pushes most into VDD
         recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
                      "swing_mV": round((z1 - z0) * 1e3, 1), "band_mV": None, "swing_VT": None,
-                     "tail_uA": round(float(np.mean([d["i(vmd)"][0] for d in dcs])) * 1e6, 1),
+                     "tail_uA": round(tail * 1e6, 1), "tail_uA_max": round(tail_max * 1e6, 1),
                      "vb_V": round(float(np.mean([d["v(vb)"][0] for d in dcs])), 4),
                      # current from the VDD source into the cell (negative: the clamp's bias flows
                      # into VDD)
-                     "vdd_uA": round(float(np.mean([-d["i(vdd)"][0] for d in dcs])) * 1e6, 1),
+                     "vdd_uA": round(vdd * 1e6, 1), "vdd_uA_max": round(vdd_max * 1e6, 1),
+                     "vdd_uA_min": round(vdd_min * 1e6, 1),
                      "arcs": [{"from": "A", "to": "Z",
                                "delay_ps": round(float(np.mean(ds[1] + ds[-1])), 1) if ds[1] and ds[-1] else None,
                                "tpd_ps": [round(float(np.mean(ds[1])), 1) if ds[1] else None,
@@ -152,6 +177,6 @@ def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
                      "max_rate_MHz": rate, "rate_steps": steps, "c_load_fF": round(c_load * 1e15, 2),
                      "lv_max_V": round(lv_max, 3),
                      "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
-                     "bias_max_vce_V": 0.0, "bias_max_vce_device": "",
+                     "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
                      "function_ok": bool(ok and steps[0]["ok"])})
     return recs

@@ -15,7 +15,7 @@ forcing resistor stepped from 1 ohm to 1e12 ohm in one step left Q_P on the meta
 The capacitance run holds Q_P at that value through 1 ohm and 1 H: no DC current flows
 (checked: below FORCE_LEAK_A), so the operating point is the free one, and at 1 GHz the
 inductor's 6.3 Gohm leaves Q_P free. The larger capacitance over both stored states is kept."""
-from .. import paths, tech
+from .. import paths, spec, tech
 from ..cells import get
 from . import bench, levels, ngspice, sim
 
@@ -24,7 +24,14 @@ F_AC = 1e9
 
 FORCE_A = 1.5e-3        # A pushed into (stored 1) or drawn from (stored 0) Q_P, then released
 FORCE_STEPS = 30        # in this many steps of the DC sweep
-FORCE_LEAK_A = 10e-9    # the largest DC current the holding source may carry
+FORCE_LEAK_A = spec.get("pincap.hold_leak_max") * 1e-9   # the largest DC current the holding source may carry
+
+
+def at_rest(leak_a) -> bool:
+    """The holding source carried at most FORCE_LEAK_A at every probe, either sign (and it was
+    read at all)."""
+    leak_a = [abs(float(x)) for x in leak_a]
+    return bool(leak_a) and max(leak_a) <= FORCE_LEAK_A
 
 
 def states(spec, x):
@@ -135,6 +142,25 @@ def capacitances(name, corner, T, vb: dict, stored=None, held=None, run_name=Non
     return vals, leak
 
 
+def larger_of_stored(stored0: list, stored1: list) -> list:
+    """Per key, the larger capacitance of a clocked cell's two stored states."""
+    if len(stored0) != len(stored1) or not stored0:
+        raise ValueError(f"stored states measured {len(stored0)} and {len(stored1)} capacitances")
+    return [max(a, b) for a, b in zip(stored0, stored1)]
+
+
+def largest_per_rail(keys: list, vals: list) -> dict:
+    """{"X_P": fF}: each rail's largest capacitance over the input states it was measured in
+    (keys as _keys: (input, polarity, state))."""
+    if len(keys) != len(vals) or not keys:
+        raise ValueError(f"{len(vals)} capacitances for {len(keys)} measurements")
+    caps = {}
+    for (x, pol, _), v in zip(keys, vals):
+        k = f"{x}_{pol}"
+        caps[k] = v if k not in caps else max(caps[k], v)
+    return caps
+
+
 def measure(name, corners, temps, vb: dict) -> dict:
     """{corner: {temp: {rail: fF}}}; vb = {corner: {temp: VB in V}} from the cell's bench.
     One run per temperature: continuing from the -40 C solution, the first operating point at
@@ -147,20 +173,17 @@ def measure(name, corners, temps, vb: dict) -> dict:
             return capacitances(name, corner, T, vb[corner])[0]
         vals, leak = capacitances(name, corner, T, vb[corner], stored,
                                   rest_values(name, corner, T, vb[corner], stored))
-        if max(map(abs, leak)) > FORCE_LEAK_A:
+        if not at_rest(leak):
             raise ngspice.SimError(f"{name} {corner} {T} C stored {stored}: Q_P held with "
                                    f"{max(map(abs, leak)):.3g} A, not at rest")
         return vals
 
     def one(corner, T):
         if spec.sequential:
-            vals = [max(a, b) for a, b in zip(run(corner, T, 0), run(corner, T, 1))]
+            vals = larger_of_stored(run(corner, T, 0), run(corner, T, 1))
         else:
             vals = run(corner, T, None)
-        caps = {}
-        for (x, pol, _), v in zip(_keys(spec), vals):
-            caps[f"{x}_{pol}"] = max(caps.get(f"{x}_{pol}", 0.0), v)
-        return corner, T, {k: round(v, 3) for k, v in caps.items()}
+        return corner, T, {k: round(v, 3) for k, v in largest_per_rail(_keys(spec), vals).items()}
 
     out = {}
     for corner, T, caps in sim.per_condition(one, corners, temps):

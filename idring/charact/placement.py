@@ -7,14 +7,14 @@ base current from VB; the bias cell's output resistance and the track's IR drop 
 along the row. Measured at DC for every corner and temperature asked: the tail current of
 every gate against that of a gate alone on its own bias cell.
 
-The rule (design.BIAS_MAX_SPREAD): the largest N for which every gate's tail current stays
+The rule (bias.max_spread, docs/spec.md section 4.4): the largest N for which every gate's tail current stays
 within that fraction of the single gate's.
 """
 import numpy as np
 
-from .. import design, paths, runs, tech
+from .. import paths, runs, tech
 from ..cells import build as cbuild
-from . import bench, levels, ngspice, sim
+from . import bench, levels, limits, ngspice, sim
 
 M3_SHEET = 0.088              # ohm/sq, Metal3 (klayout-pex ihp-sg13g2 technology)
 GATE = "cml_buf_x1"
@@ -71,19 +71,11 @@ def measure(corners, temps, counts=COUNTS) -> list:
                 out.append({"corner": corner, "temp_C": T, "gates": n, "row_um": round(n * width, 1),
                             "tail_uA_min": round(cur.min() * 1e6, 1), "tail_uA_max": round(cur.max() * 1e6, 1),
                             "single_uA": round(ref * 1e6, 1),
-                            "worst_dev": round(float(np.max(np.abs(cur - ref)) / ref), 4)})
+                            "worst_dev": round(limits.worst_deviation(list(cur), ref), 4)})
     return out
 
 
 def rule(rows) -> int:
-    """Largest gate count whose worst tail deviation stays within design.BIAS_MAX_SPREAD
-    at every corner and temperature measured."""
-    ok = {}
-    for r in rows:
-        ok[r["gates"]] = ok.get(r["gates"], True) and r["worst_dev"] <= design.BIAS_MAX_SPREAD
-    best = 0
-    for n in sorted(ok):
-        if not ok[n]:
-            break
-        best = n
-    return best
+    """Largest gate count whose worst tail deviation stays within bias.max_spread at every
+    corner and temperature measured (limits.placement_rule)."""
+    return limits.placement_rule(rows)

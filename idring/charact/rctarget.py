@@ -1,6 +1,7 @@
-"""Issue 9's target and its report (reports/rc.md): with the wiring's R and C extracted, every
-arc of every cell at typ 27 C no slower than the C-only figure the library published before, and
-no cell more than 5 % larger.
+"""The wiring-resistance target (docs/spec.md section 4.6) and its report (reports/rc.md): with
+the wiring's R and C extracted, every arc of every cell at typ 27 C no slower than the C-only
+figure the library published before (rc.delay_growth), and no cell larger than its C-only
+layout by more than rc.area_growth (limits.rc_delay_met, limits.rc_area_met).
 
 Two baselines are frozen in rc_baseline.json (committed, never regenerated: they are history):
 - "conly": what commit 41e3f6b published from CC netlists (capacitance only) with a PTAT bench
@@ -21,6 +22,8 @@ import subprocess
 from pathlib import Path
 
 from .. import paths, spec
+from ..verdict import need
+from . import limits
 
 BASELINE = Path(__file__).with_name("rc_baseline.json")
 REPORT = paths.REPORTS / "rc.md"
@@ -154,35 +157,66 @@ def rows(now: dict, base: dict | None = None) -> list:
                     got = pick(n) if n else None
                     out.append({"cell": cell, "kind": kind, "arc": arc, "edge": edge, "conly_ps": ref,
                                 "before_ps": pick(b), "now_ps": got,
-                                "met": None if got is None else got <= ref * (1 + DELAY_GROWTH)})
+                                "met": None if got is None else limits.rc_delay_met(got, ref)})
+    need(out, "RC target: the C-only baseline holds no arc")
+    return out
+
+
+def built_areas(cells) -> dict:
+    """{cell: um2} of the built layouts (prBoundary), a cell not built left out."""
+    from ..cells import build as cbuild
+    out = {}
+    for cell in cells:
+        if cbuild.gds_path(cell).exists():
+            info = cbuild.info(cell)
+            out[cell] = round(info["width_um"] * info["height_um"], 3)
+    return out
+
+
+def area_verdicts(conly_cells: dict, areas: dict) -> list:
+    """One row per C-only cell: its area now against its C-only area (met None: not built)."""
+    need(conly_cells, "RC target: the C-only baseline holds no cell")
+    out = []
+    for cell, c in conly_cells.items():
+        now = areas.get(cell)
+        met = None if now is None else limits.rc_area_met(now, c["area_um2"])
+        out.append({"cell": cell, "conly_um2": c["area_um2"], "now_um2": now,
+                    "growth": None if now is None else now / c["area_um2"] - 1, "met": met})
     return out
 
 
 def area_rows(base: dict | None = None) -> list:
-    from ..cells import build as cbuild
     base = base or load_baseline()
-    out = []
-    for cell, c in base["conly"]["cells"].items():
-        info = cbuild.info(cell)
-        now = round(info["width_um"] * info["height_um"], 3)
-        out.append({"cell": cell, "conly_um2": c["area_um2"], "now_um2": now,
-                    "growth": now / c["area_um2"] - 1, "met": now <= c["area_um2"] * (1 + AREA_GROWTH) + 1e-6})
-    return out
+    cells = base["conly"]["cells"]
+    return area_verdicts(cells, built_areas(cells))
+
+
+def delay_misses(rows_: list) -> list:
+    """Text of every arc slower than its C-only figure, and of every arc not measured."""
+    bad = []
+    for r in rows_:
+        if r["met"] is None:
+            bad.append(f"{r['cell']} {r['arc']} {r['edge']} ({r['kind']}) not measured")
+        elif not r["met"]:
+            bad.append(f"{r['cell']} {r['arc']} {r['edge']} ({r['kind']}) {r['now_ps']:.2f} ps > {r['conly_ps']:.2f}")
+    return bad
+
+
+def area_misses(area_rows_: list) -> list:
+    """Text of every cell grown past the limit, and of every cell not built."""
+    bad = []
+    for a in area_rows_:
+        if a["met"] is None:
+            bad.append(f"{a['cell']} area not measured (not built)")
+        elif not a["met"]:
+            bad.append(f"{a['cell']} area {a['now_um2']:.0f} um2, {100 * a['growth']:+.1f} %")
+    return bad
 
 
 def misses(now: dict, base: dict | None = None) -> list:
     """Text of every arc slower than its C-only figure, every cell grown past the limit, every
     cell or arc not measured."""
-    bad = []
-    for r in rows(now, base):
-        if r["met"] is None:
-            bad.append(f"{r['cell']} {r['arc']} {r['edge']} ({r['kind']}) not measured")
-        elif not r["met"]:
-            bad.append(f"{r['cell']} {r['arc']} {r['edge']} ({r['kind']}) {r['now_ps']:.2f} ps > {r['conly_ps']:.2f}")
-    for a in area_rows(base):
-        if not a["met"]:
-            bad.append(f"{a['cell']} area {a['now_um2']:.0f} um2, {100 * a['growth']:+.1f} %")
-    return bad
+    return delay_misses(rows(now, base)) + area_misses(area_rows(base))
 
 
 def _f(v):
@@ -195,9 +229,9 @@ def report_text(now: dict, base: dict | None = None) -> str:
     ar = {a["cell"]: a for a in area_rows(base)}
     met = [r for r in rs if r["met"]]
     L = ["# Wiring resistance: C-only, RC before and RC after the layout change", "",
-         "Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table`). Target (issue 9): "
-         "every arc at typ 27 C, extracted with the wiring's R and C, no slower than the C-only figure published "
-         f"before; area +{100 * AREA_GROWTH:.0f} % at most per cell.", "",
+         "Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table`). Target (docs/spec.md "
+         "4.6): every arc at typ 27 C, extracted with the wiring's R and C, at most "
+         f"{1 + DELAY_GROWTH:g} x the C-only figure published before; area +{100 * AREA_GROWTH:.0f} % at most per cell.", "",
          f"- C-only: {base['conly']['source']}.",
          f"- RC before: {base.get('rc_before', {}).get('source', 'not frozen')}.",
          "- RC after: this tree's layouts, RC netlists (klayout-pex 2.5D RC, TICER-reduced), sources at the "
@@ -210,7 +244,8 @@ def report_text(now: dict, base: dict | None = None) -> str:
         a = ar[r["cell"]]
         ratio = "-" if r["now_ps"] is None else f"{r['now_ps'] / r['conly_ps']:.3f}"
         kind = "FO1" if r["kind"] == "fo1" else f"NLDM {r['edge']}"
-        L.append(f"| {r['cell']} | {a['conly_um2']:.0f} | {a['now_um2']:.0f} | {100 * a['growth']:+.1f} % | {r['arc']} | "
+        area = "- | -" if a["now_um2"] is None else f"{a['now_um2']:.0f} | {100 * a['growth']:+.1f} %"
+        L.append(f"| {r['cell']} | {a['conly_um2']:.0f} | {area} | {r['arc']} | "
                  f"{kind} | {_f(r['conly_ps'])} | {_f(r['before_ps'])} | {_f(r['now_ps'])} | {ratio} | "
                  f"{'yes' if r['met'] else 'no' if r['met'] is False else 'not measured'} |")
     return "\n".join(L) + "\n"

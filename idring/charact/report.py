@@ -47,20 +47,28 @@ def run_library(corners, temps, progress=True) -> dict:
     return out
 
 
+def worst_vce(recs_by_cell: dict) -> tuple:
+    """({cell: its record of the highest max_vce_V}, (record of the highest bias_max_vce_V over
+    every cell, its cell) or None): the reductions the breakdown report is written from."""
+    worst, bias_worst = {}, None
+    for n, recs in recs_by_cell.items():
+        worst[n] = max(recs, key=lambda r: r["max_vce_V"])
+        b = max(recs, key=lambda r: r["bias_max_vce_V"])
+        if bias_worst is None or b["bias_max_vce_V"] > bias_worst[0]["bias_max_vce_V"]:
+            bias_worst = (b, n)
+    return worst, bias_worst
+
+
 def breakdown(recs_by_cell: dict) -> list:
     """Worst npn13G2 Vce per cell: [{cell, device, vce_V, corner, temp_C, where}]."""
     rows = []
-    bias_worst = None
-    for n, recs in recs_by_cell.items():
+    worst_by_cell, bias_worst = worst_vce(recs_by_cell)
+    for n, worst in worst_by_cell.items():
         names = extract.schematic_names(sim.netlist(n).sub, cells.get(n).schematic)
-        worst = max(recs, key=lambda r: r["max_vce_V"])
         inst, cond = worst["max_vce_device"].split(" ", 1)
         dev = names.get(inst.split(".", 1)[1], inst)
         rows.append({"cell": n, "device": dev, "vce_V": worst["max_vce_V"], "corner": worst["corner"],
                      "temp_C": worst["temp_C"], "where": cond.strip("()")})
-        b = max(recs, key=lambda r: r["bias_max_vce_V"])
-        if bias_worst is None or b["bias_max_vce_V"] > bias_worst[0]["bias_max_vce_V"]:
-            bias_worst = (b, n)
     if bias_worst:
         b, n = bias_worst
         names = extract.schematic_names(sim.netlist(sim.BIAS).sub, cells.get(sim.BIAS).schematic)

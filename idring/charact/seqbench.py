@@ -24,10 +24,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import design, paths, tech
+from .. import design, paths, spec, tech
 from ..cells import get
 from ..views import verilog
-from . import bench, levels, ngspice, sim
+from . import bench, levels, limits, ngspice, sim
 
 # The logic bench's step (0.2 ps before, when coarser steps stalled the latch's setup sweep on the
 # C-only netlists). On the RC netlists, against 0.2 ps: latch CK->Q and D->Q equal to 0.01 ps at
@@ -39,6 +39,23 @@ OFFSETS = list(range(-15, 16))          # ps, D edge minus closing CK edge
 WINDOW_PS = 360.0
 FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
 CYCLES, CHECK = 24, 16
+
+
+def step_swing(temp_c: float) -> float:
+    """The differential output a clocked step must reach to count (divider output, latch settled):
+    seq.step_swing of the design swing at this temperature (docs/spec.md 4.3)."""
+    return spec.get("seq.step_swing") * design.SWING * (temp_c + 273.15) / design.T_NOM_K
+
+
+def latch_settled(dq_at_windows: list, temp_c: float) -> bool:
+    """Every setup/hold window's Q settled: its differential output beyond step_swing either way."""
+    return bool(dq_at_windows) and all(abs(v) > step_swing(temp_c) for v in dq_at_windows)
+
+
+def divider_step_ok(q_rises: int, swing_v: float, temp_c: float) -> bool:
+    """A divider step passes when Q rose once per two clock periods over the CHECK periods and
+    its single-ended peak-to-peak swing passed step_swing."""
+    return q_rises == CHECK // 2 and swing_v > step_swing(temp_c)
 
 
 def _head(name, corner, temp, dut, bias, tag):
@@ -163,6 +180,25 @@ def _at(t, y, tq):
     return float(np.interp(tq, t, y))
 
 
+def capture_boundary(windows: list) -> tuple:
+    """(monotonic, d*) of the setup sweep's windows [(offset, captured)]: monotonic when every
+    captured offset lies before every retained one (the latest capture below the earliest
+    retention); d* halfway between those two (NaN when not monotonic)."""
+    captured = [off for off, c in windows if c]
+    retained = [off for off, c in windows if not c]
+    monotonic = bool(captured) and bool(retained) and max(captured) < min(retained)
+    return monotonic, (max(captured) + min(retained)) / 2 if monotonic else float("nan")
+
+
+def latch_static_current(currents_at_samples) -> float:
+    """The largest VCC current over the latch's settled states (the phase-A samples, each 280 ps
+    after an input edge: every D, CK and stored-Q combination the bench visits)."""
+    currents = [float(i) for i in currents_at_samples]
+    if not currents:
+        raise ValueError("no settled sample to take a current from")
+    return max(currents)
+
+
 def latch_measure(name, corner, temps, wd, info, model_q):
     recs = []
     for T in temps:
@@ -171,15 +207,11 @@ def latch_measure(name, corner, temps, wd, info, model_q):
         dq = tr["v(q_p)"] - tr["v(q_n)"]
         got = [1 if _at(t, dq, s) > 0 else 0 for s in info["samples"]]
         ok = got == model_q
-        swing = min(abs(_at(t, dq, s)) for s in info["samples"])
+        swing = bench.least_swing(_at(t, dq, s) for s in info["samples"])
         # setup/hold
         cap = [(off, (1 if _at(t, dq, ts) > 0 else 0) == 1 - old) for off, old, close, ts in info["windows"]]
-        settled = all(abs(_at(t, dq, ts)) > 0.5 * design.SWING * (T + 273.15) / design.T_NOM_K
-                      for _, _, _, ts in info["windows"])
-        captured = [off for off, c in cap if c]
-        retained = [off for off, c in cap if not c]
-        monotonic = bool(captured) and bool(retained) and max(captured) < min(retained)
-        dstar = (max(captured) + min(retained)) / 2 if monotonic else float("nan")
+        settled = latch_settled([_at(t, dq, ts) for _, _, _, ts in info["windows"]], T)
+        monotonic, dstar = capture_boundary(cap)
         # delays in phase A: CK->Q on opening edges that change Q, D->Q while transparent
         arcs = []
         for src in ("CK", "D"):
@@ -207,6 +239,10 @@ def latch_measure(name, corner, temps, wd, info, model_q):
                      "swing_mV": round(swing * 1e3, 1), "band_mV": design.band_mv(T),
                      "swing_VT": round(swing / design.vt(T), 2),
                      "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1), "arcs": arcs,
+                     # a clocked bench has no DC input states: a latch's static states are its
+                     # settled phase-A samples, and the largest current over them is what
+                     # docs/spec.md liberty.leakage asks for
+                     "tail_uA_max": round(latch_static_current(_at(t, tr["i(vmd)"], s) for s in info["samples"]) * 1e6, 1),
                      "vb_V": round(float(np.median(tr["v(vb)"])), 4),
                      "setup_ps": round(-dstar, 1), "hold_ps": round(dstar, 1),
                      "setup_monotonic": monotonic and settled,
@@ -254,19 +290,16 @@ def div_measure(name, corner, temps, wd, info):
         t = tr["time"] * 1e12
         dq = tr["v(q_p)"] - tr["v(q_n)"]
         dck = tr["v(ck_p)"] - tr["v(ck_n)"]
-        steps, max_f, broken = [], 0, False
+        steps = []
         for f, a, b in info["bounds"]:
             a2 = b - CHECK / f * 1e3
             m = (t >= a2) & (t <= b)
             ups = [c for c, s in bench.crossings(t[m], dq[m]) if s > 0]
             sw = float(np.ptp(tr["v(q_p)"][m]))
-            good = abs(len(ups) - CHECK / 2) <= 0 and sw > 0.5 * design.SWING * (T + 273.15) / design.T_NOM_K
+            good = divider_step_ok(len(ups), sw, T)
             steps.append({"f_GHz": f, "q_rises": len(ups), "expected": CHECK // 2, "swing_mV": round(sw * 1e3, 1),
                           "ok": bool(good)})
-            if good and not broken:
-                max_f = f
-            elif not good:
-                broken = True
+        max_f = limits.highest_passing(steps, "f_GHz")
         # function against the Verilog model at the first step: Q changes only after rising CK
         # edges and once per edge pair: compare the sequence sampled before each rising CK edge
         f0, a, b = info["bounds"][0]
@@ -282,6 +315,10 @@ def div_measure(name, corner, temps, wd, info):
                      "swing_mV": round(float(np.ptp(tr["v(q_p)"][m0])) * 1e3, 1), "band_mV": design.band_mv(T),
                      "swing_VT": round(float(np.ptp(tr["v(q_p)"][m0])) / design.vt(T), 2),
                      "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1),
+                     # a divider has no static state (its clock runs through the whole bench):
+                     # its largest static current is taken as the median over the transient, the
+                     # current between edges, where its tails are steered fully one way
+                     "tail_uA_max": round(float(np.median(tr["i(vmd)"])) * 1e6, 1),
                      "vb_V": round(float(np.median(tr["v(vb)"])), 4),
                      "arcs": _div_arcs(t, dck, dq, tr, a + 2e3 / f0, b),
                      "max_toggle_GHz": max_f, "toggle_steps": steps,

@@ -6,11 +6,18 @@ import json
 import time
 from pathlib import Path
 
-from .. import paths, runs, tech
+from .. import paths, runs
 from ..views import liberty
 from . import nldm, pincap, report, sim
 
 TABLE = paths.BUILD / "table"
+
+
+def power_mW(name: str, bench_rec: dict) -> float:
+    """The static power of a bench record as a Liberty user reads it: VCC x the largest supply
+    current over the DC input states (plus VDD x its largest, on a converter), docs/spec.md
+    liberty.leakage = max, by the Liberty writer's own function (no second copy)."""
+    return round(liberty.leakage_mW(name, bench_rec), 4)
 
 
 def characterise(name, corners, temps, progress=False) -> dict:
@@ -33,7 +40,7 @@ def characterise(name, corners, temps, progress=False) -> dict:
         rec["arcs_fo1"] = rec.pop("arcs")
         rec["arcs"] = arcs[c][T]
         rec["pins_fF"] = caps[c][T]
-        rec["power_mW"] = round(tech.VCC * b["tail_uA"] * 1e-3 + 1.2 * b.get("vdd_uA", 0.0) * 1e-3, 4)
+        rec["power_mW"] = power_mW(name, b)
         rec.pop("vce_V", None)
         out.setdefault(c, {})[T] = rec
     TABLE.mkdir(parents=True, exist_ok=True)

@@ -7,8 +7,9 @@ gaps between cells are filled with cml_fill: no cml_tap is needed (and one besid
 cells would be a ptap1 with both ends on VEE, which the kit's LVS drops). Two margins hold the
 rail straps (router.py). The model: one column and one row per cell, no overlap within a row,
 every row as wide as the widest and flush with both of its ends,
-each cml_bias in the middle of the x1 tails it feeds (design.BIAS_GATES_PER_CELL, measured in
-reports/bias.md: tails weighted by bias.tail_units, the imbalance at most one cell's load),
+each cml_bias in the middle of the x1 tails it feeds (bias.gates_per_cell, docs/spec.md section
+4.4, measured in reports/bias.md: tails weighted by bias.tail_units, the imbalance within
+bias.centre_imbalance largest cell loads; the result read back by bias.rule_failures),
 and the objective area + WIRE_AREA x differential wire length (half-perimeter in x of every
 net's pins, plus one row height per row crossed).
 
@@ -27,7 +28,7 @@ from .case import Case
 DETERMINISTIC_TIME = 20.0        # CP-SAT deterministic time units (work, not seconds)
 MARGIN_COLS = 6                  # 2.88 um each side: the VEE (left) or VCC (right) strap
 WIRE_AREA = 2 * tech.TRACK       # um^2 per um of pair: two tracks of the routing layer
-SCALE = 1000                     # objective and tail weights in integers
+SCALE = 1000                     # objective in integers
 
 
 def col(um: float) -> int:
@@ -129,7 +130,7 @@ def place(case: Case, deterministic_time: float = DETERMINISTIC_TIME) -> Placeme
         m.AddBoolOr(ends)
 
     # bias cells in the middle of their share of the tails (tail weights in x1 tails)
-    units = {i: round(bias.tail_units(c) * SCALE) for i, c in case.cells.items()}
+    units = dict(zip(case.cells, bias.weights(list(case.cells.values()))))
     biases = [i for i, c in movable if c == "cml_bias"]
     U, umax = sum(units.values()), max(units.values())
     for k, b in enumerate(biases):
@@ -141,10 +142,10 @@ def place(case: Case, deterministic_time: float = DETERMINISTIC_TIME) -> Placeme
             m.Add(2 * x[i] + widths[i] <= 2 * x[b] + widths[b]).OnlyEnforceIf(lb)
             m.Add(2 * x[i] + widths[i] > 2 * x[b] + widths[b]).OnlyEnforceIf(lb.Not())
             left.append(u * lb)
-        # the tails left of bias k, against its share (k + 1/2) U / n: |2 left - (2k + 1) U / n| <= umax
-        share2 = round((2 * k + 1) * U / len(biases))
-        m.Add(2 * sum(left) <= share2 + umax)
-        m.Add(2 * sum(left) >= share2 - umax)
+        # the tails left of bias k, against its share (k + 1/2) U / n (bias.share_window)
+        lo, hi = bias.share_window(k, len(biases), U, umax)
+        m.Add(2 * sum(left) <= hi)
+        m.Add(2 * sum(left) >= lo)
 
     # differential wire length: half-perimeter of every net's pin columns, rows crossed
     pins = {c: _pin_cols(c) for c in set(case.cells.values())}
@@ -194,6 +195,10 @@ def place(case: Case, deterministic_time: float = DETERMINISTIC_TIME) -> Placeme
         for c in range(MARGIN_COLS, MARGIN_COLS + Wv):
             if c not in used:
                 slots.append(Slot(f"fill{r}_{c}", "cml_fill", r, c, 1))
+    # the rule read back from the slots, by the check that reads a written placement
+    broken = bias.rule_failures([sl.__dict__ for sl in slots])
+    if broken:
+        raise Infeasible(f"{case.name}: the placement breaks the bias rule: {'; '.join(broken)}")
     wl = sum(s.Value(dx) * tech.COL + s.Value(dr) * tech.CELL_HEIGHT for dx, dr in wl_terms)
     p = Placement(case.name, R, 2 * MARGIN_COLS + Wv, sorted(slots, key=lambda q: (q.row, q.x)),
                   status, s.ObjectiveValue() / SCALE, s.BestObjectiveBound() / SCALE, dt,

@@ -32,21 +32,35 @@ that cannot turn a failure into a proof.
    Euclidean). The trunk wires' drawn width is not checked (a Wire carries none).
 4. length NAME: |sum of P's wire lengths - sum of N's| <= tolerance.
 
+The pair's spacing and the length tolerance are docs/spec.md section 7's (place.pair_spacing,
+place.length_tolerance), whatever the routes state for them: a routes file cannot loosen them.
+The trunk width is the routes' own.
+
 Not proved here, left to the kit's DRC: widths, enclosures, same-net notches, density.
 
 Limits are counts: z3's rlimit per query and a fixed random seed, never wall time.
+
+A proof over nothing is no proof: routes with no nets or no drawn shape, a pair naming a net
+the routes do not hold, or a layer whose shapes no region query covered raise CannotJudge
+(idring.verdict), and so does a routes.json that is missing or garbled (load).
 """
+import dataclasses
 import time
 from dataclasses import dataclass, field
 
 import numpy as np
 import z3
 
+from .. import spec
+from ..tech import DBU
+from ..verdict import CannotJudge, need
 from .geometry import SPACING, VIA_LAYERS, OBSTACLE, Routes
 
 SEED = 0
 RLIMIT = 5_000_000       # per query; the largest of the 2000-shape synthetic case takes 0.2 M
 REGION = 300             # rectangles per spacing query: the search grows faster than linearly
+PAIR_SPACING = round(spec.get("place.pair_spacing") / DBU)           # nm, edge to edge
+LENGTH_TOLERANCE = round(spec.get("place.length_tolerance") / DBU)   # nm, |L(P) - L(N)|
 
 # the geometric rules, written once; z3 expands them over each rectangle's numbers
 _RULES = """
@@ -218,6 +232,9 @@ def _spacing(q: _Query, layer: str, routes: Routes, nets: dict, most: int):
             return (name, answer, f"{a} and {b} closer than {rule} nm (gaps x {gx}, y {gy} nm)")
         if answer == "unknown":
             return (name, answer, f"region {region}: " + _unknown(got))
+    # every route shape lies inside the box, so at least one region holds it: none means the
+    # box was computed wrong, and an empty search proves nothing
+    need(count > 0, f"{name}: no region query covered its {len(a_all)} route shapes")
     return (name, "unsat", f"proved: {len(a_all)} route shapes against each other and {len(others)} terminals "
             f"and obstacles: none of different nets closer than {rule} nm in both x and y "
             f"({count} region queries; Chebyshev, so the kit's Euclidean rule holds too)")
@@ -298,6 +315,11 @@ def prove(routes: Routes, rlimit: int = RLIMIT, region: int = REGION) -> ProofRe
     """Every net connected, every route shape spaced from other nets' metal, every pair at its
     spacing along its whole trunk, every pair's lengths within tolerance."""
     start = time.perf_counter()       # reported only; the limits are counts
+    need(routes.nets, "the routes hold no net: nothing to prove")
+    need(routes.shapes, f"the routes draw no shape for their {len(routes.nets)} nets: nothing to prove")
+    for pair in routes.pairs:
+        for net in (pair.p, pair.n):
+            need(net in routes.nets, f"pair {pair.name} names {net}, which is not among the routes' nets")
     layers = _layer_codes(routes)
     q = _Query(rlimit, layers)
     nets = {OBSTACLE: -1}
@@ -310,6 +332,7 @@ def prove(routes: Routes, rlimit: int = RLIMIT, region: int = REGION) -> ProofRe
     for layer in sorted({r.layer for r in routes.shapes}):
         checks.append(_spacing(q, layer, routes, nets, region))
     for pair in routes.pairs:
+        pair = dataclasses.replace(pair, spacing=PAIR_SPACING, tolerance=LENGTH_TOLERANCE)
         tp, tn = _trunk(routes, pair.p, pair.layer), _trunk(routes, pair.n, pair.layer)
         checks.append(_coverage(q, pair, pair.p, pair.n, tp, tn))
         checks.append(_coverage(q, pair, pair.n, pair.p, tn, tp))
@@ -317,3 +340,13 @@ def prove(routes: Routes, rlimit: int = RLIMIT, region: int = REGION) -> ProofRe
         checks.append(_lengths(q, pair, routes))
     ok = all(answer == "unsat" for _, answer, _ in checks)
     return ProofResult(ok=ok, checks=checks, seconds=time.perf_counter() - start)
+
+
+def load(path) -> Routes:
+    """The routes a run wrote (routes.json), or CannotJudge when the file is missing or garbled."""
+    try:
+        return Routes.load(path)
+    except FileNotFoundError:
+        raise CannotJudge(f"{path}: no routes file") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as e:   # JSON, a field, an empty Rect
+        raise CannotJudge(f"{path}: garbled routes file ({type(e).__name__}: {e})") from None

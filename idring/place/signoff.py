@@ -2,14 +2,35 @@
 GDS, and (sign-off) the kit's DRC (--no_density, zero items; flat: 20 s on chain8 and mix3
 where deep took 26 and 32 s, with the same items) and LVS (deep: the structure's circuit against
 the generator's netlist, each cell's circuit against its own schematic, every port paired with
-the port of its name; flat would name the top's nets after the cells' labels too)."""
+the port of its name; flat would name the top's nets after the cells' labels too).
+
+A check that cannot run (its input missing or garbled, a kit script that writes no report, a
+crash) is recorded as a failure with what stopped it, never as ok and never left out; an
+undecided proof query fails the proof (proof.py). A record read back for the list of figures
+must hold every check with a verdict (failures), or it cannot be judged.
+"""
 import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import paths
 from ..signoff import drc, lvs
+from ..verdict import CannotJudge, need
 from . import proof, trace
+
+CHECKS = ("z3 proof", "networkx trace", "kit DRC", "kit LVS")     # a signed-off structure's record
+
+
+def _could_not_run(e: Exception) -> tuple:
+    return (False, f"could not run: {type(e).__name__}: {e}")
+
+
+def _guarded(fn) -> tuple:
+    """fn()'s (ok, detail), or a failure naming what stopped it."""
+    try:
+        return fn()
+    except Exception as e:            # a check that cannot run fails; it never passes or vanishes
+        return _could_not_run(e)
 
 
 def kit_checks(gds, cdl, top: str, run_dir) -> dict:
@@ -17,20 +38,37 @@ def kit_checks(gds, cdl, top: str, run_dir) -> dict:
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(drc.run_drc, gds, top, run_dir / "place_drc", "flat")
         fl = ex.submit(lvs.run_lvs, gds, cdl, top, run_dir / "place_lvs", "deep")
-        d, v = fd.result(), fl.result()
-    rules = ", ".join(f"{k} {n}" for k, n in sorted(d.by_rule.items()))
-    return {"kit DRC": (d.clean, f"{d.items} items{': ' + rules if rules else ''}"),
-            "kit LVS": (v.match, f"{v.status}, {v.layout_devices} layout / {v.schematic_devices} schematic devices")}
+
+        def drc_verdict():
+            d = fd.result()
+            rules = ", ".join(f"{k} {n}" for k, n in sorted(d.by_rule.items()))
+            return (d.clean, f"{d.items} items{': ' + rules if rules else ''}")
+
+        def lvs_verdict():
+            v = fl.result()
+            return (v.match, f"{v.status}, {v.layout_devices} layout / {v.schematic_devices} schematic devices")
+        return {"kit DRC": _guarded(drc_verdict), "kit LVS": _guarded(lvs_verdict)}
 
 
 def checks(built, kit: bool = True, log=print) -> dict:
-    out = {}
-    pr = proof.prove(built.routed.routes)
-    log(pr.text())
-    out["z3 proof"] = (pr.ok, f"{sum(1 for c in pr.checks if c[1] == 'unsat')} of {len(pr.checks)} queries unsat")
-    tr = trace.check(built.gds, built.cdl, built.case.name)
-    log(tr.text())
-    out["networkx trace"] = (tr.ok, tr.text().splitlines()[0].removeprefix("trace: "))
+    """{check: (ok, detail)}: the proof of the routes as written (routes.json), the trace of the
+    GDS against the CDL, and with `kit` the kit's DRC and LVS."""
+    def prove():
+        pr = proof.prove(proof.load(built.routes_json))
+        log(pr.text())
+        undecided = sum(1 for c in pr.checks if c[1] == "unknown")
+        return (pr.ok, f"{sum(1 for c in pr.checks if c[1] == 'unsat')} of {len(pr.checks)} queries unsat"
+                + (f", {undecided} undecided" if undecided else ""))
+
+    def traced():
+        tr = trace.check(built.gds, built.cdl, built.case.name)
+        log(tr.text())
+        return (tr.ok, tr.text().splitlines()[0].removeprefix("trace: "))
+
+    out = {"z3 proof": _guarded(prove), "networkx trace": _guarded(traced)}
+    for k in ("z3 proof", "networkx trace"):
+        if out[k][1].startswith("could not run"):
+            log(f"{k}: FAIL, {out[k][1]}")
     if kit:
         log("kit DRC (flat) and LVS (deep), side by side: running ...")
         out.update(kit_checks(built.gds, built.cdl, built.case.name, built.dir))
@@ -48,3 +86,26 @@ def save_record(name: str, res: dict) -> Path:
     """What the checks of structure `name` found, for the list of figures not yet met."""
     return paths.write_text(record_path(name), json.dumps({k: {"ok": ok, "detail": d} for k, (ok, d) in res.items()},
                                                           indent=1, sort_keys=True))
+
+
+def read_record(name: str, build: Path | None = None) -> dict:
+    """The record save_record wrote for structure `name`; CannotJudge when missing or not JSON."""
+    path = record_path(name, build)
+    need(path.exists(), f"{path}: no record of the checks of structure {name}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as e:
+        raise CannotJudge(f"{path}: garbled record ({e})") from None
+
+
+def failures(rec) -> list:
+    """["check: detail"] of every failing check of a signed-off structure's record, in CHECKS
+    order; CannotJudge when the record lacks a check, holds one not known, or a verdict is not
+    a true/false with its detail."""
+    need(isinstance(rec, dict), f"a structure's record is {type(rec).__name__}, not a table of checks")
+    need(set(rec) == set(CHECKS), f"a structure's record holds {sorted(rec)}, not the checks {list(CHECKS)}")
+    for k in CHECKS:
+        v = rec[k]
+        need(isinstance(v, dict) and isinstance(v.get("ok"), bool) and isinstance(v.get("detail"), str),
+             f"{k}: the record's verdict {v!r} is not ok true/false with a detail")
+    return [f"{k}: {rec[k]['detail']}" for k in CHECKS if not rec[k]["ok"]]

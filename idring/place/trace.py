@@ -20,8 +20,15 @@ to the polygon of its metal that contains its point.
 
 Instance bookkeeping, kept simple: a CDL instance with no GDS instance of that name is reported;
 a GDS instance with no CDL line is reported if its cell carries labels, unless the cell is
-physical only (PHYSICAL_ONLY: cml_fill, which has no devices and so needs no CDL line). Pins of a cell that has no label for them are skipped; a label naming no pin of the
-cell's .SUBCKT is reported.
+physical only (PHYSICAL_ONLY: cml_fill, which has no devices and so needs no CDL line). Every pin
+of every CDL instance and every port of the top .SUBCKT must be found as a label: one without a
+label is reported (a GDS with no labels traces nothing, so it fails), and so is a label naming
+no pin of the cell's .SUBCKT.
+
+Verdict: at most trace.max_open nets in more than one piece and at most trace.max_merged pieces
+holding two nets (docs/spec.md section 7), and nothing reported missing. A GDS or CDL that is
+missing, unreadable or garbled (a .SUBCKT left open, a line that is no element or directive),
+or that lacks the cell to trace, raises CannotJudge (idring.verdict): no verdict, never a pass.
 """
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -31,6 +38,9 @@ from pathlib import Path
 import klayout.db as db
 import networkx as nx
 
+from .. import spec
+from ..verdict import CannotJudge, need
+
 # (GDS layer number) of each metal; the kit's datatypes: 0 drawing, 2 pin, 25 text
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 VIAS = {"Via1": (19, "Metal1", "Metal2"), "Via2": (29, "Metal2", "Metal3"), "Via3": (49, "Metal3", "Metal4"),
@@ -38,6 +48,8 @@ VIAS = {"Via1": (19, "Metal1", "Metal2"), "Via2": (29, "Metal2", "Metal3"), "Via
 DRAWING, PIN, TEXT = 0, 2, 25
 NAME_KEY = 1                          # GDS property key holding an instance's name
 PHYSICAL_ONLY = ("cml_fill",)         # cells that may sit in the GDS with no CDL line
+MAX_OPEN = spec.get("trace.max_open")           # docs/spec.md section 7
+MAX_MERGED = spec.get("trace.max_merged")
 
 
 @dataclass
@@ -92,19 +104,38 @@ def _logical_lines(text: str):
 
 
 def read_cdl(path) -> dict:
-    """{subckt name: Subckt}, in file order. Instance lines are `X<inst> nets... cell [k=v ...]`."""
+    """{subckt name: Subckt}, in file order. Instance lines are `X<inst> nets... cell [k=v ...]`.
+    CannotJudge when the file is missing or not text, holds no .SUBCKT, leaves one open, closes
+    one never opened, or has a line that is neither an element (a letter first) nor a directive."""
+    path = Path(path)
+    need(path.exists(), f"{path}: no CDL")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as e:
+        raise CannotJudge(f"{path}: not a text CDL ({e})") from None
     subckts, cur = {}, None
-    for line in _logical_lines(Path(path).read_text()):
+    for line in _logical_lines(text):
         tok = [t for t in line.split() if "=" not in t and t != "/"]   # parameters and `/` carry no nets
         if not tok:
             continue
         key = tok[0].upper()
         if key == ".SUBCKT":
+            need(cur is None, f"{path}: {line[:40]!r} opens a .SUBCKT inside {cur.name if cur else ''} (no .ENDS)")
+            need(len(tok) >= 2, f"{path}: a .SUBCKT line without a name: {line!r}")
             cur = subckts[tok[1]] = Subckt(tok[1], tok[2:])
         elif key == ".ENDS":
+            need(cur is not None, f"{path}: .ENDS with no .SUBCKT open: {line!r}")
             cur = None
-        elif cur is not None and key.startswith("X") and len(tok) >= 2:
-            cur.instances.append((tok[0][1:], tok[1:-1], tok[-1]))
+        elif key.startswith("."):
+            continue                                 # other directives (.GLOBAL, .PARAM) carry no nets
+        else:
+            need(key[0].isalpha() and cur is not None,
+                 f"{path}: unparsed line {line[:60]!r} ({'outside any .SUBCKT' if cur is None else 'no element'})")
+            if key.startswith("X"):
+                need(len(tok) >= 2, f"{path}: instance line without a cell: {line!r}")
+                cur.instances.append((tok[0][1:], tok[1:-1], tok[-1]))
+    need(cur is None, f"{path}: .SUBCKT {cur.name if cur else ''} has no .ENDS (a cut-off file?)")
+    need(subckts, f"{path}: no .SUBCKT")
     return subckts
 
 
@@ -249,23 +280,38 @@ def _terminals(ly: db.Layout, cell: db.Cell, subckts: dict, want: Subckt):
             missing.append(f"{name}.{text}: label names no pin of .SUBCKT {cname}")
         else:
             terms.append((f"{name}.{text}", pins[text], m, p))
+
+    # every pin of every instance and every port of the top, found as a label
+    found = {t[0] for t in terms}
+    for name, (cname, pins) in sorted(pin_net.items()):
+        missing += [f"{name}.{pin} ({cname}, net {net}): no label for this pin" for pin, net in pins.items()
+                    if f"{name}.{pin}" not in found]
+    missing += [f"port:{pin}: no label for this port of the top .SUBCKT" for pin in want.pins
+                if f"port:{pin}" not in found]
     return terms, missing
+
+
+def verdict(opened: int, merged_pieces: int, missing: list) -> bool:
+    """Nets in more than one piece and pieces holding two nets within their limits, nothing missing."""
+    return opened <= MAX_OPEN and merged_pieces <= MAX_MERGED and not missing
 
 
 def check(gds: Path, cdl: Path, top: str | None = None) -> TraceReport:
     """Trace `top` (default: the GDS's one top cell, else the CDL's last .SUBCKT) in `gds` against
     the same-named .SUBCKT of `cdl`."""
+    need(Path(gds).exists(), f"{gds}: no GDS")
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:                       # KLayout's reader: not a GDS, cut off
+        raise CannotJudge(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})") from None
     subckts = read_cdl(cdl)
     if top is None:
         tops = ly.top_cells()
-        top = tops[0].name if len(tops) == 1 else (list(subckts)[-1] if subckts else None)
-    cell = ly.cell(top) if top else None
-    if cell is None:
-        raise ValueError(f"{gds}: no cell {top!r} to trace")
-    if top not in subckts:
-        raise ValueError(f"{cdl}: no .SUBCKT {top}")
+        top = tops[0].name if len(tops) == 1 else list(subckts)[-1]
+    cell = ly.cell(top)
+    need(cell is not None, f"{gds}: no cell {top!r} to trace")
+    need(top in subckts, f"{cdl}: no .SUBCKT {top}")
     terms, missing = _terminals(ly, cell, subckts, subckts[top])
 
     g, idx = _graph(ly, cell)
@@ -295,6 +341,7 @@ def check(gds: Path, cdl: Path, top: str | None = None) -> TraceReport:
         if len(comps) > 1:
             opened.append((net, sorted((sorted(c) for c in comps.values()), key=lambda c: (-len(c), c))))
     merged = sorted((a, b, here[a], here[b]) for here in by_comp.values() for a, b in combinations(sorted(here), 2))
-    return TraceReport(ok=not (opened or merged or missing), nets=dict(sorted(nets.items())), open=opened,
+    pieces = sum(1 for here in by_comp.values() if len(here) > 1)
+    return TraceReport(ok=verdict(len(opened), pieces, missing), nets=dict(sorted(nets.items())), open=opened,
                        merged=merged, missing=missing, graph_nodes=g.number_of_nodes(),
                        graph_edges=g.number_of_edges())

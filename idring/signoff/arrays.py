@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from .. import spec, tech
 from ..cells import build as cbuild
 
 
@@ -36,8 +36,9 @@ def _width(ly: db.Layout, cell: db.Cell) -> float:
 
 
 # The kit's maximal deck recommends at most 4000 npn13G2 emitters per chip (npn13G2.bR), and
-# each DRC run is a chip: the every-pair sequence is cut into arrays that stay below it.
-EMITTERS_PER_ARRAY = 3900
+# each DRC run is a chip: the every-pair sequence is cut into arrays that stay at or below
+# drc.emitters_per_run (docs/spec.md section 6), and so is the library sheet.
+EMITTERS_PER_ARRAY = spec.get("drc.emitters_per_run")
 
 
 def _measures(name: str) -> tuple:

@@ -1,6 +1,7 @@
 """Damaged copies that the sign-off must reject: proof that each check can fail.
 
-- m1_spacing: a Metal1 square 0.10 um above the VEE rail (rule M1.b asks 0.18).
+- m1_spacing: a Metal1 square one manufacturing-grid step closer to the VEE rail than rule
+  M1.b allows (0.175 um where M1.b asks 0.18).
 - swapped_inputs: the schematic with A_P and A_N exchanged on the devices (ports kept).
 - vb_via_removed: the Via2 from the VB track to one tail's base removed (LVS: that base floats).
 - head_cuts_removed: the Via1 cuts of an inner node (tail emitter to its resistor) removed.
@@ -14,7 +15,7 @@ from .. import paths, tech
 from ..cells import bjt, build as cbuild, get
 
 FAULTS = paths.BUILD / "faults"
-M1_GAP = 0.10
+M1_GAP = round(tech.RULES.m1_space - tech.MFG_GRID, 6)     # just past M1.b
 
 
 def m1_spacing(name: str) -> Path:
@@ -65,7 +66,7 @@ def vb_via_removed(name: str, hbt: str = "QT") -> Path:
 def head_cuts_removed(name: str, resistor: str = "RE") -> tuple:
     """The layout without the Via1 cuts that join the tail emitter's Metal2 strap to the top
     head of its degeneration resistor `resistor`: the inner node (tail emitter - RE) opens.
-    There are several (stack.py: as many cuts as fit along a head, issue 9), so no one of them
+    There are several (stack.py: as many cuts as fit along a head), so no one of them
     alone carries the node: cuts.single_cuts must list none of them. Returns (gds, [(layer, box)])."""
     from ..cells import stack
     from . import cuts

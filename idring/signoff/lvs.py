@@ -1,36 +1,59 @@
 """The kit's LVS (run_lvs.py) and a verdict read from its database, not its exit code.
 
-run_lvs.py exits 0 on a mismatch, and KLayout drops a circuit without devices (it would
-"match" with nothing compared). KLayout also pairs the top circuit's ports by topology
-alone: a schematic with A_P and A_N exchanged "matches" a symmetric cell, with A_P paired
-to A_N. A cell passes only when the lvsdb cross-reference says Match for its circuit,
-every port net is paired with the net of the same name, and both netlists hold the same,
-non-zero number of devices.
+run_lvs.py exits 0 on a mismatch (and non-zero only when KLayout or the script fails), and
+KLayout drops a circuit without devices (it would "match" with nothing compared). KLayout
+also pairs the top circuit's ports by topology alone: a schematic with A_P and A_N exchanged
+"matches" a symmetric cell, with A_P paired to A_N. A cell passes only when every term of
+`failed_terms` holds: the lvsdb cross-reference says Match for its circuit, both netlists hold
+the same, non-zero number of devices, and every port net is paired with the net of the same
+name. A run that exits non-zero, or leaves no lvsdb, or one that does not read, cannot be
+judged (CannotJudge).
 """
 import shutil
 import subprocess
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import kit, runs
+from ..verdict import need, read_into
 
 
 @dataclass
 class LvsResult:
     topcell: str
-    status: str            # "Match", "Mismatch", "NoMatch", "Skipped", ... from the xref
+    status: str            # "Match", "Mismatch", "NoMatch", "Skipped", "PortMismatch(..)", ... from the xref
     layout_devices: int
     schematic_devices: int
     seconds: float
     run_dir: Path
+    ports: list = field(default_factory=list)     # [(layout port net, schematic port net)], None when unpaired
+    problems: list = field(default_factory=list)  # failed_terms(...): empty when the cell matches
 
     @property
     def match(self) -> bool:
-        return (self.status == "Match" and self.layout_devices > 0
-                and self.layout_devices == self.schematic_devices)
+        return not self.problems
+
+
+def failed_terms(status: str, layout_devices: int, schematic_devices: int, ports: list) -> list:
+    """The terms of the LVS verdict that fail (empty: the cell matches). `status` is the
+    cross-reference's status of the cell's circuit; `ports` the (layout, schematic) names of
+    the nets that carry a port on either side, None where a side has no partner."""
+    out = []
+    if status != "Match":
+        out.append(f"status {status}")
+    if layout_devices == 0 or schematic_devices == 0:
+        out.append(f"no devices compared (layout {layout_devices}, schematic {schematic_devices})")
+    if layout_devices != schematic_devices:
+        out.append(f"devices {layout_devices} in the layout, {schematic_devices} in the schematic")
+    if not ports:
+        out.append("no port pairs")
+    for a, b in ports:
+        if a is None or b is None or a.lower() != b.lower():
+            out.append(f"port {a} paired with {b}")
+    return out
 
 
 def _devices(circuit) -> int:
@@ -41,30 +64,52 @@ def _devices(circuit) -> int:
     return len(list(circuit.each_device())) + sum(_devices(sc.circuit_ref()) for sc in circuit.each_subcircuit())
 
 
-def verdict(lvsdb: Path, topcell: str):
-    """(status, layout devices, schematic devices) of `topcell` in an lvsdb."""
-    l2n = db.LayoutVsSchematic()
-    l2n.read(str(lvsdb))
-    for pair in l2n.xref().each_circuit_pair():
+_STATUS = {db.NetlistCrossReference.Match: "Match",
+           db.NetlistCrossReference.MatchWithWarning: "MatchWithWarning",
+           db.NetlistCrossReference.Mismatch: "Mismatch",
+           db.NetlistCrossReference.NoMatch: "NoMatch",
+           db.NetlistCrossReference.Skipped: "Skipped"}
+
+
+def read_lvsdb(lvsdb: Path, topcell: str) -> tuple:
+    """(status, layout devices, schematic devices, port pairs) of `topcell` in an lvsdb;
+    status "Absent" when the database holds no circuit of that name. CannotJudge when the file
+    is missing, empty or does not read, or holds no cross-reference."""
+    l2n = read_into(db.LayoutVsSchematic(), lvsdb, "LVS database")
+    xref = l2n.xref()
+    need(xref is not None and l2n.netlist() is not None and l2n.reference is not None,
+         f"LVS database {lvsdb} holds no layout netlist, reference or cross-reference")
+    for pair in xref.each_circuit_pair():
         a, b = pair.first(), pair.second()
-        name = (a or b).name
-        if name.lower() == topcell.lower():
-            st = pair.status()
-            status = {db.NetlistCrossReference.Match: "Match",
-                      db.NetlistCrossReference.MatchWithWarning: "MatchWithWarning",
-                      db.NetlistCrossReference.Mismatch: "Mismatch",
-                      db.NetlistCrossReference.NoMatch: "NoMatch",
-                      db.NetlistCrossReference.Skipped: "Skipped"}.get(st, str(st))
-            na, nb = _devices(a), _devices(b)
-            if status == "Match":
-                for npair in l2n.xref().each_net_pair(pair):
-                    x, y = npair.first(), npair.second()
-                    is_port = (x is not None and x.pin_count() > 0) or (y is not None and y.pin_count() > 0)
-                    if is_port and (x is None or y is None or x.name.lower() != y.name.lower()):
-                        status = f"PortMismatch({x.name if x else None}~{y.name if y else None})"
-                        break
-            return status, na, nb
-    return "Absent", 0, 0
+        if (a or b).name.lower() != topcell.lower():
+            continue
+        ports = []
+        for npair in xref.each_net_pair(pair):
+            x, y = npair.first(), npair.second()
+            if (x is not None and x.pin_count() > 0) or (y is not None and y.pin_count() > 0):
+                ports.append((x.name if x else None, y.name if y else None))
+        return _STATUS.get(pair.status(), str(pair.status())), _devices(a), _devices(b), ports
+    return "Absent", 0, 0, []
+
+
+def _shown(status: str, ports: list) -> str:
+    """The status as reports show it: a Match whose ports are not paired by name is not one."""
+    if status == "Match":
+        bad = next(((a, b) for a, b in ports if a is None or b is None or a.lower() != b.lower()), None)
+        if bad:
+            return f"PortMismatch({bad[0]}~{bad[1]})"
+    return status
+
+
+def judge(returncode: int, run_dir: Path, topcell: str) -> tuple:
+    """(shown status, layout devices, schematic devices, port pairs, failed terms) of a finished
+    run_lvs.py, or CannotJudge when it exited non-zero or left no single lvsdb."""
+    run_dir = Path(run_dir)
+    need(returncode == 0, f"kit LVS exited {returncode}; see {run_dir}/run_lvs.log")
+    found = sorted(run_dir.glob("*.lvsdb"))      # named after the layout file
+    need(len(found) == 1, f"kit LVS left {len(found)} databases in {run_dir}, expected one; see {run_dir}/run_lvs.log")
+    status, na, nb, ports = read_lvsdb(found[0], topcell)
+    return _shown(status, ports), na, nb, ports, failed_terms(status, na, nb, ports)
 
 
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, mode: str | None = None) -> LvsResult:
@@ -81,9 +126,5 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, mode: str | None 
         p = subprocess.run(cmd, capture_output=True, text=True, env=kit.kit_env())
         dt = time.time() - t0
     (run_dir / "run_lvs.log").write_text(p.stdout + p.stderr)
-    found = sorted(run_dir.glob("*.lvsdb"))      # named after the layout file
-    lvsdb = found[0] if found else run_dir / f"{topcell}.lvsdb"
-    if not lvsdb.exists():
-        raise RuntimeError(f"kit LVS wrote no database for {topcell} (exit {p.returncode}); see {run_dir}/run_lvs.log")
-    status, na, nb = verdict(lvsdb, topcell)
-    return LvsResult(topcell, status, na, nb, dt, run_dir)
+    status, na, nb, ports, problems = judge(p.returncode, run_dir, topcell)
+    return LvsResult(topcell, status, na, nb, dt, run_dir, ports, problems)

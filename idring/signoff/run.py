@@ -1,6 +1,6 @@
 """Sign-off of the whole library: build, then the kit's DRC and LVS on every cell, DRC on the
-tap sandwiches and the abutment arrays, template and kit-XOR checks, and the damaged copies
-each check must reject.
+tap sandwiches and the abutment arrays, template, kit-XOR and cut-count (docs/spec.md section 5)
+checks, and the damaged copies each check must reject.
 
 DRC runs twice over: once on the library sheet (sheet.py: every cell, every tapless cell
 between taps and the M1.b fault copy, 100 um apart, one flat run, items attributed to the
@@ -12,7 +12,8 @@ from pathlib import Path
 
 from .. import cells, paths, runs
 from ..cells import build as cbuild
-from . import arrays, drc, faults, kitxor, lvs, sheet, template
+from ..verdict import CannotJudge
+from . import arrays, cutcount, drc, faults, kitxor, lvs, sheet, template
 
 OUT = paths.BUILD / "signoff"
 FAULT_CELL = "cml_buf_x1"
@@ -34,41 +35,85 @@ def _rules(by_rule: dict) -> str:
     return ", ".join(f"{k}:{v}" for k, v in sorted(by_rule.items())) or "clean"
 
 
+def drc_check(tag: str, r: drc.DrcResult, mode: str) -> dict:
+    """The sign-off's verdict on one kit DRC run (an abutment array, a structure): clean or not."""
+    return _check("drc", tag, r.clean, _rules(r.by_rule), r.seconds, items=r.items, mode=mode)
+
+
+def sheet_checks(found: dict, expect: dict, seconds: float) -> list:
+    """The sign-off's verdicts from a sheet's attribution (sheet.attribute): one per member and
+    one for what lies between members. A member named in `expect` is a damaged copy: it passes
+    when its rule is reported on it; every other member (and the space between) passes only
+    with no item at all."""
+    out = []
+    for name, by_rule in found.items():
+        n = sum(by_rule.values())
+        if name in expect:
+            rule = expect[name]
+            out.append(_check("drc-fault", name, by_rule.get(rule, 0) > 0,
+                              f"{rule} reported {by_rule.get(rule, 0)}x; {_rules(by_rule)}", seconds,
+                              items=n, mode="flat"))
+        else:
+            out.append(_check("drc", name, n <= drc.MAX_ITEMS, _rules(by_rule), seconds, items=n, mode="flat"))
+    return out
+
+
+def guarded(check: str, target: str, judge) -> list:
+    """judge() (a list of results), or one failing result saying why it could not judge: a
+    check that cannot run is recorded as failed, and the other checks still run and are written."""
+    try:
+        return judge()
+    except CannotJudge as e:
+        return [_check(check, target, False, f"cannot judge: {e}", cannot_judge=True)]
+
+
 def _drc_job(gds, top, tag, cost):
     def job():
-        r = drc.run_drc(gds, top, OUT / "drc" / tag, cost=cost)
-        return [_check("drc", tag, r.clean, _rules(r.by_rule), r.seconds, items=r.items, mode="deep")]
+        return guarded("drc", tag, lambda: [drc_check(tag, drc.run_drc(gds, top, OUT / "drc" / tag, cost=cost),
+                                                      "deep")])
     return job
 
 
 def _sheet_job(members: list, expect: dict):
     """One flat DRC run of the sheet; a result per member (expect: member -> the rule a fault
     copy must fire) and one for anything lying between the members."""
-    def job():
+    def judge():
         sh = sheet.build(members)
         gds = sheet.write(sh, OUT / f"{sheet.TOP}.gds")
         r = drc.run_drc(gds, sheet.TOP, OUT / "drc" / sheet.TOP, mode="flat", cost=SHEET_COST)
-        found = sheet.attribute(r.lyrdbs, sh)
-        out = []
-        for name, by_rule in found.items():
-            n = sum(by_rule.values())
-            if name in expect:
-                rule = expect[name]
-                out.append(_check("drc-fault", name, by_rule.get(rule, 0) > 0,
-                                  f"{rule} reported {by_rule.get(rule, 0)}x", r.seconds, items=n, mode="flat"))
-            else:
-                out.append(_check("drc", name, n == 0, _rules(by_rule), r.seconds, items=n, mode="flat"))
-        return out
-    return job
+        return sheet_checks(sheet.attribute(r.lyrdbs, sh), expect, r.seconds)
+    return lambda: guarded("drc", sheet.TOP, judge)
 
 
 def _lvs_job(gds, cdl, top, tag, expect_fail=False):
-    def job():
+    check = "lvs-fault" if expect_fail else "lvs"
+
+    def judge():
         r = lvs.run_lvs(gds, cdl, top, OUT / "lvs" / tag)
         detail = f"{r.status}, devices {r.layout_devices}/{r.schematic_devices}"
+        if r.problems:
+            detail += "; " + "; ".join(r.problems)
         ok = (not r.match) if expect_fail else r.match
-        return [_check("lvs-fault" if expect_fail else "lvs", tag, ok, detail, r.seconds, status=r.status)]
-    return job
+        return [_check(check, tag, ok, detail, r.seconds, status=r.status, problems=r.problems)]
+    return lambda: guarded(check, tag, judge)
+
+
+def template_check(name: str) -> dict:
+    probs = template.check(name)
+    return _check("template", name, not probs, "; ".join(probs) or "conforms")
+
+
+def kitxor_check(name: str) -> dict:
+    eq = kitxor.equal_to_kit(cbuild.gds_path(name), name)
+    return _check("kit-xor", name, not eq, f"equal to {eq}" if eq else "differs from every kit cell")
+
+
+def cuts_check(name: str, ly=None) -> dict:
+    """docs/spec.md section 5 (cuts on current-path vias and on pins) on a built cell."""
+    probs = cutcount.check(name, ly)
+    more = f" (and {len(probs) - 3} more)" if len(probs) > 3 else ""
+    return _check("cuts", name, not probs, f"{len(probs)} vias short: " + "; ".join(probs[:3]) + more
+                  if probs else "every current-path and pin via has its cuts")
 
 
 def kit_runs(names: list) -> list:
@@ -128,10 +173,9 @@ def signoff(names=None, jobs=0, progress=False) -> dict:
         cbuild.build(n)
     results = []
     for n in names:
-        probs = template.check(n)
-        results.append(_check("template", n, not probs, "; ".join(probs) or "conforms"))
-        eq = kitxor.equal_to_kit(cbuild.gds_path(n), n)
-        results.append(_check("kit-xor", n, not eq, f"equal to {eq}" if eq else "differs from every kit cell"))
+        results += guarded("template", n, lambda: [template_check(n)])
+        results += guarded("kit-xor", n, lambda: [kitxor_check(n)])
+        results += guarded("cuts", n, lambda: [cuts_check(n)])
     work = kit_runs(names)
     with runs.Pool(max_workers=jobs or len(work)) as ex:
         futs = [ex.submit(j) for j in work]
@@ -148,6 +192,16 @@ def signoff(names=None, jobs=0, progress=False) -> dict:
     return res
 
 
+def _ok(r) -> str:
+    return "not checked" if r is None else "ok" if r["ok"] else "FAIL"
+
+
+def _cuts_cell(r) -> str:
+    if r is None:
+        return "not checked"
+    return "ok" if r["ok"] else f"FAIL: {r['detail'].split(':')[0]}"
+
+
 def write_report(res: dict, path: Path = paths.REPORTS / "signoff.md") -> Path:
     by = {}
     for r in res["checks"]:
@@ -158,15 +212,18 @@ def write_report(res: dict, path: Path = paths.REPORTS / "signoff.md") -> Path:
              f"Wall time {res['wall_seconds']} s for {res['kit_runs']} kit runs, one per core at a time.",
              f"DRC of every cell: one flat run of the library sheet (every cell, 100 um apart; {sheet_s} s); "
              "the abutment arrays: one deep run each.", "",
-             "| cell | size (um) | DRC items | LVS | template | kit XOR | LVS time (s) |",
-             "|---|---|---|---|---|---|---|"]
+             "| cell | size (um) | DRC items | LVS | template | kit XOR | cuts (docs/spec.md 5) | LVS time (s) |",
+             "|---|---|---|---|---|---|---|---|"]
     for n, info in res["cells"].items():
         c = by.get(n, {})
         d, l = c.get("drc"), c.get("lvs")
-        lvs_txt = (l["status"] + ("" if l["ok"] else " FAIL")) if l else "no devices (template check)"
-        lines.append(f"| {n} | {info['width_um']} x {info['height_um']} | {d['items'] if d else '-'} | {lvs_txt} | "
-                     f"{'ok' if c['template']['ok'] else 'FAIL'} | {'ok' if c['kit-xor']['ok'] else 'FAIL'} | "
-                     f"{l['seconds'] if l else '-'} |")
+        lvs_txt = "no devices (template check)"
+        if l:
+            lvs_txt = l.get("status", "cannot judge") + ("" if l["ok"] else " FAIL")
+        items = d.get("items", "cannot judge") if d else "-"
+        lines.append(f"| {n} | {info['width_um']} x {info['height_um']} | {items} | "
+                     f"{lvs_txt} | {_ok(c.get('template'))} | {_ok(c.get('kit-xor'))} | "
+                     f"{_cuts_cell(c.get('cuts'))} | {l['seconds'] if l else '-'} |")
     lines += ["", "| arrangement / fault copy | check | result | expected | time (s) |", "|---|---|---|---|---|"]
     for r in res["checks"]:
         if r["target"] in res["cells"]:

@@ -5,6 +5,7 @@ import klayout.db as db
 
 from .. import tech
 from ..cells import build as cbuild, get
+from ..verdict import need
 
 EPS = 1e-6
 
@@ -18,8 +19,11 @@ def check(name: str, ly: db.Layout | None = None) -> list:
     spec = get(name)
     ly = ly or cbuild.read(name)
     top = ly.cell(name)
+    need(top is not None, f"no cell {name} in the layout")
     probs = []
     bnd = db.Region(top.shapes(ly.layer(*tech.LAYERS["prBoundary"]))).bbox().to_dtype(ly.dbu)
+    if bnd.empty():
+        return ["no prBoundary"]
     if bnd.left != 0 or bnd.bottom != 0:
         probs.append(f"prBoundary origin {bnd.p1} is not (0, 0)")
     if abs(bnd.height() - tech.CELL_HEIGHT) > EPS:

@@ -9,6 +9,7 @@ import numpy as np
 
 from .. import design, kit, paths
 from ..cells import build as cbuild, get
+from ..verdict import field
 
 DOCS = paths.ROOT / "docs" / "cells"
 KIT_LIB = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -28,12 +29,12 @@ def _kit_lib_text() -> str:
     return kit.kit_path(*KIT_LIB).read_text()
 
 
-def kit_cell(name: str) -> dict | None:
+def kit_cell(name: str, text: str | None = None) -> dict | None:
     """{area_um2, leakage_nW, delay_ps (largest cell_rise/fall at the kit's grid point nearest
-    15 ps / 10 fF), at} of a kit cell from its typical Liberty."""
+    15 ps / 10 fF), at} of a kit cell from its typical Liberty (or the Liberty `text`)."""
     if not name:
         return None
-    text = _kit_lib_text()
+    text = _kit_lib_text() if text is None else text
     m = re.search(r"\n\s*cell\s*\(\s*\"?" + re.escape(name) + r"\"?\s*\)\s*\{", text)
     if not m:
         return None
@@ -62,15 +63,27 @@ def kit_cell(name: str) -> dict | None:
         a = int(np.argmin([abs(v - 0.015) for v in i1]))          # kit units: ns, pF
         b = int(np.argmin([abs(v - 0.010) for v in i2]))
         delays.append((rows[a][b] * 1e3, i1[a] * 1e3, i2[b] * 1e3))
-    d = max(delays) if delays else (None, None, None)
+    d = max(delays, key=lambda x: x[0]) if delays else (None, None, None)
     return {"cell": name, "area_um2": area, "leakage_nW": float(leak.group(1)) * scale if leak else None,
             "delay_ps": d[0], "at": f"{d[1]:g} ps / {d[2]:g} fF" if d[0] else ""}
 
 
 def worst_delay(rec, point=POINT):
+    """The largest cell_rise or cell_fall of the record's arcs at the grid point (None: none)."""
     i, j = point
     v = [a[k][i][j] for a in rec["arcs"] for k in ("cell_rise", "cell_fall") if a.get(k) and a[k][i][j] is not None]
     return max(v) if v else None
+
+
+def worst_fo1(rec) -> float:
+    """The largest FO1 delay of the record's bench arcs (NaN: none measured)."""
+    return max([a["delay_ps"] for a in rec["arcs_fo1"] if a.get("delay_ps")] or [float("nan")])
+
+
+def span(values) -> tuple:
+    """(least, largest) of the values."""
+    values = list(values)
+    return min(values), max(values)
 
 
 def table_md(data: dict, path=paths.REPORTS / "table.md") -> Path:
@@ -84,7 +97,8 @@ def table_text(data: dict) -> str:
     L = ["# The library table", "",
          "Regenerate: `idring table` (extracted cells; NLDM grid point: "
          f"{design.NLDM_SLEWS_PS[i]:g} ps input transition, {design.NLDM_LOADS_FF[j]:g} fF per output rail "
-         f"({design.NLDM_LOADS_CMOS_FF[j]:g} fF for the converter's CMOS output)). Power = VCC x I (static). "
+         f"({design.NLDM_LOADS_CMOS_FF[j]:g} fF for the converter's CMOS output)). Power = VCC x I (+ VDD x I), static, I the largest "
+         "over the DC input states (docs/spec.md section 6.1). "
          "Kit: sg13g2_stdcell typ 1.20 V 25 C, nearest cell, largest cell_rise/fall at its grid point nearest "
          "15 ps / 10 fF; its leakage is static power too, its switching energy is not counted.", "",
          "## typ 27 C", "",
@@ -96,7 +110,7 @@ def table_text(data: dict) -> str:
             continue
         info = cbuild.info(n)
         area = info["width_um"] * info["height_um"]
-        fo1 = max([a["delay_ps"] for a in rec["arcs_fo1"] if a.get("delay_ps")] or [float("nan")])
+        fo1 = worst_fo1(rec)
         rate = (f"{rec['max_toggle_GHz']} GHz toggle" if "max_toggle_GHz" in rec else
                 f"{rec['max_rate_MHz']} MHz" if "max_rate_MHz" in rec else "-")
         k = kit_cell(KIT_NEAREST.get(n))
@@ -114,7 +128,8 @@ def table_text(data: dict) -> str:
         tr = [v for r in recs if not get(r["cell"]).cmos_outputs for a in r["arcs_fo1"]
               for v in (a.get("rise_ps"), a.get("fall_ps")) if v is not None and v == v]
         caps = [v for r in recs for v in r["pins_fF"].values()]
-        L.append(f"| {c} | {min(tr):.1f} to {max(tr):.1f} | {min(caps):.2f} to {max(caps):.2f} |")
+        (t0, t1), (c0, c1) = span(tr), span(caps)
+        L.append(f"| {c} | {t0:.1f} to {t1:.1f} | {c0:.2f} to {c1:.2f} |")
     return "\n".join(L) + "\n"
 
 
@@ -222,7 +237,7 @@ def wave_png(name: str, path: Path) -> Path | None:
     path = Path(path)
     if path.exists():
         old = carried_wave(path)
-        if old is not None and not textcmp.differences(old, data):
+        if old and not textcmp.differences(old, data):
             return path
     return draw_wave(name, data, path)
 
@@ -263,7 +278,7 @@ def datasheet_text(name: str, d: dict) -> str:
           "Delay: largest of the arcs' cell_rise/fall at "
           f"{design.NLDM_SLEWS_PS[POINT[0]]:g} ps input transition and the middle load; FO1: the bench's delay "
           "driving a copy of itself at the library slew.", "",
-          "| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |",
+          "| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |",
           "|---|---|---|---|---|---|---|---|"]
     for c in sorted(d):
         for T in sorted(d[c]):
@@ -277,7 +292,7 @@ def datasheet_text(name: str, d: dict) -> str:
             if "max_rate_MHz" in r:
                 extra.append(f"rate {r['max_rate_MHz']} MHz, 1.2 V nodes <= {r['lv_max_V']} V")
             extra.append(f"Vce <= {r['max_vce_V']:.2f} V")
-            L.append(f"| {c} | {T:g} | {r['swing_mV']:.0f} | {r['tail_uA']:.0f} | {r['power_mW']:.2f} | "
+            L.append(f"| {c} | {T:g} | {r['swing_mV']:.0f} | {field(r, 'tail_uA_max'):.0f} | {r['power_mW']:.2f} | "
                      f"{worst_delay(r):.2f} | {fo1} | {'; '.join(extra)} |")
     k = kit_cell(KIT_NEAREST.get(name))
     L += ["", "## Beside the kit", ""]

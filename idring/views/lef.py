@@ -8,12 +8,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import paths, tech
+from .. import paths, spec, tech
+from ..verdict import need
 from ..cells import build as cbuild, get
 
 LEF = paths.ROOT / "views" / "lef"
 SITE = "idring_cml"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+PIN_TOLERANCE = spec.get("lef.pin_tolerance")     # um, docs/spec.md section 6
 
 
 def site_text() -> str:
@@ -110,32 +112,79 @@ def write_site() -> Path:
 
 
 def read_pins(text: str) -> dict:
-    """{pin: [(layer, (x1, y1, x2, y2))]} from a LEF macro's text."""
+    """{pin: [(layer, (x1, y1, x2, y2))]} from a LEF macro's text. A text with no PIN, a PIN
+    left open, a RECT before its LAYER or a RECT that is not four numbers cannot be judged."""
     out, pin, layer = {}, None, None
-    for ln in text.splitlines():
+    for n, ln in enumerate(text.splitlines(), 1):
         t = ln.split()
         if not t:
             continue
         if t[0] == "PIN":
-            pin = t[1]
+            need(pin is None and len(t) == 2, f"LEF line {n}: {ln.strip()!r} (a PIN inside a PIN or without a name)")
+            pin, layer = t[1], None
+            out.setdefault(pin, [])
         elif t[0] == "END" and len(t) > 1 and t[1] == pin:
             pin = None
         elif t[0] == "LAYER" and pin:
+            need(len(t) >= 2, f"LEF line {n}: LAYER without a name")
             layer = t[1]
         elif t[0] == "RECT" and pin:
-            out.setdefault(pin, []).append((layer, tuple(float(v) for v in t[1:5])))
+            need(layer is not None, f"LEF line {n}: RECT of pin {pin} before any LAYER")
+            try:
+                box = tuple(float(v) for v in t[1:5])
+            except ValueError:
+                box = ()
+            need(len(box) == 4 and t[5:] in ([";"], []) and ln.rstrip().endswith(";"),
+                 f"LEF line {n}: {ln.strip()!r} is not RECT x1 y1 x2 y2 ;")
+            out[pin].append((layer, box))
+    need(pin is None, f"LEF: PIN {pin} is never closed")
+    need(out, "LEF: no PIN in the text")
     return out
 
 
-def check_pins(name: str, text: str | None = None) -> list:
-    """Problems: LEF pin rectangles that differ from the GDS pin shapes."""
-    text = text if text is not None else path(name).read_text()
-    lef = read_pins(text)
+def gds_pins(name: str) -> dict:
+    """{pin: [(layer, (x1, y1, x2, y2))]} of the built GDS's pin shapes (um)."""
     ly = cbuild.read(name)
-    gds = {n: sorted((l, (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))) for l, b in s)
-           for n, s in cbuild.pin_shapes(ly, ly.cell(name)).items()}
+    return {n: [(l, (b.left, b.bottom, b.right, b.top)) for l, b in s]
+            for n, s in cbuild.pin_shapes(ly, ly.cell(name)).items()}
+
+
+def _dbu(box) -> tuple:
+    return tuple(round(v / tech.DBU) for v in box)
+
+
+def pin_problems(lef_pins: dict, gds: dict, pins, tol: float = PIN_TOLERANCE, cell: str = "") -> list:
+    """Problems of a macro's LEF pins against the GDS pin shapes: every pin of `pins` (the cell
+    definition's), of the LEF and of the GDS is in both; each GDS pin shape has its own LEF
+    rectangle on its layer whose four edges lie within `tol` um of the shape's, either way (a pin
+    drawn larger reaches metal it does not own, one drawn smaller is not the pin either), and no
+    LEF rectangle is left over."""
     probs = []
-    for n in sorted(set(lef) | set(gds)):
-        if sorted(lef.get(n, [])) != gds.get(n, []):
-            probs.append(f"{name}.{n}: LEF {sorted(lef.get(n, []))} vs GDS {gds.get(n, [])}")
+    t = round(tol / tech.DBU)
+    for n in list(dict.fromkeys([*pins, *sorted(lef_pins), *sorted(gds)])):
+        shapes, rects = gds.get(n, []), list(lef_pins.get(n, []))
+        if not shapes:
+            probs.append(f"{cell}.{n}: no pin shape in the GDS")
+        if not rects:
+            probs.append(f"{cell}.{n}: no pin in the LEF")
+        if not shapes or not rects:
+            continue
+        for layer, box in shapes:
+            g = _dbu(box)
+            hit = next((r for r in rects if r[0] == layer and all(abs(a - b) <= t for a, b in zip(_dbu(r[1]), g))), None)
+            if hit is None:
+                probs.append(f"{cell}.{n}: GDS shape {layer} {box} has no LEF rectangle within {tol} um "
+                             f"(LEF: {lef_pins.get(n)})")
+            else:
+                rects.remove(hit)
+        probs += [f"{cell}.{n}: LEF rectangle {l} {r} is on no GDS pin shape" for l, r in rects]
     return probs
+
+
+def check_pins(name: str, text: str | None = None) -> list:
+    """Problems: LEF pin rectangles that differ from the GDS pin shapes (docs/spec.md section 6,
+    lef.pin_tolerance). A missing, empty or garbled LEF cannot be judged."""
+    if text is None:
+        need(path(name).exists(), f"{name}: no LEF {path(name)}: run `idring views`")
+        text = path(name).read_text()
+    return pin_problems(read_pins(text), gds_pins(name), get(name).pins, cell=name)

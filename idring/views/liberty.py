@@ -6,10 +6,13 @@ Conventions (stated in every file's header):
   the same tables with the opposite sense); outputs Z_P (the function) and Z_N (its complement);
 - delays from the input pair's differential crossing to the output pair's (equal to the 50 %
   points of the single-ended rails); transitions 10-90 % of the single-ended true rail;
-- cell_leakage_power = the static power VCC x I (CML draws its tail current all the time);
-  no internal power model;
+- cell_leakage_power = the static power VCC x I (CML draws its tail current all the time), I the
+  largest static supply current over the DC input states, plus VDD x its current on a converter
+  (docs/spec.md section 6.1, liberty.leakage); no internal power model;
 - ECL cells' pins sit one VBE below VCC (their input levels differ from the CML cells');
 - cml_and2 is also NAND2: used with Z_P and Z_N exchanged (Verilog module cml_nand2_x*).
+A record that lacks a table point, a table, an arc, a pin capacitance, setup/hold or the largest
+supply current is refused (IncompleteRecord): no file is written from it.
 Normalisation for the committed-equals-regenerated check: numbers are written rounded to 4
 significant digits; the header carries no date.
 """
@@ -40,27 +43,86 @@ def _table(name, values, template):
     return [f"        {name} ({template}) {{", f"          values ({rows});", "        }"]
 
 
-def _fill(tab):
-    """Tables with a missing point (an edge not measured) cannot go into a Liberty file."""
-    for row in tab:
-        for v in row:
-            if v is None or v != v:
-                raise ValueError("incomplete NLDM table")
+class IncompleteRecord(ValueError):
+    """A record lacks what a Liberty file needs: the file is not written."""
+
+
+EDGE_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _complete(tab) -> bool:
+    """A table of the template's shape (NLDM slews x loads) with every point measured (None or
+    NaN is a point not measured)."""
+    loads = {len(design.NLDM_LOADS_FF), len(design.NLDM_LOADS_CMOS_FF)}
+    return isinstance(tab, (list, tuple)) and len(tab) == len(design.NLDM_SLEWS_PS) and \
+        all(isinstance(row, (list, tuple)) and len(row) in loads for row in tab) and \
+        all(isinstance(v, (int, float)) and v == v for row in tab for v in row)
+
+
+def _absent(tab) -> bool:
+    """A table the arc does not carry: none at all, or not one point measured."""
+    return not tab or all(v is None for row in tab for v in row)
+
+
+def _need_table(a: dict, key: str, where: str):
+    """a[key], complete, or IncompleteRecord naming the cell, the arc and the table."""
+    tab = a.get(key)
+    if not _complete(tab):
+        raise IncompleteRecord(f"{where}: table {key} is {'missing' if _absent(tab) else 'incomplete'} "
+                               f"({tab!r}); a Liberty file is not written with it")
     return tab
 
 
-def _arc(rel, sense, a, template, invert=False, timing_type=None):
+def _need(rec: dict, key: str, where: str):
+    """rec[key] (not None), or IncompleteRecord naming the cell and the field."""
+    if not isinstance(rec, dict) or rec.get(key) is None:
+        raise IncompleteRecord(f"{where}: the record has no {key!r}; a Liberty file is not written without it")
+    return rec[key]
+
+
+def leakage_mW(name: str, rec: dict) -> float:
+    """cell_leakage_power (mW) as docs/spec.md section 6.1 states it (liberty.leakage = max):
+    VCC x the largest static supply current over the DC input states, plus VDD x the largest
+    VDD current for a cell on VDD. A record without the largest currents is refused, never
+    filled from the mean."""
+    if spec.get("liberty.leakage") != "max":
+        raise ValueError(f"docs/spec.md liberty.leakage is {spec.get('liberty.leakage')!r}: "
+                         "this writer writes the largest current over the states (max)")
+    mw = tech.VCC * float(_need(rec, "tail_uA_max", name)) * 1e-3
+    if "VDD" in get(name).supplies:
+        mw += tech.VDD * float(_need(rec, "vdd_uA_max", name)) * 1e-3
+    return mw
+
+
+def merge_edge_arcs(arcs: list, where: str) -> dict:
+    """The edge tables of a clocked cell's clock arcs as one arc: each clock arc carries the
+    output edges it causes (the others not measured at all); a table that two arcs carry is
+    their pointwise largest, the bound STA needs. Every table of EDGE_TABLES must be carried by
+    at least one arc, complete."""
+    merged = {}
+    for a in arcs:
+        for k in EDGE_TABLES:
+            tab = a.get(k)
+            if _absent(tab):
+                continue
+            tab = _need_table(a, k, f"{where} ({a.get('sense')} arc)")
+            merged[k] = tab if k not in merged else [[max(u, v) for u, v in zip(r, q)] for r, q in zip(merged[k], tab)]
+    for k in EDGE_TABLES:
+        _need_table(merged, k, where)
+    return merged
+
+
+def _arc(rel, sense, a, template, invert=False, timing_type=None, where=""):
     L = ["      timing () {", f'        related_pin : "{rel}";']
     if timing_type:
         L.append(f"        timing_type : {timing_type};")
     else:
         L.append(f"        timing_sense : {sense}_unate;")
-    cr, cf, rt, ft = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    cr, cf, rt, ft = EDGE_TABLES[0], EDGE_TABLES[2], EDGE_TABLES[1], EDGE_TABLES[3]
     if invert:                     # the complementary output: its rise is the true rail's fall
         cr, cf, rt, ft = cf, cr, ft, rt
     for lname, key in (("cell_rise", cr), ("rise_transition", rt), ("cell_fall", cf), ("fall_transition", ft)):
-        if a.get(key) and all(v is not None for row in a[key] for v in row):
-            L += _table(lname, _fill(a[key]), template)
+        L += _table(lname, _need_table(a, key, where), template)
     L.append("      }")
     return L
 
@@ -70,7 +132,9 @@ def cell_text(name: str, rec: dict) -> list:
     info = cbuild.info(name)
     area = round(info["width_um"] * info["height_um"], 3)
     template = "idring_cmos_3x3" if spec.cmos_outputs else "idring_3x3"
-    L = [f"  cell ({name}) {{", f"    area : {_n(area)};", f"    cell_leakage_power : {_n(rec['power_mW'])};"]
+    # leakage rounded to 0.1 uW first, as the records' power_mW (charact/table.py), so the
+    # Liberty and the datasheet print one number
+    L = [f"  cell ({name}) {{", f"    area : {_n(area)};", f"    cell_leakage_power : {_n(round(leakage_mW(name, rec), 4))};"]
     if name.startswith("cml_and2"):
         L.append(f"    /* NAND2: this cell with Z_P and Z_N exchanged (Verilog module {name.replace('and2', 'nand2')}). */")
     if spec.level == 2:
@@ -84,17 +148,21 @@ def cell_text(name: str, rec: dict) -> list:
         L += ['    latch (IQ, IQN) { enable : "CK_P"; data_in : "D_P"; }']
     elif spec.sequential == "div2":
         L += ['    ff (IQ, IQN) { clocked_on : "CK_P"; next_state : "IQN"; }']
-    arcs = rec["arcs"]
+    arcs = _need(rec, "arcs", name)
+    unarced = [x for x in spec.inputs if not any(a.get("from") == x for a in arcs)]
+    if unarced:
+        raise IncompleteRecord(f"{name}: the record has no timing arc from {', '.join(unarced)}")
     for x in spec.inputs:
         for pol, other in (("P", "N"), ("N", "P")):
             pin = f"{x}_{pol}"
-            L += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {_n(rec['pins_fF'][pin])};",
+            cap = _need(_need(rec, "pins_fF", name), pin, f"{name} pins_fF")
+            L += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {_n(cap)};",
                   f'      complementary_pin : "{x}_{other}";', "      related_power_pin : VCC;",
                   "      related_ground_pin : VEE;"]
             if spec.sequential and x == "CK":
                 L.append("      clock : true;")
             if spec.sequential == "latch" and x == "D" and pol == "P":
-                for kind, val in (("setup_falling", rec["setup_ps"]), ("hold_falling", rec["hold_ps"])):
+                for kind, val in (("setup_falling", _need(rec, "setup_ps", name)), ("hold_falling", _need(rec, "hold_ps", name))):
                     L += ["      timing () {", '        related_pin : "CK_P";', f"        timing_type : {kind};",
                           f'        rise_constraint (scalar) {{ values ("{_n(val)}"); }}',
                           f'        fall_constraint (scalar) {{ values ("{_n(val)}"); }}', "      }"]
@@ -120,15 +188,14 @@ def cell_text(name: str, rec: dict) -> list:
                     sense = "negative" if sense == "positive" else "positive"
                 if inv:
                     sense = "negative" if sense == "positive" else "positive"
-                L += _arc(f"{x}_{rpol}", sense, a, template, invert=inv)
+                L += _arc(f"{x}_{rpol}", sense, a, template, invert=inv, where=f"{name} arc {x}->{opin} ({a['sense']})")
         ck = [a for a in arcs if a["from"] == "CK"]
-        if spec.sequential and ck:
-            merged = {}
-            for a in ck:
-                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    if a.get(k) and all(v is not None for row in a[k] for v in row):
-                        merged[k] = a[k]
-            L += _arc("CK_P", None, merged, template, invert=(pol == "N"), timing_type="rising_edge")
+        if spec.sequential:
+            where = f"{name} arc CK->{opin} (rising_edge)"
+            if not ck:
+                raise IncompleteRecord(f"{where}: the record has no arc from CK")
+            L += _arc("CK_P", None, merge_edge_arcs(ck, where), template, invert=(pol == "N"),
+                      timing_type="rising_edge", where=where)
         L.append("    }")
     L.append("  }")
     return L
@@ -143,8 +210,9 @@ def library_text(corner: str, temp: float, recs: dict) -> str:
          f"{' / rppd '.join(_corner_secs(corner))}), VCC = {tech.VCC} V, {temp:g} C.",
          "   Written by idring/views/liberty.py from extracted simulations (idring table); do not edit.",
          "   Differential pins: X_P carries the timing, X_N is its complementary_pin. Delays: differential",
-         "   crossings (= 50 % of a rail); transitions 10-90 % of the true rail. cell_leakage_power = VCC x I,",
-         "   the static power of constant-current logic. ECL pins sit one VBE below VCC. */",
+         "   crossings (= 50 % of a rail); transitions 10-90 % of the true rail. cell_leakage_power = VCC x I",
+         "   (+ VDD x I), the static power of constant-current logic, I the largest over the DC input states.",
+         "   ECL pins sit one VBE below VCC. */",
          f"library ({name}) {{", "  delay_model : table_lookup;", '  time_unit : "1ps";', '  voltage_unit : "1V";',
          '  current_unit : "1mA";', '  leakage_power_unit : "1mW";', "  capacitive_load_unit (1, ff);",
          '  pulling_resistance_unit : "1kohm";', "  nom_process : 1;", f"  nom_temperature : {temp:g};",

@@ -4,7 +4,6 @@ by Icarus Verilog: the model the extracted simulation is compared against.
 Differential pins: X_P is the true rail, X_N its complement; a pair that is not
 complementary is an invalid input and drives the outputs to x.
 """
-import itertools
 import shutil
 import subprocess
 import tempfile
@@ -26,9 +25,25 @@ def module_text(name: str, rec: dict | None = None) -> str:
     return _module(name, rec) + ("\n" + swapped_alias(name, ALIASES[name]) if name in ALIASES else "")
 
 
+def specify_delays(rec: dict, x: str, point=SPECIFY_POINT) -> tuple:
+    """(rise, fall) ps of input x's path to the true output: the largest cell_rise and the largest
+    cell_fall over x's arcs at the grid point (a path delay is an upper bound for a simulator's
+    timing). An input with no measured rise or no measured fall is refused, never filled from
+    the other edge."""
+    i, j = point
+
+    def largest(table):
+        vals = [a[table][i][j] for a in rec["arcs"] if a["from"] == x and a.get(table) and a[table][i][j] is not None]
+        if not vals:
+            raise ValueError(f"{rec.get('cell', '?')}: no {table} from {x} at grid point {point}: "
+                             "the specify block would miss it")
+        return max(vals)
+    return largest("cell_rise"), largest("cell_fall")
+
+
 def _specify(s, rec) -> list:
-    """Path delays per input (both rails) to each output: the largest rise and fall of its
-    arcs at the grid point SPECIFY_POINT; the complementary output swaps rise and fall."""
+    """Path delays per input (both rails) to each output: specify_delays at the grid point
+    SPECIFY_POINT; the complementary output swaps rise and fall."""
     i, j = SPECIFY_POINT
     a0 = rec["arcs"][0]
     lines = [f"  // delays (ps) from the table at {SPECIFY_CONDITION[0]} {SPECIFY_CONDITION[1]:g} C, input transition "
@@ -36,12 +51,7 @@ def _specify(s, rec) -> list:
     outs = [(f"{z}_P", False) for z in s.outputs] + [(f"{z}_N", True) for z in s.outputs] \
         + [(z, False) for z in s.cmos_outputs]
     for x in s.inputs:
-        arcs = [a for a in rec["arcs"] if a["from"] == x]
-        rv = [a["cell_rise"][i][j] for a in arcs if a.get("cell_rise") and a["cell_rise"][i][j] is not None]
-        fv = [a["cell_fall"][i][j] for a in arcs if a.get("cell_fall") and a["cell_fall"][i][j] is not None]
-        if not rv and not fv:
-            continue
-        rise, fall = max(rv or fv), max(fv or rv)
+        rise, fall = specify_delays(rec, x)
         for o, inv in outs:
             r, f = (fall, rise) if inv else (rise, fall)
             for src in (f"{x}_P", f"{x}_N"):

@@ -5,6 +5,15 @@ and (as the issues land) their extracted simulations, views and a shuttle die of
 oscillators. The question it answers: should a radar synthesiser's phase accumulator be
 built in series-gated CML on SG13G2?
 
+## The specification
+
+docs/spec.md holds every limit the project judges, the corners and temperatures, the corner-RC
+pairs, derates, the Liberty header values and the block's SDC values, in tables that the code
+reads (idring/spec.py); no number stated there is written again in the code or in this README.
+docs/edges.md lists every gate with the cases that test it at its edges (just inside and just
+past each side, one item failing among many, its input removed or garbled, its worst/least
+reductions in both orders).
+
 ## Two commands
 
     make          # set-up on first use, builds every cell, characterises it, writes every view
@@ -84,19 +93,22 @@ clean), `make check-clean`, `make clean`.
 
 ## The list of figures not yet met (idring/unmet.py, reports/unmet.md)
 
-Every figure the project states, with the record that measures it: the CI time (30 min on 2
-cores, issue 8; 60 min, this README), the kit's DRC/LVS verdicts and every fault rejected, the
-swing band, vce_max, the ring oscillator's margin, and issue 9's RC target (every arc at typ
-27 C, RC-extracted, no slower than the C-only figure published before, area +5 % at most: the
-table's typ 27 C records against the frozen baseline, idring/charact/rc_baseline.json; one
-slower arc or a cell not measured is a row, a test shows it), and issue 10's structures (every
-case in tests/cases/: z3 proof, networkx trace, kit DRC and LVS). `idring unmet` reads what the
+Every figure docs/spec.md states, with the record that measures it: the CI time and its goal
+(docs/spec.md 10), the kit's DRC/LVS verdicts and every fault rejected (6), the project's cut
+rule on every cell (5), the swing band (4.1), vce_max and the converters' VDD draw (4.2), the
+bias cell's tail current against its hand value (4.4), the ring oscillator's
+margin (4.5), the RC target (4.6: the table's typ 27 C records against the frozen C-only
+baseline, idring/charact/rc_baseline.json; one slower arc or a cell not measured is a row, a
+test shows it), and the structures (7: every case in tests/cases/: z3 proof, networkx trace,
+kit DRC and LVS). The "stated in" column names the specification's section. `idring unmet` reads what the
 checks last left in build/ (.ci/run's timing in build/ci/run.json, the table's records, the
-sign-off results, the ring's record, build/place/checks/<case>.json) and writes one row per figure that is missed
-or not measured; nothing computes a figure for the list, and nothing else is skipped or
-xfailed. `.ci/run` prints it at its end, every run; `make release` refuses while it holds a
-row. Tests show a missed CI time, a swing out of the band and an unmeasured figure each
-appear as a row, and that `idring release` refuses (and tags nothing) while one stands.
+sign-off results, the ring's record, the bias sweep in build/checks/, build/place/checks/<case>.json)
+and writes one row per figure that is missed, not measured, or cannot be judged (a record that is
+missing, garbled or incomplete); it judges with the same functions the tests use
+(idring/charact/limits.py and the checks' own verdicts), and nothing else is skipped or xfailed.
+`.ci/run` prints it at its end, every run, and fails when it cannot be written; `make release`
+refuses while it holds a row or the tree is not clean. The tests of each figure at its edges:
+docs/edges.md.
 
 ## The template (idring/tech.py)
 
@@ -267,9 +279,10 @@ ptap1 (1 mA into the substrate raises it by the model's 262.8 ohm); cml_bias set
 current that rises with temperature (reports/bias.md); cml_fill has no device and continuous
 rails and VB (template check).
 
-Bias placement rule (measured, reports/bias.md): one cml_bias feeds at most 16 x1 tails on its
-VB track, placed in their middle (every tail within 2 % of a tail alone on its bias cell at
-typ and slow, -40 and 125 C). A chain's current source counts 0.3 per drive, a x2 tail 2.
+Bias placement rule (measured, reports/bias.md; its limits in docs/spec.md 4.4): one cml_bias
+feeds at most bias.gates_per_cell x1 tails on its VB track, placed in their middle (every tail
+within bias.max_spread of a tail alone on its bias cell at typ and slow, -40 and 125 C). A
+chain's current source counts 0.3 per drive, a x2 tail 2.
 
 ## Views (idring/views/) and the table
 
@@ -321,7 +334,8 @@ parts per million and redrew CI's PNG; naming the nets by labels would make them
 LVS. `make` keeps a committed waveform PNG whose data a fresh run reproduces so; the committed Liberty files, datasheet rows and table rows are exactly the
 library's corners and temperatures; LEF pin rectangles equal the GDS pin shapes (a pin moved by
 one column is caught); OpenSTA reads every Liberty file and reports every cell's arcs; one arc per
-cell re-simulates within 10 % of its Liberty entry (a halved delay is caught).
+cell re-simulates within liberty.resim_tolerance (docs/spec.md 6) of its Liberty entry (a halved
+delay is caught).
 
 ## Test structures (idring/place/)
 
@@ -345,8 +359,8 @@ tests/cases/chain8.yaml --signoff --report` takes it to a signed-off GDS in buil
    gets a net of its own, <inst>_<pin>, drawn and in the netlist); a later failure
    removes build/place/<name>.partial/, so build/ never holds half a structure.
 2. **Netlist** (netlist.py): the library's hand-written CDLs and one line per instance, written
-   from the YAML alone, with the bias cells the rule asks for: one cml_bias per 16 x1 tails
-   (design.BIAS_GATES_PER_CELL, reports/bias.md). A cell's tails are read from its schematic:
+   from the YAML alone, with the bias cells the rule asks for: one cml_bias per
+   bias.gates_per_cell x1 tails (docs/spec.md 4.4, reports/bias.md). A cell's tails are read from its schematic:
    every npn13G2 on VB draws (V_RE + VT ln(Nx I_UNIT / I)) / R from its emitter rppd (bias.py:
    buf_x1 1.0, buf_x2 2.0, and2_x1 1.6, nor6_x1 6.0).
 3. **Placement** (placer.py, CP-SAT, seed 1, one worker, a deterministic-time limit): cells as
@@ -361,10 +375,10 @@ tests/cases/chain8.yaml --signoff --report` takes it to a signed-off GDS in buil
 4. **Routing** (router.py): Metal4 (columns) and Metal5 (tracks) are free above every cell but
    cml2cmos_x1 (not allowed in a case yet). Each pin takes a Via2, a 0.20 x 0.72 um Metal3 pad
    where the cell and its neighbours leave the kit's spacings, a Via3 and a Metal4 stub; each
-   pair runs on two adjacent Metal5 tracks, **0.22 um apart** (pitch 0.42, width 0.20), both
+   pair runs on two adjacent Metal5 tracks, place.pair_spacing apart (docs/spec.md 7), both
    trunks over the same span, so P and N run side by side over their whole trunk; each stub
-   reaches the pair's farther track, so P and N are drawn equally long (**tolerance 1.0 um**;
-   chain8: 0 um on every pair). CP-SAT chooses the tracks (no two trunks on one track
+   reaches the pair's farther track, so P and N are drawn equally long (within
+   place.length_tolerance; chain8: 0 um on every pair). CP-SAT chooses the tracks (no two trunks on one track
    overlapping, no two stubs of different nets on one column overlapping, least stub length).
    VB: a Metal4 strap over the bias cell, on a column no pin uses, with a Via3 onto each row's
    VB track (every cell's VB pin is on that track). Rails: VEE rails into the left margin and
@@ -400,14 +414,12 @@ pyproject.toml, all served by PyPI; scripts/constraints.txt pins every package t
 fresh venv redraws the committed PNGs byte for byte. Kit tools (run_drc.py, run_lvs.py) run with
 `$PYTHON_EXE`; ngspice, OpenROAD, OpenSTA come from the machine.
 
-## Ring oscillator (stated before the first run)
+## Ring oscillator (stated before the first run: docs/spec.md 4.5)
 
-The extracted 5-stage ring of cml_buf_x1 (one pair crossed for the odd inversion, started
-by an initial condition) must oscillate at typ 27 C, and its frequency must agree with
-1/(2·5·td), td the bench delay of cml_buf_x1 (FO1, library slew), within ±20 %. Why 20 %:
-the bench drives the cell with a symmetric 9 ps source, while in the ring each stage sees
-its neighbour's own asymmetric edges (about 12 ps rising, 5 ps falling), and at a period of
-only ten delays the outputs may not settle fully between edges.
+The extracted ring of cml_buf_x1 (ring.stages stages, one pair crossed for the odd inversion,
+started by an initial condition) must oscillate at typ 27 C, and its frequency must agree with
+1/(2·N·td), td the bench delay of cml_buf_x1 (FO1, library slew), within ring.margin; the
+specification says why that margin.
 Measured (reports/sim.md, `idring ring`, RC netlists): 33.2 GHz against 32.2 GHz from td = 3.11
 ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %).
 
@@ -554,15 +566,10 @@ stand in reports/unmet.md):
   ecl_aoi21_x1 B1 (+4-8 %) and A2 (+1 %, NLDM fall), ecl_and2_x1 B (+3 %, NLDM rise);
 - cml2cmos_x1 (+2-3 %): its MOS half's wiring, which the generator's cut rules do not cover.
 
-### The swing band (design.py, stated before any run)
+### The swing band (stated before any run)
 
-The thesis's criterion Vpp > 4·VT + I·re (ch. 3.6.1) grows with T, so the band is in units of
-VT = kT/q at the simulated temperature: **6 VT to 12 VT**. Low edge: 4 VT for full switching
-plus the re drop (npn13G2 re of 10-15 ohm at 1-1.4 mA: 0.5-0.8 VT) plus about 1 VT for noise
-and mismatch (the thesis's 150 mV minimum at 27 C is 5.8 VT). High edge: the swing forward-biases
-the on-transistor's base-collector junction; 12 VT = 0.41 V at 125 C stays below the ~0.5 V
-onset of saturation charge. The design centre 250 mV at 27 C is 9.7 VT. In mV: 120-241 at
--40 C, 155-310 at 27 C, 206-412 at 125 C.
+The band, in units of VT at the simulated temperature, its reasons (the criterion of the ROM-less
+DDS thesis, section 3.6.1) and its values in mV per temperature: docs/spec.md 4.1.
 
 ### The bias cell and the hand value
 
@@ -582,14 +589,15 @@ growing VT·ln(J3/Jtail); (2) the ΔVBE term is VT·ln(A2/A1·I1/I2) with I1 not
 (3) rppd contact resistance has a -950 ppm/K coefficient and is a larger part of the short R3
 than of R2; (4) base currents and self-heating. The swing, I·RL = V_RE·RL/RE with RL and RE
 both rppd, is what matters: 10.4 VT at -40 C and 9.04 VT at 125 C at typ (8.8-10.5 VT over
-typ/slow/fast, -40..150 C), inside the 6-12 VT band everywhere.
+typ/slow/fast, -40..150 C), inside the swing band everywhere. The tail current itself misses the
+specification's hand-value band (docs/spec.md 4.4): a row of reports/unmet.md.
 The damaged copy with A2 = A1 (no PTAT term) gives 160 mV = 4.7 VT at 125 C (typ and slow):
 out of the band, and the test that checks the band fails on it (tests/test_extracted.py).
 
 ### Breakdown
 
 Every npn13G2 of every cell (and of the bias cell in each bench) stays under the model's
-vce_max of 1.6 V over all DC input states and the transient: reports/breakdown.md (RC netlists).
+vce_max (docs/spec.md 4.2) over all DC input states and the transient: reports/breakdown.md (RC netlists).
 The worst device is cml_aoi22_x1's QXT, 1.46 V at fast 150 C in the transient (1.53 V, cml_oai21_x1's
 QA1T, with the CC netlists and the PTAT source before); a buffer's tail (QT) sees 1.26-1.31 V there,
 and the series diode QD is what keeps it there (3.3 V - 2·VBE - V_RE instead of 3.3 V - VBE -

@@ -93,6 +93,8 @@ Derived, in mV (rounded to 0.1 mV as the records carry it): -40 C 120.5-241.1; 2
 | cmos.swing_min | 0.9 | of VDD | converter output swing, at least | full-swing CMOS into the pad's input |
 | cmos.lv_max | 1.32 | V | highest node voltage on a 1.2 V device, at most | the kit's 1.2 V device maximum (1.1 x VDD) |
 | cmos.rate_min | 200 | MHz | converter's highest full-swing input rate, at least | the last divider stage's output reaches the pad below this |
+| cmos.vdd_current_min | 0 | uA | a converter's static current drawn from VDD, in its least DC state, at least | current pushed into VDD back-drives the core supply (a regulator sources, it does not sink) |
+| cmos.logic_levels | 0.1, 0.9 | of VDD | a converter output is low below the first and high above the second (function check, each rate step) | full-swing CMOS as the pad's input reads it |
 
 ### 4.3 Arcs, clocked cells
 
@@ -104,6 +106,8 @@ Derived, in mV (rounded to 0.1 mV as the records carry it): -40 C 120.5-241.1; 2
 | latch.setup_max | 30 | ps | magnitude of the latch's setup time, below | a tenth of a 10 GHz clock period |
 | latch.hold_max | 30 | ps | magnitude of the latch's hold time, below | as setup |
 | div2.toggle_min | 20 | GHz | divider's highest clock that it divides by two, at least | a ring of the library's gates runs at 15 to 35 GHz |
+| pincap.hold_leak_max | 10 | nA | DC current of the source that holds a clocked cell's stored state while its pin capacitance is measured, at most | the state is the one the cell came to rest in, not one the source forces |
+| seq.step_swing | 0.5 | of the design swing at T | the differential output a divider step or a settled latch window must reach to count | a clear logic level; the swing band (4.1) is the stricter figure and is judged on the DC states |
 
 ### 4.4 Bias
 
@@ -118,6 +122,7 @@ is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md
 | bias.ptat_ratio_min | 1.3 | | tail current at 125 C over -40 C, at least | ideal PTAT gives 398/233 = 1.71; a bias without the PTAT term gives about 1.0 |
 | bias.max_spread | 0.02 | | a gate's tail current against a gate alone on its own bias cell, at most | 2 % of current is 2 % of swing: a fifth of a VT |
 | bias.gates_per_cell | 16 | | x1 tails per cml_bias on one VB track, at most (x2 counts 2, a level shifter 0.3 per drive) | measured by charact/placement.py from bias.max_spread |
+| bias.centre_imbalance | 1 | cell loads | x1 tails on the left of a cml_bias against its share of the structure's tails ((k + 1/2) of the total over the bias cells), at most ± half this many times the largest cell's tails (one bias cell: left minus right at most one largest cell's load) | each bias cell in the middle of the tails it feeds, so the VB drop is shared evenly on both sides; one cell's load is the finest step a placement can take |
 | tap.resistance_tolerance | 0.01 | | substrate tap resistance against ptap1 plus its extracted wiring, within | |
 
 ### 4.5 Ring oscillator
@@ -133,6 +138,13 @@ is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md
 |---|---|---|---|---|
 | rc.delay_growth | 0 | | an arc's delay with wiring R and C at typ 27 C over its C-only delay (41e3f6b), at most 1 + this | the layout pays for its wiring |
 | rc.area_growth | 0.05 | | a cell's area over its C-only layout's, at most 1 + this | |
+| rc.shorted_tolerance | 0.001 | | the RC netlist with every wiring resistor shorted against the C-only netlist: delays, swing and current within | shows the RC extraction adds resistance and loses no capacitance |
+
+### 4.7 Bench sources
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| levels.swing_tolerance | 0.5 | mV | a reference buffer's bench swing (driven by the bench's sources) against its least swing over its two input states driven by a copy of itself, below | the record's 0.1 mV rounding and an ideal source at the mean of the two states' levels against a real driver (measured: at most 0.39 mV, ecl_buf_x1 slow 125 C) |
 
 ## 5. Layout rules the project adds to the kit's
 
@@ -146,8 +158,9 @@ is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md
 | key | value | unit | what | why |
 |---|---|---|---|---|
 | drc.max_items | 0 | | kit run_drc.py (maximal deck, `--no_density` on cells, arrays and structures) items, at most | no rule is waived |
+| drc.emitters_per_run | 3900 | | npn13G2 emitter fingers in one kit DRC run (an abutment array, the library sheet), at most | the maximal deck's npn13G2.bR recommends at most 4000 emitters per chip and each run is judged as one chip; 100 below it |
 | lvs.tolerance | 0 | | parameter tolerance of npn13G2, rppd and rsil in the kit's LVS deck | the deck sets none for these (only inductors 5 %, diodes 1 %): le, we, w, l one 0.005 um step off, or Nx + 1, is NoMatch |
-| lef.pin_tolerance | 0 | um | a LEF pin rectangle outside its GDS pin shape, at most | LEF is written from the shapes |
+| lef.pin_tolerance | 0 | um | each edge of a LEF pin rectangle off its GDS pin shape's edge, either way, at most | LEF is written from the shapes |
 | views.compare_rel | 0.001 | | committed view against regenerated: numbers agree to this relative ... | one ulp of another libm flips a last digit |
 | views.compare_abs | 0.001 | | ... or this absolute difference, whichever is larger | the finest rounding step of the records |
 | liberty.resim_tolerance | 0.10 | | a Liberty delay against a fresh extracted simulation of the arc, within | |

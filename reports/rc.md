@@ -1,6 +1,6 @@
 # Wiring resistance: C-only, RC before and RC after the layout change
 
-Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table`). Target (issue 9): every arc at typ 27 C, extracted with the wiring's R and C, no slower than the C-only figure published before; area +5 % at most per cell.
+Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table`). Target (docs/spec.md 4.6): every arc at typ 27 C, extracted with the wiring's R and C, at most 1 x the C-only figure published before; area +5 % at most per cell.
 
 - C-only: commit 41e3f6b: views/lib/idring_typ_3p30V_27C.lib (NLDM at 15 ps / 10 fF, 40 fF for CMOS outputs), reports/sim.md (FO1), typ 27 C; CC netlists, PTAT source.
 - RC before: commit 41e3f6b's layouts (before the layout change), RC netlists, typ 27 C, measured with this issue's benches (`idring table --corner typ --temp 27` on that tree with this extraction) but for one detail: the library levels were then taken in one input state of the reference buffer, not the mean of both (0.7 mV of 250 mV on the swing of the source).

@@ -1,6 +1,6 @@
 # The library table
 
-Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transition, 10 fF per output rail (40 fF for the converter's CMOS output)). Power = VCC x I (static). Kit: sg13g2_stdcell typ 1.20 V 25 C, nearest cell, largest cell_rise/fall at its grid point nearest 15 ps / 10 fF; its leakage is static power too, its switching energy is not counted.
+Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transition, 10 fF per output rail (40 fF for the converter's CMOS output)). Power = VCC x I (+ VDD x I), static, I the largest over the DC input states (docs/spec.md section 6.1). Kit: sg13g2_stdcell typ 1.20 V 25 C, nearest cell, largest cell_rise/fall at its grid point nearest 15 ps / 10 fF; its leakage is static power too, its switching energy is not counted.
 
 ## typ 27 C
 
@@ -13,9 +13,9 @@ Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transi
 | cml_and2_x2 | 1179 | 10.46 | 245 | 8.62 | 7.96 | - | sg13g2_and2_2 | 10.9 | 86.4 | 0.21 |
 | cml_and3_x1 | 1724 | 7.32 | 243 | 14.55 | 13.41 | - | sg13g2_and3_1 | 12.7 | 103.0 | 0.147 |
 | cml_or3_x1 | 1724 | 7.32 | 243 | 15.38 | 13.76 | - | sg13g2_or3_1 | 12.7 | 133.0 | 0.122 |
-| cml_aoi21_x1 | 1796 | 7.32 | 243 | 15.47 | 13.70 | - | sg13g2_a21oi_1 | 9.1 | 54.9 | 0.114 |
-| cml_oai21_x1 | 1796 | 7.32 | 243 | 16.03 | 14.38 | - | sg13g2_o21ai_1 | 9.1 | 66.9 | 0.127 |
-| cml_aoi22_x1 | 2794 | 12.43 | 237 | 27.01 | 25.84 | - | sg13g2_a22oi_1 | 10.8 | 61.4 | 0.139 |
+| cml_aoi21_x1 | 1796 | 7.33 | 243 | 15.47 | 13.70 | - | sg13g2_a21oi_1 | 9.1 | 54.9 | 0.114 |
+| cml_oai21_x1 | 1796 | 7.33 | 243 | 16.03 | 14.38 | - | sg13g2_o21ai_1 | 9.1 | 66.9 | 0.127 |
+| cml_aoi22_x1 | 2794 | 12.44 | 237 | 27.01 | 25.84 | - | sg13g2_a22oi_1 | 10.8 | 61.4 | 0.139 |
 | cml_nand4_x1 | 2722 | 12.41 | 240 | 20.66 | 19.34 | - | sg13g2_nand4_1 | 10.9 | 83.0 | 0.0916 |
 | cml_nor6_x1 | 4445 | 19.08 | 246 | 29.76 | 28.69 | - | sg13g2_nor4_1 | 10.9 | 115.9 | 0.0998 |
 | ecl_buf_x1 | 925 | 5.35 | 248 | 7.62 | 6.36 | - | sg13g2_buf_1 | 7.3 | 52.7 | 0.11 |
@@ -23,7 +23,7 @@ Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transi
 | ecl_aoi21_x1 | 3084 | 14.31 | 231 | 24.66 | 23.81 | - | sg13g2_a21oi_1 | 9.1 | 54.9 | 0.114 |
 | cml_latch_x1 | 1095 | 5.34 | 248 | 12.20 | 11.10 | - | sg13g2_dlhq_1 | 30.8 | 176.5 | 0.369 |
 | cml_div2_x1 | 1657 | 8.60 | 258 | 17.03 | 15.73 | 47.5 GHz toggle | sg13g2_dfrbp_1 | 52.6 | 242.1 | 0.567 |
-| cml2cmos_x1 | 1978 | 5.93 | 1198 | 767.59 | 665.10 | 800 MHz | - | - | - | - |
+| cml2cmos_x1 | 1978 | 6.88 | 1198 | 767.59 | 665.10 | 800 MHz | - | - | - | - |
 
 ## Ranges behind the NLDM grid
 

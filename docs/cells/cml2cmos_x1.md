@@ -74,17 +74,17 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 1198 | 1621 | 5.31 | 658.12 | A>Z 622.1 | rate 800 MHz, 1.2 V nodes <= 1.251 V; Vce <= 1.38 V |
-| fast | 27 | 1198 | 1958 | 6.42 | 676.48 | A>Z 581.5 | rate 800 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.39 V |
-| fast | 125 | 1197 | 2437 | 7.99 | 797.71 | A>Z 619.5 | rate 400 MHz, 1.2 V nodes <= 1.269 V; Vce <= 1.38 V |
-| slow | -40 | 1198 | 1412 | 4.62 | 840.61 | A>Z 815.0 | rate 800 MHz, 1.2 V nodes <= 1.246 V; Vce <= 1.26 V |
-| slow | 27 | 1198 | 1678 | 5.50 | 884.67 | A>Z 768.5 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.27 V |
-| slow | 125 | 1197 | 2049 | 6.72 | 1025.77 | A>Z 800.9 | rate 400 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.34 V |
-| typ | -40 | 1198 | 1511 | 4.95 | 738.46 | A>Z 712.5 | rate 800 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.32 V |
-| typ | 27 | 1198 | 1811 | 5.93 | 767.59 | A>Z 665.1 | rate 800 MHz, 1.2 V nodes <= 1.257 V; Vce <= 1.32 V |
-| typ | 125 | 1197 | 2232 | 7.32 | 891.76 | A>Z 697.1 | rate 400 MHz, 1.2 V nodes <= 1.265 V; Vce <= 1.36 V |
+| fast | -40 | 1198 | 1878 | 6.16 | 658.12 | A>Z 622.1 | rate 800 MHz, 1.2 V nodes <= 1.251 V; Vce <= 1.38 V |
+| fast | 27 | 1198 | 2268 | 7.44 | 676.48 | A>Z 581.5 | rate 800 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.39 V |
+| fast | 125 | 1197 | 2821 | 9.26 | 797.71 | A>Z 619.5 | rate 400 MHz, 1.2 V nodes <= 1.269 V; Vce <= 1.38 V |
+| slow | -40 | 1198 | 1633 | 5.36 | 840.61 | A>Z 815.0 | rate 800 MHz, 1.2 V nodes <= 1.246 V; Vce <= 1.26 V |
+| slow | 27 | 1198 | 1941 | 6.37 | 884.67 | A>Z 768.5 | rate 400 MHz, 1.2 V nodes <= 1.254 V; Vce <= 1.27 V |
+| slow | 125 | 1197 | 2369 | 7.78 | 1025.77 | A>Z 800.9 | rate 400 MHz, 1.2 V nodes <= 1.261 V; Vce <= 1.34 V |
+| typ | -40 | 1198 | 1750 | 5.74 | 738.46 | A>Z 712.5 | rate 800 MHz, 1.2 V nodes <= 1.249 V; Vce <= 1.32 V |
+| typ | 27 | 1198 | 2096 | 6.88 | 767.59 | A>Z 665.1 | rate 800 MHz, 1.2 V nodes <= 1.257 V; Vce <= 1.32 V |
+| typ | 125 | 1197 | 2582 | 8.48 | 891.76 | A>Z 697.1 | rate 400 MHz, 1.2 V nodes <= 1.265 V; Vce <= 1.36 V |
 
 ## Beside the kit
 

@@ -63,7 +63,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 207 | 1456 | 4.81 | 7.86 | A>Z 2.9, B>Z 6.5 | Vce <= 1.27 V |
 | fast | 27 | 249 | 1762 | 5.81 | 8.14 | A>Z 3.0, B>Z 6.8 | Vce <= 1.31 V |

@@ -62,7 +62,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 204 | 2853 | 9.41 | 7.15 | A>Z 2.7, B>Z 6.5 | Vce <= 1.25 V |
 | fast | 27 | 245 | 3447 | 11.38 | 7.42 | A>Z 2.8, B>Z 6.8 | Vce <= 1.28 V |

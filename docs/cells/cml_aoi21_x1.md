@@ -77,17 +77,17 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 202 | 1984 | 6.55 | 13.19 | A1>Z 8.1, A2>Z 3.6, B1>Z 11.4 | Vce <= 1.30 V |
 | fast | 27 | 243 | 2404 | 7.93 | 13.52 | A1>Z 8.4, A2>Z 3.7, B1>Z 11.8 | Vce <= 1.32 V |
-| fast | 125 | 303 | 3001 | 9.90 | 14.10 | A1>Z 8.9, A2>Z 3.9, B1>Z 12.6 | Vce <= 1.40 V |
+| fast | 125 | 303 | 3002 | 9.91 | 14.10 | A1>Z 8.9, A2>Z 3.9, B1>Z 12.6 | Vce <= 1.40 V |
 | slow | -40 | 204 | 1724 | 5.69 | 17.07 | A1>Z 10.8, A2>Z 4.7, B1>Z 15.2 | Vce <= 1.30 V |
-| slow | 27 | 242 | 2055 | 6.78 | 17.55 | A1>Z 11.3, A2>Z 4.9, B1>Z 15.8 | Vce <= 1.32 V |
-| slow | 125 | 296 | 2516 | 8.30 | 18.42 | A1>Z 12.0, A2>Z 5.2, B1>Z 16.9 | Vce <= 1.36 V |
-| typ | -40 | 204 | 1847 | 6.10 | 15.06 | A1>Z 9.4, A2>Z 4.2, B1>Z 13.2 | Vce <= 1.30 V |
-| typ | 27 | 243 | 2220 | 7.32 | 15.47 | A1>Z 9.8, A2>Z 4.3, B1>Z 13.7 | Vce <= 1.32 V |
-| typ | 125 | 300 | 2745 | 9.06 | 16.17 | A1>Z 10.4, A2>Z 4.5, B1>Z 14.7 | Vce <= 1.38 V |
+| slow | 27 | 242 | 2056 | 6.78 | 17.55 | A1>Z 11.3, A2>Z 4.9, B1>Z 15.8 | Vce <= 1.32 V |
+| slow | 125 | 296 | 2518 | 8.31 | 18.42 | A1>Z 12.0, A2>Z 5.2, B1>Z 16.9 | Vce <= 1.36 V |
+| typ | -40 | 204 | 1848 | 6.10 | 15.06 | A1>Z 9.4, A2>Z 4.2, B1>Z 13.2 | Vce <= 1.30 V |
+| typ | 27 | 243 | 2220 | 7.33 | 15.47 | A1>Z 9.8, A2>Z 4.3, B1>Z 13.7 | Vce <= 1.32 V |
+| typ | 125 | 300 | 2746 | 9.06 | 16.17 | A1>Z 10.4, A2>Z 4.5, B1>Z 14.7 | Vce <= 1.38 V |
 
 ## Beside the kit
 
@@ -95,4 +95,4 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 |---|---|---|
 | area (um2) | 1796 | 9.1 |
 | delay (ps) | 15.47 | 54.9 (18.6 ps / 1 fF) |
-| static power | 7.32 mW | 0.114 nW |
+| static power | 7.33 mW | 0.114 nW |

@@ -99,17 +99,17 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 196 | 3370 | 11.12 | 22.66 | A1>Z 17.3, A2>Z 21.4, B1>Z 9.9, B2>Z 3.9 | Vce <= 1.37 V |
-| fast | 27 | 236 | 4080 | 13.47 | 23.47 | A1>Z 17.9, A2>Z 22.3, B1>Z 10.2, B2>Z 4.0 | Vce <= 1.41 V |
-| fast | 125 | 294 | 5089 | 16.79 | 24.88 | A1>Z 19.0, A2>Z 23.8, B1>Z 10.7, B2>Z 4.2 | Vce <= 1.45 V |
-| slow | -40 | 200 | 2929 | 9.66 | 29.62 | A1>Z 23.0, A2>Z 28.5, B1>Z 13.1, B2>Z 5.1 | Vce <= 1.37 V |
-| slow | 27 | 236 | 3488 | 11.51 | 30.83 | A1>Z 23.8, A2>Z 29.7, B1>Z 13.5, B2>Z 5.2 | Vce <= 1.40 V |
-| slow | 125 | 287 | 4263 | 14.07 | 32.98 | A1>Z 25.4, A2>Z 31.9, B1>Z 14.3, B2>Z 5.5 | Vce <= 1.43 V |
+| fast | 27 | 236 | 4081 | 13.47 | 23.47 | A1>Z 17.9, A2>Z 22.3, B1>Z 10.2, B2>Z 4.0 | Vce <= 1.41 V |
+| fast | 125 | 294 | 5090 | 16.80 | 24.88 | A1>Z 19.0, A2>Z 23.8, B1>Z 10.7, B2>Z 4.2 | Vce <= 1.45 V |
+| slow | -40 | 200 | 2929 | 9.67 | 29.62 | A1>Z 23.0, A2>Z 28.5, B1>Z 13.1, B2>Z 5.1 | Vce <= 1.37 V |
+| slow | 27 | 236 | 3489 | 11.51 | 30.83 | A1>Z 23.8, A2>Z 29.7, B1>Z 13.5, B2>Z 5.2 | Vce <= 1.40 V |
+| slow | 125 | 287 | 4265 | 14.07 | 32.98 | A1>Z 25.4, A2>Z 31.9, B1>Z 14.3, B2>Z 5.5 | Vce <= 1.43 V |
 | typ | -40 | 198 | 3139 | 10.36 | 26.01 | A1>Z 20.0, A2>Z 24.8, B1>Z 11.4, B2>Z 4.5 | Vce <= 1.37 V |
-| typ | 27 | 237 | 3768 | 12.43 | 27.01 | A1>Z 20.8, A2>Z 25.8, B1>Z 11.8, B2>Z 4.6 | Vce <= 1.41 V |
-| typ | 125 | 292 | 4653 | 15.36 | 28.75 | A1>Z 22.1, A2>Z 27.7, B1>Z 12.4, B2>Z 4.8 | Vce <= 1.44 V |
+| typ | 27 | 237 | 3768 | 12.44 | 27.01 | A1>Z 20.8, A2>Z 25.8, B1>Z 11.8, B2>Z 4.6 | Vce <= 1.41 V |
+| typ | 125 | 292 | 4655 | 15.36 | 28.75 | A1>Z 22.1, A2>Z 27.7, B1>Z 12.4, B2>Z 4.8 | Vce <= 1.44 V |
 
 ## Beside the kit
 
@@ -117,4 +117,4 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 |---|---|---|
 | area (um2) | 2794 | 10.8 |
 | delay (ps) | 27.01 | 61.4 (18.6 ps / 1 fF) |
-| static power | 12.43 mW | 0.139 nW |
+| static power | 12.44 mW | 0.139 nW |

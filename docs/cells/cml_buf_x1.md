@@ -51,7 +51,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 208 | 898 | 2.96 | 3.74 | A>Z 2.5 | Vce <= 1.22 V |
 | fast | 27 | 250 | 1084 | 3.58 | 3.80 | A>Z 2.6 | Vce <= 1.24 V |

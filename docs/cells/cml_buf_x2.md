@@ -51,7 +51,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 205 | 1775 | 5.86 | 2.90 | A>Z 2.5 | Vce <= 1.20 V |
 | fast | 27 | 247 | 2143 | 7.07 | 2.96 | A>Z 2.6 | Vce <= 1.23 V |

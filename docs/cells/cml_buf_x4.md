@@ -51,11 +51,11 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 198 | 3428 | 11.31 | 2.47 | A>Z 2.5 | Vce <= 1.18 V |
 | fast | 27 | 238 | 4138 | 13.66 | 2.52 | A>Z 2.6 | Vce <= 1.21 V |
-| fast | 125 | 296 | 5141 | 16.97 | 2.60 | A>Z 2.8 | Vce <= 1.25 V |
+| fast | 125 | 296 | 5142 | 16.97 | 2.60 | A>Z 2.8 | Vce <= 1.25 V |
 | slow | -40 | 201 | 2953 | 9.74 | 3.13 | A>Z 3.4 | Vce <= 1.15 V |
 | slow | 27 | 239 | 3509 | 11.58 | 3.23 | A>Z 3.5 | Vce <= 1.17 V |
 | slow | 125 | 291 | 4276 | 14.11 | 3.40 | A>Z 3.9 | Vce <= 1.22 V |

@@ -73,7 +73,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 213 | 2342 | 7.73 | 14.25 | CK>Q 13.1 | toggles to 60 GHz; Vce <= 1.26 V |
 | fast | 27 | 257 | 2831 | 9.34 | 14.74 | CK>Q 13.6 | toggles to 55 GHz; Vce <= 1.30 V |

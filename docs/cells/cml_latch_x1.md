@@ -63,10 +63,10 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 206 | 1454 | 4.80 | 10.23 | CK>Q 9.1, D>Q 4.7 | setup 0.5 / hold -0.5 ps; Vce <= 1.27 V |
-| fast | 27 | 248 | 1759 | 5.81 | 10.61 | CK>Q 9.5, D>Q 4.8 | setup 0.5 / hold -0.5 ps; Vce <= 1.31 V |
+| fast | 27 | 248 | 1759 | 5.80 | 10.61 | CK>Q 9.5, D>Q 4.8 | setup 0.5 / hold -0.5 ps; Vce <= 1.31 V |
 | fast | 125 | 309 | 2192 | 7.23 | 11.16 | CK>Q 10.0, D>Q 5.1 | setup -0.5 / hold 0.5 ps; Vce <= 1.38 V |
 | slow | -40 | 208 | 1255 | 4.14 | 13.45 | CK>Q 12.5, D>Q 6.2 | setup 0.5 / hold -0.5 ps; Vce <= 1.23 V |
 | slow | 27 | 247 | 1495 | 4.93 | 13.96 | CK>Q 12.9, D>Q 6.4 | setup 0.5 / hold -0.5 ps; Vce <= 1.27 V |

@@ -97,7 +97,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 199 | 3364 | 11.10 | 17.09 | A>Z 7.2, B>Z 13.2, C>Z 15.8, D>Z 7.8 | Vce <= 1.28 V |
 | fast | 27 | 239 | 4074 | 13.44 | 17.80 | A>Z 7.5, B>Z 13.7, C>Z 16.5, D>Z 8.2 | Vce <= 1.33 V |

@@ -130,17 +130,17 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 205 | 5157 | 17.02 | 25.20 | A>Z 7.3, B>Z 13.5, C>Z 16.6, D>Z 12.3, E>Z 18.7, F>Z 23.8 | Vce <= 1.28 V |
-| fast | 27 | 246 | 6244 | 20.61 | 26.04 | A>Z 7.5, B>Z 14.0, C>Z 17.2, D>Z 12.8, E>Z 19.4, F>Z 24.8 | Vce <= 1.32 V |
+| fast | 27 | 246 | 6245 | 20.61 | 26.04 | A>Z 7.5, B>Z 14.0, C>Z 17.2, D>Z 12.8, E>Z 19.4, F>Z 24.8 | Vce <= 1.32 V |
 | fast | 125 | 306 | 7790 | 25.71 | 27.30 | A>Z 8.0, B>Z 14.8, C>Z 18.4, D>Z 13.6, E>Z 20.6, F>Z 26.4 | Vce <= 1.39 V |
 | slow | -40 | 207 | 4504 | 14.86 | 32.54 | A>Z 9.7, B>Z 18.1, C>Z 22.4, D>Z 16.5, E>Z 24.8, F>Z 31.6 | Vce <= 1.29 V |
-| slow | 27 | 244 | 5360 | 17.69 | 33.79 | A>Z 10.1, B>Z 18.8, C>Z 23.4, D>Z 17.2, E>Z 25.8, F>Z 32.9 | Vce <= 1.31 V |
-| slow | 125 | 297 | 6546 | 21.60 | 35.72 | A>Z 10.8, B>Z 20.1, C>Z 25.1, D>Z 18.4, E>Z 27.7, F>Z 35.3 | Vce <= 1.36 V |
-| typ | -40 | 206 | 4816 | 15.89 | 28.72 | A>Z 8.4, B>Z 15.7, C>Z 19.3, D>Z 14.3, E>Z 21.6, F>Z 27.6 | Vce <= 1.29 V |
+| slow | 27 | 244 | 5361 | 17.69 | 33.79 | A>Z 10.1, B>Z 18.8, C>Z 23.4, D>Z 17.2, E>Z 25.8, F>Z 32.9 | Vce <= 1.31 V |
+| slow | 125 | 297 | 6548 | 21.61 | 35.72 | A>Z 10.8, B>Z 20.1, C>Z 25.1, D>Z 18.4, E>Z 27.7, F>Z 35.3 | Vce <= 1.36 V |
+| typ | -40 | 206 | 4817 | 15.90 | 28.72 | A>Z 8.4, B>Z 15.7, C>Z 19.3, D>Z 14.3, E>Z 21.6, F>Z 27.6 | Vce <= 1.29 V |
 | typ | 27 | 246 | 5781 | 19.08 | 29.76 | A>Z 8.8, B>Z 16.3, C>Z 20.2, D>Z 14.9, E>Z 22.5, F>Z 28.7 | Vce <= 1.30 V |
-| typ | 125 | 302 | 7138 | 23.56 | 31.31 | A>Z 9.3, B>Z 17.4, C>Z 21.6, D>Z 15.9, E>Z 24.0, F>Z 30.6 | Vce <= 1.38 V |
+| typ | 125 | 302 | 7139 | 23.56 | 31.31 | A>Z 9.3, B>Z 17.4, C>Z 21.6, D>Z 15.9, E>Z 24.0, F>Z 30.6 | Vce <= 1.38 V |
 
 ## Beside the kit
 

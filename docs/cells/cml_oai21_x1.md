@@ -76,17 +76,17 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 202 | 1984 | 6.55 | 13.41 | A1>Z 8.6, A2>Z 3.6, B1>Z 11.8 | Vce <= 1.34 V |
 | fast | 27 | 243 | 2404 | 7.93 | 13.93 | A1>Z 8.9, A2>Z 3.7, B1>Z 12.3 | Vce <= 1.40 V |
-| fast | 125 | 303 | 3001 | 9.90 | 14.81 | A1>Z 9.5, A2>Z 3.9, B1>Z 13.2 | Vce <= 1.44 V |
+| fast | 125 | 303 | 3002 | 9.91 | 14.81 | A1>Z 9.5, A2>Z 3.9, B1>Z 13.2 | Vce <= 1.44 V |
 | slow | -40 | 204 | 1724 | 5.69 | 17.59 | A1>Z 11.5, A2>Z 4.7, B1>Z 15.9 | Vce <= 1.35 V |
-| slow | 27 | 242 | 2055 | 6.78 | 18.35 | A1>Z 12.0, A2>Z 4.9, B1>Z 16.6 | Vce <= 1.41 V |
-| slow | 125 | 296 | 2516 | 8.30 | 19.71 | A1>Z 12.8, A2>Z 5.1, B1>Z 17.9 | Vce <= 1.43 V |
-| typ | -40 | 204 | 1847 | 6.10 | 15.41 | A1>Z 10.0, A2>Z 4.1, B1>Z 13.8 | Vce <= 1.35 V |
-| typ | 27 | 243 | 2220 | 7.32 | 16.03 | A1>Z 10.4, A2>Z 4.3, B1>Z 14.4 | Vce <= 1.40 V |
-| typ | 125 | 300 | 2745 | 9.06 | 17.14 | A1>Z 11.1, A2>Z 4.5, B1>Z 15.4 | Vce <= 1.44 V |
+| slow | 27 | 242 | 2056 | 6.78 | 18.35 | A1>Z 12.0, A2>Z 4.9, B1>Z 16.6 | Vce <= 1.41 V |
+| slow | 125 | 296 | 2518 | 8.31 | 19.71 | A1>Z 12.8, A2>Z 5.1, B1>Z 17.9 | Vce <= 1.43 V |
+| typ | -40 | 204 | 1848 | 6.10 | 15.41 | A1>Z 10.0, A2>Z 4.1, B1>Z 13.8 | Vce <= 1.35 V |
+| typ | 27 | 243 | 2220 | 7.33 | 16.03 | A1>Z 10.4, A2>Z 4.3, B1>Z 14.4 | Vce <= 1.40 V |
+| typ | 125 | 300 | 2746 | 9.06 | 17.14 | A1>Z 11.1, A2>Z 4.5, B1>Z 15.4 | Vce <= 1.44 V |
 
 ## Beside the kit
 
@@ -94,4 +94,4 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 |---|---|---|
 | area (um2) | 1796 | 9.1 |
 | delay (ps) | 16.03 | 66.9 (18.6 ps / 1 fF) |
-| static power | 7.32 mW | 0.127 nW |
+| static power | 7.33 mW | 0.127 nW |

@@ -76,14 +76,14 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 201 | 1982 | 6.54 | 13.11 | A>Z 3.0, B>Z 7.5, C>Z 11.2 | Vce <= 1.30 V |
 | fast | 27 | 242 | 2402 | 7.93 | 13.50 | A>Z 3.1, B>Z 7.8, C>Z 11.7 | Vce <= 1.32 V |
 | fast | 125 | 302 | 2998 | 9.89 | 14.08 | A>Z 3.3, B>Z 8.4, C>Z 12.5 | Vce <= 1.39 V |
 | slow | -40 | 204 | 1723 | 5.68 | 16.85 | A>Z 4.0, B>Z 10.3, C>Z 15.3 | Vce <= 1.30 V |
 | slow | 27 | 242 | 2053 | 6.78 | 17.41 | A>Z 4.1, B>Z 10.7, C>Z 16.0 | Vce <= 1.32 V |
-| slow | 125 | 294 | 2513 | 8.29 | 18.28 | A>Z 4.4, B>Z 11.5, C>Z 17.2 | Vce <= 1.35 V |
+| slow | 125 | 294 | 2514 | 8.29 | 18.28 | A>Z 4.4, B>Z 11.5, C>Z 17.2 | Vce <= 1.35 V |
 | typ | -40 | 203 | 1846 | 6.09 | 14.91 | A>Z 3.5, B>Z 8.8, C>Z 13.2 | Vce <= 1.30 V |
 | typ | 27 | 243 | 2218 | 7.32 | 15.38 | A>Z 3.6, B>Z 9.2, C>Z 13.8 | Vce <= 1.32 V |
 | typ | 125 | 299 | 2742 | 9.05 | 16.09 | A>Z 3.8, B>Z 9.8, C>Z 14.7 | Vce <= 1.37 V |

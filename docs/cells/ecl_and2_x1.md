@@ -74,7 +74,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 200 | 1978 | 6.53 | 11.32 | A>Z 5.9, B>Z 10.3 | Vce <= 1.31 V |
 | fast | 27 | 241 | 2397 | 7.91 | 11.77 | A>Z 6.2, B>Z 10.8 | Vce <= 1.37 V |

@@ -101,7 +101,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 191 | 3868 | 12.76 | 20.53 | A1>Z 15.7, A2>Z 19.6, B1>Z 11.0 | Vce <= 1.29 V |
 | fast | 27 | 230 | 4686 | 15.47 | 21.35 | A1>Z 16.3, A2>Z 20.5, B1>Z 11.5 | Vce <= 1.34 V |

@@ -59,7 +59,7 @@ The extracted cell driving a copy of itself (or, for the converter, the pad's in
 
 Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the middle load; FO1: the bench's delay driving a copy of itself at the library slew.
 
-| corner | T (C) | swing (mV) | current (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
+| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
 | fast | -40 | 206 | 1455 | 4.80 | 6.42 | A>Z 5.2 | Vce <= 1.27 V |
 | fast | 27 | 248 | 1760 | 5.81 | 6.61 | A>Z 5.4 | Vce <= 1.31 V |
