@@ -30,28 +30,26 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a fresh clone of commit 9349d0e (2026-12-17, `d=$(mktemp -d) && git clone -q .
+Measured on a fresh clone of commit 1a59cb2 (2026-12-17, `d=$(mktemp -d) && git clone -q .
 "$d/idring" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/idring" && time taskset -c 0,1 bash
-.ci/run)`, no other load): 466 passed, `make test` 49.9 min on 2 cores, .ci/run 49 min 55 s
-real. Limit 60 min: met; issue 8's 30 min is not (a row of reports/unmet.md). Earlier runs:
-e270cf3 48.9 min (quiet), a44756a (before issue 10, the other cores busy) 57.9 min. Issue 9 more
-than doubled the work: every bench, NLDM grid and pin capacitance runs on RC-extracted netlists
-(klayout-pex RC, TICER-reduced: many more nodes than the C-only netlists), 100 core-minutes where
-issue 8's checks took 52; issue 10's structures add 0.9 core-minutes of kit runs. Where they went
-(reports/ci.md, which `.ci/run` rewrites at its end; `idring profile`):
+.ci/run)`, the machine's other six cores idle): 1317 passed, `make test` 45.8 min on 2 cores,
+.ci/run 45 min 47 s real. Limit (docs/spec.md 10) met; the goal is not (a row of
+reports/unmet.md). Earlier: 9349d0e 49.9 min (466 tests, before the edge tests), e270cf3 48.9
+min. The edge tests of docs/edges.md add under a minute of CPU (three kit runs). Where the time
+went (reports/ci.md, which `.ci/run` rewrites at its end; `idring profile`), from that run:
 
 | runs of | runs | core-min | share |
 |---|---|---|---|
-| characterisation: FO1 benches | 116 | 31.2 | 31 % |
-| characterisation: NLDM grids | 109 | 35.5 | 36 % |
-| characterisation: pin capacitances | 152 | 6.7 | 7 % |
-| extraction (kpex) | 25 | 7.1 | 7 % |
-| kit DRC: abutment arrays | 4 | 8.7 | 9 % |
-| kit DRC: library sheet (every cell, the tap sandwich, the M1.b copy) | 1 | 0.3 | 0 % |
-| kit LVS: cells and fault copies | 27 | 2.4 | 2 % |
-| kit DRC/LVS: test structures (idring place) | 5 | 0.9 | 1 % |
-| the tests' own simulations | 77 | 3.2 | 3 % |
-| set-up, Python (layouts, measurements, tests, placement, proofs), idle cores | - | 3.8 | 4 % |
+| characterisation: FO1 benches | 116 | 29.9 | 33 % |
+| characterisation: NLDM grids | 109 | 32.6 | 36 % |
+| characterisation: pin capacitances | 152 | 5.1 | 6 % |
+| extraction (kpex) | 25 | 7.3 | 8 % |
+| kit DRC: abutment arrays | 4 | 7.2 | 8 % |
+| kit DRC: library sheet | 2 | 0.5 | 1 % |
+| kit LVS: cells and fault copies | 28 | 2.3 | 3 % |
+| kit DRC/LVS: test structures (idring place) | 5 | 0.8 | 1 % |
+| the tests' own simulations | 77 | 2.6 | 3 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 3.2 | 3 % |
 
 What made it fit (each checked to give the same records): the clocked benches at the logic
 bench's 0.5 ps step (latch records equal to 0.01 ps), the converter's benches at 10 ps (records
