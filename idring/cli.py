@@ -315,7 +315,7 @@ def main(argv=None):
     t.add_argument("--temp", default=None, help="default: the library's temperatures (-40,27,125)")
     t.set_defaults(fn=_table)
 
-    rc = sub.add_parser("rc", help="the wiring's resistance: issue 9's target, per-net resistance, baselines") \
+    rc = sub.add_parser("rc", help="the wiring's resistance: the RC target of docs/spec.md 4.6, per-net resistance, baselines") \
         .add_subparsers(dest="sub", required=True)
     rc.add_parser("report", help="reports/rc.md: C-only, RC before and RC after per cell and arc (typ 27 C)") \
         .set_defaults(fn=_rc_report)

@@ -64,8 +64,8 @@ def ef_resistor(drive: int):
 # A tail with emitter resistor RE on VB sees V_RE = VB - VBE(tail) ~ PTAT. Values chosen by
 # schematic simulation (hbt_typ, 27 C) for V_RE = 0.30 V, 1.0 mA in a x1 tail; every measured
 # figure is in reports/bias.md.
-BIAS_NX1 = 1                 # A1 (the brief's A0): the diode-connected reference
-BIAS_NX2 = 8                 # A2 (the brief's A1): area ratio 8 -> ln 8 = 2.08
+BIAS_NX1 = 1                 # A1: the diode-connected reference
+BIAS_NX2 = 8                 # A2: area ratio A2/A1 = 8 -> ln 8 = 2.08
 BIAS_R1 = (0.5, 3.9)         # rppd (w, l) um, vq -> Q1
 BIAS_R2 = (0.5, 3.35)        # vq -> Q2 collector / Q3 base
 BIAS_R3 = (1.0, 1.0)         # Q2 emitter -> VEE (the delta-VBE resistor)

@@ -19,9 +19,9 @@ PIN_BELOW = (0.30, None)          # input pin columns: from y=0.30 up to the bas
 PIN_ABOVE_TOP = 6.50              # output pin columns: from the collector via up to here
 FIRST_X = 3.84                    # first finger of the first HBT (pSD 0.49 from the cell edge)
 RING_SHARE = 0.54                 # overlap of neighbouring rings (0.5 um ring each)
-# The wiring's resistance (issue 9): one via cut is about 9 ohm, against a few hundred ohm of
+# The wiring's resistance: one via cut is about 9 ohm, against a few hundred ohm of
 # load and the 30-90 ohm a follower drives from, so every via in a current path of the row
-# idioms gets CUTS cuts (a resistor head as many as fit along it).
+# idioms gets CUTS cuts (a resistor head as many as fit along it; docs/spec.md 5).
 CUTS = 2
 VIA_PITCH = RULES.via + RULES.via_space          # 0.41
 PIN_SHIFT = 0.03                  # a pin's via row off its bar's centre, away from the band (pin_cuts)

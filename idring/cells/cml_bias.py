@@ -19,7 +19,7 @@ from .stack import Hbt, Load, Rmid, Rvee
 
 def circuit(nx2: int) -> stack.Circuit:
     """The row keeps every current of the core off vias and shared metal where a drop would
-    move VB (extracted with the wiring's resistance, issue 9): QX's emitter strap runs into Q3's
+    move VB (extracted with the wiring's resistance): QX's emitter strap runs into Q3's
     collector (the feed current, about 0.85 mA, never leaves metal), R2 sits on that collector
     by a riser (its current I2 sets vq = VBE(Q3) + I2*R2), R1 on Q1's collector by a riser, and
     Q1's emitter drops to VEE beside R3's foot (the delta-VBE loop shares no rail)."""

@@ -14,7 +14,7 @@ hold it one VBE above its emitter, as the upper transistors of the path it bypas
 Compound cells chain two stacks through an internal differential pair x_P/x_N (its own
 loads), the second stack taking it at the top or through a chain.
 
-Row order (issue 9, the wiring's resistance): a level shifter sits next to the pair it drives
+Row order (the wiring's resistance): a level shifter sits next to the pair it drives
 and a stack next to the one it feeds, so the channel tracks from a follower to the base it
 drives stay short.
 """

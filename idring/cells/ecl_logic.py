@@ -8,7 +8,7 @@ cascoded CML, fig. 3.18), holding its collector one VBE below VCC. A second leve
 input one more VBE down (an emitter follower without diode, parts.chain(diode=False)), and
 its bypass transistor hangs from the cascode node through a diode. The input followers of that
 second level draw on "vcm", a diode below VCC, since from VCC they would see two VBE.
-Each output follower sits beside the collector it follows (issue 9: short channel tracks).
+Each output follower sits beside the collector it follows (short channel tracks: the wiring's resistance).
 """
 from . import stack
 from .parts import bypass, chains, follower, loads, tail, vcc_minus_vbe

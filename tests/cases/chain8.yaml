@@ -1,4 +1,4 @@
-# The first test structure (issue 10): eight cells in two rows. A fan-out of two (n1) and a
+# The first test structure: eight cells in two rows. A fan-out of two (n1) and a
 # two-input gate (g0) meet again, so rows flip, routes cross between rows and pairs run in both
 # orientations (an output's Z_N lies left of Z_P, an input's A_P left of A_N).
 name: chain8

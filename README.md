@@ -56,8 +56,8 @@ bench's 0.5 ps step (latch records equal to 0.01 ps), the converter's benches at
 within 0.3 ps), KLU for the divider (45 s instead of 112 s) and for the combinational cells'
 pin-capacitance decks (14 s instead of 35 s), kpex's LVS on one thread. Tried and refused
 because they moved the numbers: the NLDM grid at a 2 ps step (delays 0.3-0.6 %), small coupling
-capacitors grounded. Earlier figures of this machine: issue 8's checks 22.6 min on a clean
-clone of 781c80b (19.1 to 26.2 min over runs: per-run CPU time varies by up to 30 %).
+capacitors grounded. Earlier figures of this machine: the suite of 781c80b (379 tests) 22.6 min on a clean
+clone (19.1 to 26.2 min over runs: per-run CPU time varies by up to 30 %).
 
 Before, run one after the other: the characterisation 47 min (2817 s), the sign-off 15 min
 (885 s), the extraction test 5 min, the rest 3 min. Now both long runs start in the background
@@ -256,17 +256,21 @@ emitter strap into the next HBT's collector or base, loads over their collectors
 channel with Metal2/Metal1 verticals for whatever is left. The converter's MOS part is placed
 by hand (`cml2cmos.py`) and routed on Metal4 columns and Metal5 tracks.
 
-The wiring's resistance (issue 9) is paid for in the generator, for every cell at once: a via
-cut is about 9 ohm and a 0.20 um Metal3 track 0.44 ohm per um, against the 250 ohm loads and the
-30-90 ohm an emitter follower drives from. So every via of a current path has two cuts
-(`bjt.CUTS`: bridges, diode ties, collector accesses, emitters to VEE), a resistor's head as many
-as fit along it (five on a x1 tail's RE), a pin a row of 1 + 2·Nx (`bjt.pin_cuts_for`: the path
+The wiring's resistance is paid for in the generator, for every cell at once: a via cut is
+about 9 ohm and a 0.20 um Metal3 track 0.44 ohm per um, against the 250 ohm loads and the 30-90
+ohm an emitter follower drives from. The rule (docs/spec.md 5, checked on every cell by
+signoff/cutcount.py) is two cuts on every via of a current path; the generator draws them on
+bridges, diode ties, collector accesses and emitters to VEE (`bjt.CUTS`), a resistor's head as
+many as fit along it (five on a x1 tail's RE), a pin a row of 1 + 2·Nx (`bjt.pin_cuts_for`: the path
 from one cell's collector into the next one's base); a channel net gets a track two slots tall
 (0.38 um, under the 0.39 um above which Metal3 wants 0.24 um of space, rule Mn.e) with two Via2
 cuts side by side at every vertical where the channel has room, the shortest nets going back
 to one slot first when it has not. The cells' rows put each level shifter beside the pair it
 drives and each output follower beside the collector it follows (and3/or3: C's shifters right
 of the stack; aoi21/oai21: B1's; aoi22, nand4 and nor6: the stack that feeds another beside it).
+Where it does not yet meet the rule (15 cells: a current source's emitter strap into a resistor
+head that fits one Via1, narrow channel tracks with one Via2, the bias cell's tabs and VB loop,
+the converter's MOS half), the sign-off records it and reports/unmet.md lists it (layout-cuts).
 The bias cell keeps every current of its core off vias and shared rails where a drop would move
 VB: QX's emitter strap runs into Q3's collector, R2 and R1 sit on their collectors by Metal1
 risers, Q1 drops to VEE beside R3's foot (its extracted VB moved 29 mV from the C-only value
@@ -543,9 +547,9 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   band_mV, tail_uA, arcs: [{from, to, delay_ps, rise_ps, fall_ps}], max_vce_V, function_ok,
   source_mV: {high, swing}}.
 
-### The wiring's resistance (issue 9, reports/rc.md)
+### The wiring's resistance (reports/rc.md)
 
-Target, stated in the issue: with R and C extracted, every arc of every cell at typ 27 C no
+Target (docs/spec.md 4.6): with R and C extracted, every arc of every cell at typ 27 C no
 slower than the C-only figure published before (FO1 delay per arc, and NLDM cell_rise/fall at
 the table's point, 15 ps / 10 fF), area +5 % at most. `idring rc report` writes, per cell and
 arc, the C-only figure (commit 41e3f6b), RC before the layout change (that commit's layouts,

@@ -3,7 +3,7 @@
 Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table`). Target (docs/spec.md 4.6): every arc at typ 27 C, extracted with the wiring's R and C, at most 1 x the C-only figure published before; area +5 % at most per cell.
 
 - C-only: commit 41e3f6b: views/lib/idring_typ_3p30V_27C.lib (NLDM at 15 ps / 10 fF, 40 fF for CMOS outputs), reports/sim.md (FO1), typ 27 C; CC netlists, PTAT source.
-- RC before: commit 41e3f6b's layouts (before the layout change), RC netlists, typ 27 C, measured with this issue's benches (`idring table --corner typ --temp 27` on that tree with this extraction) but for one detail: the library levels were then taken in one input state of the reference buffer, not the mean of both (0.7 mV of 250 mV on the swing of the source).
+- RC before: commit 41e3f6b's layouts (before the layout change), RC netlists, typ 27 C, measured with the benches of the commit that froze it (idring/charact/bench.py at 361ef26) (`idring table --corner typ --temp 27` on that tree with this extraction) but for one detail: the library levels were then taken in one input state of the reference buffer, not the mean of both (0.7 mV of 250 mV on the swing of the source).
 - RC after: this tree's layouts, RC netlists (klayout-pex 2.5D RC, TICER-reduced), sources at the library's levels (charact/levels.py).
 
 88 of 129 arc figures meet the target. FO1: the bench delay driving a copy of itself; NLDM: cell_rise/cell_fall at 15 ps and 10 fF per rail (40 fF CMOS).
