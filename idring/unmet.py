@@ -11,14 +11,13 @@ too (a release is cut from a tree where everything was measured). A record that 
 lacks a field the verdict reads: "cannot judge", a row as well, and the other figures are still
 listed (a crash of one figure's reading never hides the list).
 """
-import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
 from . import design, paths, spec
-from .verdict import CannotJudge, field, need
+from .verdict import CannotJudge, field, need, read_json
 
 REPORT = paths.REPORTS / "unmet.md"
 NOT_MEASURED, CANNOT_JUDGE = "not measured", "cannot judge"
@@ -74,12 +73,7 @@ class Figure:
 
 def _load(p: Path):
     """The JSON of `p`, None when it does not exist; CannotJudge when it is not JSON."""
-    if not p.exists():
-        return None
-    try:
-        return json.loads(p.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as e:
-        raise CannotJudge(f"{p.name} is not JSON ({e})") from None
+    return read_json(p) if p.exists() else None
 
 
 def _number(rec: dict, key: str, where: str) -> float:
@@ -181,9 +175,6 @@ def worst_vce(records: list) -> tuple:
     return _vce_of(worst), worst
 
 
-def _where(r: dict) -> str:
-    return f"{r['cell']} {r['corner']} {float(r['temp_C']):g} C"
-
 
 def _swing(build: Path) -> Result:
     from . import cells
@@ -203,7 +194,7 @@ def _vce(build: Path) -> Result:
 
     def text(recs):
         v, r = worst_vce(recs)
-        return f"worst {v:.3f} V ({_where(r)})"
+        return f"worst {v:.3f} V ({limits.where_of(r)})"
     return _judged(build, limits.vce, list, text)
 
 
@@ -222,7 +213,7 @@ def _vdd_draw(build: Path) -> Result:
 
     def text(recs):
         i, r = least_vdd(recs)
-        return f"least {i:g} uA ({_where(r)})"
+        return f"least {i:g} uA ({limits.where_of(r)})"
     return _judged(build, limits.vdd_draw, cmos, text)
 
 

@@ -34,3 +34,15 @@ def read_into(obj, path, what: str):
     except RuntimeError as e:
         raise CannotJudge(f"{what} {path} does not read: {e}") from None
     return obj
+
+
+def read_json(path, what: str = "record"):
+    """The JSON held in `path`, or CannotJudge when the file is missing or not JSON."""
+    import json
+    from pathlib import Path
+    path = Path(path)
+    need(path.exists(), f"{path}: no {what}")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise CannotJudge(f"{path}: garbled {what}, not JSON ({e})") from None

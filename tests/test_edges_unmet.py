@@ -48,21 +48,23 @@ def _run(build, **over):
     return write(build / "ci" / "run.json", rec)
 
 
-@pytest.mark.parametrize("key, limit", CI)
-def test_ci_time_at_its_limit_passes_and_a_second_more_fails(tmp_path, key, limit):
-    s = spec.get(limit) * 60
-    _run(tmp_path, seconds=s)
-    assert judge(tmp_path, key).met is True
-    _run(tmp_path, seconds=s + 1)
-    assert_row(judge(tmp_path, key), "missed", f"over {spec.get(limit)} min")
+def _ci_term(term, limit):
+    """(field, value at the edge, value one past it, the row it gives, a word of its reason):
+    the run's time at the limit and one second more; the cores of the budget and one more."""
+    if term == "seconds":
+        s = spec.get(limit) * 60
+        return "seconds", s, s + 1, "missed", f"over {spec.get(limit)} min"
+    return "cores", CI_CORES, CI_CORES + 1, "not measured", f"more than {CI_CORES} cores"
 
 
+@pytest.mark.parametrize("term", ["seconds", "cores"])
 @pytest.mark.parametrize("key, limit", CI)
-def test_ci_time_on_more_cores_than_the_budget_is_not_measured(tmp_path, key, limit):
-    _run(tmp_path, cores=CI_CORES)
+def test_ci_time_at_its_limit_passes_and_one_step_past_is_a_row(tmp_path, key, limit, term):
+    name, edge, past, state, why = _ci_term(term, limit)
+    _run(tmp_path, **{name: edge})
     assert judge(tmp_path, key).met is True
-    _run(tmp_path, cores=CI_CORES + 1)
-    assert_row(judge(tmp_path, key), "not measured", f"more than {CI_CORES} cores")
+    _run(tmp_path, **{name: past})
+    assert_row(judge(tmp_path, key), state, why)
 
 
 @pytest.mark.parametrize("key, limit", CI)

@@ -14,7 +14,8 @@ from collections import defaultdict
 from .. import design, paths, spec
 from ..verdict import CannotJudge, field, need
 
-def _where(r) -> str:
+def where_of(r) -> str:
+    """The record's cell, corner and temperature, for messages."""
     if not isinstance(r, dict):
         return repr(r)[:60]
     t = r.get("temp_C")
@@ -35,7 +36,7 @@ def number(r: dict, key: str, where: str = "") -> float:
     """r[key] as a finite float; a missing, None, boolean, text or NaN value cannot be judged."""
     v = field(r, key, where)
     if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v):
-        raise CannotJudge(f"{where or _where(r)}: {key} = {v!r} is not a number")
+        raise CannotJudge(f"{where or where_of(r)}: {key} = {v!r} is not a number")
     return float(v)
 
 
@@ -48,7 +49,7 @@ def word(r: dict, key: str, where: str = "") -> str:
     """r[key] as a non-empty text (a corner's name)."""
     v = field(r, key, where)
     if not isinstance(v, str) or not v:
-        raise CannotJudge(f"{where or _where(r)}: {key} = {v!r} is not a name")
+        raise CannotJudge(f"{where or where_of(r)}: {key} = {v!r} is not a name")
     return v
 
 
@@ -56,7 +57,7 @@ def flag(r: dict, key: str, where: str = "") -> bool:
     """r[key] as true or false (not a number or a text that reads as one)."""
     v = field(r, key, where)
     if not isinstance(v, bool):
-        raise CannotJudge(f"{where or _where(r)}: {key} = {v!r} is not true or false")
+        raise CannotJudge(f"{where or where_of(r)}: {key} = {v!r} is not true or false")
     return v
 
 
@@ -69,7 +70,7 @@ def conditions(records: list, corners: list, temps: list) -> list:
     for r in records:
         seen[(word(r, "corner"), number(r, "temp_C"))] += 1
         if word(r, "netlist") != "pex":
-            bad.append(f"{_where(r)}: netlist {r['netlist']!r}, not the extracted one")
+            bad.append(f"{where_of(r)}: netlist {r['netlist']!r}, not the extracted one")
     want = {(c, float(t)) for c in corners for t in temps}
     bad += [f"{c} {t:g} C: not simulated" for c, t in sorted(want - set(seen))]
     bad += [f"{c} {t:g} C: simulated, not asked for" for c, t in sorted(set(seen) - want)]
@@ -79,7 +80,7 @@ def conditions(records: list, corners: list, temps: list) -> list:
 
 def function(records: list) -> list:
     """Every record's function equals the Verilog model's."""
-    return [f"{_where(r)}: differs from its Verilog model" for r in _records(records, "function")
+    return [f"{where_of(r)}: differs from its Verilog model" for r in _records(records, "function")
             if not flag(r, "function_ok")]
 
 
@@ -101,7 +102,7 @@ def swing(records: list) -> list:
         mv, t = number(r, "swing_mV"), number(r, "temp_C")
         lo, hi = band_mv(t)
         if not lo <= mv <= hi:
-            bad.append(f"{_where(r)}: swing {mv} mV = {mv / (design.vt(t) * 1e3):.3f} VT outside {lo_vt:g}-{hi_vt:g} VT")
+            bad.append(f"{where_of(r)}: swing {mv} mV = {mv / (design.vt(t) * 1e3):.3f} VT outside {lo_vt:g}-{hi_vt:g} VT")
     return bad
 
 
@@ -117,7 +118,7 @@ def vce(records: list) -> list:
         for key, dev in VCE_TERMS:
             v = number(r, key)
             if not v < vmax:
-                bad.append(f"{_where(r)}: {r.get(dev) or key} {v} V not below {vmax} V")
+                bad.append(f"{where_of(r)}: {r.get(dev) or key} {v} V not below {vmax} V")
     return bad
 
 
@@ -131,11 +132,11 @@ def cmos(records: list) -> list:
     for r in records:
         sw, lv, rate = number(r, "swing_mV"), number(r, "lv_max_V"), number(r, "max_rate_MHz")
         if not sw >= swing_min_mv:
-            bad.append(f"{_where(r)}: output swing {sw} mV below {swing_min_mv:g} mV")
+            bad.append(f"{where_of(r)}: output swing {sw} mV below {swing_min_mv:g} mV")
         if not lv <= lv_max:
-            bad.append(f"{_where(r)}: a 1.2 V device sees {lv} V, over {lv_max} V")
+            bad.append(f"{where_of(r)}: a 1.2 V device sees {lv} V, over {lv_max} V")
         if not rate >= rate_min:
-            bad.append(f"{_where(r)}: full-swing rate {rate:g} MHz below {rate_min} MHz {r.get('rate_steps', '')}")
+            bad.append(f"{where_of(r)}: full-swing rate {rate:g} MHz below {rate_min} MHz {r.get('rate_steps', '')}")
     return bad
 
 
@@ -149,7 +150,7 @@ def vdd_draw(records: list) -> list:
     for r in records:
         i = number(r, "vdd_uA_min")
         if not i >= least:
-            bad.append(f"{_where(r)}: VDD current {i:g} uA in its least state, below {least:g} uA")
+            bad.append(f"{where_of(r)}: VDD current {i:g} uA in its least state, below {least:g} uA")
     return bad
 
 
@@ -161,10 +162,10 @@ def _arcs(records: list, key: str) -> list:
     bad = []
     for r in records:
         arcs = field(r, "arcs")
-        need(isinstance(arcs, list) and arcs, f"{_where(r)}: no arc measured")
+        need(isinstance(arcs, list) and arcs, f"{where_of(r)}: no arc measured")
         for a in arcs:
-            need(isinstance(a, dict), f"{_where(r)}: an arc is {a!r:.60}")
-            w = f"{_where(r)} {a.get('from', '?')}->{a.get('to', '?')}"
+            need(isinstance(a, dict), f"{where_of(r)}: an arc is {a!r:.60}")
+            w = f"{where_of(r)} {a.get('from', '?')}->{a.get('to', '?')}"
             d = number(a, "delay_ps", w)
             if not 0 < d < dmax:
                 bad.append(f"{w}: delay {d} ps not above 0 and below {dmax} ps")
@@ -194,17 +195,17 @@ def latch(records: list) -> list:
     bad = []
     for r in records:
         if not flag(r, "setup_monotonic"):
-            bad.append(f"{_where(r)}: the setup sweep has no single capture boundary")
+            bad.append(f"{where_of(r)}: the setup sweep has no single capture boundary")
         s, h = number(r, "setup_ps"), number(r, "hold_ps")
         if not abs(s) < smax:
-            bad.append(f"{_where(r)}: setup {s} ps, magnitude not below {smax} ps")
+            bad.append(f"{where_of(r)}: setup {s} ps, magnitude not below {smax} ps")
         if not abs(h) < hmax:
-            bad.append(f"{_where(r)}: hold {h} ps, magnitude not below {hmax} ps")
+            bad.append(f"{where_of(r)}: hold {h} ps, magnitude not below {hmax} ps")
         arcs_ = field(r, "arcs")
-        need(isinstance(arcs_, list), f"{_where(r)}: arcs {arcs_!r:.60}")
+        need(isinstance(arcs_, list), f"{where_of(r)}: arcs {arcs_!r:.60}")
         froms = {a.get("from") for a in arcs_ if isinstance(a, dict)}
         if froms != {"CK", "D"}:
-            bad.append(f"{_where(r)}: arcs from {sorted(map(str, froms))}, not CK and D")
+            bad.append(f"{where_of(r)}: arcs from {sorted(map(str, froms))}, not CK and D")
     return bad
 
 
@@ -228,15 +229,15 @@ def div2(records: list) -> list:
     bad = []
     for r in records:
         steps = field(r, "toggle_steps")
-        need(isinstance(steps, list) and steps, f"{_where(r)}: no toggle steps")
-        first = min(steps, key=lambda s: number(s, "f_GHz", _where(r)))
-        if not flag(first, "ok", _where(r)):
-            bad.append(f"{_where(r)}: does not divide at its first step, {first['f_GHz']} GHz")
+        need(isinstance(steps, list) and steps, f"{where_of(r)}: no toggle steps")
+        first = min(steps, key=lambda s: number(s, "f_GHz", where_of(r)))
+        if not flag(first, "ok", where_of(r)):
+            bad.append(f"{where_of(r)}: does not divide at its first step, {first['f_GHz']} GHz")
         f = number(r, "max_toggle_GHz")
         if not f >= fmin:
-            bad.append(f"{_where(r)}: toggle rate {f:g} GHz below {fmin} GHz")
+            bad.append(f"{where_of(r)}: toggle rate {f:g} GHz below {fmin} GHz")
         if f != highest_passing(steps, "f_GHz"):
-            bad.append(f"{_where(r)}: toggle rate {f:g} GHz is not the highest step below which every step "
+            bad.append(f"{where_of(r)}: toggle rate {f:g} GHz is not the highest step below which every step "
                        f"passes ({highest_passing(steps, 'f_GHz')} GHz)")
     return bad
 
@@ -247,7 +248,7 @@ def hand_ratios(records: list) -> list:
     out = []
     for r in _records(records, "bias hand value"):
         tail, hand = number(r, "tail_uA"), number(r, "hand_uA")
-        need(hand > 0, f"{_where(r)}: hand value {hand} uA")
+        need(hand > 0, f"{where_of(r)}: hand value {hand} uA")
         out.append(tail / hand)
     return out
 
@@ -264,7 +265,7 @@ def bias_hand(records: list) -> list:
     bad = []
     for r, ratio in zip(records, hand_ratios(records)):
         if not abs(r["tail_uA"] - r["hand_uA"]) <= band * r["hand_uA"]:
-            bad.append(f"{_where(r)}: tail {r['tail_uA']:.0f} uA = {ratio:.3f} x hand {r['hand_uA']:.0f} uA, "
+            bad.append(f"{where_of(r)}: tail {r['tail_uA']:.0f} uA = {ratio:.3f} x hand {r['hand_uA']:.0f} uA, "
                        f"outside 1 +- {band:g}")
     return bad
 

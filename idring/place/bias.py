@@ -9,14 +9,12 @@ I_UNIT per emitter finger) (a x1 tail: 1 mA; a level
 shifter's current source: 0.3 mA per drive), counted in x1 tails (I / I_UNIT), as the rule
 was measured.
 """
-import json
 import math
 import re
 from functools import lru_cache
-from pathlib import Path
 
 from .. import cells, design, devices, spec
-from ..verdict import CannotJudge, need
+from ..verdict import CannotJudge, need, read_json
 
 VT27 = 0.0258640
 
@@ -102,10 +100,9 @@ def rule_failures(slots: list) -> list:
 
 def read_slots(path) -> list:
     """The slots of a placement.json the flow wrote; CannotJudge when missing or garbled."""
-    path = Path(path)
-    need(path.exists(), f"{path}: no placement")
+    data = read_json(path, "placement")
     try:
-        slots = json.loads(path.read_text())["slots"]
+        slots = data["slots"]
         for s in slots:
             need(isinstance(s["cell"], str) and all(isinstance(s[k], int) for k in ("row", "x", "width")),
                  f"{path}: slot {s!r} lacks a cell name or an integer row, x or width")

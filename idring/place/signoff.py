@@ -15,7 +15,7 @@ from pathlib import Path
 
 from .. import paths
 from ..signoff import drc, lvs
-from ..verdict import CannotJudge, need
+from ..verdict import need, read_json
 from . import proof, trace
 
 CHECKS = ("z3 proof", "networkx trace", "kit DRC", "kit LVS")     # a signed-off structure's record
@@ -90,12 +90,7 @@ def save_record(name: str, res: dict) -> Path:
 
 def read_record(name: str, build: Path | None = None) -> dict:
     """The record save_record wrote for structure `name`; CannotJudge when missing or not JSON."""
-    path = record_path(name, build)
-    need(path.exists(), f"{path}: no record of the checks of structure {name}")
-    try:
-        return json.loads(path.read_text())
-    except ValueError as e:
-        raise CannotJudge(f"{path}: garbled record ({e})") from None
+    return read_json(record_path(name, build), f"record of the checks of structure {name}")
 
 
 def failures(rec) -> list:

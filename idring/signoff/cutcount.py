@@ -25,14 +25,15 @@ import klayout.db as db
 import networkx as nx
 
 from .. import spec, tech
+from . import arrays, cuts
 from ..cells import build as cbuild, get
 from ..verdict import CannotJudge, need
 
 CUTS_CURRENT_PATH = spec.get("layout.cuts_current_path")      # docs/spec.md section 5
 PIN_CUTS_PER_NX = spec.get("layout.pin_cuts_per_nx")          # docs/spec.md section 5
-VIAS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
-        ("Via4", "Metal4", "Metal5"))
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+# the via layers of cuts.CUTS (contacts to Activ and GatPoly are not vias of this rule)
+VIAS = tuple((cut, lows[0], high) for cut, lows, high in cuts.CUTS if cut != "Cont")
+METALS = tuple(dict.fromkeys(m for _, lo, hi in VIAS for m in (lo, hi)))
 # device PCell -> {pin shape layer: terminal kinds in order of the shapes' y (bottom first)}
 HBT = "npn13G2"
 RESISTORS = ("rppd", "rsil", "rhigh")
@@ -116,11 +117,6 @@ def _pin_boxes(ly: db.Layout, cell: db.Cell, lname: str, trans: db.DCplxTrans) -
     return out
 
 
-def _emitters(ly: db.Layout, cell: db.Cell) -> int:
-    li = ly.find_layer(*tech.LAYERS["EmWind"])
-    return 0 if li is None else sum(1 for _ in cell.begin_shapes_rec(li).each())
-
-
 def terminals(ly: db.Layout, top: db.Cell) -> list:
     """The terminals of the device PCells placed in `top`, from their own pin shapes."""
     out = []
@@ -134,7 +130,7 @@ def terminals(ly: db.Layout, top: db.Cell) -> list:
             if len(m1) != 2 or len(m2) != 1:
                 raise CannotJudge(f"{top.name}: {name} has {len(m1)} Metal1 and {len(m2)} Metal2 pins, "
                                  "expected C and B on Metal1, E on Metal2")
-            nx_ = _emitters(ly, c)
+            nx_ = arrays.emitters_in(ly, c)
             out += [Terminal(name, "B", "Metal1", m1[0], nx_), Terminal(name, "C", "Metal1", m1[1], nx_),
                     Terminal(name, "E", "Metal2", m2[0], nx_)]
         elif kind in RESISTORS:
@@ -151,10 +147,7 @@ class Conductors:
 
     def __init__(self, ly: db.Layout, top: db.Cell):
         self.ly, self.top = ly, top
-        self.pieces = {}
-        for m in METALS:
-            li = ly.find_layer(*tech.LAYERS[m])
-            self.pieces[m] = [] if li is None else list(db.Region(top.begin_shapes_rec(li)).merged().each())
+        self.pieces = {m: cuts.pieces(ly, top, m) for m in METALS}
         self.vias = {}
         for cut, lo, hi in VIAS:
             li = ly.find_layer(*tech.LAYERS[cut])
@@ -173,17 +166,11 @@ class Conductors:
         self.graph.add_edges_from(self.vias)
 
     def piece_at(self, metal: str, poly: db.Polygon):
-        r = db.Region(poly)
-        for i, p in enumerate(self.pieces[metal]):
-            if p.bbox().overlaps(poly.bbox()) and not (db.Region(p) & r).is_empty():
-                return (metal, i)
-        return None
+        hit = cuts.touching(self.pieces[metal], poly)
+        return (metal, hit[0]) if hit else None
 
     def pieces_touching(self, metal: str, box: db.DBox) -> list:
-        ib = box.to_itype(self.ly.dbu)
-        r = db.Region(ib)
-        return [(metal, i) for i, p in enumerate(self.pieces[metal])
-                if p.bbox().overlaps(ib) and not (db.Region(p) & r).is_empty()]
+        return [(metal, i) for i in cuts.touching(self.pieces[metal], db.Polygon(box.to_itype(self.ly.dbu)))]
 
 
 def _ends(cond: Conductors, terms: list, supplies: list) -> dict:

@@ -12,30 +12,35 @@ CUTS = (("Cont", ("Activ", "GatPoly"), "Metal1"), ("Via1", ("Metal1",), "Metal2"
         ("Via2", ("Metal2",), "Metal3"), ("Via3", ("Metal3",), "Metal4"), ("Via4", ("Metal4",), "Metal5"))
 
 
-def _pieces(ly: db.Layout, top: db.Cell, layer: str) -> list:
+def pieces(ly: db.Layout, top: db.Cell, layer: str) -> list:
+    """The merged polygons of `layer` in `top` and everything below it."""
     li = ly.find_layer(*tech.LAYERS[layer])
     return [] if li is None else list(db.Region(top.begin_shapes_rec(li)).merged().each())
+
+
+def touching(pieces_: list, poly: db.Polygon) -> list:
+    """Indices of the pieces that share area with `poly`."""
+    r = db.Region(poly)
+    return [i for i, p in enumerate(pieces_) if p.bbox().overlaps(poly.bbox()) and not (db.Region(p) & r).is_empty()]
 
 
 def single_cuts(ly: db.Layout, cell: str) -> list:
     """[(cut layer, DBox)] of the cuts drawn in `cell` itself that alone join two pieces."""
     top = ly.cell(cell)
-    pieces = {}
+    by_layer = {}
     g = nx.MultiGraph()
     own = []
     for cut, lows, high in CUTS:
         for lname in (*lows, high):
-            if lname not in pieces:
-                pieces[lname] = _pieces(ly, top, lname)
-                g.add_nodes_from((lname, i) for i in range(len(pieces[lname])))
+            if lname not in by_layer:
+                by_layer[lname] = pieces(ly, top, lname)
+                g.add_nodes_from((lname, i) for i in range(len(by_layer[lname])))
         li = ly.find_layer(*tech.LAYERS[cut])
         if li is None:
             continue
         mine = {s.polygon.bbox() for s in top.shapes(li).each() if s.is_box() or s.is_polygon()}
         for c in db.Region(top.begin_shapes_rec(li)).each():
-            cr = db.Region(c)
-            ends = [[(lname, i) for lname in names for i, p in enumerate(pieces[lname])
-                     if p.bbox().overlaps(c.bbox()) and not (db.Region(p) & cr).is_empty()]
+            ends = [[(lname, i) for lname in names for i in touching(by_layer[lname], c)]
                     for names in (lows, (high,))]
             key = (cut, c.bbox())
             for a in ends[0]:

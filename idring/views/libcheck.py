@@ -120,18 +120,10 @@ def resim_check(cell: str, lib_text: str, corner: str = "typ", temp: float = 27.
 def header_stated() -> dict:
     """{Liberty library attribute: (spec key, value)} of what docs/spec.md states for every
     Liberty header (sections 1, 3 and 6.1)."""
-    g = spec.get
-    out = {}
-    for edge in ("rise", "fall"):
-        out[f"input_threshold_pct_{edge}"] = "liberty.input_threshold_pct"
-        out[f"output_threshold_pct_{edge}"] = "liberty.output_threshold_pct"
-        out[f"slew_lower_threshold_pct_{edge}"] = "liberty.slew_lower_pct"
-        out[f"slew_upper_threshold_pct_{edge}"] = "liberty.slew_upper_pct"
-    out.update({"slew_derate_from_library": "derate.slew_from_library",
-                "default_max_transition": "liberty.default_max_transition",
-                "nom_voltage": "supply.vcc",
-                "voltage_map VCC": "supply.vcc", "voltage_map VEE": "supply.vee", "voltage_map VDD": "supply.vdd"})
-    return {a: (k, g(k)) for a, k in out.items()}
+    from .liberty import HEADER_KEYS
+    out = {**HEADER_KEYS, "nom_voltage": "supply.vcc",
+           "voltage_map VCC": "supply.vcc", "voltage_map VEE": "supply.vee", "voltage_map VDD": "supply.vdd"}
+    return {a: (k, spec.get(k)) for a, k in out.items()}
 
 
 def header_attributes_read(text: str) -> dict:

@@ -231,19 +231,21 @@ def library_text(corner: str, temp: float, recs: dict) -> str:
     return "\n".join(L)
 
 
+# Liberty library attribute -> the docs/spec.md key whose value it carries (sections 3 and 6.1),
+# in the order the header writes them; libcheck.header_stated reads the same table
+HEADER_KEYS = {
+    **{f"input_threshold_pct_{e}": "liberty.input_threshold_pct" for e in ("rise", "fall")},
+    **{f"output_threshold_pct_{e}": "liberty.output_threshold_pct" for e in ("rise", "fall")},
+    **{k: v for e in ("rise", "fall") for k, v in ((f"slew_lower_threshold_pct_{e}", "liberty.slew_lower_pct"),
+                                                    (f"slew_upper_threshold_pct_{e}", "liberty.slew_upper_pct"))},
+    "slew_derate_from_library": "derate.slew_from_library",
+    "default_max_transition": "liberty.default_max_transition",
+}
+
+
 def header_attributes() -> list:
-    """The library attributes docs/spec.md states (sections 3 and 6.1), as Liberty lines."""
-    g = spec.get
-    L = []
-    for edge in ("rise", "fall"):
-        L.append(f"  input_threshold_pct_{edge} : {g('liberty.input_threshold_pct')};")
-    for edge in ("rise", "fall"):
-        L.append(f"  output_threshold_pct_{edge} : {g('liberty.output_threshold_pct')};")
-    for edge in ("rise", "fall"):
-        L += [f"  slew_lower_threshold_pct_{edge} : {g('liberty.slew_lower_pct')};",
-              f"  slew_upper_threshold_pct_{edge} : {g('liberty.slew_upper_pct')};"]
-    return L + [f"  slew_derate_from_library : {g('derate.slew_from_library')};",
-                f"  default_max_transition : {g('liberty.default_max_transition')};"]
+    """The library attributes docs/spec.md states, as Liberty lines."""
+    return [f"  {attr} : {spec.get(key)};" for attr, key in HEADER_KEYS.items()]
 
 
 def _corner_secs(corner):

@@ -165,8 +165,8 @@ test_place.py reported_pair_wire_is_the_half_perimeter_of_the_pins).
 
 | gate | cases | expected | test |
 |---|---|---|---|
-| CI time, limit and goal | exactly ci.limit_min / ci.goal_min minutes; one second more | met; missed | U ci_time_at_its_limit_passes_and_a_second_more_fails |
-| CI time | on ci.cores; on ci.cores + 1; status 2 at the limit | met; not measured; missed | U ci_time_on_more_cores_than_the_budget_is_not_measured, ci_time_of_a_failed_run_fails |
+| CI time, limit and goal | exactly ci.limit_min / ci.goal_min minutes; one second more | met; missed | U ci_time_at_its_limit_passes_and_one_step_past_is_a_row[seconds] |
+| CI time | on ci.cores; on ci.cores + 1; status 2 at the limit | met; not measured; missed | U ci_time_at_its_limit_passes_and_one_step_past_is_a_row[cores], ci_time_of_a_failed_run_fails |
 | CI time | run.json removed; not JSON, a list, each field missing, text, null | not measured; cannot judge | U ci_time_without_its_record_is_a_row, a_garbled_ci_record_cannot_be_judged |
 | swing (list) | 6 +- 0.001 and 12 +- 0.001 VT on one record of 108, each CI temperature; a CMOS output | met/missed naming it; not judged | U swing_band_edges_on_one_record_among_many, a_cmos_output_is_not_judged_against_the_cml_band |
 | vce (list) | 1.599, 1.6, 1.601 V on one record, each term; the converter at the limit | met; missed; missed | U vce_edges_on_one_record_among_many_for_each_term, vce_of_a_cmos_cell_is_judged |
