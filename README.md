@@ -30,26 +30,28 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a fresh clone of commit 1a59cb2 (2026-12-17, `d=$(mktemp -d) && git clone -q .
-"$d/idring" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/idring" && time taskset -c 0,1 bash
-.ci/run)`, the machine's other six cores idle): 1317 passed, `make test` 45.8 min on 2 cores,
-.ci/run 45 min 47 s real. Limit (docs/spec.md 10) met; the goal is not (a row of
-reports/unmet.md). Earlier: 9349d0e 49.9 min (466 tests, before the edge tests), e270cf3 48.9
-min. The edge tests of docs/edges.md add under a minute of CPU (three kit runs). Where the time
-went (reports/ci.md, which `.ci/run` rewrites at its end; `idring profile`), from that run:
+Measured on a fresh clone of commit a17bce3 (2026-12-17, `d=$(mktemp -d) && git clone -q .
+"$d/idring" && ln -s "$PWD/../shared" "$d/shared" && mkdir "$d/home" && (cd "$d/idring" && time
+HOME="$d/home" taskset -c 0,1 bash .ci/run)`, an empty HOME, the machine's other cores idle):
+1317 passed, `make test` 38.5 min on 2 cores (77 core-min), .ci/run 38 min 33 s real. Limit
+(docs/spec.md 10) met; the goal is not (a row of reports/unmet.md). The same suite on 1a59cb2
+took 45.8 min (92 core-min): per-run CPU time on this machine varies by up to 30 %. Earlier:
+9349d0e 49.9 min (466 tests, before the edge tests). The edge tests of docs/edges.md add under a
+minute of CPU (three kit runs). Where the time went (reports/ci.md, which `.ci/run` rewrites at
+its end; `idring profile`), from the a17bce3 run:
 
 | runs of | runs | core-min | share |
 |---|---|---|---|
-| characterisation: FO1 benches | 116 | 29.9 | 33 % |
-| characterisation: NLDM grids | 109 | 32.6 | 36 % |
-| characterisation: pin capacitances | 152 | 5.1 | 6 % |
-| extraction (kpex) | 25 | 7.3 | 8 % |
-| kit DRC: abutment arrays | 4 | 7.2 | 8 % |
+| characterisation: FO1 benches | 116 | 24.1 | 31 % |
+| characterisation: NLDM grids | 109 | 27.9 | 36 % |
+| characterisation: pin capacitances | 151 | 3.6 | 5 % |
+| extraction (kpex) | 25 | 6.1 | 8 % |
+| kit DRC: abutment arrays | 4 | 7.4 | 10 % |
 | kit DRC: library sheet | 2 | 0.5 | 1 % |
-| kit LVS: cells and fault copies | 28 | 2.3 | 3 % |
-| kit DRC/LVS: test structures (idring place) | 5 | 0.8 | 1 % |
-| the tests' own simulations | 77 | 2.6 | 3 % |
-| set-up, Python (layouts, measurements, tests), idle cores | - | 3.2 | 3 % |
+| kit LVS: cells and fault copies | 28 | 2.0 | 3 % |
+| kit DRC/LVS: test structures (idring place) | 5 | 0.6 | 1 % |
+| the tests' own simulations | 77 | 2.4 | 3 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 2.5 | 3 % |
 
 What made it fit (each checked to give the same records): the clocked benches at the logic
 bench's 0.5 ps step (latch records equal to 0.01 ps), the converter's benches at 10 ps (records
