@@ -183,6 +183,23 @@ def _rc_report(a):
     print(f"report: {rctarget.write_report(now)}")
 
 
+def _rc_check(a):
+    from . import cells
+    from .charact import limits, rctarget
+    for n in a.cells:
+        cells.get(n)
+    failed = []
+    for n in a.cells:
+        rec = rctarget.shorted_check(n)
+        bad = limits.shorted(rec["cc"], rec["shorted"])
+        print(f"{n}: RC shorted against CC at {' '.join(map(str, rctarget.CONDITION))} C: "
+              f"{'; '.join(bad) if bad else 'within rc.shorted_tolerance'}")
+        failed += [n] if bad else []
+    print(f"records: {rctarget.CHECKS}")
+    if failed:
+        sys.exit(f"idring rc check: {', '.join(failed)}: the shorted RC netlist is not the C-only one")
+
+
 def _rc_nets(a):
     from . import cells
     from .charact import wiring
@@ -257,7 +274,7 @@ def main(argv=None):
     b.add_argument("names", nargs="*")
     b.add_argument("--all", action="store_true")
     b.set_defaults(fn=_cells_build)
-    c.add_parser("list", help="every cell name").set_defaults(fn=_cells_list)
+    c.add_parser("list", help="every cell name").set_defaults(fn=_cells_list, kit=False)
     i = c.add_parser("info", help="size, pins and files of a built cell")
     i.add_argument("cell")
     i.add_argument("--json", action="store_true")
@@ -269,7 +286,7 @@ def main(argv=None):
     pl.add_argument("--report", action="store_true", help="write reports/place_<name>.md and docs/place/<name>.png")
     pl.set_defaults(fn=_place)
 
-    s = sub.add_parser("signoff", help="kit DRC and LVS on every cell, arrays and faults")
+    s = sub.add_parser("signoff", help="kit DRC and LVS on every cell and abutment array, the cut rule, the template")
     s.add_argument("cells", nargs="*")
     s.add_argument("--jobs", type=int, default=0, help="kit runs in flight at once (default: all; one per core runs at a time)")
     s.add_argument("--report", action="store_true", help="write reports/signoff.md")
@@ -319,6 +336,9 @@ def main(argv=None):
         .add_subparsers(dest="sub", required=True)
     rc.add_parser("report", help="reports/rc.md: C-only, RC before and RC after per cell and arc (typ 27 C)") \
         .set_defaults(fn=_rc_report)
+    rk = rc.add_parser("check", help="the RC netlist with every wiring resistor shorted against the CC netlist (rc.shorted_tolerance)")
+    rk.add_argument("cells", nargs="+")
+    rk.set_defaults(fn=_rc_check)
     rn = rc.add_parser("nets", help="terminal-to-terminal resistance of each net of extracted cells")
     rn.add_argument("cells", nargs="+")
     rn.add_argument("--top", type=int, default=10, help="nets per cell (largest first)")
@@ -328,16 +348,18 @@ def main(argv=None):
     rf.add_argument("--rev", default="41e3f6b", help="the commit the baseline describes")
     rf.set_defaults(fn=_rc_freeze)
 
-    u = sub.add_parser("unmet", help="write reports/unmet.md: the stated figures not met, from build/'s records")
+    u = sub.add_parser("unmet", help="write reports/unmet.md: the figures not met, the mission items not built and the faults not rejected, from build/'s records")
     u.add_argument("--print", action="store_true", help="print the list")
-    u.set_defaults(fn=_unmet)
-    sub.add_parser("release", help="tag the release (refused while reports/unmet.md holds a row or the tree has changes)").set_defaults(fn=_release)
+    u.set_defaults(fn=_unmet, kit=False)
+    sub.add_parser("release", help="tag the release (refused while reports/unmet.md holds a row or the tree has changes)").set_defaults(fn=_release, kit=False)
     pf = sub.add_parser("profile", help="core time of the heavy runs by kind (build/runs.jsonl), beside .ci/run's wall time")
     pf.add_argument("--report", action="store_true", help="write reports/ci.md")
-    pf.set_defaults(fn=_profile)
+    pf.set_defaults(fn=_profile, kit=False)
 
     a = ap.parse_args(_negative_values(sys.argv[1:] if argv is None else argv))
     try:
+        if getattr(a, "kit", True):    # a wrong $PDK or a missing kit stops before any work;
+            kit.pdk_root()             # the commands that read only build/'s records go on
         a.fn(a)
     except (kit.KitMissing, KeyError, FileNotFoundError, ValueError, CannotJudge) as e:
         sys.exit(f"idring: {e}")

@@ -1,26 +1,42 @@
-"""Where the IHP SG13G2 kit lives, and a clear error when it does not."""
+"""Where the IHP SG13G2 kit lives, and a clear error when it does not.
+
+idring works on one kit, ihp-sg13g2 (NAME), found as $PDK_ROOT/ihp-sg13g2. $PDK names the kit
+the kit scripts and ngspice read: unset, the kit is ihp-sg13g2 (kit_env() sets it for every
+child process); set to another kit, idring stops (check_name()) rather than run with a name
+it does not use. The CLI checks both at its start (every command but those that read only
+build/'s records), and every read of the kit (pdk_root(), kit_env()) checks them again, so
+library use sees the same message."""
 import contextlib
 import os
 import sys
 import threading
 from pathlib import Path
 
+NAME = "ihp-sg13g2"
+
 
 class KitMissing(RuntimeError):
-    """The process kit (or one of its scripts) is not where idring looks for it. The message
-    starts with `nokit`, so a missing kit is told from any other failure at a glance."""
+    """The process kit (or one of its scripts or tools) is not where idring looks for it, or
+    $PDK names another kit. The message names the kit idring looks for."""
 
-    def __str__(self):
-        return f"nokit: {super().__str__()}"
+
+def check_name():
+    """Stop when $PDK names a kit other than ihp-sg13g2; unset (or empty) $PDK is ihp-sg13g2."""
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != NAME:
+        raise KitMissing(f"PDK={pdk} names another kit: idring uses {NAME} "
+                         f"(export PDK={NAME}, or leave PDK unset)")
 
 
 def pdk_root() -> Path:
+    """$PDK_ROOT/ihp-sg13g2, after check_name()."""
+    check_name()
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitMissing("PDK_ROOT is not set: export PDK_ROOT=/path/containing/ihp-sg13g2")
-    kit = Path(root) / "ihp-sg13g2"
+        raise KitMissing(f"PDK_ROOT is not set: export PDK_ROOT=/path/containing/{NAME}")
+    kit = Path(root) / NAME
     if not kit.is_dir():
-        raise KitMissing(f"no ihp-sg13g2 kit under PDK_ROOT={root}")
+        raise KitMissing(f"no {NAME} kit under PDK_ROOT={root} (idring looks for {kit})")
     return kit
 
 
@@ -43,14 +59,17 @@ def kit_python() -> str:
     """The Python that runs the kit's run_drc.py / run_lvs.py (it needs docopt, pandas)."""
     exe = os.environ.get("PYTHON_EXE")
     if not exe or not Path(exe).exists():
-        raise KitMissing("PYTHON_EXE (the Python for the kit's DRC/LVS scripts) is not set or missing")
+        raise KitMissing(f"PYTHON_EXE (the Python for the {NAME} kit's DRC/LVS scripts) is not set or missing")
     return exe
 
 
 def kit_env() -> dict:
-    """Environment for every kit script and ngspice run (the machine defaults PDK to sky130A)."""
+    """Environment for every kit script and ngspice run, with PDK=ihp-sg13g2 written out: $PDK
+    is unset or already ihp-sg13g2 here (check_name() stops on any other), and the kit's
+    scripts read it."""
+    check_name()
     env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
+    env["PDK"] = NAME
     return env
 
 

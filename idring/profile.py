@@ -17,9 +17,10 @@ GROUPS = [
     ("extraction (kpex)", lambda k, bg: k == "kpex"),
     ("kit DRC: abutment arrays", lambda k, bg: k == "drc arrays"),
     ("kit DRC: library sheet", lambda k, bg: k == "drc sheet"),
-    ("kit LVS: cells and fault copies", lambda k, bg: k == "lvs"),
+    ("kit LVS: cells and damaged copies", lambda k, bg: k == "lvs"),
     ("kit DRC/LVS: test structures (idring place)", lambda k, bg: k == "place"),
     ("the tests' own simulations", lambda k, bg: k.startswith("ngspice")),
+    ("faults: damaged copies of the tree run as idring (tests/faults/)", lambda k, bg: k == "fault"),
 ]
 
 
@@ -29,7 +30,7 @@ def _kind(label: str) -> str:
         return "place"
     if tool == "drc":
         return "drc arrays" if what.startswith("abutment_array") else "drc sheet"
-    if tool in ("lvs", "kpex"):
+    if tool in ("lvs", "kpex", "fault"):
         return tool
     return f"{tool} {what}"
 

@@ -10,7 +10,15 @@ timing) and this module only reads them, judging each with the function the test
 too (a release is cut from a tree where everything was measured). A record that is not JSON or
 lacks a field the verdict reads: "cannot judge", a row as well, and the other figures are still
 listed (a crash of one figure's reading never hides the list).
+
+Besides the figures: every item of the mission (docs/spec.md 11: each cell, command, structure,
+view and check, with the record that shows it built; "not built" with the reason the document
+gives while nothing in the tree writes it), every fault of the fixed list of docs/faults.md (the
+verdict its test left in build/checks/faults/<fault>.json: a fault not rejected, or without its
+verdict, is a row), and the figures of `make hot` (the fast corner and 150 C) from its last
+recorded run, reports/hot.json, which names the run ("not run" while there is none).
 """
+import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,15 +52,31 @@ def not_measured(how: str) -> Result:
     return Result(None, f"{NOT_MEASURED} in this tree: {how}")
 
 
-def section_of(key: str, doc: Path = spec.DOC) -> str:
-    """The docs/spec.md section whose table states `key` ("4.1", "10"): the "stated in" column is
-    read from the document, so a renumbered section is followed, not copied."""
-    section = None
+def table_rows(doc: Path) -> list:
+    """[(section, {column: cell})] of every row of every Markdown table in `doc`, the columns named
+    by the table's header row, the section the numbered heading above it ("4.1", "11"; None
+    before the first)."""
+    rows, section, cols = [], None, None
     for line in Path(doc).read_text().splitlines():
         m = re.match(r"#{2,4}\s+(\d+(?:\.\d+)*)\.?\s", line)
         if m:
             section = m.group(1)
-        elif line.startswith(f"| {key} |"):
+        if not line.startswith("|"):
+            cols = None
+            continue
+        cells = spec._cells(line)                      # the specification's own cell reader
+        if cols is None:
+            cols = cells
+        elif not all(re.fullmatch(r":?-+:?", c) for c in cells):
+            rows.append((section, dict(zip(cols, cells))))
+    return rows
+
+
+def section_of(key: str, doc: Path = spec.DOC) -> str:
+    """The docs/spec.md section whose table states `key` ("4.1", "10"): the "stated in" column is
+    read from the document, so a renumbered section is followed, not copied."""
+    for section, row in table_rows(doc):
+        if row.get("key") == key:
             if section is None:
                 raise spec.SpecError(f"{key} is stated before any numbered section of docs/spec.md")
             return section
@@ -65,10 +89,11 @@ class Figure:
     spec_key: str                # the docs/spec.md row that states it (its section is "stated in")
     target: str                  # the figure, with its numbers from docs/spec.md
     measure: Callable[[Path], Result]
+    stated_in: str = ""          # where a figure not of docs/spec.md is stated (docs/faults.md)
 
     @property
     def source(self) -> str:
-        return f"docs/spec.md {section_of(self.spec_key)}"
+        return self.stated_in or f"docs/spec.md {section_of(self.spec_key)}"
 
 
 def _load(p: Path):
@@ -176,26 +201,31 @@ def worst_vce(records: list) -> tuple:
 
 
 
-def _swing(build: Path) -> Result:
+def cml_records(recs: list) -> list:
+    """The records of cells with CML/ECL outputs (a converter's CMOS output is not judged against the band)."""
     from . import cells
+    return [r for r in recs if not cells.get(field(r, "cell")).cmos_outputs]
+
+
+def swing_text(recs: list) -> str:
+    lo, hi = vt_range(recs)
+    return f"{lo:.2f} to {hi:.2f} VT over {len(recs)} records"
+
+
+def vce_text(recs: list) -> str:
     from .charact import limits
+    v, r = worst_vce(recs)
+    return f"worst {v:.3f} V ({limits.where_of(r)})"
 
-    def cml(recs):
-        return [r for r in recs if not cells.get(field(r, "cell")).cmos_outputs]
 
-    def text(recs):
-        lo, hi = vt_range(recs)
-        return f"{lo:.2f} to {hi:.2f} VT over {len(recs)} records"
-    return _judged(build, limits.swing, cml, text)
+def _swing(build: Path) -> Result:
+    from .charact import limits
+    return _judged(build, limits.swing, cml_records, swing_text)
 
 
 def _vce(build: Path) -> Result:
     from .charact import limits
-
-    def text(recs):
-        v, r = worst_vce(recs)
-        return f"worst {v:.3f} V ({limits.where_of(r)})"
-    return _judged(build, limits.vce, list, text)
+    return _judged(build, limits.vce, list, vce_text)
 
 
 def least_vdd(records: list) -> tuple:
@@ -255,18 +285,17 @@ def _ring(build: Path) -> Result:
 
 # --- kit sign-off (docs/spec.md 6) -------------------------------------------------------------------
 # the verdicts of the kit's runs and of the checks beside them; the cut rule (docs/spec.md 5) is
-# a figure of its own (layout-cuts), so a cell short of cuts does not hide a kit verdict
-KIT_CHECKS = ("drc", "lvs", "drc-fault", "lvs-fault", "template", "kit-xor")
+# a figure of its own (layout-cuts), so a cell short of cuts does not hide a kit verdict; the
+# damaged copies each check must reject are the fixed list of docs/faults.md, a figure each
+KIT_CHECKS = ("drc", "lvs", "template", "kit-xor")
 
 
 def signoff_absent(checks: list, names: list) -> list:
     """What a sign-off must hold and `checks` lacks: the kit DRC of every cell, the kit LVS of
     every cell with devices, the template and kit-XOR checks of every cell, the DRC of every
-    tapless cell between taps and of the abutment arrays, and the fault copies each check must
-    reject."""
+    tapless cell between taps and of the abutment arrays."""
     from . import cells
     have = {(c["check"], c["target"]) for c in checks}
-    kinds = {c["check"] for c in checks}
     absent = [f"kit DRC of {n}" for n in names if ("drc", n) not in have]
     absent += [f"kit LVS of {n}" for n in names if cells.get(n).has_devices and ("lvs", n) not in have]
     absent += [f"{k} of {n}" for k in ("template", "kit-xor") for n in names if (k, n) not in have]
@@ -274,7 +303,6 @@ def signoff_absent(checks: list, names: list) -> list:
                if cells.get(n).tap == "tapless" and ("drc", f"{n}_between_taps") not in have]
     if len(names) > 1 and not any(c == "drc" and t.startswith("abutment_array") for c, t in have):
         absent.append("kit DRC of the abutment arrays")
-    absent += [f"the {k} copies" for k in ("drc-fault", "lvs-fault") if k not in kinds]
     return absent
 
 
@@ -377,13 +405,242 @@ def _structures(build: Path) -> Result:
     return Result(True, text)
 
 
+# --- the mission's items (docs/spec.md 11): each built, or a row ------------------------------------------
+MISSION = "mission."
+NOT_BUILT = "not built"
+GDS_HEADER = b"\x00\x06\x00\x02"          # a GDS stream opens with its HEADER record
+
+
+def mission_rows(doc: Path = spec.DOC) -> list:
+    """[(key, {column: cell})] of every mission item docs/spec.md states, in its order."""
+    return [(row["key"], row) for _, row in table_rows(doc) if row.get("key", "").startswith(MISSION)]
+
+
+def _placeholders() -> dict:
+    """What each placeholder of a record's path stands for (docs/spec.md 11)."""
+    from . import cells
+    from .charact import report
+    from .views import liberty
+    return {"cell": lambda: cells.names(), "logic_cell": report.logic_cells,
+            "case": lambda: sorted(p.stem for p in (paths.ROOT / "tests" / "cases").glob("*.yaml")),
+            "lib": lambda: [liberty.lib_name(c, t) for c in spec.words("conditions.library_corners")
+                            for t in spec.floats("conditions.library_temps")]}
+
+
+def record_paths(template: str) -> list:
+    """Every record a mission item's path names, its placeholder (at most one) expanded."""
+    names = re.findall(r"\{(\w+)\}", template)
+    need(len(names) <= 1, f"{template}: more than one placeholder")
+    if not names:
+        return [template]
+    fill = _placeholders().get(names[0])
+    need(fill is not None, f"{template}: no placeholder {{{names[0]}}} (docs/spec.md 11 names them)")
+    return [template.replace(f"{{{names[0]}}}", v) for v in fill()]
+
+
+def record_file(path_text: str, build: Path, root: Path) -> Path:
+    """`build/...` is read from the build folder, anything else from the tree (a committed view)."""
+    head, _, rest = path_text.partition("/")
+    return build / rest if head == "build" else root / path_text
+
+
+def check_record(p: Path) -> None:
+    """CannotJudge unless `p` is what its kind must be: JSON holding something, a GDS stream, a
+    text that is not empty."""
+    if p.suffix == ".json":
+        need(read_json(p) not in (None, {}, []), f"{p.name}: an empty record")
+    elif p.suffix == ".gds":
+        need(p.read_bytes()[:4] == GDS_HEADER, f"{p.name}: not a GDS stream")
+    else:
+        need(p.read_text(errors="replace").strip() != "", f"{p.name}: empty")
+
+
+def mission_item(row: dict, build: Path, root: Path = None) -> Result:
+    """Built when every record the item names is there and readable; otherwise "not built" when
+    docs/spec.md names no writer of it ("none: why"), "not measured" when its writer did not run."""
+    where = f"docs/spec.md {row.get('key', '?')}"
+    template, writer = field(row, "value", where), field(row, "written by", where)
+    files = [(t, record_file(t, build, Path(root or paths.ROOT))) for t in record_paths(template)]
+    absent = [t for t, f in files if not f.exists()]
+    for t, f in files:
+        if f.exists():
+            check_record(f)
+    none = re.match(r"none:\s*(.*)", writer)
+    if none:
+        if len(absent) < len(files):
+            return cannot_judge(f"{_first([t for t, f in files if f.exists()], 3)} exists, yet docs/spec.md 11 "
+                                "names nothing that writes it")
+        return Result(None, f"{NOT_BUILT}: {none.group(1)}", f"no {template}", unknown=NOT_BUILT)
+    if absent:
+        return not_measured(f"{_first(absent, 3)} absent (written by {writer})")
+    return Result(True, f"built: {template}" + (f" ({len(files)} records)" if len(files) > 1 else ""))
+
+
+def mission_figures(doc: Path = spec.DOC) -> list:
+    return [Figure(key, key, row.get("what", "?"), lambda build, row=row: mission_item(row, build))
+            for key, row in mission_rows(doc)]
+
+
+# --- the fixed list of faults (docs/faults.md): each rejected by its check ----------------------------------
+FAULTS_DOC = paths.ROOT / "docs" / "faults.md"
+FAULT_RECORDS = Path("checks") / "faults"
+FAULT_COLUMNS = ("fault", "planted by", "must be rejected by", "test")
+
+
+def fault_rows(doc: Path = FAULTS_DOC) -> list:
+    """The rows of docs/faults.md's table, each checked to carry every column; CannotJudge on a
+    table that does not."""
+    rows = [row for _, row in table_rows(doc) if "fault" in row]
+    for row in rows:
+        need(all(row.get(c) for c in FAULT_COLUMNS), f"docs/faults.md: a row without {', '.join(FAULT_COLUMNS)}: {row}")
+    return rows
+
+
+def fault_verdict(fault: str, test: str, build: Path) -> Result:
+    """The verdict tests/faults/record.py left: {fault, check, rejected, detail}."""
+    rec = _load(build / FAULT_RECORDS / f"{fault}.json")
+    if rec is None:
+        return not_measured(f"no build/checks/faults/{fault}.json (run {test})")
+    where = f"build/checks/faults/{fault}.json"
+    need(isinstance(rec, dict), f"{where}: not a record")
+    need(field(rec, "fault", where) == fault, f"{where}: the verdict of {rec['fault']!r}, not {fault!r}")
+    check, rejected, detail = field(rec, "check", where), field(rec, "rejected", where), field(rec, "detail", where)
+    need(isinstance(rejected, bool), f"{where}: rejected is {rejected!r}")
+    if rejected:
+        return Result(True, f"rejected by {check}")
+    return Result(False, f"not rejected by {check}", str(detail)[:300] or "-")
+
+
+def fault_figures(doc: Path = FAULTS_DOC) -> list:
+    """One figure a fault of the fixed list; a list that is missing, garbled or empty is one row
+    that cannot be judged (an empty list is not every fault rejected)."""
+    def unreadable(why):
+        return [Figure("faults", "", "every fault of docs/faults.md rejected by its check",
+                       lambda build: cannot_judge(why), stated_in="docs/faults.md")]
+    if not Path(doc).exists():
+        return unreadable("docs/faults.md is missing")
+    try:
+        rows = fault_rows(doc)
+    except CannotJudge as e:
+        return unreadable(str(e))
+    if not rows:
+        return unreadable("docs/faults.md lists no fault")
+    return [Figure(f"fault {r['fault']}", "", f"rejected by {r['must be rejected by']} (planted by {r['planted by']})",
+                   lambda build, r=r: fault_verdict(r["fault"], r["test"], build), stated_in="docs/faults.md")
+            for r in rows]
+
+
+# --- make hot: the fast corner and 150 C (docs/spec.md 2, conditions.hot_*) ----------------------------
+# tests/test_hot.py leaves each cell's records of the run in build/checks/hot/<cell>.json; `make hot`
+# then writes reports/hot.json (committed): the run named (commit, command, cores, date, time, exit
+# status) and the swing and Vce figures per cell and condition. The list reads that last recorded
+# run and judges it with the functions the hot test uses (limits.function, swing, vce).
+HOT_RECORDS = Path("checks") / "hot"
+HOT_REPORT = paths.REPORTS / "hot.json"
+HOT_FIELDS = ("cell", "corner", "temp_C", "function_ok", "swing_mV", "max_vce_V", "max_vce_device",
+              "bias_max_vce_V", "bias_max_vce_device")
+NOT_RUN = "not run"
+
+
+def hot_conditions() -> list:
+    """[(corner, temperature)] of `make hot` that CI does not judge: the fast corner, and 150 C."""
+    from .charact import report
+    return [(c, t) for c in report.HOT_CORNERS for t in report.HOT_TEMPS
+            if c not in report.CI_CORNERS or t not in report.CI_TEMPS]
+
+
+def save_hot(name: str, recs: list, build: Path = None) -> Path:
+    """build/checks/hot/<cell>.json: the records of one cell's hot run."""
+    path = Path(build or paths.BUILD) / HOT_RECORDS / f"{name}.json"
+    return paths.write_text(path, json.dumps(recs, indent=1) + "\n")
+
+
+def commit_of(root: Path) -> str:
+    """HEAD's short hash, "with uncommitted changes" when the work tree has any; CannotJudge when
+    git cannot tell."""
+    import subprocess
+    p = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    need(p.returncode == 0, f"git rev-parse in {root} exited {p.returncode}: {p.stderr.strip()}")
+    return p.stdout.strip() + (" with uncommitted changes" if tree_dirty(root) else "")
+
+
+def hot_run(command: str, status: int, seconds: float, root: Path = None) -> dict:
+    """What names a run: the commit it ran on, the command, the cores it was given, its date
+    (UTC, when its report is written: at its end), wall time and exit status."""
+    import datetime
+    import os
+    return {"commit": commit_of(root or paths.ROOT), "command": command,
+            "cores": ",".join(str(c) for c in sorted(os.sched_getaffinity(0))),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "seconds": round(float(seconds)), "status": int(status)}
+
+
+def hot_report(run: dict, build: Path = None) -> dict:
+    """reports/hot.json of a run: each logic cell's records of build/checks/hot/, the fields the
+    figures read; a cell without its records is named in "absent"."""
+    from .charact import report
+    recs, absent = [], []
+    for name in report.logic_cells():
+        got = _load(Path(build or paths.BUILD) / HOT_RECORDS / f"{name}.json")
+        if got is None:
+            absent.append(name)
+            continue
+        need(isinstance(got, list) and all(isinstance(r, dict) for r in got), f"hot records of {name}: not a list of records")
+        recs += [{k: r.get(k) for k in HOT_FIELDS} for r in got]
+    return {"run": run, "conditions": [list(c) for c in hot_conditions()], "absent": absent, "records": recs}
+
+
+def write_hot(rep: dict, path: Path = None) -> Path:
+    """The report, one record a line (a short diff from run to run)."""
+    head = [f" {json.dumps(k)}: {json.dumps(v)}," for k, v in rep.items() if k != "records"]
+    body = ",\n".join("  " + json.dumps(r) for r in rep["records"])
+    return paths.write_text(path or HOT_REPORT, "\n".join(["{", *head, ' "records": [', body, " ]", "}"]) + "\n")
+
+
+def hot_records(rep) -> tuple:
+    """(records, absent, run) of a hot report: every hot condition of every logic cell, what is
+    absent of it, and the run; CannotJudge on a report that is not one."""
+    from .charact import report
+    need(isinstance(rep, dict), "reports/hot.json is not a report")
+    run, recs = field(rep, "run", "reports/hot.json"), field(rep, "records", "reports/hot.json")
+    need(isinstance(run, dict) and isinstance(recs, list) and all(isinstance(r, dict) for r in recs),
+         "reports/hot.json: run or records garbled")
+    have = {(r.get("cell"), r.get("corner"), r.get("temp_C")) for r in recs}
+    absent = [f"{n} {c} {t:g} C" for n in report.logic_cells() for c, t in hot_conditions() if (n, c, t) not in have]
+    return recs, absent, run
+
+
+def run_name(run: dict) -> str:
+    """`make hot` on <commit>, cores <cores>, <date> (and its exit status when it failed)."""
+    where = "reports/hot.json run"
+    status = field(run, "status", where)
+    return (f"`{field(run, 'command', where)}` on {field(run, 'commit', where)}, cores {field(run, 'cores', where)}, "
+            f"{field(run, 'date', where)}" + (f", exit {status}" if status != 0 else ""))
+
+
+def _hot(gate, pick, describe):
+    """A figure of make hot's last recorded run (reports/hot.json): gate(records) -> failures."""
+    def measure(build: Path) -> Result:
+        rep = _load(HOT_REPORT)
+        if rep is None:
+            return not_measured(f"{NOT_RUN}: no reports/hot.json (run make hot)")
+        recs, absent, run = hot_records(rep)
+        recs = pick(recs)
+        name = run_name(run)
+        if not recs:
+            return not_measured(f"{NOT_RUN}: reports/hot.json of {name} holds no record")
+        return verdict(f"{describe(recs)}; {name}", gate(recs), absent, f"run make hot ({name} left them out)")
+    return measure
+
+
 def _figures() -> list:
     g = spec.get
     lo, hi = spec.floats("swing.band_vt")
     cores = g("ci.cores")
     t_lo, t_hi = min(spec.floats("conditions.ci_temps")), max(spec.floats("conditions.ci_temps"))
-    from .charact import rctarget
+    from .charact import limits, rctarget
     rc_corner, rc_temp = rctarget.CONDITION
+    hot = f"the fast corner and {max(spec.floats('conditions.hot_temps')):g} C (make hot's last recorded run)"
     return [
         Figure("ci-time-30", "ci.goal_min", f"`make test` on a clean clone, on {cores} cores, in at most "
                f"{g('ci.goal_min')} min", _ci("ci.goal_min")),
@@ -391,7 +648,7 @@ def _figures() -> list:
                _ci("ci.limit_min")),
         Figure("kit-signoff", "drc.max_items",
                f"kit DRC at most {g('drc.max_items')} items and LVS match: every cell, the tap sandwich, the "
-               "abutment arrays; every fault rejected", _signoff),
+               "abutment arrays", _signoff),
         Figure("layout-cuts", "layout.cuts_current_path",
                f"every cell: at least {g('layout.cuts_current_path')} cuts on each via of a current path, "
                f"1 + {g('layout.pin_cuts_per_nx')}*Nx cuts on each signal pin", _cuts),
@@ -417,10 +674,16 @@ def _figures() -> list:
         Figure("structures", "trace.max_open",
                "every structure in tests/cases/: routes proved by z3, each net one component in the networkx trace, "
                f"kit DRC at most {g('drc.max_items')} items, kit LVS match", _structures),
+        Figure("hot-function", "conditions.hot_corners", f"every logic cell equals its Verilog model at {hot}",
+               _hot(limits.function, list, lambda recs: f"{len(recs)} records")),
+        Figure("hot-swing", "swing.band_vt", f"every CML/ECL swing within {lo:g}-{hi:g} VT at {hot}",
+               _hot(limits.swing, cml_records, swing_text)),
+        Figure("hot-vce", "vce.max", f"every npn13G2 below the model's vce_max ({g('vce.max')} V) at {hot}",
+               _hot(limits.vce, list, vce_text)),
     ]
 
 
-FIGURES = _figures()
+FIGURES = _figures() + mission_figures() + fault_figures()
 
 
 def measure(fig: Figure, build: Path) -> Result:
@@ -449,15 +712,17 @@ def text(build: Path = None) -> str:
     ev = evaluate(build)
     missing = [(f, r) for f, r in ev if r.met is not True]
     L = ["# Figures not yet met", "",
-         "Every figure docs/spec.md states, against what its checks last measured in build/. Regenerate: "
-         "`idring unmet` (`.ci/run` does at its end and prints it). `make release` refuses while a row stands.", ""]
+         "Every figure docs/spec.md states, every item of the mission (docs/spec.md 11: built, or why not) and "
+         "every fault of docs/faults.md (rejected by its check), against what the checks last left in build/ "
+         "(make hot's figures: its last recorded run, reports/hot.json). Regenerate: `idring unmet` "
+         "(`.ci/run` does at its end and prints it). `make release` refuses while a row stands.", ""]
     if missing:
         L += ["| figure | stated in | target | measured | why |", "|---|---|---|---|---|"]
         for f, r in missing:
             L.append(f"| {f.key} ({r.state}) | {f.source} | {f.target} | {r.measured} | {r.why or '-'} |")
     else:
-        L.append("Every stated figure is met.")
-    L += ["", f"{len(missing)} of {len(ev)} stated figures not met. Met:", ""]
+        L.append("Every stated figure is met, every item built and every fault rejected.")
+    L += ["", f"{len(missing)} of {len(ev)} figures, items and faults not met. Met:", ""]
     L += [f"- {f.key}: {r.measured}" for f, r in ev if r.met is True] or ["- none"]
     return "\n".join(L) + "\n"
 
@@ -493,3 +758,21 @@ def release_refusal(build: Path = None, root: Path = None) -> str:
     if dirty:
         return f"the work tree has uncommitted changes ({len(dirty)}: {', '.join(dirty[:3])})"
     return ""
+
+
+def main(argv=None) -> int:
+    """`python -m idring.unmet hot COMMAND STATUS SECONDS`: `make hot`'s last step, reports/hot.json
+    of the run (written whatever its tests' status, so a failing run is on the list too)."""
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 4 or args[0] != "hot":
+        print("usage: python -m idring.unmet hot COMMAND STATUS SECONDS", file=sys.stderr)
+        return 2
+    _, command, status, seconds = args
+    p = write_hot(hot_report(hot_run(command, int(status), float(seconds))))
+    print(f"report: {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -4,7 +4,7 @@
 * pmosHV diodes M1/M3; M2 mirrors into h, M4 into the nmos diode M5 whose mirror M6 pulls OUT
 * down; h pulls OUT up through the clamp M7 (gate VG = VDD + VGS of MR3, fed by QR3-MR1-MR2).
 * Keeper MK and inverters MN8/MP8, MN9/MP9 restore and drive Z. Substrate = VEE.
-.SUBCKT cml2cmos_x1 A_P A_N Z VB VCC VDD VEE
+.SUBCKT cml2cmos_x1 A_P A_N Z VB VCC VEE VDD
 QFAP VCC A_P AP2 VEE npn13G2 le=0.9u we=0.07u Nx=1
 QSAP AP2 AP2 AP3 VEE npn13G2 le=0.9u we=0.07u Nx=1
 QIAP AP3 VB API VEE npn13G2 le=0.9u we=0.07u Nx=1

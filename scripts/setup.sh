@@ -1,26 +1,41 @@
 #!/usr/bin/env bash
-# One-time set-up, called by make: the Python 3.12 venv with the pinned packages, and a
-# check that the kit and the tools idring drives are on this machine.
+# One-time set-up, called by make: the tools and the kit (check_tools.sh, which installs what
+# Debian serves), then the Python 3.12 venv with the pinned packages. Nothing here reads the
+# user's home folder: Python 3.12 is found on PATH or under pyenv's root; pip's cache is where
+# the Makefile puts it (PIP_CACHE_DIR, inside the build tree).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-py=""
-if command -v pyenv >/dev/null 2>&1 && PYENV_VERSION=3.12.1 python3.12 -V >/dev/null 2>&1; then
-  py="env PYENV_VERSION=3.12.1 python3.12"       # klayout-pex needs Python 3.12
-elif [ -x "${HOME}/.pyenv/versions/3.12.1/bin/python" ]; then
-  py="${HOME}/.pyenv/versions/3.12.1/bin/python"
-elif command -v python3.12 >/dev/null 2>&1; then
-  py="python3.12"
-else
-  echo "setup: Python 3.12 not found (klayout-pex needs it); install it, e.g. pyenv install 3.12.1" >&2
-  exit 2
-fi
+bash scripts/check_tools.sh
+
+# klayout-pex needs Python 3.12: python3.12 on PATH when it runs (a pyenv shim runs only when
+# pyenv selects a 3.12), else the newest 3.12 under `pyenv root` (or $PYENV_ROOT)
+find_python312() {
+  if python3.12 -V >/dev/null 2>&1; then
+    command -v python3.12
+    return
+  fi
+  local root="${PYENV_ROOT:-}"
+  if [ -z "$root" ] && command -v pyenv >/dev/null 2>&1; then
+    root=$(pyenv root)
+  fi
+  local found=""
+  if [ -n "$root" ]; then
+    found=$(ls -d "$root"/versions/3.12*/bin/python3.12 2>/dev/null | sort -V | tail -n 1)
+  fi
+  if [ -z "$found" ]; then
+    echo "setup: Python 3.12 not found (klayout-pex needs it): put python3.12 on PATH, or install it with pyenv (pyenv install 3.12) and set PYENV_ROOT or put pyenv on PATH" >&2
+    exit 2
+  fi
+  echo "$found"
+}
+py=$(find_python312)
 
 # a venv is only complete with its stamp: a broken half-made one is removed and made again
 if [ ! -f .venv/.stamp ]; then
   rm -rf .venv
   trap 'rm -rf .venv' ERR
-  $py -m venv .venv
+  "$py" -m venv .venv
   .venv/bin/pip install -q --upgrade pip
 fi
 # editable install with the pinned dependencies from pyproject.toml, and every package they
@@ -28,16 +43,4 @@ fi
 .venv/bin/pip install -q -c scripts/constraints.txt -e .
 trap - ERR
 touch .venv/.stamp
-
-missing=()
-for t in ngspice; do command -v "$t" >/dev/null 2>&1 || missing+=("$t"); done
-if [ ${#missing[@]} -gt 0 ]; then
-  if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
-    apt-get install -y -q "${missing[@]}"
-  else
-    echo "setup: missing tools: ${missing[*]}" >&2; exit 2
-  fi
-fi
-[ -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT must point at a folder with ihp-sg13g2" >&2; exit 2; }
-[ -x "${PYTHON_EXE:-/nonexistent}" ] || { echo "setup: PYTHON_EXE (the Python for the kit's run_drc.py/run_lvs.py) is not set" >&2; exit 2; }
 echo "setup: ok ($(.venv/bin/python -V))"

@@ -41,16 +41,16 @@ def test_missing_kit_is_a_clear_error(tmp_path):
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
     p = subprocess.run([sys.executable, "-m", "idring.cli", "cells", "build", "cml_tap"],
                        capture_output=True, text=True, env=env)
-    assert p.returncode != 0 and "nokit" in p.stderr and "no ihp-sg13g2 kit" in p.stderr
+    assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr
 
 
-def test_simulation_without_the_kit_is_nokit(tmp_path):
-    """A simulation that finds no kit (no .spiceinit, no models) fails with nokit, it never passes."""
+def test_simulation_without_the_kit_stops(tmp_path):
+    """A simulation that finds no kit (no .spiceinit, no models) stops naming the kit, it never passes."""
     import os
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
     p = subprocess.run([sys.executable, "-m", "idring.cli", "sim", "cml_buf_x1", "--corner", "typ", "--temp", "27"],
                        capture_output=True, text=True, env=env)
-    assert p.returncode != 0 and "nokit" in p.stderr
+    assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr, p.stderr
 
 
 def test_negative_temperatures_as_users_type_them():
@@ -81,7 +81,7 @@ def test_profile_sums_the_runs_by_kind(tmp_path):
             {"label": "lvs cml_and2_x1", "background": True, "seconds": 30.0}]
     (tmp_path / "runs.jsonl").write_text("".join(json.dumps(r) + "\n" for r in runs))
     p = _in_build(tmp_path, "profile")
-    assert p.returncode == 0 and "| kit LVS: cells and fault copies | 2 | 2.0 |" in p.stdout, p.stdout + p.stderr
+    assert p.returncode == 0 and "| kit LVS: cells and damaged copies | 2 | 2.0 |" in p.stdout, p.stdout + p.stderr
 
 
 @pytest.mark.parametrize("log, run", [("not json\n", None), ('{"label": "lvs x", "background": true}\n', None),

@@ -549,6 +549,57 @@ def test_source_swing_edges_both_signs():
             limits.source_swing(bad, own)
 
 
+def sources_pair(swing_mv=305.0):
+    """A reference buffer's bench record and the levels measured on it, at one condition: its
+    sources at the levels, its least own swing (of the two input states) 305 mV."""
+    lv = {"corner": "typ", "temp_C": 125.0, "high_V": 3.290123, "swing_V": 0.3055,
+          "swing_by_state_V": [0.3056, 0.305]}
+    r = {"cell": "cml_buf_x1", "corner": "typ", "temp_C": 125.0, "swing_mV": swing_mv,
+         "source_mV": {"high": 3290.123, "swing": 305.5}}
+    return r, lv
+
+
+def test_bench_sources_at_the_levels_to_the_last_digit():
+    r, lv = sources_pair()
+    assert not limits.bench_sources(r, lv)
+    for k, d in (("high", 0.001), ("swing", -0.001), ("swing", 25.5)):      # one digit off; the PTAT source
+        r, lv = sources_pair()
+        r["source_mV"][k] += d
+        assert len(limits.bench_sources(r, lv)) == 1, (k, d)
+
+
+def test_bench_sources_swing_against_the_least_state_both_signs():
+    tol = spec.get("levels.swing_tolerance")
+    for d, ok in ((tol - 0.01, True), (-(tol - 0.01), True), (tol, False), (-tol, False)):
+        r, lv = sources_pair(305.0 + d)
+        assert (not limits.bench_sources(r, lv)) == ok, d
+    r, lv = sources_pair(305.0 + tol)
+    lv["swing_by_state_V"].reverse()                         # the least state, in either order
+    assert limits.bench_sources(r, lv)
+
+
+@pytest.mark.parametrize("damage", ["no levels", "other condition", "no source", "garbled source",
+                                    "no states", "garbled state", "no levels high"])
+def test_bench_sources_missing_or_garbled(damage):
+    r, lv = sources_pair()
+    if damage == "no levels":
+        lv = None
+    elif damage == "other condition":
+        lv["temp_C"] = 27.0
+    elif damage == "no source":
+        del r["source_mV"]
+    elif damage == "garbled source":
+        r["source_mV"]["swing"] = "305.5"
+    elif damage == "no states":
+        lv["swing_by_state_V"] = []
+    elif damage == "garbled state":
+        lv["swing_by_state_V"][0] = None
+    else:
+        del lv["high_V"]
+    with pytest.raises(CannotJudge):
+        limits.bench_sources(r, lv)
+
+
 # --- removed and garbled input, every record gate --------------------------------------------------------
 def _bias_gate_recs():
     return sweep([100 * 1.5 ** (i / 11) for i in range(12)])

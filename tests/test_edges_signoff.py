@@ -10,6 +10,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
+from faults import damage_layout
 from idring import cells, tech
 from idring.cells import build as cbuild, stack
 from idring.signoff import cutcount, cuts, drc, kitxor, lvs, run, sheet, template
@@ -131,7 +132,7 @@ def test_sheet_one_member_of_four_with_an_item_fails_alone(tmp_path, bad):
     c = sh.regions[f"member{bad}"].center()
     _report(_full(tmp_path, sheet.TOP), [("M1.b", db.DBox(c.x - 0.1, c.y - 0.1, c.x + 0.1, c.y + 0.1))], top=sheet.TOP)
     r = drc.result_of(GDS, sheet.TOP, 1, LOG_FAILED, tmp_path)
-    checks = {c["target"]: c for c in run.sheet_checks(sheet.attribute(r.lyrdbs, sh), {}, 0.0)}
+    checks = {c["target"]: c for c in run.sheet_checks(sheet.attribute(r.lyrdbs, sh), 0.0)}
     assert {t for t, c in checks.items() if not c["ok"]} == {f"member{bad}"}
     assert checks[f"member{bad}"]["items"] == 1 and checks[sheet.BETWEEN]["ok"]
 
@@ -169,18 +170,18 @@ def test_sheet_emitter_budget_edge(extra, ok):
             sheet.build(members)
 
 
-def test_sheet_fault_member_must_show_its_rule(tmp_path):
-    """A damaged copy on the sheet passes only when its rule is reported on it: with another
-    rule, or with none, it fails."""
+@pytest.mark.parametrize("rule", ["M1.b", "V1.b", None])
+def test_sheet_member_verdict_names_the_rule_of_its_item(tmp_path, rule):
+    """A member with one item fails and its verdict names that item's rule (what a fault test
+    reads to tell M1.b from another rule); with none it passes. The other member passes."""
     sh = _probe_sheet(2)
     c = sh.regions["member1"].center()
-    box = db.DBox(c.x - 0.1, c.y - 0.1, c.x + 0.1, c.y + 0.1)
-    for items, ok in (([("M1.b", box)], True), ([("V1.b", box)], False), ([], False)):
-        d = tmp_path / f"run{len(items)}{ok}"
-        _report(_full(d, sheet.TOP), items, top=sheet.TOP)
-        r = drc.result_of(GDS, sheet.TOP, 1 if items else 0, LOG_FAILED if items else LOG_PASSED, d)
-        got = {c["target"]: c["ok"] for c in run.sheet_checks(sheet.attribute(r.lyrdbs, sh), {"member1": "M1.b"}, 0)}
-        assert got["member1"] is ok and got["member0"], (items, got)
+    items = [(rule, db.DBox(c.x - 0.1, c.y - 0.1, c.x + 0.1, c.y + 0.1))] if rule else []
+    _report(_full(tmp_path, sheet.TOP), items, top=sheet.TOP)
+    r = drc.result_of(GDS, sheet.TOP, 1 if items else 0, LOG_FAILED if items else LOG_PASSED, tmp_path)
+    got = {c["target"]: c for c in run.sheet_checks(sheet.attribute(r.lyrdbs, sh), 0)}
+    assert got["member0"]["ok"] and got["member1"]["ok"] is (rule is None), got
+    assert got["member1"]["detail"] == (f"{rule}:1" if rule else "clean"), got["member1"]
 
 
 @pytest.mark.parametrize("bad", range(4))
@@ -205,7 +206,7 @@ def test_sheet_run_that_cannot_be_judged_is_recorded_as_failed(tmp_path):
     sh = _probe_sheet(2)
     _truncate(_report(_full(tmp_path, sheet.TOP), top=sheet.TOP))
     got = run.guarded("drc", sheet.TOP, lambda: run.sheet_checks(
-        sheet.attribute(drc.result_of(GDS, sheet.TOP, 0, LOG_PASSED, tmp_path).lyrdbs, sh), {}, 0.0))
+        sheet.attribute(drc.result_of(GDS, sheet.TOP, 0, LOG_PASSED, tmp_path).lyrdbs, sh), 0.0))
     assert [(c["target"], c["ok"]) for c in got] == [(sheet.TOP, False)] and "cannot judge" in got[0]["detail"]
 
 
@@ -215,59 +216,14 @@ M1_SPACE = tech.RULES.m1_space        # the kit's M1.b and V1.b (tests/test_spec
 V1_SPACE = tech.RULES.via_space
 
 
-def _free_spot(ly: db.Layout, top: db.Cell, w: float, h: float) -> db.DBox:
-    """The first w x h box (on the column grid, from the left, above the VB track) where the
-    cell draws no metal, via, contact or poly."""
-    occ = db.Region()
-    for lname in ("Metal1", "Metal2", "Metal3", "Via1", "Via2", "Cont", "GatPoly"):
-        li = ly.find_layer(*tech.LAYERS[lname])
-        if li is not None:
-            occ += db.Region(top.begin_shapes_rec(li))
-    x = tech.COL
-    while x < 20:
-        b = db.DBox(x, 2.0, x + w, 2.0 + h)
-        if (occ & db.Region(b.to_itype(ly.dbu))).is_empty():
-            return b
-        x += tech.COL
-    raise AssertionError("no free spot in the cell")
-
-
-def m1_space_copy(gap: float) -> db.Layout:
-    """DELIBERATE TEST DAMAGE (kit DRC rule M1.b must fire below its limit): a copy of the
-    cell with a 0.5 um Metal1 square `gap` above the VEE rail (the square's run along the rail,
-    0.5 um, is under the 1 um at which M1.e's wider spacing starts)."""
-    ly = cbuild.read(BASE)
-    y0 = tech.RAIL_WIDTH / 2 + gap
-    ly.cell(BASE).shapes(ly.layer(*tech.LAYERS["Metal1"])).insert(db.DBox(0.5, y0, 1.0, y0 + 0.5))
-    return ly
-
-
-def v1_space_copy(gap: float) -> db.Layout:
-    """DELIBERATE TEST DAMAGE (kit DRC rule V1.b must fire below its limit): a copy of the
-    cell with two Via1 cuts `gap` apart on one Metal1 and one Metal2 pad (0.05 um of enclosure
-    on every side), in a spot where the cell draws nothing."""
-    ly = cbuild.read(BASE)
-    top = ly.cell(BASE)
-    v, e = tech.RULES.via, tech.RULES.via_enc
-    w, h = 2 * v + gap + 2 * e, v + 2 * e
-    spot = _free_spot(ly, top, w + 1.0, h + 1.0)
-    x0, y0 = spot.left + 0.5, spot.bottom + 0.5
-    for lname in ("Metal1", "Metal2"):
-        top.shapes(ly.layer(*tech.LAYERS[lname])).insert(db.DBox(x0, y0, x0 + w, y0 + h))
-    for k in range(2):
-        x = x0 + e + k * (v + gap)
-        top.shapes(ly.layer(*tech.LAYERS["Via1"])).insert(db.DBox(x, y0 + e, x + v, y0 + e + v))
-    return ly
-
-
 def test_kit_drc_edges_on_one_sheet(tmp_path):
     """One flat kit run of a sheet holding each edge copy: M1.b at 0.175 um fails (M1.b, on that
     member only), at 0.18 um the member is clean; V1.b at 0.215 um fails, at 0.22 um clean.
     Nothing lies between the members."""
     below, at = round(M1_SPACE - GRID, 3), M1_SPACE
     vbelow, vat = round(V1_SPACE - GRID, 3), V1_SPACE
-    members = [("m1b_below", m1_space_copy(below)), ("m1b_at", m1_space_copy(at)),
-               ("v1b_below", v1_space_copy(vbelow)), ("v1b_at", v1_space_copy(vat))]
+    members = [("m1b_below", damage_layout.m1_spacing(BASE, below)), ("m1b_at", damage_layout.m1_spacing(BASE, at)),
+               ("v1b_below", damage_layout.v1_spacing(BASE, vbelow)), ("v1b_at", damage_layout.v1_spacing(BASE, vat))]
     sh = sheet.build([(n, ly, BASE) for n, ly in members])
     gds = sheet.write(sh, tmp_path / f"{sheet.TOP}.gds")
     r = drc.run_drc(gds, sheet.TOP, tmp_path / "drc", mode="flat")
@@ -275,8 +231,8 @@ def test_kit_drc_edges_on_one_sheet(tmp_path):
     assert set(found["m1b_below"]) == {"M1.b"}, found
     assert set(found["v1b_below"]) == {"V1.b"}, found
     assert found["m1b_at"] == {} and found["v1b_at"] == {} and found[sheet.BETWEEN] == {}, found
-    checks = run.sheet_checks(found, {"m1b_below": "M1.b", "v1b_below": "V1.b"}, r.seconds)
-    assert all(c["ok"] for c in checks), checks
+    checks = run.sheet_checks(found, r.seconds)
+    assert {c["target"] for c in checks if not c["ok"]} == {"m1b_below", "v1b_below"}, checks
     # the same run's real report, cut short or emptied: the verdict refuses it
     for damage in (_truncate, lambda p: p.write_bytes(b"")):
         d = tmp_path / "drc"
@@ -315,25 +271,11 @@ def test_lvs_verdict_each_term_alone(case, status, na, nb, ports, term):
         assert got and all(g.startswith(term) for g in got), got
 
 
-def label_moved_copy(path: Path) -> Path:
-    """DELIBERATE TEST DAMAGE (the LVS port term must fail, and only it): a copy of cml_buf_x1
-    with the Z_P label moved onto Z_N's pin. The kit's LVS still says Match with 7/7 devices;
-    the ports Z_P and Z_N are no longer paired by name."""
-    ly = cbuild.read("cml_buf_x1")
-    top = ly.cell("cml_buf_x1")
-    (_, z_n), = cbuild.pin_shapes(ly, top)["Z_N"]
-    li = ly.find_layer(*tech.LAYERS["Metal2.text"])
-    (s,) = [s for s in top.shapes(li).each() if s.is_text() and s.text.string == "Z_P"]
-    s.text = db.Text("Z_P", db.Trans(z_n.center().to_itype(ly.dbu) - db.Point()))
-    ly.write(str(path))
-    return path
-
-
 def test_lvs_label_moved_fails_on_the_port_term_alone(tmp_path):
     """One kit LVS run of a damaged copy: status Match, devices equal and non-zero, two ports
     unpaired by name; the verdict fails on the port term only. The same run's lvsdb, cut short
     or removed, cannot be judged."""
-    gds = label_moved_copy(tmp_path / "cml_buf_x1.gds")
+    gds = damage_layout.label_moved(tmp_path / "cml_buf_x1.gds")
     r = lvs.run_lvs(gds, cells.get("cml_buf_x1").schematic, "cml_buf_x1", tmp_path / "lvs")
     assert r.layout_devices == r.schematic_devices > 0, r
     assert not r.match and r.problems and all(p.startswith("port") for p in r.problems), r.problems
@@ -368,6 +310,94 @@ def test_lvs_database_that_cannot_be_judged(tmp_path, case, files):
         (tmp_path / name).write_text(text)
     with pytest.raises(CannotJudge):
         lvs.judge(0, tmp_path, "probe")
+
+
+# ------------------------------------------------------- LVS: the schematic's pin order, its edges
+ORDER_CELL = "cml_and2_x1"
+
+
+def _header(pins: list, name: str = ORDER_CELL) -> str:
+    """A schematic text of `name` with this .SUBCKT line and the committed devices."""
+    devices = "\n".join(" ".join(t) for t in cells.get(ORDER_CELL).subckt()[1])
+    return f"* probe\n.SUBCKT {name} {' '.join(pins)}\n{devices}\n.ENDS\n"
+
+
+def _swapped(pins: list, a: str, b: str) -> list:
+    return [b if p == a else a if p == b else p for p in pins]
+
+
+DEF_PINS = cells.get(ORDER_CELL).pins
+ORDER_CASES = [
+    # (case, .SUBCKT pins, fails)
+    ("the definition's order", DEF_PINS, False),
+    ("one pair swapped (A_P, B_P)", _swapped(DEF_PINS, "A_P", "B_P"), True),
+    ("neighbours swapped (VCC, VEE)", _swapped(DEF_PINS, "VCC", "VEE"), True),
+    ("the last pin missing", DEF_PINS[:-1], True),
+    ("a signal pin missing", [p for p in DEF_PINS if p != "B_N"], True),
+    ("an extra pin", DEF_PINS + ["VDD"], True),
+]
+
+
+@pytest.mark.parametrize("case,pins,fails", ORDER_CASES, ids=[c[0] for c in ORDER_CASES])
+def test_lvs_pin_order_term_at_its_edges(case, pins, fails):
+    """The verdict's pin-order term: the schematic's .SUBCKT line equal to the cell definition's
+    pins passes; any pair swapped, a pin missing or one extra fails with one term naming both
+    orders."""
+    got = lvs.pin_order_terms(_header(pins), ORDER_CELL)
+    if not fails:
+        assert got == []
+    else:
+        assert len(got) == 1 and got[0].startswith(f"pin order of {ORDER_CELL}"), got
+        assert " ".join(pins) in got[0] and " ".join(DEF_PINS) in got[0], got
+
+
+def test_lvs_pin_order_term_holds_every_library_cell_of_a_structure():
+    """A structure's netlist holds its cells' schematics and its own top: each library cell's
+    header is held to its definition, the top (no library cell) to nothing."""
+    top = ".SUBCKT probe_top X Y VB VCC VEE\nXa X Y X Y Y X VB VCC VEE cml_and2_x1\n.ENDS\n"
+    assert lvs.pin_order_terms(_header(DEF_PINS) + top, "probe_top") == []
+    bad = lvs.pin_order_terms(_header(_swapped(DEF_PINS, "Z_P", "Z_N")) + top, "probe_top")
+    assert len(bad) == 1 and bad[0].startswith(f"pin order of {ORDER_CELL}"), bad
+
+
+def test_every_committed_schematic_lists_its_definition_pins():
+    for n in cells.names():
+        assert lvs.pin_order_terms(cells.get(n).schematic.read_text(), n) == [], n
+
+
+def test_structure_netlist_lists_instance_nets_in_the_definition_order():
+    """The structure netlist's instance lines (place/netlist.py) follow CellSpec.pins, the order
+    the pin-order term holds every schematic header to; what it writes passes that term."""
+    from idring.place import case as pcase, netlist
+    c = pcase.load(Path(__file__).parent / "cases" / "mix3.yaml")
+    text = netlist.cdl(c)
+    lines = {ln.split()[0]: ln.split() for ln in text.splitlines() if ln.startswith("X")}
+    for inst, cell in netlist.instances(c):
+        nets = netlist.pin_nets(c, inst)
+        assert lines[f"X{inst}"][1:-1] == [nets[p] for p in cells.get(cell).pins], inst
+    assert lvs.pin_order_terms(text, c.name) == []
+
+
+UNREADABLE = [
+    ("no .SUBCKT of the cell", _header(DEF_PINS, "cml_and2_x2")),
+    ("no .ENDS", _header(DEF_PINS).replace(".ENDS\n", "")),
+    ("a parameter among the pins", _header(DEF_PINS + ["m=1"])),
+    ("a pin listed twice", _header(DEF_PINS + ["VB"])),
+    ("the cell defined twice", _header(DEF_PINS) + _header(DEF_PINS)),
+    (".SUBCKT without a name", ".SUBCKT\n.ENDS\n"),
+    ("an empty file", ""),
+]
+
+
+@pytest.mark.parametrize("case,text", UNREADABLE, ids=[c[0] for c in UNREADABLE])
+def test_lvs_pin_order_of_an_unreadable_header_cannot_be_judged(case, text):
+    with pytest.raises(CannotJudge):
+        lvs.pin_order_terms(text, ORDER_CELL)
+
+
+def test_lvs_of_a_missing_schematic_cannot_be_judged(tmp_path):
+    with pytest.raises(CannotJudge):
+        lvs.run_lvs(cbuild.gds_path(ORDER_CELL), tmp_path / "absent.cdl", ORDER_CELL, tmp_path / "lvs")
 
 
 # -------------------------------------------------------------------- template: one grid step

@@ -367,8 +367,6 @@ def _checks():
         if cells.get(n).tap == "tapless":
             out.append({"check": "drc", "target": f"{n}_between_taps", "ok": True, "detail": "clean"})
     out += [{"check": "drc", "target": f"abutment_array_{k}", "ok": True, "detail": "clean"} for k in range(4)]
-    out += [{"check": "drc-fault", "target": "cml_buf_x1_m1_spacing", "ok": True, "detail": "M1.b reported 1x"},
-            {"check": "lvs-fault", "target": "cml_buf_x1_swapped_A_P_A_N", "ok": True, "detail": "NoMatch"}]
     return out
 
 
@@ -425,13 +423,15 @@ def test_a_signoff_of_part_of_the_library_is_a_row(tmp_path):
     assert_row(judge(tmp_path, "kit-signoff"), "not measured", gone)
 
 
-@pytest.mark.parametrize("kind", ["drc-fault", "lvs-fault"])
-def test_a_signoff_without_its_fault_copies_is_a_row(tmp_path, kind):
-    _signoff(tmp_path, [c for c in _checks() if c["check"] != kind])
-    assert_row(judge(tmp_path, "kit-signoff"), "not measured", kind)
+def test_a_signoff_without_fault_copies_is_met(tmp_path):
+    """The damaged copies are the fixed list of docs/faults.md, each a figure of its own: the
+    sign-off no longer runs them, and every check it does run is still required."""
+    _signoff(tmp_path, [c for c in _checks() if not c["check"].endswith("-fault")])
+    assert judge(tmp_path, "kit-signoff").met is True
+    assert set(unmet.KIT_CHECKS) == {"drc", "lvs", "template", "kit-xor"}
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs", "drc-fault", "lvs-fault"])
+@pytest.mark.parametrize("check", ["drc", "lvs"])
 def test_one_failing_verdict_among_many_is_missed(tmp_path, check):
     checks = _checks()
     one = [c for c in checks if c["check"] == check][-1]
@@ -463,7 +463,8 @@ def test_a_missing_signoff_is_not_measured(tmp_path):
 def test_a_garbled_signoff_cannot_be_judged(tmp_path, garble):
     if garble in ("drop-ok", "text-ok", "drop-target"):
         checks = _checks()
-        c = checks[len(checks) // 2]
+        kit = [c for c in checks if c["check"] in unmet.KIT_CHECKS]
+        c = kit[len(kit) // 2]                   # a verdict the figure reads
         if garble == "drop-ok":
             del c["ok"]
         elif garble == "text-ok":
@@ -531,21 +532,27 @@ def test_a_garbled_table_cannot_be_judged_for_the_rc_target(tmp_path):
 
 
 # --- the list as a whole ---------------------------------------------------------------------------------------
-def test_a_crashing_reading_is_a_row_and_hides_no_other_figure(tmp_path):
+def test_a_crashing_reading_is_a_row_and_hides_no_other_figure(tmp_path, monkeypatch):
     def crash(build):
         raise ZeroDivisionError("planted")
     fig = unmet.Figure("planted", "ci.goal_min", "a figure whose reading crashes", crash)
     res = unmet.measure(fig, tmp_path)
     assert_row(res, "cannot judge", "ZeroDivisionError", "planted")
+    monkeypatch.setattr(unmet, "HOT_REPORT", tmp_path / "hot.json")
     write(tmp_path / "ci" / "run.json", "{")
     text = unmet.text(tmp_path)
+    committed = {k for k, row in unmet.mission_rows() if not row["value"].startswith("build/")}
     for f in unmet.FIGURES:                      # every figure is listed, the garbled one as such
-        assert f"| {f.key} (" in text
+        if f.key not in committed:               # (the committed views are read from the tree)
+            assert f"| {f.key} (" in text
     assert "| ci-time-30 (cannot judge) |" in text
 
 
 def test_stated_in_names_the_spec_section_of_the_figures_key():
     for f in unmet.FIGURES:
+        if f.stated_in:                          # a fault of docs/faults.md: no docs/spec.md key
+            assert f.source == f.stated_in == "docs/faults.md" and not f.spec_key
+            continue
         assert f.source == f"docs/spec.md {unmet.section_of(f.spec_key)}"
         assert "issue" not in f.source + f.target
     assert unmet.section_of("ci.limit_min") == "10" and unmet.section_of("swing.band_vt") == "4.1"

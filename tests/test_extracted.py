@@ -1,13 +1,15 @@
 """Extraction, simulation at the CI corners and temperatures, function, band, breakdown (the cell
-limits of docs/spec.md section 4, judged by idring/charact/limits.py), the PTAT-removed fault,
-the ring oscillator (hot corners: tests/test_hot.py, `make hot`)."""
+limits of docs/spec.md section 4, judged by idring/charact/limits.py), the PTAT-removed and
+wrong-model faults (made on copies, tests/faults/), the ring oscillator (hot corners:
+tests/test_hot.py, `make hot`)."""
 import subprocess
 import sys
 
 import pytest
 
+from faults import damage_sim, record
 from idring import cells, paths
-from idring.charact import bias, extract, faults, limits, report, ring, sim
+from idring.charact import bias, extract, limits, report, ring, sim
 
 LOGIC = report.logic_cells()
 SEQUENTIAL = [n for n in LOGIC if cells.get(n).sequential]
@@ -67,16 +69,24 @@ def test_cmos_output_full_swing_and_safe_for_1v2_devices(records, name):
     assert not bad, bad
 
 
-def test_ptat_removed_swing_leaves_band_at_125C():
-    """The bias cell with A2 = A1: the swing must leave the band at 125 C."""
-    r = sim.simulate("cml_buf_x1", ["typ", "slow"], [125.0], bias=faults.ptat_removed(), tag="noptat")
-    for x in r:
-        assert limits.swing([x]), f"{x['corner']}: {x['swing_mV']} mV still in the band"
+def test_ptat_removed_swing_leaves_band_at_125C(tmp_path):
+    """A copy with the bias cell's A2 = A1 (tests/faults/ptat_removed.patch; the copy builds and
+    extracts its own bias cell): the swing of cml_buf_x1 must leave the band at 125 C, typ and slow."""
+    c = damage_sim.Copy.of("ptat_removed", tmp_path, patch="ptat_removed").seed(["cml_buf_x1"])
+    recs = c.sim("cml_buf_x1", "typ,slow", "125")
+    bad = [limits.swing([r]) for r in recs]
+    assert record.rejected("ptat_removed", "idring.charact.limits.swing",
+                           len(recs) == 2 and all(bad), bad)
 
 
-def test_function_check_uses_the_model():
-    r = sim.simulate("cml_buf_x1", ["typ"], [27.0], model=faults.wrong_model("cml_buf_x1"), tag="wrongmodel")
-    assert limits.function(r)
+def test_function_check_uses_the_model(tmp_path):
+    """A copy whose Verilog model of cml_buf_x1 has its output inverted: the copy's `idring sim`
+    must fail the function check (the cell's layouts and extractions seeded from this tree)."""
+    c = damage_sim.Copy.of("wrong_model", tmp_path).seed(["cml_buf_x1", sim.BIAS])
+    damage_sim.inverted_model(c, "cml_buf_x1")
+    recs = c.sim("cml_buf_x1", "typ", "27")
+    bad = limits.function(recs)
+    assert record.rejected("wrong_model", "idring.charact.limits.function", bool(bad), bad or recs)
 
 
 BIAS_TEST = "tests/test_extracted.py::test_bias_current_tracks_temperature"

@@ -15,6 +15,7 @@ from idring import paths, tech
 from idring.place import bias, case, flow, layout, netlist, placer, proof, report, router, trace
 from idring.place import signoff as psignoff
 from idring.signoff import lvs
+from faults import record, tree
 
 CASE = Path(__file__).parent / "cases" / "chain8.yaml"
 OTHER_CASES = sorted(p for p in CASE.parent.glob("*.yaml") if p != CASE)
@@ -103,10 +104,10 @@ def test_idring_place_on_a_bad_case_fails_and_writes_nothing(tmp_path):
     assert not (tmp_path / "build" / "place").exists()
 
 
-def test_idring_place_without_the_kit_is_nokit(tmp_path):
+def test_idring_place_without_the_kit_stops(tmp_path):
     env = dict(os.environ, PDK_ROOT=str(tmp_path), IDRING_BUILD=str(tmp_path / "build"))
     p = subprocess.run([sys.executable, "-m", "idring.cli", "place", str(CASE)], capture_output=True, text=True, env=env)
-    assert p.returncode != 0 and "nokit" in p.stderr, p.stderr
+    assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr, p.stderr
     assert not (tmp_path / "build" / "place").exists()
 
 
@@ -269,18 +270,29 @@ def test_fault_vb_via_removed_is_caught_by_the_trace_and_the_lvs(chain8, tmp_pat
     assert good.ok, good.text()
 
 
-def test_fault_pair_constraint_dropped_is_caught_by_the_proof(chain8):
-    """chain8 is a case where it matters: routed without the pair constraint, n2's wires take
-    tracks far apart (each its own shortest stubs), and the proof fails on that pair."""
-    c, p = chain8.case, chain8.placement
-    ly = layout.assemble(p)
-    loose = router.route(c, p, ly, pair=False)
-    split = [n.name for n in c.nets if abs(loose.tracks[f"{n.name}_P"] - loose.tracks[f"{n.name}_N"]) != 1]
+def _metal5_track(routes, wire_net: str) -> int:
+    """The Metal5 trunk's track of one wire of a routed structure (the router's pitch)."""
+    ys = {w.y1 for w in routes.wires if w.net == wire_net and w.layer == "Metal5"}
+    assert len(ys) == 1, (wire_net, ys)
+    return round(ys.pop() / router.TRK)
+
+
+def test_fault_pair_constraint_dropped_is_caught_by_the_proof(chain8, tmp_path):
+    """A copy of the tree whose router drops the pair constraint (tests/faults/router_pair_dropped.patch):
+    on chain8, where it matters, some pair's wires land tracks apart, `idring place` of the copy
+    fails its z3 proof on that pair, and the product's proof of the copy's routes says the same.
+    The undamaged routes prove (control)."""
+    root = tree.patched("router_pair_dropped", tmp_path / "tree")
+    run = tree.run(root, "place", "tests/cases/chain8.yaml", build=tmp_path / "build", fault="router_pair_dropped")
+    loose = proof.load(tmp_path / "build" / "place" / "chain8" / "routes.json")
+    split = [p.name for p in loose.pairs if abs(_metal5_track(loose, p.p) - _metal5_track(loose, p.n)) != 1]
     assert split, "no pair split without the constraint: the case would not show the fault"
-    res = proof.prove(loose.routes)
-    assert not res.ok
+    res = proof.prove(loose)
     failed = [name for name, verdict, _ in res.checks if verdict != "unsat"]
-    assert any(split[0] in name and "pair" in name for name in failed), res.text()
+    caught = (run.returncode != 0 and "z3 proof failed" in run.stderr and not res.ok
+              and any(split[0] in name and "pair" in name for name in failed))
+    assert record.rejected("router_pair_dropped", "z3 proof (idring/place/proof.py)", caught,
+                           f"split pairs {split}; failed queries {failed}; {run.stderr.strip()[-300:]}"), res.text()
     assert proof.prove(chain8.routed.routes).ok
 
 

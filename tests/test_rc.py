@@ -1,14 +1,13 @@
 """The wiring's resistance in every extracted netlist, benches at the library's own levels, and
 the target against the C-only figures (docs/spec.md section 4.6)."""
-import contextvars
 import copy
 import json
-import threading
 
 import pytest
 
-from idring import cells, runs
-from idring.charact import bench, extract, kpex, levels, limits, rctarget, sim, wiring
+from faults import damage_sim, record
+from idring import cells
+from idring.charact import extract, kpex, levels, limits, rctarget, sim, wiring
 
 WITH_DEVICES = [n for n in cells.names() if cells.get(n).has_devices]
 # the shorted check on a one-level buffer, a three-level gate with its level shifters, an ECL gate
@@ -45,41 +44,21 @@ def test_wiring_resistance_of_a_known_network():
     assert r["c"] == pytest.approx(10.0) and r["b"] == pytest.approx(7.5)
 
 
-def _shorted_pair(name, tmp_path, damage=None, tag="shorted"):
-    """(CC records, shorted-RC records) of the FO1 bench at typ 27 C, DUT and bias alike."""
-    out = {}
-    for cell in (name, sim.BIAS):
-        rc = sim.netlist(cell).path
-        if damage and cell == name:
-            rc = damage(rc, tmp_path / f"{cell}_damaged.spice")
-        out[cell] = bench.load(cell, extract.shorted(rc, tmp_path / f"{cell}_shorted.spice"))
-    cc = sim.simulate(name, ["typ"], [27.0], dut=sim.netlist(name, "CC"), bias=sim.netlist(sim.BIAS, "CC"),
-                      tag="cc")[0]
-    sh = sim.simulate(name, ["typ"], [27.0], dut=out[name], bias=out[sim.BIAS], tag=tag)[0]
-    return cc, sh
-
-
 @pytest.mark.parametrize("name", SHORTED)
-def test_rc_netlist_with_every_resistor_shorted_gives_the_cc_delays(name, tmp_path):
-    cc, sh = _shorted_pair(name, tmp_path)
-    bad = limits.shorted(cc, sh)
+def test_rc_netlist_with_every_resistor_shorted_gives_the_cc_delays(name):
+    rec = rctarget.shorted_check(name)
+    bad = limits.shorted(rec["cc"], rec["shorted"])
     assert not bad, bad
 
 
-def _drop_largest_output_cap(src, dest):
-    """The RC netlist without its largest capacitor on an output rail (Z_P or Z_N)."""
-    lines = extract._lines(src.read_text())
-    caps = [(float(t[3].rstrip("fF")), i) for i, t in ((i, ln.split()) for i, ln in enumerate(lines))
-            if t and t[0][0] in "Cc" and {t[1].split(".")[0], t[2].split(".")[0]} & {"Z_P", "Z_N"}]
-    _, i = max(caps)
-    dest.write_text("\n".join(ln for k, ln in enumerate(lines) if k != i) + "\n")
-    return dest
-
-
 def test_the_shorted_check_catches_a_lost_capacitance(tmp_path):
-    """A damaged copy: the RC netlist without its largest output capacitance, then shorted."""
-    cc, sh = _shorted_pair("cml_buf_x1", tmp_path, damage=_drop_largest_output_cap, tag="shorted_damaged")
-    assert limits.shorted(cc, sh)
+    """A copy whose seeded RC netlist of cml_buf_x1 lost its largest output capacitance:
+    `idring rc check cml_buf_x1` of the copy must fail rc.shorted_tolerance."""
+    c = damage_sim.Copy.of("lost_capacitance", tmp_path).seed(["cml_buf_x1", sim.BIAS], modes=("RC", "CC"))
+    damage_sim.lost_output_capacitance(c, "cml_buf_x1")
+    rec = c.records("sim/rc_check/cml_buf_x1.json", "rc", "check", "cml_buf_x1")
+    bad = limits.shorted(rec["cc"], rec["shorted"])
+    assert record.rejected("lost_capacitance", "idring.charact.limits.shorted", bool(bad), bad)
 
 
 @pytest.mark.parametrize("level", [1, 2])
@@ -90,47 +69,20 @@ def test_bench_sources_are_the_levels_the_reference_buffer_puts_out(records, lev
     source's swing, lies up to 1 mV above it: the rails differ). A PTAT source is 22 mV off."""
     ref = levels.REFERENCE[level]
     for r in records[ref]:
-        rec = levels.measure(r["corner"], r["temp_C"], level)
-        assert r["source_mV"] == {"high": round(rec["high_V"] * 1e3, 3), "swing": round(rec["swing_V"] * 1e3, 3)}
-        own = bench.least_swing(rec["swing_by_state_V"]) * 1e3
-        # levels.swing_tolerance (docs/spec.md section 4): the record's 0.1 mV rounding, and an
-        # ideal source at the mean of the two states' levels against a real driver
-        bad = limits.source_swing(r["swing_mV"], own)
-        assert not bad, (r["corner"], r["temp_C"], bad)
+        bad = limits.bench_sources(r, levels.measure(r["corner"], r["temp_C"], level))
+        assert not bad, bad
 
 
-def _ptat(corner, temp, level=1):
-    """The old source: the nominal swing scaled by T, high at VCC."""
-    return {"high_V": 3.3, "swing_V": 0.250 * (temp + 273.15) / 300.15}
-
-
-def test_a_ptat_source_is_not_at_the_library_levels():
-    """The damaged copy: the old source (the nominal swing scaled by T) at 125 C."""
-    with levels.stand_in(_ptat):
-        r = sim.simulate("cml_buf_x1", ["typ"], [125.0], tag="ptat")[0]
-    own = bench.least_swing(levels.measure("typ", 125.0, 1)["swing_by_state_V"]) * 1e3
-    assert abs(r["source_mV"]["swing"] - own) > 10, r["source_mV"]
-
-
-def test_a_stand_in_source_never_reaches_runs_already_in_flight():
-    """The session's characterisation runs in threads started before any test: a test's damaged
-    source must reach its own runs (a Pool started inside the block) and none of those."""
-    started, inside, theirs = threading.Event(), threading.Event(), []
-
-    def in_flight():                    # a background run's thread, started before the block
-        started.set()
-        inside.wait()
-        theirs.append(levels.stand_in_active())
-    t = threading.Thread(target=contextvars.copy_context().run, args=(in_flight,))
-    t.start()
-    started.wait()
-    with levels.stand_in(_ptat):
-        inside.set()
-        t.join()
-        with runs.Pool(max_workers=1) as own:
-            mine = own.submit(levels.stand_in_active).result()
-        assert levels.source("typ", 125.0)[1] == f"VLSW {levels.SW} 0 dc {_ptat('typ', 125.0)['swing_V']:.6f}"
-    assert mine is _ptat and theirs == [None] and levels.stand_in_active() is None
+def test_a_ptat_source_is_not_at_the_library_levels(tmp_path):
+    """A copy whose bench sources are the old PTAT source (the nominal swing scaled by T, high
+    at VCC; tests/faults/ptat_bench_source.patch), its netlists seeded from this tree: its
+    record of cml_buf_x1 at typ 125 C is judged against the levels this tree measures on the
+    same netlists. The copy runs in its own process: its sources never reach this session's
+    runs."""
+    c = damage_sim.Copy.of("ptat_bench_source", tmp_path, patch="ptat_bench_source")
+    recs = c.seed(["cml_buf_x1", sim.BIAS]).sim("cml_buf_x1", "typ", "125")
+    bad = [b for r in recs for b in limits.bench_sources(r, levels.measure("typ", 125.0, 1))]
+    assert record.rejected("ptat_bench_source", "idring.charact.limits.bench_sources", bool(bad), bad)
 
 
 def _baseline_as_now():

@@ -1,5 +1,6 @@
-"""Kit DRC and LVS on every cell, the arrangements, and the fault copies (docs/spec.md section 6);
-the cut rule of docs/spec.md section 5 recorded for every cell."""
+"""Kit DRC and LVS on every cell and the arrangements (docs/spec.md section 6); the cut rule of
+docs/spec.md section 5 recorded for every cell. The damaged copies each check must reject:
+tests/test_faults_signoff.py."""
 import pytest
 
 from idring import cells
@@ -60,15 +61,6 @@ def test_abutment_arrays_hold_every_ordered_pair():
     assert all(r == {0, 1, 2} for r in rows_of.values()), rows_of
 
 
-def test_drc_catches_m1_spacing(signoff_results):
-    """The damaged copy (a Metal1 square one manufacturing-grid step short of M1.b, faults.py)
-    sits on the library sheet between clean cells: its M1.b item must be attributed to it (and
-    test_drc_clean shows none went to its neighbours). Both sides of M1.b and of V1.b:
-    tests/test_edges_signoff.py."""
-    r = by_check(signoff_results, "drc-fault", "cml_buf_x1_m1_spacing")
-    assert r["ok"] and r["items"] > 0, r["detail"]
-
-
 def test_drc_sheet_has_nothing_between_cells(signoff_results):
     from idring.signoff import sheet
     r = by_check(signoff_results, "drc", sheet.BETWEEN)
@@ -102,19 +94,10 @@ def test_sheet_attributes_each_item_to_the_cell_it_lies_on(tmp_path):
     assert got[sheet.BETWEEN] == {"M1.b": 1}
 
 
-@pytest.mark.parametrize("target", ["cml_buf_x1_vb_via_removed_QT", "cml_and2_x1_vb_via_removed_QT",
-                                    "cml_buf_x1_head_cuts_removed_RE"])
-def test_lvs_catches_a_missing_via(signoff_results, target):
-    """The via from the VB track to the tail (on a one-tail cell and on one of three VB-biased
-    transistors of cml_and2_x1) and the cuts of an inner node, each removed: LVS rejects."""
-    r = by_check(signoff_results, "lvs-fault", target)
-    assert r["ok"] and r["status"] != "Match" and r["problems"], r["detail"]
-
-
 def test_only_cut_is_the_only_cut():
     """cuts.single_cuts finds a lone cut and passes over a doubled one (a node with two cuts
-    survives losing one): the inner-node fault (faults.head_cuts_removed) uses it to show the
-    tail's resistor head hangs on no single cut."""
+    survives losing one): the inner-node fault (tests/faults/damage_layout.head_cuts_removed)
+    uses it to show the tail's resistor head hangs on no single cut."""
     import klayout.db as db
     from idring.signoff import cuts
     ly = db.Layout()
@@ -131,11 +114,6 @@ def test_only_cut_is_the_only_cut():
     assert [(k, round(b.left, 3)) for k, b in found] == [("Via1", 0.2)]
 
 
-def test_lvs_catches_swapped_inputs(signoff_results):
-    r = by_check(signoff_results, "lvs-fault", "cml_buf_x1_swapped_A_P_A_N")
-    assert r["ok"] and r["status"] != "Match", r["detail"]
-
-
 @pytest.mark.parametrize("name", ALL)
 def test_cut_rule_is_recorded_for_every_cell(signoff_results, name):
     """The sign-off judges docs/spec.md section 5 on every cell and writes the verdict where the
@@ -150,3 +128,14 @@ def test_cut_rule_is_recorded_for_every_cell(signoff_results, name):
 def test_template_and_not_a_kit_cell(signoff_results, name):
     assert by_check(signoff_results, "template", name)["ok"]
     assert by_check(signoff_results, "kit-xor", name)["ok"]
+
+
+def test_signoff_runs_no_damaged_copy(signoff_results):
+    """The sign-off judges the library and its arrangements only: every target is a cell, a
+    cell between taps, an abutment array or the sheet; the damaged copies are the tests' own."""
+    from idring.signoff import sheet
+    allowed = set(ALL) | {f"{n}_between_taps" for n in TAPLESS} | {sheet.BETWEEN, sheet.TOP}
+    odd = [(r["check"], r["target"]) for r in signoff_results["checks"]
+           if r["target"] not in allowed and not r["target"].startswith("abutment_array")]
+    assert not odd, odd
+    assert {r["check"] for r in signoff_results["checks"]} <= {"drc", "lvs", "template", "kit-xor", "cuts"}

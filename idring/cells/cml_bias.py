@@ -9,15 +9,13 @@ tails' base currents come from QB's emitter (1/gm of a 1 mA follower) rather tha
 core. QB's load QL+RL is a replica of a x1 tail (diode-connected), so its current tracks the
 tails'. QB's collector hangs one diode (QV) below VCC: from VCC it would see 2.1 V.
 """
-from dataclasses import replace
-
 from .. import design
 from . import stack
 from .spec import CellSpec
 from .stack import Hbt, Load, Rmid, Rvee
 
 
-def circuit(nx2: int) -> stack.Circuit:
+def circuit() -> stack.Circuit:
     """The row keeps every current of the core off vias and shared metal where a drop would
     move VB (extracted with the wiring's resistance): QX's emitter strap runs into Q3's
     collector (the feed current, about 0.85 mA, never leaves metal), R2 sits on that collector
@@ -28,7 +26,7 @@ def circuit(nx2: int) -> stack.Circuit:
         row=[Hbt("QV", 1, "VCC", "VCC", "vcm"), Hbt("QB", 1, "vcm", "vrt", "VB"), Hbt("QL", 1, "VB", "VB", "nl"),
              Rvee("RL", wr, lr, "nl"),
              Hbt("QX", 1, "vrt", "vrt", "vq"), Hbt("Q3", 1, "vq", "c2", "VEE"),
-             Hbt("Q2", nx2, "c2", "b1", "e2"), Rvee("R3", *design.BIAS_R3, "e2"),
+             Hbt("Q2", design.BIAS_NX2, "c2", "b1", "e2"), Rvee("R3", *design.BIAS_R3, "e2"),
              Hbt("Q1", design.BIAS_NX1, "b1", "b1", "VEE")],
         loads=[Load("RF", *design.BIAS_RF, "vrt")],
         rmids=[Rmid("R1", *design.BIAS_R1, "vq", "b1", "Q1", riser=True),
@@ -36,11 +34,9 @@ def circuit(nx2: int) -> stack.Circuit:
 
 
 def draw(spec: CellSpec):
-    return stack.draw(spec, circuit(spec.params.get("nx2", design.BIAS_NX2)))
+    return stack.draw(spec, circuit())
 
 
 SPEC = CellSpec(name="cml_bias", family="support", function="bias", drive=0, inputs=(), outputs=(),
                 tap="own", draw=draw)
-# The PTAT term removed: A2 = A1 (a damaged copy for the band test, never in the library)
-NO_PTAT = replace(SPEC, name="cml_bias_noptat", params={"nx2": design.BIAS_NX1})
 SPECS = [SPEC]

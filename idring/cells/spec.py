@@ -1,9 +1,61 @@
-"""A cell definition: one record that feeds the layout, schematic check and later views."""
+"""A cell definition: one record that feeds the layout, schematic check and later views.
+
+Its pin order (CellSpec.pins) is the one every netlist writer and view uses; the schematic's
+.SUBCKT line must list the same pins in the same order (the LVS verdict compares them,
+signoff/lvs.py), because a netlist that instantiates the cell connects by position."""
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
 from ..paths import SCHEMATICS
+
+
+def logical_lines(text: str) -> list:
+    """The lines of a SPICE/CDL text with `+` continuations joined to the line they continue."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def read_subckts(text: str) -> dict:
+    """{subcircuit name: (pins, device lines as token lists)} of a CDL text. ValueError when a
+    .SUBCKT line names no subcircuit or carries a parameter (name=value) among its pins, a pin
+    is listed twice, a subcircuit is defined twice, or one is not closed by .ENDS before the
+    next .SUBCKT or the end of the text: such a header cannot be read as a pin order."""
+    out, name = {}, None
+    for ln in logical_lines(text):
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        key = t[0].upper()
+        if key == ".SUBCKT":
+            if name is not None:
+                raise ValueError(f".SUBCKT {name} is not closed by .ENDS before .SUBCKT {' '.join(t[1:2])}")
+            if len(t) < 2:
+                raise ValueError(f"a .SUBCKT line without a name: {ln.strip()!r}")
+            name, pins = t[1], t[2:]
+            bad = [p for p in pins if "=" in p]
+            if bad:
+                raise ValueError(f".SUBCKT {name}: parameters {bad} among its pins")
+            twice = sorted({p for p in pins if pins.count(p) > 1})
+            if twice:
+                raise ValueError(f".SUBCKT {name}: pins {twice} listed twice")
+            if name in out:
+                raise ValueError(f".SUBCKT {name} defined twice")
+            out[name] = (pins, [])
+        elif key == ".ENDS":
+            if name is None:
+                raise ValueError(".ENDS without a .SUBCKT")
+            name = None
+        elif name is not None:
+            out[name][1].append(t)
+    if name is not None:
+        raise ValueError(f".SUBCKT {name} is not closed by .ENDS")
+    return out
 
 
 @dataclass(frozen=True)
@@ -30,28 +82,12 @@ class CellSpec:
         return SCHEMATICS / f"{self.name}.cdl"
 
     def subckt(self) -> tuple:
-        """(pins, device lines as token lists) of the cell's own .SUBCKT in its schematic."""
-        lines = []
-        for raw in self.schematic.read_text().splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-        pins, devices, inside = None, [], False
-        for ln in lines:
-            t = ln.split()
-            if not t or t[0].startswith("*"):
-                continue
-            if t[0].upper() == ".SUBCKT":
-                inside = t[1] == self.name
-                pins = t[2:] if inside else pins
-            elif t[0].upper() == ".ENDS":
-                inside = False
-            elif inside:
-                devices.append(t)
-        if pins is None:
+        """(pins as its .SUBCKT line lists them, device lines as token lists) of the cell's own
+        subcircuit in its schematic. The pin order to use is `pins`, not this line's."""
+        found = read_subckts(self.schematic.read_text())
+        if self.name not in found:
             raise ValueError(f"{self.schematic}: no .SUBCKT {self.name}")
-        return pins, devices
+        return found[self.name]
 
     @property
     def signal_pins(self) -> list:
@@ -59,4 +95,5 @@ class CellSpec:
 
     @property
     def pins(self) -> list:
+        """Every pin in the cell's one order: signal pins, VB, VCC, VEE, then its own supplies."""
         return self.signal_pins + ["VB", "VCC", "VEE"] + list(self.supplies)

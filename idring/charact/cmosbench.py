@@ -109,9 +109,8 @@ def highest_node_voltage(run_nodes: list) -> float:
     return max(float(np.max(d[f"v({n})"])) for d, n in run_nodes)
 
 
-def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
-    dut = dut or sim.netlist(name)
-    bias = bias or sim.netlist(sim.BIAS)
+def simulate(name, corners, temps, tag="lib", netlists="RC"):
+    dut, bias = sim.netlist(name, netlists), sim.netlist(sim.BIAS, netlists)     # sim.NETLISTS
     c_load = pad_load_f()
     from ..views import verilog
     model = verilog.truth_table(name)

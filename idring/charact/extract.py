@@ -21,6 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, paths, runs
+from ..cells.spec import logical_lines
 
 PEX = paths.BUILD / "pex"
 MODES = ("RC", "CC")
@@ -126,7 +127,7 @@ def _extract(name, gds, cdl, force, out, mode) -> Path:
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    cmd = _kpex(mode) + ["extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--schematic", str(cdl),
+    cmd = _kpex(mode) + ["extract", "--pdk", kit.NAME, "--gds", str(gds), "--schematic", str(cdl),
                          "--cell", name, "--2.5D", "--mode", mode, "--threads", "1", "--out-dir", str(run),
                          "--cache-lvs", "False"]
     if mode == "RC":
@@ -151,23 +152,12 @@ def _extract(name, gds, cdl, force, out, mode) -> Path:
     return net
 
 
-def _lines(text: str) -> list:
-    """Netlist lines with SPICE continuations (+) joined."""
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:]
-        else:
-            out.append(ln)
-    return out
-
-
 def shorted(src: Path, dest: Path) -> Path:
     """The RC netlist `src` with every wiring resistor shorted: the nodes each resistor joins
     become one (named after a port where the group has one), the resistors go, and so do the
     capacitors left with both ends on one node. Devices and the remaining capacitors stay as
     extracted, so it must simulate as the CC netlist does (the check of the RC netlist's C)."""
-    lines = _lines(Path(src).read_text())
+    lines = logical_lines(Path(src).read_text())
     ports = set()
     for ln in lines:
         tok = ln.split()
@@ -213,10 +203,7 @@ def shorted(src: Path, dest: Path) -> Path:
                 continue
             ln = " ".join([tok[0], a, b] + tok[3:])
         out.append(ln)
-    dest = Path(dest)
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text("\n".join(out) + "\n")
-    return dest
+    return paths.write_text(dest, "\n".join(out) + "\n")     # whole, for benches reading it at once
 
 
 def schematic_names(sub: Subckt, cdl: Path) -> dict:

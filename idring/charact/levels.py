@@ -14,14 +14,7 @@ followers sit at the two ends of its row).
 Records in build/sim/levels/, each with the stamp of the netlists and the deck it was measured
 with; one measurement per condition however many runs ask at once (a lock per condition, across
 threads and processes).
-
-A damaged-copy test swaps the measured levels for other ones (stand_in): context-local, so it
-reaches the runs started from the block that set it and never the characterisation other threads
-have in flight (a module attribute patched by the test once reached the session's background
-table: cml_nand4_x1's NLDM decks at -40 and 125 C were written with the test's PTAT source).
 """
-import contextlib
-import contextvars
 import fcntl
 import hashlib
 import json
@@ -138,42 +131,19 @@ def measure(corner: str, temp: float, level: int = 1) -> dict:
 
 
 HI, SW = "lhi", "swr"          # the nodes a deck's differential sources are written on
-_STAND_IN = contextvars.ContextVar("idring_levels_stand_in", default=None)
-
-
-@contextlib.contextmanager
-def stand_in(fn):
-    """Within the block, in this context only (and the runs.Pool tasks it submits, which copy
-    it), source() and alter() take {"high_V", "swing_V"} from fn(corner, temp, level) instead of
-    the measured levels: a damaged source for a test."""
-    token = _STAND_IN.set(fn)
-    try:
-        yield
-    finally:
-        _STAND_IN.reset(token)
-
-
-def stand_in_active():
-    """The stand-in source() and alter() use here, or None (the measured levels)."""
-    return _STAND_IN.get()
-
-
-def _levels(corner: str, temp: float, level: int) -> dict:
-    fn = stand_in_active()
-    return fn(corner, temp, level) if fn else measure(corner, temp, level)
 
 
 def source(corner: str, temp: float, level: int = 1) -> list:
     """Deck lines for the library levels at this condition: node HI at the high level, node SW
     at the swing (high - low); a differential source on a unit programme u is then
     X_P = v(lhi) - v(swr)*(1 - u), X_N = v(lhi) - v(swr)*u."""
-    rec = _levels(corner, temp, level)
+    rec = measure(corner, temp, level)
     return [f"VLHI {HI} 0 dc {rec['high_V']:.6f}", f"VLSW {SW} 0 dc {rec['swing_V']:.6f}"]
 
 
 def alter(corner: str, temp: float, level: int = 1) -> list:
     """Control lines that move the sources of source() to another temperature's levels."""
-    rec = _levels(corner, temp, level)
+    rec = measure(corner, temp, level)
     return [f"alter VLHI dc = {rec['high_V']:.6f}", f"alter VLSW dc = {rec['swing_V']:.6f}"]
 
 

@@ -401,3 +401,25 @@ def source_swing(bench_mv: float, own_mv: float) -> list:
     tol = spec.get("levels.swing_tolerance")
     a, b = value(bench_mv, "bench swing"), value(own_mv, "own swing")
     return [] if abs(a - b) < tol else [f"bench swing {a} mV against {b:.3f} mV driven by itself: not below {tol} mV apart"]
+
+
+def bench_sources(r: dict, lv: dict) -> list:
+    """A reference buffer's bench record `r` against the levels `lv` measured on that buffer
+    driven by a copy of itself at the same corner and temperature (levels.measure): the bench's
+    sources at those levels (source_mV, to the record's 3 decimals), and the bench swing within
+    levels.swing_tolerance of the buffer's least swing over its two input states (source_swing)."""
+    where = where_of(r)
+    need(isinstance(lv, dict), f"{where}: no levels record")
+    need((word(r, "corner"), number(r, "temp_C")) == (word(lv, "corner", "levels"), number(lv, "temp_C", "levels")),
+         f"{where}: the levels record is of {where_of(lv)}")
+    src = field(r, "source_mV", where)
+    need(isinstance(src, dict), f"{where}: source_mV = {src!r:.60} is not a record")
+    bad = []
+    for k in ("high", "swing"):
+        got, want = value(src.get(k), f"{where} source {k}"), round(number(lv, f"{k}_V", "levels") * 1e3, 3)
+        if got != want:
+            bad.append(f"{where}: source {k} {got} mV, the reference buffer's {want} mV")
+    states = field(lv, "swing_by_state_V", "levels")
+    need(isinstance(states, list) and states, f"{where}: no swing per input state in the levels record")
+    own = min(abs(value(v, "levels swing of a state")) for v in states) * 1e3     # bench.least_swing
+    return bad + source_swing(number(r, "swing_mV", where), own)

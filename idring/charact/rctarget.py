@@ -21,7 +21,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import paths, spec
+from .. import paths, runs, spec
 from ..verdict import need
 from . import limits
 
@@ -261,3 +261,22 @@ def freeze_rc_before(records: dict, rev: str) -> Path:
         "source": f"commit {rev}'s layouts (before the layout change), RC netlists, sources at the library's "
                   f"levels, typ 27 C (`idring table --corner typ --temp 27` on that tree with this extraction)",
         "cells": measured(records)})
+
+
+# --- the RC netlist's own check: with every wiring resistor shorted it is the C-only netlist --------
+CHECKS = paths.BUILD / "sim" / "rc_check"
+
+
+def shorted_check(name: str) -> dict:
+    """The cell's FO1 bench at CONDITION read from the CC netlists and from the RC netlists with
+    every wiring resistor shorted, the cell and its bias cell alike (the sources at the library's
+    levels in both): {"cell", "cc", "shorted"}, kept in build/sim/rc_check/<cell>.json and judged
+    by limits.shorted (rc.shorted_tolerance, docs/spec.md section 4.6)."""
+    from . import sim
+    corner, temp = CONDITION
+    with runs.Pool(max_workers=2) as ex:
+        cc, sh = ex.map(lambda m: sim.simulate(name, [corner], [temp], tag=m.lower(), netlists=m)[0],
+                        ("CC", "shorted"))
+    rec = {"cell": name, "cc": cc, "shorted": sh}
+    paths.write_text(CHECKS / f"{name}.json", json.dumps(rec, indent=1))
+    return rec

@@ -361,10 +361,9 @@ def _div_model(name, n, q0):
 # SPARSE needed 12), and on the RC netlist its operating point fails with KLU. The divider (a sine
 # clock) runs with KLU: at typ 27 C 45 s instead of 112 s, every record the same to the last digit;
 # a KLU deck that fails is run again with the default solver (ngspice.attempts).
-def simulate(name, corners, temps, tag="lib", dut=None, bias=None):
+def simulate(name, corners, temps, tag="lib", netlists="RC"):
     spec = get(name)
-    dut = dut or sim.netlist(name)
-    bias = bias or sim.netlist(sim.BIAS)
+    dut, bias = sim.netlist(name, netlists), sim.netlist(sim.BIAS, netlists)     # sim.NETLISTS
     ngspice.check_corners(corners)
 
     def one(corner, T):

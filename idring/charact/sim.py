@@ -12,13 +12,23 @@ SIM = paths.BUILD / "sim"
 BIAS = "cml_bias"
 
 
+# The netlists a bench can read: RC, what every bench reads; CC (capacitance only) and the RC
+# netlist with every wiring resistor shorted, the pair the RC netlist is checked by (extract.py)
+NETLISTS = ("RC", "CC", "shorted")
+
+
 def netlist(name: str, mode: str = "RC") -> bench.Netlist:
-    """The extracted netlist of a library cell (built and extracted when needed): RC, what
-    every bench reads, or CC (capacitance only, the reference the RC netlist is checked by)."""
+    """The extracted netlist of a library cell (built and extracted when needed) in one of
+    NETLISTS: "shorted" is made from the RC netlist as it is now (extract.shorted)."""
+    if mode not in NETLISTS:
+        raise ValueError(f"unknown netlist {mode!r}; known: {', '.join(NETLISTS)}")
     spec = get(name)
     gds = cbuild.gds_path(name)
     if not gds.exists():
         cbuild.build(name)
+    if mode == "shorted":
+        rc = extract.extract(name, gds, spec.schematic, mode="RC")
+        return bench.load(name, extract.shorted(rc, extract.extract_dir(name) / "shorted" / rc.name))
     return bench.load(name, extract.extract(name, gds, spec.schematic, mode=mode))
 
 
@@ -44,25 +54,25 @@ def per_condition(fn, corners: list, temps: list, jobs: int = 0) -> list:
         return list(ex.map(lambda ct: fn(*ct), conds))
 
 
-def simulate(name: str, corners: list, temps: list, bias: bench.Netlist | None = None,
-             dut: bench.Netlist | None = None, tag: str = "lib", jobs: int = 0,
-             model: Path | None = None, module: str | None = None, swap_outputs: bool = False) -> list:
-    """Records for every corner x temperature. `bias`/`dut` replace the library netlists
-    (damaged copies in tests); `model` replaces the committed Verilog model."""
+def simulate(name: str, corners: list, temps: list, tag: str = "lib", jobs: int = 0,
+             netlists: str = "RC", module: str | None = None, swap_outputs: bool = False) -> list:
+    """Records for every corner x temperature, the cell and its bias cell both read as
+    `netlists` (one of NETLISTS; the sources stay at the library's levels, measured on the RC
+    netlists). `module`/`swap_outputs`: the cell judged against another Verilog module with its
+    output rails exchanged (cml_and2 as NAND2)."""
     spec = get(name)
     if spec.cmos_outputs:
         from . import cmosbench
-        return cmosbench.simulate(name, corners, temps, tag=tag, dut=dut, bias=bias)
+        return cmosbench.simulate(name, corners, temps, tag=tag, netlists=netlists)
     if spec.sequential:
         from . import seqbench
-        return seqbench.simulate(name, corners, temps, tag=tag, dut=dut, bias=bias)
+        return seqbench.simulate(name, corners, temps, tag=tag, netlists=netlists)
     if not spec.inputs:
         raise ValueError(f"{name} has no logic inputs; its DC test is `idring sim` of a logic cell "
                          f"(bias) or the sign-off (tap, fill)")
     ngspice.check_corners(corners)
-    dut = dut or netlist(name)
-    bias = bias or netlist(BIAS)
-    table = verilog.truth_table(name, model, module)
+    dut, bias = netlist(name, netlists), netlist(BIAS, netlists)
+    table = verilog.truth_table(name, module=module)
 
     def one(corner, T):
         wd = SIM / name / f"{tag}_{corner}"

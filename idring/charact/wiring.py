@@ -8,6 +8,7 @@ collector; for an output, from the collector to the pin. `idring rc nets CELL` p
 """
 import numpy as np
 
+from ..cells.spec import logical_lines
 from . import extract
 
 
@@ -33,7 +34,7 @@ def terminals(sub: extract.Subckt, names: dict | None = None) -> dict:
 
 def resistors(text: str) -> list:
     out = []
-    for ln in extract._lines(text):
+    for ln in logical_lines(text):
         tok = ln.split()
         if tok and tok[0][0] in "Rr" and len(tok) >= 4:
             out.append((tok[1], tok[2], float(tok[3])))

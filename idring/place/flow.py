@@ -37,7 +37,7 @@ def _cells(c) -> None:
             cbuild.build(n)
 
 
-def build(path, pair: bool = True, out: Path | None = None, log=print) -> Built:
+def build(path, out: Path | None = None, log=print) -> Built:
     c = case_mod.load(path)
     _cells(c)
     final = Path(out) if out else out_dir(c.name)
@@ -52,7 +52,7 @@ def build(path, pair: bool = True, out: Path | None = None, log=print) -> Built:
         log(f"place: {p.status}, objective {p.objective:.1f} um^2, bound {p.bound:.1f}, "
             f"{p.seconds:.2f} s; {p.width_um} x {p.height_um} um, pair wire {p.wirelength_um} um")
         ly = layout.assemble(p)
-        r = router.route(c, p, ly, pair=pair)
+        r = router.route(c, p, ly)
         log(f"route: {r.status}, stub length {r.objective:.1f} um (bound {r.bound:.1f}), {r.seconds:.2f} s; "
             f"{len(r.routes.shapes)} shapes, {len(r.routes.pairs)} pairs")
         layout.draw(ly, r.routes, r.labels)

@@ -1,6 +1,9 @@
 """The structure's netlist, written from its YAML alone (never derived from the layout): the
 library cells' hand-written CDLs, then the structure's subcircuit with one line per instance.
 
+Each instance line lists its nets in the cell definition's pin order (CellSpec.pins), the order
+the LVS verdict holds every schematic's .SUBCKT line to (signoff/lvs.py).
+
 The bias cells the rule adds are here too, because the rule reads only the case: one cml_bias
 per BIAS_GATES_PER_CELL x1 tails (bias.py). cml_fill has no devices (KLayout's LVS drops such a
 circuit), so it has no line; no cml_tap is placed (placer.py).
@@ -56,7 +59,7 @@ def cdl(case: Case) -> str:
     L.append(f".SUBCKT {case.name} {' '.join(ports(case))}")
     for inst, c in instances(case):
         nets = pin_nets(case, inst)
-        L.append(f"X{inst} {' '.join(nets[p] for p in cells.get(c).subckt()[0])} {c}")
+        L.append(f"X{inst} {' '.join(nets[p] for p in cells.get(c).pins)} {c}")
     L += [".ENDS", ""]
     return "\n".join(L)
 

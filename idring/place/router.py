@@ -13,8 +13,8 @@ cells: their _P and _N pins are mirror images); LENGTH_TOLERANCE bounds what rem
 
 Which tracks: CP-SAT (fixed seed, one worker, deterministic limit), minimising stub length,
 with no two trunks on one track overlapping (Metal5 space) and no two stubs of different nets
-overlapping on one column (Metal4 space). The pair constraint (adjacent tracks, shared far
-track) is a flag only so that a test can show the proof catch its absence.
+overlapping on one column (Metal4 space), and the pair constraint (adjacent tracks, shared far
+track). The proof (proof.py) checks the routes as written, whatever the model asked for.
 
 VB: one Metal4 strap on a free column over the first bias cell, a Via3 onto every row's VB
 track. Rails: VEE rails (y = 0, 2H, ...) extended on Metal1 into the left margin and joined
@@ -135,8 +135,7 @@ def _cut(net, lname, x, y) -> Rect:
     return Rect(net, lname, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
 
 
-def route(case: Case, p: Placement, ly: db.Layout, pair: bool = True,
-          deterministic_time: float = DETERMINISTIC_TIME) -> Result:
+def route(case: Case, p: Placement, ly: db.Layout, deterministic_time: float = DETERMINISTIC_TIME) -> Result:
     busy = {lname: _flat(ly, lname) for lname in ("Metal3", "Via2", "Via3")}
     for lname in ("Metal4", "Metal5", "Via3", "Via4"):
         if not _flat(ly, lname).is_empty():
@@ -167,19 +166,12 @@ def route(case: Case, p: Placement, ly: db.Layout, pair: bool = True,
     for name, _, _ in nets:
         x1, x2 = span[name]
         xi = m.NewFixedSizeIntervalVar(x1 - SPACING["Metal5"] // 2, x2 - x1 + SPACING["Metal5"], f"x_{name}")
-        if pair:
-            b = m.NewIntVar(t_lo, t_hi - 1, f"b_{name}")
-            o = m.NewBoolVar(f"o_{name}")            # 0: P on b, N on b + 1; 1: the other way
-            track[f"{name}_P"], track[f"{name}_N"] = b + o, b + 1 - o
-            rects.append((xi, m.NewFixedSizeIntervalVar(b, 2, f"y_{name}")))
-            far = {f"{name}_{s}": (b, b + 1) for s in "PN"}
-        else:
-            far = {}
-            for s in "PN":
-                t = m.NewIntVar(t_lo, t_hi, f"t_{name}_{s}")
-                track[f"{name}_{s}"] = t
-                rects.append((xi, m.NewFixedSizeIntervalVar(t, 1, f"y_{name}_{s}")))
-                far[f"{name}_{s}"] = (t, t)
+        # the pair constraint: P and N on adjacent tracks b and b + 1, sharing their far track
+        b = m.NewIntVar(t_lo, t_hi - 1, f"b_{name}")
+        o = m.NewBoolVar(f"o_{name}")            # 0: P on b, N on b + 1; 1: the other way
+        track[f"{name}_P"], track[f"{name}_N"] = b + o, b + 1 - o
+        rects.append((xi, m.NewFixedSizeIntervalVar(b, 2, f"y_{name}")))
+        far = {f"{name}_{s}": (b, b + 1) for s in "PN"}
         for wn, (ta, tb) in far.items():
             for k, a in enumerate(acc[wn]):
                 lo, hi = m.NewIntVar(-big, big, f"lo_{wn}_{k}"), m.NewIntVar(-big, big, f"hi_{wn}_{k}")

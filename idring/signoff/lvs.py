@@ -1,13 +1,22 @@
-"""The kit's LVS (run_lvs.py) and a verdict read from its database, not its exit code.
+"""The kit's LVS (run_lvs.py) and a verdict read from its database, not its exit code, and from
+the schematic's .SUBCKT lines.
 
 run_lvs.py exits 0 on a mismatch (and non-zero only when KLayout or the script fails), and
 KLayout drops a circuit without devices (it would "match" with nothing compared). KLayout
 also pairs the top circuit's ports by topology alone: a schematic with A_P and A_N exchanged
-"matches" a symmetric cell, with A_P paired to A_N. A cell passes only when every term of
-`failed_terms` holds: the lvsdb cross-reference says Match for its circuit, both netlists hold
-the same, non-zero number of devices, and every port net is paired with the net of the same
-name. A run that exits non-zero, or leaves no lvsdb, or one that does not read, cannot be
-judged (CannotJudge).
+"matches" a symmetric cell, with A_P paired to A_N. And it pairs ports by the nets they sit on,
+never by their place in the .SUBCKT line: a schematic whose header lists A_P and B_P the other
+way round matches, while a netlist that instantiates the cell by position would wire it wrong.
+A cell passes only when every term of `failed_terms` and of `pin_order_terms` holds: the lvsdb
+cross-reference says Match for its circuit, both netlists hold the same, non-zero number of
+devices, every port net is paired with the net of the same name, and every library cell's
+.SUBCKT line in the schematic lists the cell definition's pins in its order (CellSpec.pins, the
+order every netlist writer and view uses). A run that exits non-zero, or leaves no lvsdb, or
+one that does not read, and a schematic whose .SUBCKT lines do not read, cannot be judged
+(CannotJudge).
+
+Device parameters are the kit deck's to compare: docs/spec.md section 6 (lvs.tolerance) states
+the tolerance it applies to npn13G2, rppd and rsil, and where in the deck that comes from.
 """
 import shutil
 import subprocess
@@ -17,8 +26,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit, runs
-from ..verdict import need, read_into
+from .. import cells, kit, runs
+from ..cells.spec import read_subckts
+from ..verdict import CannotJudge, need, read_into
 
 
 @dataclass
@@ -30,7 +40,7 @@ class LvsResult:
     seconds: float
     run_dir: Path
     ports: list = field(default_factory=list)     # [(layout port net, schematic port net)], None when unpaired
-    problems: list = field(default_factory=list)  # failed_terms(...): empty when the cell matches
+    problems: list = field(default_factory=list)  # failed_terms + pin_order_terms: empty when the cell matches
 
     @property
     def match(self) -> bool:
@@ -53,6 +63,28 @@ def failed_terms(status: str, layout_devices: int, schematic_devices: int, ports
     for a, b in ports:
         if a is None or b is None or a.lower() != b.lower():
             out.append(f"port {a} paired with {b}")
+    return out
+
+
+def pin_order_terms(cdl_text: str, topcell: str) -> list:
+    """The pin-order terms of the verdict that fail: one for each library cell whose .SUBCKT
+    line in the schematic text lists other pins, or the same in another order, than the cell
+    definition (CellSpec.pins). A subcircuit that is no library cell (a placed structure's top)
+    has no definition to hold it to. CannotJudge when the .SUBCKT lines do not read
+    (cells.spec.read_subckts) or the text holds no .SUBCKT of `topcell`."""
+    try:
+        subs = read_subckts(cdl_text)
+    except ValueError as e:
+        raise CannotJudge(f"schematic of {topcell}: its .SUBCKT lines cannot be read: {e}") from None
+    need(topcell in subs, f"schematic of {topcell}: no .SUBCKT {topcell}")
+    out = []
+    for name, (pins, _) in subs.items():
+        if name not in cells.REGISTRY:
+            continue
+        want = cells.get(name).pins
+        if pins != want:
+            out.append(f"pin order of {name}: schematic .SUBCKT {' '.join(pins)}; "
+                       f"cell definition {' '.join(want)}")
     return out
 
 
@@ -114,8 +146,11 @@ def judge(returncode: int, run_dir: Path, topcell: str) -> tuple:
 
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, mode: str | None = None) -> LvsResult:
     """The kit's LVS in its default (flat) mode, or `mode` "deep": a placed structure is
-    compared circuit by circuit, its top circuit's nets named by its own labels only."""
+    compared circuit by circuit, its top circuit's nets named by its own labels only. The
+    verdict (`problems`) holds the failed terms of the run and of the schematic's pin order."""
     gds, cdl, run_dir = Path(gds), Path(cdl), Path(run_dir)
+    need(cdl.is_file(), f"schematic {cdl} is missing")
+    order = pin_order_terms(cdl.read_text(), topcell)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -127,4 +162,4 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, mode: str | None 
         dt = time.time() - t0
     (run_dir / "run_lvs.log").write_text(p.stdout + p.stderr)
     status, na, nb, ports, problems = judge(p.returncode, run_dir, topcell)
-    return LvsResult(topcell, status, na, nb, dt, run_dir, ports, problems)
+    return LvsResult(topcell, status, na, nb, dt, run_dir, ports, problems + order)

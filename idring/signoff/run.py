@@ -1,11 +1,12 @@
 """Sign-off of the whole library: build, then the kit's DRC and LVS on every cell, DRC on the
 tap sandwiches and the abutment arrays, template, kit-XOR and cut-count (docs/spec.md section 5)
-checks, and the damaged copies each check must reject.
+checks. The damaged copies each check must reject are made and run by the tests, on copies
+(docs/faults.md lists them); the sign-off judges the library only.
 
-DRC runs twice over: once on the library sheet (sheet.py: every cell, every tapless cell
-between taps and the M1.b fault copy, 100 um apart, one flat run, items attributed to the
-cell they lie on), and once per abutment array (deep, the kit's default). LVS runs per cell.
-Every kit run is a separate process holding one core slot (runs.slot), the longest first."""
+DRC runs twice over: once on the library sheet (sheet.py: every cell and every tapless cell
+between taps, 100 um apart, one flat run, items attributed to the cell they lie on), and once
+per abutment array (deep, the kit's default). LVS runs per cell. Every kit run is a separate
+process holding one core slot (runs.slot), the longest first."""
 import json
 import time
 from pathlib import Path
@@ -13,13 +14,9 @@ from pathlib import Path
 from .. import cells, paths, runs
 from ..cells import build as cbuild
 from ..verdict import CannotJudge
-from . import arrays, cutcount, drc, faults, kitxor, lvs, sheet, template
+from . import arrays, cutcount, drc, kitxor, lvs, sheet, template
 
 OUT = paths.BUILD / "signoff"
-FAULT_CELL = "cml_buf_x1"
-# a cell with several VB-biased transistors (two follower current sources and the tail): the
-# VB fault must be found on the one tail whose via is gone, not only on a single-tail cell
-MULTI_TAIL_CELL = "cml_and2_x1"
 # kit-run order (runs.slot cost): an abutment array is the longest run (2-3 min each, about
 # 0.4 s per instance), the sheet next (about 20 s), LVS runs a few seconds
 ARRAY_COST_PER_INSTANCE = 2000.0
@@ -40,22 +37,12 @@ def drc_check(tag: str, r: drc.DrcResult, mode: str) -> dict:
     return _check("drc", tag, r.clean, _rules(r.by_rule), r.seconds, items=r.items, mode=mode)
 
 
-def sheet_checks(found: dict, expect: dict, seconds: float) -> list:
+def sheet_checks(found: dict, seconds: float) -> list:
     """The sign-off's verdicts from a sheet's attribution (sheet.attribute): one per member and
-    one for what lies between members. A member named in `expect` is a damaged copy: it passes
-    when its rule is reported on it; every other member (and the space between) passes only
-    with no item at all."""
-    out = []
-    for name, by_rule in found.items():
-        n = sum(by_rule.values())
-        if name in expect:
-            rule = expect[name]
-            out.append(_check("drc-fault", name, by_rule.get(rule, 0) > 0,
-                              f"{rule} reported {by_rule.get(rule, 0)}x; {_rules(by_rule)}", seconds,
-                              items=n, mode="flat"))
-        else:
-            out.append(_check("drc", name, n <= drc.MAX_ITEMS, _rules(by_rule), seconds, items=n, mode="flat"))
-    return out
+    one for what lies between members, each passing with no more than drc.max_items items
+    (docs/spec.md section 6) and naming the rules of any it holds."""
+    return [_check("drc", name, sum(by_rule.values()) <= drc.MAX_ITEMS, _rules(by_rule), seconds,
+                   items=sum(by_rule.values()), mode="flat") for name, by_rule in found.items()]
 
 
 def guarded(check: str, target: str, judge) -> list:
@@ -74,28 +61,27 @@ def _drc_job(gds, top, tag, cost):
     return job
 
 
-def _sheet_job(members: list, expect: dict):
-    """One flat DRC run of the sheet; a result per member (expect: member -> the rule a fault
-    copy must fire) and one for anything lying between the members."""
+def _sheet_job(members: list):
+    """One flat DRC run of the sheet; a result per member and one for anything lying between
+    the members."""
     def judge():
         sh = sheet.build(members)
         gds = sheet.write(sh, OUT / f"{sheet.TOP}.gds")
         r = drc.run_drc(gds, sheet.TOP, OUT / "drc" / sheet.TOP, mode="flat", cost=SHEET_COST)
-        return sheet_checks(sheet.attribute(r.lyrdbs, sh), expect, r.seconds)
+        return sheet_checks(sheet.attribute(r.lyrdbs, sh), r.seconds)
     return lambda: guarded("drc", sheet.TOP, judge)
 
 
-def _lvs_job(gds, cdl, top, tag, expect_fail=False):
-    check = "lvs-fault" if expect_fail else "lvs"
+def lvs_check(tag: str, r: lvs.LvsResult) -> dict:
+    """The sign-off's verdict on one kit LVS run: its status, device counts and failed terms."""
+    detail = f"{r.status}, devices {r.layout_devices}/{r.schematic_devices}"
+    if r.problems:
+        detail += "; " + "; ".join(r.problems)
+    return _check("lvs", tag, r.match, detail, r.seconds, status=r.status, problems=r.problems)
 
-    def judge():
-        r = lvs.run_lvs(gds, cdl, top, OUT / "lvs" / tag)
-        detail = f"{r.status}, devices {r.layout_devices}/{r.schematic_devices}"
-        if r.problems:
-            detail += "; " + "; ".join(r.problems)
-        ok = (not r.match) if expect_fail else r.match
-        return [_check(check, tag, ok, detail, r.seconds, status=r.status, problems=r.problems)]
-    return lambda: guarded(check, tag, judge)
+
+def _lvs_job(gds, cdl, top, tag):
+    return lambda: guarded("lvs", tag, lambda: [lvs_check(tag, lvs.run_lvs(gds, cdl, top, OUT / "lvs" / tag))])
 
 
 def template_check(name: str) -> dict:
@@ -126,40 +112,18 @@ def kit_runs(names: list) -> list:
             n_inst = sum(1 for _ in lay.top_cell().each_inst())
             work.append(_drc_job(arrays.write(lay, OUT / f"{top}.gds"), top,
                                  top.replace("idring_abut", "abutment_array"), ARRAY_COST_PER_INSTANCE * n_inst))
-    members, expect = [], {}
+    members = []
     for n in names:
         members.append((n, cbuild.read(n), n))
         if cells.get(n).tap == "tapless":
             lay = arrays.sandwich(n)
             members.append((lay.top_cell().name, lay, lay.top_cell().name))
-    if FAULT_CELL in names:
-        bad = f"{FAULT_CELL}_m1_spacing"
-        members.append((bad, _read(faults.m1_spacing(FAULT_CELL)), FAULT_CELL))
-        expect[bad] = "M1.b"
-    work.append(_sheet_job(members, expect))
+    work.append(_sheet_job(members))
     for n in names:
         spec = cells.get(n)
         if spec.has_devices:
             work.append(_lvs_job(gds[n], spec.schematic, n, n))
-    if FAULT_CELL in names:
-        sch = cells.get(FAULT_CELL).schematic
-        work.append(_lvs_job(gds[FAULT_CELL], faults.swapped_inputs(FAULT_CELL), FAULT_CELL,
-                             f"{FAULT_CELL}_swapped_A_P_A_N", expect_fail=True))
-        work.append(_lvs_job(faults.vb_via_removed(FAULT_CELL), sch, FAULT_CELL,
-                             f"{FAULT_CELL}_vb_via_removed_QT", expect_fail=True))
-        gds_cut, _ = faults.head_cuts_removed(FAULT_CELL)
-        work.append(_lvs_job(gds_cut, sch, FAULT_CELL, f"{FAULT_CELL}_head_cuts_removed_RE", expect_fail=True))
-    if MULTI_TAIL_CELL in names:
-        work.append(_lvs_job(faults.vb_via_removed(MULTI_TAIL_CELL), cells.get(MULTI_TAIL_CELL).schematic,
-                             MULTI_TAIL_CELL, f"{MULTI_TAIL_CELL}_vb_via_removed_QT", expect_fail=True))
     return work
-
-
-def _read(gds: Path):
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly
 
 
 def signoff(names=None, jobs=0, progress=False) -> dict:
@@ -209,6 +173,8 @@ def write_report(res: dict, path: Path = paths.REPORTS / "signoff.md") -> Path:
     sheet_s = next((r["seconds"] for r in res["checks"] if r["check"] == "drc" and r.get("mode") == "flat"), 0)
     lines = ["# Sign-off", "",
              "Regenerate: `idring signoff --report` (kit run_drc.py full deck `--no_density`, kit run_lvs.py).",
+             "The library only: the damaged copies each check must reject are made and run by the tests "
+             "(docs/faults.md lists each, the file that plants it and the check that rejects it).",
              f"Wall time {res['wall_seconds']} s for {res['kit_runs']} kit runs, one per core at a time.",
              f"DRC of every cell: one flat run of the library sheet (every cell, 100 um apart; {sheet_s} s); "
              "the abutment arrays: one deep run each.", "",
@@ -224,12 +190,11 @@ def write_report(res: dict, path: Path = paths.REPORTS / "signoff.md") -> Path:
         lines.append(f"| {n} | {info['width_um']} x {info['height_um']} | {items} | "
                      f"{lvs_txt} | {_ok(c.get('template'))} | {_ok(c.get('kit-xor'))} | "
                      f"{_cuts_cell(c.get('cuts'))} | {l['seconds'] if l else '-'} |")
-    lines += ["", "| arrangement / fault copy | check | result | expected | time (s) |", "|---|---|---|---|---|"]
+    lines += ["", "| arrangement | check | result | clean | time (s) |", "|---|---|---|---|---|"]
     for r in res["checks"]:
         if r["target"] in res["cells"]:
             continue
-        exp = "clean" if r["check"] == "drc" else "rejected"
-        lines.append(f"| {r['target']} | {r['check']} | {r['detail']} | {exp}: {'yes' if r['ok'] else 'NO'} | {r['seconds']} |")
+        lines.append(f"| {r['target']} | {r['check']} | {r['detail']} | {'yes' if r['ok'] else 'NO'} | {r['seconds']} |")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

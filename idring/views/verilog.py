@@ -118,11 +118,11 @@ def write(name: str, rec: dict | None = None) -> Path:
     return p
 
 
-def truth_table(name: str, model: Path | None = None, module: str | None = None) -> dict:
+def truth_table(name: str, module: str | None = None) -> dict:
     """{(input bits in spec order): {output pin: 0/1/'x'}} for every input combination,
-    evaluated by Icarus Verilog on the committed model (or `model`)."""
+    evaluated by Icarus Verilog on the committed model."""
     s = get(name)
-    model = Path(model or path(name))
+    model = path(name)
     if not model.exists():
         raise FileNotFoundError(f"no Verilog model {model}: run `idring views verilog`")
     if not s.inputs:

@@ -17,13 +17,25 @@ reductions in both orders).
 ## Two commands
 
     make          # set-up on first use, builds every cell, characterises it, writes every view
-    make test     # all tests: kit DRC + LVS on every cell, arrays and fault copies, ...
+    make test     # all tests: kit DRC + LVS on every cell and array, the faults of docs/faults.md, ...
 
-Set-up (run by both through `scripts/setup.sh`): a Python 3.12 venv in `.venv`
-(`PYENV_VERSION=3.12.1 python3.12 -m venv`, because klayout-pex needs 3.12) with the pinned
-packages of `pyproject.toml` (and `scripts/constraints.txt` for what they pull in). The machine
-must provide the kit at `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (the Python with which the
-kit's `run_drc.py`/`run_lvs.py` run); set-up stops with a clear message if either is missing.
+Set-up (run by both through `scripts/setup.sh`): `scripts/check_tools.sh` first looks up every
+tool the project runs (ngspice, iverilog/vvp, klayout, git, make, patch, taskset, nproc, python3
+and OpenSTA's `sta`). Run as root where apt-get exists, it installs the missing ones that Debian
+serves (`apt-get install -y -q`; the package index is refreshed only when that install fails).
+For anything it cannot install it prints one line naming it and where the project expects it,
+and stops: the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python, with klayout.db, that
+runs the kit's `run_drc.py`/`run_lvs.py`), and OpenSTA as built with OpenROAD (Debian's opensta
+2.0.17 lists no timing arcs in `report_lib_cell`). Then a Python 3.12 venv in `.venv`
+(python3.12 from PATH, else the newest 3.12 under `pyenv root`; klayout-pex needs 3.12) with the
+pinned packages of `pyproject.toml` (and `scripts/constraints.txt` for what they pull in).
+Nothing is read from or written to `$HOME`: the Makefile puts pip's, matplotlib's, klayout's,
+rustup's and the XDG caches in `build/cache/`, so `make`, `make test` and `.ci/run` behave the
+same with HOME an empty folder. idring uses one kit, ihp-sg13g2 (the Makefile exports
+`PDK=ihp-sg13g2`); run by hand, it stops with a message naming ihp-sg13g2 when `$PDK` names
+another kit (export `PDK=ihp-sg13g2`, or unset it) or when `$PDK_ROOT` holds no ihp-sg13g2.
+`idring unmet`, `profile`, `release` and `cells list`, which read only build/'s records, do not
+look for the kit.
 
 `make` characterises the library's three corners and rewrites exactly what is committed of its
 views (`make check-clean` proves it: `make`, then `git status` must be empty). `.ci/run` runs
@@ -67,8 +79,8 @@ at the first test and share the cores with the tests (idring/runs.py), so the co
 96 % of the wall time.
 
 Other targets: `make signoff` (rewrites `reports/signoff.md`), `make reports` (all reports),
-`make hot` (150 C, and the fast corner's function and breakdown: tests and
-reports/breakdown.md; not in CI), `make unmet` (reports/unmet.md from the last checks' records),
+`make hot` (150 C, and the fast corner's function, swing and breakdown: tests,
+reports/breakdown.md and reports/hot.json; not in CI), `make unmet` (reports/unmet.md from the last checks' records),
 `make release` (tags v<version>; refused while reports/unmet.md holds a row or the tree is not
 clean), `make check-clean`, `make clean`.
 
@@ -88,27 +100,40 @@ clean), `make check-clean`, `make clean`.
     idring rc report                                      # reports/rc.md: C-only, RC before, RC after per arc
     idring rc nets CELL... [--top N]                      # each net's terminal-to-terminal resistance
     idring place CASE.yaml [--signoff] [--report]         # place, route, prove, trace (+ kit DRC/LVS)
-    idring unmet [--print]                                # reports/unmet.md: stated figures not met
+    idring unmet [--print]                                # reports/unmet.md: figures not met, items not built
     idring release                                        # git tag v<version>, refused while unmet.md has a row
 
 ## The list of figures not yet met (idring/unmet.py, reports/unmet.md)
 
 Every figure docs/spec.md states, with the record that measures it: the CI time and its goal
-(docs/spec.md 10), the kit's DRC/LVS verdicts and every fault rejected (6), the project's cut
-rule on every cell (5), the swing band (4.1), vce_max and the converters' VDD draw (4.2), the
-bias cell's tail current against its hand value (4.4), the ring oscillator's
-margin (4.5), the RC target (4.6: the table's typ 27 C records against the frozen C-only
-baseline, idring/charact/rc_baseline.json; one slower arc or a cell not measured is a row, a
-test shows it), and the structures (7: every case in tests/cases/: z3 proof, networkx trace,
-kit DRC and LVS). The "stated in" column names the specification's section. `idring unmet` reads what the
-checks last left in build/ (.ci/run's timing in build/ci/run.json, the table's records, the
-sign-off results, the ring's record, the bias sweep in build/checks/, build/place/checks/<case>.json)
-and writes one row per figure that is missed, not measured, or cannot be judged (a record that is
-missing, garbled or incomplete); it judges with the same functions the tests use
-(idring/charact/limits.py and the checks' own verdicts), and nothing else is skipped or xfailed.
-`.ci/run` prints it at its end, every run, and fails when it cannot be written; `make release`
-refuses while it holds a row or the tree is not clean. The tests of each figure at its edges:
-docs/edges.md.
+(docs/spec.md 10), the kit's DRC/LVS verdicts (6), the project's cut rule on every cell (5), the
+swing band (4.1), vce_max and the converters' VDD draw (4.2), the bias cell's tail current against
+its hand value (4.4), the ring oscillator's margin (4.5), the RC target (4.6: the table's typ 27 C
+records against the frozen C-only baseline, idring/charact/rc_baseline.json; one slower arc or a
+cell not measured is a row, a test shows it), and the structures (7: every case in tests/cases/:
+z3 proof, networkx trace, kit DRC and LVS). Beside the figures:
+- every item of the mission (docs/spec.md 11: each cell, command, structure, view and check, with
+  the record that shows it built and what writes it): an item nothing in the tree builds yet is a
+  row "not built" with its reason (today the ring per gate and drive with its enable, dividers and
+  converter; ro_and3 placed; the latch shift chains with AOI logic; the delay-spread array; the
+  CML-versus-ECL rings; the OpenROAD block, its merged DRC/LVS and OpenSTA; the IR drop; `idring
+  die build` with pads, seal ring and the die's DRC/LVS; the tie and CMOS-to-CML cells); a test
+  shows that removing a built item's record brings its row back;
+- every fault of docs/faults.md, rejected by its check (the record each fault test leaves in
+  build/checks/faults/): a fault not rejected, or whose test did not run, is a row;
+- the figures of `make hot` (fast corner and 150 C: function, swing band, vce) from its last
+  recorded run, reports/hot.json, named by commit, command, cores and date (not in CI: the
+  committed report is what the list reads).
+
+The "stated in" column names the specification's section. `idring unmet` reads what the checks
+last left in build/ (.ci/run's timing in build/ci/run.json, the table's records, the sign-off
+results, the ring's record, the bias sweep in build/checks/, build/place/checks/<case>.json, the
+faults' verdicts) and writes one row per figure or item that is missed, not built, not measured,
+or cannot be judged (a record that is missing, garbled or incomplete); it judges with the same
+functions the tests use (idring/charact/limits.py and the checks' own verdicts), and nothing else
+is skipped or xfailed. `.ci/run` prints it at its end, every run, and fails when it cannot be
+written; `make release` refuses while it holds a row or the tree is not clean. The tests of each
+figure at its edges: docs/edges.md.
 
 ## The template (idring/tech.py)
 
@@ -193,7 +218,7 @@ values replace these hand numbers in reports/ once extraction lands.
 
 - DRC: the kit's `run_drc.py --no_density --mp=1` (full deck; never `--disable_extra_rules`),
   verdict = number of items in the lyrdb (its exit code is 0 even with violations).
-  - Every cell, each tapless cell between two `cml_tap`, and the M1.b fault copy: one run on
+  - Every cell and each tapless cell between two `cml_tap`: one run on
     the **library sheet** (idring/signoff/sheet.py), all of them side by side 100 um apart
     (the deck's longest reach is 50 um, LBE.e), in the kit's flat mode; each item goes to the
     member whose bounding box (+5 um) holds it, an item anywhere else fails the sheet. One run
@@ -213,17 +238,25 @@ values replace these hand numbers in reports/ once extraction lands.
   - Each run uses one thread (`--density_thr=1`, the decks' thread count): it holds one core.
 - LVS: the kit's `run_lvs.py` against the hand-written `schematics/<cell>.cdl`; verdict read
   from the lvsdb: Match, equal non-zero device counts, and every port paired with the port of
-  the same name. (KLayout pairs ports by topology: a schematic with A_P/A_N exchanged
-  "matches" a symmetric cell unless the names are checked.)
-- Each check is shown to fail on a damaged copy: a Metal1 square 0.10 um from the VEE rail
-  (M1.b, found on the sheet among clean cells), the schematic with A_P/A_N exchanged, a
-  renamed kit cell (XOR), a moved VB track and a pin off the column grid (template), a
-  device-less cell (LVS vacuity); the Via2 from the VB track to the tail removed, on
-  cml_buf_x1 (PortMismatch on VB) and on cml_and2_x1 (only QT's of its three VB-biased
-  transistors: NoMatch); the cuts of an inner node removed (cml_buf_x1, the five Via1 cuts
-  from the tail emitter's strap to RE's head; idring/signoff/cuts.py, which finds the cuts that
-  alone join two pieces of metal and passes over a doubled one (a test shows both), confirms
-  that none of the five is such a cut, so one lost cut does not open the node): NoMatch.
+  the same name (KLayout pairs ports by topology: a schematic with A_P/A_N exchanged "matches"
+  a symmetric cell unless the names are checked); and every library cell's .SUBCKT line lists
+  the cell definition's pins in its order (CellSpec.pins, the one order every netlist writer
+  and view uses: KLayout pairs ports by net, never by place, so a header with A_P and B_P
+  exchanged "matches" while a netlist instantiating the cell by position would be wired
+  wrong). Device parameters are compared by the kit's deck with KLayout's default relative
+  tolerance of 1e-6 (docs/spec.md 6, lvs.tolerance): one 0.005 um grid step on a resistor's w
+  or l or an HBT's le or we, or one more emitter, is a mismatch.
+- The sign-off runs on the library only; every check is shown to fail by the faults of
+  docs/faults.md, each a test on a damaged copy (tests/faults/): a Metal1 square one grid step
+  short of M1.b (found on a small sheet between clean cells, attributed to the damaged member
+  alone), the schematic with A_P/A_N exchanged, a device's w, l, le, we one step off and Nx + 1
+  (the kit LVS alone), two ports exchanged in a .SUBCKT line (the pin-order term alone), the
+  Via2 from the VB track to the tail removed on cml_buf_x1 and on cml_and2_x1 (only QT's of
+  its three VB-biased transistors), the cuts of an inner node removed (cml_buf_x1, the Via1
+  cuts from the tail emitter's strap to RE's head; idring/signoff/cuts.py confirms that none
+  of them alone joins the node), cml_aoi21_x1's A1/B1 labels exchanged and an inner node cut.
+  The template and kit-XOR checks' own faults (a renamed kit cell, a moved VB track, a pin off
+  the column grid, a device-less cell) are in tests/test_checks_fail.py.
 - No idring cell equals a kit cell: XOR of Activ, GatPoly, Metal1 against every cell of
   sg13g2_stdcell.gds.
 
@@ -402,9 +435,9 @@ tests/cases/chain8.yaml --signoff --report` takes it to a signed-off GDS in buil
 
 Faults, each a test on a damaged copy (tests/test_place.py): the Via3 joining row 1's VB track
 (and every tail on it) to the bias cell removed: the trace finds VB open and LVS fails; the pair
-constraint dropped (`route(..., pair=False)`) on chain8, where it matters (n2's wires then take
-tracks four apart, n3's and n4's rows apart, each wire its own shortest stubs): the proof fails
-on those pairs; every kind of bad YAML above: its message, and nothing in build/. tests/test_place_proof.py and
+constraint dropped (tests/faults/router_pair_dropped.patch, on a copy of the tree) on chain8,
+where it matters (n2's, n3's and n4's wires then take tracks apart, each wire its own shortest
+stubs): the copy's `idring place` fails its proof on those pairs; every kind of bad YAML above: its message, and nothing in build/. tests/test_place_proof.py and
 tests/test_place_trace.py show each property of the proof and of the trace fail on its own fault.
 Two runs write the same GDS, CDL and routes, byte for byte.
 
@@ -416,7 +449,8 @@ klayout, numpy, ortools, z3-solver, networkx, pytest, PyYAML, klayout-pex, pinne
 pyproject.toml, all served by PyPI; scripts/constraints.txt pins every package they pull in
 (matplotlib and pillow, which draw the datasheets' waveform PNGs, come with klayout-pex), so a
 fresh venv redraws the committed PNGs byte for byte. Kit tools (run_drc.py, run_lvs.py) run with
-`$PYTHON_EXE`; ngspice, OpenROAD, OpenSTA come from the machine.
+`$PYTHON_EXE`; ngspice, iverilog, klayout, git, make, patch and taskset come from Debian (set-up
+installs them as root); OpenSTA (`sta`) from the OpenROAD build; OpenROAD is not run yet.
 
 ## Ring oscillator (stated before the first run: docs/spec.md 4.5)
 
@@ -468,10 +502,9 @@ ps, +3.3 %; 254 mV amplitude (C-only, before: 35.2 GHz against 33.7 GHz, +4.7 %)
   each bench used (source_mV); a test shows they are exactly the measured levels, and that the
   reference buffer driven by them puts out what it puts out driven by a copy of itself (its
   smaller swing of the two input states, within 0.5 mV); a PTAT source is caught (22 mV off at
-  typ 125 C). That test swaps the source through `levels.stand_in`, which reaches only the runs
-  started inside it (a context variable): the module attribute it once patched also reached the
-  session's characterisation in flight, and CI's cml_nand4_x1 tables at -40 and 125 C came out
-  1 % off the committed ones (a test shows a thread started before the block never sees it). One ngspice session per corner and temperature, run in parallel on the cores
+  typ 125 C): that fault is a patch on a copy of the tree (tests/faults/ptat_bench_source.patch),
+  run in its own process and build folder, so it never reaches the session's characterisation.
+One ngspice session per corner and temperature, run in parallel on the cores
   the process may use (kit's .spiceinit beside the deck, PDK=ihp-sg13g2,
   `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib res_typ|res_wcs|res_bcs`
   for typ|slow|fast). Per temperature: the DC state of every input combination (function

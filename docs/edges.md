@@ -61,6 +61,7 @@ Sp = test_spec.py; tests are named without their `test_` prefix.
 | RC target | garbled or empty input | CannotJudge | C rc_garbled_or_empty_input |
 | RC shorted | each of 6 terms at +-tolerance; +-1.01 x tolerance; a lost arc or edge | pass; fail; fail | C shorted_each_term_at_and_past_both_sides, shorted_missing_or_garbled_arcs |
 | bench source swing | +-(tolerance - 0.01); +-tolerance; garbled | pass; fail; CannotJudge | C source_swing_edges_both_signs |
+| bench sources = the levels (limits.bench_sources) | at the levels to the last digit; the swing off the least state by +-tolerance, both signs; the record's sources or the levels missing or garbled | pass; fail; CannotJudge | C bench_sources_at_the_levels_to_the_last_digit, bench_sources_swing_against_the_least_state_both_signs, bench_sources_missing_or_garbled |
 | every record gate (12) | no records, None, {}, [None], ["x"]; each field removed; each garbled ("garbled", "1.0", None, NaN) | CannotJudge; CannotJudge; fail | C every_gate_passes_its_good_records_and_refuses_no_records, every_gate_fails_on_a_removed_field, every_gate_fails_on_a_garbled_field |
 
 Reductions (C): bench.max_vce over devices and runs (and its empty cases), the least swing over DC
@@ -85,12 +86,23 @@ hand_ratio_range_is_least_and_greatest, the_static_power_is_the_largest_over_the
 | kit DRC M1.b | a Metal1 square 0.175 um and 0.18 um from the rail, on one sheet (one kit run) | M1.b on that member only; clean | S kit_drc_edges_on_one_sheet |
 | kit DRC V1.b | two Via1 cuts 0.215 um and 0.22 um apart, same run; that real report cut short or emptied | V1.b only; clean; CannotJudge | S kit_drc_edges_on_one_sheet |
 | library sheet | one item on member k of four (k = 0..3) | only k fails | S sheet_one_member_of_four_with_an_item_fails_alone |
-| library sheet | attribution at MARGIN -+ 0.01; emitters at the limit and + 1; a fault member with its rule, another rule, none | member/between; built/refused; pass/fail/fail | S sheet_attribution_margin_edge, sheet_emitter_budget_edge, sheet_fault_member_must_show_its_rule |
+| library sheet | attribution at MARGIN -+ 0.01; emitters at the limit and + 1 | member/between; built/refused | S sheet_attribution_margin_edge, sheet_emitter_budget_edge |
+| library sheet | a member's verdict with its item's rule named | the rule in the verdict | S sheet_member_verdict_names_the_rule_of_its_item |
 | library sheet | a report that cannot be judged | one failing record | S sheet_run_that_cannot_be_judged_is_recorded_as_failed |
 | abutment arrays | an item in array k of four | only k fails | S one_abutment_array_of_four_with_an_item_fails_alone |
 | kit LVS terms | all hold; status NoMatch, Mismatch, MatchWithWarning, Skipped; devices +1 layout, +1 schematic; 1/1; 0/0; ports crosswise; a layout or schematic port unpaired; no ports | each fails on that term alone | S lvs_verdict_each_term_alone |
 | kit LVS, real copy | the Z_P label moved onto Z_N (one kit run); the same database cut short or removed | the port term alone fails; CannotJudge | S lvs_label_moved_fails_on_the_port_term_alone |
 | kit LVS | exit not 0; no, empty, garbled, header-only or two databases | CannotJudge | S lvs_run_that_exits_non_zero_cannot_be_judged, lvs_database_that_cannot_be_judged |
+| LVS pin order (the cell definition's, CellSpec.pins) | the header equal; one pair exchanged; a pin missing; a pin extra | pass; fail naming both orders | S lvs_pin_order_term_at_its_edges |
+| LVS pin order | one library cell of a structure's netlist out of order among many | that cell alone fails | S lvs_pin_order_term_holds_every_library_cell_of_a_structure |
+| LVS pin order | every committed schematic; the structure netlist's instance lines | the definition's order | S every_committed_schematic_lists_its_definition_pins, structure_netlist_lists_instance_nets_in_the_definition_order |
+| LVS pin order | seven unreadable headers; the schematic removed | CannotJudge | S lvs_pin_order_of_an_unreadable_header_cannot_be_judged, lvs_of_a_missing_schematic_cannot_be_judged |
+| LVS device parameters (docs/spec.md 6, lvs.tolerance: the deck's relative 1e-6) | the exact value (every cell's sign-off); rppd w, rppd l, npn13G2 le, we one 0.005 um step off; Nx + 1 | Match; NoMatch, the kit LVS alone (the same layout DRC clean) | tests/test_signoff.py::lvs_match; tests/test_faults_signoff.py::lvs_rejects_a_device_parameter_one_step_off; the tolerance read from the deck: lvs_tolerance_is_the_kit_decks |
+
+The faults of docs/faults.md (damaged copies made by the tests, tests/faults/) are each a case
+past a check's edge as well; tests/test_faults_list.py holds the list to its files (every
+patch and damage function listed, marked as a deliberate test bug, applying to this tree) and
+greps idring/ for the switches that used to plant them (each pattern shown to find its old line).
 | template | the cell as built; VB, VEE, VCC moved +-0.005 um; a pin column +-0.005 um; width +-0.005 um; a pin missing; no prBoundary; the cell absent | pass; fail; fail; fail; fail; fail; CannotJudge | S template_* |
 | kit XOR | kit GDS missing, empty, garbled, without the layers; our cell absent or empty | CannotJudge | S kit_xor_without_a_kit_gds_cannot_be_judged, kit_xor_of_an_absent_or_empty_cell_cannot_be_judged |
 | kit XOR | a kit cell copied and moved | found | S kit_xor_finds_a_kit_cell_copied_elsewhere |
@@ -177,12 +189,18 @@ test_place.py reported_pair_wire_is_the_half_perimeter_of_the_pins).
 | bias hand value (list) | 1 +- (band -+ 0.001), each corner, -40 and 125 C, one record; today's 0.906..1.069 | met; missed (docs/spec.md 4.4) | U bias_hand_edges_on_one_record_among_many, todays_bias_figures_are_a_missed_row |
 | bias hand value (list) | a corner or end temperature absent; the sweep removed; not JSON, empty, a dict, non-records, no tail, a zero hand value, text | not measured; cannot judge | U a_sweep_without_a_corner_or_an_end_temperature_is_a_row, a_missing_sweep_is_not_measured, a_garbled_sweep_cannot_be_judged |
 | ring (list) | error +-margin; +-(margin + 0.001); no oscillation; record removed; garbled; not JSON | met; missed; missed; not measured; cannot judge | U ring_margin_edges, a_ring_that_does_not_oscillate_is_missed, a_missing_ring_record_is_not_measured, a_garbled_ring_record_cannot_be_judged, a_ring_record_that_is_not_json_cannot_be_judged |
-| kit sign-off (list) | a full sign-off; `{"checks": []}`; a cell's DRC or LVS absent; a cell absent; the fault copies absent; the template, kit-XOR, between-taps or abutment-array verdicts absent | met; cannot judge; not measured | U a_full_passing_signoff_is_met, a_signoff_without_verdicts_is_not_met, a_signoff_missing_a_cells_verdict_is_a_row_naming_it, a_signoff_of_part_of_the_library_is_a_row, a_signoff_without_its_fault_copies_is_a_row, a_signoff_without_a_template_xor_sandwich_or_array_verdict_is_a_row |
-| kit sign-off (list) | one failing drc, lvs, drc-fault, lvs-fault among many; a run that could not judge, alone and beside a failure; removed; garbled | missed; cannot judge/missed; not measured; cannot judge | U one_failing_verdict_among_many_is_missed, a_kit_run_that_could_not_judge_is_a_row, a_missing_signoff_is_not_measured, a_garbled_signoff_cannot_be_judged |
+| kit sign-off (list) | a full sign-off; `{"checks": []}`; a cell's DRC or LVS absent; a cell absent; without fault copies (they are docs/faults.md's); the template, kit-XOR, between-taps or abutment-array verdicts absent | met; cannot judge; not measured; met; not measured | U a_full_passing_signoff_is_met, a_signoff_without_verdicts_is_not_met, a_signoff_missing_a_cells_verdict_is_a_row_naming_it, a_signoff_of_part_of_the_library_is_a_row, a_signoff_without_fault_copies_is_met, a_signoff_without_a_template_xor_sandwich_or_array_verdict_is_a_row |
+| kit sign-off (list) | one failing drc or lvs among many; a run that could not judge, alone and beside a failure; removed; garbled | missed; cannot judge/missed; not measured; cannot judge | U one_failing_verdict_among_many_is_missed, a_kit_run_that_could_not_judge_is_a_row, a_missing_signoff_is_not_measured, a_garbled_signoff_cannot_be_judged |
 | cut rule (list) | one cell short among the library; one cell's verdict removed; all hold | missed naming it (kit verdicts still met); not measured naming it; met | U the_cut_rule_is_a_figure_of_its_own |
 | structures (list) | one failing check of four, each; record removed; garbled | missed; not measured; cannot judge | U one_failing_structure_check_among_many_is_missed, a_missing_structure_record_is_not_measured, a_garbled_structure_record_cannot_be_judged |
 | RC target (list) | a table that is not JSON | cannot judge | U a_garbled_table_cannot_be_judged_for_the_rc_target |
 | the list itself | one reading crashes | a row, every other figure listed | U a_crashing_reading_is_a_row_and_hides_no_other_figure |
+| mission items (docs/spec.md 11) | every item nothing writes; every writer named exists; every item of the mission stated | "not built" with its reason | tests/test_unmet.py every_item_without_a_writer_is_a_not_built_row_with_its_reason, every_writer_the_mission_names_is_in_the_tree, the_specification_names_every_item_of_the_mission |
+| mission items | a built item's record removed (each kind); garbled; a record of an item nothing writes; a placeholder not named | its row back; cannot judge; cannot judge; cannot judge | tests/test_unmet.py removing_a_built_items_record_brings_its_row_back, a_garbled_record_of_a_built_item_cannot_be_judged, a_record_of_an_item_nothing_writes_cannot_be_judged, a_placeholder_the_specification_does_not_name_cannot_be_judged |
+| faults (docs/faults.md) | rejected; not rejected; record missing; one fault without its record among many; garbled record; the list missing, empty or garbled | met; row; row; that one alone; cannot judge; row | tests/test_unmet.py each_fault_is_a_row_unless_its_record_says_rejected, one_fault_without_its_record_among_many_is_the_only_row, a_garbled_fault_record_cannot_be_judged, a_fixed_list_missing_empty_or_garbled_is_a_row, the_fixed_list_is_read_from_docs_faults_md |
+| make hot figures (reports/hot.json) | the last run named; vce or swing past its limit on one record; a cell absent; no report; garbled | met naming the run; missed; row; not run; cannot judge | tests/test_unmet.py hot_figures_of_the_last_recorded_run_name_it, a_hot_vce_or_swing_past_its_limit_is_a_missed_row, a_cell_absent_from_the_hot_run_is_a_row, hot_figures_without_a_report_are_not_run, a_garbled_hot_report_cannot_be_judged |
+| set-up (scripts/check_tools.sh, setup.sh) | every tool the code runs listed; iverilog missing without apt; apt's install failing once; sta missing; the kit missing or PDK_ROOT unset; no Python 3.12; a $HOME or ~ in either script | checked; fails naming it, no venv; update then install; where the project expects it; fails naming it; fails plainly; refused | tests/test_setup.py every_tool_the_code_runs_is_checked, setup_without_iverilog_and_without_apt_fails_naming_it_and_makes_no_venv, a_missing_debian_tool_is_installed_with_apt_get_and_the_index_refreshed_only_on_failure, setup_without_opensta_says_where_the_project_expects_it, setup_without_the_kit_fails_naming_it, setup_without_python312_fails_plainly_and_makes_no_venv, setup_never_reads_home |
+| the kit (idring/kit.py) | `PDK=nokit`; PDK_ROOT without the kit; library use with `nokit`; PDK unset; record-only commands | stops naming ihp-sg13g2 and nokit, nothing simulated; the same; the same; ihp-sg13g2; run | tests/test_setup.py another_kit_name_stops_idring_before_any_simulation, a_kit_root_without_the_kit_stops_idring_before_any_simulation, library_use_with_another_kit_name_stops_too, unset_pdk_is_ihp_sg13g2_and_set_for_the_kit_runs, commands_that_read_only_records_do_not_need_the_kit |
 | release | a row; a garbled record; the list cannot be computed; a dirty tree; a clean tree; no repository | refused; refused; refused; refused; allowed; refused | U release_refuses_on_a_row, release_refuses_on_a_garbled_record, release_refuses_when_the_list_cannot_be_computed, release_refuses_on_a_dirty_tree_and_passes_a_clean_one, release_refuses_when_git_cannot_tell, tests/test_cli.py release_refuses_a_garbled_record_and_tags_nothing |
 | .ci/list | `idring unmet` crashing (a stub); working; no venv | non-zero, the profile still printed; 0; non-zero | U ci_list_fails_when_idring_unmet_crashes_and_still_prints_the_profile, ci_list_passes_when_the_list_is_written, ci_list_fails_without_a_venv |
 | .ci/run | `make test` 0 or 2 with the list written or crashing (stubs) | 0; 2; 1; 2 | U ci_run_fails_on_a_failed_test_or_an_unwritten_list |

@@ -159,7 +159,7 @@ is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md
 |---|---|---|---|---|
 | drc.max_items | 0 | | kit run_drc.py (maximal deck, `--no_density` on cells, arrays and structures) items, at most | no rule is waived |
 | drc.emitters_per_run | 3900 | | npn13G2 emitter fingers in one kit DRC run (an abutment array, the library sheet), at most | the maximal deck's npn13G2.bR recommends at most 4000 emitters per chip and each run is judged as one chip; 100 below it |
-| lvs.tolerance | 0 | | parameter tolerance of npn13G2, rppd and rsil in the kit's LVS deck | the deck sets none for these (only inductors 5 %, diodes 1 %): le, we, w, l one 0.005 um step off, or Nx + 1, is NoMatch |
+| lvs.tolerance | 1e-06 | | relative difference, at most, between a layout and a schematic device parameter the kit's LVS counts as equal: each of npn13G2's we, le, Nx, m and of rppd's and rsil's w, l, ps, b, m | the deck (libs.tech/klayout/tech/lvs) gives these device classes no compare delegate: CustomBJT4 (rule_decks/custom_bjt_extractor.lvs, npn13G2) and DeviceCustomRes (rule_decks/custom_devices.lvs, rppd and rsil) set no equal_parameters, and no deck file calls tolerance(); only the inductor class (w, s, d: 5 %) and the diode class (A, P: 1 %) in custom_devices.lvs set one. So KLayout's default compare applies to every primary parameter: equal within a relative 1e-6 (default_relative_tolerance, KLayout's dbDeviceClass.cc). One 0.005 um step on le, we, w or l, or Nx + 1, is far past it (NoMatch); the exact value matches |
 | lef.pin_tolerance | 0 | um | each edge of a LEF pin rectangle off its GDS pin shape's edge, either way, at most | LEF is written from the shapes |
 | views.compare_rel | 0.001 | | committed view against regenerated: numbers agree to this relative ... | one ulp of another libm flips a last digit |
 | views.compare_abs | 0.001 | | ... or this absolute difference, whichever is larger | the finest rounding step of the records |
@@ -213,3 +213,44 @@ is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md
 | ci.limit_min | 60 | min | `.ci/run` on a clean clone, at most | the project's budget |
 | ci.goal_min | 30 | min | `make test` on a clean clone, at most | the goal the project set itself (a row of the list while missed) |
 | ci.cores | 2 | | cores the CI times are measured on | the budget's machine |
+
+## 11. The mission's items
+
+Every cell, command, structure, view and check the mission names (README), each with the record
+that shows it was built: a path under build/ that the command or test building it leaves
+(`build/...`, read from the build folder), or a committed view (read from the tree). `{cell}`
+stands for every cell of `idring cells list`, `{logic_cell}` for every cell with logic inputs,
+`{case}` for every structure in tests/cases/, `{lib}` for every Liberty corner and temperature
+of the library (section 2). "written by" names the code or test that writes the record, or
+`none:` and why nothing in this tree does. reports/unmet.md (`idring unmet`) has a row for each
+item whose record is absent ("not built" when nothing writes it, "not measured" when its writer
+did not run in this build) or garbled ("cannot judge"); the list is empty only when every item
+is built and every figure met. The figures each item must then meet are the sections above
+(the structures: 7; the block and die: 8 and 9).
+
+| key | value | unit | what | why | written by |
+|---|---|---|---|---|---|
+| mission.cells_build | build/cells/{cell}.gds | | `idring cells build --all`: every cell of the library (CML/ECL gates, latch, divider, converter, bias cell, tap, fill) as GDS | the rings, chains, arrays, block and die are built from these cells | idring/cells/build.py (`idring cells build`; tests/conftest.py at every session's start) |
+| mission.cell_cmos2cml | build/cells/cmos2cml_x1.gds | | a CMOS-to-CML input converter cell (0/1.2 V in, a CML pair out) | each ring's enable comes from a pad, whose core side (sg13g2_io) is 0/1.2 V CMOS; the library converts only from CML to CMOS | none: no CMOS-to-CML cell in idring/cells/ |
+| mission.cell_tie | build/cells/cml_tie_x1.gds | | a CML tie cell: a constant differential high and low | a ring through a gate holds the gate's other inputs at their non-controlling level, and a chain's unused AOI inputs need a constant; no cell of the library puts one out | none: no tie cell in idring/cells/ |
+| mission.sim | build/sim/{logic_cell}.json | | `idring sim CELL --corner typ,slow --temp -40,125`: each logic cell's extracted FO1 bench records | the swing, Vce and delay figures (section 4) are judged on them | idring/charact/sim.py save (`idring sim`, `idring table`, make test's characterisation) |
+| mission.bias_sweep | build/checks/bias_sweep.json | | `idring bias sweep`: the bias cell's tail current and swing over temperature | the tail current against its hand value and the swing band over -40 to 125 C (section 4.4) | tests/test_extracted.py::test_bias_current_tracks_temperature (idring/charact/bias.py sweep, the command's function) |
+| mission.table | build/table/{logic_cell}.json | | `idring table`: each logic cell characterised (FO1, NLDM, pin capacitances) at the CI corners and temperatures | the Liberty views and the figures of section 4 are written from it | idring/charact/table.py run (`idring table`, make test) |
+| mission.signoff | build/signoff/results.json | | `idring signoff`: kit DRC and LVS of every cell, the tap sandwich and the abutment arrays | no cell enters a structure, block or die without the kit's verdicts (section 6) | idring/signoff/run.py (`idring signoff`, make test) |
+| mission.place | build/place/checks/{case}.json | | `idring place CASE --signoff`: every structure in tests/cases/ placed, routed, proved, traced, kit DRC and LVS | the structures of section 7 | idring/place/signoff.py (`idring place --signoff`, make test) |
+| mission.place_ro_and3 | build/place/checks/ro_and3.json | | `idring place tests/cases/ro_and3.yaml`: the and3 ring with its enable, placed and signed off | the mission's own example of a ring structure | none: no tests/cases/ro_and3.yaml in this tree |
+| mission.view_lef | views/lef/{cell}.lef | | LEF of every cell | the OpenROAD block places and routes the cells from their LEF | idring/views (`idring views`, committed; make test compares it with a regeneration) |
+| mission.view_liberty | views/lib/{lib}.lib | | Liberty of every corner and temperature of the library | OpenSTA times the block from it | idring/views (`idring views`, committed; make test compares it with a regeneration) |
+| mission.view_verilog | views/verilog/{logic_cell}.v | | Verilog model of every logic cell | the block's netlist and its simulation against the extracted cells | idring/views (`idring views`, committed; make test compares it with a regeneration) |
+| mission.ro_per_gate | build/checks/mission/ro_per_gate.json | | one ring oscillator per gate and drive, enabled through its own AND input, then divide-by-two stages (cml_div2_x1) and a CML-to-CMOS converter (cml2cmos_x1) to a pad | each gate's delay measured on the die at every temperature: the ring's frequency, divided below the converter's rate (cmos.rate_min), read at a pad | none: no ring-per-gate generator in idring/ |
+| mission.shift_chains | build/checks/mission/shift_chains.json | | latch shift chains (cml_latch_x1) with AOI logic between the stages | the latches' setup and hold and the AOI gates' delays at speed on the die | none: no shift-chain generator in idring/ |
+| mission.delay_spread | build/checks/mission/delay_spread.json | | the delay-spread array: one gate repeated across the die | the spread of one gate's delay over position (mismatch, bias drop along VB) | none: no delay-spread array in idring/ |
+| mission.cml_vs_ecl_rings | build/checks/mission/cml_vs_ecl_rings.json | | rings of CML gates beside rings of the same functions in ECL | the question the die answers: CML against ECL speed and power on SG13G2 | none: no CML-versus-ECL ring structure in idring/ |
+| mission.block | build/checks/mission/block.json | | an OpenROAD block of the library's cells (placed and routed by OpenROAD from the LEF and the Verilog) | a digital flow on the library, the phase accumulator's form | none: no OpenROAD flow in idring/ |
+| mission.block_drc_lvs | build/checks/mission/block_drc_lvs.json | | the block's GDS merged with the cells' GDS, kit DRC and LVS | a routed block is signed off as it will be made | none: no OpenROAD block to merge |
+| mission.block_sta | build/checks/mission/block_sta.json | | OpenSTA on the routed block with the library's Liberty and the SDC of section 9 | the block meets its clock at every corner | none: no OpenROAD block to time |
+| mission.ir_drop | build/checks/mission/ir_drop.json | | static IR drop on VCC and VEE of the block and the die (section 8) | a level offset between driver and receiver under 1 VT | none: no IR-drop analysis in idring/ |
+| mission.die_build | build/checks/mission/die_build.json | | `idring die build die.yaml`: every structure above in one die | the shuttle die the mission is for | none: no `idring die build` command in this tree |
+| mission.die_pads | build/checks/mission/die_pads.json | | the die's sg13g2_io pad ring (IO supply 3.3 V, core 1.2 V, the converters' outputs and the enables) | the die is bonded and measured through the kit's own pads | none: no `idring die build` command in this tree |
+| mission.die_seal_ring | build/checks/mission/die_seal_ring.json | | the die's seal ring | the kit's rules for a die that is made | none: no `idring die build` command in this tree |
+| mission.die_drc_lvs | build/checks/mission/die_drc_lvs.json | | kit DRC (with density) and LVS of the whole die | the die is submitted only signed off | none: no `idring die build` command in this tree |
