@@ -20,12 +20,12 @@ DEBIAN=(
   "nproc|coreutils|.ci/run (the cores of its record)"
   "python3|python3|.ci/run (the cores it may use)"
 )
-# command, where the project expects it (Debian does not serve it in a version that works).
-# Debian's opensta (2.0.17, a 2019 snapshot), tried on tests/test_views.py: its report_lib_cell
-# lists no timing arcs, so the Liberty check fails with it. openroad is not listed: no step runs
-# it yet (the OpenROAD block is not built).
+# command, where the project expects it. Debian serves OpenSTA only as opensta
+# 0~20191111 (a 2019 snapshot); the Liberty and SDC checks of tests/test_views.py run with the
+# OpenSTA built with OpenROAD, so set-up does not install Debian's. openroad is not listed: no
+# step runs it yet (the OpenROAD block is not built).
 ELSEWHERE=(
-  "sta|OpenSTA as built with OpenROAD (not Debian's opensta 2.0.17, whose report_lib_cell lists no arcs), on PATH: tests/test_views.py reads every Liberty file with it"
+  "sta|OpenSTA as built with OpenROAD (Debian's opensta is a 2019 snapshot), on PATH: tests/test_views.py reads every Liberty file with it"
 )
 
 missing() {           # the commands of the given "cmd|..." rows that PATH lacks

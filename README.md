@@ -25,8 +25,8 @@ and OpenSTA's `sta`). Run as root where apt-get exists, it installs the missing 
 serves (`apt-get install -y -q`; the package index is refreshed only when that install fails).
 For anything it cannot install it prints one line naming it and where the project expects it,
 and stops: the kit at `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the Python, with klayout.db, that
-runs the kit's `run_drc.py`/`run_lvs.py`), and OpenSTA as built with OpenROAD (Debian's opensta
-2.0.17 lists no timing arcs in `report_lib_cell`). Then a Python 3.12 venv in `.venv`
+runs the kit's `run_drc.py`/`run_lvs.py`), and OpenSTA as built with OpenROAD (Debian serves
+only a 2019 snapshot, opensta 0~20191111). Then a Python 3.12 venv in `.venv`
 (python3.12 from PATH, else the newest 3.12 under `pyenv root`; klayout-pex needs 3.12) with the
 pinned packages of `pyproject.toml` (and `scripts/constraints.txt` for what they pull in).
 Nothing is read from or written to `$HOME`: the Makefile puts pip's, matplotlib's, klayout's,
