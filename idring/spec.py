@@ -42,22 +42,34 @@ def _value(raw: str):
     return tuple(parts)
 
 
-def parse(text: str) -> tuple:
-    """({key: value}, {key: unit}, {corner: {npn13G2, rppd/rsil, MOS, extraction}}) of a document."""
-    values, units, corners = {}, {}, {}
-    lines = text.splitlines()
-    k = 0
+def tables(text: str) -> list:
+    """[(section, columns, [(line number, cells)])] of every Markdown table of a document: its
+    header row's cells, its body rows (the |---| row under the header skipped), and the number
+    of the numbered heading above it ("4.1", "11"; None before the first)."""
+    out, section, lines, k = [], None, text.splitlines(), 0
     while k < len(lines):
-        head = lines[k]
-        if not head.startswith("|"):
+        m = re.match(r"#{2,4}\s+(\d+(?:\.\d+)*)\.?\s", lines[k])
+        if m:
+            section = m.group(1)
+        if not lines[k].startswith("|"):
             k += 1
             continue
-        cols = _cells(head)
-        k += 2                                           # the header and its |---| row
+        cols = _cells(lines[k])
+        k += 1
+        if k < len(lines) and lines[k].startswith("|") and all(re.fullmatch(r":?-+:?", c) for c in _cells(lines[k])):
+            k += 1
         body = []
         while k < len(lines) and lines[k].startswith("|"):
             body.append((k + 1, _cells(lines[k])))
             k += 1
+        out.append((section, cols, body))
+    return out
+
+
+def parse(text: str) -> tuple:
+    """({key: value}, {key: unit}, {corner: {npn13G2, rppd/rsil, MOS, extraction}}) of a document."""
+    values, units, corners = {}, {}, {}
+    for _, cols, body in tables(text):
         if cols[:3] == ["key", "value", "unit"]:
             for n, row in body:
                 if len(row) != len(cols) or not re.fullmatch(r"[a-z0-9_]+(\.[a-z0-9_]+)+", row[0]) or not row[1]:

@@ -53,23 +53,10 @@ def not_measured(how: str) -> Result:
 
 
 def table_rows(doc: Path) -> list:
-    """[(section, {column: cell})] of every row of every Markdown table in `doc`, the columns named
-    by the table's header row, the section the numbered heading above it ("4.1", "11"; None
-    before the first)."""
-    rows, section, cols = [], None, None
-    for line in Path(doc).read_text().splitlines():
-        m = re.match(r"#{2,4}\s+(\d+(?:\.\d+)*)\.?\s", line)
-        if m:
-            section = m.group(1)
-        if not line.startswith("|"):
-            cols = None
-            continue
-        cells = spec._cells(line)                      # the specification's own cell reader
-        if cols is None:
-            cols = cells
-        elif not all(re.fullmatch(r":?-+:?", c) for c in cells):
-            rows.append((section, dict(zip(cols, cells))))
-    return rows
+    """[(section, {column: cell})] of every row of every Markdown table in `doc` (spec.tables: the
+    columns named by the table's header row, the section the numbered heading above it)."""
+    return [(section, dict(zip(cols, cells))) for section, cols, body in spec.tables(Path(doc).read_text())
+            for _, cells in body]
 
 
 def section_of(key: str, doc: Path = spec.DOC) -> str:

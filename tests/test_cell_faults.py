@@ -4,7 +4,7 @@ and judged here by the product's own verdicts. The cell's LVS faults (labels swa
 node cut): tests/test_faults_signoff.py."""
 import pytest
 
-from faults import damage_sim, record
+from faults import damage_sim, record, tree
 from idring import runs
 from idring.charact import limits, sim
 from idring.signoff import lvs
@@ -33,7 +33,7 @@ def crossed_name(cell, pin):
 def _crossed(cell, pin, d):
     """The tested tree's layouts and extractions seeded into a copy's build folder, `cell`'s RC
     netlist with `pin` crossed, then the copy's `idring sim` at typ 27 C."""
-    c = damage_sim.Copy.of(crossed_name(cell, pin), d).seed(sorted({cell, *BENCH}))
+    c = tree.Copy.of(crossed_name(cell, pin), d).seed(sorted({cell, *BENCH}))
     damage_sim.crossed_pair(c, cell, pin)
     return c.sim(cell, "typ", "27")
 
@@ -42,7 +42,7 @@ def _swapped(d):
     """The copy with A1 and B1 of the aoi21 exchanged in its generator and schematic (built and
     extracted by the copy itself, the rest of its bench seeded), then its `idring sim` at typ
     27 C: (the copy, its records)."""
-    c = damage_sim.Copy.of(SWAPPED, d, patch=SWAPPED).seed(BENCH)
+    c = tree.Copy.of(SWAPPED, d, patch=SWAPPED).seed(BENCH)
     return c, c.sim(AOI, "typ", "27")
 
 

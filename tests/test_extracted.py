@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from faults import damage_sim, record
+from faults import damage_sim, record, tree
 from idring import cells, paths
 from idring.charact import bias, extract, limits, report, ring, sim
 
@@ -72,7 +72,7 @@ def test_cmos_output_full_swing_and_safe_for_1v2_devices(records, name):
 def test_ptat_removed_swing_leaves_band_at_125C(tmp_path):
     """A copy with the bias cell's A2 = A1 (tests/faults/ptat_removed.patch; the copy builds and
     extracts its own bias cell): the swing of cml_buf_x1 must leave the band at 125 C, typ and slow."""
-    c = damage_sim.Copy.of("ptat_removed", tmp_path, patch="ptat_removed").seed(["cml_buf_x1"])
+    c = tree.Copy.of("ptat_removed", tmp_path, patch="ptat_removed").seed(["cml_buf_x1"])
     recs = c.sim("cml_buf_x1", "typ,slow", "125")
     bad = [limits.swing([r]) for r in recs]
     assert record.rejected("ptat_removed", "idring.charact.limits.swing",
@@ -82,7 +82,7 @@ def test_ptat_removed_swing_leaves_band_at_125C(tmp_path):
 def test_function_check_uses_the_model(tmp_path):
     """A copy whose Verilog model of cml_buf_x1 has its output inverted: the copy's `idring sim`
     must fail the function check (the cell's layouts and extractions seeded from this tree)."""
-    c = damage_sim.Copy.of("wrong_model", tmp_path).seed(["cml_buf_x1", sim.BIAS])
+    c = tree.Copy.of("wrong_model", tmp_path).seed(["cml_buf_x1", sim.BIAS])
     damage_sim.inverted_model(c, "cml_buf_x1")
     recs = c.sim("cml_buf_x1", "typ", "27")
     bad = limits.function(recs)

@@ -9,17 +9,17 @@ from pathlib import Path
 import pytest
 
 from faults import tree
+from idring import unmet
 
 ROOT = tree.ROOT
 FAULTS = tree.HERE
 PACKAGE = ROOT / "idring"
-ROW = re.compile(r"^\| (\w+) \| (\S+) \| (.+?) \| (\S+) \|$")
 
 
 def rows() -> list:
-    """(fault, planted by, rejected by, test) of every row of docs/faults.md's table."""
-    out = [ROW.match(ln).groups() for ln in (ROOT / "docs" / "faults.md").read_text().splitlines()
-           if ROW.match(ln) and not ln.startswith("| fault |")]
+    """(fault, planted by, rejected by, test) of every row of docs/faults.md's table, read by the
+    list of figures' own reader (unmet.fault_rows)."""
+    out = [tuple(r[c] for c in unmet.FAULT_COLUMNS) for r in unmet.fault_rows()]
     assert out, "docs/faults.md lists no fault"
     return out
 

@@ -282,9 +282,9 @@ def test_fault_pair_constraint_dropped_is_caught_by_the_proof(chain8, tmp_path):
     on chain8, where it matters, some pair's wires land tracks apart, `idring place` of the copy
     fails its z3 proof on that pair, and the product's proof of the copy's routes says the same.
     The undamaged routes prove (control)."""
-    root = tree.patched("router_pair_dropped", tmp_path / "tree")
-    run = tree.run(root, "place", "tests/cases/chain8.yaml", build=tmp_path / "build", fault="router_pair_dropped")
-    loose = proof.load(tmp_path / "build" / "place" / "chain8" / "routes.json")
+    c = tree.Copy.of("router_pair_dropped", tmp_path, patch="router_pair_dropped")
+    run = c.run("place", "tests/cases/chain8.yaml")
+    loose = proof.load(c.build / "place" / "chain8" / "routes.json")
     split = [p.name for p in loose.pairs if abs(_metal5_track(loose, p.p) - _metal5_track(loose, p.n)) != 1]
     assert split, "no pair split without the constraint: the case would not show the fault"
     res = proof.prove(loose)

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from faults import damage_sim, record
+from faults import damage_sim, record, tree
 from idring import cells
 from idring.charact import extract, kpex, levels, limits, rctarget, sim, wiring
 
@@ -54,7 +54,7 @@ def test_rc_netlist_with_every_resistor_shorted_gives_the_cc_delays(name):
 def test_the_shorted_check_catches_a_lost_capacitance(tmp_path):
     """A copy whose seeded RC netlist of cml_buf_x1 lost its largest output capacitance:
     `idring rc check cml_buf_x1` of the copy must fail rc.shorted_tolerance."""
-    c = damage_sim.Copy.of("lost_capacitance", tmp_path).seed(["cml_buf_x1", sim.BIAS], modes=("RC", "CC"))
+    c = tree.Copy.of("lost_capacitance", tmp_path).seed(["cml_buf_x1", sim.BIAS], modes=("RC", "CC"))
     damage_sim.lost_output_capacitance(c, "cml_buf_x1")
     rec = c.records("sim/rc_check/cml_buf_x1.json", "rc", "check", "cml_buf_x1")
     bad = limits.shorted(rec["cc"], rec["shorted"])
@@ -79,7 +79,7 @@ def test_a_ptat_source_is_not_at_the_library_levels(tmp_path):
     record of cml_buf_x1 at typ 125 C is judged against the levels this tree measures on the
     same netlists. The copy runs in its own process: its sources never reach this session's
     runs."""
-    c = damage_sim.Copy.of("ptat_bench_source", tmp_path, patch="ptat_bench_source")
+    c = tree.Copy.of("ptat_bench_source", tmp_path, patch="ptat_bench_source")
     recs = c.seed(["cml_buf_x1", sim.BIAS]).sim("cml_buf_x1", "typ", "125")
     bad = [b for r in recs for b in limits.bench_sources(r, levels.measure("typ", 125.0, 1))]
     assert record.rejected("ptat_bench_source", "idring.charact.limits.bench_sources", bool(bad), bad)

@@ -421,5 +421,6 @@ def bench_sources(r: dict, lv: dict) -> list:
             bad.append(f"{where}: source {k} {got} mV, the reference buffer's {want} mV")
     states = field(lv, "swing_by_state_V", "levels")
     need(isinstance(states, list) and states, f"{where}: no swing per input state in the levels record")
-    own = min(abs(value(v, "levels swing of a state")) for v in states) * 1e3     # bench.least_swing
+    from .bench import least_swing
+    own = least_swing([value(v, "levels swing of a state") for v in states]) * 1e3
     return bad + source_swing(number(r, "swing_mV", where), own)

@@ -11,28 +11,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from idring import cells, tech
+from idring import cells, paths, tech
 from idring.cells import bjt, build as cbuild, stack
-from idring.signoff import cuts
+from idring.signoff import arrays, cuts
 
 M1_GAP = round(tech.RULES.m1_space - tech.MFG_GRID, 6)      # one manufacturing-grid step short of M1.b
 
 
 # ------------------------------------------------------------------------------------ helpers
-def _write_gds(ly: db.Layout, out: Path) -> Path:
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
-
-
-def _write_text(text: str, out: Path) -> Path:
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
-
-
 def _spans(name: str) -> dict:
     """{device: (x0, x1)} of the cell's device rows (the generator's own placement)."""
     return stack.row_spans(stack.circuit_of(cells.get(name)))
@@ -51,7 +37,7 @@ def _device_lines_changed(name: str, change, out: Path) -> Path:
     new = "\n".join(lines) + "\n"
     if new == text:
         raise ValueError(f"{name}: no device line changed, nothing planted")
-    return _write_text(new, out)
+    return paths.write_text(out, new)
 
 
 def _free_spot(ly: db.Layout, top: db.Cell, w: float, h: float) -> db.DBox:
@@ -114,7 +100,7 @@ def vb_via_removed(name: str, out: Path, hbt: str = "QT") -> Path:
     if len(hit) != 1:
         raise ValueError(f"{name}: {len(hit)} Via2 on the VB track under {hbt}, expected one")
     shapes.erase(hit[0])
-    return _write_gds(ly, out)
+    return arrays.write(ly, out)
 
 
 def _head_cut_boxes(ly: db.Layout, name: str, resistor: str) -> list:
@@ -142,7 +128,7 @@ def head_cuts_removed(name: str, out: Path, resistor: str = "RE") -> tuple:
     for c in on_head:
         if cuts.remove(ly, name, *c) != 1:
             raise ValueError(f"{name}: the cut {c} was not removed")
-    return _write_gds(ly, out), on_head
+    return arrays.write(ly, out), on_head
 
 
 def pin_labels_swapped(name: str, a: str, b: str, out: Path) -> Path:
@@ -159,7 +145,7 @@ def pin_labels_swapped(name: str, a: str, b: str, out: Path) -> Path:
                 n += 1
     if n < 4:
         raise ValueError(f"{name}: {n} labels of {a}/{b}, expected one of each of their four pins at least")
-    return _write_gds(ly, out)
+    return arrays.write(ly, out)
 
 
 def inner_node_cut(name: str, left: str, right: str, out: Path) -> Path:
@@ -178,7 +164,7 @@ def inner_node_cut(name: str, left: str, right: str, out: Path) -> Path:
         raise ValueError(f"{name}: no Metal2 between {left} and {right} to cut")
     top.shapes(li).clear()
     top.shapes(li).insert(m2 - slot)
-    return _write_gds(ly, out)
+    return arrays.write(ly, out)
 
 
 # ---------------------------------------------------------------------------- LVS (schematic)
@@ -218,7 +204,7 @@ def header_pins_swapped(name: str, a: str, b: str, out: Path) -> Path:
     if new == lines[k]:
         raise ValueError(f"{name}: pins {a}/{b} not in its .SUBCKT line")
     lines[k] = new
-    return _write_text("\n".join(lines) + "\n", out)
+    return paths.write_text(out, "\n".join(lines) + "\n")
 
 
 def label_moved(out: Path, name: str = "cml_buf_x1", pin: str = "Z_P", onto: str = "Z_N") -> Path:
@@ -231,4 +217,4 @@ def label_moved(out: Path, name: str = "cml_buf_x1", pin: str = "Z_P", onto: str
     li = ly.find_layer(*tech.LAYERS["Metal2.text"])
     (s,) = [s for s in top.shapes(li).each() if s.is_text() and s.text.string == pin]
     s.text = db.Text(pin, db.Trans(box.center().to_itype(ly.dbu) - db.Point()))
-    return _write_gds(ly, out)
+    return arrays.write(ly, out)

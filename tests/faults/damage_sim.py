@@ -1,80 +1,16 @@
-"""Damaged copies of the files the simulation checks read: the extracted netlists a copy's
-benches load from its build folder, the copy's Verilog model.
-
-A copy of the tree (Copy) has its own build folder, seeded (Copy.seed) with the tested tree's
-own layouts and extractions, with their stamps: the copy's `idring` takes them as its own
-(extract.py re-extracts only when the GDS, the schematic or the technology changed) and skips
-the layout and kpex runs. A damage function then changes one seeded file of the copy in place,
-the file the product reads.
+"""Damaged copies of the files the simulation checks read: the extracted netlists a copy of the
+tree (tree.Copy) loads from its seeded build folder, the copy's Verilog model. Each function
+changes one file of the copy in place, the file the product reads.
 """
 import re
-import shutil
-from dataclasses import dataclass
 from pathlib import Path
 
 from idring import paths
-from idring.cells import build as cbuild
 from idring.cells.spec import logical_lines
-from idring.charact import extract, sim
+
+from .tree import Copy
 
 OUTPUT_RAILS = {"Z_P", "Z_N"}
-
-
-@dataclass
-class Copy:
-    """Not a damage: a copy of the tree (`root`, tree.copy_tree or tree.patched) with its own
-    build folder, for the fault `fault` (the name its verdict is recorded under)."""
-    fault: str
-    root: Path
-    build: Path
-
-    @classmethod
-    def of(cls, fault: str, where: Path, patch: str | None = None) -> "Copy":
-        """A copy in the folder `where`: the tree patched with tests/faults/<patch>.patch, or
-        the tree as it is (to damage a file of the copy) when `patch` is None."""
-        from . import tree
-        root = tree.patched(patch, where / "tree") if patch else tree.copy_tree(where / "tree")
-        return cls(fault, root, where / "build")
-
-    def seed(self, cells: list, modes: tuple = ("RC",)) -> "Copy":
-        """The tested tree's GDS and extracted netlists (with their stamps) of `cells` in the
-        copy's build folder, as the copy's own would be."""
-        for cell in cells:
-            for mode in modes:
-                sim.netlist(cell, mode)                    # built and extracted here, under its lock
-                src, dest = extract.extract_dir(cell, mode), self.netlist(cell, mode).parent
-                dest.mkdir(parents=True, exist_ok=True)
-                for f in (f"{cell}.pex.spice", "stamp"):
-                    shutil.copy2(src / f, dest / f)
-            gds = self.build / cbuild.gds_path(cell).relative_to(paths.BUILD)
-            gds.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(cbuild.gds_path(cell), gds)
-        return self
-
-    def netlist(self, cell: str, mode: str = "RC") -> Path:
-        """Where the copy keeps its extracted netlist of `cell`."""
-        return self.build / extract.extract_dir(cell, mode).relative_to(paths.BUILD) / f"{cell}.pex.spice"
-
-    def run(self, *args: str):
-        """`idring ARGS` of the copy (tree.run). It may exit non-zero: a cell that fails its
-        function check does, after writing its records."""
-        from . import tree
-        return tree.run(self.root, *args, build=self.build, fault=self.fault)
-
-    def records(self, rel: str, *args: str):
-        """The JSON record `rel` (a path in the copy's build folder) that `idring ARGS` of the
-        copy wrote, or CannotJudge (with the run's error) when it wrote none."""
-        from idring.verdict import CannotJudge, read_json
-        p = self.run(*args)
-        out = self.build / rel
-        if not out.is_file():
-            raise CannotJudge(f"{self.fault}: `idring {' '.join(args)}` of the copy wrote no {rel} "
-                              f"(exit {p.returncode}):\n{p.stderr[-2000:]}")
-        return read_json(out, f"{self.fault} record")
-
-    def sim(self, cell: str, corner: str, temp: str) -> list:
-        """The records of `idring sim CELL --corner CORNER --temp TEMP` of the copy."""
-        return self.records(f"sim/{cell}.json", "sim", cell, "--corner", corner, "--temp", temp)
 
 
 def _seeded(copy: Copy, cell: str) -> Path:

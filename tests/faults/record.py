@@ -4,9 +4,9 @@ check. A fault whose test did not run, or crashed before its verdict, leaves no 
 says so, it never counts as rejected."""
 import json
 
-from idring import paths
+from idring import paths, unmet
 
-DIR = paths.BUILD / "checks" / "faults"
+DIR = paths.BUILD / unmet.FAULT_RECORDS            # where the list of figures reads them
 
 
 def rejected(fault: str, check: str, rejected: bool, detail: str) -> bool:

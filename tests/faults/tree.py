@@ -11,7 +11,12 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+from idring import paths, runs
+from idring.cells import build as cbuild
+from idring.charact import extract, sim
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -74,7 +79,6 @@ def run(root: Path, *args: str, build: Path, fault: str) -> subprocess.Completed
     slot as every heavy run of the product does (logged as "fault <fault>" in build/runs.jsonl,
     which `idring profile` sums). The copy's package is the one imported (checked in the process
     itself, before anything runs). It may exit non-zero: that is for the test to judge."""
-    from idring import runs
     # its own TMPDIR: the kit's PCell library, loaded by every process that draws a cell, writes
     # and removes <TMPDIR>/<module>_pre.py, so two copies starting at once would share that file
     tmp = Path(build) / "tmp"
@@ -88,3 +92,62 @@ def run(root: Path, *args: str, build: Path, fault: str) -> subprocess.Completed
     with runs.slot(0.0, f"fault {fault}"):
         return subprocess.run(["taskset", "-c", _one_cpu(), sys.executable, "-c", boot, *args], cwd=root,
                               env=env, capture_output=True, text=True)
+
+
+# --- a copy with its own build folder, seeded with this tree's layouts and extractions --------------
+@dataclass
+class Copy:
+    """A copy of the tree (`root`: copy_tree() or patched()) with its own build folder, for the
+    fault `fault` (the name its verdict is recorded under and its runs are logged as). seed()
+    puts the tested tree's layouts and extractions, with their stamps, into that folder: the
+    copy's `idring` takes them as its own (extract.py re-extracts only when the GDS, the
+    schematic or the technology changed) and skips the layout and kpex runs."""
+    fault: str
+    root: Path
+    build: Path
+
+    @classmethod
+    def of(cls, fault: str, where: Path, patch: str | None = None) -> "Copy":
+        """A copy in the folder `where`: the tree patched with tests/faults/<patch>.patch, or
+        the tree as it is (to damage a file of the copy) when `patch` is None."""
+        root = patched(patch, where / "tree") if patch else copy_tree(where / "tree")
+        return cls(fault, root, where / "build")
+
+    def seed(self, cells: list, modes: tuple = ("RC",)) -> "Copy":
+        """The tested tree's GDS and extracted netlists (with their stamps) of `cells` in the
+        copy's build folder, as the copy's own would be."""
+        for cell in cells:
+            for mode in modes:
+                sim.netlist(cell, mode)                    # built and extracted here, under its lock
+                src, dest = extract.extract_dir(cell, mode), self.netlist(cell, mode).parent
+                dest.mkdir(parents=True, exist_ok=True)
+                for f in (f"{cell}.pex.spice", "stamp"):
+                    shutil.copy2(src / f, dest / f)
+            gds = self.build / cbuild.gds_path(cell).relative_to(paths.BUILD)
+            gds.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(cbuild.gds_path(cell), gds)
+        return self
+
+    def netlist(self, cell: str, mode: str = "RC") -> Path:
+        """Where the copy keeps its extracted netlist of `cell`."""
+        return self.build / extract.extract_dir(cell, mode).relative_to(paths.BUILD) / f"{cell}.pex.spice"
+
+    def run(self, *args: str):
+        """`idring ARGS` of the copy (run()). It may exit non-zero: a cell that fails its
+        function check does, after writing its records; the test judges."""
+        return run(self.root, *args, build=self.build, fault=self.fault)
+
+    def records(self, rel: str, *args: str):
+        """The JSON record `rel` (a path in the copy's build folder) that `idring ARGS` of the
+        copy wrote, or CannotJudge (with the run's error) when it wrote none."""
+        from idring.verdict import CannotJudge, read_json
+        p = self.run(*args)
+        out = self.build / rel
+        if not out.is_file():
+            raise CannotJudge(f"{self.fault}: `idring {' '.join(args)}` of the copy wrote no {rel} "
+                              f"(exit {p.returncode}):\n{p.stderr[-2000:]}")
+        return read_json(out, f"{self.fault} record")
+
+    def sim(self, cell: str, corner: str, temp: str) -> list:
+        """The records of `idring sim CELL --corner CORNER --temp TEMP` of the copy."""
+        return self.records(f"sim/{cell}.json", "sim", cell, "--corner", corner, "--temp", temp)
