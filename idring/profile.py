@@ -19,6 +19,8 @@ GROUPS = [
     ("kit DRC: library sheet", lambda k, bg: k == "drc sheet"),
     ("kit LVS: cells and damaged copies", lambda k, bg: k == "lvs"),
     ("kit DRC/LVS: test structures (idring place)", lambda k, bg: k == "place"),
+    ("the independent bench: Liberty entries and published figures (tests/indep/)",
+     lambda k, bg: k in ("ngspice indep", "ngspice fo1")),
     ("the tests' own simulations", lambda k, bg: k.startswith("ngspice")),
     ("faults: damaged copies of the tree run as idring (tests/faults/)", lambda k, bg: k == "fault"),
 ]

@@ -785,3 +785,42 @@ def test_the_static_power_is_the_largest_over_the_dc_states(order):
     from idring.views import liberty
     with pytest.raises(liberty.IncompleteRecord):
         table.power_mW("cml_buf_x1", {"tail_uA": 1150.0})          # no largest current: refused
+
+
+# --- large-signal pin capacitance (charact/nldm.py charge_capacitance) ----------------------------
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("dc_before,dc_after", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_charge_capacitance_takes_out_the_dc_current_either_way(rising, dc_before, dc_after):
+    """A rail driven through a ramp into 8 fF, with a DC (base) current that steps at the edge:
+    the capacitance is 8 fF per copy whichever edge and whichever current is the larger; the
+    DC current left in would move it by (I x window)/V, far more than the 0.1 % asked here."""
+    import numpy as np
+    from idring.charact import nldm
+    C, V, copies, settle, tm, ramp = 8e-15 * 3, 0.25, 3, 150.0, 500.0, 10.0
+    t = np.linspace(0.0, 1000.0, 100001)                               # ps
+    u = np.clip((t - (tm - ramp / 2)) / ramp, 0.0, 1.0)
+    v = (u if rising else 1 - u) * V + 3.05
+    i = C * np.gradient(v, t * 1e-12) + np.where(t < tm, dc_before, dc_after)
+    assert nldm.charge_capacitance(t, i, v, tm, settle, copies) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_charge_capacitance_of_a_rail_that_never_moved_is_an_error():
+    import numpy as np
+    from idring.charact import nldm, ngspice
+    t = np.linspace(0.0, 1000.0, 1001)
+    with pytest.raises(ngspice.SimError):
+        nldm.charge_capacitance(t, np.zeros_like(t), np.full_like(t, 3.3), 500.0, 150.0, 3)
+
+
+@pytest.mark.parametrize("cell,pin,want", [
+    ("cml_and2_x1", "A", {"B": 1}), ("cml_and2_x1", "B", {"A": 1}),     # AND: the other input high
+    ("cml_or3_x1", "B", {"A": 0, "C": 0}),                              # OR: the others low
+    ("cml_aoi21_x1", "A1", {"A2": 1, "B1": 0}),
+    ("cml_latch_x1", "D", {"CK": 1}), ("cml_latch_x1", "CK", {"D": 0}), ("cml_div2_x1", "CK", {}),
+])
+def test_a_pin_capacitance_is_measured_where_the_pin_controls_the_output(cell, pin, want):
+    """The small-signal pin capacitance's context (pincap.context): the other inputs where this
+    one moves the output, never simply low (cml_and2_x1's A with B low controls nothing)."""
+    from idring import cells
+    from idring.charact import pincap
+    assert pincap.context(cell, cells.get(cell), pin) == want

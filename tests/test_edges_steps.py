@@ -1,5 +1,6 @@
 """The step criteria of the clocked and converter benches at their edges (docs/spec.md 4.2
-cmos.logic_levels, 4.3 seq.step_swing): a state or a step just inside counts, just past does not."""
+cmos.logic_levels, 4.3 seq.step_swing, 4.1 swing.band_vt for the divider): a state or a step
+just inside counts, just past does not."""
 import pytest
 
 from idring import design, spec, tech
@@ -33,13 +34,20 @@ def test_the_step_swing_follows_temperature(temp):
     assert seqbench.step_swing(temp) == pytest.approx(want, rel=1e-12)
 
 
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
+def test_a_divider_step_swings_at_least_the_band_edge(temp):
+    """docs/spec.md 4.1 swing.band_vt (low edge) as the divider step's swing: 6 VT at T."""
+    assert seqbench.divider_swing(temp) == pytest.approx(design.BAND_VT[0] * design.vt(temp), rel=1e-12)
+    assert seqbench.divider_swing(27.0) * 1e3 == pytest.approx(design.band_mv(27.0)[0], abs=0.05)
+
+
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
 def test_a_divider_step_at_its_edges(temp):
-    s, n = seqbench.step_swing(temp), seqbench.CHECK // 2
-    assert seqbench.divider_step_ok(n, s + EPS, temp)
-    assert not seqbench.divider_step_ok(n, s, temp)
-    assert not seqbench.divider_step_ok(n - 1, s + EPS, temp)
-    assert not seqbench.divider_step_ok(n + 1, s + EPS, temp)
+    s, n = seqbench.divider_swing(temp), seqbench.CHECK // 2
+    assert seqbench.divider_step_ok(n, s, temp)                  # the band edge itself passes
+    assert not seqbench.divider_step_ok(n, s - EPS, temp)
+    assert not seqbench.divider_step_ok(n - 1, s, temp)
+    assert not seqbench.divider_step_ok(n + 1, s, temp)
 
 
 @pytest.mark.parametrize("temp", [-40.0, 125.0])

@@ -1,18 +1,18 @@
 """The views' checks at their edges (docs/spec.md sections 3, 6, 6.1 and 9): LEF pin on its GDS
-shape, committed equals regenerated (views/textcmp.py), the Liberty re-simulation verdict, the
+shape, committed equals regenerated (views/textcmp.py), a Liberty cell block that never closes, the
 Liberty writer's refusal of an incomplete record and its leakage, the reductions written to a view
 (Verilog specify, datasheet, clock arcs), the block's SDC, and the Liberty headers.
 
 Every case here is a synthetic record or a damaged copy that the test makes; nothing in idring/
-knows about it. No simulation runs: the re-simulation's verdict is a function of numbers
-(libcheck.resim_verdict), the one the real check returns."""
+knows about it. No simulation runs. (The Liberty against a simulation: the independent bench,
+tests/test_indep_liberty.py and tests/test_edges_indep.py.)"""
 import re
 import shutil
 import subprocess
 
 import pytest
 
-from idring import design, paths, spec, tech
+from idring import cells, design, paths, spec, tech
 from idring.verdict import CannotJudge
 from idring.views import datasheet, lef, libcheck, liberty, sdc, textcmp, verilog
 
@@ -182,110 +182,17 @@ def test_an_empty_text_cannot_be_compared(committed, fresh):
         textcmp.differences(committed, fresh)
 
 
-# --- Liberty re-simulation (docs/spec.md section 6, liberty.resim_tolerance) --------------------
-TOL = libcheck.RESIM_TOLERANCE
-SIM = {"cell_rise": [20.0], "cell_fall": [30.0]}
-
-
-def _lib(**over):
-    return {"cell_rise": 20.0, "cell_fall": 30.0, **over}
-
-
-@pytest.mark.parametrize("table", libcheck.TABLES)
-def test_resim_at_the_tolerance_passes_and_a_hair_past_fails_on_each_side(table):
-    sim = SIM[table][0]
-    for side in (1, -1):
-        at = sim * (1 + side * TOL)
-        past = sim * (1 + side * TOL * (1 + HAIR))
-        assert libcheck.resim_verdict(_lib(**{table: at}), SIM)["ok"], (table, side)
-        r = libcheck.resim_verdict(_lib(**{table: past}), SIM)
-        assert not r["ok"] and len(r["problems"]) == 1 and r["problems"][0].startswith(table), r
-    assert libcheck.resim_verdict(_lib(), SIM)["ok"]
-
-
-@pytest.mark.parametrize("missing", ["liberty_rise", "liberty_fall", "sim_rise", "sim_fall", "sim_none", "all"])
-def test_resim_a_missing_table_or_arc_fails(missing):
-    lib, sim = _lib(), dict(SIM)
-    if missing == "liberty_rise":
-        lib["cell_rise"] = None
-    elif missing == "liberty_fall":
-        del lib["cell_fall"]
-    elif missing == "sim_rise":
-        sim["cell_rise"] = []
-    elif missing == "sim_fall":
-        del sim["cell_fall"]
-    elif missing == "sim_none":
-        sim["cell_rise"] = [None]
-    else:
-        lib, sim = {}, {}
-    r = libcheck.resim_verdict(lib, sim)
-    assert not r["ok"] and r["problems"], r
-
-
-@pytest.mark.parametrize("bad", [0.0, -20.0])
-def test_resim_a_delay_not_above_zero_fails(bad):
-    assert not libcheck.resim_verdict(_lib(cell_rise=bad), SIM)["ok"]
-    assert not libcheck.resim_verdict(_lib(), {**SIM, "cell_rise": [bad]})["ok"]
-
-
-def test_resim_reduction_is_the_largest_simulated_value_in_either_order():
-    lo, hi = 20.0, 20.0 * (1 + 3 * TOL)
-    for vals in ([lo, hi], [hi, lo]):
-        sim = {**SIM, "cell_rise": vals}
-        assert libcheck.worst_simulated(vals) == hi
-        assert libcheck.resim_verdict(_lib(cell_rise=hi), sim)["ok"], vals
-        assert not libcheck.resim_verdict(_lib(cell_rise=lo), sim)["ok"], vals
-
-
+# --- a Liberty cell block (libcheck.cell_block, read by liborder) ------------------------------
 @pytest.fixture(scope="module")
 def typ27():
     return (paths.ROOT / "views" / "lib" / f"{liberty.lib_name('typ', 27.0)}.lib").read_text()
 
 
-def _drop_table(text: str, cell: str, table: str) -> str:
-    """Deliberate test damage (libcheck.resim_verdict must fail on `table`): the Liberty text with
-    `table` removed from the re-simulated arc's timing group of `cell`."""
-    x, out, rel, i, j = libcheck.resim_arc(cell)
-    block = libcheck.cell_block(text, cell)
-    pm = re.search(r"\n\s*pin \(" + re.escape(out) + r"\) \{(.*?)\n    \}", block, re.S)
-    tm = next(m for m in re.finditer(r"timing \(\) \{(.*?)\n      \}", pm.group(1), re.S)
-              if f'related_pin : "{rel}";' in m.group(1))
-    cut = re.sub(r"\n\s*" + table + r" \(\w+\) \{\s*values \(.*?\);\s*\}", "", tm.group(0), count=1, flags=re.S)
-    assert cut != tm.group(0)
-    return text.replace(block, block.replace(tm.group(0), cut, 1))
-
-
-@pytest.mark.parametrize("table", libcheck.TABLES)
-def test_resim_of_a_liberty_copy_missing_the_arcs_table_fails(typ27, table):
-    """The Liberty side of the real check on a damaged copy, against the values it carries (no
-    simulation needed: both tables compared equal pass, the one removed fails)."""
+def test_a_liberty_cell_whose_braces_never_close_cannot_be_read(typ27):
     name = "cml_buf_x1"
-    x, out, rel, i, j = libcheck.resim_arc(name)
-    lib = libcheck.liberty_values(typ27, name, out, rel, i, j)
-    sim = {t: [v] for t, v in lib.items()}
-    assert all(v is not None for v in lib.values()) and libcheck.resim_verdict(lib, sim)["ok"]
-    damaged = libcheck.liberty_values(_drop_table(typ27, name, table), name, out, rel, i, j)
-    assert damaged[table] is None
-    r = libcheck.resim_verdict(damaged, sim)
-    assert not r["ok"] and r["problems"] == [f"{table}: not in the Liberty"], r
-
-
-def test_resim_of_a_liberty_without_the_cell_fails(typ27):
-    name = "cml_buf_x1"
-    x, out, rel, i, j = libcheck.resim_arc(name)
-    lib = libcheck.liberty_values(typ27.replace(f"cell ({name})", "cell (other_cell)"), name, out, rel, i, j)
-    assert not libcheck.resim_verdict(lib, SIM)["ok"]
-
-
-def test_a_garbled_liberty_value_cannot_be_judged(typ27):
-    name = "cml_buf_x1"
-    x, out, rel, i, j = libcheck.resim_arc(name)
-    v = libcheck.arc_value(typ27, name, out, rel, "cell_rise", i, j)
-    block = libcheck.cell_block(typ27, name)
-    garbled = typ27.replace(block, block.replace(liberty._n(v), "1.2.3"))
+    block = libcheck.cell_block(typ27, name)          # from after the cell's `{` to its closing `}`
+    assert block.count("}") == block.count("{") + 1 and "area :" in block
     with pytest.raises(CannotJudge):
-        libcheck.arc_value(garbled, name, out, rel, "cell_rise", i, j)
-    with pytest.raises(CannotJudge):                              # a cell whose braces never close
         libcheck.cell_block(typ27[:typ27.index(f"cell ({name})") + 200], name)
 
 
@@ -295,10 +202,15 @@ def _table(base: float) -> list:
             for i in range(len(design.NLDM_SLEWS_PS))]
 
 
-def _arc(x, sense="positive", tables=liberty.EDGE_TABLES, base=10.0):
+ALL_TABLES = liberty.EDGE_TABLES + liberty.N_TABLES
+RISING = ("cell_rise", "rise_transition", "n_fall_transition")       # what a rising Z_P edge carries
+FALLING = ("cell_fall", "fall_transition", "n_rise_transition")
+
+
+def _arc(x, sense="positive", tables=ALL_TABLES, base=10.0):
     a = {"from": x, "to": "Z", "sense": sense, "index_1": list(design.NLDM_SLEWS_PS),
          "index_2": list(design.NLDM_LOADS_FF)}
-    for k, t in enumerate(liberty.EDGE_TABLES):
+    for k, t in enumerate(ALL_TABLES):
         a[t] = _table(base + k) if t in tables else [[None] * 3 for _ in range(3)]
     return a
 
@@ -308,11 +220,9 @@ def _record(name="cml_buf_x1"):
            "setup_ps": 3.0, "hold_ps": -2.0,
            "pins_fF": {f"{x}_{p}": 5.0 for x in ("A", "B", "D", "CK") for p in "PN"}}
     if name == "cml_latch_x1":
-        rec["arcs"] = [_arc("D"), _arc("CK", "positive", ("cell_rise", "rise_transition")),
-                       _arc("CK", "negative", ("cell_fall", "fall_transition"))]
+        rec["arcs"] = [_arc("D"), _arc("CK", "positive", RISING), _arc("CK", "negative", FALLING)]
     elif name == "cml_div2_x1":
-        rec["arcs"] = [_arc("CK", "positive", ("cell_rise", "rise_transition")),
-                       _arc("CK", "negative", ("cell_fall", "fall_transition"))]
+        rec["arcs"] = [_arc("CK", "positive", RISING), _arc("CK", "negative", FALLING)]
     else:
         rec["arcs"] = [_arc("A")]
     return rec
@@ -347,7 +257,7 @@ def test_a_record_without_the_largest_current_is_refused(name, field):
         liberty.cell_text(name, rec)
 
 
-@pytest.mark.parametrize("table", liberty.EDGE_TABLES)
+@pytest.mark.parametrize("table", ALL_TABLES)
 @pytest.mark.parametrize("damage", ["none_point", "nan_point", "missing", "short_row"])
 def test_an_incomplete_table_is_refused_naming_cell_arc_and_table(table, damage):
     rec = _record("cml_and2_x1")
@@ -361,7 +271,8 @@ def test_an_incomplete_table_is_refused_naming_cell_arc_and_table(table, damage)
         del a[table]
     else:
         a[table][1] = a[table][1][:-1]
-    with pytest.raises(liberty.IncompleteRecord, match=rf"cml_and2_x1 arc B->Z_P .*{table}"):
+    pin = "Z_N" if table in liberty.N_TABLES else "Z_P"          # the first pin that reads it
+    with pytest.raises(liberty.IncompleteRecord, match=rf"cml_and2_x1 arc B->{pin} .*{table}"):
         liberty.cell_text("cml_and2_x1", rec)
 
 
@@ -410,14 +321,43 @@ def test_clock_arcs_merge_to_the_pointwise_largest_in_either_order():
         assert m["cell_rise"][0][0] == a["cell_rise"][0][0] and m["cell_rise"][2][2] == b["cell_rise"][2][2], arcs
 
 
-def test_a_clock_arc_with_a_partial_table_or_an_edge_no_arc_carries_is_refused():
-    a, b = _arc("CK", "positive", ("cell_rise", "rise_transition")), _arc("CK", "negative", ("cell_fall", "fall_transition"))
-    assert set(liberty.merge_edge_arcs([a, b], "c")) == set(liberty.EDGE_TABLES)
-    with pytest.raises(liberty.IncompleteRecord, match="fall_transition"):
-        liberty.merge_edge_arcs([a, {**b, "fall_transition": None}], "c")
+@pytest.mark.parametrize("table", ["fall_transition", "n_rise_transition"])
+def test_a_clock_arc_with_a_partial_table_or_an_edge_no_arc_carries_is_refused(table):
+    a, b = _arc("CK", "positive", RISING), _arc("CK", "negative", FALLING)
+    tables = liberty.edge_tables(cells.get("cml_div2_x1"))
+    assert set(liberty.merge_edge_arcs([a, b], "c", tables)) == set(ALL_TABLES)
+    with pytest.raises(liberty.IncompleteRecord, match=table):
+        liberty.merge_edge_arcs([a, {**b, table: None}], "c", tables)
     b["cell_fall"][1][0] = None
     with pytest.raises(liberty.IncompleteRecord, match="negative arc.*cell_fall"):
-        liberty.merge_edge_arcs([a, b], "c")
+        liberty.merge_edge_arcs([a, b], "c", tables)
+
+
+def _pin_table(text: str, pin: str, table: str) -> str:
+    """The values of `table` in the first timing group of output `pin` (Liberty text of one cell)."""
+    body = re.search(r"pin \(" + pin + r"\) \{(.*?)\n    \}", text, re.S).group(1)
+    return re.search(table + r" \(\w+\) \{\s*values \((.*?)\);", body, re.S).group(1)
+
+
+def test_the_complementary_rail_carries_its_own_transitions_not_the_true_rails_exchanged():
+    """Z_N's rise_transition is Z_N's own rising edge (n_rise_transition), its delays Z_P's
+    exchanged (one differential crossing); every table distinct so a mix-up shows."""
+    rec = _record()
+    text = "\n".join(liberty.cell_text("cml_buf_x1", rec))
+    a = rec["arcs"][0]
+    row = lambda t: '"' + ", ".join(liberty._n(v) for v in t[0]) + '"'
+    for pin, table, key in [("Z_N", "rise_transition", "n_rise_transition"), ("Z_N", "fall_transition", "n_fall_transition"),
+                            ("Z_N", "cell_rise", "cell_fall"), ("Z_N", "cell_fall", "cell_rise"),
+                            ("Z_P", "rise_transition", "rise_transition"), ("Z_P", "fall_transition", "fall_transition")]:
+        assert _pin_table(text, pin, table).startswith(row(a[key])), (pin, table, key)
+
+
+def test_the_bias_cell_is_written_with_its_power_and_vb_as_an_output():
+    text = "\n".join(liberty.cell_text("cml_bias", {"tail_uA_max": 1850.0}))
+    assert _leakage_line(text) == float(liberty._n(tech.VCC * 1850.0e-3))
+    assert re.search(r"pin \(VB\) \{ direction : output;", text)
+    with pytest.raises(liberty.IncompleteRecord, match="cml_bias"):
+        liberty.cell_text("cml_bias", {"tail_uA": 1850.0})
 
 
 # --- reductions written to a view, each in both orders -----------------------------------------
@@ -602,3 +542,56 @@ def test_a_threshold_inside_a_cell_does_not_count_for_the_library(typ27):
 def test_an_empty_or_garbled_liberty_header_cannot_be_judged(typ27, garble):
     with pytest.raises(CannotJudge):
         libcheck.header_problems(garble(typ27))
+
+
+# --- the order of a rail's edges (views/liborder.py) ---------------------------------------------
+def _cell_with_transitions(name, rise, fall, pin="Z_N"):
+    """A synthetic Liberty cell whose one output timing group carries these transition tables."""
+    row = lambda t: ", ".join('"' + ", ".join(f"{v:g}" for v in r) + '"' for r in t)
+    return "\n".join([f"library (x) {{", f"  cell ({name}) {{", f"    pin ({pin}) {{", "      direction : output;",
+                      "      timing () {", '        related_pin : "A_P";',
+                      f"        rise_transition (idring_3x3) {{\n          values ({row(rise)});\n        }}",
+                      f"        fall_transition (idring_3x3) {{\n          values ({row(fall)});\n        }}",
+                      "      }", "    }", "  }", "}"])
+
+
+SLOW, FAST = [[20.0, 25.0, 40.0]] * 3, [[10.0, 15.0, 30.0]] * 3
+
+
+@pytest.mark.parametrize("i,j", [(0, 0), (1, 2), (2, 1)])
+def test_a_cml_rail_rising_faster_than_it_falls_at_one_point_is_caught(i, j):
+    from idring.views import liborder
+    assert liborder.problems(_cell_with_transitions("cml_buf_x1", SLOW, FAST), ["cml_buf_x1"]) == []
+    rise = [list(r) for r in SLOW]
+    rise[i][j] = FAST[i][j] - 0.01                     # one point a hair faster than its fall
+    probs = liborder.problems(_cell_with_transitions("cml_buf_x1", rise, FAST), ["cml_buf_x1"])
+    assert len(probs) == 1 and f"({i}, {j})" in probs[0]
+    equal = [list(r) for r in SLOW]
+    equal[i][j] = FAST[i][j]                           # equal edges: not faster, passes
+    assert liborder.problems(_cell_with_transitions("cml_buf_x1", equal, FAST), ["cml_buf_x1"]) == []
+
+
+def test_an_ecl_rail_is_judged_with_the_fastest_input_into_the_largest_load():
+    from idring.views import liborder
+    rise, fall = [[8.0, 9.0, 12.0]] * 3, [[7.0, 11.0, 33.0]] * 3      # as ecl_buf_x1 typ 27 C
+    assert liborder.problems(_cell_with_transitions("ecl_buf_x1", rise, fall), ["ecl_buf_x1"]) == []
+    assert liborder.problems(_cell_with_transitions("ecl_buf_x1", fall, rise), ["ecl_buf_x1"])     # exchanged
+    late = [list(r) for r in rise]
+    late[2][2] = fall[2][2] + 1.0          # a slow input's edges, either way: not judged
+    assert liborder.problems(_cell_with_transitions("ecl_buf_x1", late, fall), ["ecl_buf_x1"]) == []
+    equal = [list(r) for r in rise]
+    equal[0][2] = fall[0][2]               # the judged point: equal passes, a hair slower rise fails
+    assert liborder.problems(_cell_with_transitions("ecl_buf_x1", equal, fall), ["ecl_buf_x1"]) == []
+    equal[0][2] = fall[0][2] + 0.01
+    assert liborder.problems(_cell_with_transitions("ecl_buf_x1", equal, fall), ["ecl_buf_x1"])
+
+
+def test_the_edge_order_check_cannot_judge_a_missing_cell_or_table():
+    from idring.views import liborder
+    text = _cell_with_transitions("cml_buf_x1", SLOW, FAST)
+    with pytest.raises(CannotJudge):
+        liborder.problems(text, ["cml_and2_x1"])
+    with pytest.raises(CannotJudge):
+        liborder.problems(text.replace("fall_transition", "fall_trans"), ["cml_buf_x1"])
+    with pytest.raises(CannotJudge):
+        liborder.problems(text.replace("25", "2.5.1"), ["cml_buf_x1"])

@@ -56,7 +56,8 @@ def test_the_profile_sums_core_time_by_kind(tmp_path):
     recs = [("ngspice bench cml_buf_x1/lib_typ/bench_27.0", 10.0, True), ("ngspice nldm x/nldm_typ/nldm_27.0", 4.0, True),
             ("ngspice bench cml_buf_x1/lib_typ/bench_27.0", 1.0, False), ("drc abutment_array_0", 100.0, True),
             ("drc idring_sheet", 20.0, True), ("lvs cml_buf_x1", 3.0, True), ("kpex cml_buf_x1", 6.0, True),
-            ("drc place_drc", 30.0, False), ("lvs place_lvs", 12.0, False), ("fault ptat_removed", 15.0, False)]
+            ("drc place_drc", 30.0, False), ("lvs place_lvs", 12.0, False), ("fault ptat_removed", 15.0, False),
+            ("ngspice indep cml_buf_x1_typ_27/indep_gate/gate", 2.0, False), ("ngspice fo1 cml_buf_x1/fo1_typ27/fo1", 0.5, False)]
     (tmp_path / runs.LOG.name).write_text("".join(json.dumps({"label": l, "seconds": s, "background": b}) + "\n"
                                                    for l, s, b in recs))
     got = {g: (n, s) for g, n, s in profile.rows(tmp_path)}
@@ -64,4 +65,5 @@ def test_the_profile_sums_core_time_by_kind(tmp_path):
                    "extraction (kpex)": (1, 6.0), "kit DRC: abutment arrays": (1, 100.0),
                    "kit DRC: library sheet": (1, 20.0), "kit LVS: cells and damaged copies": (1, 3.0),
                    "kit DRC/LVS: test structures (idring place)": (2, 42.0), "the tests' own simulations": (1, 1.0),
+                   "the independent bench: Liberty entries and published figures (tests/indep/)": (2, 2.5),
                    "faults: damaged copies of the tree run as idring (tests/faults/)": (1, 15.0)}

@@ -64,7 +64,7 @@ def _code_values():
     from idring import unmet
     from idring.charact import ngspice, rctarget, report, ring
     from idring.place import router
-    from idring.views import libcheck, textcmp
+    from idring.views import textcmp
     from conftest import CORNERS, TEMPS
     return [
         ("supply.vcc", tech.VCC), ("supply.vee", tech.VEE), ("supply.vdd", tech.VDD),
@@ -78,7 +78,6 @@ def _code_values():
         ("conditions.hot_corners", report.HOT_CORNERS), ("conditions.hot_temps", report.HOT_TEMPS),
         ("vce.max", report.VCE_MAX), ("ring.margin", ring.MARGIN), ("ring.stages", ring.STAGES),
         ("bias.max_spread", design.BIAS_MAX_SPREAD), ("bias.gates_per_cell", design.BIAS_GATES_PER_CELL),
-        ("liberty.resim_tolerance", libcheck.RESIM_TOLERANCE),
         ("views.compare_rel", textcmp.REL), ("views.compare_abs", textcmp.ABS),
         ("rc.area_growth", rctarget.AREA_GROWTH), ("rc.delay_growth", rctarget.DELAY_GROWTH),
         ("place.pair_spacing", router.PAIR_SPACING / 1000), ("place.length_tolerance", router.LENGTH_TOLERANCE / 1000),

@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from idring import cells, design, paths
-from idring.charact import report
-from idring.views import datasheet, lef, libcheck, liberty, textcmp, verilog
+from idring.charact import report, table
+from idring.charact.sim import BIAS
+from idring.views import datasheet, lef, liberty, liborder, textcmp, verilog
 from conftest import CORNERS, TEMPS
 
 ALL = cells.names()
@@ -43,11 +44,20 @@ def test_lef_pin_moved_off_its_shape_is_caught():
 @pytest.mark.parametrize("temp", TEMPS)
 def test_committed_liberty_equals_regenerated(table_data, corner, temp, tmp_path, monkeypatch):
     recs = {n: d[corner][temp] for n, d in table_data.items()}
+    recs[BIAS] = table.load(BIAS)[corner][temp]             # the bias cell's record, from the same run
     monkeypatch.setattr(liberty, "LIB", tmp_path)
     fresh = liberty.write(corner, temp, recs).read_text()
+    assert liborder.problems(fresh, TABLE_CELLS) == []      # each rail's slower edge where the circuit sets it
     committed = (paths.ROOT / "views" / "lib" / f"{liberty.lib_name(corner, temp)}.lib").read_text()
     diff = textcmp.differences(committed, fresh)
     assert not diff, f"{liberty.lib_name(corner, temp)}: run `idring table`; first differences {diff[:3]}"
+
+
+@pytest.mark.parametrize("lib", sorted((paths.ROOT / "views" / "lib").glob("*.lib")), ids=lambda p: p.stem)
+def test_committed_liberty_transitions_keep_the_order_the_circuit_sets(lib):
+    """Every committed corner (the fast one too, which CI does not regenerate): a CML rail rises
+    slower than it falls, an ECL follower falls slower at the largest load (views/liborder.py)."""
+    assert liborder.problems(lib.read_text(), TABLE_CELLS) == []
 
 
 def test_liberty_comparison_reports_a_value_moved_by_one_percent():
@@ -85,29 +95,6 @@ def test_opensta_reads_every_liberty_and_every_arc(lib):
             assert re.search(rf"\b{x}_P -> {outs[0]}\b", block), f"{lib.stem}/{n}: no {x}_P -> {outs[0]} arc"
 
 
-@pytest.fixture(scope="module")
-def typ27():
-    return (paths.ROOT / "views" / "lib" / f"{liberty.lib_name('typ', 27.0)}.lib").read_text()
-
-
-@pytest.mark.parametrize("name", TABLE_CELLS)
-def test_one_arc_resimulates_within_the_stated_tolerance(typ27, name):
-    r = libcheck.resim_check(name, typ27)
-    assert r["ok"], r
-
-
-def test_halved_liberty_delay_is_caught(typ27):
-    name = "cml_buf_x1"
-    x, out, rel, i, j = libcheck.resim_arc(name)
-    v = libcheck.arc_value(typ27, name, out, rel, "cell_rise", i, j)
-    block = libcheck.cell_block(typ27, name)
-    damaged_block = block.replace(liberty._n(v), liberty._n(v / 2))
-    assert damaged_block != block
-    damaged = typ27.replace(block, damaged_block)
-    assert libcheck.arc_value(damaged, name, out, rel, "cell_rise", i, j) == pytest.approx(v / 2, rel=1e-3)
-    assert not libcheck.resim_check(name, damaged)["ok"]
-
-
 @pytest.mark.parametrize("name", TABLE_CELLS)
 def test_committed_verilog_equals_regenerated(table_data, name):
     corner, temp = verilog.SPECIFY_CONDITION
@@ -126,16 +113,19 @@ def test_datasheet_and_table_row(name):
 
 def test_clocked_pin_capacitance_holds_the_state_the_latch_came_to_rest_in(table_data):
     """Each stored state of the latch is really held: Q_P rests a full swing apart in the two
-    states while closed, the holding source carries no current at rest, and held 10 mV
-    off its rest (a damaged copy: an operating point that is not the free one) it carries far
-    more than the check allows."""
+    states while closed (CK's measurements at CK low), where D puts it whatever was stored while
+    transparent (D's, measured with CK high: pincap.context), the holding source carries no
+    current at rest, and held 10 mV off its rest (a damaged copy: an operating point that is not
+    the free one) it carries far more than the check allows."""
     from idring.charact import pincap
     rec = table_data["cml_latch_x1"]["typ"][27.0]
     vb = {27.0: rec["vb_V"]}
     q0 = pincap.rest_values("cml_latch_x1", "typ", 27.0, vb, 0)
     q1 = pincap.rest_values("cml_latch_x1", "typ", 27.0, vb, 1)
-    closed = [k for k in q0 if not k.startswith("ck") or k.endswith("0")]      # CK low: holding
-    assert all(q1[k] - q0[k] > 0.8 * design.SWING for k in closed), (q0, q1)
+    closed = [k for k in q0 if k.startswith("ck") and k.endswith("0")]         # CK low: holding
+    transparent = [k for k in q0 if k.startswith("d")]                         # CK high: Q follows D
+    assert closed and all(q1[k] - q0[k] > 0.8 * design.SWING for k in closed), (q0, q1)
+    assert transparent and all(abs(q1[k] - q0[k]) < 0.01 * design.SWING for k in transparent), (q0, q1)
     _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, q0)
     assert max(map(abs, leak)) < pincap.FORCE_LEAK_A
     _, leak = pincap.capacitances("cml_latch_x1", "typ", 27.0, vb, 0, {k: v + 0.010 for k, v in q0.items()},

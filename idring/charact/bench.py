@@ -75,6 +75,11 @@ def device_nodes(nl: Netlist, inst: str, conn: dict) -> list:
     return out
 
 
+def true_output(spec) -> str:
+    """The output whose edges the characterisation times: a gate's true rail, or the converter's Z."""
+    return f"{spec.outputs[0]}_P" if spec.outputs else spec.cmos_outputs[0]
+
+
 def sensitizing(table: dict, inputs: tuple, out: str = "Z_P") -> dict:
     """For each input, a context (values of all inputs with it at 0) in which toggling it
     toggles the output; inputs with no such context are absent (the cell ignores them)."""

@@ -38,14 +38,14 @@ def deck(corner: str, temps: list, bias: bench.Netlist, load: bench.Netlist) -> 
     conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "A_P": "a_p", "A_N": "a_n", "Z_P": "z_p", "Z_N": "z_n"}
     L = [f"* idring bias sweep, corner {corner}", ngspice.model_lines(corner).rstrip(), ngspice.OPTIONS,
          f".include {bias.path}", f".include {load.path}",
-         f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0",
-         bench.instance("xbias", bias, {"VCC": "vcc", "VEE": "0", "VB": "vb"}),
+         f"VCC vcc 0 {vcc}", "VMD vcc vcc_dut 0", "VMB vcc vcc_bias 0",
+         bench.instance("xbias", bias, {"VCC": "vcc_bias", "VEE": "0", "VB": "vb"}),
          bench.instance("xdut", load, conn),
          # static input A = 1 from a copy of the buffer (a cell's own levels at every temperature)
          ngspice.nodeset_vb(), *levels.driver(load, "a"),
          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
          f"dc temp {lo} {hi} {step}",
-         "wrdata sweep.txt v(vb) v(z_p) v(z_n) i(vmd)", "quit", ".endc", ".end"]
+         "wrdata sweep.txt v(vb) v(z_p) v(z_n) i(vmd) i(vmb)", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -67,11 +67,27 @@ def sweep(corners: list, temps: list, bias: bench.Netlist | None = None, tag: st
             out.append({"corner": corner, "temp_C": T, "tail_uA": round(float(d["i(vmd)"][i]) * 1e6, 1),
                         "hand_uA": round(hand_current(T, corner) * 1e6, 1),
                         "swing_mV": round(sw * 1e3, 1), "swing_VT": round(sw / design.vt(T), 2),
-                        "band_mV": design.band_mv(T), "vb_V": round(float(d["v(vb)"][i]), 4)})
+                        "band_mV": design.band_mv(T), "vb_V": round(float(d["v(vb)"][i]), 4),
+                        # the bias cell's own current (its reference branches), not the tails'
+                        "bias_uA": round(float(d["i(vmb)"][i]) * 1e6, 1)})
         return out
 
     with runs.Pool(max_workers=len(corners)) as ex:
         return [r for rs in ex.map(one, corners) for r in rs]
+
+
+def supply(corners: list, temps: list) -> dict:
+    """{corner: {T: record}}: the bias cell's own VCC current at each condition (one cml_buf_x1
+    tail and its driver's on VB, as in the sweep; a tail's base current is under 1 % of the
+    cell's), as a record the Liberty writer reads (tail_uA_max, liberty.leakage_mW): the bias
+    cell draws it whatever the logic does, so its largest is its only value."""
+    out = {}
+    for T in temps:           # one run per temperature: the table's temperatures are not evenly spaced
+        for r in sweep(corners, [float(T)], tag=f"supply_{'m' if T < 0 else ''}{abs(T):g}"):
+            out.setdefault(r["corner"], {})[float(T)] = {
+                "cell": sim.BIAS, "corner": r["corner"], "temp_C": float(T), "tail_uA": r["bias_uA"],
+                "tail_uA_max": r["bias_uA"], "vb_V": r["vb_V"]}
+    return out
 
 
 def save(recs: list, path: Path = paths.BUILD / "sim" / "bias.json") -> Path:

@@ -163,7 +163,7 @@ def cost(deck: str) -> float:
 
 def kind(workdir: Path, name: str) -> str:
     """What a deck is for, from where it runs: build/sim/<cell>/<tag>_<corner>[_<T>] gives the
-    tag (lib: the bench; nldm, pincap, resim, a fault's tag), build/sim/<ring|placement|bias>/..
+    tag (lib: the bench; nldm, pincap, a fault's tag), build/sim/<ring|placement|bias>/..
     its folder (the profile's categories)."""
     workdir = Path(workdir)
     if workdir.parent.name in ("ring", "placement", "bias", "levels"):

@@ -1,7 +1,9 @@
 """Input pin capacitance: small-signal, at 1 GHz, of each input rail of an extracted cell in a
-steady input state (the other inputs at their low level), the largest over the states of the
-rail's own input (states()). C = Im(I)/(2 pi f) of the rail's AC source. VB comes from an ideal
-source at the value the bias cell gave in the cell's bench at the same condition (an AC
+steady input state, the other inputs where this one controls the output (context()), the
+largest over the states of the rail's own input (states()). The datasheet states it beside the
+large-signal figure the Liberty carries (nldm.py: the charge over a switching edge, higher by
+the base-emitter charge the switching pair moves). C = Im(I)/(2 pi f) of the rail's AC
+source. VB comes from an ideal source at the value the bias cell gave in the cell's bench at the same condition (an AC
 analysis has no use for the bias cell's loop, whose operating point failed to converge in
 some states).
 
@@ -17,6 +19,7 @@ The capacitance run holds Q_P at that value through 1 ohm and 1 H: no DC current
 inductor's 6.3 Gohm leaves Q_P free. The larger capacitance over both stored states is kept."""
 from .. import paths, spec, tech
 from ..cells import get
+from ..views import verilog
 from . import bench, levels, ngspice, sim
 
 F_AC = 1e9
@@ -41,6 +44,21 @@ def states(spec, x):
     the operating point put the master against the held Q_P (385 uA through the holding
     source, cml_div2_x1 slow -40 C)."""
     return (0,) if (spec.sequential == "div2" and x == "CK") else (0, 1)
+
+
+def context(name, spec, x) -> dict:
+    """{other input: value}: where input x controls the output. A gate: the context its NLDM
+    run toggles it in (bench.sensitizing of the Verilog model, the first such combination); the
+    latch: D with CK high (transparent), CK with D low (the stored state decides whether CK
+    moves Q: both stored states are measured); the divider: its clock alone."""
+    if spec.sequential == "latch":
+        return {"CK": 1} if x == "D" else {"D": 0}
+    if spec.sequential:
+        return {}
+    ctx = bench.sensitizing(verilog.truth_table(name), spec.inputs, out=bench.true_output(spec))
+    if x not in ctx:
+        raise ValueError(f"{name}: input {x} controls the output in no state")
+    return {xi: b for xi, b in zip(spec.inputs, ctx[x]) if xi != x}
 
 
 def _key(x, pol, state):
@@ -84,6 +102,8 @@ def deck(name, corner, temps, dut, vb, stored=None, held=None):
         C += [f"set temp = {T}", f"alter VVB dc = {vb[T]}", *levels.alter(corner, T, spec.level)]
         for x, pol, state in _keys(spec):
             k, src = _key(x, pol, state), f"VA_{x.lower()}_{pol.lower()}"
+            ctx = context(name, spec, x)
+            C += [f"alter VU_{o.lower()} dc = {v}" for o, v in ctx.items()]
             C += [f"alter VU_{x.lower()} dc = {state}"]
             if stored is not None and held is None:
                 i0 = FORCE_A if stored else -FORCE_A
@@ -96,7 +116,7 @@ def deck(name, corner, temps, dut, vb, stored=None, held=None):
                 C += [f"alter {src} acmag = 1", f"ac lin 1 {F_AC:g} {F_AC:g}",
                       f"let c_{k} = imag({src}#branch)/(2*pi*{F_AC:g})",
                       f"print c_{k}", f"alter {src} acmag = 0", "destroy all"]
-            C += [f"alter VU_{x.lower()} dc = 0"]
+            C += [f"alter VU_{x.lower()} dc = 0"] + [f"alter VU_{o.lower()} dc = 0" for o in ctx]
     C += ["quit", ".endc", ".end"]
     return "\n".join(L + C) + "\n"
 
@@ -150,8 +170,8 @@ def larger_of_stored(stored0: list, stored1: list) -> list:
 
 
 def largest_per_rail(keys: list, vals: list) -> dict:
-    """{"X_P": fF}: each rail's largest capacitance over the input states it was measured in
-    (keys as _keys: (input, polarity, state))."""
+    """{"X_P": fF}: each rail's largest capacitance over what it was measured in (keys
+    (input, polarity, anything): _keys' input states here, nldm.py's edges and input transitions)."""
     if len(keys) != len(vals) or not keys:
         raise ValueError(f"{len(vals)} capacitances for {len(keys)} measurements")
     caps = {}

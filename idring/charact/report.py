@@ -119,7 +119,7 @@ def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS /
     if seq:
         L += ["", "## Clocked cells and the converter", "",
               "Latch: setup/hold from a 1 ps sweep of D against the closing CK edge; divider: highest clock "
-              "at which Q divides by two with at least half the library swing; converter: highest input rate at "
+              "at which Q divides by two with its output swinging at least the band's low edge (6 VT); converter: highest input rate at "
               "which Z makes full 1.2 V swings into the pad's input capacitance, and the highest voltage on any "
               "1.2 V device's node.", "",
               "| cell | corner | T (C) | setup (ps) | hold (ps) | max toggle (GHz) | converter rate (MHz) | 1.2 V node max (V) |",

@@ -13,8 +13,14 @@ definition: a window that settles to neither value fails the function check.
 
 Divider: a differential sine clock stepping through frequencies (FREQS_GHZ, CYCLES each);
 at each step the divider passes when Q makes exactly one rising crossing per two clock
-periods over the last CHECK cycles and swings at least half the library swing. The
+periods over the last CHECK cycles and swings at least the swing band's low edge (6 VT). The
 maximum toggle rate is the highest step below which every step passes.
+
+Output transitions (both benches): 10-90 % between the levels Q settles at before and after
+each edge, never the run's extremes (the setup sweep's over- and undershoot are not levels).
+The divider's delay, transitions and swing come from a square clock at the library's slew ahead
+of the sine (SQUARE_PERIOD_PS): at the sine's first step, 10 GHz, Q never settled (24 mV short
+of its level 90 ps before each edge) and its swing was a peak-to-peak with the overshoot in it.
 """
 import math
 import shutil
@@ -37,14 +43,25 @@ from . import bench, levels, limits, ngspice, sim
 STEP_PS = bench.STEP_PS
 OFFSETS = list(range(-15, 16))          # ps, D edge minus closing CK edge
 WINDOW_PS = 360.0
+PHASE_A_PS = 300.0                      # between the latch's phase-A events: every one settles
 FREQS_GHZ = [10, 20, 30, 35, 40, 42.5, 45, 47.5, 50, 52.5, 55, 60, 70, 80]
 CYCLES, CHECK = 24, 16
+# the divider's square-clock phase: 2.5 GHz, Q settled 300 ps before each change; the first two
+# rising edges bring it into step, the others give its delay, transitions and swing
+SQUARE_PERIOD_PS, SQUARE_CYCLES, SQUARE_SKIP = 400.0, 6, 2
 
 
 def step_swing(temp_c: float) -> float:
-    """The differential output a clocked step must reach to count (divider output, latch settled):
-    seq.step_swing of the design swing at this temperature (docs/spec.md 4.3)."""
+    """The differential output a settled latch window must reach to count: seq.step_swing of the
+    design swing at this temperature (docs/spec.md 4.3)."""
     return spec.get("seq.step_swing") * design.SWING * (temp_c + 273.15) / design.T_NOM_K
+
+
+def divider_swing(temp_c: float) -> float:
+    """The output swing a divider step must reach to count: the swing band's low edge at this
+    temperature (docs/spec.md 4.1, 4.3 div2.toggle_min), the least swing the library's next gate
+    switches fully on; a divider that swings less has stopped being a library cell."""
+    return design.BAND_VT[0] * design.vt(temp_c)
 
 
 def latch_settled(dq_at_windows: list, temp_c: float) -> bool:
@@ -54,8 +71,8 @@ def latch_settled(dq_at_windows: list, temp_c: float) -> bool:
 
 def divider_step_ok(q_rises: int, swing_v: float, temp_c: float) -> bool:
     """A divider step passes when Q rose once per two clock periods over the CHECK periods and
-    its single-ended peak-to-peak swing passed step_swing."""
-    return q_rises == CHECK // 2 and swing_v > step_swing(temp_c)
+    its single-ended peak-to-peak swing is at least divider_swing (the band edge passes)."""
+    return q_rises == CHECK // 2 and swing_v >= divider_swing(temp_c)
 
 
 def _head(name, corner, temp, dut, bias, tag):
@@ -103,13 +120,13 @@ def latch_deck(name, corner, temps, dut, bias, tag):
             "CK_N": "ck_n", "Q_P": "lq_p", "Q_N": "lq_n"}
     pr = _Prog(["D", "CK"])
     samples = []                       # (time, expected from the model? filled later), phase A
-    # phase A: transparent and hold behaviour, one event per 300 ps
+    # phase A: transparent and hold behaviour, one event per PHASE_A_PS
     seq = [("CK", 1), ("D", 1), ("CK", 0), ("D", 0), ("CK", 1), ("D", 1), ("D", 0), ("CK", 0), ("D", 1),
            ("CK", 1), ("CK", 0)]
-    t = 300.0
+    t = PHASE_A_PS
     for n, v in seq:
         pr.set(n, v, t)
-        t += 300.0
+        t += PHASE_A_PS
         samples.append(t - 20.0)
     phase_a_end = t
     # phase B: setup/hold windows; CK opens with D = old, D moves to new at CK_close + offset
@@ -226,9 +243,8 @@ def latch_measure(name, corner, temps, wd, info, model_q):
                 cout = [(c, s) for c, s in bench.crossings(t, dq) if cin and cin[0] < c < cin[0] + 100]
                 if cin and cout:
                     ds.append(cout[0][0] - cin[0])
-                    lo, hi = float(np.min(tr["v(q_p)"])), float(np.max(tr["v(q_p)"]))
-                    rf.setdefault(cout[0][1], bench.transition_time(t, tr["v(q_p)"], cin[0] - 2 * design.SLEW_PS,
-                                                                    lo, hi, cout[0][1] > 0))
+                    # phase-A edges are PHASE_A_PS apart: the levels settled before and after this one
+                    rf.setdefault(cout[0][1], bench.edge_transition(t, tr["v(q_p)"], cin[0], PHASE_A_PS))
             arcs.append({"from": src, "to": "Q", "delay_ps": round(float(np.mean(ds)), 2) if ds else None,
                          "rise_ps": round(float(rf.get(1, float("nan"))), 2),
                          "fall_ps": round(float(rf.get(-1, float("nan"))), 2),
@@ -256,8 +272,18 @@ def latch_measure(name, corner, temps, wd, info, model_q):
 def div_deck(name, corner, temps, dut, bias, tag):
     conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "CK_P": "ck_p", "CK_N": "ck_n", "Q_P": "q_p", "Q_N": "q_n"}
     load = {"VCC": "vcc", "VEE": "0", "VB": "vb", "CK_P": "q_p", "CK_N": "q_n", "Q_P": "lq_p", "Q_N": "lq_n"}
-    # phase of a stepped-frequency sine: piecewise linear in time, as a PWL "phase" source
-    ph, t, pts = 0.0, 0.0, [(0.0, 0.0)]
+    # first a square clock at the library's slew, slow enough for Q to settle between edges (its
+    # delay, transitions and swing), then a stepped-frequency sine (the toggle rate), whose
+    # phase is piecewise linear in time, a PWL "phase" source held at 0 until the sine starts
+    pr = _Prog(["CK"])
+    rises = []
+    for k in range(SQUARE_CYCLES):
+        t0 = k * SQUARE_PERIOD_PS
+        pr.set("CK", 1, t0 + SQUARE_PERIOD_PS / 4)
+        pr.set("CK", 0, t0 + 3 * SQUARE_PERIOD_PS / 4)
+        rises.append(t0 + SQUARE_PERIOD_PS / 4)
+    t = SQUARE_CYCLES * SQUARE_PERIOD_PS
+    ph, pts = 0.0, [(0.0, 0.0), (t, 0.0)]
     bounds = []
     for f in FREQS_GHZ:
         dt = CYCLES / f * 1e3                 # ps
@@ -269,8 +295,10 @@ def div_deck(name, corner, temps, dut, bias, tag):
     L = _head(name, corner, temps[0], dut, bias, tag)
     L += [bench.instance("xdut", dut, conn), bench.instance("xload", dut, load),
           f"VPH ph 0 dc 0 pwl({ngspice.pwl(pts)})",
-          # differential sine at the library swing about the CML levels (start at the low rail)
-          "BU u_ck 0 V = 0.5 - 0.5*cos(v(ph))"] + _diff_source("CK", "u_ck")
+          f"VSQ usq 0 dc 0 pwl({_unit(pr.ev['CK'] + [(t_end + 100.0, 0)])})",
+          # the square phase, then a differential sine at the library swing about the CML levels
+          # (it starts at the low rail, where the square phase ends)
+          "BU u_ck 0 V = v(usq) + 0.5 - 0.5*cos(v(ph))"] + _diff_source("CK", "u_ck")
     devs = bench.device_nodes(dut, "xdut", conn)
     bdevs = bench.device_nodes(bias, "xbias", {"VCC": "vcc", "VEE": "0", "VB": "vb"})
     nodes = sorted({x for _, c, e, _ in devs + bdevs for x in (c, e) if x != "0"})
@@ -280,7 +308,7 @@ def div_deck(name, corner, temps, dut, bias, tag):
         C += [f"set temp = {T}", *levels.alter(corner, T, get(name).level), ngspice.tran(STEP_PS, t_end), f"wrdata tran_{bench._t(T)}.txt {vecs}",
               "destroy all"]
     C += ["quit", ".endc", ".end"]
-    return "\n".join(L + C) + "\n", {"bounds": bounds, "devices": devs, "bias_devices": bdevs}
+    return "\n".join(L + C) + "\n", {"bounds": bounds, "rises": rises, "devices": devs, "bias_devices": bdevs}
 
 
 def div_measure(name, corner, temps, wd, info):
@@ -310,17 +338,17 @@ def div_measure(name, corner, temps, wd, info):
         ok = bool(qs) and qs == model and steps[0]["ok"]
         vmax, where, per = bench.max_vce(info["devices"], [tr], ["transient"])
         bmax, bwhere, _ = bench.max_vce(info["bias_devices"], [tr], ["transient"])
-        m0 = (t >= a + 2e3 / f0) & (t <= b)
+        arc, swing = _square_phase(t, dck, dq, tr["v(q_p)"], info["rises"])
         recs.append({"cell": name, "corner": corner, "temp_C": T, "netlist": "pex",
-                     "swing_mV": round(float(np.ptp(tr["v(q_p)"][m0])) * 1e3, 1), "band_mV": design.band_mv(T),
-                     "swing_VT": round(float(np.ptp(tr["v(q_p)"][m0])) / design.vt(T), 2),
+                     "swing_mV": round(swing * 1e3, 1), "band_mV": design.band_mv(T),
+                     "swing_VT": round(swing / design.vt(T), 2),
                      "tail_uA": round(float(np.median(tr["i(vmd)"])) * 1e6, 1),
                      # a divider has no static state (its clock runs through the whole bench):
                      # its largest static current is taken as the median over the transient, the
                      # current between edges, where its tails are steered fully one way
                      "tail_uA_max": round(float(np.median(tr["i(vmd)"])) * 1e6, 1),
                      "vb_V": round(float(np.median(tr["v(vb)"])), 4),
-                     "arcs": _div_arcs(t, dck, dq, tr, a + 2e3 / f0, b),
+                     "arcs": [arc],
                      "max_toggle_GHz": max_f, "toggle_steps": steps,
                      "max_vce_V": round(vmax, 4), "max_vce_device": where, "vce_V": per,
                      "bias_max_vce_V": round(bmax, 4), "bias_max_vce_device": bwhere,
@@ -328,20 +356,28 @@ def div_measure(name, corner, temps, wd, info):
     return recs
 
 
-def _div_arcs(t, dck, dq, tr, a, b):
-    m = (t >= a) & (t <= b)
-    ups = [c for c, s in bench.crossings(t[m], dck[m]) if s > 0]
-    qx = bench.crossings(t[m], dq[m])
-    ds = []
-    for c in ups:
-        nxt = [x for x, _ in qx if c < x < c + 100]
-        if nxt:
-            ds.append(nxt[0] - c)
-    lo, hi = float(np.min(tr["v(q_p)"][m])), float(np.max(tr["v(q_p)"][m]))
-    r = bench.transition_time(t, tr["v(q_p)"], a, lo, hi, True)
-    fl = bench.transition_time(t, tr["v(q_p)"], a, lo, hi, False)
-    return [{"from": "CK", "to": "Q", "delay_ps": round(float(np.median(ds)), 2) if ds else None,
-             "rise_ps": round(float(r), 2), "fall_ps": round(float(fl), 2), "unate": "non_unate"}]
+def _square_phase(t, dck, dq, qp, rises) -> tuple:
+    """(CK->Q arc, swing) of the square-clock phase: per rising CK edge after the first
+    SQUARE_SKIP, the delay from CK's differential crossing to Q's and Q_P's 10-90 % transition
+    between the levels it settled at before and after (bench.edge_transition over the clock
+    period); the swing, the least |Q_P - Q_N| where Q has settled, just before each of those
+    edges and at the phase's end (bench.least_swing, as every cell's)."""
+    ds, rf, settled = [], {1: [], -1: []}, []
+    for tin in rises[SQUARE_SKIP:]:
+        cin = [c for c, _ in bench.crossings(t, dck) if abs(c - tin) < design.SLEW_PS]
+        cout = [(c, s) for c, s in bench.crossings(t, dq) if cin and cin[0] < c < cin[0] + SQUARE_PERIOD_PS / 2]
+        if not (cin and cout):
+            raise ngspice.SimError(f"no Q edge after the rising CK edge at {tin:.0f} ps of the square phase")
+        ds.append(cout[0][0] - cin[0])
+        rf[cout[0][1]].append(bench.edge_transition(t, qp, cin[0], SQUARE_PERIOD_PS))
+        settled.append(_at(t, dq, tin - design.SLEW_PS))
+    settled.append(_at(t, dq, SQUARE_CYCLES * SQUARE_PERIOD_PS - design.SLEW_PS))
+    if not (rf[1] and rf[-1]):
+        raise ngspice.SimError("the square phase gave Q edges of one direction only")
+    arc = {"from": "CK", "to": "Q", "delay_ps": round(float(np.mean(ds)), 2),
+           "rise_ps": round(float(np.mean(rf[1])), 2), "fall_ps": round(float(np.mean(rf[-1])), 2),
+           "unate": "non_unate"}
+    return arc, bench.least_swing(settled)
 
 
 def _div_model(name, n, q0):

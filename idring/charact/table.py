@@ -1,6 +1,7 @@
 """`idring table`: every cell measured after extraction, per corner and temperature:
 the FO1 bench (swing, current, delays, function, Vce; setup/hold, toggle rate, converter
-rate), the NLDM grid, and the input pin capacitances. Records in build/table/<cell>.json;
+rate), the NLDM grid (with each input rail's large-signal capacitance), the small-signal input
+pin capacitances, and the bias cell's own supply current. Records in build/table/<cell>.json;
 the Liberty files and reports/table.md are written from them."""
 import json
 import time
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from .. import paths, runs
 from ..views import liberty
-from . import nldm, pincap, report, sim
+from . import bias as biasmod, nldm, pincap, report, sim
 
 TABLE = paths.BUILD / "table"
 
@@ -25,8 +26,8 @@ def characterise(name, corners, temps, progress=False) -> dict:
     t0 = time.time()
     bench = sim.simulate(name, corners, temps)
     sim.save(name, bench)
-    arcs = nldm.characterise(name, corners, temps)
-    empty = [(c, T) for c, v in arcs.items() for T, a in v.items() if not a]
+    grid = nldm.characterise(name, corners, temps)
+    empty = [(c, T) for c, v in grid.items() for T, g in v.items() if not g["arcs"]]
     if empty:
         raise RuntimeError(f"{name}: the NLDM run measured no arc at {empty}; see build/sim/{name}/nldm_*")
     vb = {}
@@ -38,13 +39,25 @@ def characterise(name, corners, temps, progress=False) -> dict:
         c, T = b["corner"], b["temp_C"]
         rec = dict(b)
         rec["arcs_fo1"] = rec.pop("arcs")
-        rec["arcs"] = arcs[c][T]
-        rec["pins_fF"] = caps[c][T]
+        rec["arcs"] = grid[c][T]["arcs"]
+        # the Liberty's pin capacitance: large-signal, the pin switching where it controls the
+        # output (nldm.py); the small-signal figure beside it for the datasheet (pincap.py)
+        rec["pins_fF"] = grid[c][T]["pins_fF"]
+        rec["pins_small_fF"] = caps[c][T]
         rec["power_mW"] = power_mW(name, b)
         rec.pop("vce_V", None)
         out.setdefault(c, {})[T] = rec
+    _write(name, out)
+    if progress:
+        print(f"  {name}: {len(bench)} conditions ({time.time() - t0:.0f} s)", flush=True)
+    return out
+
+
+def _write(name: str, out: dict) -> Path:
+    """Merge {corner: {temp: record}} into build/table/<name>.json (the other corners and
+    temperatures of earlier runs kept), written whole or not at all."""
     TABLE.mkdir(parents=True, exist_ok=True)
-    merged = {}                       # keep the other corners and temperatures of earlier runs
+    merged = {}
     try:
         merged = load(name)
     except FileNotFoundError:
@@ -54,8 +67,14 @@ def characterise(name, corners, temps, progress=False) -> dict:
     tmp = TABLE / f"{name}.json.tmp"
     tmp.write_text(json.dumps({c: {str(t): r for t, r in v.items()} for c, v in merged.items()}, indent=1))
     tmp.replace(TABLE / f"{name}.json")
-    if progress:
-        print(f"  {name}: {len(bench)} conditions ({time.time() - t0:.0f} s)", flush=True)
+    return TABLE / f"{name}.json"
+
+
+def characterise_bias(corners, temps) -> dict:
+    """{corner: {temp: record}} of the bias cell: its own supply current (bias.supply), the
+    Liberty's cml_bias cell."""
+    out = biasmod.supply(corners, temps)
+    _write(sim.BIAS, out)
     return out
 
 
@@ -95,16 +114,23 @@ def run(corners, temps, names=None, progress=True) -> dict:
                   f"({time.time() - t0:.0f} s)", flush=True)
         return n, d
 
-    with runs.Pool(max_workers=len(names)) as ex:
+    with runs.Pool(max_workers=len(names) + 1) as ex:
+        bias = ex.submit(characterise_bias, corners, temps)
         data = dict(ex.map(one, names))
+        bias.result()
     return {n: data[n] for n in names}
 
 
 def write_libs(data: dict) -> list:
-    """One Liberty file per corner and temperature present in every cell's records."""
+    """One Liberty file per corner and temperature present in every cell's records, with the
+    bias cell's record of that condition (build/table/cml_bias.json; none: no file)."""
     conds = sorted({(c, t) for v in data.values() for c, ts in v.items() for t in ts})
+    bias = load(sim.BIAS)
     out = []
     for c, t in conds:
         recs = {n: v[c][t] for n, v in data.items() if c in v and t in v[c]}
+        if t not in bias.get(c, {}):
+            raise liberty.IncompleteRecord(f"{sim.BIAS}: no record at {c} {t:g} C; run `idring table`")
+        recs[sim.BIAS] = bias[c][t]
         out.append(liberty.write(c, t, recs))
     return out

@@ -264,12 +264,18 @@ def datasheet_text(name: str, d: dict) -> str:
     L = [f"# {name}", "", f"Function: `{func}`" + (" (NAND2: exchange Z_P and Z_N)" if "and2" in name else "") + ".",
          f"Family {spec.family}, drive x{spec.drive}; pins at the {'ECL level (one VBE below VCC)' if spec.level == 2 else 'CML level'}.",
          f"Size {info['width_um']} x {info['height_um']} um ({info['width_um'] * info['height_um']:.0f} um2).", "",
-         "## Pins", "", "| pin | direction | capacitance typ 27 C (fF) |", "|---|---|---|"]
+         "## Pins", "",
+         "Input capacitance, typ 27 C, with the other inputs where the pin controls the output: "
+         "large-signal (the charge an input edge moves over the swing, what the Liberty carries and a "
+         "timing tool sums on a net) and small-signal (1 GHz AC at rest).", "",
+         "| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |", "|---|---|---|---|"]
     from .lef import pin_use
     for p in spec.pins:
         use, direc = pin_use(spec, p)
         cap = rec["pins_fF"].get(p) if rec else None
-        L.append(f"| {p} | {direc.lower()} {use.lower()} | {cap if cap is not None else '-'} |")
+        small = rec["pins_small_fF"].get(p) if rec else None
+        L.append(f"| {p} | {direc.lower()} {use.lower()} | {cap if cap is not None else '-'} | "
+                 f"{small if small is not None else '-'} |")
     L += ["", "## Schematic", "", f"From `schematics/{name}.cdl` (hand-written; the layout is checked against it):", "",
           "```", spec.schematic.read_text().strip(), "```", "",
           "## Layout", "", f"![layout](img/{name}.png)", "", "## Waveforms", "",

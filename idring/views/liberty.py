@@ -5,12 +5,17 @@ Conventions (stated in every file's header):
 - differential inputs: X_P carries the timing, X_N is its complementary_pin (arcs from X_N are
   the same tables with the opposite sense); outputs Z_P (the function) and Z_N (its complement);
 - delays from the input pair's differential crossing to the output pair's (equal to the 50 %
-  points of the single-ended rails); transitions 10-90 % of the single-ended true rail;
+  points of the single-ended rails); transitions 10-90 % of each output rail's own edge between
+  its settled levels: Z_N's rise is Z_N rising (through its own load), never Z_P's fall;
+- input capacitance: large-signal, the charge an input rail takes over an edge in a context where
+  the pin controls the output, over its swing (charact/nldm.py): what the driver's NLDM load axis
+  (a linear capacitor) and a timing tool summing a net's pins stand for;
 - cell_leakage_power = the static power VCC x I (CML draws its tail current all the time), I the
   largest static supply current over the DC input states, plus VDD x its current on a converter
   (docs/spec.md section 6.1, liberty.leakage); no internal power model;
 - ECL cells' pins sit one VBE below VCC (their input levels differ from the CML cells');
 - cml_and2 is also NAND2: used with Z_P and Z_N exchanged (Verilog module cml_nand2_x*).
+- cml_bias is a cell too: its own static power, VB an output.
 A record that lacks a table point, a table, an arc, a pin capacitance, setup/hold or the largest
 supply current is refused (IncompleteRecord): no file is written from it.
 Normalisation for the committed-equals-regenerated check: numbers are written rounded to 4
@@ -48,6 +53,8 @@ class IncompleteRecord(ValueError):
 
 
 EDGE_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# the complementary output rail's own transitions (charact/nldm.py): Z_N rising, Z_N falling
+N_TABLES = ("n_rise_transition", "n_fall_transition")
 
 
 def _complete(tab) -> bool:
@@ -94,20 +101,26 @@ def leakage_mW(name: str, rec: dict) -> float:
     return mw
 
 
-def merge_edge_arcs(arcs: list, where: str) -> dict:
+def edge_tables(spec) -> tuple:
+    """The tables every arc of the cell carries: a differential output's complementary rail has
+    transitions of its own."""
+    return EDGE_TABLES + (N_TABLES if spec.outputs else ())
+
+
+def merge_edge_arcs(arcs: list, where: str, tables: tuple = EDGE_TABLES) -> dict:
     """The edge tables of a clocked cell's clock arcs as one arc: each clock arc carries the
     output edges it causes (the others not measured at all); a table that two arcs carry is
-    their pointwise largest, the bound STA needs. Every table of EDGE_TABLES must be carried by
+    their pointwise largest, the bound STA needs. Every table of `tables` must be carried by
     at least one arc, complete."""
     merged = {}
     for a in arcs:
-        for k in EDGE_TABLES:
+        for k in tables:
             tab = a.get(k)
             if _absent(tab):
                 continue
             tab = _need_table(a, k, f"{where} ({a.get('sense')} arc)")
             merged[k] = tab if k not in merged else [[max(u, v) for u, v in zip(r, q)] for r, q in zip(merged[k], tab)]
-    for k in EDGE_TABLES:
+    for k in tables:
         _need_table(merged, k, where)
     return merged
 
@@ -119,18 +132,38 @@ def _arc(rel, sense, a, template, invert=False, timing_type=None, where=""):
     else:
         L.append(f"        timing_sense : {sense}_unate;")
     cr, cf, rt, ft = EDGE_TABLES[0], EDGE_TABLES[2], EDGE_TABLES[1], EDGE_TABLES[3]
-    if invert:                     # the complementary output: its rise is the true rail's fall
-        cr, cf, rt, ft = cf, cr, ft, rt
+    if invert:   # the complementary output: it rises in the event the true rail falls in (one
+        # differential crossing, so the delays exchange), with its own rail's transitions
+        cr, cf, rt, ft = cf, cr, N_TABLES[0], N_TABLES[1]
     for lname, key in (("cell_rise", cr), ("rise_transition", rt), ("cell_fall", cf), ("fall_transition", ft)):
         L += _table(lname, _need_table(a, key, where), template)
     L.append("      }")
     return L
 
 
+def _area(name: str) -> float:
+    info = cbuild.info(name)
+    return round(info["width_um"] * info["height_um"], 3)
+
+
+def bias_cell_text(name: str, rec: dict) -> list:
+    """The bias cell: its area and its own static power (every gate's tail current is in the
+    gate's), VB an output with no function (an analog level, which no timing arc passes)."""
+    return [f"  cell ({name}) {{", f"    area : {_n(_area(name))};",
+            f"    cell_leakage_power : {_n(round(leakage_mW(name, rec), 4))};",
+            "    /* VB = VBE + (R2/R3) ln(A2/A1) VT, the tails' bias; one cml_bias per "
+            f"{spec.get('bias.gates_per_cell'):g} x1 tails (docs/spec.md 4.4). */",
+            "    pg_pin (VCC) { pg_type : primary_power; voltage_name : VCC; }",
+            "    pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }",
+            "    pin (VB) { direction : output; related_power_pin : VCC; related_ground_pin : VEE; }",
+            "  }"]
+
+
 def cell_text(name: str, rec: dict) -> list:
     spec = get(name)
-    info = cbuild.info(name)
-    area = round(info["width_um"] * info["height_um"], 3)
+    if not spec.inputs:
+        return bias_cell_text(name, rec)
+    area = _area(name)
     template = "idring_cmos_3x3" if spec.cmos_outputs else "idring_3x3"
     # leakage rounded to 0.1 uW first, as the records' power_mW (charact/table.py), so the
     # Liberty and the datasheet print one number
@@ -194,7 +227,7 @@ def cell_text(name: str, rec: dict) -> list:
             where = f"{name} arc CK->{opin} (rising_edge)"
             if not ck:
                 raise IncompleteRecord(f"{where}: the record has no arc from CK")
-            L += _arc("CK_P", None, merge_edge_arcs(ck, where), template, invert=(pol == "N"),
+            L += _arc("CK_P", None, merge_edge_arcs(ck, where, edge_tables(spec)), template, invert=(pol == "N"),
                       timing_type="rising_edge", where=where)
         L.append("    }")
     L.append("  }")
@@ -210,9 +243,11 @@ def library_text(corner: str, temp: float, recs: dict) -> str:
          f"{' / rppd '.join(_corner_secs(corner))}), VCC = {tech.VCC} V, {temp:g} C.",
          "   Written by idring/views/liberty.py from extracted simulations (idring table); do not edit.",
          "   Differential pins: X_P carries the timing, X_N is its complementary_pin. Delays: differential",
-         "   crossings (= 50 % of a rail); transitions 10-90 % of the true rail. cell_leakage_power = VCC x I",
-         "   (+ VDD x I), the static power of constant-current logic, I the largest over the DC input states.",
-         "   ECL pins sit one VBE below VCC. */",
+         "   crossings (= 50 % of a rail); transitions 10-90 % of each output rail's own edge. Input",
+         "   capacitance: large-signal, the charge an input edge moves over the swing, the pin controlling",
+         "   the output (what a driver's load axis, a linear capacitor, stands for). cell_leakage_power =",
+         "   VCC x I (+ VDD x I), the static power of constant-current logic, I the largest over the DC",
+         "   input states; cml_bias's own power is its cell's. ECL pins sit one VBE below VCC. */",
          f"library ({name}) {{", "  delay_model : table_lookup;", '  time_unit : "1ps";', '  voltage_unit : "1V";',
          '  current_unit : "1mA";', '  leakage_power_unit : "1mW";', "  capacitive_load_unit (1, ff);",
          '  pulling_resistance_unit : "1kohm";', "  nom_process : 1;", f"  nom_temperature : {temp:g};",

@@ -8,7 +8,7 @@ module cml2cmos_x1 (A_P, A_N, Z);
   assign Z = A;
   // delays (ps) from the table at typ 27 C, input transition 15 ps, load 40 fF (idring table)
   specify
-    (A_P => Z) = (767.59, 580.57);
-    (A_N => Z) = (767.59, 580.57);
+    (A_P => Z) = (767.59, 595.32);
+    (A_N => Z) = (767.59, 595.32);
   endspecify
 endmodule

@@ -329,13 +329,20 @@ chain's current source counts 0.3 per drive, a x2 tail 2.
 `idring table` characterises every cell after extraction at the library's corners, typ, slow
 and fast, -40, 27 and 125 C (what `make` runs; `--corner`/`--temp` for fewer): the FO1 bench
 (swing, current, function, Vce, delays; setup/hold, toggle rate, converter rate), an NLDM grid
-(one extracted copy per grid point, 3 input transitions x 3 loads) and the input pin
-capacitances (small-signal, 1 GHz). Records in build/table/; from them, with `idring views`:
+(one extracted copy per grid point, 3 input transitions x 3 loads; each output rail's own
+transitions; each input rail's charge over its switching edges, the large-signal capacitance),
+the small-signal input pin capacitances (1 GHz), both with the other inputs where the pin
+controls the output, and the bias cell's own supply current. Records in build/table/; from them,
+with `idring views`:
 
 - **Liberty** views/lib/idring_<corner>_3p30V_<T>C.lib: voltage_map VCC/VEE/VDD, pg_pins,
-  area, cell_leakage_power = VCC x I (CML's static power; no internal-power model),
-  differential inputs X_P with complementary_pin X_N (arcs from X_N carry the same tables with
-  the opposite sense), NLDM cell_rise/fall and transitions on idring_3x3 (input transition 5,
+  area, cell_leakage_power = VCC x I (CML's static power; no internal-power model; cml_bias is
+  a cell with its own power and VB as an output), differential inputs X_P with
+  complementary_pin X_N (arcs from X_N carry the same tables with the opposite sense), input
+  capacitance large-signal (the charge an input edge moves over the swing: a driver's NLDM load
+  axis is a linear capacitor, so this is what OpenSTA must sum on a net; about 1.6 times the
+  small-signal figure on a top pair's input), NLDM cell_rise/fall and each output rail's own
+  transitions (Z_N's rise is Z_N rising, slower than its fall on a CML rail) on idring_3x3 (input transition 5,
   15, 45 ps: the library's own output transitions run 5-45 ps; load 3, 10, 40 fF per rail: an
   x1 input rail is about 5 fF; the converter's CMOS output 10, 40, 120 fF), latch/ff groups,
   setup/hold, rising_edge arcs. NAND2 = cml_and2 with Z_P/Z_N exchanged, said in the cell's
@@ -352,7 +359,7 @@ capacitances (small-signal, 1 GHz). Records in build/table/; from them, with `id
 - **Verilog** views/verilog/<cell>.v: the behavioural model the extracted simulation is
   compared against, with a specify block of the table's delays (typ 27 C, 15 ps, 10 fF);
   cml_nand2_x1/x2 modules are cml_and2 with the outputs exchanged.
-- **Datasheets** docs/cells/<cell>.md: function, pins with capacitance, the schematic, a PNG of
+- **Datasheets** docs/cells/<cell>.md: function, pins with capacitance (large- and small-signal), the schematic, a PNG of
   the layout and of the extracted waveforms, the table at every corner, power, area, and the
   kit's nearest CMOS cell (area, delay, leakage from its typical Liberty).
 - **reports/table.md**: every cell at typ 27 C beside its kit cell, and the measured ranges
@@ -373,9 +380,15 @@ follows the names: cml_nand4_x1's four capacitors by up to 0.5 aF), which moves 
 parts per million and redrew CI's PNG; naming the nets by labels would make them pins in kpex's
 LVS. `make` keeps a committed waveform PNG whose data a fresh run reproduces so; the committed Liberty files, datasheet rows and table rows are exactly the
 library's corners and temperatures; LEF pin rectangles equal the GDS pin shapes (a pin moved by
-one column is caught); OpenSTA reads every Liberty file and reports every cell's arcs; one arc per
-cell re-simulates within liberty.resim_tolerance (docs/spec.md 6) of its Liberty entry (a halved
-delay is caught).
+one column is caught); OpenSTA reads every Liberty file and reports every cell's arcs; every
+cell's Liberty entries of every type (delays and each output rail's transitions, timing sense,
+large-signal input capacitance, leakage, area; the latch's CK->Q and setup/hold, the divider's
+CK->Q, the converter's arc, cml_bias's power) and the figures reports/ and the datasheets publish
+(FO1 delay, rise, fall, swing, current, power, area) agree, at typ 27 C and slow 125 C, with an
+independent bench written apart from idring/charact (tests/indep/: its own decks and
+measurement on the same extracted netlists; tolerances docs/spec.md 6.2), and damaged Liberty
+copies are caught by it (docs/faults.md); no CML output rail rises faster than it falls
+(idring/views/liborder.py).
 
 ## Test structures (idring/place/)
 

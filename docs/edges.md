@@ -7,7 +7,7 @@ input missing, empty or unparsable must fail or raise `CannotJudge` (idring/verd
 pass. "Reduction": a worst/least/greatest value on unequal inputs, in both orders, so that a
 min/max exchange fails. Test files: C = tests/test_edges_charact.py, S = test_edges_signoff.py,
 V = test_edges_views.py, P = test_edges_place.py, U = test_edges_unmet.py, T = test_edges_steps.py,
-Sp = test_spec.py; tests are named without their `test_` prefix.
+Sp = test_spec.py, I = test_edges_indep.py; tests are named without their `test_` prefix.
 
 ## Specification (docs/spec.md, idring/spec.py)
 
@@ -49,7 +49,8 @@ Sp = test_spec.py; tests are named without their `test_` prefix.
 | latch | setup +, setup -, hold +, hold -, no single boundary, arcs from CK only, each among all | fail | C latch_one_condition_failing_among_all |
 | latch settled | one window of four at step_swing, either sign; no window | not settled | T a_latch_is_settled_only_when_every_window_is |
 | divider toggle | rate at the minimum; below; first step failing; a rate not the highest contiguous pass; one condition among all | pass; fail | C divider_toggle_rate_edges, divider_one_condition_failing_among_all |
-| divider step | swing at step_swing and a hair above; one rise too few/many | fail; pass; fail | T a_divider_step_at_its_edges, the_step_swing_follows_temperature |
+| divider step | swing at the band's low edge (6 VT) and a hair below; one rise too few/many | pass; fail; fail | T a_divider_step_at_its_edges, a_divider_step_swings_at_least_the_band_edge |
+| latch setup window | settled output at step_swing | follows T | T the_step_swing_follows_temperature |
 | function, conditions | one failing condition; a condition missing, extra, duplicated, not extracted | fail | C function_one_condition_failing_among_all, conditions_missing_extra_duplicate_or_not_extracted |
 | bias hand value | 1 +- band; +-(band + 0.1 uA); one record off, each side | pass; fail | C bias_hand_band_edges_both_sides, bias_hand_one_record_off_among_the_sweep |
 | bias hand value | today's verdict, written where the list reads it | recorded (missed: a row) | C bias_hand_verdict_record_today, bias_hand_verdict_is_written_where_unmet_reads_it |
@@ -62,6 +63,9 @@ Sp = test_spec.py; tests are named without their `test_` prefix.
 | RC shorted | each of 6 terms at +-tolerance; +-1.01 x tolerance; a lost arc or edge | pass; fail; fail | C shorted_each_term_at_and_past_both_sides, shorted_missing_or_garbled_arcs |
 | bench source swing | +-(tolerance - 0.01); +-tolerance; garbled | pass; fail; CannotJudge | C source_swing_edges_both_signs |
 | bench sources = the levels (limits.bench_sources) | at the levels to the last digit; the swing off the least state by +-tolerance, both signs; the record's sources or the levels missing or garbled | pass; fail; CannotJudge | C bench_sources_at_the_levels_to_the_last_digit, bench_sources_swing_against_the_least_state_both_signs, bench_sources_missing_or_garbled |
+| large-signal pin capacitance (nldm.charge_capacitance) | a ramp into 8 fF with a DC current stepping up or down at the edge, rising and falling | 8 fF to 0.1 % | C charge_capacitance_takes_out_the_dc_current_either_way |
+| large-signal pin capacitance | a rail that never moved | error | C charge_capacitance_of_a_rail_that_never_moved_is_an_error |
+| small-signal pin capacitance's state (pincap.context) | AND, OR, AOI inputs, the latch's D and CK, the divider's CK | the other inputs where the pin controls the output | C a_pin_capacitance_is_measured_where_the_pin_controls_the_output |
 | every record gate (12) | no records, None, {}, [None], ["x"]; each field removed; each garbled ("garbled", "1.0", None, NaN) | CannotJudge; CannotJudge; fail | C every_gate_passes_its_good_records_and_refuses_no_records, every_gate_fails_on_a_removed_field, every_gate_fails_on_a_garbled_field |
 
 Reductions (C): bench.max_vce over devices and runs (and its empty cases), the least swing over DC
@@ -126,19 +130,28 @@ greps idring/ for the switches that used to plant them (each pattern shown to fi
 | committed = regenerated | near zero: +-ABS; a hair more; across zero | pass; fail | V a_number_near_zero_moved_by_exactly_abs_passes_and_by_a_hair_more_fails, the_number_comparison_itself_at_both_terms |
 | committed = regenerated | a line added or removed; a blank line at the end; text or a number added | fail | V a_line_or_character_added_or_removed_is_a_difference |
 | committed = regenerated | empty, blank or missing text on either side | CannotJudge | V an_empty_text_cannot_be_compared |
-| Liberty re-simulation | at +tolerance and -tolerance; a hair past, each table alone | pass; fail | V resim_at_the_tolerance_passes_and_a_hair_past_fails_on_each_side |
-| Liberty re-simulation | a table missing in the Liberty or the simulation; None; nothing; a delay at or below 0 | fail | V resim_a_missing_table_or_arc_fails, resim_a_delay_not_above_zero_fails |
-| Liberty re-simulation | a Liberty copy without the arc's table or the cell; a garbled value, braces never closed | fail; CannotJudge | V resim_of_a_liberty_copy_missing_the_arcs_table_fails, resim_of_a_liberty_without_the_cell_fails, a_garbled_liberty_value_cannot_be_judged |
+| Liberty cell block (views/libcheck.py cell_block, read by liborder) | braces never closed | CannotJudge | V a_liberty_cell_whose_braces_never_close_cannot_be_read |
+| independent Liberty bench (tests/indep/compare.py; docs/spec.md 6.2) | each tolerance (delay, transition, capacitance, leakage, area, setup/hold): at +limit and -limit; a hair past; the relative and the absolute term each in charge | pass; fail | I a_value_at_the_tolerance_passes_and_a_hair_past_fails_on_each_side |
+| independent Liberty bench | a factor of two either way on a delay, a transition, a capacitance; a word (timing_sense, VB direction) changed | fail | I each_tolerance_catches_a_factor_of_two_both_ways, words_must_be_equal |
+| independent Liberty bench | a waveform without the edge; an integral outside the run; a setup sweep that never brackets or interleaves; an entry missing from the Liberty | CannotJudge | I a_waveform_without_the_edge_cannot_be_judged, the_capture_boundary_is_midway_in_either_order_and_interleaving_fails, an_entry_the_liberty_lacks_or_garbles_cannot_be_judged |
 | Liberty writer | a None or NaN point, a missing table, a short row; no arc from an input; pin capacitance, setup, hold, arcs or the CK arc missing | refused naming cell, arc and table; no file written | V an_incomplete_table_is_refused_naming_cell_arc_and_table, a_record_with_no_arc_from_one_input_is_refused_naming_it, a_record_missing_a_field_is_refused, an_incomplete_record_writes_no_file |
 | Liberty leakage | VCC x the largest current (+ VDD x its), not the mean; the largest current missing | written; refused | V leakage_is_vcc_times_the_largest_current_not_the_mean, a_record_without_the_largest_current_is_refused |
+| Liberty complementary rail | every table distinct: Z_N's transitions from its own edges, its delays Z_P's exchanged | written so | V the_complementary_rail_carries_its_own_transitions_not_the_true_rails_exchanged |
+| Liberty bias cell | its power from its largest current; VB an output; the current missing | written; refused | V the_bias_cell_is_written_with_its_power_and_vb_as_an_output |
+| rail edge order (views/liborder.py) | a CML rail's rise a hair faster than its fall at one grid point of nine; equal | fail; pass | V a_cml_rail_rising_faster_than_it_falls_at_one_point_is_caught |
+| rail edge order | an ECL rail in the follower's order with the fastest input into the largest load; exchanged; equal there; a hair past; a slow input's point either way | pass; fail; pass; fail; not judged | V an_ecl_rail_is_judged_with_the_fastest_input_into_the_largest_load |
+| rail edge order | a cell or a table missing; a garbled number | CannotJudge | V the_edge_order_check_cannot_judge_a_missing_cell_or_table |
+| rail edge order = regenerated and committed Liberty | every output timing group of every cell | no problem | V committed_liberty_equals_regenerated, committed_liberty_transitions_keep_the_order_the_circuit_sets |
 
-Reductions (V): re-simulation's largest simulated value, the clock arcs' pointwise largest merge
+Reductions (V): the clock arcs' pointwise largest merge
 (and a partial table refused), the Verilog specify delays' largest rise and fall (an unmeasured
 edge refused), the datasheet's worst delay, FO1 and ranges, the kit cell's largest table value,
-each in both orders (resim_reduction_is_the_largest_simulated_value_in_either_order,
-clock_arcs_merge_to_the_pointwise_largest_in_either_order,
+each in both orders (clock_arcs_merge_to_the_pointwise_largest_in_either_order,
 verilog_specify_takes_the_largest_rise_and_fall_in_either_order, datasheet_worst_delay_is_the_largest_in_either_order,
 datasheet_fo1_and_ranges_in_either_order, kit_cell_delay_is_the_largest_table_value_in_either_order).
+Reductions (I): the independent bench's largest charge and static current, its capture boundary, in both
+orders (capacitance_and_leakage_are_the_largest_in_either_order,
+the_capture_boundary_is_midway_in_either_order_and_interleaving_fails).
 
 ## Test structures (docs/spec.md 7; idring/place/)
 

@@ -12,7 +12,7 @@ Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table
 |---|---|---|---|---|---|---|---|---|---|---|
 | cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z | FO1 | 651.20 | 655.60 | 665.10 | 1.021 | no |
 | cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z positive | NLDM rise | 755.20 | 764.60 | 767.60 | 1.016 | no |
-| cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z positive | NLDM fall | 564.90 | 563.10 | 580.60 | 1.028 | no |
+| cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z positive | NLDM fall | 564.90 | 563.10 | 595.30 | 1.054 | no |
 | cml_and2_x1 | 1022 | 998 | -2.4 % | A>Z | FO1 | 3.39 | 3.50 | 3.48 | 1.027 | no |
 | cml_and2_x1 | 1022 | 998 | -2.4 % | B>Z | FO1 | 8.52 | 9.60 | 8.02 | 0.941 | yes |
 | cml_and2_x1 | 1022 | 998 | -2.4 % | A>Z positive | NLDM rise | 4.36 | 4.54 | 4.46 | 1.024 | no |
@@ -64,7 +64,7 @@ Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table
 | cml_buf_x4 | 714 | 714 | -0.0 % | A>Z | FO1 | 2.88 | 3.36 | 3.07 | 1.066 | no |
 | cml_buf_x4 | 714 | 714 | -0.0 % | A>Z positive | NLDM rise | 2.72 | 3.21 | 2.86 | 1.053 | no |
 | cml_buf_x4 | 714 | 714 | -0.0 % | A>Z positive | NLDM fall | 2.21 | 2.76 | 2.38 | 1.075 | no |
-| cml_div2_x1 | 1657 | 1657 | +0.0 % | CK>Q | FO1 | 16.78 | 18.90 | 15.73 | 0.937 | yes |
+| cml_div2_x1 | 1657 | 1657 | +0.0 % | CK>Q | FO1 | 16.78 | 18.90 | 15.96 | 0.951 | yes |
 | cml_div2_x1 | 1657 | 1657 | +0.0 % | CK>Q edge | NLDM rise | 17.72 | 19.86 | 16.57 | 0.935 | yes |
 | cml_div2_x1 | 1657 | 1657 | +0.0 % | CK>Q edge | NLDM fall | 19.04 | 21.13 | 17.03 | 0.894 | yes |
 | cml_latch_x1 | 1095 | 1095 | -0.0 % | CK>Q | FO1 | 11.78 | 12.88 | 11.10 | 0.942 | yes |

@@ -239,34 +239,34 @@ klayout-pex 2.5D RC netlists (the wiring's R and C, TICER-reduced) of every cell
 | ecl_aoi21_x1 | typ | 125 | 285.0 | 206-412 | 8.31 | 5360 | A1->Z | 20.10 | 16.17 | 11.42 | 1.373 | ok |
 | ecl_aoi21_x1 | typ | 125 | 285.0 | 206-412 | 8.31 | 5360 | A2->Z | 25.35 | 17.58 | 27.17 | 1.373 | ok |
 | ecl_aoi21_x1 | typ | 125 | 285.0 | 206-412 | 8.31 | 5360 | B1->Z | 14.17 | 17.16 | 9.57 | 1.373 | ok |
-| cml_latch_x1 | slow | -40 | 208.3 | 120-241 | 10.37 | 1255 | CK->Q | 12.47 | 34.09 | 23.14 | 1.234 | ok |
-| cml_latch_x1 | slow | -40 | 208.3 | 120-241 | 10.37 | 1255 | D->Q | 6.21 | 34.15 | 27.46 | 1.234 | ok |
-| cml_latch_x1 | slow | 27 | 246.7 | 155-310 | 9.54 | 1495 | CK->Q | 12.94 | 34.42 | 24.28 | 1.274 | ok |
-| cml_latch_x1 | slow | 27 | 246.7 | 155-310 | 9.54 | 1495 | D->Q | 6.38 | 34.32 | 27.67 | 1.274 | ok |
-| cml_latch_x1 | slow | 125 | 300.6 | 206-412 | 8.76 | 1828 | CK->Q | 13.79 | 36.11 | 24.87 | 1.346 | ok |
-| cml_latch_x1 | slow | 125 | 300.6 | 206-412 | 8.76 | 1828 | D->Q | 6.77 | 35.65 | 28.56 | 1.346 | ok |
-| cml_latch_x1 | typ | -40 | 207.7 | 120-241 | 10.34 | 1349 | CK->Q | 10.71 | 28.70 | 19.86 | 1.251 | ok |
-| cml_latch_x1 | typ | -40 | 207.7 | 120-241 | 10.34 | 1349 | D->Q | 5.45 | 28.36 | 23.98 | 1.251 | ok |
-| cml_latch_x1 | typ | 27 | 248.1 | 155-310 | 9.59 | 1619 | CK->Q | 11.10 | 28.78 | 20.86 | 1.293 | ok |
-| cml_latch_x1 | typ | 27 | 248.1 | 155-310 | 9.59 | 1619 | D->Q | 5.60 | 28.27 | 24.14 | 1.293 | ok |
-| cml_latch_x1 | typ | 125 | 305.6 | 206-412 | 8.91 | 1999 | CK->Q | 11.80 | 30.02 | 21.35 | 1.366 | ok |
-| cml_latch_x1 | typ | 125 | 305.6 | 206-412 | 8.91 | 1999 | D->Q | 5.89 | 29.24 | 24.88 | 1.366 | ok |
-| cml_div2_x1 | slow | -40 | 217.3 | 120-241 | 10.82 | 2021 | CK->Q | 17.29 | 75.80 | 24.19 | 1.229 | ok |
-| cml_div2_x1 | slow | 27 | 256.9 | 155-310 | 9.93 | 2404 | CK->Q | 17.96 | 31.75 | 24.77 | 1.268 | ok |
-| cml_div2_x1 | slow | 125 | 311.3 | 206-412 | 9.07 | 2935 | CK->Q | 19.06 | 32.46 | 26.20 | 1.337 | ok |
-| cml_div2_x1 | typ | -40 | 216.3 | 120-241 | 10.77 | 2174 | CK->Q | 15.15 | 72.83 | 20.17 | 1.246 | ok |
-| cml_div2_x1 | typ | 27 | 257.9 | 155-310 | 9.97 | 2607 | CK->Q | 15.72 | 27.98 | 20.58 | 1.287 | ok |
-| cml_div2_x1 | typ | 125 | 316.6 | 206-412 | 9.23 | 3215 | CK->Q | 16.65 | 28.75 | 21.53 | 1.358 | ok |
-| cml2cmos_x1 | slow | -40 | 1198.2 | CMOS | - | 1412 | A->Z | 815.30 | 159.20 | 152.10 | 1.281 | ok |
-| cml2cmos_x1 | slow | 27 | 1197.8 | CMOS | - | 1678 | A->Z | 768.80 | 187.50 | 151.60 | 1.283 | ok |
-| cml2cmos_x1 | slow | 125 | 1197.4 | CMOS | - | 2049 | A->Z | 801.10 | 233.40 | 153.30 | 1.340 | ok |
-| cml2cmos_x1 | typ | -40 | 1198.0 | CMOS | - | 1511 | A->Z | 712.70 | 138.10 | 138.80 | 1.334 | ok |
-| cml2cmos_x1 | typ | 27 | 1197.7 | CMOS | - | 1811 | A->Z | 665.30 | 158.60 | 130.20 | 1.335 | ok |
-| cml2cmos_x1 | typ | 125 | 1197.1 | CMOS | - | 2232 | A->Z | 697.20 | 201.40 | 131.30 | 1.361 | ok |
+| cml_latch_x1 | slow | -40 | 208.3 | 120-241 | 10.37 | 1255 | CK->Q | 12.48 | 23.80 | 18.62 | 1.234 | ok |
+| cml_latch_x1 | slow | -40 | 208.3 | 120-241 | 10.37 | 1255 | D->Q | 6.21 | 22.46 | 21.74 | 1.234 | ok |
+| cml_latch_x1 | slow | 27 | 246.7 | 155-310 | 9.54 | 1495 | CK->Q | 12.95 | 24.19 | 20.03 | 1.274 | ok |
+| cml_latch_x1 | slow | 27 | 246.7 | 155-310 | 9.54 | 1495 | D->Q | 6.39 | 22.79 | 22.10 | 1.274 | ok |
+| cml_latch_x1 | slow | 125 | 300.6 | 206-412 | 8.76 | 1828 | CK->Q | 13.80 | 25.20 | 20.68 | 1.346 | ok |
+| cml_latch_x1 | slow | 125 | 300.6 | 206-412 | 8.76 | 1828 | D->Q | 6.77 | 23.62 | 23.02 | 1.346 | ok |
+| cml_latch_x1 | typ | -40 | 207.7 | 120-241 | 10.34 | 1349 | CK->Q | 10.71 | 20.54 | 15.90 | 1.251 | ok |
+| cml_latch_x1 | typ | -40 | 207.7 | 120-241 | 10.34 | 1349 | D->Q | 5.45 | 19.64 | 18.72 | 1.251 | ok |
+| cml_latch_x1 | typ | 27 | 248.1 | 155-310 | 9.59 | 1619 | CK->Q | 11.10 | 20.84 | 17.07 | 1.293 | ok |
+| cml_latch_x1 | typ | 27 | 248.1 | 155-310 | 9.59 | 1619 | D->Q | 5.60 | 19.90 | 19.01 | 1.293 | ok |
+| cml_latch_x1 | typ | 125 | 305.6 | 206-412 | 8.91 | 1999 | CK->Q | 11.81 | 21.64 | 17.59 | 1.366 | ok |
+| cml_latch_x1 | typ | 125 | 305.6 | 206-412 | 8.91 | 1999 | D->Q | 5.89 | 20.54 | 19.76 | 1.366 | ok |
+| cml_div2_x1 | slow | -40 | 204.6 | 120-241 | 10.18 | 2016 | CK->Q | 17.76 | 27.67 | 19.89 | 1.232 | ok |
+| cml_div2_x1 | slow | 27 | 241.7 | 155-310 | 9.35 | 2400 | CK->Q | 18.47 | 28.03 | 20.21 | 1.273 | ok |
+| cml_div2_x1 | slow | 125 | 293.2 | 206-412 | 8.55 | 2932 | CK->Q | 19.68 | 28.83 | 21.10 | 1.343 | ok |
+| cml_div2_x1 | typ | -40 | 204.4 | 120-241 | 10.17 | 2170 | CK->Q | 15.37 | 23.95 | 17.37 | 1.250 | ok |
+| cml_div2_x1 | typ | 27 | 243.7 | 155-310 | 9.42 | 2602 | CK->Q | 15.96 | 24.29 | 17.60 | 1.291 | ok |
+| cml_div2_x1 | typ | 125 | 299.5 | 206-412 | 8.73 | 3210 | CK->Q | 16.97 | 25.01 | 18.29 | 1.363 | ok |
+| cml2cmos_x1 | slow | -40 | 1198.2 | CMOS | - | 1412 | A->Z | 815.00 | 159.70 | 152.70 | 1.263 | ok |
+| cml2cmos_x1 | slow | 27 | 1197.8 | CMOS | - | 1678 | A->Z | 768.50 | 187.90 | 152.00 | 1.272 | ok |
+| cml2cmos_x1 | slow | 125 | 1197.4 | CMOS | - | 2049 | A->Z | 800.90 | 233.60 | 153.80 | 1.342 | ok |
+| cml2cmos_x1 | typ | -40 | 1198.0 | CMOS | - | 1511 | A->Z | 712.50 | 138.70 | 139.20 | 1.319 | ok |
+| cml2cmos_x1 | typ | 27 | 1197.7 | CMOS | - | 1811 | A->Z | 665.10 | 159.10 | 130.70 | 1.318 | ok |
+| cml2cmos_x1 | typ | 125 | 1197.1 | CMOS | - | 2232 | A->Z | 697.10 | 201.90 | 131.70 | 1.362 | ok |
 
 ## Clocked cells and the converter
 
-Latch: setup/hold from a 1 ps sweep of D against the closing CK edge; divider: highest clock at which Q divides by two with at least half the library swing; converter: highest input rate at which Z makes full 1.2 V swings into the pad's input capacitance, and the highest voltage on any 1.2 V device's node.
+Latch: setup/hold from a 1 ps sweep of D against the closing CK edge; divider: highest clock at which Q divides by two with its output swinging at least the band's low edge (6 VT); converter: highest input rate at which Z makes full 1.2 V swings into the pad's input capacitance, and the highest voltage on any 1.2 V device's node.
 
 | cell | corner | T (C) | setup (ps) | hold (ps) | max toggle (GHz) | converter rate (MHz) | 1.2 V node max (V) |
 |---|---|---|---|---|---|---|---|
@@ -277,11 +277,11 @@ Latch: setup/hold from a 1 ps sweep of D against the closing CK edge; divider: h
 | cml2cmos_x1 | typ | 27 | - | - | - | 800 | 1.257 |
 | cml2cmos_x1 | typ | 125 | - | - | - | 400 | 1.265 |
 | cml_div2_x1 | slow | -40 | - | - | 42.5 | - | - |
-| cml_div2_x1 | slow | 27 | - | - | 40 | - | - |
-| cml_div2_x1 | slow | 125 | - | - | 35 | - | - |
-| cml_div2_x1 | typ | -40 | - | - | 50 | - | - |
-| cml_div2_x1 | typ | 27 | - | - | 47.5 | - | - |
-| cml_div2_x1 | typ | 125 | - | - | 42.5 | - | - |
+| cml_div2_x1 | slow | 27 | - | - | 35 | - | - |
+| cml_div2_x1 | slow | 125 | - | - | 30 | - | - |
+| cml_div2_x1 | typ | -40 | - | - | 47.5 | - | - |
+| cml_div2_x1 | typ | 27 | - | - | 45 | - | - |
+| cml_div2_x1 | typ | 125 | - | - | 40 | - | - |
 | cml_latch_x1 | slow | -40 | 0.5 | -0.5 | - | - | - |
 | cml_latch_x1 | slow | 27 | 0.5 | -0.5 | - | - | - |
 | cml_latch_x1 | slow | 125 | -0.5 | 0.5 | - | - | - |

@@ -22,7 +22,7 @@ Regenerate: `idring table` (extracted cells; NLDM grid point: 15 ps input transi
 | ecl_and2_x1 | 1579 | 7.31 | 242 | 13.57 | 12.62 | - | sg13g2_and2_1 | 9.1 | 70.9 | 0.138 |
 | ecl_aoi21_x1 | 3084 | 14.31 | 231 | 24.66 | 23.81 | - | sg13g2_a21oi_1 | 9.1 | 54.9 | 0.114 |
 | cml_latch_x1 | 1095 | 5.34 | 248 | 12.20 | 11.10 | - | sg13g2_dlhq_1 | 30.8 | 176.5 | 0.369 |
-| cml_div2_x1 | 1657 | 8.60 | 258 | 17.03 | 15.73 | 47.5 GHz toggle | sg13g2_dfrbp_1 | 52.6 | 242.1 | 0.567 |
+| cml_div2_x1 | 1657 | 8.59 | 244 | 17.03 | 15.96 | 45 GHz toggle | sg13g2_dfrbp_1 | 52.6 | 242.1 | 0.567 |
 | cml2cmos_x1 | 1978 | 6.88 | 1198 | 767.59 | 665.10 | 800 MHz | - | - | - | - |
 
 ## Ranges behind the NLDM grid
@@ -31,6 +31,6 @@ Grid: input transitions 5, 15, 45 ps, loads 3, 10, 40 fF per rail.
 
 | corner | output transitions, FO1 10-90 %, CML/ECL cells (ps) | input pin capacitance per rail (fF) |
 |---|---|---|
-| fast | 3.9 to 70.7 | 2.10 to 17.16 |
-| slow | 5.0 to 76.0 | 2.44 to 21.82 |
-| typ | 4.8 to 72.9 | 2.27 to 19.48 |
+| fast | 3.9 to 30.0 | 2.11 to 29.73 |
+| slow | 5.0 to 40.5 | 2.44 to 36.32 |
+| typ | 4.8 to 35.0 | 2.27 to 33.07 |

@@ -6,15 +6,17 @@ Size 156.96 x 12.6 um (1978 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 2.341 |
-| A_N | input signal | 2.343 |
-| Z | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
-| VDD | inout power | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 2.321 | 2.341 |
+| A_N | input signal | 2.324 | 2.343 |
+| Z | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
+| VDD | inout power | - | - |
 
 ## Schematic
 

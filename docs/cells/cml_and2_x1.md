@@ -6,17 +6,19 @@ Size 79.2 x 12.6 um (998 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 4.394 |
-| A_N | input signal | 4.502 |
-| B_P | input signal | 2.339 |
-| B_N | input signal | 2.338 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 8.1 | 5.116 |
+| A_N | input signal | 8.144 | 5.171 |
+| B_P | input signal | 2.328 | 2.34 |
+| B_N | input signal | 2.329 | 2.338 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

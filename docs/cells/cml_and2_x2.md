@@ -6,17 +6,19 @@ Size 93.6 x 12.6 um (1179 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 8.309 |
-| A_N | input signal | 8.504 |
-| B_P | input signal | 2.356 |
-| B_N | input signal | 2.354 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 15.756 | 9.892 |
+| A_N | input signal | 15.754 | 9.948 |
+| B_P | input signal | 2.367 | 2.356 |
+| B_N | input signal | 2.365 | 2.354 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

@@ -6,19 +6,21 @@ Size 136.8 x 12.6 um (1724 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 4.333 |
-| A_N | input signal | 4.44 |
-| B_P | input signal | 2.346 |
-| B_N | input signal | 2.348 |
-| C_P | input signal | 2.342 |
-| C_N | input signal | 2.345 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 8.027 | 5.115 |
+| A_N | input signal | 8.066 | 5.17 |
+| B_P | input signal | 2.335 | 2.344 |
+| B_N | input signal | 2.332 | 2.346 |
+| C_P | input signal | 2.314 | 2.341 |
+| C_N | input signal | 2.343 | 2.345 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

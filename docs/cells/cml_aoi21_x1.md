@@ -6,19 +6,21 @@ Size 142.56 x 12.6 um (1796 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A1_P | input signal | 2.344 |
-| A1_N | input signal | 2.346 |
-| A2_P | input signal | 4.402 |
-| A2_N | input signal | 4.508 |
-| B1_P | input signal | 2.345 |
-| B1_N | input signal | 2.344 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A1_P | input signal | 2.335 | 2.344 |
+| A1_N | input signal | 2.331 | 2.346 |
+| A2_P | input signal | 8.03 | 5.115 |
+| A2_N | input signal | 8.076 | 5.17 |
+| B1_P | input signal | 2.341 | 2.345 |
+| B1_N | input signal | 2.323 | 2.344 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

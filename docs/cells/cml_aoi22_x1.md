@@ -6,21 +6,23 @@ Size 221.76 x 12.6 um (2794 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A1_P | input signal | 4.393 |
-| A1_N | input signal | 4.501 |
-| A2_P | input signal | 2.347 |
-| A2_N | input signal | 2.35 |
-| B1_P | input signal | 2.346 |
-| B1_N | input signal | 2.349 |
-| B2_P | input signal | 4.404 |
-| B2_N | input signal | 4.507 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A1_P | input signal | 8.044 | 5.117 |
+| A1_N | input signal | 8.093 | 5.172 |
+| A2_P | input signal | 2.339 | 2.347 |
+| A2_N | input signal | 2.336 | 2.35 |
+| B1_P | input signal | 2.325 | 2.346 |
+| B1_N | input signal | 2.35 | 2.349 |
+| B2_P | input signal | 7.944 | 5.113 |
+| B2_N | input signal | 8.003 | 5.168 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

@@ -6,15 +6,17 @@ Size 27.36 x 12.6 um (345 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 5.113 |
-| A_N | input signal | 5.168 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 8.171 | 5.113 |
+| A_N | input signal | 8.103 | 5.168 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

@@ -6,15 +6,17 @@ Size 131.52 x 12.6 um (1657 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| CK_P | input signal | 2.306 |
-| CK_N | input signal | 2.357 |
-| Q_P | output signal | - |
-| Q_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| CK_P | input signal | 2.357 | 2.306 |
+| CK_N | input signal | 2.362 | 2.357 |
+| Q_P | output signal | - | - |
+| Q_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 
@@ -75,15 +77,15 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 
 | corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |
 |---|---|---|---|---|---|---|---|
-| fast | -40 | 213 | 2342 | 7.73 | 14.25 | CK>Q 13.1 | toggles to 60 GHz; Vce <= 1.26 V |
-| fast | 27 | 257 | 2831 | 9.34 | 14.74 | CK>Q 13.6 | toggles to 55 GHz; Vce <= 1.30 V |
-| fast | 125 | 318 | 3525 | 11.63 | 15.52 | CK>Q 14.3 | toggles to 52.5 GHz; Vce <= 1.37 V |
-| slow | -40 | 217 | 2021 | 6.67 | 18.82 | CK>Q 17.3 | toggles to 42.5 GHz; Vce <= 1.23 V |
-| slow | 27 | 257 | 2404 | 7.93 | 19.52 | CK>Q 18.0 | toggles to 40 GHz; Vce <= 1.27 V |
-| slow | 125 | 311 | 2935 | 9.69 | 20.70 | CK>Q 19.1 | toggles to 35 GHz; Vce <= 1.34 V |
-| typ | -40 | 216 | 2175 | 7.18 | 16.45 | CK>Q 15.2 | toggles to 50 GHz; Vce <= 1.25 V |
-| typ | 27 | 258 | 2607 | 8.60 | 17.03 | CK>Q 15.7 | toggles to 47.5 GHz; Vce <= 1.29 V |
-| typ | 125 | 317 | 3215 | 10.61 | 18.00 | CK>Q 16.6 | toggles to 42.5 GHz; Vce <= 1.36 V |
+| fast | -40 | 203 | 2341 | 7.73 | 14.25 | CK>Q 13.2 | toggles to 55 GHz; Vce <= 1.27 V |
+| fast | 27 | 244 | 2830 | 9.34 | 14.74 | CK>Q 13.6 | toggles to 52.5 GHz; Vce <= 1.31 V |
+| fast | 125 | 303 | 3524 | 11.63 | 15.52 | CK>Q 14.4 | toggles to 47.5 GHz; Vce <= 1.38 V |
+| slow | -40 | 205 | 2016 | 6.65 | 18.82 | CK>Q 17.8 | toggles to 42.5 GHz; Vce <= 1.23 V |
+| slow | 27 | 242 | 2400 | 7.92 | 19.52 | CK>Q 18.5 | toggles to 35 GHz; Vce <= 1.27 V |
+| slow | 125 | 293 | 2932 | 9.68 | 20.70 | CK>Q 19.7 | toggles to 30 GHz; Vce <= 1.34 V |
+| typ | -40 | 204 | 2170 | 7.16 | 16.45 | CK>Q 15.4 | toggles to 47.5 GHz; Vce <= 1.25 V |
+| typ | 27 | 244 | 2602 | 8.59 | 17.03 | CK>Q 16.0 | toggles to 45 GHz; Vce <= 1.29 V |
+| typ | 125 | 300 | 3210 | 10.59 | 18.00 | CK>Q 17.0 | toggles to 40 GHz; Vce <= 1.36 V |
 
 ## Beside the kit
 
@@ -91,4 +93,4 @@ Delay: largest of the arcs' cell_rise/fall at 15 ps input transition and the mid
 |---|---|---|
 | area (um2) | 1657 | 52.6 |
 | delay (ps) | 17.03 | 242.1 (18.6 ps / 1 fF) |
-| static power | 8.60 mW | 0.567 nW |
+| static power | 8.59 mW | 0.567 nW |

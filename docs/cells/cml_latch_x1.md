@@ -6,17 +6,19 @@ Size 86.88 x 12.6 um (1095 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| D_P | input signal | 4.497 |
-| D_N | input signal | 4.512 |
-| CK_P | input signal | 2.342 |
-| CK_N | input signal | 2.345 |
-| Q_P | output signal | - |
-| Q_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| D_P | input signal | 8.083 | 5.116 |
+| D_N | input signal | 8.14 | 5.171 |
+| CK_P | input signal | 2.328 | 2.342 |
+| CK_N | input signal | 2.332 | 2.345 |
+| Q_P | output signal | - | - |
+| Q_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

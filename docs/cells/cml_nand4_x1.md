@@ -6,21 +6,23 @@ Size 216.0 x 12.6 um (2722 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 4.329 |
-| A_N | input signal | 4.435 |
-| B_P | input signal | 2.353 |
-| B_N | input signal | 2.356 |
-| C_P | input signal | 2.353 |
-| C_N | input signal | 2.351 |
-| D_P | input signal | 2.345 |
-| D_N | input signal | 2.346 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 8.003 | 5.115 |
+| A_N | input signal | 8.037 | 5.17 |
+| B_P | input signal | 2.346 | 2.351 |
+| B_N | input signal | 2.342 | 2.354 |
+| C_P | input signal | 2.345 | 2.353 |
+| C_N | input signal | 2.334 | 2.351 |
+| D_P | input signal | 2.32 | 2.345 |
+| D_N | input signal | 2.344 | 2.346 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

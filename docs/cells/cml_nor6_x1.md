@@ -6,25 +6,27 @@ Size 352.8 x 12.6 um (4445 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 5.172 |
-| A_N | input signal | 5.118 |
-| B_P | input signal | 2.358 |
-| B_N | input signal | 2.36 |
-| C_P | input signal | 2.36 |
-| C_N | input signal | 2.357 |
-| D_P | input signal | 5.165 |
-| D_N | input signal | 5.111 |
-| E_P | input signal | 2.354 |
-| E_N | input signal | 2.351 |
-| F_P | input signal | 2.357 |
-| F_N | input signal | 2.357 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 8.029 | 5.172 |
+| A_N | input signal | 7.88 | 5.118 |
+| B_P | input signal | 2.347 | 2.358 |
+| B_N | input signal | 2.35 | 2.36 |
+| C_P | input signal | 2.349 | 2.36 |
+| C_N | input signal | 2.345 | 2.357 |
+| D_P | input signal | 7.948 | 5.165 |
+| D_N | input signal | 7.793 | 5.111 |
+| E_P | input signal | 2.358 | 2.354 |
+| E_N | input signal | 2.333 | 2.351 |
+| F_P | input signal | 2.364 | 2.357 |
+| F_N | input signal | 2.331 | 2.357 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

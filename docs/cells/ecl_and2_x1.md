@@ -6,17 +6,19 @@ Size 125.28 x 12.6 um (1579 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 4.091 |
-| A_N | input signal | 4.544 |
-| B_P | input signal | 2.377 |
-| B_N | input signal | 2.358 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 9.638 | 4.722 |
+| A_N | input signal | 7.658 | 4.965 |
+| B_P | input signal | 2.366 | 2.377 |
+| B_N | input signal | 2.343 | 2.358 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

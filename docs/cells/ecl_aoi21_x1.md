@@ -6,19 +6,21 @@ Size 244.8 x 12.6 um (3084 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A1_P | input signal | 4.153 |
-| A1_N | input signal | 4.614 |
-| A2_P | input signal | 2.396 |
-| A2_N | input signal | 2.382 |
-| B1_P | input signal | 2.393 |
-| B1_N | input signal | 2.389 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A1_P | input signal | 9.668 | 4.721 |
+| A1_N | input signal | 7.674 | 4.988 |
+| A2_P | input signal | 2.39 | 2.397 |
+| A2_N | input signal | 2.349 | 2.382 |
+| B1_P | input signal | 2.373 | 2.393 |
+| B1_N | input signal | 2.364 | 2.389 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 

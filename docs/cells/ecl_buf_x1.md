@@ -6,15 +6,17 @@ Size 73.44 x 12.6 um (925 um2).
 
 ## Pins
 
-| pin | direction | capacitance typ 27 C (fF) |
-|---|---|---|
-| A_P | input signal | 4.731 |
-| A_N | input signal | 4.806 |
-| Z_P | output signal | - |
-| Z_N | output signal | - |
-| VB | input analog | - |
-| VCC | inout power | - |
-| VEE | inout ground | - |
+Input capacitance, typ 27 C, with the other inputs where the pin controls the output: large-signal (the charge an input edge moves over the swing, what the Liberty carries and a timing tool sums on a net) and small-signal (1 GHz AC at rest).
+
+| pin | direction | capacitance, large-signal (fF) | small-signal (fF) |
+|---|---|---|---|
+| A_P | input signal | 8.228 | 4.731 |
+| A_N | input signal | 7.802 | 4.806 |
+| Z_P | output signal | - | - |
+| Z_N | output signal | - | - |
+| VB | input analog | - | - |
+| VCC | inout power | - | - |
+| VEE | inout ground | - | - |
 
 ## Schematic
 
