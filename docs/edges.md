@@ -7,7 +7,8 @@ input missing, empty or unparsable must fail or raise `CannotJudge` (idring/verd
 pass. "Reduction": a worst/least/greatest value on unequal inputs, in both orders, so that a
 min/max exchange fails. Test files: C = tests/test_edges_charact.py, S = test_edges_signoff.py,
 V = test_edges_views.py, P = test_edges_place.py, U = test_edges_unmet.py, T = test_edges_steps.py,
-Sp = test_spec.py, I = test_edges_indep.py; tests are named without their `test_` prefix.
+Sp = test_spec.py, I = test_edges_indep.py, Ip = test_edges_indep_published.py; tests are named
+without their `test_` prefix.
 
 ## Specification (docs/spec.md, idring/spec.py)
 
@@ -134,6 +135,9 @@ greps idring/ for the switches that used to plant them (each pattern shown to fi
 | independent Liberty bench (tests/indep/compare.py; docs/spec.md 6.2) | each tolerance (delay, transition, capacitance, leakage, area, setup/hold): at +limit and -limit; a hair past; the relative and the absolute term each in charge | pass; fail | I a_value_at_the_tolerance_passes_and_a_hair_past_fails_on_each_side |
 | independent Liberty bench | a factor of two either way on a delay, a transition, a capacitance; a word (timing_sense, VB direction) changed | fail | I each_tolerance_catches_a_factor_of_two_both_ways, words_must_be_equal |
 | independent Liberty bench | a waveform without the edge; an integral outside the run; a setup sweep that never brackets or interleaves; an entry missing from the Liberty | CannotJudge | I a_waveform_without_the_edge_cannot_be_judged, the_capture_boundary_is_midway_in_either_order_and_interleaving_fails, an_entry_the_liberty_lacks_or_garbles_cannot_be_judged |
+| published figures = independent FO1 bench (tests/indep/published.py; docs/spec.md 6.2) | each figure at its tolerance plus the print rounding, and a hair past, both sides; the rounding alone and no more | pass; fail | Ip tolerance_edges, print_rounding_is_allowed_and_no_more, figure_reads_its_print_step |
+| published figures | a largest-of-arcs bound at and past its edge; a factor of two; rise and fall exchanged; the mean for the largest where they differ | pass; fail | Ip largest_of_arcs_bound_edges, factor_of_two_fails, rise_and_fall_exchanged_fail, mean_for_largest_fails_where_they_differ |
+| published figures | reports/sim.md, a datasheet, reports/table.md or a Liberty area missing, garbled, a row doubled or absent | CannotJudge | Ip sim_md_damaged_cannot_judge, datasheet_damaged_cannot_judge, table_md_damaged_cannot_judge, liberty_area_damaged_cannot_judge |
 | Liberty writer | a None or NaN point, a missing table, a short row; no arc from an input; pin capacitance, setup, hold, arcs or the CK arc missing | refused naming cell, arc and table; no file written | V an_incomplete_table_is_refused_naming_cell_arc_and_table, a_record_with_no_arc_from_one_input_is_refused_naming_it, a_record_missing_a_field_is_refused, an_incomplete_record_writes_no_file |
 | Liberty leakage | VCC x the largest current (+ VDD x its), not the mean; the largest current missing | written; refused | V leakage_is_vcc_times_the_largest_current_not_the_mean, a_record_without_the_largest_current_is_refused |
 | Liberty complementary rail | every table distinct: Z_N's transitions from its own edges, its delays Z_P's exchanged | written so | V the_complementary_rail_carries_its_own_transitions_not_the_true_rails_exchanged |

@@ -273,7 +273,7 @@ is built and every figure met. The figures each item must then meet are the sect
 | mission.signoff | build/signoff/results.json | | `idring signoff`: kit DRC and LVS of every cell, the tap sandwich and the abutment arrays | no cell enters a structure, block or die without the kit's verdicts (section 6) | idring/signoff/run.py (`idring signoff`, make test) |
 | mission.place | build/place/checks/{case}.json | | `idring place CASE --signoff`: every structure in tests/cases/ placed, routed, proved, traced, kit DRC and LVS | the structures of section 7 | idring/place/signoff.py (`idring place --signoff`, make test) |
 | mission.place_ro_and3 | build/place/checks/ro_and3.json | | `idring place tests/cases/ro_and3.yaml`: the and3 ring with its enable, placed and signed off | the mission's own example of a ring structure | none: no tests/cases/ro_and3.yaml in this tree |
-| mission.charact_settled | build/checks/mission/charact_settled.json | | every NLDM edge measured from a settled context: an edge's delay and transitions the same whether its context was set 150 ps before it or held from the operating point | a Liberty entry is the cell's delay, not one bench's history | none: the table measures each edge 150 ps after its context is set, and some edges have not settled there: cml_and3_x1 C->Z cell_rise typ 27 C (slew 5 ps, 40 fF) is 19.21 ps there, 19.70 ps with the context held 600 ps, 20.13 ps held from the operating point (tests/indep), and A->Z rise_transition (5 ps, 3 fF) 15.6 ps against 13.8 ps held 600 ps; the same with the npn13G2's self-heating off (selft=0: 19.04 and 19.54 ps) and with one cml_bias per copy, so neither the device's thermal node nor a shared VB is the cause; not explained |
+| mission.charact_settled | build/checks/mission/charact_settled.json | | every NLDM edge measured from a settled context: an edge's delay and transitions the same whether its context was set 150 ps before it or held from the operating point | a Liberty entry is the cell's delay, not one bench's history | none: the table measures each edge 150 ps after its context is set, and in a series gate a stacked pair's common emitter node carries no current while a lower input steers the tail away, and drifts for nanoseconds: cml_and3_x1's E2 (QA1/QA2's emitters, QB1's collector) sits 35 mV apart 150 ps and 1.5 ns after A and B rise with C low (typ 27 C), and the C edge that turns the stack on starts from it. So C->Z cell_rise (typ 27 C, 5 ps, 40 fF) is 19.21 ps in the table, 19.70 ps with the context held 600 ps, 20.13 ps held from the operating point (tests/indep), and A->Z rise_transition (5 ps, 3 fF) 15.6 ps against 13.8 ps held 600 ps. Not the npn13G2's self-heating (selft=0 gives 19.04 and 19.54 ps; the thermal nodes differ by 0.1 K) nor a shared VB (one cml_bias per copy: the same). Either the benches hold each context until such nodes settle, or the gates keep a current in them (a design change) |
 | mission.view_lef | views/lef/{cell}.lef | | LEF of every cell | the OpenROAD block places and routes the cells from their LEF | idring/views (`idring views`, committed; make test compares it with a regeneration) |
 | mission.view_liberty | views/lib/{lib}.lib | | Liberty of every corner and temperature of the library | OpenSTA times the block from it | idring/views (`idring views`, committed; make test compares it with a regeneration) |
 | mission.view_verilog | views/verilog/{logic_cell}.v | | Verilog model of every logic cell | the block's netlist and its simulation against the extracted cells | idring/views (`idring views`, committed; make test compares it with a regeneration) |
