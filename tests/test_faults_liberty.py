@@ -2,6 +2,8 @@
 with the SAME measurement as the clean check (tests/test_indep_liberty.py; measured once per
 session, not re-simulated per fault): each damage must make an entry fail that passes, or fails
 in no such way, on the clean copy (docs/spec.md section 6.2 tolerances)."""
+import pytest
+
 from faults import damage_liberty as damage
 from faults import record
 from indep import compare, liberty_read, programme, suite
@@ -46,31 +48,18 @@ def test_swapped_cell_rise_and_fall_is_caught():
     assert record.rejected("liberty_delays_swapped", CHECK, bool(new), f"{SWAP_CELL} {COND}: newly failing {new}")
 
 
-def test_flipped_timing_sense_is_caught():
-    damaged = damage.flipped_sense(_clean(), BUF, "Z_P", "A_P")
-    new = _newly_failing(BUF, damaged)
-    assert record.rejected("liberty_sense_flipped", CHECK, bool(new), f"{BUF} {COND}: newly failing {new}")
+# fault -> (cell, the damage made to the clean text)
+DAMAGES = {
+    "liberty_sense_flipped": (BUF, lambda t: damage.flipped_sense(t, BUF, "Z_P", "A_P")),
+    "liberty_transition_doubled": (BUF, lambda t: damage.doubled_table(t, BUF, "Z_P", "A_P", "rise_transition")),
+    "liberty_zn_transitions_swapped": (SWAP_CELL, lambda t: damage.swapped_transitions(t, SWAP_CELL, "Z_N", SWAP_REL)),
+    "liberty_table_transposed": (BUF, lambda t: damage.transposed_table(t, BUF, "Z_P", "A_P", "cell_rise")),
+    "liberty_capacitance_halved": (BUF, lambda t: damage.halved_capacitance(t, BUF, "A_P")),
+}
 
 
-def test_doubled_transition_table_is_caught():
-    damaged = damage.doubled_table(_clean(), BUF, "Z_P", "A_P", "rise_transition")
-    new = _newly_failing(BUF, damaged)
-    assert record.rejected("liberty_transition_doubled", CHECK, bool(new), f"{BUF} {COND}: newly failing {new}")
-
-
-def test_swapped_complementary_transitions_are_caught():
-    damaged = damage.swapped_transitions(_clean(), SWAP_CELL, "Z_N", SWAP_REL)
-    new = _newly_failing(SWAP_CELL, damaged)
-    assert record.rejected("liberty_zn_transitions_swapped", CHECK, bool(new), f"{SWAP_CELL} {COND}: newly failing {new}")
-
-
-def test_transposed_table_is_caught():
-    damaged = damage.transposed_table(_clean(), BUF, "Z_P", "A_P", "cell_rise")
-    new = _newly_failing(BUF, damaged)
-    assert record.rejected("liberty_table_transposed", CHECK, bool(new), f"{BUF} {COND}: newly failing {new}")
-
-
-def test_halved_pin_capacitance_is_caught():
-    damaged = damage.halved_capacitance(_clean(), BUF, "A_P")
-    new = _newly_failing(BUF, damaged)
-    assert record.rejected("liberty_capacitance_halved", CHECK, bool(new), f"{BUF} {COND}: newly failing {new}")
+@pytest.mark.parametrize("fault", sorted(DAMAGES))
+def test_damaged_liberty_copy_is_caught(fault):
+    cell, make = DAMAGES[fault]
+    new = _newly_failing(cell, make(_clean()))
+    assert record.rejected(fault, CHECK, bool(new), f"{cell} {COND}: newly failing {new}")

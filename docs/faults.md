@@ -33,11 +33,11 @@ this list that was not rejected or not run.
 | ptat_bench_source | tests/faults/ptat_bench_source.patch | `idring.charact.limits.bench_sources` on the copy's `idring sim cml_buf_x1` at typ 125 C against the levels the tested tree measures on the same netlists; the copy runs in its own process, so its sources reach no other run (no in-process stand-in is left to test for that) | tests/test_rc.py::test_a_ptat_source_is_not_at_the_library_levels |
 | lost_capacitance | tests/faults/damage_sim.py | `idring.charact.limits.shorted` on the copy's `idring rc check cml_buf_x1`, its seeded RC netlist without its largest output capacitor (lost_output_capacitance) | tests/test_rc.py::test_the_shorted_check_catches_a_lost_capacitance |
 | liberty_delays_swapped | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cell_rise and cell_fall exchanged on cml_nand4_x1 Z_P related D_P, where they differ by under 10 % (swapped_delays) | tests/test_faults_liberty.py::test_swapped_cell_rise_and_fall_is_caught |
-| liberty_sense_flipped | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 Z_P related A_P timing_sense flipped (flipped_sense) | tests/test_faults_liberty.py::test_flipped_timing_sense_is_caught |
-| liberty_transition_doubled | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 Z_P rise_transition related A_P doubled (doubled_table) | tests/test_faults_liberty.py::test_doubled_transition_table_is_caught |
-| liberty_zn_transitions_swapped | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_nand4_x1 Z_N rise_transition and fall_transition related D_P exchanged (swapped_transitions) | tests/test_faults_liberty.py::test_swapped_complementary_transitions_are_caught |
-| liberty_table_transposed | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 Z_P cell_rise related A_P transposed (transposed_table) | tests/test_faults_liberty.py::test_transposed_table_is_caught |
-| liberty_capacitance_halved | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 A_P capacitance halved (halved_capacitance) | tests/test_faults_liberty.py::test_halved_pin_capacitance_is_caught |
+| liberty_sense_flipped | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 Z_P related A_P timing_sense flipped (flipped_sense) | tests/test_faults_liberty.py::test_damaged_liberty_copy_is_caught[liberty_sense_flipped] |
+| liberty_transition_doubled | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 Z_P rise_transition related A_P doubled (doubled_table) | tests/test_faults_liberty.py::test_damaged_liberty_copy_is_caught[liberty_transition_doubled] |
+| liberty_zn_transitions_swapped | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_nand4_x1 Z_N rise_transition and fall_transition related D_P exchanged (swapped_transitions) | tests/test_faults_liberty.py::test_damaged_liberty_copy_is_caught[liberty_zn_transitions_swapped] |
+| liberty_table_transposed | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 Z_P cell_rise related A_P transposed (transposed_table) | tests/test_faults_liberty.py::test_damaged_liberty_copy_is_caught[liberty_table_transposed] |
+| liberty_capacitance_halved | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cml_buf_x1 A_P capacitance halved (halved_capacitance) | tests/test_faults_liberty.py::test_damaged_liberty_copy_is_caught[liberty_capacitance_halved] |
 | published_fo1_delay_doubled | tests/faults/damage_published.py | the independent comparison of the published figures with the FO1 bench (tests/indep/published.py `sim_checks`, docs/spec.md section 6.2) of the damaged copy (reports/sim.md, cml_and2_x1 typ 27 C B->Z delay x 2) | tests/test_indep_published.py::test_damaged_published_copy_is_rejected[published_fo1_delay_doubled] |
 | published_rise_fall_swapped | tests/faults/damage_published.py | the independent comparison of the published figures with the FO1 bench (tests/indep/published.py `sim_checks`, docs/spec.md section 6.2) of the damaged copy (reports/sim.md, cml_nor6_x1 typ 27 C F->Z rise and fall exchanged) | tests/test_indep_published.py::test_damaged_published_copy_is_rejected[published_rise_fall_swapped] |
 | published_power_halved | tests/faults/damage_published.py | the independent comparison of the published figures with the FO1 bench (tests/indep/published.py `datasheet_checks`, docs/spec.md section 6.2) of the damaged copy (docs/cells/cml_and2_x1.md, slow 125 C power / 2) | tests/test_indep_published.py::test_damaged_published_copy_is_rejected[published_power_halved] |
