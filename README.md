@@ -42,34 +42,34 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a fresh clone of commit b3a5dd4 (2026-12-18, `d=$(mktemp -d) && git clone -q .
+Measured on a fresh clone of commit 76eec0e (2026-12-18, `d=$(mktemp -d) && git clone -q .
 "$d/idring" && ln -s "$PWD/../shared" "$d/shared" && mkdir "$d/home" && (cd "$d/idring" && time
 HOME="$d/home" taskset -c 0,1 bash .ci/run)`, an empty HOME, which was still empty at the end;
-the machine's other cores idle but for a few minutes of one ngspice probe on a third core):
-1685 passed, `make test` 33.1 min on 2 cores (66 core-min), .ci/run 33 min 6 s real.
-Limit (docs/spec.md 10) met; the goal is not (a row of reports/unmet.md). Earlier: a079386 37.0
-min (74 core-min, 1420 tests), 5a331f9 35.6 min, 0d3e72d 44.2 min (one test's expected profile
-names wrong), a17bce3 38.5 min, 1a59cb2 45.8 min: per-run CPU time on this machine varies by up
-to 30 %, so b3a5dd4's shorter run, with more tests, is not a saving of its own. The independent
-bench (tests/indep/, 80 ngspice runs) took 5.8 core-min; of the faults of docs/faults.md, the
-copies run as idring took 0.9 core-min; the damaged copies' 13 kit LVS runs and one DRC run are
-in the kit lines. Where the time went (reports/ci.md, which `.ci/run` rewrites at its end;
-`idring profile`), from the b3a5dd4 run:
+the machine's other cores idle): 1685 passed, `make test` 43.6 min on 2 cores (87 core-min),
+.ci/run 43 min 37 s real. Limit (docs/spec.md 10) met; the goal is not (a row of
+reports/unmet.md). The same suite on b3a5dd4 (its tests and product the same; 76eec0e folds five
+fault tests into one and changes docs) took 33.1 min (66 core-min) an hour earlier: its NLDM
+grids took 19.0 core-min there and 30.7 here, so per-run CPU time on this machine varies by up
+to 50 %. Earlier: a079386 37.0 min (1420 tests), 5a331f9 35.6 min, a17bce3 38.5 min, 1a59cb2
+45.8 min. The independent bench (tests/indep/, 80 ngspice runs) took 7.5 core-min; of the faults
+of docs/faults.md, the copies run as idring took 1.1 core-min; the damaged copies' 13 kit LVS
+runs and one DRC run are in the kit lines. Where the time went (reports/ci.md, which `.ci/run`
+rewrites at its end; `idring profile`), from the 76eec0e run:
 
 | runs of | runs | core-min | share |
 |---|---|---|---|
-| characterisation: FO1 benches | 116 | 21.2 | 32 % |
-| characterisation: NLDM grids | 109 | 19.0 | 29 % |
-| characterisation: pin capacitances | 151 | 3.6 | 5 % |
-| extraction (kpex) | 24 | 4.6 | 7 % |
-| kit DRC: abutment arrays | 4 | 5.0 | 8 % |
-| kit DRC: library sheet | 3 | 0.5 | 1 % |
-| kit LVS: cells and damaged copies | 35 | 2.0 | 3 % |
-| kit DRC/LVS: test structures (idring place) | 5 | 0.5 | 1 % |
-| the independent bench: Liberty entries and published figures (tests/indep/) | 80 | 5.8 | 9 % |
-| the tests' own simulations | 53 | 1.2 | 2 % |
-| faults: damaged copies of the tree run as idring (tests/faults/) | 9 | 0.9 | 1 % |
-| set-up, Python (layouts, measurements, tests), idle cores | - | 1.8 | 3 % |
+| characterisation: FO1 benches | 116 | 24.2 | 28 % |
+| characterisation: NLDM grids | 109 | 30.7 | 35 % |
+| characterisation: pin capacitances | 151 | 4.5 | 5 % |
+| extraction (kpex) | 24 | 5.1 | 6 % |
+| kit DRC: abutment arrays | 4 | 6.6 | 8 % |
+| kit DRC: library sheet | 3 | 0.7 | 1 % |
+| kit LVS: cells and damaged copies | 35 | 2.5 | 3 % |
+| kit DRC/LVS: test structures (idring place) | 5 | 0.7 | 1 % |
+| the independent bench: Liberty entries and published figures (tests/indep/) | 80 | 7.5 | 9 % |
+| the tests' own simulations | 53 | 1.5 | 2 % |
+| faults: damaged copies of the tree run as idring (tests/faults/) | 9 | 1.1 | 1 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 2.1 | 2 % |
 
 What made it fit (each checked to give the same records): the clocked benches at the logic
 bench's 0.5 ps step (latch records equal to 0.01 ps), the converter's benches at 10 ps (records
