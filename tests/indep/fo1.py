@@ -21,11 +21,10 @@ import numpy as np
 
 from idring import cells, design, paths
 from idring.charact import levels, ngspice, sim
-from idring.verdict import CannotJudge, need
-from . import wave
+from idring.verdict import need
+from . import programme, wave
+from .deck import VCC, VDD, instance
 
-VCC = 3.3
-VDD = 1.2
 SPACING_PS = 300.0            # between two input edges: the slowest CML output settles in it
 STEP_PS = 0.5                 # print step of a CML transient
 EDGE_PAIRS = 2                # up-down pairs of a timed input; the last one is measured
@@ -42,12 +41,6 @@ def ramp_ps() -> float:
 
 
 # ---------------------------------------------------------------------------------- which arc
-def logic_value(expr: str, values: dict) -> int:
-    """The cell's function (cells.get(name).logic, `~ & |` over input names) at `values`."""
-    py = expr.replace("~", " not ").replace("&", " and ").replace("|", " or ")
-    return int(bool(eval(py, {"__builtins__": {}}, dict(values))))
-
-
 def timed_arc(name: str) -> list:
     """[(timed input, output)] the bench measures: the last input of a gate (A of a buffer),
     the latch's D->Q and CK->Q, the divider's CK->Q, the converter's A->Z."""
@@ -68,17 +61,9 @@ def load_pin(ins) -> str:
 
 
 def context(name: str, pin: str) -> dict:
-    """The other inputs' values in the first combination (in counting order, first input most
-    significant) where switching `pin` switches the output: the context the published arc
-    stands for."""
-    spec = cells.get(name)
-    ins = spec.inputs
-    others = [x for x in ins if x != pin]
-    for k in range(2 ** len(others)):
-        ctx = {x: (k >> (len(others) - 1 - j)) & 1 for j, x in enumerate(others)}
-        if logic_value(spec.logic, {**ctx, pin: 0}) != logic_value(spec.logic, {**ctx, pin: 1}):
-            return ctx
-    raise CannotJudge(f"{name}: no input state in which {pin} controls the output")
+    """The other inputs' values where switching `pin` switches the output: the context the
+    published arc stands for, the first in counting order (programme.controlling_context)."""
+    return programme.controlling_context(cells.get(name), pin)
 
 
 def gray(k: int, n: int) -> tuple:
@@ -113,13 +98,6 @@ def source_lines(pin: str, unit: str, high: float, swing: float) -> list:
     p = pin.lower()
     return [f"BP_{p} {p}_p 0 V = {high:.6f} - {swing:.6f}*(1 - v({unit}))",
             f"BN_{p} {p}_n 0 V = {high:.6f} - {swing:.6f}*v({unit})"]
-
-
-def instance(inst: str, nl, conn: dict) -> str:
-    """An X line of an extracted netlist, ports by name."""
-    need(all(p in conn for p in nl.sub.ports), f"{nl.name}: ports {[p for p in nl.sub.ports if p not in conn]} "
-                                                f"not connected")
-    return f"{inst} {' '.join(conn[p] for p in nl.sub.ports)} {nl.sub.name}"
 
 
 def head(name, corner, temp, dut, bias, title, klu: bool = False) -> list:

@@ -130,17 +130,9 @@ def leakage_mW(recs: list, src: str = "vccd") -> float:
 
 
 def area_um2(name: str) -> float:
-    """Width x height of the cell's prBoundary (189/4) in its built GDS."""
-    import klayout.db as db
-    ly = db.Layout()
-    gds = paths.CELLS / f"{name}.gds"
-    need(gds.is_file(), f"{gds}: no GDS")
-    ly.read(str(gds))
-    top = ly.cell(name)
-    need(top is not None, f"{gds}: no cell {name}")
-    box = top.dbbox_per_layer(ly.layer(189, 4))
-    need(not box.empty(), f"{name}: no prBoundary (189/4)")
-    return box.width() * box.height()
+    """Width x height of the cell's prBoundary (189/4) in its built GDS (fo1.gds_boundary)."""
+    from . import fo1
+    return fo1.gds_boundary(name)["area_um2"]
 
 
 def measure(name: str, corner: str, temp: float) -> dict:

@@ -17,12 +17,19 @@ def cells() -> list:
 
 
 @functools.lru_cache(maxsize=None)
+def host_record(host: str, corner: str, temp: float) -> dict:
+    """One run's record of a cell at a condition, once per session: cml_bias's entries come from
+    cml_buf_x1's run, which its own comparison reads too."""
+    return measure.measure(host, corner, temp)
+
+
+@functools.lru_cache(maxsize=None)
 def measured(cell: str) -> dict:
     """{(corner, T): [entries]} of one cell at every condition compared."""
     host = BIAS_HOST if cell == deck.BIAS else cell
 
     def one(cond):
-        rec = measure.measure(host, *cond)
+        rec = host_record(host, *cond)
         if cell == deck.BIAS:
             return rec["bias_entries"] + [measure.entry("direction", "VB", "output", "")]
         ents = rec["entries"]
