@@ -71,7 +71,8 @@ def _sim(a):
     for n in a.cells:
         recs = sim.simulate(n, corners, temps)
         p = sim.save(n, recs)
-        print(sim.table_text(recs))
+        from .charact import tiebench
+        print((tiebench.table_text if tiebench.is_tie(n) else sim.table_text)(recs))
         print(f"records: {p}")
         if not all(r["function_ok"] for r in recs):
             sys.exit(f"idring sim: {n} does not match its Verilog model")
@@ -132,12 +133,22 @@ def _views(a):
     print(f"sdc -> {sdc.write()}")
     data = {}
     for n in cells.names():
-        print(f"{n} -> {lef.write(n)}")
-        if cells.get(n).inputs:
+        if cells.get(n).inputs or cells.get(n).cmos_inputs or cells.get(n).function == "tie":
             try:
                 data[n] = table.load(n)
             except FileNotFoundError:
                 data[n] = None
+    # The Liberty files, reports/table.md and the Verilog specify blocks are the whole library's:
+    # written from the records of some cells only, they would drop every other cell (a build
+    # folder that characterised two cells). Either every cell has records or none has (a tree
+    # before its first `idring table`: LEF and Verilog without specify blocks).
+    missing = [n for n, d in data.items() if d is None]
+    if missing and len(missing) < len(data):
+        sys.exit(f"idring views: no table records for {', '.join(missing)} in {table.TABLE}; "
+                 f"run `idring table` for them (no Liberty, Verilog, datasheet or table written)")
+    for n in cells.names():
+        print(f"{n} -> {lef.write(n)}")
+        if n in data:
             corner, temp = verilog.SPECIFY_CONDITION
             rec = data[n].get(corner, {}).get(temp) if data[n] else None
             print(f"{n} -> {verilog.write(n, rec)}" + ("" if rec else "  (no table yet: no specify block)"))

@@ -118,3 +118,7 @@ BIAS_GATES_PER_CELL = spec.get("bias.gates_per_cell")
 NLDM_SLEWS_PS = spec.floats("conditions.nldm_slews")
 NLDM_LOADS_FF = spec.floats("conditions.nldm_loads")
 NLDM_LOADS_CMOS_FF = spec.floats("conditions.nldm_loads_cmos")
+# A CMOS input (cmos2cml_x1, docs/spec.md 4.8): its FO1 slew and NLDM transitions are a CMOS
+# driver's (the pad's core side, a core gate), not the library's CML edges
+SLEW_CMOS_PS = spec.get("conditions.input_slew_cmos")
+NLDM_SLEWS_CMOS_PS = spec.floats("conditions.nldm_slews_cmos")

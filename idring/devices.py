@@ -111,6 +111,20 @@ def rppd_value(w: float, l: float) -> float:
     return CbResCalc("R", 0, l * 1e-6, w * 1e-6, 0, 0.18e-6, "rppd")
 
 
+def rppd_width(r_ohm: float, l: float) -> float:
+    """Width (um) that gives resistance r_ohm at body length l, by the kit's own calculator."""
+    kit.load_pcells()
+    from sg13g2_pycell_lib.ihp.utility_functions import CbResCalc
+    return snap(CbResCalc("w", r_ohm, l * 1e-6, 0, 0, 0.18e-6, "rppd") * 1e6)
+
+
+def rppd_min_length() -> float:
+    """The shortest rppd body (um) the kit's PCell draws (its rppd_minL; DRC Rppd.e)."""
+    kit.load_pcells()
+    from sg13g2_pycell_lib.ihp.utility_functions import Numeric, techparams
+    return snap(Numeric(techparams["rppd_minL"]) * 1e6)
+
+
 MOS_PCELL = {"nmos": "nmos", "pmos": "pmos", "nmosHV": "nmosHV", "pmosHV": "pmosHV"}
 MOS_MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 

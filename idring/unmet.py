@@ -125,13 +125,14 @@ def _ci(key: str):
 
 
 # --- the table's records: swing (4.1), breakdown (4.2) ------------------------------------------------
-def table_records(build: Path) -> tuple:
+def table_records(build: Path, names: list | None = None) -> tuple:
     """(records, absent): every record of build/table/<cell>.json for each cell of the library's
-    table, and what is absent of it (a cell without its table, a CI corner and temperature
-    without its record). CannotJudge on a table that is not JSON or not {corner: {temp: record}}."""
+    table (or of `names`), and what is absent of it (a cell without its table, a CI corner and
+    temperature without its record). CannotJudge on a table that is not JSON or not
+    {corner: {temp: record}}."""
     from .charact import report
     recs, absent = [], []
-    for name in report.logic_cells():
+    for name in (report.logic_cells() if names is None else names):
         d = _load(build / "table" / f"{name}.json")
         if d is None:
             absent.append(f"{name} (no build/table/{name}.json)")
@@ -232,6 +233,57 @@ def _vdd_draw(build: Path) -> Result:
         i, r = least_vdd(recs)
         return f"least {i:g} uA ({limits.where_of(r)})"
     return _judged(build, limits.vdd_draw, cmos, text)
+
+
+# --- the tie cells' DC test (docs/spec.md 4.8) -----------------------------------------------------
+def tie_gates(recs: list) -> list:
+    """The failures of the tie cells' records: each rail within levels.match of the family
+    buffer's level, the same levels from the opposite start, the Verilog constant, the swing
+    band and Vce (the gates tests/test_tie.py judges them by)."""
+    from .charact import levelmatch, limits, tiebench
+    return (levelmatch.check(recs) + tiebench.settled(recs) + limits.function(recs) + limits.swing(recs)
+            + limits.vce(recs))
+
+
+def tie_text(recs: list) -> str:
+    from .charact import levelmatch, limits
+    parts = []
+    for rail in levelmatch.RAILS:
+        d, r = levelmatch.worst(recs, rail)
+        parts.append(f"{rail} rail at most {abs(d):.2f} mV from the buffer's ({limits.where_of(r)})")
+    return f"{'; '.join(parts)}; {len(recs)} records"
+
+
+def _tie(build: Path) -> Result:
+    from .charact import tiebench
+    recs, absent = table_records(build, tiebench.ties())
+    if not recs:
+        return not_measured("run make test (or idring table)")
+    return verdict(tie_text(recs), tie_gates(recs), absent, "run make test (or idring table)")
+
+
+# --- a CMOS input: its thresholds and levels (docs/spec.md 4.8) -------------------------------------
+def cmos_in_gates(recs: list) -> list:
+    """The failures of a CMOS-input cell's records (cmos2cml_x1): VIL/VIH (limits.cmos_in) and each
+    DC state's rails within levels.match of cml_buf_x1's (cmosin.levels_check)."""
+    from .charact import cmosin, limits
+    return limits.cmos_in(recs) + cmosin.levels_check(recs)
+
+
+def cmos_in_text(recs: list) -> str:
+    vil = [float(r["vil_V"]) for r in recs if isinstance(r.get("vil_V"), (int, float))]
+    vih = [float(r["vih_V"]) for r in recs if isinstance(r.get("vih_V"), (int, float))]
+    parts = [f"VIL {min(vil):.3f} to {max(vil):.3f} V" if vil else "no VIL",
+             f"VIH {min(vih):.3f} to {max(vih):.3f} V" if vih else "no VIH"]
+    return f"{', '.join(parts)}; {len(recs)} records"
+
+
+def _cmos_in(build: Path) -> Result:
+    from . import cells
+    recs, absent = table_records(build, [n for n in cells.names() if cells.get(n).cmos_inputs])
+    if not recs:
+        return not_measured("run make test (or idring table)")
+    return verdict(cmos_in_text(recs), cmos_in_gates(recs), absent, "run make test (or idring table)")
 
 
 # --- bias against its hand value (docs/spec.md 4.4) -------------------------------------------------
@@ -644,8 +696,16 @@ def _figures() -> list:
         Figure("vce-max", "vce.max", f"every npn13G2 below the model's vce_max ({g('vce.max')} V) in every bench",
                _vce),
         Figure("vdd-draw", "cmos.vdd_current_min",
-               f"every converter draws at least {g('cmos.vdd_current_min'):g} uA from VDD in each DC state "
+               f"every converter with a CMOS output (cml2cmos_x1) draws at least {g('cmos.vdd_current_min'):g} uA from VDD in each DC state "
                "(never pushes current into the core supply)", _vdd_draw),
+        Figure("tie-levels", "levels.match",
+               f"each tie cell's DC levels, holding {g('tie.fanout'):g} inputs a rail, within {g('levels.match'):g} mV "
+               "of its family buffer's at every CI corner and temperature, the same from the opposite start, its "
+               "Verilog constant, swing band and Vce", _tie),
+        Figure("cmos-input", "cmos_in.vil",
+               f"every CMOS input (cmos2cml_x1): VIL at least {g('cmos_in.vil'):g} x VDD and VIH at most "
+               f"{g('cmos_in.vih'):g} x VDD, each DC state's rails within {g('levels.match'):g} mV of cml_buf_x1's, "
+               "at every CI corner and temperature", _cmos_in),
         Figure("bias-hand", "bias.hand_band",
                f"the bias cell's tail current within 1 +- {g('bias.hand_band'):g} of its hand value "
                f"ln(A2/A1)*VT/R at {', '.join(spec.words('conditions.ci_corners'))}, {t_lo:g} to {t_hi:g} C",

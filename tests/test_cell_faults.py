@@ -12,6 +12,8 @@ from idring.signoff import lvs
 AOI = "cml_aoi21_x1"
 CROSSED = [("cml_buf_x1", "A"), (AOI, "A1"), ("cml_and3_x1", "C")]
 SWAPPED = "aoi21_a1_b1_swapped"
+CMOS_IN = "cmos2cml_x1"
+INVERTED = "cmos2cml_input_inverted"
 # what every bench of a copy needs besides its cell: the bias cell, and the reference buffer its
 # sources' levels are measured on (levels.py)
 BENCH = [sim.BIAS, "cml_buf_x1"]
@@ -46,6 +48,15 @@ def _swapped(d):
     return c, c.sim(AOI, "typ", "27")
 
 
+def _inverted(d):
+    """The copy with cmos2cml_x1's input inverted (the pull-downs of its pair's bases gated the
+    other way, MH1 by AB and MH2 by AN) in its generator and schematic alike (built and extracted
+    by the copy, the rest of its bench seeded), then its `idring sim` at typ 27 C: (the copy, its
+    records)."""
+    c = tree.Copy.of(INVERTED, d, patch=INVERTED).seed(BENCH)
+    return c, c.sim(CMOS_IN, "typ", "27")
+
+
 @pytest.fixture(scope="module")
 def copies(tmp_path_factory):
     """Every copy of this module in flight at once (each `idring` of a copy holds a core slot):
@@ -54,6 +65,7 @@ def copies(tmp_path_factory):
         sim.netlist(cell)                                                # the copies are seeded from it
     jobs = {crossed_name(c, p): (_crossed, c, p) for c, p in CROSSED}
     jobs[SWAPPED] = (_swapped,)
+    jobs[INVERTED] = (_inverted,)
     with runs.Pool(max_workers=len(jobs)) as pool:
         yield {name: pool.submit(fn, *args, tmp_path_factory.mktemp(name)) for name, (fn, *args) in jobs.items()}
 
@@ -75,3 +87,15 @@ def test_aoi21_a1_b1_swapped_in_schematic_and_layout_fails_against_the_model(cop
     assert r.match, f"the fault is not the one planted: LVS of the copy fails ({r})"
     bad = limits.function(recs)
     assert record.rejected(SWAPPED, "idring.charact.limits.function", bool(bad), bad or recs)
+
+
+def test_cmos2cml_input_inverted_in_schematic_and_layout_fails_against_the_model(copies, tmp_path):
+    """cmos2cml_x1 with its input inverted (MH1 gated by AB, MH2 by AN), wired so in layout and
+    schematic alike: the kit LVS matches them, only the function check
+    against the Verilog model (Z_P = A) sees the cell compute Z_P = ~A."""
+    c, recs = copies[INVERTED].result()
+    r = lvs.run_lvs(c.build / "cells" / f"{CMOS_IN}.gds", c.root / "schematics" / f"{CMOS_IN}.cdl", CMOS_IN,
+                    tmp_path / "lvs")
+    assert r.match, f"the fault is not the one planted: LVS of the copy fails ({r})"
+    bad = limits.function(recs)
+    assert record.rejected(INVERTED, "idring.charact.limits.function", bool(bad), bad or recs)

@@ -94,3 +94,47 @@ def test_profile_of_a_garbled_record_is_an_error(tmp_path, log, run):
         (tmp_path / "ci" / "run.json").write_text(run)
     p = _in_build(tmp_path, "profile")
     assert p.returncode != 0 and p.stderr.startswith("idring: "), p.stderr
+
+
+def _views_with_records(monkeypatch, tmp_path, have):
+    """cli._views on a records folder holding records for the cells `have` only, with every
+    writer replaced by a recorder (the committed views are never touched); returns the calls."""
+    import argparse
+    from idring import cli
+    from idring.charact import table
+    from idring.charact import rctarget
+    from idring.views import datasheet, lef, sdc, verilog
+    for n in have:
+        (tmp_path / f"{n}.json").write_text(json.dumps({"typ": {"27.0": {"cell": n}}}))
+    monkeypatch.setattr(table, "TABLE", tmp_path)
+    calls = []
+    rec = lambda kind: (lambda *a, **k: calls.append((kind, a[0] if a else None)) or [])
+    for mod, fn in ((lef, "write"), (lef, "write_site"), (sdc, "write"), (verilog, "write"),
+                    (table, "write_libs"), (datasheet, "table_md"), (datasheet, "datasheet"),
+                    (rctarget, "measured")):
+        monkeypatch.setattr(mod, fn, rec(f"{mod.__name__.split('.')[-1]}.{fn}"))
+    cli._views(argparse.Namespace(no_images=True))
+    return calls
+
+
+def test_views_from_some_cells_records_write_nothing_of_the_library(monkeypatch, tmp_path):
+    """A records folder that characterised two cells (`idring table CELL CELL` on a fresh build)
+    must not rewrite the whole library's Liberty, Verilog, datasheets and table from them."""
+    from idring.charact import table
+    some = table.table_cells()[:2]
+    with pytest.raises(SystemExit) as e:
+        _views_with_records(monkeypatch, tmp_path, some)
+    assert "no table records for" in str(e.value) and table.table_cells()[2] in str(e.value)
+    assert some[0] not in str(e.value).split(" in ")[0]
+
+
+def test_views_write_with_every_cells_records_or_none(monkeypatch, tmp_path):
+    """None: LEF and Verilog without specify blocks, no Liberty; every cell: the library's
+    writers all run (the records here are stand-ins, so the writers are recorders)."""
+    from idring.charact import table
+    calls = _views_with_records(monkeypatch, tmp_path, [])
+    kinds = {k for k, _ in calls}
+    assert "verilog.write" in kinds and "table.write_libs" not in kinds
+    calls = _views_with_records(monkeypatch, tmp_path, table.table_cells())
+    kinds = {k for k, _ in calls}
+    assert {"verilog.write", "table.write_libs", "datasheet.table_md", "datasheet.datasheet"} <= kinds

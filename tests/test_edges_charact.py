@@ -57,6 +57,16 @@ def converter(corner="typ", t=27.0, **kw):
     return r
 
 
+def cmos_in_rec(corner="typ", t=27.0, **kw):
+    """cmos2cml: a CML output, a CMOS input reading low up to 0.45 VDD and high from 0.55 VDD."""
+    dmax = spec.get("arc.delay_max_cmos_in")
+    vdd = spec.get("supply.vdd")
+    r = cml(corner, t, cell="cmos2cml_x", vil_V=0.45 * vdd, vih_V=0.55 * vdd,
+            arcs=[{"from": "A", "to": "Z", "delay_ps": dmax / 4, "rise_ps": dmax / 4, "fall_ps": dmax / 4}])
+    r.update(kw)
+    return r
+
+
 def latch_rec(corner="typ", t=27.0, **kw):
     r = cml(corner, t, cell="cml_latch_x", setup_monotonic=True, setup_ps=-0.5, hold_ps=0.5,
             arcs=[{"from": f, "to": "Q", "delay_ps": 20.0, "rise_ps": 10.0, "fall_ps": 10.0} for f in ("CK", "D")])
@@ -155,8 +165,48 @@ def test_converter_one_condition_failing_among_all_for_each_term(term):
         assert len(bad) == 1 and where(c, t) in bad[0], bad
 
 
+# --- a CMOS input (4.8): VIL at least cmos_in.vil x VDD, VIH at most cmos_in.vih x VDD --------------------
+def _vil_vih_edges():
+    vdd = spec.get("supply.vdd")
+    vil, vih = spec.get("cmos_in.vil") * vdd, spec.get("cmos_in.vih") * vdd
+    # (at the limit: passes, just inside: passes, just past: fails) for each threshold's one side
+    return {"vil_V": (vil, vil + 0.001, vil - 0.001), "vih_V": (vih, vih - 0.001, vih + 0.001)}
+
+
+@pytest.mark.parametrize("term", ["vil_V", "vih_V"])
+def test_cmos_input_threshold_edges(term):
+    at, inside, past = _vil_vih_edges()[term]
+    assert not limits.cmos_in([cmos_in_rec(**{term: at})])
+    assert not limits.cmos_in([cmos_in_rec(**{term: inside})])
+    bad = limits.cmos_in([cmos_in_rec(**{term: past})])
+    assert len(bad) == 1 and ("VIL" if term == "vil_V" else "VIH") in bad[0], bad
+
+
+@pytest.mark.parametrize("term", ["vil_V", "vih_V"])
+def test_cmos_input_the_other_side_of_each_threshold_is_no_limit(term):
+    """VIL is bounded from below only, VIH from above only: a VIL up at VIH (a sharp switch) and a
+    VIH down at VIL pass; VIL at VDD (never leaves low) is judged by VIH's side."""
+    vdd = spec.get("supply.vdd")
+    assert not limits.cmos_in([cmos_in_rec(vil_V=0.5 * vdd, vih_V=0.5 * vdd)])
+
+
+@pytest.mark.parametrize("term", ["vil_V", "vih_V"])
+def test_cmos_input_never_reading_one_way_fails(term):
+    bad = limits.cmos_in([cmos_in_rec(**{term: None})])
+    assert len(bad) == 1 and "never reads" in bad[0], bad
+
+
+@pytest.mark.parametrize("term", ["vil_V", "vih_V"])
+def test_cmos_input_one_condition_failing_among_all(term):
+    past = _vil_vih_edges()[term][2]
+    for k, (c, t) in enumerate(GRID):
+        bad = limits.cmos_in(planted(cmos_in_rec, k, **{term: past}))
+        assert len(bad) == 1 and where(c, t) in bad[0], bad
+
+
 # --- arcs (4.3): above zero and below the bound ---------------------------------------------------------
-ARC_GATES = [(limits.arcs, cml, "arc.delay_max"), (limits.arcs_cmos, converter, "arc.delay_max_cmos")]
+ARC_GATES = [(limits.arcs, cml, "arc.delay_max"), (limits.arcs_cmos, converter, "arc.delay_max_cmos"),
+             (limits.arcs_cmos_in, cmos_in_rec, "arc.delay_max_cmos_in")]
 
 
 def _with_arc(make, **arc):
@@ -613,6 +663,9 @@ RECORD_GATES = {
     "cmos": (limits.cmos, lambda: grid(converter), ["swing_mV", "lv_max_V", "max_rate_MHz"]),
     "arcs": (limits.arcs, lambda: grid(cml), ["arcs", "arcs.delay_ps", "arcs.rise_ps", "arcs.fall_ps"]),
     "arcs_cmos": (limits.arcs_cmos, lambda: grid(converter), ["arcs", "arcs.delay_ps", "arcs.rise_ps", "arcs.fall_ps"]),
+    "arcs_cmos_in": (limits.arcs_cmos_in, lambda: grid(cmos_in_rec),
+                     ["arcs", "arcs.delay_ps", "arcs.rise_ps", "arcs.fall_ps"]),
+    "cmos_in": (limits.cmos_in, lambda: grid(cmos_in_rec), ["vil_V", "vih_V"]),
     "latch": (limits.latch, lambda: grid(latch_rec), ["setup_monotonic", "setup_ps", "hold_ps", "arcs"]),
     "div2": (limits.div2, lambda: grid(div_rec), ["toggle_steps", "max_toggle_GHz", "toggle_steps.f_GHz",
                                                   "toggle_steps.ok"]),
@@ -824,3 +877,86 @@ def test_a_pin_capacitance_is_measured_where_the_pin_controls_the_output(cell, p
     from idring import cells
     from idring.charact import pincap
     assert pincap.context(cell, cells.get(cell), pin) == want
+
+
+# --- a CMOS input's thresholds from its DC sweep: the highest low-reading and the lowest high-reading point
+@pytest.mark.parametrize("order", [1, -1])
+def test_vil_is_the_highest_low_reading_input_and_vih_the_lowest_high_reading(order):
+    """A sweep whose output reads low at two separate stretches (a dip back below the edge at
+    0.5 V): VIL is the highest, past the dip; VIH the lowest high-reading point, before a second
+    stretch. Given in either sweep order the thresholds are the same (the sweep is sorted by A;
+    one not ascending after sorting, a repeated A, is refused)."""
+    from idring.charact import cmosin
+    a = np.array([0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2])
+    dz = np.array([-0.3, -0.3, 0.0, -0.3, 0.0, 0.3, 0.0, 0.3, 0.3])
+    vil, vih = cmosin.threshold_crossings(a[::order], dz[::order], 0.15)
+    assert vil == pytest.approx(0.55) and vih == pytest.approx(0.65)
+
+
+def test_vil_vih_of_a_sweep_that_never_reads_one_way():
+    from idring.charact import cmosin
+    a = np.linspace(0.0, 1.2, 7)
+    assert cmosin.threshold_crossings(a, np.full(7, -0.3), 0.15) == (1.2, None)
+    assert cmosin.threshold_crossings(a, np.full(7, 0.3), 0.15) == (None, 0.0)
+    with pytest.raises(ValueError):
+        cmosin.threshold_crossings(np.array([0.0, 0.6, 0.6]), np.zeros(3), 0.15)
+    with pytest.raises(ValueError):
+        cmosin.threshold_crossings(np.array([0.0]), np.zeros(1), 0.15)
+
+
+# --- a CMOS input's DC levels against cml_buf_x1's (4.8, levels.match) -------------------------------
+def _levels_rec(d_high_mV=(0.0, 0.0), d_low_mV=(0.0, 0.0), corner="typ", t=27.0):
+    """A cmos2cml record whose two DC states sit the given mV off the reference's rails."""
+    ref = {"corner": corner, "temp_C": t, "reference": "cml_buf_x1", "high_V": 3.299, "low_V": 3.049}
+    states = [{"state": f"A={k}", "high_V": round(ref["high_V"] + dh * 1e-3, 6), "low_V": round(ref["low_V"] + dl * 1e-3, 6)}
+              for k, (dh, dl) in enumerate(zip(d_high_mV, d_low_mV))]
+    return cmos_in_rec(corner, t, levels_by_state=states, reference=ref)
+
+
+@pytest.mark.parametrize("rail", ["high", "low"])
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cmos_input_levels_edges_each_rail_state_and_sign(rail, state, sign):
+    from idring.charact import cmosin
+    lim = spec.get("levels.match")
+    for d, ok in ((sign * lim, True), (sign * (lim - 0.001), True), (sign * (lim + 0.001), False)):
+        off = [0.0, 0.0]
+        off[state] = d
+        r = _levels_rec(**{f"d_{rail}_mV": tuple(off)})
+        bad = cmosin.levels_check([r])
+        assert (not bad) == ok, (rail, state, d, bad)
+        if not ok:
+            assert len(bad) == 1 and f"A={state}" in bad[0] and rail in bad[0], bad
+
+
+def test_cmos_input_levels_one_condition_failing_among_all():
+    from idring.charact import cmosin
+    past = spec.get("levels.match") + 0.001
+    for k, (c, t) in enumerate(GRID):
+        recs = [_levels_rec(corner=cc, t=tt) for cc, tt in GRID]
+        recs[k] = _levels_rec(d_low_mV=(0.0, past), corner=c, t=t)
+        bad = cmosin.levels_check(recs)
+        assert len(bad) == 1 and where(c, t) in bad[0], bad
+
+
+@pytest.mark.parametrize("damage", ["no states", "one state", "garbled level", "no reference", "other condition",
+                                    "reference garbled", "not a list", "empty"])
+def test_cmos_input_levels_missing_or_garbled(damage):
+    from idring.charact import cmosin
+    r = _levels_rec()
+    if damage == "no states":
+        del r["levels_by_state"]
+    elif damage == "one state":
+        r["levels_by_state"] = r["levels_by_state"][:1]
+    elif damage == "garbled level":
+        r["levels_by_state"][1]["low_V"] = "3.049"
+    elif damage == "no reference":
+        del r["reference"]
+    elif damage == "other condition":
+        r["reference"]["temp_C"] = 125.0
+    elif damage == "reference garbled":
+        r["reference"]["high_V"] = None
+    elif damage == "not a list":
+        r = "record"
+    with pytest.raises(CannotJudge):
+        cmosin.levels_check([] if damage == "empty" else [r])

@@ -648,3 +648,57 @@ def test_cut_rule_flags_single_cuts_on_via3_and_via4():
     bad = {j.via.layer for j in cutcount.judge(cbuild.read("cml2cmos_x1"), "cml2cmos_x1")
            if not j.ok and j.rule == "current path"}
     assert {"Via3", "Via4"} <= bad
+
+
+# cmos2cml_x1: 1.2 V pmos strips are current-path ends, and its CMOS input has no Nx
+C2C = "cmos2cml_x1"
+
+
+def _mos_strips(ly, name, kind):
+    """{device position: [strip boxes]} of the `kind` MOSFETs the cut rule sees in cell `name`."""
+    out = {}
+    for t in cutcount.terminals(ly, ly.cell(name)):
+        if t.kind == "SD" and t.device.startswith(f"{kind} at"):
+            out.setdefault(t.device, []).append(t.box)
+    return out
+
+
+def test_cut_rule_sees_every_strip_of_each_mosfet():
+    """The kit's 1.2 V pmos PCell draws no pin shapes and its nmos one per terminal: the cut rule
+    takes each device's own Metal1 strips, ng + 1 of them (cmos2cml_x1: MP1 ng 1, MN1 ng 1,
+    the nmosHV MH1/MH2 ng 2), so a via on a pmos strip's path is judged like any other: MP1's
+    drain strips carry a Via1 each (its source strips run on Metal1 to the VDD strap)."""
+    from idring.cells import cmos2cml
+    ly = cbuild.read(C2C)
+    want = {k: sorted(s[3] + 1 for n, s in cmos2cml.SIZES.items() if s[0] == k) for k in ("pmos", "nmos", "nmosHV")}
+    for kind in ("pmos", "nmos", "nmosHV"):
+        assert sorted(len(v) for v in _mos_strips(ly, C2C, kind).values()) == want[kind], kind
+    strips = [b for v in _mos_strips(ly, C2C, "pmos").values() for b in v]
+    on_pmos = [j for j in cutcount.judge(ly, C2C) if j.via.layer == "Via1" and any(j.via.box.overlaps(b) for b in strips)]
+    drains = sum((s[3] + 1) // 2 for s in cmos2cml.SIZES.values() if s[0] == "pmos")
+    assert len(on_pmos) == drains and all(j.ok and len(j.via.cuts) == 2 for j in on_pmos)
+
+
+def test_cut_rule_cmos_input_is_no_pin_via_and_the_cell_meets_it():
+    """cmos2cml_x1's input A lands on MOSFET gates only: no HBT, no Nx; the pin rule judges no
+    via of it and does not list it as unreachable, its Z_P/Z_N pins are judged as every
+    collector pin, and the cell meets section 5."""
+    ly = cbuild.read(C2C)
+    rules = {j.rule for j in cutcount.judge(ly, C2C)}
+    assert rules == {"current path", "pin Z_P", "pin Z_N"}
+    assert cutcount.pins_without_cut(ly, C2C) == [] and cutcount.check(C2C, ly) == []
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_cut_rule_pmos_strip_via_with_one_cut_removed_fails_alone(which):
+    """DELIBERATE TEST DAMAGE (the cut rule must fire on a 1.2 V pmos, which the kit draws
+    without pin shapes): the first / last of the two Via1 cuts on the pmos drain strip of
+    cmos2cml_x1 (MP1, ng 1: one strip carries a via) is removed; that via alone is added to
+    the cell's problems."""
+    ly = cbuild.read(C2C)
+    strips = [b for v in _mos_strips(ly, C2C, "pmos").values() for b in v]
+    target = next(j for j in cutcount.judge(ly, C2C) if j.via.layer == "Via1" and any(j.via.box.overlaps(b) for b in strips))
+    assert target.ok and len(target.via.cuts) == 2
+    assert cuts.remove(ly, C2C, "Via1", sorted(target.via.cuts, key=lambda c: (c.bottom, c.left))[which]) == 1
+    problems = cutcount.check(C2C, ly)
+    assert len(problems) == 1 and problems[0].startswith("Via1 at") and "1 cuts" in problems[0], problems

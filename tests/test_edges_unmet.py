@@ -692,3 +692,60 @@ def test_vdd_draw_without_or_with_a_garbled_field_cannot_pass(rec):
 def test_the_least_vdd_current_is_the_least_in_both_orders():
     a, b = _cmos_rec("typ", 27.0, -3.0), _cmos_rec("slow", 27.0, 5.0)
     assert unmet.least_vdd([a, b]) == (-3.0, a) and unmet.least_vdd([b, a]) == (-3.0, a)
+
+
+# --- a CMOS input: VIL/VIH and its levels against cml_buf_x1's (docs/spec.md 4.8) -------------------
+CMOS_IN = [n for n in report.logic_cells() if cells.get(n).cmos_inputs]
+VDD = spec.get("supply.vdd")
+
+
+def _cmos_in_rec(cell, corner, t, **over):
+    ref = {"corner": corner, "temp_C": t, "reference": "cml_buf_x1", "high_V": 3.299, "low_V": 3.049}
+    r = {"cell": cell, "corner": corner, "temp_C": t, "vil_V": 0.45 * VDD, "vih_V": 0.55 * VDD, "reference": ref,
+         "levels_by_state": [{"state": f"A={k}", "high_V": 3.299, "low_V": 3.049} for k in (0, 1)]}
+    r.update(copy.deepcopy(over))
+    return r
+
+
+def _cmos_in_table(build, plant=None):
+    """Every CMOS-input cell's table at every CI corner and temperature, passing; plant:
+    {(corner, temp): {field: value}}."""
+    for cell in CMOS_IN:
+        write(build / "table" / f"{cell}.json",
+              {c: {str(t): _cmos_in_rec(cell, c, t, **(plant or {}).get((c, t), {})) for t in TEMPS} for c in CORNERS})
+
+
+def _low_state(mv):
+    return [{"state": "A=0", "high_V": 3.299, "low_V": 3.049}, {"state": "A=1", "high_V": 3.299, "low_V": round(3.049 + mv * 1e-3, 6)}]
+
+
+@pytest.mark.parametrize("fields, ok", [
+    ({"vil_V": spec.get("cmos_in.vil") * VDD}, True), ({"vil_V": spec.get("cmos_in.vil") * VDD - EPS}, False),
+    ({"vih_V": spec.get("cmos_in.vih") * VDD}, True), ({"vih_V": spec.get("cmos_in.vih") * VDD + EPS}, False),
+    ({"levels_by_state": _low_state(spec.get("levels.match"))}, True),
+    ({"levels_by_state": _low_state(-spec.get("levels.match") - EPS)}, False)],
+    ids=["vil-at", "vil-past", "vih-at", "vih-past", "level-at", "level-past"])
+def test_cmos_input_edges_on_one_record_among_many(tmp_path, fields, ok):
+    assert CMOS_IN, "no CMOS-input cell in the library"
+    corner, t = CORNERS[-1], TEMPS[1]
+    _cmos_in_table(tmp_path, {(corner, t): fields})
+    res = judge(tmp_path, "cmos-input")
+    if ok:
+        assert res.met is True, res
+    else:
+        assert_row(res, "missed", f"{CMOS_IN[0]} {corner} {t:g} C")
+
+
+def test_cmos_input_without_its_table_or_a_condition_is_a_row(tmp_path):
+    assert judge(tmp_path, "cmos-input").state == "not measured"
+    _cmos_in_table(tmp_path)
+    d = json.loads((tmp_path / "table" / f"{CMOS_IN[0]}.json").read_text())
+    del d[CORNERS[0]][str(TEMPS[0])]
+    write(tmp_path / "table" / f"{CMOS_IN[0]}.json", d)
+    assert_row(judge(tmp_path, "cmos-input"), "not measured", f"{CMOS_IN[0]} {CORNERS[0]} {TEMPS[0]:g} C")
+
+
+@pytest.mark.parametrize("garble", [{"vil_V": "0.5"}, {"reference": None}, {"levels_by_state": "3.3"}])
+def test_a_garbled_cmos_input_record_cannot_be_judged(tmp_path, garble):
+    _cmos_in_table(tmp_path, {(CORNERS[0], TEMPS[0]): garble})
+    assert_row(judge(tmp_path, "cmos-input"), "cannot judge")

@@ -218,7 +218,7 @@ def _arc(x, sense="positive", tables=ALL_TABLES, base=10.0):
 def _record(name="cml_buf_x1"):
     rec = {"cell": name, "tail_uA": 400.0, "tail_uA_max": 410.0, "vdd_uA": 100.0, "vdd_uA_max": 120.0,
            "setup_ps": 3.0, "hold_ps": -2.0,
-           "pins_fF": {f"{x}_{p}": 5.0 for x in ("A", "B", "D", "CK") for p in "PN"}}
+           "pins_fF": {**{f"{x}_{p}": 5.0 for x in ("A", "B", "D", "CK") for p in "PN"}, "A": 19.0}}
     if name == "cml_latch_x1":
         rec["arcs"] = [_arc("D"), _arc("CK", "positive", RISING), _arc("CK", "negative", FALLING)]
     elif name == "cml_div2_x1":
@@ -232,10 +232,32 @@ def _leakage_line(text: str) -> float:
     return float(re.search(r"cell_leakage_power : ([0-9.e+-]+);", text).group(1))
 
 
-@pytest.mark.parametrize("name", ["cml_buf_x1", "cml_latch_x1", "cml_div2_x1", "cml2cmos_x1"])
+@pytest.mark.parametrize("name", ["cml_buf_x1", "cml_latch_x1", "cml_div2_x1", "cml2cmos_x1", "cmos2cml_x1"])
 def test_a_complete_synthetic_record_is_written(name):
     text = "\n".join(liberty.cell_text(name, _record(name)))
     assert f"cell ({name})" in text and "values (" in text
+
+
+def test_a_cmos_input_is_one_pin_on_vdd_with_its_own_template():
+    """cmos2cml_x1: pin A single-ended, related to VDD, its capacitance; Z_P = A, Z_N its
+    complement, each with one arc from A (no A_N); the CMOS-input template only in a library that
+    holds such a cell; a record without A's capacitance is refused."""
+    name = "cmos2cml_x1"
+    text = "\n".join(liberty.cell_text(name, _record(name)))
+    a = re.search(r"pin \(A\) \{(.*?)\n    \}", text, re.S).group(1)
+    assert "direction : input;" in a and "related_power_pin : VDD;" in a and "capacitance : 19;" in a
+    assert "A_P" not in text and "A_N" not in text
+    assert 'function : "A";' in text and 'function : "!(A)";' in text
+    assert text.count('related_pin : "A";') == 2 and text.count(f"({liberty.CMOS_IN_TEMPLATE})") == 8
+    assert re.search(r'pin \(Z_N\) \{.*?timing_sense : negative_unate;', text, re.S)
+    with_cell = liberty.library_text("typ", 27.0, {name: _record(name)})
+    without = liberty.library_text("typ", 27.0, {"cml_buf_x1": _record()})
+    assert f"lu_table_template ({liberty.CMOS_IN_TEMPLATE})" in with_cell
+    assert liberty.CMOS_IN_TEMPLATE not in without
+    rec = _record(name)
+    del rec["pins_fF"]["A"]
+    with pytest.raises(liberty.IncompleteRecord, match="pins_fF"):
+        liberty.cell_text(name, rec)
 
 
 def test_leakage_is_vcc_times_the_largest_current_not_the_mean():
@@ -370,6 +392,15 @@ def test_verilog_specify_takes_the_largest_rise_and_fall_in_either_order():
     a1, a2 = _delay_arc("A", 10.0, 40.0), _delay_arc("A", 30.0, 20.0)
     for arcs in ([a1, a2], [a2, a1]):
         assert verilog.specify_delays({"arcs": arcs + [_delay_arc("B", 99.0, 99.0)]}, "A") == (30.0, 40.0), arcs
+
+
+def test_verilog_of_a_cmos_input_is_one_pin_with_its_paths_and_its_truth_table():
+    """cmos2cml_x1: input A single-ended; a path from A to each output rail (Z_N's rise and fall
+    exchanged); its truth table by Icarus: Z_P = A, Z_N = ~A."""
+    text = verilog.module_text("cmos2cml_x1", {"arcs": [_delay_arc("A", 30.0, 20.0)]})
+    assert "module cmos2cml_x1 (A, Z_P, Z_N\n" in text and "input A;" in text and "A_P" not in text
+    assert "(A => Z_P) = (30.00, 20.00);" in text and "(A => Z_N) = (20.00, 30.00);" in text
+    assert verilog.truth_table("cmos2cml_x1") == {(0,): {"Z_P": 0, "Z_N": 1}, (1,): {"Z_P": 1, "Z_N": 0}}
 
 
 @pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])
@@ -595,3 +626,48 @@ def test_the_edge_order_check_cannot_judge_a_missing_cell_or_table():
         liborder.problems(text.replace("fall_transition", "fall_trans"), ["cml_buf_x1"])
     with pytest.raises(CannotJudge):
         liborder.problems(text.replace("25", "2.5.1"), ["cml_buf_x1"])
+
+
+def _ports(text: str, name: str, powered: bool) -> list:
+    """The port list of module `name` as the preprocessor leaves it, with or without
+    USE_POWER_PINS (the `ifdef lines kept or dropped)."""
+    head = text[text.index(f"module {name} ("):]
+    head = head[len(f"module {name} ("):head.index(");")]
+    keep, out = True, []
+    for ln in head.splitlines():
+        s = ln.strip()
+        if s.startswith("`ifdef"):
+            keep = powered
+        elif s.startswith("`endif"):
+            keep = True
+        elif keep:
+            out.append(s)
+    return [x.strip() for x in " ".join(out).split(",") if x.strip()]
+
+
+@pytest.mark.parametrize("name", [n for n in cells.names() if verilog.path(n).exists()])
+def test_verilog_ports_are_the_cells_pin_order_with_and_without_power_pins(name, tmp_path):
+    """The committed model: without USE_POWER_PINS its signal pins, with it every pin of the
+    cell's one order (CellSpec.pins: VB, VCC, VEE and the cell's own supplies after the signals),
+    so a powered netlist connecting by position meets the schematic's .SUBCKT order; both
+    forms compile (Icarus)."""
+    import shutil
+    import subprocess
+    s = cells.get(name)
+    text = verilog.path(name).read_text()
+    assert _ports(text, name, False) == s.signal_pins
+    assert _ports(text, name, True) == s.pins
+    iv = shutil.which("iverilog")
+    assert iv, "iverilog is not on PATH"
+    for flags in ([], ["-DUSE_POWER_PINS"]):
+        r = subprocess.run([iv, *flags, "-o", str(tmp_path / "m.vvp"), str(verilog.path(name))],
+                           capture_output=True, text=True)
+        assert r.returncode == 0, (flags, r.stderr)
+
+
+def test_the_port_reader_tells_a_reordered_rail():
+    """The reader above is shown to catch VCC and VEE exchanged in a powered header."""
+    text = verilog.module_text("cml_buf_x1")
+    assert _ports(text, "cml_buf_x1", True) == cells.get("cml_buf_x1").pins
+    bad = text.replace("  , VB, VCC, VEE\n", "  , VB, VEE, VCC\n")
+    assert bad != text and _ports(bad, "cml_buf_x1", True) != cells.get("cml_buf_x1").pins

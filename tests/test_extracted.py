@@ -42,6 +42,7 @@ def test_function_matches_verilog_model(records, name):
 
 CML_OUT = [n for n in LOGIC if not cells.get(n).cmos_outputs]
 CMOS_OUT = [n for n in LOGIC if cells.get(n).cmos_outputs]
+CMOS_IN = [n for n in LOGIC if cells.get(n).cmos_inputs]
 
 
 @pytest.mark.parametrize("name", CML_OUT)
@@ -58,7 +59,8 @@ def test_every_npn_below_vce_max(records, name):
 
 @pytest.mark.parametrize("name", LOGIC)
 def test_arcs_measured(records, name):
-    gate = limits.arcs_cmos if name in CMOS_OUT else limits.arcs     # the converter drives a pad's input
+    # the converter drives a pad's input; a CMOS input's arc starts at a CMOS edge (docs/spec.md 4.8)
+    gate = limits.arcs_cmos if name in CMOS_OUT else limits.arcs_cmos_in if name in CMOS_IN else limits.arcs
     bad = gate(records[name])
     assert not bad, bad
 
@@ -66,6 +68,20 @@ def test_arcs_measured(records, name):
 @pytest.mark.parametrize("name", CMOS_OUT)
 def test_cmos_output_full_swing_and_safe_for_1v2_devices(records, name):
     bad = limits.cmos(records[name])
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("name", CMOS_IN)
+def test_cmos_input_reads_within_vil_vih(records, name):
+    bad = limits.cmos_in(records[name])
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("name", CMOS_IN)
+def test_cmos_input_levels_match_cml_buf_x1(records, name):
+    """Each DC state's high and low rail within levels.match of cml_buf_x1's (docs/spec.md 4.8)."""
+    from idring.charact import cmosin
+    bad = cmosin.levels_check(records[name])
     assert not bad, bad
 
 

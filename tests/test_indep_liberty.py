@@ -2,7 +2,8 @@
 (tests/indep: its own decks and measurement on the extracted netlists), at grid point [0][2]:
 delays, both rails' own transitions, timing sense, large-signal input capacitance in the
 controlling context, cell_leakage_power, area; the latch's CK->Q and setup/hold, the divider's
-CK->Q, the converter's arc, cml_bias's power, area and VB pin. Tolerances: docs/spec.md section
+CK->Q, the converter's arc, cmos2cml_x1's arcs from its CMOS pin A (its charge over VDD),
+cml_bias's power, area and VB pin. Tolerances: docs/spec.md section
 6.2. An entry the Liberty lacks, or a measurement that finds no edge, fails (CannotJudge)."""
 import pytest
 

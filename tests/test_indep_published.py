@@ -13,7 +13,7 @@ from idring import cells, runs
 from indep import fo1, published as pub
 
 CONDITIONS = [("typ", 27.0), ("slow", 125.0)]
-CELLS = [n for n in cells.names() if cells.get(n).inputs]
+CELLS = [n for n in cells.names() if cells.get(n).inputs or cells.get(n).cmos_inputs]
 
 
 @pytest.fixture(scope="module")

@@ -49,6 +49,8 @@ BAD = {
     "two drivers": (lambda d: d["cells"].update(u7="cml_buf_x1") or d["nets"]["n5"].append("u7.Z"),
                     ["nets.n5", "two drivers", "u4.Z, u7.Z"]),
     "placer's cell": (lambda d: d["cells"].update(b1="cml_bias"), ["cells.b1", "placer"]),
+    "CMOS output": (lambda d: d["cells"].update(c1="cml2cmos_x1"), ["cells.c1", "CMOS pin Z", "VDD", "differential pins only"]),
+    "CMOS input": (lambda d: d["cells"].update(c1="cmos2cml_x1"), ["cells.c1", "CMOS pin A", "VDD", "differential pins only"]),
     "missing key": (lambda d: d.pop("nets"), ["nets", "missing"]),
 }
 

@@ -130,3 +130,12 @@ def test_kpex_runs_its_lvs_on_one_thread():
         sim.netlist("cml_buf_x1", mode)
         log = re.sub(r"\s+", "", (extract.extract_dir("cml_buf_x1", mode) / "kpex.log").read_text())
         assert "-rdthr=1-rd" in log, (mode, re.findall(r"thr=\d+", log))
+
+
+def test_cells_laid_out_after_the_baseline_are_named_not_compared():
+    """The ties and the CMOS input came after 41e3f6b: no C-only figure holds them; the report
+    names them, and a record of one is not turned into rows."""
+    later = rctarget.later_cells()
+    assert {"cml_tie_x1", "ecl_tie_x1", "cmos2cml_x1"} <= set(later)
+    assert not set(later) & set(rctarget.load_baseline()["conly"]["cells"])
+    assert rctarget.measured({"cmos2cml_x1": {"typ": {27.0: {"cell": "cmos2cml_x1"}}}}) == {}

@@ -139,3 +139,26 @@ def test_signoff_runs_no_damaged_copy(signoff_results):
            if r["target"] not in allowed and not r["target"].startswith("abutment_array")]
     assert not odd, odd
     assert {r["check"] for r in signoff_results["checks"]} <= {"drc", "lvs", "template", "kit-xor", "cuts"}
+
+
+def test_row_2_is_as_wide_as_row_0_when_its_cells_hold_more_emitters_per_um(monkeypatch):
+    """Synthetic cells (no layout) holding different emitters per um, so that a row 2 runs out of
+    the emitter budget before it is as wide as its row 0 (the library with its tie cells did so).
+    Row 0 is then shortened until row 2 reaches its width; every ordered pair still abuts once."""
+    from idring.signoff import arrays as arr
+    em = {"sparse": 5, "dense": 10, "mid": 40}         # the generator before this test: the last row 2
+    wd = {"sparse": 40.0, "dense": 20.0, "mid": 40.0}  # ran out of emitters at 80 um under a 120 um row 0
+    monkeypatch.setattr(arr, "emitters", lambda n: em[n])
+    monkeypatch.setattr(arr, "cell_width", lambda n: wd[n])
+    monkeypatch.setattr(arr, "EMITTERS_PER_ARRAY", 200)
+    monkeypatch.setattr(arr, "abutment_array", lambda a, b, top="": (list(a), list(b)))
+    names = ["sparse", "dense", "mid"]
+    out = arr.abutment_arrays(names)
+    pairs = set()
+    for a, b in out:
+        width = [sum(wd[n] for n in r) for r in (a, b)]
+        assert width[0] <= width[1], (a, b)
+        assert 2 * sum(em[n] for n in a) + sum(em[n] for n in b) <= 200, (a, b)
+        for r in (a, b):
+            pairs |= set(zip(r, r[1:]))
+    assert pairs == {(x, y) for x in names for y in names}

@@ -72,6 +72,7 @@ def _code_values():
         ("conditions.input_slew", design.SLEW_PS), ("conditions.fanout", design.FANOUT),
         ("conditions.nldm_slews", design.NLDM_SLEWS_PS), ("conditions.nldm_loads", design.NLDM_LOADS_FF),
         ("conditions.nldm_loads_cmos", design.NLDM_LOADS_CMOS_FF),
+        ("conditions.input_slew_cmos", design.SLEW_CMOS_PS), ("conditions.nldm_slews_cmos", design.NLDM_SLEWS_CMOS_PS),
         ("conditions.ci_corners", CORNERS), ("conditions.ci_temps", TEMPS),
         ("conditions.ci_corners", report.CI_CORNERS), ("conditions.ci_temps", report.CI_TEMPS),
         ("conditions.library_corners", report.LIBRARY_CORNERS), ("conditions.library_temps", report.LIBRARY_TEMPS),

@@ -93,6 +93,8 @@ def test_opensta_reads_every_liberty_and_every_arc(lib):
         outs = [f"{z}_P" for z in spec.outputs] + list(spec.cmos_outputs)
         for x in spec.inputs:
             assert re.search(rf"\b{x}_P -> {outs[0]}\b", block), f"{lib.stem}/{n}: no {x}_P -> {outs[0]} arc"
+        for x in spec.cmos_inputs:          # a single-ended CMOS input (cmos2cml)
+            assert re.search(rf"\b{x} -> {outs[0]}\b", block), f"{lib.stem}/{n}: no {x} -> {outs[0]} arc"
 
 
 @pytest.mark.parametrize("name", TABLE_CELLS)

@@ -1,7 +1,7 @@
 """The idring cell registry: every cell by name, in library order."""
-from . import cml2cmos, cml_bias, cml_buf, cml_logic, cml_seq, ecl_logic, support
+from . import cml2cmos, cmos2cml, cml_bias, cml_buf, cml_logic, cml_seq, ecl_logic, support, tie
 
-_ALL = [*cml_buf.SPECS, *cml_logic.SPECS, *ecl_logic.SPECS, *cml_seq.SPECS, *cml2cmos.SPECS, *cml_bias.SPECS,
+_ALL = [*cml_buf.SPECS, *cml_logic.SPECS, *ecl_logic.SPECS, *cml_seq.SPECS, *cml2cmos.SPECS, *cmos2cml.SPECS, *tie.SPECS, *cml_bias.SPECS,
         *support.SPECS]
 REGISTRY = {s.name: s for s in _ALL}
 

@@ -71,6 +71,7 @@ class CellSpec:
     level: int = 1           # pin level: 1 = CML (high = VCC), 2 = ECL (one VBE below VCC)
     logic: str = ""          # Verilog expression of output Z over the input names ("" = no logic)
     cmos_outputs: tuple = ()  # single-ended CMOS outputs (cml2cmos)
+    cmos_inputs: tuple = ()   # single-ended 1.2 V CMOS inputs (cmos2cml)
     supplies: tuple = ()     # supplies beyond VCC/VEE/VB (VDD: the 1.2 V core)
     sequential: str = ""     # "latch" (transparent while CK high) or "div2" (toggles on CK rising)
     has_devices: bool = True  # False: nothing for LVS to compare (fill)
@@ -91,7 +92,8 @@ class CellSpec:
 
     @property
     def signal_pins(self) -> list:
-        return [f"{n}_{s}" for n in self.inputs + self.outputs for s in ("P", "N")] + list(self.cmos_outputs)
+        return (list(self.cmos_inputs) + [f"{n}_{s}" for n in self.inputs + self.outputs for s in ("P", "N")]
+                + list(self.cmos_outputs))
 
     @property
     def pins(self) -> list:

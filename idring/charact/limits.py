@@ -154,6 +154,29 @@ def vdd_draw(records: list) -> list:
     return bad
 
 
+def cmos_in(records: list) -> list:
+    """A CMOS input (cmos2cml, docs/spec.md 4.8): its measured VIL (the highest input at which
+    Z_P - Z_N is at or below minus the swing band's low edge) at least cmos_in.vil x VDD, its VIH
+    (the lowest at which it is at or above the edge) at most cmos_in.vih x VDD: two terms a
+    record. A threshold the sweep never reached (None) is an input that never reads that way."""
+    records = _records(records, "cmos input")
+    vdd = spec.get("supply.vdd")
+    vil_min, vih_max = spec.get("cmos_in.vil") * vdd, spec.get("cmos_in.vih") * vdd
+    bad = []
+    for r in records:
+        for key, what in (("vil_V", "low"), ("vih_V", "high")):
+            need(key in r, f"{where_of(r)}: no {key!r} in the record")
+            if r[key] is None:
+                bad.append(f"{where_of(r)}: the input never reads {what} over the DC sweep")
+                continue
+            v = number(r, key)
+            if key == "vil_V" and not v >= vil_min:
+                bad.append(f"{where_of(r)}: VIL {v} V below {vil_min:g} V (cmos_in.vil x VDD)")
+            if key == "vih_V" and not v <= vih_max:
+                bad.append(f"{where_of(r)}: VIH {v} V above {vih_max:g} V (cmos_in.vih x VDD)")
+    return bad
+
+
 # --- section 4.3: arcs and clocked cells ----------------------------------------------------------
 def _arcs(records: list, key: str) -> list:
     records = _records(records, "arcs")
@@ -185,6 +208,11 @@ def arcs(records: list) -> list:
 def arcs_cmos(records: list) -> list:
     """The converter's arcs, against arc.delay_max_cmos (it drives a pad's input)."""
     return _arcs(records, "arc.delay_max_cmos")
+
+
+def arcs_cmos_in(records: list) -> list:
+    """A CMOS input's arcs (cmos2cml_x1), against arc.delay_max_cmos_in (docs/spec.md 4.8)."""
+    return _arcs(records, "arc.delay_max_cmos_in")
 
 
 def latch(records: list) -> list:

@@ -22,6 +22,7 @@ import subprocess
 from pathlib import Path
 
 from .. import paths, runs, spec
+from ..cells import get
 from ..verdict import need
 from . import limits
 
@@ -86,10 +87,12 @@ def measured(records: dict) -> dict:
     ({cell: {corner: {temp: rec}}}), the NLDM arcs through the Liberty writer."""
     from ..views import liberty
     corner, temp = CONDITION
+    compared = set(load_baseline().get("conly", {}).get("cells", {}))
     out = {}
     for name, d in records.items():
         rec = (d or {}).get(corner, {}).get(temp)
-        if rec is None:
+        # a cell laid out after the C-only baseline's commit has no figure to be held to
+        if rec is None or name not in compared:
             continue
         cell = nldm_arcs("\n".join(liberty.cell_text(name, rec)))[name]
         cell["fo1"] = fo1_arcs(rec)
@@ -238,6 +241,7 @@ def report_text(now: dict, base: dict | None = None) -> str:
          "library's levels (charact/levels.py).", "",
          f"{len(met)} of {len(rs)} arc figures meet the target. FO1: the bench delay driving a copy of itself; "
          "NLDM: cell_rise/cell_fall at 15 ps and 10 fF per rail (40 fF CMOS).", "",
+         f"Not compared: {', '.join(later_cells(base)) or 'none'} (laid out after {CONLY_REV}: no C-only figure).", "",
          "| cell | area C-only (um2) | area now | growth | arc | kind | C-only (ps) | RC before (ps) | RC after (ps) | after/C-only | met |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
@@ -249,6 +253,14 @@ def report_text(now: dict, base: dict | None = None) -> str:
                  f"{kind} | {_f(r['conly_ps'])} | {_f(r['before_ps'])} | {_f(r['now_ps'])} | {ratio} | "
                  f"{'yes' if r['met'] else 'no' if r['met'] is False else 'not measured'} |")
     return "\n".join(L) + "\n"
+
+
+def later_cells(base: dict | None = None) -> list:
+    """The library's cells with logic or levels (not tap, fill, bias) that the C-only baseline
+    does not hold: laid out after it, so the target has nothing to hold them to."""
+    from .. import cells
+    base = base or load_baseline()
+    return [n for n in cells.names() if get(n).family != "support" and n not in base["conly"]["cells"]]
 
 
 def write_report(now: dict, path: Path = REPORT) -> Path:

@@ -17,7 +17,7 @@ VCE_MAX = spec.get("vce.max")        # npn13G2 vce_max in the kit's model file (
 
 
 def logic_cells() -> list:
-    return [n for n in cells.names() if cells.get(n).inputs]
+    return [n for n in cells.names() if cells.get(n).inputs or cells.get(n).cmos_inputs]
 
 
 def _saved(name, corners, temps):
@@ -127,6 +127,25 @@ def write_sim_md(recs_by_cell: dict, ring_rec: dict | None, path=paths.REPORTS /
         for n, r in sorted(seq, key=lambda x: (x[0], x[1]["corner"], x[1]["temp_C"])):
             L.append(f"| {n} | {r['corner']} | {r['temp_C']:g} | {_fmt(r.get('setup_ps'), 1)} | {_fmt(r.get('hold_ps'), 1)} | "
                      f"{r.get('max_toggle_GHz', '-')} | {r.get('max_rate_MHz', '-')} | {_fmt(r.get('lv_max_V'), 3)} |")
+    cin = [(n, r) for n, recs in recs_by_cell.items() for r in recs if "vil_V" in r]
+    if cin:
+        from . import levelmatch
+        vdd = spec.get("supply.vdd")
+        L += ["", "## The CMOS input", "",
+              f"cmos2cml (docs/spec.md 4.8): A from a source between 0 and VDD at {design.SLEW_CMOS_PS:g} ps, the output "
+              "loaded by one cml_buf_x1's input. VIL/VIH from a DC sweep of A: the highest A with Z_P - Z_N at most "
+              "minus the swing band's low edge, the lowest with it at least plus that edge; limits VIL at least "
+              f"{spec.get('cmos_in.vil') * vdd:.2f} V, VIH at most {spec.get('cmos_in.vih') * vdd:.2f} V. Levels: each DC "
+              f"state's high and low rail against cml_buf_x1's at the same condition (charact/levels.py), at most "
+              f"{spec.get('levels.match'):g} mV apart (levels.match).", "",
+              "| cell | corner | T (C) | VIL (V) | VIH (V) | high rail - buffer's (mV) | low rail - buffer's (mV) | A small-signal (fF) |",
+              "|---|---|---|---|---|---|---|---|"]
+        for n, r in sorted(cin, key=lambda x: (x[0], x[1]["corner"], x[1]["temp_C"])):
+            d = [levelmatch.diffs_mV(st, r["reference"]) for st in r["levels_by_state"]]
+            hi = max((x["high"] for x in d), key=abs)
+            lo = max((x["low"] for x in d), key=abs)
+            L.append(f"| {n} | {r['corner']} | {r['temp_C']:g} | {_fmt(r['vil_V'], 3)} | {_fmt(r['vih_V'], 3)} | "
+                     f"{hi:+.2f} | {lo:+.2f} | {_fmt(max(r['pin_small_by_state_fF']), 2)} |")
     if ring_rec:
         L += ["", "## Ring oscillator", "",
               f"{ring_rec['stages']} x {ring_rec['cell']}, extracted, {ring_rec['corner']} {ring_rec['temp_C']:g} C: "

@@ -61,9 +61,15 @@ def simulate(name: str, corners: list, temps: list, tag: str = "lib", jobs: int 
     netlists). `module`/`swap_outputs`: the cell judged against another Verilog module with its
     output rails exchanged (cml_and2 as NAND2)."""
     spec = get(name)
+    if spec.function == "tie":             # no input: the DC test of its levels (tiebench.py)
+        from . import tiebench
+        return tiebench.simulate(name, corners, temps, tag=tag, netlists=netlists)
     if spec.cmos_outputs:
         from . import cmosbench
         return cmosbench.simulate(name, corners, temps, tag=tag, netlists=netlists)
+    if spec.cmos_inputs:
+        from . import cmosin
+        return cmosin.simulate(name, corners, temps, tag=tag, netlists_mode=netlists)
     if spec.sequential:
         from . import seqbench
         return seqbench.simulate(name, corners, temps, tag=tag, netlists=netlists)

@@ -8,8 +8,9 @@ import time
 from pathlib import Path
 
 from .. import paths, runs
+from ..cells import get
 from ..views import liberty
-from . import bias as biasmod, nldm, pincap, report, sim
+from . import bias as biasmod, nldm, pincap, report, sim, tiebench
 
 TABLE = paths.BUILD / "table"
 
@@ -24,16 +25,25 @@ def power_mW(name: str, bench_rec: dict) -> float:
 def characterise(name, corners, temps, progress=False) -> dict:
     """{corner: {temp: record}} for one cell."""
     t0 = time.time()
+    if tiebench.is_tie(name):
+        return characterise_tie(name, corners, temps)
     bench = sim.simulate(name, corners, temps)
     sim.save(name, bench)
-    grid = nldm.characterise(name, corners, temps)
+    cmos_in = bool(get(name).cmos_inputs)
+    if cmos_in:       # a CMOS input (cmos2cml): its own grid, its small-signal figure from the bench
+        from . import cmosin
+        grid = cmosin.nldm_grid(name, corners, temps)
+    else:
+        grid = nldm.characterise(name, corners, temps)
     empty = [(c, T) for c, v in grid.items() for T, g in v.items() if not g["arcs"]]
     if empty:
         raise RuntimeError(f"{name}: the NLDM run measured no arc at {empty}; see build/sim/{name}/nldm_*")
     vb = {}
     for b in bench:
         vb.setdefault(b["corner"], {})[b["temp_C"]] = b["vb_V"]
-    caps = pincap.measure(name, corners, temps, vb)
+    caps = ({b["corner"]: {} for b in bench} if cmos_in else pincap.measure(name, corners, temps, vb))
+    for b in bench if cmos_in else ():
+        caps[b["corner"]][b["temp_C"]] = b["pins_small_fF"]
     out = {}
     for b in bench:
         c, T = b["corner"], b["temp_C"]
@@ -50,6 +60,19 @@ def characterise(name, corners, temps, progress=False) -> dict:
     _write(name, out)
     if progress:
         print(f"  {name}: {len(bench)} conditions ({time.time() - t0:.0f} s)", flush=True)
+    return out
+
+
+def characterise_tie(name, corners, temps) -> dict:
+    """{corner: {temp: record}} of a tie cell: its DC test alone (tiebench.py; no input, so no
+    arc, NLDM grid or pin capacitance), with its static power."""
+    out = {}
+    recs = sim.simulate(name, corners, temps)
+    sim.save(name, recs)
+    for b in recs:
+        rec = dict(b, arcs_fo1=[], arcs=[], pins_fF={}, pins_small_fF={}, power_mW=power_mW(name, b))
+        out.setdefault(b["corner"], {})[b["temp_C"]] = rec
+    _write(name, out)
     return out
 
 
@@ -87,7 +110,8 @@ def load(name) -> dict:
 
 
 def table_cells() -> list:
-    return report.logic_cells()
+    """The cells `idring table` characterises: every logic cell, and the tie cells (DC only)."""
+    return report.logic_cells() + tiebench.ties()
 
 
 def extract_all(names) -> None:

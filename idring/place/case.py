@@ -137,8 +137,9 @@ def parse(d, path="<case>") -> Case:
         if cname in PLACER_CELLS:
             raise _err(path, f"cells.{inst}", f"{cname} is placed by the placer's rules, not by a case")
         spec = cells.get(cname)
-        if spec.cmos_outputs or spec.supplies:
-            raise _err(path, f"cells.{inst}", f"{cname}: its CMOS output and {'/'.join(spec.supplies)} supply "
+        if spec.cmos_outputs or spec.cmos_inputs or spec.supplies:
+            cmos = "/".join(spec.cmos_inputs + spec.cmos_outputs)
+            raise _err(path, f"cells.{inst}", f"{cname}: its CMOS pin {cmos} and {'/'.join(spec.supplies)} supply "
                        "are not routed by the differential router yet; allowed: cells with differential pins only")
         specs[inst] = spec
     nets_d = d["nets"]

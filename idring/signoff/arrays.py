@@ -90,30 +90,43 @@ def abutment_arrays(names: list) -> list:
             end += 1
         if end - start < 2:
             raise ValueError(f"{seq[start]} and {seq[start + 1]} exceed {EMITTERS_PER_ARRAY} emitters in three rows")
-        a = seq[start:end]
-        left = EMITTERS_PER_ARRAY - 2 * sum(em[n] for n in a)
-        width_a = sum(wd[n] for n in a)
-        stop, w, e = end - 1, 0.0, 0           # B: from A's last cell until as wide as A
-        while stop < len(seq) and w < width_a and e + em[seq[stop]] <= left:
-            w += wd[seq[stop]]
-            e += em[seq[stop]]
-            stop += 1
-        b = seq[end - 1:stop] if stop - (end - 1) >= 2 else []
-        if end == len(seq):
-            # S is used up: the last row 2 is every cell once (each then sits in every row of
-            # some array) and then S again from its start, until as wide as A
-            b = [seq[-1]] + list(names)
-            e = sum(em[n] for n in b)
-            for n in seq[1:]:
-                if sum(wd[m] for m in b) >= width_a or e + em[n] > left:
-                    break
-                b.append(n)
-                e += em[n]
-            if e > left:
-                raise ValueError(f"the last array's row 2 ({e} emitters) exceeds what its rows 0 and 1 leave ({left})")
-        out.append(abutment_array(a, b, f"idring_abut_{len(out)}"))
+        b, stop, wide = _row2(seq, names, start, end, em, wd)
+        while not wide and end - start > 2:
+            # row 2 cannot be as wide as row 0 within what rows 0 and 1 leave of the budget
+            # (its cells hold more emitters per um than A's): a shorter A
+            end -= 1
+            b, stop, wide = _row2(seq, names, start, end, em, wd)
+        out.append(abutment_array(seq[start:end], b, f"idring_abut_{len(out)}"))
         start = stop - 1 if end < len(seq) else end - 1
     return out
+
+
+def _row2(seq: list, names: list, start: int, end: int, em: dict, wd: dict) -> tuple:
+    """(row 2, where it stops in seq, whether it is as wide as row 0) of the array whose row 0
+    is seq[start:end]: B from A's last cell until as wide as A, within the emitters rows 0 and 1
+    leave; when A ends seq, every cell once and then seq again from its start."""
+    a = seq[start:end]
+    left = EMITTERS_PER_ARRAY - 2 * sum(em[n] for n in a)
+    width_a = sum(wd[n] for n in a)
+    stop, w, e = end - 1, 0.0, 0           # B: from A's last cell until as wide as A
+    while stop < len(seq) and w < width_a and e + em[seq[stop]] <= left:
+        w += wd[seq[stop]]
+        e += em[seq[stop]]
+        stop += 1
+    b = seq[end - 1:stop] if stop - (end - 1) >= 2 else []
+    if end == len(seq):
+        # S is used up: the last row 2 is every cell once (each then sits in every row of
+        # some array) and then S again from its start, until as wide as A
+        b = [seq[-1]] + list(names)
+        e = sum(em[n] for n in b)
+        for n in seq[1:]:
+            if sum(wd[m] for m in b) >= width_a or e + em[n] > left:
+                break
+            b.append(n)
+            e += em[n]
+        if e > left:
+            raise ValueError(f"the last array's row 2 ({e} emitters) exceeds what its rows 0 and 1 leave ({left})")
+    return b, stop, sum(wd[n] for n in b) >= width_a
 
 
 def abutment_array(a: list, b: list, top: str = "idring_abut") -> db.Layout:

@@ -16,8 +16,9 @@ cell's base draws, flows there). Taking a via away splits its net in two: the vi
 current path when each side holds an end. A via in a loop leaves its net whole; it is on a
 current path when the net holds two ends or more (the current divides over the loop; the bias
 cell's VB track is such a loop). Contacts (Cont) to Activ and GatPoly are not vias of this
-rule. A signal pin driven by a MOSFET (a CMOS output) has no Nx: the pin rule does not apply
-to it; the vias of its net are judged as current paths like any other.
+rule. A CMOS pin (an output a MOSFET drives, an input on MOSFET gates) meets no HBT, so has no
+Nx: the pin rule does not apply to it; the vias of its net are judged as current paths like
+any other.
 """
 from dataclasses import dataclass, field
 
@@ -117,6 +118,17 @@ def _pin_boxes(ly: db.Layout, cell: db.Cell, lname: str, trans: db.DCplxTrans) -
     return out
 
 
+def _strips(ly: db.Layout, cell: db.Cell, trans: db.DCplxTrans) -> list:
+    """A MOSFET PCell's source/drain strips: its own Metal1, merged. Not its pin shapes: the
+    kit's 1.2 V pmos draws none, and the others one per terminal where a multi-finger device
+    has a strip per finger edge (nmos ng=2: three strips, two pin shapes)."""
+    li = ly.find_layer(*tech.LAYERS["Metal1"])
+    if li is None:
+        return []
+    reg = db.Region(cell.begin_shapes_rec(li)).merged()
+    return [trans * p.bbox().to_dtype(ly.dbu) for p in reg.each()]
+
+
 def terminals(ly: db.Layout, top: db.Cell) -> list:
     """The terminals of the device PCells placed in `top`, from their own pin shapes."""
     out = []
@@ -136,7 +148,7 @@ def terminals(ly: db.Layout, top: db.Cell) -> list:
         elif kind in RESISTORS:
             out += [Terminal(name, "R", "Metal1", b) for b in m1]
         elif kind in MOSFETS:
-            out += [Terminal(name, "SD", "Metal1", b) for b in m1]
+            out += [Terminal(name, "SD", "Metal1", b) for b in _strips(ly, c, t)]
         else:
             out += [Terminal(name, "T", "Metal1", b) for b in m1]
     return out
@@ -207,8 +219,8 @@ def judge(ly: db.Layout, name: str, cond: Conductors | None = None) -> list:
                 hbt_at.setdefault(p, []).append(t)
     pin_pieces = {}
     for net in cs.signal_pins:
-        if net in cs.cmos_outputs:
-            continue                              # driven by a MOSFET: no Nx to count
+        if net in cs.cmos_outputs or net in cs.cmos_inputs:
+            continue                              # on MOSFETs only: no Nx to count
         for lname, box in pins.get(net, []):
             for p in cond.pieces_touching(lname, box):
                 pin_pieces.setdefault(p, set()).add(net)
@@ -247,7 +259,7 @@ def _ends_either_side(g: nx.Graph, a, b, bridge: bool, ends: dict) -> tuple:
 
 
 def pins_without_cut(ly: db.Layout, name: str, cond: Conductors | None = None) -> list:
-    """Signal pins (not CMOS outputs) whose metal holds no HBT terminal and meets none through
+    """Signal pins (not CMOS pins) whose metal holds no HBT terminal and meets none through
     one own via: the pin rule cannot be judged on them, which is itself a problem."""
     cs = get(name)
     top, cond = _read(ly, name, cond)
@@ -255,7 +267,7 @@ def pins_without_cut(ly: db.Layout, name: str, cond: Conductors | None = None) -
     pins = cbuild.pin_shapes(ly, top)
     bad = []
     for net in cs.signal_pins:
-        if net in cs.cmos_outputs:
+        if net in cs.cmos_outputs or net in cs.cmos_inputs:
             continue
         pieces = {p for lname, box in pins.get(net, []) for p in cond.pieces_touching(lname, box)}
         near = set(pieces)

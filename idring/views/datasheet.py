@@ -20,7 +20,10 @@ KIT_NEAREST = {
     "cml_aoi22_x1": "sg13g2_a22oi_1", "cml_nand4_x1": "sg13g2_nand4_1", "cml_nor6_x1": "sg13g2_nor4_1",
     "ecl_buf_x1": "sg13g2_buf_1", "ecl_and2_x1": "sg13g2_and2_1", "ecl_aoi21_x1": "sg13g2_a21oi_1",
     "cml_latch_x1": "sg13g2_dlhq_1", "cml_div2_x1": "sg13g2_dfrbp_1",
+    "cmos2cml_x1": "sg13g2_buf_1",       # a CMOS-input buffer: the kit's nearest is its buffer
 }
+# a tie cell's two constants beside the kit's two tie cells (one constant each)
+KIT_TIES = ("sg13g2_tiehi", "sg13g2_tielo")
 POINT = (1, 1)          # NLDM grid point shown: middle transition, middle load
 
 
@@ -97,13 +100,16 @@ def table_text(data: dict) -> str:
     L = ["# The library table", "",
          "Regenerate: `idring table` (extracted cells; NLDM grid point: "
          f"{design.NLDM_SLEWS_PS[i]:g} ps input transition, {design.NLDM_LOADS_FF[j]:g} fF per output rail "
-         f"({design.NLDM_LOADS_CMOS_FF[j]:g} fF for the converter's CMOS output)). Power = VCC x I (+ VDD x I), static, I the largest "
+         f"({design.NLDM_LOADS_CMOS_FF[j]:g} fF for the converter's CMOS output; {design.NLDM_SLEWS_CMOS_PS[i]:g} ps at a CMOS "
+         "input)). Power = VCC x I (+ VDD x I), static, I the largest "
          "over the DC input states (docs/spec.md section 6.1). "
          "Kit: sg13g2_stdcell typ 1.20 V 25 C, nearest cell, largest cell_rise/fall at its grid point nearest "
          "15 ps / 10 fF; its leakage is static power too, its switching energy is not counted.", "",
          "## typ 27 C", "",
          "| cell | area (um2) | power (mW) | swing (mV) | delay (ps) | FO1 delay (ps) | max rate | kit cell | kit area (um2) | kit delay (ps) | kit leakage (nW) |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    ties = {n: d for n, d in data.items() if get(n).function == "tie"}
+    data = {n: d for n, d in data.items() if n not in ties}
     for n, d in data.items():
         rec = d.get("typ", {}).get(27.0)
         if rec is None:
@@ -127,10 +133,52 @@ def table_text(data: dict) -> str:
         recs = [r for d in data.values() for r in d.get(c, {}).values()]
         tr = [v for r in recs if not get(r["cell"]).cmos_outputs for a in r["arcs_fo1"]
               for v in (a.get("rise_ps"), a.get("fall_ps")) if v is not None and v == v]
-        caps = [v for r in recs for v in r["pins_fF"].values()]
+        # the CML/ECL input rails the grid's loads stand for (a CMOS input is driven by CMOS cells)
+        caps = [v for r in recs for k, v in r["pins_fF"].items() if k not in get(r["cell"]).cmos_inputs]
         (t0, t1), (c0, c1) = span(tr), span(caps)
         L.append(f"| {c} | {t0:.1f} to {t1:.1f} | {c0:.2f} to {c1:.2f} |")
+    if ties:
+        L += tie_tables(ties)
     return "\n".join(L) + "\n"
+
+
+def tie_tables(ties: dict) -> list:
+    """The tie cells beside the kit's tie cells (typ 27 C), and their DC levels against their
+    family buffer's at every corner and temperature of the records (docs/spec.md 4.8)."""
+    from ..charact import levelmatch, tiebench
+    kit = [kit_cell(k) for k in KIT_TIES]
+    L = ["", "## Tie cells", "",
+         "A constant pair: Z_P at the library's high level, Z_N at its low level (docs/spec.md 4.8). The kit "
+         "holds a constant in two cells, one level each.", "",
+         "| cell | area (um2) | power (mW) | swing (mV) | " + " | ".join(f"{k['cell']} area (um2) | {k['cell']} leakage (nW)"
+                                                                 for k in kit if k) + " |",
+         "|---|---|---|---|" + "---|---|" * len([k for k in kit if k])]
+    for n, d in ties.items():
+        rec = d.get("typ", {}).get(27.0)
+        if rec is None:
+            continue
+        info = cbuild.info(n)
+        L.append(f"| {n} | {info['width_um'] * info['height_um']:.0f} | {rec['power_mW']:.2f} | {rec['swing_mV']:.0f} | "
+                 + " | ".join(f"{k['area_um2']:.1f} | {k['leakage_nW']:.3g}" for k in kit if k) + " |")
+    L += ["", "### Tie levels against the family buffer", "",
+          f"The extracted tie holding {tiebench.FANOUT} x1 inputs of its family's buffer on each rail (their true "
+          "inputs on Z_P), DC, against the buffer's own levels at the same corner and temperature (driven and "
+          "loaded by copies of itself: the levels every bench's sources use). Limit: each rail within "
+          f"{levelmatch.limit_mV():g} mV (levels.match). From the opposite start: the levels the operating point "
+          "comes to with Z_P and Z_N first held at the opposite state.", "",
+          "| corner | T (C) | cell | buffer | Z_P (V) | buffer high (V) | high diff (mV) | Z_N (V) | buffer low (V) | "
+          "low diff (mV) | from the opposite start (V) | within |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = sorted((c, T, n) for n, d in ties.items() for c in d for T in d[c])
+    for c, T, n in rows:
+        r = ties[n][c][T]
+        lv, ref, end = r["levels"], r["reference"], r["opposite_start"]["end"]
+        diff = levelmatch.diffs_mV(lv, ref)
+        ok = "yes" if not levelmatch.judge(lv, ref) else "NO"
+        L.append(f"| {c} | {T:g} | {n} | {ref['reference']} | {lv['high_V']:.4f} | {ref['high_V']:.4f} | "
+                 f"{diff['high']:+.2f} | {lv['low_V']:.4f} | {ref['low_V']:.4f} | {diff['low']:+.2f} | "
+                 f"{end['high_V']:.4f} / {end['low_V']:.4f} | {ok} |")
+    return L
 
 
 def layout_png(name: str, path: Path) -> Path:
@@ -173,7 +221,8 @@ def wave_data(name: str) -> str | None:
         return None
     d = ngspice.read_wrdata(f)
     spec = get(name)
-    names = [f"{x}_{p}" for x in spec.inputs + spec.outputs for p in "PN"] + list(spec.cmos_outputs)
+    names = list(spec.cmos_inputs) + [f"{x}_{p}" for x in spec.inputs + spec.outputs for p in "PN"] \
+        + list(spec.cmos_outputs)
     names = [n for n in names if f"v({n.lower()})" in d]
     t = d["time"] * 1e12
     grid = np.linspace(t[0], t[-1], WAVE_POINTS)
@@ -195,7 +244,8 @@ def draw_wave(name: str, data: str, path: Path) -> Path:
     a = np.array([[float(v) for v in ln.split()] for ln in lines[1:]])
     t, col = a[:, 0] * 1e-3, {n: a[:, k + 1] for k, n in enumerate(head)}
     spec = get(name)
-    sig = [(x, f"{x}_P", f"{x}_N") for x in spec.inputs + spec.outputs] + [(z, z, None) for z in spec.cmos_outputs]
+    sig = [(x, x, None) for x in spec.cmos_inputs] + [(x, f"{x}_P", f"{x}_N") for x in spec.inputs + spec.outputs] \
+        + [(z, z, None) for z in spec.cmos_outputs]
     sig = [s for s in sig if s[1] in col]
     fig, axes = plt.subplots(len(sig), 1, figsize=(10, 1.3 * len(sig) + 0.6), sharex=True)
     axes = np.atleast_1d(axes)
@@ -255,8 +305,68 @@ def datasheet(name: str, d: dict, images: bool = True, docs: Path = DOCS) -> Pat
     return p
 
 
+def _v(x) -> str:
+    return "-" if x is None else f"{x:.3f}"
+
+
+def levels_text(r: dict) -> str:
+    """A CMOS-input cell's DC levels against its family buffer's (the record's reference), mV."""
+    ref = r["reference"]
+    worst = {rail: max((st[f"{rail}_V"] - ref[f"{rail}_V"]) * 1e3 for st in r["levels_by_state"]) for rail in ("high", "low")}
+    least = {rail: min((st[f"{rail}_V"] - ref[f"{rail}_V"]) * 1e3 for st in r["levels_by_state"]) for rail in ("high", "low")}
+    return ", ".join(f"{rail} {least[rail]:+.2f}..{worst[rail]:+.2f} mV from {ref['reference']}" for rail in ("high", "low"))
+
+
+def tie_datasheet_text(name: str, d: dict) -> str:
+    """A tie cell's datasheet: its pins, schematic, layout, its DC levels against its family
+    buffer's at every corner and temperature of the records, and the kit's tie cells beside it."""
+    from ..charact import levelmatch, tiebench
+    from .lef import pin_use
+    spec = get(name)
+    info = cbuild.info(name)
+    rec = d.get("typ", {}).get(27.0)
+    L = [f"# {name}", "", "Function: constant, Z_P = 1 and Z_N = 0 (Verilog `1'b1`, Liberty function \"1\" / \"0\").",
+         f"Family {spec.family}, drive x{spec.drive}; pins at the "
+         f"{'ECL level (one VBE below VCC)' if spec.level == 2 else 'CML level'}: {tiebench.RECEIVER[spec.level]}'s "
+         "circuit with its inputs held and its high side sized for the receivers it holds (docs/spec.md 4.8), "
+         "so its levels come from the same tail and track the buffer's over corner and temperature.",
+         f"Size {info['width_um']} x {info['height_um']} um ({info['width_um'] * info['height_um']:.0f} um2).", "",
+         "## Pins", "", "| pin | direction |", "|---|---|"]
+    for p in spec.pins:
+        use, direc = pin_use(spec, p)
+        L.append(f"| {p} | {direc.lower()} {use.lower()} |")
+    L += ["", "## Schematic", "", f"From `schematics/{name}.cdl` (hand-written; the layout is checked against it):", "",
+          "```", spec.schematic.read_text().strip(), "```", "",
+          "## Layout", "", f"![layout](img/{name}.png)", "", "## Characterisation", "",
+          f"DC test (idring/charact/tiebench.py): the extracted cell holding {tiebench.FANOUT} inputs of "
+          f"{tiebench.RECEIVER[spec.level]} on each rail (true inputs on Z_P), against that buffer's own levels; "
+          f"each rail within {levelmatch.limit_mV():g} mV (levels.match). No input, so no arc and no waveform.", "",
+          "| corner | T (C) | Z_P (V) | high diff (mV) | Z_N (V) | low diff (mV) | swing (mV) | VCC current (uA) | "
+          "power (mW) | extra |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in sorted(d):
+        for T in sorted(d[c]):
+            r = d[c][T]
+            diff = levelmatch.diffs_mV(r["levels"], r["reference"])
+            L.append(f"| {c} | {T:g} | {r['levels']['high_V']:.4f} | {diff['high']:+.2f} | {r['levels']['low_V']:.4f} | "
+                     f"{diff['low']:+.2f} | {r['swing_mV']:.0f} | {field(r, 'tail_uA_max'):.0f} | {r['power_mW']:.2f} | "
+                     f"Vce <= {r['max_vce_V']:.2f} V |")
+    L += ["", "## Beside the kit", ""]
+    kit = [k for k in (kit_cell(k) for k in KIT_TIES) if k]
+    if kit and rec:
+        L += ["| | this cell (typ 27 C, 3.3 V) | " + " | ".join(f"{k['cell']} (typ 25 C, 1.2 V)" for k in kit) + " |",
+              "|---|---|" + "---|" * len(kit),
+              f"| area (um2) | {info['width_um'] * info['height_um']:.0f} | " + " | ".join(f"{k['area_um2']:.1f}" for k in kit) + " |",
+              f"| static power | {rec['power_mW']:.2f} mW | " + " | ".join(f"{k['leakage_nW']:.3g} nW" for k in kit) + " |"]
+    else:
+        L.append("The kit's tie cells are not in its Liberty, or this cell has no typ 27 C record.")
+    return "\n".join(L) + "\n"
+
+
 def datasheet_text(name: str, d: dict) -> str:
     spec = get(name)
+    if spec.function == "tie":
+        return tie_datasheet_text(name, d)
     info = cbuild.info(name)
     rec = d.get("typ", {}).get(27.0)
     func = spec.logic or {"latch": "Q follows D while CK is high, holds while CK is low",
@@ -279,11 +389,18 @@ def datasheet_text(name: str, d: dict) -> str:
     L += ["", "## Schematic", "", f"From `schematics/{name}.cdl` (hand-written; the layout is checked against it):", "",
           "```", spec.schematic.read_text().strip(), "```", "",
           "## Layout", "", f"![layout](img/{name}.png)", "", "## Waveforms", "",
-          "The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:", "",
+          ("The extracted cell driving a copy of itself (or, for the converter, the pad's input), typ 27 C:"
+           if not spec.cmos_inputs else
+           f"The extracted cell, its CMOS input at {design.SLEW_CMOS_PS:g} ps, driving the input of one cml_buf_x1, typ 27 C:"), "",
           f"![waveforms](img/{name}_wave.png)", "", "## Characterisation", "",
-          "Delay: largest of the arcs' cell_rise/fall at "
-          f"{design.NLDM_SLEWS_PS[POINT[0]]:g} ps input transition and the middle load; FO1: the bench's delay "
-          "driving a copy of itself at the library slew.", "",
+          ("Delay: largest of the arcs' cell_rise/fall at "
+           f"{design.NLDM_SLEWS_PS[POINT[0]]:g} ps input transition and the middle load; FO1: the bench's delay "
+           "driving a copy of itself at the library slew." if not spec.cmos_inputs else
+           "Delay: largest of the arcs' cell_rise/fall at "
+           f"{design.NLDM_SLEWS_CMOS_PS[POINT[0]]:g} ps CMOS input transition and the middle load; FO1: the bench's "
+           f"delay (A's VDD/2 crossing to Z_P - Z_N crossing zero) at {design.SLEW_CMOS_PS:g} ps into one cml_buf_x1's "
+           "input. VIL/VIH: from a DC sweep of A, the highest A with Z_P - Z_N at most minus the swing band's low "
+           "edge and the lowest with it at least plus that edge (limits: docs/spec.md 4.8)."), "",
           "| corner | T (C) | swing (mV) | VCC current, largest (uA) | power (mW) | delay (ps) | FO1 arcs (ps) | extra |",
           "|---|---|---|---|---|---|---|---|"]
     for c in sorted(d):
@@ -297,6 +414,8 @@ def datasheet_text(name: str, d: dict) -> str:
                 extra.append(f"toggles to {r['max_toggle_GHz']} GHz")
             if "max_rate_MHz" in r:
                 extra.append(f"rate {r['max_rate_MHz']} MHz, 1.2 V nodes <= {r['lv_max_V']} V")
+            if "vil_V" in r:          # a CMOS input: its thresholds and levels (docs/spec.md 4.8)
+                extra.append(f"VIL {_v(r['vil_V'])} / VIH {_v(r['vih_V'])} V; {levels_text(r)}")
             extra.append(f"Vce <= {r['max_vce_V']:.2f} V")
             L.append(f"| {c} | {T:g} | {r['swing_mV']:.0f} | {field(r, 'tail_uA_max'):.0f} | {r['power_mW']:.2f} | "
                      f"{worst_delay(r):.2f} | {fo1} | {'; '.join(extra)} |")

@@ -48,6 +48,9 @@ def _table(name, values, template):
     return [f"        {name} ({template}) {{", f"          values ({rows});", "        }"]
 
 
+CMOS_IN_TEMPLATE = "idring_cmosin_3x3"     # a CMOS input (cmos2cml) into CML loads
+
+
 class IncompleteRecord(ValueError):
     """A record lacks what a Liberty file needs: the file is not written."""
 
@@ -159,12 +162,35 @@ def bias_cell_text(name: str, rec: dict) -> list:
             "  }"]
 
 
+def tie_cell_text(name: str, rec: dict) -> list:
+    """A tie cell: its area and static power, VB an input as every gate's, Z_P and Z_N outputs
+    holding the constants "1" and "0" (as sg13g2_tiehi/tielo's Liberty writes them); no timing:
+    a constant has no arc."""
+    spec = get(name)
+    L = [f"  cell ({name}) {{", f"    area : {_n(_area(name))};",
+         f"    cell_leakage_power : {_n(round(leakage_mW(name, rec), 4))};",
+         "    /* tie: Z_P at the library's high level, Z_N at its low level (docs/spec.md 4.8). */"]
+    if spec.level == 2:
+        L.append("    /* ECL cell: pins sit one VBE below VCC. */")
+    L += ["    pg_pin (VCC) { pg_type : primary_power; voltage_name : VCC; }",
+          "    pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }",
+          "    pin (VB) { direction : input; capacitance : 0; /* tail bias, from cml_bias */ }"]
+    for z in spec.outputs:
+        for pol, const in (("P", "1"), ("N", "0")):
+            L += [f"    pin ({z}_{pol}) {{", "      direction : output;", f'      function : "{const}";',
+                  "      related_power_pin : VCC;", "      related_ground_pin : VEE;", "    }"]
+    L.append("  }")
+    return L
+
+
 def cell_text(name: str, rec: dict) -> list:
     spec = get(name)
-    if not spec.inputs:
+    if spec.function == "tie":
+        return tie_cell_text(name, rec)
+    if not spec.inputs and not spec.cmos_inputs:
         return bias_cell_text(name, rec)
     area = _area(name)
-    template = "idring_cmos_3x3" if spec.cmos_outputs else "idring_3x3"
+    template = "idring_cmos_3x3" if spec.cmos_outputs else CMOS_IN_TEMPLATE if spec.cmos_inputs else "idring_3x3"
     # leakage rounded to 0.1 uW first, as the records' power_mW (charact/table.py), so the
     # Liberty and the datasheet print one number
     L = [f"  cell ({name}) {{", f"    area : {_n(area)};", f"    cell_leakage_power : {_n(round(leakage_mW(name, rec), 4))};"]
@@ -182,9 +208,13 @@ def cell_text(name: str, rec: dict) -> list:
     elif spec.sequential == "div2":
         L += ['    ff (IQ, IQN) { clocked_on : "CK_P"; next_state : "IQN"; }']
     arcs = _need(rec, "arcs", name)
-    unarced = [x for x in spec.inputs if not any(a.get("from") == x for a in arcs)]
+    unarced = [x for x in spec.cmos_inputs + spec.inputs if not any(a.get("from") == x for a in arcs)]
     if unarced:
         raise IncompleteRecord(f"{name}: the record has no timing arc from {', '.join(unarced)}")
+    for x in spec.cmos_inputs:        # a single-ended 1.2 V CMOS input, on the VDD domain
+        cap = _need(_need(rec, "pins_fF", name), x, f"{name} pins_fF")
+        L += [f"    pin ({x}) {{", "      direction : input;", f"      capacitance : {_n(cap)};",
+              "      related_power_pin : VDD;", "      related_ground_pin : VEE;", "    }"]
     for x in spec.inputs:
         for pol, other in (("P", "N"), ("N", "P")):
             pin = f"{x}_{pol}"
@@ -205,7 +235,8 @@ def cell_text(name: str, rec: dict) -> list:
         if spec.sequential:
             func = "IQ" if pol == "P" else "IQN"
         else:
-            expr = re.sub(r"\b(" + "|".join(spec.inputs) + r")\b", r"\1_P", spec.logic).replace("~", "!")
+            expr = (re.sub(r"\b(" + "|".join(spec.inputs) + r")\b", r"\1_P", spec.logic) if spec.inputs
+                    else spec.logic).replace("~", "!")
             func = expr if pol == "P" else f"!({expr})"
         L += [f"    pin ({opin}) {{", "      direction : output;", f'      function : "{func}";',
               "      related_power_pin : " + ("VDD;" if spec.cmos_outputs else "VCC;"),
@@ -215,13 +246,14 @@ def cell_text(name: str, rec: dict) -> list:
             if spec.sequential and x == "CK":
                 continue
             inv = pol == "N"
-            for rpol in ("P", "N"):
+            for rpol in (("",) if x in spec.cmos_inputs else ("P", "N")):     # a CMOS input: one pin
                 sense = a["sense"]
                 if rpol == "N":
                     sense = "negative" if sense == "positive" else "positive"
                 if inv:
                     sense = "negative" if sense == "positive" else "positive"
-                L += _arc(f"{x}_{rpol}", sense, a, template, invert=inv, where=f"{name} arc {x}->{opin} ({a['sense']})")
+                L += _arc(f"{x}_{rpol}" if rpol else x, sense, a, template, invert=inv,
+                          where=f"{name} arc {x}->{opin} ({a['sense']})")
         ck = [a for a in arcs if a["from"] == "CK"]
         if spec.sequential:
             where = f"{name} arc CK->{opin} (rising_edge)"
@@ -260,6 +292,10 @@ def library_text(corner: str, temp: float, recs: dict) -> str:
          "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{s1}");', f'    index_2 ("{l1}");', "  }",
          "  lu_table_template (idring_cmos_3x3) {", "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{s1}");', f'    index_2 ("{l2}");', "  }"]
+    if any(get(n).cmos_inputs for n in recs):     # a CMOS input's own transitions (conditions.nldm_slews_cmos)
+        s3 = ", ".join(_n(v) for v in design.NLDM_SLEWS_CMOS_PS)
+        L += [f"  lu_table_template ({CMOS_IN_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{s3}");', f'    index_2 ("{l1}");', "  }"]
     for n in sorted(recs):
         L += cell_text(n, recs[n])
     L += ["}", ""]

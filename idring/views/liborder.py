@@ -9,7 +9,12 @@ elsewhere the follower's input edge, a CML one, decides, and with a 45 ps input 
 two edges come out within a per cent of each other either way (ecl_aoi21_x1 B1, slow 125 C:
 35.7 and 35.6 ps), so that is no rule. Each output pin's timing groups are read, the complementary rail's
 too: a Liberty that gives Z_N the true rail's transitions exchanged breaks this order. The
-converter's CMOS output has no such rule and is not judged."""
+converter's CMOS output has no such rule and is not judged; nor has a CMOS input's CML output
+(cmos2cml_x1): its pair's bases are not driven by a CML edge but pulled down by nmos and up by
+resistors from a CMOS input, so Z_N's fall follows P1 rising through its pull-up (an RC edge):
+Z_N falls slower than it rises from 27 C up (typ 125 C, 60 ps, 10 fF: rise 45.5 ps, fall
+77.0 ps), faster at -40 C (37.8 and 21.8 ps). Its transitions are compared with the independent
+bench (tests/indep) instead."""
 import re
 
 from ..cells import get
@@ -42,7 +47,7 @@ def problems(text: str, cells: list) -> list:
     out = []
     for name in cells:
         spec = get(name)
-        if spec.cmos_outputs or not spec.outputs:
+        if spec.cmos_outputs or spec.cmos_inputs or not spec.outputs:
             continue
         try:
             body = cell_block(text, name)

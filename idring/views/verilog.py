@@ -50,24 +50,41 @@ def _specify(s, rec) -> list:
              f"{a0['index_1'][i]:g} ps, load {a0['index_2'][j]:g} fF (idring table)", "  specify"]
     outs = [(f"{z}_P", False) for z in s.outputs] + [(f"{z}_N", True) for z in s.outputs] \
         + [(z, False) for z in s.cmos_outputs]
-    for x in s.inputs:
+    for x in s.inputs + s.cmos_inputs:
         rise, fall = specify_delays(rec, x)
         for o, inv in outs:
             r, f = (fall, rise) if inv else (rise, fall)
-            for src in (f"{x}_P", f"{x}_N"):
+            for src in ((x,) if x in s.cmos_inputs else (f"{x}_P", f"{x}_N")):   # a CMOS input: one pin
                 lines.append(f"    ({src} => {o}) = ({r:.2f}, {f:.2f});")
     lines.append("  endspecify")
     return lines
 
 
+POWER_DEFINE = "USE_POWER_PINS"     # the define powered netlists (and the kits' models) use
+
+
+def _header(name: str, signals: list) -> list:
+    """The module line: the signal pins, then with USE_POWER_PINS defined the bias and supply
+    pins, all in the cell's one pin order (CellSpec.pins), so a netlist that connects by
+    position lines up with the schematic and the LEF. VB is an input (the tail bias from
+    cml_bias), VCC, VEE and VDD inout (supplies); the function does not read them."""
+    s = get(name)
+    rails = s.pins[len(s.signal_pins):]
+    assert s.pins[:len(s.signal_pins)] == signals, (name, signals)
+    sup = [r for r in rails if r != "VB"]
+    return ([f"module {name} ({', '.join(signals)}", f"`ifdef {POWER_DEFINE}", f"  , {', '.join(rails)}", "`endif",
+             "  );", f"`ifdef {POWER_DEFINE}"]
+            + (["  input VB;"] if "VB" in rails else []) + [f"  inout {', '.join(sup)};", "`endif"])
+
+
 def _module(name: str, rec: dict | None = None) -> str:
     s = get(name)
-    ins = [f"{x}_{p}" for x in s.inputs for p in ("P", "N")]
+    ins = list(s.cmos_inputs) + [f"{x}_{p}" for x in s.inputs for p in ("P", "N")]
     outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")] + list(s.cmos_outputs)
     lines = [f"// {name}: {s.function}, generated from the idring cell definition (idring/cells).",
              "// Differential pins: X_P true, X_N complement; a non-complementary pair gives x.",
-             "`timescale 1ps/1fs",
-             f"module {name} ({', '.join(ins + outs)});"]
+             "`timescale 1ps/1fs"]
+    lines += _header(name, ins + outs)
     if ins:
         lines.append(f"  input {', '.join(ins)};")
     if outs:
@@ -84,7 +101,10 @@ def _module(name: str, rec: dict | None = None) -> str:
         lines.append(f"  assign {z}_N = ~{z}_P;")
     for z in s.cmos_outputs:                # single-ended 1.2 V CMOS
         lines.append(f"  assign {z} = {s.logic};")
-    if rec is not None:
+    if s.function == "tie":      # a constant: no input, so no path for a delay to stand on
+        lines += ["  // a constant has no path: no input reaches Z_P or Z_N, so the specify block holds no delay",
+                  "  specify", "  endspecify"]
+    elif rec is not None:
         lines += _specify(s, rec)
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -125,23 +145,25 @@ def truth_table(name: str, module: str | None = None) -> dict:
     model = path(name)
     if not model.exists():
         raise FileNotFoundError(f"no Verilog model {model}: run `idring views verilog`")
-    if not s.inputs:
+    ins = list(s.cmos_inputs) + list(s.inputs)     # the cell's input order (CellSpec.pins)
+    if not ins and not s.outputs:     # a tie's outputs are constants: one row, no input
         return {}
     iv = shutil.which("iverilog")
     if iv is None:
         raise FileNotFoundError("iverilog is not on PATH")
     outs = [f"{z}_{p}" for z in s.outputs for p in ("P", "N")] + list(s.cmos_outputs)
-    n = len(s.inputs)
+    n = len(ins)
     tb = ["`timescale 1ps/1fs", "module tb;"]
-    tb += [f"  reg {x}_P, {x}_N;" for x in s.inputs]
+    tb += [f"  reg {x};" for x in s.cmos_inputs] + [f"  reg {x}_P, {x}_N;" for x in s.inputs]
     tb += [f"  wire {o};" for o in outs]
-    conns = [f".{x}_{p}({x}_{p})" for x in s.inputs for p in "PN"] + [f".{o}({o})" for o in outs]
+    conns = [f".{x}({x})" for x in s.cmos_inputs] + [f".{x}_{p}({x}_{p})" for x in s.inputs for p in "PN"] \
+        + [f".{o}({o})" for o in outs]
     tb.append(f"  {module or name} dut ({', '.join(conns)});")
     tb.append("  integer k;")
     tb.append("  initial begin")
     tb.append(f"    for (k = 0; k < {2 ** n}; k = k + 1) begin")
-    for i, x in enumerate(s.inputs):
-        tb.append(f"      {x}_P = k[{n - 1 - i}]; {x}_N = ~k[{n - 1 - i}];")
+    for i, x in enumerate(ins):
+        tb.append(f"      {x} = k[{n - 1 - i}];" if x in s.cmos_inputs else f"      {x}_P = k[{n - 1 - i}]; {x}_N = ~k[{n - 1 - i}];")
     tb.append("      #1000;")
     tb.append(f"      $display(\"%0d {' '.join(['%b'] * len(outs))}\", k, {', '.join(outs)});")
     tb += ["    end", "  end", "endmodule"]

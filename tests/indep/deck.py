@@ -63,6 +63,17 @@ def input_lines(x: str, prog: Programme) -> list:
     return out
 
 
+def cmos_input_lines(x: str, prog: Programme) -> list:
+    """A single-ended CMOS input x on node x: VDD times its unit programme, through the 0 V probe
+    vi<x> when probed."""
+    n = x.lower()
+    out = [f"VU{n} u{n} 0 PWL({prog.pwl(x)})",
+           f"B{n} {n if x not in prog.probed else n + '_s'} 0 V = {VDD:g}*v(u{n})"]
+    if x in prog.probed:
+        out.append(f"VI{n} {n}_s {n} 0")
+    return out
+
+
 def tran_line(step: float, stop: float) -> str:
     """The runner's retry form `tran <step>p <stop>p 0 <max>p`; the stop time off the print grid."""
     return f"tran {step:g}p {stop + 0.37 * step:.3f}p 0 {0.9 * step:g}p"
@@ -80,10 +91,12 @@ def write(cell, corner: str, temp: float, prog: Programme, loads: dict, vectors:
     conn = {"VCC": "vccd", "VEE": "0", "VB": "vb", "VDD": "vdd"}
     for x in cell.inputs:
         conn.update({f"{x}_P": f"{x.lower()}_p", f"{x}_N": f"{x.lower()}_n"})
+    for x in cell.cmos_inputs:
+        conn[x] = x.lower()
     for o in loads:
         conn[o] = o.lower()
     L = [f"* independent Liberty bench: {cell.name} {corner} {temp:g} C",
-         ngspice.model_lines(corner, mos=bool(cell.cmos_outputs)).rstrip(), SHUNT,
+         ngspice.model_lines(corner, mos=bool(cell.cmos_outputs or cell.cmos_inputs)).rstrip(), SHUNT,
          f".temp {temp:g}", f".include {dut.path}", f".include {bias.path}",
          f"VCCD vccd 0 {VCC}", f"VCCB vccb 0 {VCC}",
          instance("xbias", bias, {"VCC": "vccb", "VEE": "0", "VB": "vb"}),
@@ -93,6 +106,8 @@ def write(cell, corner: str, temp: float, prog: Programme, loads: dict, vectors:
         L.append(f"VDDD vdd 0 {VDD}")
     for x in cell.inputs:
         L += input_lines(x, prog)
+    for x in cell.cmos_inputs:
+        L += cmos_input_lines(x, prog)
     L.append(instance("xdut", dut, conn))
     if fanout:
         L.append(instance("xfo", dut, {**conn, **fanout}))
@@ -105,8 +120,8 @@ def write(cell, corner: str, temp: float, prog: Programme, loads: dict, vectors:
 
 def vectors(cell, prog: Programme, loads: dict) -> list:
     """What every deck writes: the input pairs, the outputs, the probes, the supply currents."""
-    v = [f"v({x.lower()}_{s})" for x in cell.inputs for s in "pn"]
+    v = [f"v({x.lower()}_{s})" for x in cell.inputs for s in "pn"] + [f"v({x.lower()})" for x in cell.cmos_inputs]
     v += [f"v({o.lower()})" for o in loads]
-    v += [f"i(vi{x.lower()}{s})" for x in prog.probed for s in "pn"]
+    v += [f"i(vi{x.lower()}{s})" for x in prog.probed for s in (("",) if x in cell.cmos_inputs else "pn")]
     v += ["i(vccd)", "i(vccb)"] + (["i(vddd)"] if cell.supplies else [])
     return v

@@ -2,7 +2,8 @@
 reports/table.md, docs/cells/<cell>.md): its own deck writer and its own measurement, written
 apart from idring/charact. From the project it takes only the extracted netlists
 (sim.netlist), the kit's model lines and the runner (ngspice), the levels record
-(levels.measure), the cell registry (cells.get) and the library's input slew (design.SLEW_PS).
+(levels.measure), the cell registry (cells.get) and the library's input slews (design.SLEW_PS,
+design.SLEW_CMOS_PS for a CMOS input).
 
 One ngspice run per cell and condition: a DC sweep over every input state (swing, VCC current),
 then one transient, started in the context where the timed input controls the output, that
@@ -48,7 +49,7 @@ def timed_arc(name: str) -> list:
     out = (spec.outputs or spec.cmos_outputs)[0]
     if spec.sequential == "latch":
         return [("D", out), ("CK", out)]
-    return [(spec.inputs[-1], out)]
+    return [((spec.cmos_inputs + spec.inputs)[-1], out)]
 
 
 def load_pin(ins) -> str:
@@ -105,7 +106,7 @@ def head(name, corner, temp, dut, bias, title, klu: bool = False) -> list:
     which took 45 % off cml_nor6_x1's run (DC 8.3 -> 3.5 s, transient 13.7 -> 7.8 s); the runner
     repeats a KLU deck that fails with the default solver."""
     return [f"* independent FO1 bench {name} {corner} {temp:g} C ({title})",
-            ngspice.model_lines(corner, mos=bool(cells.get(name).cmos_outputs)).rstrip(),
+            ngspice.model_lines(corner, mos=bool(cells.get(name).cmos_outputs or cells.get(name).cmos_inputs)).rstrip(),
             ngspice.OPTIONS,          # the runner's retries key on this line
             *([ngspice.KLU] if klu else []),
             f".include {dut.path}", f".include {bias.path}",
@@ -259,11 +260,46 @@ def converter_deck(name, corner, temp, dut, bias, lev) -> tuple:
                                  "stop": stop}
 
 
+CMOS_IN_SPACING_PS = 800.0    # cmos2cml: a rail's slower edge (a base rising through its pull-up) up to 120 ps
+CMOS_IN_LOAD = "cml_buf_x1"   # cmos2cml's published FO1: its output on one cml_buf_x1's input
+
+
+def cmos_in_deck(name, corner, temp, dut, bias, lev) -> tuple:
+    """A CMOS input to a CML pair (cmos2cml): A from an ideal source between 0 and VDD (its 10-90 %
+    the CMOS input slew, conditions.input_slew_cmos), a DC sweep of A over its two states, then A
+    up and down EDGE_PAIRS times CMOS_IN_SPACING_PS apart, the last pair measured; Z_P/Z_N on the
+    input of one extracted cml_buf_x1, VDD = 1.2 V on its own source."""
+    spec = cells.get(name)
+    slew = float(design.SLEW_CMOS_PS)
+    ramp = slew / 0.8
+    x, out = spec.cmos_inputs[0], spec.outputs[0]
+    s = CMOS_IN_SPACING_PS
+    pts, v = [(0.0, 0.0)], 0
+    pairs = [(k * s, k % 2) for k in range(1, 1 + 2 * EDGE_PAIRS)]
+    for mid, new in pairs:
+        pts += [(mid - ramp / 2, v), (mid + ramp / 2, new)]
+        v = new
+    stop = (1 + 2 * EDGE_PAIRS) * s
+    pts.append((stop + 100.0, v))
+    pwl = " ".join(f"{t * 1e-12:.12e} {u * VDD:g}" for t, u in pts)
+    buf = sim.netlist(CMOS_IN_LOAD)
+    conn = {"VCC": "vcc_dut", "VEE": "0", "VB": "vb", "VDD": "vdd", x: "a", f"{out}_P": "z_p", f"{out}_N": "z_n"}
+    L = head(name, corner, temp, dut, bias, f"{x}->{out}", klu=True)
+    L += [f".include {buf.path}", instance("xdut", dut, conn),
+          instance("xload", buf, {"VCC": "vcc", "VEE": "0", "VB": "vb", "A_P": "z_p", "A_N": "z_n",
+                                  "Z_P": "lz_p", "Z_N": "lz_n"}),
+          f"VDD vdd 0 {VDD}", "VK kk 0 dc 0", f"VW w_a 0 dc 0 pwl({pwl})", f"BA a 0 V = v(w_a) + {VDD:g}*v(kk)"]
+    vecs = "v(a) v(z_p) v(z_n) i(vmd) i(vdd)"
+    L += control(temp, f"dc VK 0 1 {1 / DC_POINTS:g}", f"v(kk) {vecs}", stop, STEP_PS, vecs)
+    return "\n".join(L) + "\n", {"kind": "cmos_in", "out": out, "edges": {x: pairs[-2:]}, "stop": stop,
+                                 "slew": slew}
+
+
 def deck(name, corner, temp, dut, bias) -> tuple:
     spec = cells.get(name)
     lev = levels.measure(corner, temp, spec.level)
-    writer = (converter_deck if spec.cmos_outputs else latch_deck if spec.sequential == "latch"
-              else divider_deck if spec.sequential else gate_deck)
+    writer = (converter_deck if spec.cmos_outputs else cmos_in_deck if spec.cmos_inputs
+              else latch_deck if spec.sequential == "latch" else divider_deck if spec.sequential else gate_deck)
     return writer(name, corner, float(temp), dut, bias, lev)
 
 
@@ -285,13 +321,14 @@ def swing_and_current(dz, i_vcc) -> dict:
             "tail_uA_max": float(i_vcc.max()) * 1e6}
 
 
-def arc_delays(t, dx, dz, edges, window) -> dict:
+def arc_delays(t, dx, dz, edges, window, ramp: float | None = None) -> dict:
     """{+1: delay to the output rising, -1: to the output falling} (ps) of each input edge:
-    from the input pair's differential crossing to the output pair's first crossing after it."""
+    from the input pair's differential crossing (a CMOS input: dx is it less VDD/2) to the output
+    pair's first crossing after it; `ramp`: the input's ramp, when not the library's."""
     out = {}
     cx, cz_all = wave.crossings(t, dx, 0.0), wave.crossings(t, dz, 0.0)
     for mid, _ in edges:
-        near = cx[np.abs(cx - mid) < ramp_ps()]
+        near = cx[np.abs(cx - mid) < (ramp or ramp_ps())]
         need(len(near), f"no input crossing near {mid:.0f} ps")
         tin = float(near[0])
         cz = cz_all[(cz_all > tin) & (cz_all < tin + window)]
@@ -302,12 +339,12 @@ def arc_delays(t, dx, dz, edges, window) -> dict:
     return {k: float(np.mean(v)) for k, v in out.items()}
 
 
-def rail_transitions(t, y, edges, spacing, pre) -> dict:
+def rail_transitions(t, y, edges, spacing, pre, ramp: float | None = None) -> dict:
     """{+1: 10-90 % time of the rail's rising edge, -1: of its falling edge} between the levels
     it settles at before and after each input edge (wave.edge_transition)."""
     out = {}
     for mid, _ in edges:
-        tt, before, after = wave.edge_transition(t, y, mid - ramp_ps(), mid + spacing - 10.0, pre, pre, "Z_P")
+        tt, before, after = wave.edge_transition(t, y, mid - (ramp or ramp_ps()), mid + spacing - 10.0, pre, pre, "Z_P")
         out.setdefault(1 if after > before else -1, tt)
     need(set(out) == {1, -1}, "the output rail did not both rise and fall")
     return out
@@ -343,6 +380,8 @@ def measure(name: str, wd: Path, info: dict) -> dict:
         return measure_cml(tr, info, timed_arc(name), dc_states(ngspice.read_wrdata(wd / "dc.txt")), SPACING_PS)
     if kind in ("latch", "divider"):         # no DC state: the settled samples of the run
         return measure_cml(tr, info, timed_arc(name), samples_of(tr, info["samples"]), SPACING_PS)
+    if kind == "cmos_in":
+        return measure_cmos_in(tr, dc_states(ngspice.read_wrdata(wd / "dc.txt")), info)
     return measure_converter(tr, dc_states(ngspice.read_wrdata(wd / "dc.txt")), info)
 
 
@@ -361,6 +400,22 @@ def measure_converter(d: dict, states: dict, info: dict) -> dict:
     tr = rail_transitions(t, d["v(z)"], edges, CONV_SPACING_PS, 200.0)
     rec["arcs"] = {"A->Z": {"delay_ps": (dl[1] + dl[-1]) / 2, "tpd_rise_ps": dl[1], "tpd_fall_ps": dl[-1],
                             "rise_ps": tr[1], "fall_ps": tr[-1]}}
+    return rec
+
+
+def measure_cmos_in(d: dict, states: dict, info: dict) -> dict:
+    """cmos2cml: swing and VCC current over A's two DC states, the VDD current too; the delay from
+    A crossing VDD/2 to Z_P - Z_N crossing zero; Z_P's own 10-90 % between its settled levels."""
+    t = d["time"] * 1e12
+    (x, edges), = info["edges"].items()
+    rec = swing_and_current(states["v(z_p)"] - states["v(z_n)"], states["i(vmd)"])
+    need(len(states["v(z_p)"]) == 2, f"the DC sweep holds {len(states['v(z_p)'])} states of A, not 2")
+    rec["vdd_uA_max"] = float(np.max(-states["i(vdd)"])) * 1e6
+    ramp = info["slew"] / 0.8
+    dl = arc_delays(t, d["v(a)"] - VDD / 2, d["v(z_p)"] - d["v(z_n)"], edges, CMOS_IN_SPACING_PS / 2, ramp)
+    tr = rail_transitions(t, d["v(z_p)"], edges, CMOS_IN_SPACING_PS, 40.0, ramp)
+    rec["arcs"] = {f"{x}->{info['out']}": {"delay_ps": (dl[1] + dl[-1]) / 2, "tpd_rise_ps": dl[1],
+                                           "tpd_fall_ps": dl[-1], "rise_ps": tr[1], "fall_ps": tr[-1]}}
     return rec
 
 

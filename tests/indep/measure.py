@@ -37,6 +37,9 @@ def output_pairs(cell) -> list:
 
 
 def _diff(w, cell, pin: str):
+    """An input's signal about its switching point: a pair's difference, a CMOS pin less VDD/2."""
+    if pin in cell.cmos_inputs:
+        return w[f"v({pin.lower()})"] - deck.VDD / 2
     return w[f"v({pin.lower()}_p)"] - w[f"v({pin.lower()}_n)"]
 
 
@@ -67,7 +70,12 @@ def event_record(cell, w, ev, prog) -> dict:
         tr, lo_, hi_ = wave.edge_transition(t, w[f"v({rail.lower()})"], start, ev.end, PRE, POST, f"{where}: {rail}")
         rec["rails"][rail] = {"transition": tr, "rises": hi_ > lo_, "before": lo_, "after": hi_}
     lev_swing = w["_swing"]
-    for s in "PN":
+    if ev.pin in cell.cmos_inputs:        # a CMOS pin: its charge over its own full swing, VDD
+        key = f"i(vi{ev.pin.lower()})"
+        if key in w:
+            q = wave.edge_charge(t, w[key], ev.mid - CHARGE_LEAD, t_in, ev.end, PRE, POST)
+            rec["charge_fC_per_V"][ev.pin] = abs(q) * 1e3 / deck.VDD
+    for s in "PN" if ev.pin not in cell.cmos_inputs else ():
         key = f"i(vi{ev.pin.lower()}{s.lower()})"
         if key in w:
             q = wave.edge_charge(t, w[key], ev.mid - CHARGE_LEAD, t_in, ev.end, PRE, POST)
@@ -108,16 +116,19 @@ def arc_entries(cell, recs: list, in_pin: str, clocked: bool) -> list:
             rising_in = [r for r in recs if r["in_up"]]
             need(rising_in, f"{cell.name} {in_pin}: no rising input edge measured")
             pos = rising_in[0]["up"] == (rail == zp)
-            for related, p in ((f"{in_pin}_P", pos), (f"{in_pin}_N", not pos)):
+            related_pins = (((in_pin, pos),) if in_pin in cell.cmos_inputs       # a CMOS input: one pin
+                            else ((f"{in_pin}_P", pos), (f"{in_pin}_N", not pos)))
+            for related, p in related_pins:
                 out += [entry(k, rail, v, "ps", related) for k, v in vals.items()]
                 out.append(entry("timing_sense", rail, "positive_unate" if p else "negative_unate", "", related))
     return out
 
 
-def capacitance_entries(recs: list, pin: str) -> list:
-    """Each rail's large-signal capacitance: the larger charge / swing over the pin's edges."""
-    return [entry("capacitance", f"{pin}_{s}", max(r["charge_fC_per_V"][f"{pin}_{s}"] for r in recs), "fF")
-            for s in "PN"]
+def capacitance_entries(recs: list, pin: str, cmos: bool = False) -> list:
+    """Each rail's large-signal capacitance: the larger charge / swing over the pin's edges (a
+    CMOS pin: its one pin's charge over VDD)."""
+    rails = [pin] if cmos else [f"{pin}_{s}" for s in "PN"]
+    return [entry("capacitance", r_, max(r["charge_fC_per_V"][r_] for r in recs), "fF") for r_ in rails]
 
 
 def leakage_mW(recs: list, src: str = "vccd") -> float:
@@ -149,7 +160,7 @@ def measure(name: str, corner: str, temp: float) -> dict:
         mine = [r for ev, r in recs if ev.pin == pin]
         clocked = cell.sequential and pin == "CK"
         ents += arc_entries(cell, mine, pin, bool(clocked))
-        ents += capacitance_entries(mine, pin)
+        ents += capacitance_entries(mine, pin, pin in cell.cmos_inputs)
     if cell.sequential == "div2":
         t = w["t"]
         m = t >= events[0].mid - programme.START_PS

@@ -19,7 +19,9 @@ START_PS = 150.0
 def grid_point(cell) -> tuple:
     """(slew ps, load fF per output) of the compared grid point."""
     loads = spec.floats("conditions.nldm_loads_cmos" if cell.cmos_outputs else "conditions.nldm_loads")
-    return spec.floats("conditions.nldm_slews")[SLEW_INDEX], loads[LOAD_INDEX]
+    # a CMOS input (cmos2cml) has its own input transitions (docs/spec.md 4.8)
+    slews = spec.floats("conditions.nldm_slews_cmos" if cell.cmos_inputs else "conditions.nldm_slews")
+    return slews[SLEW_INDEX], loads[LOAD_INDEX]
 
 
 def logic(expr: str, values: dict) -> bool:
@@ -32,7 +34,7 @@ def logic(expr: str, values: dict) -> bool:
 def controlling_context(cell, x: str) -> dict:
     """The other inputs' values in which toggling x toggles the output: the first such combination
     counting in binary over the inputs in the cell's order (first input most significant)."""
-    others = [i for i in cell.inputs if i != x]
+    others = [i for i in cell.cmos_inputs + cell.inputs if i != x]
     for bits in itertools.product((0, 1), repeat=len(others)):
         ctx = dict(zip(others, bits))
         if logic(cell.logic, {**ctx, x: 0}) != logic(cell.logic, {**ctx, x: 1}):
@@ -52,7 +54,7 @@ class Event:
 
 def timed_input(cell) -> str:
     """The arc's input: a gate's LAST input; a latch's D (its CK arcs are events of their own)."""
-    return "D" if cell.sequential == "latch" else cell.inputs[-1]
+    return "D" if cell.sequential == "latch" else (cell.cmos_inputs + cell.inputs)[-1]
 
 
 def _events(prog: Programme, marks: list, margin: float) -> list:
@@ -110,6 +112,10 @@ def for_cell(cell) -> tuple:
         return divider(cell)
     if cell.cmos_outputs:
         return gate(cell, width=3000.0)
+    if cell.cmos_inputs:
+        # cmos2cml: a pair base rises through its pull-up resistor (a rail's slower edge up to
+        # 120 ps at slow 125 C), so its rails settle well after a CML cell's 250 ps window
+        return gate(cell, width=800.0)
     return gate(cell)
 
 

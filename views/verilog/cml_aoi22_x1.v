@@ -1,7 +1,15 @@
 // cml_aoi22_x1: aoi22, generated from the idring cell definition (idring/cells).
 // Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
 `timescale 1ps/1fs
-module cml_aoi22_x1 (A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, B2_P, B2_N, Z_P, Z_N);
+module cml_aoi22_x1 (A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, B2_P, B2_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VB, VCC, VEE
+`endif
+  );
+`ifdef USE_POWER_PINS
+  input VB;
+  inout VCC, VEE;
+`endif
   input A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, B2_P, B2_N;
   output Z_P, Z_N;
   wire A1 = (A1_P ^ A1_N) ? A1_P : 1'bx;

@@ -1,7 +1,15 @@
 // cml_div2_x1: div2, generated from the idring cell definition (idring/cells).
 // Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
 `timescale 1ps/1fs
-module cml_div2_x1 (CK_P, CK_N, Q_P, Q_N);
+module cml_div2_x1 (CK_P, CK_N, Q_P, Q_N
+`ifdef USE_POWER_PINS
+  , VB, VCC, VEE
+`endif
+  );
+`ifdef USE_POWER_PINS
+  input VB;
+  inout VCC, VEE;
+`endif
   input CK_P, CK_N;
   output Q_P, Q_N;
   wire CK = (CK_P ^ CK_N) ? CK_P : 1'bx;

@@ -1,7 +1,15 @@
 // cml_latch_x1: latch, generated from the idring cell definition (idring/cells).
 // Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
 `timescale 1ps/1fs
-module cml_latch_x1 (D_P, D_N, CK_P, CK_N, Q_P, Q_N);
+module cml_latch_x1 (D_P, D_N, CK_P, CK_N, Q_P, Q_N
+`ifdef USE_POWER_PINS
+  , VB, VCC, VEE
+`endif
+  );
+`ifdef USE_POWER_PINS
+  input VB;
+  inout VCC, VEE;
+`endif
   input D_P, D_N, CK_P, CK_N;
   output Q_P, Q_N;
   wire D = (D_P ^ D_N) ? D_P : 1'bx;

@@ -1,7 +1,15 @@
 // cml_or3_x1: or3, generated from the idring cell definition (idring/cells).
 // Differential pins: X_P true, X_N complement; a non-complementary pair gives x.
 `timescale 1ps/1fs
-module cml_or3_x1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N);
+module cml_or3_x1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VB, VCC, VEE
+`endif
+  );
+`ifdef USE_POWER_PINS
+  input VB;
+  inout VCC, VEE;
+`endif
   input A_P, A_N, B_P, B_N, C_P, C_N;
   output Z_P, Z_N;
   wire A = (A_P ^ A_N) ? A_P : 1'bx;

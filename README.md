@@ -123,7 +123,7 @@ z3 proof, networkx trace, kit DRC and LVS). Beside the figures:
   row "not built" with its reason (today the ring per gate and drive with its enable, dividers and
   converter; ro_and3 placed; the latch shift chains with AOI logic; the delay-spread array; the
   CML-versus-ECL rings; the OpenROAD block, its merged DRC/LVS and OpenSTA; the IR drop; `idring
-  die build` with pads, seal ring and the die's DRC/LVS; the tie and CMOS-to-CML cells); a test
+  die build` with pads, seal ring and the die's DRC/LVS; the CMOS-to-CML cell); a test
   shows that removing a built item's record brings its row back;
 - every fault of docs/faults.md, rejected by its check (the record each fault test leaves in
   build/checks/faults/): a fault not rejected, or whose test did not run, is a row;
@@ -284,6 +284,8 @@ Result and run times: reports/signoff.md.
 | cml_latch_x1 | Q follows D while CK is high | 2 | thesis fig. 3.31 |
 | cml_div2_x1 | Q toggles on CK rising | 2 | master-slave latches, shared clock followers |
 | cml2cmos_x1 | Z = A, 0/1.2 V | - | npn pair, pmosHV mirrors, clamped nmosHV, 1.2 V keeper and inverters; VDD pin |
+| cmos2cml_x1 | Z = A, A 0/1.2 V | CML outputs | cml_buf_x1's circuit, its pair's bases pulled up from VCC by rppd and down by two nmosHV gated by A's inverse and A's double inverse (two 1.2 V inverters on VDD: the first one's threshold is VIL/VIH); VDD pin; docs/spec.md 4.8 |
+| cml_tie_x1, ecl_tie_x1 | Z_P = 1, Z_N = 0 | CML / ECL pins | cml_buf_x1 / ecl_buf_x1 with the inputs held (true on VCC / an ECL-high follower of VCC, false on the own Z_N), the high side sized for the receivers' base currents (a quarter-RL load / two output followers in parallel); docs/spec.md 4.8 |
 | cml_bias | VB | - | see "The bias cell" |
 | cml_tap, cml_fill | - | - | substrate tie (ptap1), filler |
 
@@ -294,8 +296,11 @@ on VB): the EF's emitter is one VBE down, the diode's two.
 Layout: `idring/cells/stack.py` turns a cell's circuit (HBTs and tail resistors in row order,
 loads, resistors above the row) into its layout: supplies, emitter straps, bridges from an
 emitter strap into the next HBT's collector or base, loads over their collectors, and a Metal3
-channel with Metal2/Metal1 verticals for whatever is left. The converter's MOS part is placed
-by hand (`cml2cmos.py`) and routed on Metal4 columns and Metal5 tracks.
+channel with Metal2/Metal1 verticals for whatever is left. The converters' MOS parts are placed
+by hand (`cml2cmos.py`, `cmos2cml.py`) and routed on Metal4 columns and Metal5 tracks by
+`mospart.py` (cmos2cml_x1 with two cuts on every via of a drain's or source's path: its two
+nmosHV under one ThickGateOx, each with its pull-up rppd beside it from the VCC rail, then the
+two inverters, pmos in one NWell on VDD, nmos below).
 
 The wiring's resistance is paid for in the generator, for every cell at once: a via cut is
 about 9 ohm and a 0.20 um Metal3 track 0.44 ohm per um, against the 250 ohm loads and the 30-90
@@ -309,7 +314,7 @@ cuts side by side at every vertical where the channel has room, the shortest net
 to one slot first when it has not. The cells' rows put each level shifter beside the pair it
 drives and each output follower beside the collector it follows (and3/or3: C's shifters right
 of the stack; aoi21/oai21: B1's; aoi22, nand4 and nor6: the stack that feeds another beside it).
-Where it does not yet meet the rule (15 cells: a current source's emitter strap into a resistor
+Where it does not yet meet the rule (16 cells with ecl_tie_x1: a current source's emitter strap into a resistor
 head that fits one Via1, narrow channel tracks with one Via2, the bias cell's tabs and VB loop,
 the converter's MOS half), the sign-off records it and reports/unmet.md lists it (layout-cuts).
 The bias cell keeps every current of its core off vias and shared rails where a drop would move
@@ -320,7 +325,12 @@ before, 4.4 mV after). `idring rc nets CELL` prints each net's terminal-to-termi
 Stated DC tests of the cells without logic: cml_tap ties the substrate to VEE through its one
 ptap1 (1 mA into the substrate raises it by the model's 262.8 ohm); cml_bias sets VB and a tail
 current that rises with temperature (reports/bias.md); cml_fill has no device and continuous
-rails and VB (template check).
+rails and VB (template check). The tie cells (idring/charact/tiebench.py): the extracted tie holding
+tie.fanout (8) inputs of its family's buffer on each rail, DC at every corner and temperature, each rail
+against that buffer's own level (levels.match, idring/charact/levelmatch.py), and its operating point
+from the opposite state (a nodeset) coming to the same levels; reports/table.md (Tie cells) holds the
+levels, `idring table` rewrites it. Both rails are within levels.match at every corner and
+temperature (tests/test_tie.py; the list's row tie-levels judges the same records).
 
 Bias placement rule (measured, reports/bias.md; its limits in docs/spec.md 4.4): one cml_bias
 feeds at most bias.gates_per_cell x1 tails on its VB track, placed in their middle (every tail
@@ -347,7 +357,9 @@ with `idring views`:
   small-signal figure on a top pair's input), NLDM cell_rise/fall and each output rail's own
   transitions (Z_N's rise is Z_N rising, slower than its fall on a CML rail) on idring_3x3 (input transition 5,
   15, 45 ps: the library's own output transitions run 5-45 ps; load 3, 10, 40 fF per rail: an
-  x1 input rail is about 5 fF; the converter's CMOS output 10, 40, 120 fF), latch/ff groups,
+  x1 input rail is about 5 fF; the converter's CMOS output 10, 40, 120 fF; cmos2cml_x1's
+  single-ended CMOS input A, related to VDD, its capacitance the charge an edge moves over VDD,
+  on idring_cmosin_3x3: input transition 20, 60, 200 ps, docs/spec.md 4.8), latch/ff groups,
   setup/hold, rising_edge arcs. NAND2 = cml_and2 with Z_P/Z_N exchanged, said in the cell's
   entry. Normalisation for the committed-equals-regenerated check (idring/views/textcmp.py,
   also for the Verilog specify blocks): no date in the file, every character outside numbers
@@ -538,6 +550,20 @@ One ngspice session per corner and temperature, run in parallel on the cores
   so every point starts from its neighbour's solution: nor6's 64 states in 10 s instead of
   40 s of separate operating points, with the same records (swing, current, Vce, function)
   for every logic cell at typ/slow, -40/27/125 C.
+- The CMOS input (cmosin.py, cmos2cml_x1): A from an ideal source between 0 and VDD with the
+  CMOS input slew (60 ps, docs/spec.md 4.8), VDD on its own source, Z_P/Z_N on the input of one
+  extracted cml_buf_x1 (its CML fan-out of one), VB from the extracted cml_bias. A DC sweep of A
+  in 5 mV steps gives the two DC states (function, swing, levels, currents, Vce) and VIL/VIH:
+  the highest A with Z_P - Z_N at most minus the swing band's low edge, the lowest with it at
+  least plus that edge (interpolated between sweep points; limits cmos_in.vil/vih of VDD); each
+  state's rails are set against cml_buf_x1's levels at the same condition (levelmatch,
+  levels.match); A's small-signal capacitance at 1 GHz in each state. One transient, A up and
+  down 800 ps apart: delay from A's VDD/2 crossing to Z_P - Z_N crossing zero, each rail's own
+  10-90 %. Its NLDM grid (20, 60, 200 ps x 3, 10, 40 fF per rail) puts each of its nine copies on
+  a cml_bias of its own, as the FO1 and independent benches have one cell on it: the pair's bases
+  are pulled down by nmos and up by resistors, so their common level moves as they cross, and
+  nine copies switching at once on one bias cell moved every tail through VB (typ 27 C, 60 ps,
+  3 fF: Z_N's rise_transition 28.6 ps against 27.8 ps, 3 %; delays within 0.05 %).
 - Solver: a deck that stops on "timestep too small" is run again, first with
   `.option noopiter` (the operating point starts from gmin stepping instead of a direct Newton
   try: cml_nor6_x1's pin-capacitance operating point at slow 125 C failed on one CI machine;

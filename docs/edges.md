@@ -44,7 +44,9 @@ without their `test_` prefix.
 | converter | swing, 1.2 V node and rate each at the limit and just past; one condition per term | pass; fail | C converter_edges_for_each_term, converter_one_condition_failing_among_all_for_each_term |
 | converter levels | a level just above/below cmos.logic_levels; at the level; between | 1/0; undecided | T a_converter_output_level_at_its_edges |
 | converter rate step | one rise too few/many; a level not reached; least and greatest exchanged | fail | T a_converter_rate_step_at_its_edges |
-| arc bounds | delay, rise, fall at 0.01 and bound - 0.01; -0.01, 0, bound, bound + 0.01 | pass; fail | C arc_delay_and_transition_edges |
+| CMOS input VIL/VIH (limits.cmos_in, docs/spec.md 4.8) | VIL at cmos_in.vil x VDD and 1 mV above, VIH at cmos_in.vih x VDD and 1 mV below; each 1 mV past; VIL = VIH at VDD/2; a threshold never reached (None); one condition per term | pass; pass; fail; pass; fail; that one fails | C cmos_input_threshold_edges, cmos_input_the_other_side_of_each_threshold_is_no_limit, cmos_input_never_reading_one_way_fails, cmos_input_one_condition_failing_among_all |
+| CMOS input levels (cmosin.levels_check, levelmatch) | each rail, each DC state, both signs: at levels.match, 1 uV inside, 1 uV past; one condition among all; states missing, one state, a text level, the reference missing, of another condition or garbled | pass; pass; fail naming state and rail; that one fails; CannotJudge | C cmos_input_levels_edges_each_rail_state_and_sign, cmos_input_levels_one_condition_failing_among_all, cmos_input_levels_missing_or_garbled |
+| arc bounds | delay, rise, fall at 0.01 and bound - 0.01; -0.01, 0, bound, bound + 0.01 (CML, converter, CMOS input bounds) | pass; fail | C arc_delay_and_transition_edges |
 | arc bounds | one arc at zero or at the bound among all conditions, per term | fail | C arc_one_condition_failing_among_all |
 | latch setup/hold | +-(max - 0.1) ps; +-max, for setup and hold | pass; fail | C latch_setup_hold_edges_on_both_signs |
 | latch | setup +, setup -, hold +, hold -, no single boundary, arcs from CK only, each among all | fail | C latch_one_condition_failing_among_all |
@@ -67,7 +69,13 @@ without their `test_` prefix.
 | large-signal pin capacitance (nldm.charge_capacitance) | a ramp into 8 fF with a DC current stepping up or down at the edge, rising and falling | 8 fF to 0.1 % | C charge_capacitance_takes_out_the_dc_current_either_way |
 | large-signal pin capacitance | a rail that never moved | error | C charge_capacitance_of_a_rail_that_never_moved_is_an_error |
 | small-signal pin capacitance's state (pincap.context) | AND, OR, AOI inputs, the latch's D and CK, the divider's CK | the other inputs where the pin controls the output | C a_pin_capacitance_is_measured_where_the_pin_controls_the_output |
-| every record gate (12) | no records, None, {}, [None], ["x"]; each field removed; each garbled ("garbled", "1.0", None, NaN) | CannotJudge; CannotJudge; fail | C every_gate_passes_its_good_records_and_refuses_no_records, every_gate_fails_on_a_removed_field, every_gate_fails_on_a_garbled_field |
+| levels match (levelmatch.judge, levels.match) | each rail (high, low), each side (above, below): limit - 0.001 mV, at the limit, + 0.001 mV | pass; pass; fail | tests/test_tie.py levels_match_edges_each_rail_and_side |
+| levels match | one rail just past while the other is just inside, each rail | that rail alone fails | tests/test_tie.py one_rail_failing_while_the_other_passes |
+| levels match | a level removed, None, text, NaN, a boolean, on either side and either rail; a reference of another corner or temperature; no reference | CannotJudge | tests/test_tie.py a_missing_or_garbled_level_cannot_be_judged, a_reference_of_another_condition_cannot_be_judged |
+| levels match over records (levelmatch.check) | one record past each side of each rail among every CI condition; no records, a non-record, no levels, no reference, a reference elsewhere, a garbled level | that one fails; CannotJudge | tests/test_tie.py check_one_record_failing_among_many, check_refuses_a_missing_or_garbled_record |
+| a tie from the opposite start (tiebench.settled) | each rail of the end at levels.match from the operating point and 0.001 mV past, both signs; the end in the opposite state; the field removed; no records | pass; fail; fail; CannotJudge/fail | tests/test_tie.py settled_edges, settled_rejects_the_opposite_state_and_a_garbled_record |
+| a tie from the opposite start, on a circuit with two states | cml_buf_x1 holding its outputs on its own inputs (a latch), extracted, in the tie's deck | rests in the opposite state; rejected | tests/test_tie.py the_opposite_start_finds_a_second_state_where_one_exists |
+| every record gate (14) | no records, None, {}, [None], ["x"]; each field removed; each garbled ("garbled", "1.0", None, NaN) | CannotJudge; CannotJudge; fail | C every_gate_passes_its_good_records_and_refuses_no_records, every_gate_fails_on_a_removed_field, every_gate_fails_on_a_garbled_field |
 
 Reductions (C): bench.max_vce over devices and runs (and its empty cases), the least swing over DC
 states, the static current (mean and largest) and the latch's, the setup/hold boundary (latest
@@ -79,7 +87,11 @@ the_swing_is_the_least_over_the_dc_states, static_current_is_mean_and_largest,
 setup_hold_boundary_from_the_latest_capture_and_the_earliest_retention, highest_passing_step,
 highest_node_voltage_over_runs_and_nodes, breakdown_reports_the_worst_record_per_cell_and_the_worst_bias,
 pin_capacitance_is_the_largest_over_states_and_stored_values, placement_worst_deviation_is_the_largest_either_side,
-hand_ratio_range_is_least_and_greatest, the_static_power_is_the_largest_over_the_dc_states).
+hand_ratio_range_is_least_and_greatest, the_static_power_is_the_largest_over_the_dc_states); a CMOS
+input's VIL (the highest low-reading point of its DC sweep) and VIH (the lowest high-reading point),
+a sweep with two low stretches given in either order, and a sweep that never reads one way
+(vil_is_the_highest_low_reading_input_and_vih_the_lowest_high_reading,
+vil_vih_of_a_sweep_that_never_reads_one_way).
 
 ## Kit sign-off (docs/spec.md 5, 6; idring/signoff/)
 
@@ -116,6 +128,7 @@ greps idring/ for the switches that used to plant them (each pattern shown to fi
 | pin cuts | 1 + 2 Nx and 2 Nx cuts (Nx = 1, 2); every cut removed | pass; fail; fail | S cut_rule_pin_at_one_plus_2nx_passes_and_one_fewer_fails, cut_rule_pin_with_every_cut_removed_fails |
 | pin cuts | the greatest Nx sets the need, Nx 1 and 4 in both orders | 9 cuts | S cut_rule_pin_need_is_set_by_the_greatest_nx |
 | cut rule scope | a base-only VB tap with one cut; an absent cell; an HBT PCell with its pin stripped | not judged; CannotJudge | S cut_rule_leaves_a_base_only_via_alone, cut_rule_on_an_absent_cell_or_a_stripped_device_cannot_be_judged |
+| cuts on MOS strips (cmos2cml_x1) | each MOSFET's Metal1 strips (ng + 1; the 1.2 V pmos PCell draws no pin shapes); the pmos drain strips' Via1 with 2 cuts; the first or the last of those cuts removed; the CMOS input A (gates only) | every strip seen; pass; that via alone fails; no pin rule on A, the cell meets section 5 | S cut_rule_sees_every_strip_of_each_mosfet, cut_rule_pmos_strip_via_with_one_cut_removed_fails_alone, cut_rule_cmos_input_is_no_pin_via_and_the_cell_meets_it |
 
 ## Views (docs/spec.md 6; idring/views/)
 
@@ -142,10 +155,12 @@ greps idring/ for the switches that used to plant them (each pattern shown to fi
 | Liberty leakage | VCC x the largest current (+ VDD x its), not the mean; the largest current missing | written; refused | V leakage_is_vcc_times_the_largest_current_not_the_mean, a_record_without_the_largest_current_is_refused |
 | Liberty complementary rail | every table distinct: Z_N's transitions from its own edges, its delays Z_P's exchanged | written so | V the_complementary_rail_carries_its_own_transitions_not_the_true_rails_exchanged |
 | Liberty bias cell | its power from its largest current; VB an output; the current missing | written; refused | V the_bias_cell_is_written_with_its_power_and_vb_as_an_output |
+| Liberty CMOS input (cmos2cml_x1) | pin A single-ended on VDD with its capacitance, one arc from A per output rail, Z_N negative unate, its own template only where such a cell is; A's capacitance missing | written so; refused | V a_cmos_input_is_one_pin_on_vdd_with_its_own_template |
+| Verilog CMOS input | one pin A, a path to each rail (Z_N's rise and fall exchanged), Icarus truth table Z_P = A | written so | V verilog_of_a_cmos_input_is_one_pin_with_its_paths_and_its_truth_table |
 | rail edge order (views/liborder.py) | a CML rail's rise a hair faster than its fall at one grid point of nine; equal | fail; pass | V a_cml_rail_rising_faster_than_it_falls_at_one_point_is_caught |
 | rail edge order | an ECL rail in the follower's order with the fastest input into the largest load; exchanged; equal there; a hair past; a slow input's point either way | pass; fail; pass; fail; not judged | V an_ecl_rail_is_judged_with_the_fastest_input_into_the_largest_load |
 | rail edge order | a cell or a table missing; a garbled number | CannotJudge | V the_edge_order_check_cannot_judge_a_missing_cell_or_table |
-| rail edge order = regenerated and committed Liberty | every output timing group of every cell | no problem | V committed_liberty_equals_regenerated, committed_liberty_transitions_keep_the_order_the_circuit_sets |
+| rail edge order = regenerated and committed Liberty | every output timing group of every cell (not the converter's CMOS output, nor cmos2cml_x1's rails, each switched on by a CMOS inverter: views/liborder.py says why) | no problem | V committed_liberty_equals_regenerated, committed_liberty_transitions_keep_the_order_the_circuit_sets |
 
 Reductions (V): the clock arcs' pointwise largest merge
 (and a partial table refused), the Verilog specify delays' largest rise and fall (an unmeasured
@@ -203,6 +218,9 @@ test_place.py reported_pair_wire_is_the_half_perimeter_of_the_pins).
 | swing, vce (list) | not JSON, wrong shape, a null or text field, a field removed | cannot judge | U a_garbled_table_cannot_be_judged, a_record_without_its_field_cannot_be_judged |
 | VDD draw | the least state current at the limit, 0.1 uA above and below, on one record of six | met; met; missed naming it | U vdd_draw_at_its_limit_on_one_record_among_many |
 | VDD draw | the field missing, garbled or None; no records | not passed; CannotJudge | U vdd_draw_without_or_with_a_garbled_field_cannot_pass |
+| cmos-input (list) | VIL at cmos_in.vil x VDD and 1 mV below, VIH at cmos_in.vih x VDD and 1 mV above, a low rail at levels.match and 1 uV past, on one record of six | met; missed naming it | U cmos_input_edges_on_one_record_among_many |
+| cmos-input (list) | no table; one condition removed; a text VIL, no reference, garbled levels | not measured naming it; cannot judge | U cmos_input_without_its_table_or_a_condition_is_a_row, a_garbled_cmos_input_record_cannot_be_judged |
+| tie levels (list, tie-levels) | every tie record passing; one past levels.match; no table; one tie's table removed; not JSON | met; missed naming it; not measured; not measured naming it; cannot judge | tests/test_tie.py tie_figure_met_missed_not_measured_and_cannot_judge |
 | bias hand value (list) | 1 +- (band -+ 0.001), each corner, -40 and 125 C, one record; today's 0.906..1.069 | met; missed (docs/spec.md 4.4) | U bias_hand_edges_on_one_record_among_many, todays_bias_figures_are_a_missed_row |
 | bias hand value (list) | a corner or end temperature absent; the sweep removed; not JSON, empty, a dict, non-records, no tail, a zero hand value, text | not measured; cannot judge | U a_sweep_without_a_corner_or_an_end_temperature_is_a_row, a_missing_sweep_is_not_measured, a_garbled_sweep_cannot_be_judged |
 | ring (list) | error +-margin; +-(margin + 0.001); no oscillation; record removed; garbled; not JSON | met; missed; missed; not measured; cannot judge | U ring_margin_edges, a_ring_that_does_not_oscillate_is_missed, a_missing_ring_record_is_not_measured, a_garbled_ring_record_cannot_be_judged, a_ring_record_that_is_not_json_cannot_be_judged |
@@ -223,7 +241,7 @@ test_place.py reported_pair_wire_is_the_half_perimeter_of_the_pins).
 | .ci/run | `make test` 0 or 2 with the list written or crashing (stubs) | 0; 2; 1; 2 | U ci_run_fails_on_a_failed_test_or_an_unwritten_list |
 | profile | a garbled log or run.json | an error | tests/test_cli.py profile_of_a_garbled_record_is_an_error |
 
-Reductions (U): the least and greatest VT, the worst Vce of each term, the worst RC ratio, the
+Reductions (U): the tie's worst level difference per rail (the greatest magnitude, tests/test_tie.py worst_difference_is_the_greatest_magnitude_in_both_orders), the least and greatest VT, the worst Vce of each term, the worst RC ratio, the
 bias row's least and greatest ratio, the least VDD current, each in both orders
 (vt_range_is_least_then_greatest_in_both_orders, worst_vce_is_the_greatest_in_both_orders,
 worst_rc_ratio_is_the_greatest_in_both_orders, the_swing_row_reports_least_and_greatest_in_both_orders,
@@ -232,7 +250,7 @@ the_bias_row_reports_least_and_greatest_in_both_orders, the_least_vdd_current_is
 ## What the cells miss today (rows of reports/unmet.md, not failures of `make test`)
 
 - bias-hand (docs/spec.md 4.4): the tail current is 0.906 to 1.069 x its hand value.
-- layout-cuts (docs/spec.md 5): 15 cells hold vias of a current path with one cut (level-shifter
+- layout-cuts (docs/spec.md 5): 16 cells (with ecl_tie_x1) hold vias of a current path with one cut (level-shifter
   and follower current sources' emitter straps into a one-cut resistor head, narrow channel
   tracks with one Via2, the bias cell's tabs and VB loop, the converter's MOS half).
 - vdd-draw (docs/spec.md 4.2): cml2cmos_x1 pushes current into VDD in its DC states.

@@ -28,8 +28,10 @@ this list that was not rejected or not run.
 | wrong_model | tests/faults/damage_sim.py | `idring.charact.limits.function` on the copy's `idring sim cml_buf_x1` at typ 27 C, its Verilog model's output inverted (inverted_model) | tests/test_extracted.py::test_function_check_uses_the_model |
 | crossed_pair_cml_buf_x1_A | tests/faults/damage_sim.py | `idring.charact.limits.function` on the copy's `idring sim cml_buf_x1` at typ 27 C, its seeded RC netlist with pair A crossed on the devices (crossed_pair) | tests/test_cell_faults.py::test_crossed_input_polarity_fails_function[cml_buf_x1-A] |
 | crossed_pair_cml_aoi21_x1_A1 | tests/faults/damage_sim.py | `idring.charact.limits.function` on the copy's `idring sim cml_aoi21_x1` at typ 27 C, its seeded RC netlist with pair A1 crossed on the devices (crossed_pair) | tests/test_cell_faults.py::test_crossed_input_polarity_fails_function[cml_aoi21_x1-A1] |
+| tie_outputs_swapped | tests/faults/tie_outputs_swapped.patch | `idring.charact.levelmatch.check` (each rail a swing from the family buffer's level, docs/spec.md 4.8 levels.match) and `idring.charact.limits.function` (Z_P below Z_N against the Verilog constant) on the copy's `idring sim cml_tie_x1` at typ 27 C; the copy's kit LVS matches (generator and schematic exchanged alike) | tests/test_tie.py::test_tie_outputs_swapped_in_schematic_and_layout_fails_its_levels_and_function |
 | crossed_pair_cml_and3_x1_C | tests/faults/damage_sim.py | `idring.charact.limits.function` on the copy's `idring sim cml_and3_x1` at typ 27 C, its seeded RC netlist with pair C crossed on the devices (crossed_pair) | tests/test_cell_faults.py::test_crossed_input_polarity_fails_function[cml_and3_x1-C] |
 | aoi21_a1_b1_swapped | tests/faults/aoi21_a1_b1_swapped.patch | `idring.charact.limits.function` on the copy's `idring sim cml_aoi21_x1` at typ 27 C (the kit LVS matches the copy's layout to its schematic, both wired alike: asserted in the test) | tests/test_cell_faults.py::test_aoi21_a1_b1_swapped_in_schematic_and_layout_fails_against_the_model |
+| cmos2cml_input_inverted | tests/faults/cmos2cml_input_inverted.patch | `idring.charact.limits.function` on the copy's `idring sim cmos2cml_x1` at typ 27 C: the pull-downs of the pair's bases exchanged (MH1 gated by AB, A buffered, and MH2 by AN, A inverted), in generator and schematic alike (the kit LVS matches the copy's layout to its schematic: asserted in the test) | tests/test_cell_faults.py::test_cmos2cml_input_inverted_in_schematic_and_layout_fails_against_the_model |
 | ptat_bench_source | tests/faults/ptat_bench_source.patch | `idring.charact.limits.bench_sources` on the copy's `idring sim cml_buf_x1` at typ 125 C against the levels the tested tree measures on the same netlists; the copy runs in its own process, so its sources reach no other run (no in-process stand-in is left to test for that) | tests/test_rc.py::test_a_ptat_source_is_not_at_the_library_levels |
 | lost_capacitance | tests/faults/damage_sim.py | `idring.charact.limits.shorted` on the copy's `idring rc check cml_buf_x1`, its seeded RC netlist without its largest output capacitor (lost_output_capacitance) | tests/test_rc.py::test_the_shorted_check_catches_a_lost_capacitance |
 | liberty_delays_swapped | tests/faults/damage_liberty.py | the independent Liberty bench's comparison (tests/indep/compare.py `compare`, docs/spec.md section 6.2) of the damaged typ 27 C Liberty copy against the clean check's measurement: cell_rise and cell_fall exchanged on cml_nand4_x1 Z_P related D_P, where they differ by under 10 % (swapped_delays) | tests/test_faults_liberty.py::test_swapped_cell_rise_and_fall_is_caught |

@@ -146,6 +146,43 @@ is 0.906 (125 C) to 1.069 (slow -40 C), outside ±5 %: a row of reports/unmet.md
 |---|---|---|---|---|
 | levels.swing_tolerance | 0.5 | mV | a reference buffer's bench swing (driven by the bench's sources) against its least swing over its two input states driven by a copy of itself, below | the record's 0.1 mV rounding and an ideal source at the mean of the two states' levels against a real driver (measured: at most 0.39 mV, ecl_buf_x1 slow 125 C) |
 
+### 4.8 Tie cells and the CMOS input
+
+A tie cell is its family's buffer (cml_buf_x1, ecl_buf_x1) with the inputs held: the true
+input's base on VCC (ecl_tie_x1: on an emitter follower of VCC at the library's follower current,
+the ECL high level; on VCC itself the cascoded pair's transistor would saturate and its tail's Vce
+rise by a VBE), the false input's on the cell's own low output. So its levels come from the
+same tail on VB, the same low-rail load and followers as the buffer's, and track them over corner
+and temperature by construction. What differs is the load: each input a tie holds high draws an
+on-transistor's base current from the high rail, tie.fanout of them where the buffer's FO1 bench
+feeds one, so the high side is sized for it. cml_tie_x1's high-rail load carries no tail current:
+it is a quarter of the buffer's RL (the kit's shortest rppd, at the width that gives that value),
+so n receivers hold the high rail Ib (n RL/4 - RL) from the buffer's, within one Ib RL for n from
+1 to 8. ecl_tie_x1's high rail has two copies of the buffer's output follower in parallel, each
+with its own current source and wiring, each carrying half the receivers' base currents. (With
+the buffer's own high side the ties missed levels.match at 125 C: slow, cml -10.7 mV, ecl
+-5.6 mV; one ECL follower of twice the fingers and the current still missed it, -5.0 mV, by
+its doubled current's drop in the emitter wiring before the pin.) cmos2cml_x1 takes a 1.2 V CMOS input (the
+core side of sg13g2_io IOPadIn) through two 1.2 V inverters on VDD (A to AN, AN to AB: the
+receiver, whose VIL and VIH are the first inverter's) to two 3.3 V nmos (sg13_hv_nmos) gated by
+AN and AB, each pulling down its own resistor from VCC; those two nodes drive cml_buf_x1's circuit
+unchanged (one tail on VB, always on), so its output levels and vce are the buffer's by
+construction. Gating the second nmos by A itself read A high only above that device's threshold
+(VIH 0.912 V at slow 125 C, schematic). A first circuit, two buffer halves whose tails an inverter
+on VB switched on and off, was dropped before its layout: the off half's tail collector floats
+to VCC - 2 VBE at leakage (Vce 2.2 to 2.9 V, schematic simulation, typ and slow, -40 to 125 C;
+vce.max 1.6 V). Limits stated here before the first run of either cell.
+
+| key | value | unit | what | why |
+|---|---|---|---|---|
+| levels.match | 5 | mV | each DC output level (high and low rail) of a tie cell, and of cmos2cml_x1, against the same rail state of its family's buffer (cml_buf_x1, ecl_buf_x1) measured at the same corner and temperature, at most | 2 % of the 250 mV design swing, the same share bias.max_spread allows a tail's current: a fifth of a VT at the receiver |
+| tie.fanout | 8 | | inputs of x1 gates each tie output rail holds in its DC test (every one of them a base of the receiving pair, so the high rail carries eight on-transistors' base currents) | a ring places one tie per stage; the widest gate, cml_nor6_x1, holds five of its six inputs, with room for an enable's AND |
+| cmos_in.vil | 0.3 | of VDD | a cmos2cml input at or below this reads low: Z_P - Z_N at or below minus the swing band's low edge (4.1) | full-swing 1.2 V CMOS from the pad's core side; 0.36 V of noise margin to ground |
+| cmos_in.vih | 0.7 | of VDD | a cmos2cml input at or above this reads high: Z_P - Z_N at or above the swing band's low edge | 0.36 V of margin to VDD |
+| conditions.input_slew_cmos | 60 | ps | input transition (10-90 %) of cmos2cml_x1's FO1 bench | sg13g2_IOPadIn's p2c rise_transition at its smallest table load (24 fF), typ 1.2 V 25 C: 63 ps |
+| conditions.nldm_slews_cmos | 20, 60, 200 | ps | NLDM input transitions of a CMOS input | around the pad's 63 ps, and a core gate's slower edge |
+| arc.delay_max_cmos_in | 200 | ps | cmos2cml_x1 FO1 delay, above zero and below | a bound that catches a measurement gone wrong (two 1.2 V inverters and an nmos pulling a resistor node: 71-124 ps in the schematic, typ, slow and fast, -40 to 125 C) |
+
 ## 5. Layout rules the project adds to the kit's
 
 | key | value | unit | what | why |
@@ -267,8 +304,8 @@ is built and every figure met. The figures each item must then meet are the sect
 | key | value | unit | what | why | written by |
 |---|---|---|---|---|---|
 | mission.cells_build | build/cells/{cell}.gds | | `idring cells build --all`: every cell of the library (CML/ECL gates, latch, divider, converter, bias cell, tap, fill) as GDS | the rings, chains, arrays, block and die are built from these cells | idring/cells/build.py (`idring cells build`; tests/conftest.py at every session's start) |
-| mission.cell_cmos2cml | build/cells/cmos2cml_x1.gds | | a CMOS-to-CML input converter cell (0/1.2 V in, a CML pair out) | each ring's enable comes from a pad, whose core side (sg13g2_io) is 0/1.2 V CMOS; the library converts only from CML to CMOS | none: no CMOS-to-CML cell in idring/cells/ |
-| mission.cell_tie | build/cells/cml_tie_x1.gds | | a CML tie cell: a constant differential high and low | a ring through a gate holds the gate's other inputs at their non-controlling level, and a chain's unused AOI inputs need a constant; no cell of the library puts one out | none: no tie cell in idring/cells/ |
+| mission.cell_cmos2cml | build/table/cmos2cml_x1.json | | a CMOS-to-CML input converter cell (0/1.2 V in, a CML pair out), built, signed off and characterised | each ring's enable comes from a pad, whose core side (sg13g2_io) is 0/1.2 V CMOS; before cmos2cml_x1 the library converted only from CML to CMOS | idring/charact/table.py run (`idring table`, make test's characterisation) |
+| mission.cell_tie | build/table/cml_tie_x1.json | | a CML tie cell: a constant differential high and low, built, signed off and its DC levels measured | a ring through a gate holds the gate's other inputs at their non-controlling level, and a chain's unused AOI inputs need a constant; no cell of the library put one out before cml_tie_x1 (and ecl_tie_x1 at the ECL level, docs/spec.md 4.8) | idring/charact/table.py run (`idring table`, make test's characterisation: the tie's DC test, idring/charact/tiebench.py) |
 | mission.sim | build/sim/{logic_cell}.json | | `idring sim CELL --corner typ,slow --temp -40,125`: each logic cell's extracted FO1 bench records | the swing, Vce and delay figures (section 4) are judged on them | idring/charact/sim.py save (`idring sim`, `idring table`, make test's characterisation) |
 | mission.bias_sweep | build/checks/bias_sweep.json | | `idring bias sweep`: the bias cell's tail current and swing over temperature | the tail current against its hand value and the swing band over -40 to 125 C (section 4.4) | tests/test_extracted.py::test_bias_current_tracks_temperature (idring/charact/bias.py sweep, the command's function) |
 | mission.table | build/table/{logic_cell}.json | | `idring table`: each logic cell characterised (FO1, NLDM, pin capacitances) at the CI corners and temperatures | the Liberty views and the figures of section 4 are written from it | idring/charact/table.py run (`idring table`, make test) |

@@ -8,6 +8,8 @@ Regenerate: `idring rc report` (from the table's typ 27 C records, `idring table
 
 88 of 129 arc figures meet the target. FO1: the bench delay driving a copy of itself; NLDM: cell_rise/cell_fall at 15 ps and 10 fF per rail (40 fF CMOS).
 
+Not compared: cmos2cml_x1, cml_tie_x1, ecl_tie_x1 (laid out after 41e3f6b: no C-only figure).
+
 | cell | area C-only (um2) | area now | growth | arc | kind | C-only (ps) | RC before (ps) | RC after (ps) | after/C-only | met |
 |---|---|---|---|---|---|---|---|---|---|---|
 | cml2cmos_x1 | 1978 | 1978 | -0.0 % | A>Z | FO1 | 651.20 | 655.60 | 665.10 | 1.021 | no |

@@ -263,6 +263,12 @@ klayout-pex 2.5D RC netlists (the wiring's R and C, TICER-reduced) of every cell
 | cml2cmos_x1 | typ | -40 | 1198.0 | CMOS | - | 1511 | A->Z | 712.50 | 138.70 | 139.20 | 1.319 | ok |
 | cml2cmos_x1 | typ | 27 | 1197.7 | CMOS | - | 1811 | A->Z | 665.10 | 159.10 | 130.70 | 1.318 | ok |
 | cml2cmos_x1 | typ | 125 | 1197.1 | CMOS | - | 2232 | A->Z | 697.10 | 201.90 | 131.70 | 1.362 | ok |
+| cmos2cml_x1 | slow | -40 | 210.6 | 120-241 | 10.48 | 1005 | A->Z | 151.61 | 33.19 | 22.95 | 1.246 | ok |
+| cmos2cml_x1 | slow | 27 | 249.9 | 155-310 | 9.66 | 1112 | A->Z | 158.82 | 64.42 | 35.83 | 1.275 | ok |
+| cmos2cml_x1 | slow | 125 | 304.7 | 206-412 | 8.88 | 1282 | A->Z | 167.57 | 117.07 | 59.32 | 1.329 | ok |
+| cmos2cml_x1 | typ | -40 | 210.0 | 120-241 | 10.45 | 1137 | A->Z | 127.97 | 24.53 | 15.91 | 1.269 | ok |
+| cmos2cml_x1 | typ | 27 | 251.1 | 155-310 | 9.71 | 1248 | A->Z | 133.01 | 35.60 | 25.08 | 1.297 | ok |
+| cmos2cml_x1 | typ | 125 | 309.7 | 206-412 | 9.03 | 1431 | A->Z | 140.29 | 76.57 | 42.20 | 1.351 | ok |
 
 ## Clocked cells and the converter
 
@@ -288,6 +294,19 @@ Latch: setup/hold from a 1 ps sweep of D against the closing CK edge; divider: h
 | cml_latch_x1 | typ | -40 | 0.5 | -0.5 | - | - | - |
 | cml_latch_x1 | typ | 27 | 0.5 | -0.5 | - | - | - |
 | cml_latch_x1 | typ | 125 | -0.5 | 0.5 | - | - | - |
+
+## The CMOS input
+
+cmos2cml (docs/spec.md 4.8): A from a source between 0 and VDD at 60 ps, the output loaded by one cml_buf_x1's input. VIL/VIH from a DC sweep of A: the highest A with Z_P - Z_N at most minus the swing band's low edge, the lowest with it at least plus that edge; limits VIL at least 0.36 V, VIH at most 0.84 V. Levels: each DC state's high and low rail against cml_buf_x1's at the same condition (charact/levels.py), at most 5 mV apart (levels.match).
+
+| cell | corner | T (C) | VIL (V) | VIH (V) | high rail - buffer's (mV) | low rail - buffer's (mV) | A small-signal (fF) |
+|---|---|---|---|---|---|---|---|
+| cmos2cml_x1 | slow | -40 | 0.601 | 0.613 | -1.18 | -2.41 | 7.05 |
+| cmos2cml_x1 | slow | 27 | 0.597 | 0.613 | -1.36 | -2.95 | 7.01 |
+| cmos2cml_x1 | slow | 125 | 0.595 | 0.618 | -1.96 | -3.39 | 6.96 |
+| cmos2cml_x1 | typ | -40 | 0.613 | 0.619 | -1.28 | -2.59 | 7.18 |
+| cmos2cml_x1 | typ | 27 | 0.608 | 0.618 | -1.50 | -3.16 | 7.13 |
+| cmos2cml_x1 | typ | 125 | 0.606 | 0.624 | -1.85 | -3.93 | 7.08 |
 
 ## Ring oscillator
 
