@@ -373,7 +373,11 @@ with `idring views`:
   Metal3 (USE ANALOG), signals Metal2; every other piece of metal as OBS).
 - **Verilog** views/verilog/<cell>.v: the behavioural model the extracted simulation is
   compared against, with a specify block of the table's delays (typ 27 C, 15 ps, 10 fF);
-  cml_nand2_x1/x2 modules are cml_and2 with the outputs exchanged.
+  cml_nand2_x1/x2 modules are cml_and2 with the outputs exchanged. With `USE_POWER_PINS` defined
+  (the define powered netlists use), each module also has VB (input), VCC, VEE and, on the
+  converters, VDD (inout) after its signal pins, in the cell's one pin order (the schematic's
+  .SUBCKT line, the LEF); the function does not read them. A tie's module is a constant with an
+  empty specify block (no input, no path).
 - **Datasheets** docs/cells/<cell>.md: function, pins with capacitance (large- and small-signal), the schematic, a PNG of
   the layout and of the extracted waveforms, the table at every corner, power, area, and the
   kit's nearest CMOS cell (area, delay, leakage from its typical Liberty).
