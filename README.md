@@ -42,34 +42,35 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a fresh clone of commit 76eec0e (2026-12-18, `d=$(mktemp -d) && git clone -q .
+Measured on a fresh clone of commit f4add1e (2026-12-18, `d=$(mktemp -d) && git clone -q .
 "$d/idring" && ln -s "$PWD/../shared" "$d/shared" && mkdir "$d/home" && (cd "$d/idring" && time
-HOME="$d/home" taskset -c 0,1 bash .ci/run)`, an empty HOME, which was still empty at the end;
-the machine's other cores idle): 1685 passed, `make test` 43.6 min on 2 cores (87 core-min),
-.ci/run 43 min 37 s real. Limit (docs/spec.md 10) met; the goal is not (a row of
-reports/unmet.md). The same suite on b3a5dd4 (its tests and product the same; 76eec0e folds five
-fault tests into one and changes docs) took 33.1 min (66 core-min) an hour earlier: its NLDM
-grids took 19.0 core-min there and 30.7 here, so per-run CPU time on this machine varies by up
-to 50 %. Earlier: a079386 37.0 min (1420 tests), 5a331f9 35.6 min, a17bce3 38.5 min, 1a59cb2
-45.8 min. The independent bench (tests/indep/, 80 ngspice runs) took 7.5 core-min; of the faults
-of docs/faults.md, the copies run as idring took 1.1 core-min; the damaged copies' 13 kit LVS
-runs and one DRC run are in the kit lines. Where the time went (reports/ci.md, which `.ci/run`
-rewrites at its end; `idring profile`), from the 76eec0e run:
+HOME="$d/home" taskset -c 0,1 bash .ci/run)`, an empty HOME, which was still empty at the end; for
+its first 14 minutes a second test run held cores 2-7, then they idled): 1921 passed, `make test`
+42.5 min on 2 cores (85 core-min), .ci/run 42 min 30 s real. Limit (docs/spec.md 10) met; the
+goal is not (a row of reports/unmet.md). The suite before the tie cells and cmos2cml_x1 (76412d8,
+1685 tests) took 48.1 min (96 core-min) the same morning with three other engineers' runs on
+cores 2-7, and 43.6 min on 76eec0e with those cores idle: per-run CPU time on this machine varies
+by up to 50 % (b3a5dd4's same suite, 33.1 min), more than the new cells add: cmos2cml_x1's
+characterisation took about 1.7 core-min in a run of its own (its FO1 bench 20 s and NLDM grid 80 s,
+typ and slow), the ties' DC tests under half a minute. The independent bench (tests/indep/,
+82 ngspice runs) took 6.3 core-min; of the faults of docs/faults.md, the copies run as idring
+took 1.3 core-min. Where the time went (reports/ci.md, which `.ci/run` rewrites at its end;
+`idring profile`), from the f4add1e run:
 
 | runs of | runs | core-min | share |
 |---|---|---|---|
-| characterisation: FO1 benches | 116 | 24.2 | 28 % |
-| characterisation: NLDM grids | 109 | 30.7 | 35 % |
-| characterisation: pin capacitances | 151 | 4.5 | 5 % |
-| extraction (kpex) | 24 | 5.1 | 6 % |
-| kit DRC: abutment arrays | 4 | 6.6 | 8 % |
-| kit DRC: library sheet | 3 | 0.7 | 1 % |
-| kit LVS: cells and damaged copies | 35 | 2.5 | 3 % |
+| characterisation: FO1 benches | 122 | 24.7 | 29 % |
+| characterisation: NLDM grids | 115 | 26.8 | 32 % |
+| characterisation: pin capacitances | 151 | 4.2 | 5 % |
+| extraction (kpex) | 27 | 5.6 | 7 % |
+| kit DRC: abutment arrays | 5 | 8.0 | 9 % |
+| kit DRC: library sheet | 3 | 0.6 | 1 % |
+| kit LVS: cells and damaged copies | 40 | 2.6 | 3 % |
 | kit DRC/LVS: test structures (idring place) | 5 | 0.7 | 1 % |
-| the independent bench: Liberty entries and published figures (tests/indep/) | 80 | 7.5 | 9 % |
-| the tests' own simulations | 53 | 1.5 | 2 % |
-| faults: damaged copies of the tree run as idring (tests/faults/) | 9 | 1.1 | 1 % |
-| set-up, Python (layouts, measurements, tests), idle cores | - | 2.1 | 2 % |
+| the independent bench: Liberty entries and published figures (tests/indep/) | 82 | 6.3 | 7 % |
+| the tests' own simulations | 79 | 1.8 | 2 % |
+| faults: damaged copies of the tree run as idring (tests/faults/) | 11 | 1.3 | 2 % |
+| set-up, Python (layouts, measurements, tests), idle cores | - | 2.4 | 3 % |
 
 What made it fit (each checked to give the same records): the clocked benches at the logic
 bench's 0.5 ps step (latch records equal to 0.01 ps), the converter's benches at 10 ps (records

@@ -20,6 +20,7 @@ Worst collector-emitter voltage of any npn13G2 per cell, over every DC input sta
 | ecl_and2_x1 | QIBP | 1.407 | fast | 150 | transient |
 | ecl_aoi21_x1 | QIA2P | 1.401 | fast | 150 | transient |
 | cml_latch_x1 | QICKP | 1.403 | fast | 150 | transient |
-| cml_div2_x1 | QICKP | 1.395 | fast | 150 | transient |
+| cml_div2_x1 | QICKP | 1.401 | fast | 150 | transient |
 | cml2cmos_x1 | QIAP | 1.399 | fast | 150 | transient |
+| cmos2cml_x1 | QT | 1.385 | fast | 150 | transient |
 | cml_bias | QB | 1.323 | fast | 150 | transient of the cml_div2_x1 bench |
