@@ -42,7 +42,10 @@ views (`make check-clean` proves it: `make`, then `git status` must be empty). `
 `make test` on two cores (the first two it may use: the budget's machine), times it, and at the
 end, pass or fail, writes and prints the list of figures not yet met (reports/unmet.md).
 
-Measured on a fresh clone of commit f4add1e (2026-12-18, `d=$(mktemp -d) && git clone -q .
+Last measured on a fresh clone of commit 9da00e5 (2026-12-18 06:23-07:00 UTC, the same command, an
+empty HOME still empty at the end, the other cores idle): 1921 passed, `make test` 36.7 min on 2
+cores (71 core-min); 9da00e5 differs from f4add1e in README.md and reports/ only. Before it, on
+a fresh clone of commit f4add1e (2026-12-18, `d=$(mktemp -d) && git clone -q .
 "$d/idring" && ln -s "$PWD/../shared" "$d/shared" && mkdir "$d/home" && (cd "$d/idring" && time
 HOME="$d/home" taskset -c 0,1 bash .ci/run)`, an empty HOME, which was still empty at the end; for
 its first 14 minutes a second test run held cores 2-7, then they idled): 1921 passed, `make test`
